@@ -1,0 +1,53 @@
+# Hurdle: build, benches and tests. `make lock` runs the locked loop at tt; `make test` is CI's.
+SHELL := /bin/bash
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+CELLS := pfd cp lpf bias vco ilfd slipdet div23 clkmux outbuf
+BT := BT0 BT1 BT2 BT3 BT4 BT5 BT6 BT7 BT8 BT9 BT10 BT11 BT12 BT13 BT14
+# Port order of each leaf, as the plan gives it; hurdle_core connects them by position.
+PORTS_pfd := VDD VSS REF FB RST UP UPB DN DNB
+PORTS_cp := VDD VSS UP UPB DN DNB FREEZE PRESET ICP0 ICP1 ICP2 IBIAS VREF VCTRL
+PORTS_lpf := VCTRL VSS
+PORTS_bias := VDD VSS EN IBIAS VREF
+PORTS_vco := VDD VSS VCTRL $(BT) P0 P1 P2 FULL
+PORTS_ilfd := VDD VSS VCTRL $(BT) INJ0 INJ1 INJ2 HALF
+PORTS_slipdet := VDD VSS FULL HALF SLIP
+PORTS_div23 := VDD VSS CKIN MODIN P CKOUT MODOUT
+PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
+PORTS_outbuf := VDD VSS IN OUT
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists lock test pytest signoff pending review clean
+
+all: netlists
+
+# The main job: the locked loop at tt, its figures, and the lock transient's plot.
+lock: netlists
+	$(PYTHON) benches/loop.py --corner tt --plot docs/plots/lock_tt.png
+
+# CI's test command: measurement tests, then the sign-off, then the open items.
+test: pytest
+	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/hurdle.toml
+
+pending:
+	@echo "== signoff/pending: open items, one a line =="
+	@cat signoff/pending
+
+# Leaf cells: xschem schematics netlisted as subcircuits (top_is_subckt keeps .subckt lines).
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o ../build/netlist -N $*.spice $*.sch >/dev/null
+	@grep -qx '\.subckt $* $(PORTS_$*)' $@ || { echo "netlist of $*: .subckt line is not '.subckt $* $(PORTS_$*)'"; rm -f $@; exit 1; }
+
+netlists: $(NETLISTS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Hurdle: a clock-multiplying PLL on ASAP7. Bench drivers and measurement code."""

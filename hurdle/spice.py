@@ -1,0 +1,156 @@
+"""Runs ngspice decks the way every Hurdle bench does.
+
+A deck includes `header.spice` (models, temperature, corner parameters) and `cells.spice`
+(the leaf netlists and the SPICE levels above them). Under signoff these are
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST; outside it they are written here from the locked
+limits file and build/netlist, so that a unit bench sees the same corner as signoff.
+
+One thread a run, one folder a run. A run fails on any ngspice error in its log, since
+ngspice can abort with exit code 0.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "hurdle.limits.toml"
+SPICE_LEVELS = ["spice/tspc.spice", "spice/hurdle_core.spice"]
+
+ERROR_PATTERNS = [
+    r"^\s*error", r"error:", r"timestep too small", r"aborted", r"singular matrix",
+    r"could not find", r"unknown (sub)?circuit", r"no such", r"simulation\(s\) aborted",
+    r"fatal",
+]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner(name: str) -> dict:
+    data = tomllib.loads(LIMITS.read_text())
+    for c in data["corner"]:
+        if c["name"] == name:
+            return c
+    raise SpiceError(f"no corner {name!r} in {LIMITS}")
+
+
+def header_text(name: str) -> str:
+    c = corner(name)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f"* {name}", f".include {pdk}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
+             f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    for k, v in c.get("params", {}).items():
+        lines.append(f".param {k}={v}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(behav: list[str] | None = None) -> str:
+    """Leaf netlists from build/netlist, then the SPICE levels. A block named in `behav`
+    takes its behavioural view from behav/ instead (for fast stand-in runs only)."""
+    behav = behav or []
+    parts = []
+    for p in sorted((ROOT / "build" / "netlist").glob("*.spice")):
+        if p.stem in behav:
+            continue
+        parts.append(p.read_text())
+    for b in behav:
+        parts.append((ROOT / "behav" / f"{b}.spice").read_text())
+    for lvl in SPICE_LEVELS:
+        p = ROOT / lvl
+        if p.exists():
+            parts.append(p.read_text())
+    return "\n".join(parts)
+
+
+def prepare(workdir: Path, corner_name: str | None = None, behav: list[str] | None = None) -> tuple[Path, Path]:
+    """Writes header.spice, cells.spice and .spiceinit in workdir; under signoff the
+    header and cells are its own files."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    if os.environ.get("SIGNOFF_HEADER") and not behav:
+        hdr = Path(os.environ["SIGNOFF_HEADER"])
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        extra = workdir / "levels.spice"
+        extra.write_text("\n".join((ROOT / l).read_text() for l in SPICE_LEVELS if (ROOT / l).exists()))
+        both = workdir / "cells.spice"
+        if cells.resolve() != both.resolve():
+            both.write_text(cells.read_text() + "\n" + extra.read_text())
+        return hdr, both
+    name = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
+    hdr = workdir / "header.spice"
+    hdr.write_text(header_text(name))
+    cells = workdir / "cells.spice"
+    cells.write_text(cells_text(behav))
+    return hdr, cells
+
+
+def check_log(log: str) -> None:
+    for line in log.splitlines():
+        low = line.lower()
+        if "warning" in low:
+            continue
+        for pat in ERROR_PATTERNS:
+            if re.search(pat, low):
+                raise SpiceError(f"ngspice: {line.strip()}")
+
+
+def run(deck: Path, workdir: Path, timeout_s: float = 3600) -> str:
+    """Runs one deck in workdir (where .spiceinit lies); returns the log, raises on error."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir), OMP_NUM_THREADS="1")
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                       capture_output=True, text=True, timeout=timeout_s)
+    log = p.stdout + p.stderr
+    (workdir / (deck.stem + ".log")).write_text(log)
+    if p.returncode != 0:
+        raise SpiceError(f"ngspice exit {p.returncode} on {deck}: {log[-2000:]}")
+    check_log(log)
+    return log + f"\n* cpu_wall_s = {time.time() - t0:.1f}\n"
+
+
+def figures(log: str) -> dict[str, float]:
+    """`name = number` lines of a log (ngspice .meas and echo); a failed measure is absent."""
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError:
+            pass
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="run a unit deck at one corner")
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--behav", default="", help="comma-separated blocks to take from behav/")
+    args = ap.parse_args(argv)
+    deck = Path(args.deck).resolve()
+    work = ROOT / "build" / "run" / f"{deck.stem}_{args.corner}"
+    if work.exists():
+        shutil.rmtree(work)
+    prepare(work, args.corner, [b for b in args.behav.split(",") if b])
+    shutil.copy(deck, work / deck.name)
+    try:
+        log = run(work / deck.name, work)
+    except SpiceError as e:
+        print(f"FAILED: {e}", file=sys.stderr)
+        return 1
+    for k, v in figures(log).items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
