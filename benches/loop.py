@@ -8,8 +8,9 @@ the same header from signoff/hurdle.limits.toml (make lock).
 
 1. Oscillator runs of its own (vco and ilfd with their wire loads, VCTRL from a source):
    the band code whose frequency at VREF is nearest 6 GHz, then the VCTRL that gives 6 GHz.
-2. A short run of the whole deck with the pfd in reset and the pump frozen, from those
-   initial conditions: the time of a divided edge once start-up has passed.
+2. A short run of the whole deck with the pfd in reset and the pump frozen, from the
+   operating point with VCTRL and the filter's C1 at that setting: the time of a divided
+   edge once start-up has passed.
 3. The loop run: the same deck, the pfd and pump released 2 ns before that edge, REF's
    first rising edge placed on it, for a fixed count of reference cycles.
 Measured on the last 50 reference cycles: lock (the specification's definition), output
@@ -161,8 +162,10 @@ Vhi hi 0 {{vdd}}
 * pins: PFDRST = FREEZE = rel, PRESET low, SELFULL high, CLRREF low
 xcore vdd 0 ref {bt_nodes()} div0 div1 div2 icp0 icp1 icp2 rel lo rel lo hi lo lo rstb clkout fb upmon dnmon slip hurdle_core
 Cload clkout 0 {{cload*cscale}}
-.ic v(xcore.vctrl)={vctl:.6f} v(xcore.xlpf.vc1)={vctl:.6f}
-.tran 1p {tstop:.6e} 0 {MAXSTEP} uic
+* operating point with VCTRL and C1 at the 6 GHz setting and the vco ring held off its
+* balance point (P0 low, P1 high), so that it starts at once when the hold is let go
+.ic v(xcore.vctrl)={vctl:.6f} v(xcore.xlpf.vc1)={vctl:.6f} v(xcore.p0)=0 v(xcore.p1)={{vdd}}
+.tran 1p {tstop:.6e} 0 {MAXSTEP}
 """
 
     def first_fb(self, code: int, vctl: float) -> float:
