@@ -36,6 +36,21 @@ pytest:
 signoff: netlists
 	signoff run signoff/hurdle.toml
 
+# Design-review runs at tt (docs/review.md): each prints its figures and its run time (DR-10).
+REVIEW_RUNS := \
+  "DR-1 divider free-running over f_vco/2|$(PYTHON) benches/unit/ilfd_free.py --corner tt" \
+  "DR-2 band steps and reach|$(PYTHON) benches/unit/vco_tune.py --corner tt" \
+  "DR-7 up and down currents across the window|$(PYTHON) -m hurdle.spice benches/unit/cp_static.sp --corner tt" \
+  "DR-8 duty of each mux path through the buffer|$(PYTHON) -m hurdle.spice benches/unit/clkmux_steady.sp --corner tt" \
+  "DR-9 SLIP in lock and outside the window|$(PYTHON) benches/review_dr9.py --corner tt --code 3"
+
+review: netlists
+	@for r in $(REVIEW_RUNS); do \
+	  echo "== $${r%%|*}: $${r#*|}"; t0=$$(date +%s); \
+	  bash -c "$${r#*|}" || exit 1; \
+	  echo "run_time_s = $$(( $$(date +%s) - t0 ))"; \
+	done
+
 pending:
 	@echo "== signoff/pending: open items, one a line =="
 	@cat signoff/pending

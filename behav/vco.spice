@@ -15,6 +15,9 @@ Rw w VSS 1meg
 * dx/dt = -w y + a (1 - r^2) x ; dy/dt = w x + a (1 - r^2) y   (w in units of 1e10 rad/s)
 Cx x VSS 1p
 Cy y VSS 1p
+* 1 G to VSS gives the operating point a solution (x = y = 0); it damps nothing measurable
+Rx x VSS 1G
+Ry y VSS 1G
 Bx VSS x I = 1p*1e10*(-v(w)*v(y) + 0.1*v(w)*(1-v(x)*v(x)-v(y)*v(y))*v(x))
 By VSS y I = 1p*1e10*( v(w)*v(x) + 0.1*v(w)*(1-v(x)*v(x)-v(y)*v(y))*v(y))
 Ikick VSS x PULSE(0 1m 0 10p 10p 1n 1)

@@ -8,10 +8,11 @@ the same header from signoff/hurdle.limits.toml (make lock).
 
 1. Oscillator runs of its own (vco and ilfd with their wire loads, VCTRL from a source):
    the band code whose frequency at VREF is nearest 6 GHz, then the VCTRL that gives 6 GHz.
-2. A short run of the whole deck with the pfd in reset and the pump frozen, from the
-   operating point with VCTRL and the filter's C1 at that setting: the time of a divided
-   edge once start-up has passed.
-3. The loop run: the same deck, the pfd and pump released 2 ns before that edge, REF's
+2. The operating point of bias, idle pump and filter at that VCTRL; then a short run of
+   the whole deck with the pfd in reset (the pump idle), from VCTRL and C1 at the
+   setting, the pump and bias at their operating point and every other node at 0: the time
+   of a divided edge once start-up has passed.
+3. The loop run: the same deck, the pfd released 2 ns before that edge, REF's
    first rising edge placed on it, for a fixed count of reference cycles.
 Measured on the last 50 reference cycles: lock (the specification's definition), output
 frequency, mean phase offset, supply power, duty cycle at CLKOUT on FULL, SLIP toggles.
@@ -41,7 +42,7 @@ ICP_CODE = 3               # the plan's nominal pump current
 N_CODES = 16
 BT = [f"BT{i}" for i in range(15)]
 LOCK_CYCLES = 50           # the row: 50 consecutive reference cycles within 20 ps
-SETTLE_CYCLES = 40         # reference cycles allowed for settling before the lock window
+SETTLE_CYCLES = 25         # reference cycles allowed for settling before the lock window
 MAXSTEP = "3p"             # about 55 steps a 6 GHz cycle
 
 
@@ -63,6 +64,7 @@ class Bench:
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
         self.runs = 0
         self.cpu_s = 0.0
+        self.ic_lines = ""
 
     def _run(self, name: str, body: str, vectors: list[str]) -> dict[str, np.ndarray]:
         deck = self.work / f"{name}.sp"
@@ -93,6 +95,7 @@ Cp1 p1 0 {{cw_block*wire*cscale}}
 Cp2 p2 0 {{cw_block*wire*cscale}}
 Cfull full 0 {{cw_block*wire*cscale}}
 Chalf half 0 {{cw_block*wire*cscale}}
+.ic v(vdd)={{vdd}}
 .tran 1p 8n 0 {MAXSTEP} uic
 """
         w = self._run(f"osc_c{code}_v{vctl:.4f}", body, ["v(full)", "v(half)"])
@@ -159,14 +162,61 @@ Vi1 icp1 0 {{{'vdd' if icp[1] else '0'}}}
 Vi2 icp2 0 {{{'vdd' if icp[2] else '0'}}}
 Vlo lo 0 0
 Vhi hi 0 {{vdd}}
-* pins: PFDRST = FREEZE = rel, PRESET low, SELFULL high, CLRREF low
-xcore vdd 0 ref {bt_nodes()} div0 div1 div2 icp0 icp1 icp2 rel lo rel lo hi lo lo rstb clkout fb upmon dnmon slip hurdle_core
+* pins: PFDRST = rel, PRESET low, FREEZE low (the pfd's reset alone holds the pump idle,
+* both currents in the dump node), SELFULL high, CLRREF low
+xcore vdd 0 ref {bt_nodes()} div0 div1 div2 icp0 icp1 icp2 rel lo lo lo hi lo lo rstb clkout fb upmon dnmon slip hurdle_core
 Cload clkout 0 {{cload*cscale}}
-* operating point with VCTRL and C1 at the 6 GHz setting and the vco ring held off its
-* balance point (P0 low, P1 high), so that it starts at once when the hold is let go
-.ic v(xcore.vctrl)={vctl:.6f} v(xcore.xlpf.vc1)={vctl:.6f} v(xcore.p0)=0 v(xcore.p1)={{vdd}}
-.tran 1p {tstop:.6e} 0 {MAXSTEP}
+* start: VCTRL and C1 at the 6 GHz setting, the pump and bias at their own operating point
+* (idle, at that VCTRL), every other node at 0
+.ic v(xcore.vctrl)={vctl:.6f} v(xcore.xlpf.vc1)={vctl:.6f}
+* the sources' nodes at their own starting values, so that a capacitor to VDD starts charged
+.ic v(vdd)={{vdd}} v(hi)={{vdd}} v(rel)={{vdd}} {" ".join(f"v({n})={{vdd}}" for n in self.high_nodes(code))}
+{self.ic_lines}
+.tran 1p {tstop:.6e} 0 {MAXSTEP} uic
 """
+
+    def analog_op(self, vctl: float) -> None:
+        """Operating point of the bias, the idle pump and the filter at VCTRL, in the core's
+        own hierarchy, for the .ic lines of the whole deck (the whole deck's operating
+        point, with its flip-flops and rings, does not converge)."""
+        icp = {k: (ICP_CODE >> k) & 1 for k in range(3)}
+        pins = " ".join("hi" if icp[k] else "lo" for k in range(3))
+        body = f"""
+.subckt opcore VDD VSS VCTRL hi lo
+* cp pins: UP low, UPB high, DN low, DNB high (the pfd in reset), FREEZE low, PRESET low
+xcp VDD VSS lo hi lo hi lo lo {pins} IBIAS VREF VCTRL cp
+xbias VDD VSS VDD IBIAS VREF bias
+xlpf VCTRL VSS lpf
+CW_IBIAS IBIAS VSS {{cw_block*wire*cscale}}
+CW_VREF VREF VSS {{cw_block*wire*cscale}}
+.ends opcore
+Vdd vdd 0 {{vdd}}
+Vhi hi 0 {{vdd}}
+Vlo lo 0 0
+Vctl vctrl 0 {vctl:.6f}
+xcore vdd 0 vctrl hi lo opcore
+.op
+"""
+        deck = self.work / "analog_op.sp"
+        deck.write_text(f"* loop bench: analog operating point\n.include {self.hdr}\n"
+                        f".include {self.cells}\n{body}\n.control\nrun\nprint all\n.endc\n.end\n")
+        log = spice.run(deck, self.work)
+        self.runs += 1
+        ics = []
+        for name, val in spice.figures(log).items():
+            low = name.lower()
+            if (low.startswith("xcore.xcp.") or low.startswith("xcore.xbias.")
+                    or low in ("xcore.ibias", "xcore.vref")) and "#" not in low:
+                ics.append(f"+ v({low})={val:.6g}")
+        if len(ics) < 3:
+            raise RuntimeError(f"analog operating point gave {len(ics)} node voltages")
+        self.ic_lines = ".ic\n" + "\n".join(ics) if ics else ""
+
+    @staticmethod
+    def high_nodes(code: int) -> list[str]:
+        """Nodes of the deck's control sources that sit at VDD (band, DIV = 4, ICP code)."""
+        nodes = [b.lower() for k, b in enumerate(BT) if k < code] + ["div2"]
+        return nodes + [f"icp{k}" for k in range(3) if (ICP_CODE >> k) & 1]
 
     def first_fb(self, code: int, vctl: float) -> float:
         body = self.core_body(code, vctl, None, None, 12e-9)
@@ -204,6 +254,7 @@ def main(argv=None) -> int:
     print(f"band_code = {code}")
     print(f"vctrl_v = {vctl:.4f}")
     print(f"osc_ghz = {f_osc / 1e9:.5f}")
+    b.analog_op(vctl)
     t_fb = b.first_fb(code, vctl)
     w, t_rel = b.loop(code, vctl, t_fb)
     t, h = w["time"], b.vdd / 2
