@@ -33,7 +33,30 @@ fast stand-ins for later benches and faults; no sign-off netlist uses them.
 
 ## Results
 
-RESULTS_TABLE
+Figures at tt, each from the run it names. "make lock" is `benches/loop.py --corner tt`,
+the same script that signoff runs as bench `loop`; the run quoted here was made on
+2026-12-21 from the sources of commit 7e8c0e6 (the leaf netlists equal today's).
+"make review" runs the unit benches of docs/review.md (run of 2026-12-21, same sources).
+
+| row or figure | limit | value | run |
+|---|---|---|---|
+| loop_lock: the whole transistor loop locks at 6 GHz (N = 24) | 1 | 1 (all 76 divided edges after release within 20 ps; the row reads the last 50) | make lock, tt |
+| power: supply power, locked, CLKOUT on FULL into cload | <= 18 mW | 2.155 mW | make lock, tt |
+| slip_steady (the project's row): SLIP toggles while locked | 0 | 0 | make lock, tt |
+| output frequency over the last 50 reference cycles | 6.0 GHz +- 0.1 % | 6.00004 GHz (+6.8 ppm) | make lock, tt |
+| static phase offset, FB - REF, mean of the last 50 cycles | within +-20 ps | -4.40 ps | make lock, tt |
+| lock_ns: release to the first edge of the run that stays within 20 ps | - | 2.0 ns (the run starts near lock: band and VCTRL from its own oscillator runs, REF's first edge on FB's; no acquisition is measured) | make lock, tt |
+| band code and VCTRL for 6 GHz | window 0.2-0.8 VDD | code 3, 0.3082 V (0.44 VDD) | make lock, tt |
+| duty cycle at CLKOUT on FULL (DR-8) | 50 +- 5 % for the glitch row | 50.04 % | make lock, tt |
+| bench run time (DR-10) | CI within 75 min | 1744 s on one core | make lock, tt |
+| oscillator band steps (DR-2) | x1.087 | x1.0879 to x1.0900 | make review (vco_tune), tt |
+| oscillator reach a band, 0.2-0.8 VDD | >= 14 % | 17.0 to 17.7 % | make review (vco_tune), tt |
+| least overlap of adjacent bands (tt only; the row needs all corners) | >= 10 % | 47.6 % | make review (vco_tune), tt |
+| divider free-running over f_vco/2 at codes 0, 7, 15 and the window's ends and middle (DR-1) | constant over codes | 1.136 to 1.153 (spread 1.48 %), centred by design: see docs/review.md | make review (ilfd_free), tt |
+| pump up/down mismatch at 0.2, 0.5, 0.8 VDD, code 3 (DR-7) | <= 10 % | 0.007, 0.092, 0.42 % | make review (cp_static), tt |
+| SLIP, divider locked / input outside its window (DR-9) | steady / toggling | 0 / 22 toggles in 20 ns | make review (review_dr9), tt |
+
+Rows not listed are not met yet at every corner, or their bench or model is not built yet.
 
 Everything not met or not built yet stands in `signoff/pending`, which CI prints.
 
