@@ -65,9 +65,7 @@ def cells_text(behav: list[str] | None = None) -> str:
     for b in behav:
         parts.append((ROOT / "behav" / f"{b}.spice").read_text())
     for lvl in SPICE_LEVELS:
-        p = ROOT / lvl
-        if p.exists():
-            parts.append(p.read_text())
+        parts.append((ROOT / lvl).read_text())
     return "\n".join(parts)
 
 
@@ -81,11 +79,10 @@ def prepare(workdir: Path, corner_name: str | None = None, behav: list[str] | No
     if os.environ.get("SIGNOFF_HEADER") and not behav:
         hdr = Path(os.environ["SIGNOFF_HEADER"])
         cells = Path(os.environ["SIGNOFF_NETLIST"])
-        extra = workdir / "levels.spice"
-        extra.write_text("\n".join((ROOT / l).read_text() for l in SPICE_LEVELS if (ROOT / l).exists()))
-        both = workdir / "cells.spice"
-        if cells.resolve() != both.resolve():
-            both.write_text(cells.read_text() + "\n" + extra.read_text())
+        # signoff's cells, then the SPICE levels above them, in a file of the bench's own
+        levels = "\n".join((ROOT / l).read_text() for l in SPICE_LEVELS)
+        both = workdir / "cells_and_levels.spice"
+        both.write_text(cells.read_text() + "\n" + levels)
         return hdr, both
     name = corner_name or os.environ.get("SIGNOFF_CORNER", "tt")
     hdr = workdir / "header.spice"

@@ -66,14 +66,8 @@ def main(argv=None) -> int:
     print(f"ratio_min = {min(ratios):.4f}")
     print(f"ratio_max = {max(ratios):.4f}")
     print(f"ratio_spread_pct = {(max(ratios) / min(ratios) - 1) * 100:.2f}")
-    print(f"runs = {r.runs}")
-    print(f"wall_s = {time.time() - t_start:.0f}")
-    return 0
+    return vm.finish(r, t_start)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (vm.BenchError, vm.spice.SpiceError, ValueError) as e:
-        print(f"FAILED: {e}", file=sys.stderr)
-        sys.exit(1)
+    vm.cli(main)

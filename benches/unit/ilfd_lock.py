@@ -136,14 +136,8 @@ def main(argv=None) -> int:
     for k, ((c, v), d) in enumerate(zip(scan, res)):
         print(f"inj_offset_{k}_pct = {(d['f_full'] / f6 - 1) * 100:.2f}")
         print(f"locked_inj_{k} = {int(d['locked'])}")
-    print(f"runs = {r.runs}")
-    print(f"wall_s = {time.time() - t_start:.0f}")
-    return 0
+    return vm.finish(r, t_start)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (vm.BenchError, vm.spice.SpiceError, ValueError) as e:
-        print(f"FAILED: {e}", file=sys.stderr)
-        sys.exit(1)
+    vm.cli(main)

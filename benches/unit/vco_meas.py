@@ -201,3 +201,20 @@ def six_ghz_setting(f_of, vdd: float, codes: list[int], target: float = 6.0e9) -
         if abs(f1 / target - 1) < 5e-4:
             break
     return code, v1, f1
+
+
+def finish(r: Runner, t_start: float) -> int:
+    """Prints a bench's run count and wall time (DR-10) and returns its exit code."""
+    import time
+    print(f"runs = {r.runs}")
+    print(f"wall_s = {time.time() - t_start:.0f}")
+    return 0
+
+
+def cli(main) -> None:
+    """Runs a bench's main and exits non-zero when a simulation or a measurement fails."""
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SpiceError, ValueError) as e:
+        print(f"FAILED: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -101,14 +101,8 @@ def main(argv=None) -> int:
     print(f"vco_power_6g_mw = {x['p_vco'] * 1e3:.4f}")
     print(f"ilfd_power_6g_mw = {x['p_ilfd'] * 1e3:.4f}")
     print(f"duty_6g_pct = {x['duty'] * 100:.2f}")
-    print(f"runs = {r.runs}")
-    print(f"wall_s = {time.time() - t_start:.0f}")
-    return 0
+    return vm.finish(r, t_start)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (vm.BenchError, vm.spice.SpiceError, ValueError) as e:
-        print(f"FAILED: {e}", file=sys.stderr)
-        sys.exit(1)
+    vm.cli(main)
