@@ -18,25 +18,31 @@ PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review clean
+.PHONY: all netlists lock test pytest signoff pending review plots clean
 
 all: netlists
 
+# Python packages that the benches, plots and tests import (requirements.txt).
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # The main job: the locked loop at tt, its figures, and the lock transient's plot.
-lock: netlists
+lock: build/.deps netlists
 	$(PYTHON) benches/loop.py --corner tt --plot docs/plots/lock_tt.png
 
 # CI's test command: measurement tests, then the sign-off, then the open items.
 test: pytest
 	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
-pytest:
+pytest: build/.deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: build/.deps netlists
 	signoff run signoff/hurdle.toml
 
-# Design-review runs at tt (docs/review.md): each prints its figures and its run time (DR-10).
+# Design-review runs at tt (Hurdle: review table): each prints its figures and its run time (DR-10).
 REVIEW_RUNS := \
   "DR-1 divider free-running over f_vco/2|$(PYTHON) benches/unit/ilfd_free.py --corner tt" \
   "DR-2 band steps and reach|$(PYTHON) benches/unit/vco_tune.py --corner tt" \
@@ -45,12 +51,18 @@ REVIEW_RUNS := \
   "DR-9 SLIP in lock and outside the window|$(PYTHON) benches/review_dr9.py --corner tt --code 3" \
   "DR-9 SLIP steady at 16 phases of HALF at 4, 6 and 12 GHz|$(PYTHON) -m hurdle.spice benches/unit/slipdet_lock.sp --corner tt"
 
-review: netlists
+review: build/.deps netlists
 	@for r in $(REVIEW_RUNS); do \
 	  echo "== $${r%%|*}: $${r#*|}"; t0=$$(date +%s); \
 	  bash -c "$${r#*|}" || exit 1; \
 	  echo "run_time_s = $$(( $$(date +%s) - t0 ))"; \
 	done
+
+# The tuning curves' plot (docs/plots/tuning_tt.png) from a vco_tune run at tt.
+plots: build/.deps netlists
+	@mkdir -p build
+	set -o pipefail; $(PYTHON) benches/unit/vco_tune.py --corner tt | tee build/vco_tune_tt.log
+	$(PYTHON) benches/plot_tuning.py build/vco_tune_tt.log docs/plots/tuning_tt.png
 
 pending:
 	@echo "== signoff/pending: open items, one a line =="

@@ -36,7 +36,8 @@ fast stand-ins for later benches and faults; no sign-off netlist uses them.
 Figures at tt, each from the run it names. "make lock" is `benches/loop.py --corner tt`,
 the same script that signoff runs as bench `loop`; the run quoted here was made on
 2026-12-21 from the sources of commit 7e8c0e6 (the leaf netlists equal today's).
-"make review" runs the unit benches of docs/review.md (run of 2026-12-21, same sources).
+"make review" runs the unit benches of the review table (Hurdle: review table; run of
+2026-12-21, same sources).
 
 | row or figure | limit | value | run |
 |---|---|---|---|
@@ -52,11 +53,18 @@ the same script that signoff runs as bench `loop`; the run quoted here was made 
 | oscillator band steps (DR-2) | x1.087 | x1.0879 to x1.0900 | make review (vco_tune), tt |
 | oscillator reach a band, 0.2-0.8 VDD | >= 14 % | 17.0 to 17.7 % | make review (vco_tune), tt |
 | least overlap of adjacent bands (tt only; the row needs all corners) | >= 10 % | 47.6 % | make review (vco_tune), tt |
-| divider free-running over f_vco/2 at codes 0, 7, 15 and the window's ends and middle (DR-1) | constant over codes | 1.136 to 1.153 (spread 1.48 %), centred by design: see docs/review.md | make review (ilfd_free), tt |
+| divider free-running over f_vco/2 at codes 0, 7, 15 and the window's ends and middle (DR-1) | constant over codes | 1.136 to 1.153 (spread 1.48 %), centred by design: see Hurdle: review table, DR-1 | make review (ilfd_free), tt |
 | pump up/down mismatch at 0.2, 0.5, 0.8 VDD, code 3 (DR-7) | <= 10 % | 0.007, 0.092, 0.42 % | make review (cp_static), tt |
 | SLIP, divider locked / input outside its window (DR-9) | steady / toggling | 0 / 22 toggles in 20 ns | make review (review_dr9), tt |
 
 Rows not listed are not met yet at every corner, or their bench or model is not built yet.
+
+Plots (generated; each names its generator): docs/plots/lock_tt.png, the lock transient
+(VCTRL and FB - REF), written by `make lock` (benches/loop.py); docs/plots/tuning_tt.png,
+the tuning curves of every band code, written by `make plots` (benches/plot_tuning.py
+from a vco_tune run; the committed one from make review's run of 2026-12-21).
+
+Design failures met on the way, each with its cause and fix, are in docs/failures/.
 
 Everything not met or not built yet stands in `signoff/pending`, which CI prints.
 
@@ -67,12 +75,13 @@ kind of machine), with ngspice 45, xschem and the ASAP7 kit under `$PDK_ROOT`. A
 `signoff run signoff/hurdle.toml` ends in one line: only `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Two commands do all on a fresh machine:
+Two commands do all on a fresh machine (each installs the Python packages of
+requirements.txt first):
 
     make lock    # the main job: the locked loop at tt; prints its figures, writes docs/plots/lock_tt.png
     make test    # the tests: pytest, then signoff run signoff/hurdle.toml, then signoff/pending
 
-`make review` runs the design-review runs at tt (docs/review.md). `.ci/run` installs the
+`make review` runs the design-review runs at tt (Hurdle: review table). `.ci/run` installs the
 Python packages (requirements.txt) and runs `make test`.
 
 ## Layout

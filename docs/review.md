@@ -10,7 +10,7 @@ the unit benches named below at tt, "make lock" the whole loop at tt (both runs 
 
 | finding | what it guards | covered by | status and figures |
 |---|---|---|---|
-| DR-1 divider at half the oscillator's frequency | ilfd = the vco's stage at half current, same node capacitance at every code | make review: benches/unit/ilfd_free.py (free-running ilfd over f_vco/2 at codes 0, 7, 15 and 0.2, 0.5, 0.8 VDD) | built. The ratio is 1.136 to 1.153 over all nine points (spread 1.48 %): it tracks the band and VCTRL as the fix asks, but it is centred 14-15 % above f_vco/2 on purpose. Injection through a pull-down can only slow a ring, so a divider free-running at exactly f_vco/2 locked from -50 % to only +10 % (docs/failures/ilfd-one-sided-window.md); raised 1.156x, it locks from beyond -40 % to +25.6 % of offset (ilfd_lock at tt). The plan's literal f_free = f_vco/2 is therefore not followed. |
+| DR-1 divider at half the oscillator's frequency | ilfd = the vco's stage at half current, same node capacitance at every code | make review: benches/unit/ilfd_free.py (free-running ilfd over f_vco/2 at codes 0, 7, 15 and 0.2, 0.5, 0.8 VDD) | built. The ratio is 1.136 to 1.153 over all nine points (spread 1.48 %): it tracks the band and VCTRL as the fix asks, but it is centred 14-15 % above f_vco/2 on purpose. Injection through a pull-down can only slow a ring, so a divider free-running at exactly f_vco/2 locked from -50 % to only +10 % (design failure 'ilfd: the locking window was one-sided'); raised 1.156x, it locks from beyond -40 % to +25.6 % of offset (ilfd_lock at tt). The plan's literal f_free = f_vco/2 is therefore not followed. |
 | DR-2 equal band steps | 15-segment thermometer bank, x1.087 a step | make review: benches/unit/vco_tune.py | built: steps x1.0879 to x1.0900, reach 17.0 to 17.7 % a band, least overlap 47.6 % (tt). The rows vco_low, vco_high, vco_overlap need every corner: pending. |
 | DR-3 band search end and ACQUIRE exit | logic (band_search, pll_seq) | not built yet (signoff/pending: band_search, pll_seq) | open |
 | DR-4 lost reference hands the core HALF | watchdog, hurdle_ctrl; clkmux CLRREF | clkmux part: benches/unit/clkmux_deadref.sp (REF stopped high or low, CLRREF: HALF within 2.4 HALF cycles, no pulse under 166 ps); the logic is not built yet | partly built |
