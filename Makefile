@@ -18,7 +18,7 @@ PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots clean
+.PHONY: all netlists lock test pytest signoff pending review plots times clean
 
 all: netlists
 
@@ -34,7 +34,15 @@ lock: build/.deps netlists
 
 # CI's test command: measurement tests, then the sign-off, then the open items.
 test: pytest
-	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory times pending; exit $$rc
+
+# Each bench's run time at each corner in the last signoff run (DR-10).
+times:
+	@echo "== bench run times (s) of the last signoff run =="
+	@for f in build/signoff/hurdle/spec/*/*/command.log; do \
+	  [ -f "$$f" ] || continue; b=$${f#build/signoff/hurdle/spec/}; \
+	  echo "$${b%/command.log}: $$(grep -h '^runtime_s' $$f || echo 'no runtime_s printed (the bench stopped)')"; \
+	done
 
 pytest: build/.deps
 	$(PYTHON) -m pytest -q tests
