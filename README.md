@@ -59,6 +59,12 @@ the same script that signoff runs as bench `loop`; the run quoted here was made 
 
 Rows not listed are not met yet at every corner, or their bench or model is not built yet.
 
+Signoff also runs the loop bench at ss_hot and ff_cold, where the rows loop_step and spur
+stand (not measured yet). In the signoff run of 2026-12-21 (CI, commit 12025f2's sources) the
+loop locked at ss_hot as well (band 1, VCTRL 0.3547 V, phase offset -13.36 ps, 1.787 mW, SLIP
+steady); at ff_cold ngspice stopped with "timestep too small" (design failure "Loop bench:
+ngspice stops at ff_cold"). Neither is a binding figure yet.
+
 Plots (generated; each names its generator): docs/plots/lock_tt.png, the lock transient
 (VCTRL and FB - REF), written by `make lock` (benches/loop.py); docs/plots/tuning_tt.png,
 the tuning curves of every band code, written by `make plots` (benches/plot_tuning.py
