@@ -245,7 +245,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     behav = [b for b in args.behav.split(",") if b]
     if behav == ["all"]:
-        behav = ["pfd", "cp", "lpf", "bias", "vco", "ilfd", "slipdet", "div23", "clkmux", "outbuf"]
+        behav = sorted(p.stem for p in (ROOT / "behav").glob("*.spice"))
     work = (Path(args.work) if args.work else ROOT / "build" / "loop" / args.corner).resolve()
     work.mkdir(parents=True, exist_ok=True)
     t_start = time.time()

@@ -19,14 +19,22 @@ xtspc VDD VSS HALF DIV0 DIV1 DIV2 FB tspc
 * glitch-free multiplexer and the output buffer into the clock tree
 xmux VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB MUXOUT clkmux
 xbuf VDD VSS MUXOUT CLKOUT outbuf
-* monitor buffers: 1-fin inverters load UP and DN lightly; 2 fins drive the logic's input wire
+* monitor buffers, UP -> UPMB -> UPMON and DN -> DNMB -> DNMON
+* 1 fin: the first inverter adds about 0.1 fF to UP, small beside the pump's steering gates
 NupmA UPMB UP VSS VSS nmos_rvt l=20n nfin=1 m=1
+* 1 fin: as NupmA, so that UPMB switches near mid-rail
 NupmB UPMB UP VDD VDD pmos_rvt l=20n nfin=1 m=1
+* 2 fins: drives UPMON's 2 fF of wire to the logic in about 10 ps
 NupmC UPMON UPMB VSS VSS nmos_rvt l=20n nfin=2 m=1
+* 2 fins: as NupmC
 NupmD UPMON UPMB VDD VDD pmos_rvt l=20n nfin=2 m=1
+* 1 fin: DN's copy of NupmA, so that UP and DN see the same load
 NdnmA DNMB DN VSS VSS nmos_rvt l=20n nfin=1 m=1
+* 1 fin: as NupmB
 NdnmB DNMB DN VDD VDD pmos_rvt l=20n nfin=1 m=1
+* 2 fins: as NupmC, for DNMON
 NdnmC DNMON DNMB VSS VSS nmos_rvt l=20n nfin=2 m=1
+* 2 fins: as NupmD
 NdnmD DNMON DNMB VDD VDD pmos_rvt l=20n nfin=2 m=1
 * wire loads between blocks (UPMB and DNMB are short: the local load)
 CW_UP UP VSS {cw_block*wire*cscale}

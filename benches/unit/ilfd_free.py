@@ -17,11 +17,6 @@ Exits non-zero if a run fails or a figure cannot be measured.
 """
 from __future__ import annotations
 
-import argparse
-import os
-import sys
-import time
-
 import vco_meas as vm
 
 CODES = (0, 7, 15)
@@ -29,13 +24,8 @@ VCS = (0.2, 0.5, 0.8)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=2)
-    args = ap.parse_args(argv)
-    r = vm.Runner("ilfd_free", args.corner, args.jobs)
+    args, r, t_start = vm.start("ilfd_free", __doc__, argv)
     vdd = r.vdd
-    t_start = time.time()
     n = 10
 
     def one(item):

@@ -24,22 +24,12 @@ Exits non-zero if a run fails or a figure cannot be measured.
 """
 from __future__ import annotations
 
-import argparse
-import os
-import sys
-import time
-
 import vco_meas as vm
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=2)
-    args = ap.parse_args(argv)
-    r = vm.Runner("ilfd_lock", args.corner, args.jobs)
+    args, r, t_start = vm.start("ilfd_lock", __doc__, argv)
     vdd = r.vdd
-    t_start = time.time()
 
     # 1. the 6 GHz setting
     def f_of(code, vctl):

@@ -203,6 +203,17 @@ def six_ghz_setting(f_of, vdd: float, codes: list[int], target: float = 6.0e9) -
     return code, v1, f1
 
 
+def start(bench: str, doc: str, argv=None):
+    """A unit bench's common start: --corner and --jobs, its Runner, and its start time."""
+    import argparse
+    import time
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--jobs", type=int, default=2)
+    args = ap.parse_args(argv)
+    return args, Runner(bench, args.corner, args.jobs), time.time()
+
+
 def finish(r: Runner, t_start: float) -> int:
     """Prints a bench's run count and wall time (DR-10) and returns its exit code."""
     import time

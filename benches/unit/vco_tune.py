@@ -22,24 +22,14 @@ Exits non-zero if a run fails or a figure cannot be measured.
 """
 from __future__ import annotations
 
-import argparse
-import os
-import sys
-import time
-
 import vco_meas as vm
 
 VCS = (0.2, 0.5, 0.8)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=2)
-    args = ap.parse_args(argv)
-    r = vm.Runner("vco_tune", args.corner, args.jobs)
+    args, r, t_start = vm.start("vco_tune", __doc__, argv)
     vdd = r.vdd
-    t_start = time.time()
 
     def osc(item):
         code, frac, n = item

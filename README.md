@@ -70,6 +70,8 @@ Plots (generated; each names its generator): docs/plots/lock_tt.png, the lock tr
 the tuning curves of every band code, written by `make plots` (benches/plot_tuning.py
 from a vco_tune run; the committed one from make review's run of 2026-12-21).
 
+The datasheet (Hurdle: datasheet, in docs/) lists the pins and the figures at tt.
+
 Design failures met on the way, each with its cause and fix, are in docs/failures/.
 
 Everything not met or not built yet stands in `signoff/pending`, which CI prints.
@@ -101,4 +103,4 @@ Python packages (requirements.txt) and runs `make test`.
 | hurdle/ | Python: ngspice runner (spice.py), measurement code (measure.py) |
 | tests/ | pytest cases of known answer; tests/cases/ holds the waveforms they write |
 | signoff/ | hurdle.toml (configuration), hurdle.limits.toml (locked copy), pending |
-| docs/ | review.md (review table), failures/ (design failures: cause and fix), plots/ |
+| docs/ | datasheet.md, review.md (review table), failures/ (design failures: cause and fix), plots/ |
