@@ -22,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hurdle.limits.toml"
-SPICE_LEVELS = ["spice/tspc.spice", "spice/hurdle_core.spice"]
+SPICE_LEVELS = ["spice/tspc.spice", "spice/hurdle_core.spice", "spice/clkdrv.spice"]
 
 ERROR_PATTERNS = [
     r"^\s*error", r"error:", r"timestep too small", r"aborted", r"singular matrix",
