@@ -65,7 +65,8 @@ class Params:
 
     # dividers
     t_div: float = T_DIV
-    div_window: tuple[float, float] = (0.9, 1.1)   # FULL over the band's own frequency
+    div_window: tuple[float, float] = (0.9, 1.1)   # input over the divider's own centre
+    div_offset: float = 0.0        # the divider's centre against the oscillator, fraction
 
     # provenance
     source: str = "nominal"
