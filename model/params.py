@@ -56,6 +56,7 @@ class Params:
     t_reset_skew: float = 0.0      # UP's fall minus DN's fall at the end of a reset, s
     t_pfd_up: float = 0.0          # REF rising edge to UP rising, s
     t_pfd_dn: float = 0.0          # FB rising edge to DN rising, s
+    q_switch: float = 0.0          # charge into VCTRL at each reset beyond the pump's currents, C
 
     # filter, after rscale and cscale
     r1: float = R1_NOM

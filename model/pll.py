@@ -328,10 +328,18 @@ class Loop:
                     self._start_reset()
         elif kind == "up_clr":
             self._set_up(0)
-            self.resetting = bool(self.dn)
+            self._end_reset()
         elif kind == "dn_clr":
             self._set_dn(0)
-            self.resetting = bool(self.up)
+            self._end_reset()
+
+    def _end_reset(self) -> None:
+        """Both cleared: the switching charge of the pulse pair lands on VCTRL."""
+        if self.up or self.dn:
+            return
+        self.resetting = False
+        if not self.freeze:
+            self.v2 += self.p.q_switch / self.p.c2
 
     def _start_reset(self) -> None:
         """Both flip-flops set: the reset clears them after the reset pulse."""

@@ -96,12 +96,13 @@ def locked_offset(p: Params, m: int = 12, cycles: int = 400) -> float:
 
 
 def test_static_phase_offset_of_known_mismatch():
-    """Locked, the charges balance: Iup (dt + t_reset) = Idn t_reset with FB late by dt,
+    """Locked, the charges balance: Iup (dt + t_reset) + q = Idn t_reset with FB late by dt,
     plus the difference of the pfd's edge delays."""
     p = flat_params()
     p.cp_dn = [x * 1.1 for x in p.cp_dn]
     p.t_pfd_up, p.t_pfd_dn = 3e-12, 1e-12
-    expect = p.t_reset * (1.1 - 1) + (p.t_pfd_up - p.t_pfd_dn)
+    p.q_switch = 0.05e-15
+    expect = p.t_reset * (1.1 - 1) + (p.t_pfd_up - p.t_pfd_dn) - p.q_switch / p.cp_up[0]
     assert locked_offset(p) == pytest.approx(expect, abs=0.01e-12)
 
 
