@@ -1,0 +1,184 @@
+// ------------------------------------------------------------------------------------------
+// hurdle_ctrl.sv  Control logic of the Hurdle PLL
+// ------------------------------------------------------------------------------------------
+module hurdle_ctrl (
+  // register bus
+  input  logic        pclk,
+  input  logic        presetn,        // also the reset of the whole logic
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  // from the core
+  input  logic        ref_clk,        // REF, 250 MHz
+  input  logic        fb,             // FB: one HALF cycle high at each count
+  input  logic        upmon,
+  input  logic        dnmon,
+  input  logic        slip,
+
+  // to the core
+  output logic [14:0] bt,
+  output logic [2:0]  div,
+  output logic [2:0]  icp,
+  output logic        pfdrst,
+  output logic        preset,
+  output logic        freeze,
+  output logic        selref,
+  output logic        selfull,
+  output logic        selhalf,
+  output logic        clrref,
+  output logic        rstb,
+
+  // status
+  output logic        lock,
+  output logic        lostref
+);
+
+  // ----------------------------------------------------------------------------------------
+  // Resets, one for each clock
+  // ----------------------------------------------------------------------------------------
+  logic ref_rst_n, fb_rst_n, p_rst_n;
+
+  reset_sync u_ref_rst (.clk(ref_clk), .rst_n_in(presetn), .rst_n(ref_rst_n));
+  reset_sync u_fb_rst  (.clk(fb),      .rst_n_in(presetn), .rst_n(fb_rst_n));
+  reset_sync u_p_rst   (.clk(pclk),    .rst_n_in(presetn), .rst_n(p_rst_n));
+
+  // the mux's own enables are synchronised on each input, so it takes the reset as it comes
+  assign rstb = presetn;
+
+  // ----------------------------------------------------------------------------------------
+  // Core monitors into the REF domain
+  // ----------------------------------------------------------------------------------------
+  logic [8:0] fb_counted;
+
+  fb_count u_count (
+    .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
+    .count(fb_counted)
+  );
+
+  // phase strobe: UPMON and DNMON on REF's falling edge, half a period after the edges
+  logic up_strobe, dn_strobe, up_ref, dn_ref;
+
+  always_ff @(negedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      up_strobe <= 1'b0;
+      dn_strobe <= 1'b0;
+    end else begin
+      up_strobe <= upmon;
+      dn_strobe <= dnmon;
+    end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      up_ref <= 1'b0;
+      dn_ref <= 1'b0;
+    end else begin
+      up_ref <= up_strobe;
+      dn_ref <= dn_strobe;
+    end
+
+  // SLIP: any move is a slip of the divider
+  logic slip_ref, slip_last, slip_change;
+
+  sync2 u_slip (.clk(ref_clk), .rst_n(ref_rst_n), .d(slip), .q(slip_ref));
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) slip_last <= 1'b0;
+    else            slip_last <= slip_ref;
+
+  assign slip_change = (slip_ref != slip_last);
+
+  // lost reference
+  logic lost_ref;
+
+  sync2 u_lost (.clk(ref_clk), .rst_n(ref_rst_n), .d(lostref), .q(lost_ref));
+
+  // ----------------------------------------------------------------------------------------
+  // Blocks
+  // ----------------------------------------------------------------------------------------
+  logic        req_toggle, ack_toggle, lost_ack_toggle;
+  logic [3:0]  cfg_mult, cfg_code;
+  logic        cfg_override, cfg_stay, cfg_restart;
+  logic [2:0]  cfg_icp;
+  logic [1:0]  cfg_windows;
+
+  logic        search_start, band_load, search_done, search_fail;
+  logic [3:0]  band_code, code;
+  logic        detect_enable, detect_locked, detect_lock, detect_loss, lead, lag;
+  logic [1:0]  detect_windows;
+  logic        seq_pfdrst, seq_preset, seq_freeze, seq_ref, seq_full, seq_half;
+  logic        arm, widen, hold_ready, seq_locked;
+  logic [2:0]  state;
+  logic [3:0]  mult;
+  logic        loss_toggle, fail_toggle, timeout_toggle;
+
+  regs u_regs (
+    .pclk(pclk), .rst_n(p_rst_n),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready), .pslverr(pslverr),
+    .req_toggle(req_toggle), .ack_toggle(ack_toggle),
+    .cfg_mult(cfg_mult), .cfg_override(cfg_override), .cfg_code(cfg_code),
+    .cfg_icp(cfg_icp), .cfg_stay(cfg_stay), .cfg_windows(cfg_windows),
+    .cfg_restart(cfg_restart), .lost_ack_toggle(lost_ack_toggle),
+    .st_locked(seq_locked), .st_lost(lostref), .st_hold_ready(hold_ready),
+    .st_state(state), .st_code(code),
+    .ev_loss_toggle(loss_toggle), .ev_fail_toggle(fail_toggle),
+    .ev_timeout_toggle(timeout_toggle)
+  );
+
+  pll_seq u_seq (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .req_toggle(req_toggle), .ack_toggle(ack_toggle),
+    .cfg_mult(cfg_mult), .cfg_override(cfg_override), .cfg_code(cfg_code),
+    .cfg_icp(cfg_icp), .cfg_stay(cfg_stay), .cfg_windows(cfg_windows),
+    .cfg_restart(cfg_restart),
+    .lost(lost_ref),
+    .search_start(search_start), .band_load(band_load), .band_code(band_code),
+    .code(code), .search_done(search_done), .search_fail(search_fail),
+    .detect_enable(detect_enable), .detect_locked(detect_locked),
+    .detect_windows(detect_windows), .lock(detect_lock), .loss(detect_loss),
+    .lead(lead), .lag(lag),
+    .mult(mult), .div(div), .icp(icp), .pfdrst(seq_pfdrst), .preset(seq_preset), .freeze(seq_freeze),
+    .sel_ref(seq_ref), .sel_full(seq_full), .sel_half(seq_half),
+    .arm(arm), .widen(widen), .hold_ready(hold_ready), .state(state), .locked(seq_locked),
+    .loss_toggle(loss_toggle), .fail_toggle(fail_toggle), .timeout_toggle(timeout_toggle)
+  );
+
+  band_search u_search (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .start(search_start), .load(band_load), .load_code(band_code),
+    .mult(mult), .fb_count(fb_counted), .slip_change(slip_change),
+    .code(code), .bt(bt), .done(search_done), .fail(search_fail)
+  );
+
+  lock_detect u_detect (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .enable(detect_enable), .locked(detect_locked), .fb_count(fb_counted),
+    .up(up_ref), .dn(dn_ref), .slip_change(slip_change), .windows(detect_windows),
+    .lock(detect_lock), .loss(detect_loss), .lead(lead), .lag(lag)
+  );
+
+  watchdog u_watchdog (
+    .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
+    .fb_count(fb_counted), .widen(widen), .arm(arm), .hold_ready(hold_ready),
+    .ack_toggle(lost_ack_toggle), .lost(lostref)
+  );
+
+  // ----------------------------------------------------------------------------------------
+  // Outputs: a lost reference freezes the pump, leaves REF and forces HALF by itself
+  // ----------------------------------------------------------------------------------------
+  assign pfdrst  = seq_pfdrst;
+  assign preset  = seq_preset;
+  assign freeze  = seq_freeze | lostref;
+  assign clrref  = lostref;
+  assign selhalf = seq_half | lostref;
+  assign selref  = seq_ref & ~lostref;
+  assign selfull = seq_full & ~lostref;
+  assign lock    = seq_locked;
+
+endmodule

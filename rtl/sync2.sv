@@ -1,0 +1,25 @@
+// ------------------------------------------------------------------------------------------
+// sync2.sv  Two-flop synchroniser of independent levels
+// ------------------------------------------------------------------------------------------
+module sync2 #(
+  parameter int          WIDTH = 1,
+  parameter logic [WIDTH-1:0] INIT = '0
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] q
+);
+
+  logic [WIDTH-1:0] meta;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta <= INIT;
+      q    <= INIT;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+
+endmodule

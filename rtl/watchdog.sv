@@ -1,0 +1,148 @@
+// ------------------------------------------------------------------------------------------
+// watchdog.sv  Lost-reference watchdog, clocked by FB
+// ------------------------------------------------------------------------------------------
+module watchdog (
+  input  logic       fb,
+  input  logic       fb_rst_n,
+  input  logic       ref_clk,
+  input  logic       ref_rst_n,
+  input  logic [8:0] fb_count,        // REF domain: FB edges, read on REF's falling edge
+  input  logic       widen,           // REF domain: the band jumps, threshold at its widest
+  input  logic       arm,             // REF domain: every state but HOLD
+  input  logic       hold_ready,      // REF domain: HOLD with HALF selected and FREEZE on
+  input  logic       ack_toggle,      // register clock: acknowledge of a lost reference
+  output logic       lost             // FB domain: LOSTREF
+);
+
+  // ----------------------------------------------------------------------------------------
+  // REF domain: threshold from the FB count over 8 reference cycles
+  // ----------------------------------------------------------------------------------------
+  // A window of FB is empty of REF edges only while it is shorter than the longest gap
+  // between two REF edges (2 ns, 2.2 ns at 45 % duty). The threshold counts the empty
+  // windows that a live reference can leave at 1.5 times the FB rate measured (the first
+  // search step's jump), with one count of slack; as a thermometer each bit moves alone.
+  logic [2:0] cycle8;
+  logic [8:0] count_then;
+  logic [8:0] count8;
+  logic [2:0] thermo;                 // K - 1 ones: K empty windows flag a lost reference
+  logic [1:0] widen_left;
+
+  assign count8 = fb_count - count_then;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      cycle8     <= '0;
+      count_then <= '0;
+      thermo     <= 3'b000;           // at reset: band 8, M = 8, FB under 370 MHz at every corner
+      widen_left <= '0;
+    end else begin
+      cycle8 <= cycle8 + 3'd1;
+      if (widen) begin
+        thermo     <= 3'b111;
+        widen_left <= 2'd2;
+      end else if (cycle8 == 3'd7) begin
+        count_then <= fb_count;
+        if (widen_left != 0)
+          widen_left <= widen_left - 2'd1;
+        else if (count8 <= 9'd8)
+          thermo <= 3'b000;
+        else if (count8 <= 9'd18)
+          thermo <= 3'b001;
+        else if (count8 <= 9'd28)
+          thermo <= 3'b011;
+        else
+          thermo <= 3'b111;
+      end
+    end
+
+  // ----------------------------------------------------------------------------------------
+  // FB domain: levels and the acknowledge
+  // ----------------------------------------------------------------------------------------
+  logic [2:0] thermo_fb;
+  logic       arm_fb, hold_fb, ack_fb, ack_seen;
+
+  sync2 #(.WIDTH(6), .INIT(6'b000100)) u_levels (
+    .clk(fb), .rst_n(fb_rst_n),
+    .d({thermo, arm, hold_ready, ack_toggle}),
+    .q({thermo_fb, arm_fb, hold_fb, ack_fb})
+  );
+
+  always_ff @(posedge fb or negedge fb_rst_n)
+    if (!fb_rst_n) ack_seen <= 1'b0;
+    else           ack_seen <= ack_fb;
+
+  // ----------------------------------------------------------------------------------------
+  // REF catches: a flop that REF sets and FB clears after reading
+  // ----------------------------------------------------------------------------------------
+  // Two sets of catches take turns: while one watches a whole FB period the other is held
+  // clear, so no REF edge falls in a cleared flop but at the hand-over. Both REF edges are
+  // caught, since in lock the rising edge meets FB's; the falling edge is 2 ns from it.
+  logic turn;                         // 0: set a watches, 1: set b watches
+  logic clear_a, clear_b;
+  logic rise_a, fall_a, rise_b, fall_b;
+
+  assign clear_a = turn | ~fb_rst_n;
+  assign clear_b = ~turn | ~fb_rst_n;
+
+  always_ff @(posedge ref_clk or posedge clear_a)
+    if (clear_a) rise_a <= 1'b0;
+    else         rise_a <= 1'b1;
+
+  always_ff @(negedge ref_clk or posedge clear_a)
+    if (clear_a) fall_a <= 1'b0;
+    else         fall_a <= 1'b1;
+
+  always_ff @(posedge ref_clk or posedge clear_b)
+    if (clear_b) rise_b <= 1'b0;
+    else         rise_b <= 1'b1;
+
+  always_ff @(negedge ref_clk or posedge clear_b)
+    if (clear_b) fall_b <= 1'b0;
+    else         fall_b <= 1'b1;
+
+  // Read at FB's rising edge, the second synchroniser flop on FB's falling edge: FB is one
+  // HALF cycle high (156 ps at the fastest band), so the decision at the next rising edge
+  // comes one FB period earlier than with two rising-edge flops.
+  logic caught_meta, caught;
+
+  always_ff @(posedge fb or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      turn        <= 1'b0;
+      caught_meta <= 1'b1;
+    end else begin
+      turn        <= ~turn;
+      caught_meta <= turn ? (rise_b | fall_b) : (rise_a | fall_a);
+    end
+
+  always_ff @(negedge fb or negedge fb_rst_n)
+    if (!fb_rst_n) caught <= 1'b1;
+    else           caught <= caught_meta;
+
+  // ----------------------------------------------------------------------------------------
+  // FB windows without a catch, and LOSTREF
+  // ----------------------------------------------------------------------------------------
+  logic [1:0] empty;                  // consecutive empty windows before this one
+  logic [2:0] limit;                  // K - 1
+
+  assign limit = {2'b00, thermo_fb[0]} + {2'b00, thermo_fb[1]} + {2'b00, thermo_fb[2]};
+
+  always_ff @(posedge fb or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      empty <= '0;
+      lost  <= 1'b0;
+    end else begin
+      if (lost) begin
+        empty <= '0;
+        // an acknowledge counts only once pll_seq, on a live reference, holds the core safe
+        if ((ack_fb != ack_seen) && hold_fb)
+          lost <= 1'b0;
+      end else if (!arm_fb || caught) begin
+        empty <= '0;
+      end else if ({1'b0, empty} >= limit) begin
+        lost  <= 1'b1;
+        empty <= '0;
+      end else
+        empty <= empty + 2'd1;
+    end
+
+endmodule

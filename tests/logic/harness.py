@@ -1,0 +1,447 @@
+# ------------------------------------------------------------------------------------------
+# harness.py  Plants, reference source and bus driver of the logic bench
+# ------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import heapq
+import math
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.pll import Loop  # noqa: E402
+
+T_REF    = 4e-9          # reference period, s
+T_PCLK   = 4.1e-9        # register clock, not a harmonic of REF
+CHUNK    = 1e-9          # longest model step between looks at the logic, s
+FS       = 1e-15
+
+# registers
+MULT, BAND, PUMP, MODE, CMD, STATUS, FLAGS = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
+F_LOSS, F_LOST, F_MULT, F_FAIL, F_TIMEOUT, F_BUSY, F_ADDR = (1 << k for k in range(7))
+
+# pll_seq states
+RESET, BYPASS, SEARCH, ACQUIRE, LOCKED, HOLD = range(6)
+STATE_NAMES = ["RESET", "BYPASS", "SEARCH", "ACQUIRE", "LOCKED", "HOLD"]
+
+CONTROLS = ["bt", "div", "icp", "pfdrst", "preset", "freeze", "selref", "selfull", "selhalf",
+            "clrref", "rstb", "lock", "lostref", "prdata", "pready", "pslverr"]
+
+
+def now() -> float:
+    return get_sim_time("fs") * FS
+
+
+async def until(t: float) -> None:
+    """Waits to absolute time t (s); at least one femtosecond."""
+    steps = int(round(t / FS)) - get_sim_time("fs")
+    await Timer(max(steps, 1), unit="fs")
+
+
+def level(handle) -> int:
+    """Value of a signal; an unknown or floating bit is an error."""
+    v = handle.value
+    if not v.is_resolvable:
+        raise AssertionError(f"{handle._name} is {v} (unknown or floating)")
+    return int(v)
+
+
+# ------------------------------------------------------------------------------------------
+# Bus
+# ------------------------------------------------------------------------------------------
+class Apb:
+    """APB master on pclk: one transfer at a time."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.busy = False
+
+    async def _transfer(self, addr: int, write: bool, data: int = 0) -> tuple[int, int]:
+        d = self.dut
+        while self.busy:
+            await RisingEdge(d.pclk)
+        self.busy = True
+        await RisingEdge(d.pclk)
+        d.psel.value, d.pwrite.value, d.paddr.value, d.pwdata.value = 1, int(write), addr, data
+        d.penable.value = 0
+        await RisingEdge(d.pclk)
+        d.penable.value = 1
+        await ReadOnly()
+        rdata, err = level(d.prdata), level(d.pslverr)
+        await RisingEdge(d.pclk)
+        d.psel.value, d.penable.value, d.pwrite.value = 0, 0, 0
+        self.busy = False
+        return rdata, err
+
+    async def write(self, addr: int, data: int) -> int:
+        """Writes; returns PSLVERR."""
+        return (await self._transfer(addr, True, data))[1]
+
+    async def read(self, addr: int) -> tuple[int, int]:
+        return await self._transfer(addr, False)
+
+    async def state(self) -> int:
+        return ((await self.read(STATUS))[0] >> 4) & 7
+
+
+# ------------------------------------------------------------------------------------------
+# Reference source
+# ------------------------------------------------------------------------------------------
+class Reference:
+    """REF edges on a 4 ns grid, each moved by a seeded random jitter so that edges that meet
+    FB's within 20 ps fall either way; it can stick high or low, return at a new phase, or
+    step its phase."""
+
+    def __init__(self, rng: random.Random, t0: float, jitter: float):
+        self.rng, self.jitter = rng, jitter
+        self.ideal = t0                  # ideal time of the next edge
+        self.rising = True               # the next edge rises
+        self.stuck: tuple[float, int] | None = None
+        self.resume_at: float | None = None
+        self.first_missing: float | None = None
+        self.first_missing_rise: float | None = None
+        self.level = 0
+        self._draw()
+
+    def _draw(self) -> None:
+        self.t_next = self.ideal + self.rng.uniform(-self.jitter, self.jitter)
+
+    def stick(self, t: float, lvl: int) -> None:
+        """From t on, REF stays at lvl (after its next edge to that level)."""
+        self.stuck = (t, lvl)
+        self.first_missing = self.first_missing_rise = None
+
+    def resume(self, t: float) -> None:
+        """REF returns at t, at a random phase of its grid."""
+        self.resume_at = t
+
+    def step(self, dt: float) -> None:
+        """Phase step of every later edge."""
+        self.ideal += dt
+        self._draw()
+
+    def pop(self) -> int | None:
+        """Takes the next edge (at t_next): its new level, or None if it is missing."""
+        t, rising = self.ideal, self.rising
+        self.ideal += T_REF / 2
+        self.rising = not rising
+        new = 1 if rising else 0
+        out = new
+        if self.stuck and t >= self.stuck[0]:
+            if self.resume_at is not None and t >= self.resume_at:
+                # new phase, then edges as before
+                self.stuck, self.resume_at = None, None
+                shift = self.rng.uniform(0, T_REF)
+                self.ideal = t + shift
+                self.rising = True
+                self._draw()
+                return None
+            if new != self.stuck[1]:
+                if self.first_missing is None:
+                    self.first_missing = t
+                if rising and self.first_missing_rise is None:
+                    self.first_missing_rise = t
+                out = None
+        self._draw()
+        if out is not None:
+            self.level = out
+        return out
+
+
+# ------------------------------------------------------------------------------------------
+# Plant: the loop model around the logic
+# ------------------------------------------------------------------------------------------
+class Plant:
+    """Closes the loop model around the logic: REF and the model's FB, UPMON, DNMON and SLIP
+    drive the logic; its band, divider, pump and pfd controls drive the model.
+
+    The model runs ahead of the logic by at most one step (to the next REF edge, a pending
+    output or CHUNK); a control that the logic changes at an FB edge (LOSTREF's FREEZE)
+    reaches the model at the end of that step, under 1 ns late."""
+
+    def __init__(self, dut, params, seed: int = 1, jitter: float = 8e-12,
+                 fb_delay: tuple[float, float] = (5e-12, 13e-12), mon_delay: float = 10e-12,
+                 vctrl: float | None = None, synthetic: "Synthetic | None" = None):
+        self.dut, self.p = dut, params
+        self.rng = random.Random(seed)
+        self.fb_delay, self.mon_delay = fb_delay, mon_delay
+        self.vctrl0 = vctrl
+        self.synthetic = synthetic
+        self.loop = None
+        self.ref = None
+        self.pend: list = []
+        self.seq = 0
+        self.controls: dict[str, int] = {}
+        self.violations: list[str] = []
+        self.lock_times: list[float] = []
+        self.unlock_times: list[float] = []
+        self.lost_times: list[float] = []
+        self.lost_clear_times: list[float] = []
+        self.bt_changes_on_full = 0
+        self.states: list[tuple[float, int]] = []
+        self.task = None
+        self._fb_last_delay = fb_delay[0]
+        self.stop = False
+        self.t_release = 0.0
+
+    # -- start -----------------------------------------------------------------------------
+    async def reset(self, hold: float = 20e-9) -> None:
+        """Reset with REF, FB and pclk running, then release; the model starts from the
+        logic's reset controls."""
+        d = self.dut
+        d.presetn.value = 0
+        d.psel.value = d.penable.value = d.pwrite.value = 0
+        d.paddr.value = d.pwdata.value = 0
+        d.ref_clk.value = 0
+        d.fb.value = d.upmon.value = d.dnmon.value = d.slip.value = 0
+        cocotb.start_soon(Clock(d.pclk, int(round(T_PCLK / FS)), unit="fs").start())
+        await Timer(1, unit="ns")
+        c = self.read_controls()
+        if self.synthetic is None:
+            self.loop = Loop(self.p, m=8 + c["div"], code=c["code"], icp=c["icp"],
+                             vctrl=self.vctrl0, t0=now())
+            self.loop.set(now(), pfdrst=c["pfdrst"], preset=c["preset"], freeze=c["freeze"])
+        else:
+            self.synthetic.attach(self, c)
+        self.controls = c
+        self.ref = Reference(self.rng, now() + 1e-9, 8e-12 if self.synthetic is None else 0.0)
+        self.task = cocotb.start_soon(self._run())
+        await until(now() + hold)
+        d.presetn.value = 1
+        self.t_release = now()
+
+    def read_controls(self) -> dict[str, int]:
+        d = self.dut
+        bt = level(d.bt)
+        code = bin(bt).count("1")
+        if bt != (1 << code) - 1:
+            raise AssertionError(f"BT {bt:015b} is not a thermometer")
+        c = {"bt": bt, "code": code, "div": level(d.div), "icp": level(d.icp)}
+        for name in ("pfdrst", "preset", "freeze", "selref", "selfull", "selhalf", "clrref",
+                     "lock", "lostref"):
+            c[name] = level(getattr(d, name))
+        return c
+
+    # -- the loop --------------------------------------------------------------------------
+    def _push(self, t: float, name: str, lvl: int) -> None:
+        self.seq += 1
+        heapq.heappush(self.pend, (t, self.seq, name, lvl))
+
+    async def _run(self) -> None:
+        d = self.dut
+        while not self.stop:
+            t = now()
+            t_next = min(self.ref.t_next, self.pend[0][0] if self.pend else math.inf, t + CHUNK)
+
+            # the model to t_next; its outputs reach the logic after their delays
+            source = self.synthetic or self.loop
+            for te, name, lvl in source.run_until(max(t_next, source.t)):
+                if name == "fb":
+                    delay = self.rng.uniform(*self.fb_delay) if lvl else self._fb_last_delay
+                    if lvl:
+                        self._fb_last_delay = delay
+                else:
+                    delay = self.mon_delay
+                self._push(te + delay, name, lvl)
+            if self.pend:
+                t_next = min(t_next, self.pend[0][0])
+
+            await until(t_next)
+            t = now()
+
+            # inputs of the logic at this instant
+            while self.pend and self.pend[0][0] <= t + 0.5 * FS:
+                _, _, name, lvl = heapq.heappop(self.pend)
+                getattr(d, name).value = lvl
+            if self.ref.t_next <= t + 0.5 * FS:
+                t_edge = self.ref.t_next
+                lvl = self.ref.pop()
+                if lvl is not None:
+                    d.ref_clk.value = lvl
+                    if lvl:
+                        source.ref_edge(max(t_edge, source.t))
+
+            await ReadOnly()
+            self._observe(now())
+
+    def _observe(self, t: float) -> None:
+        try:
+            c = self.read_controls()
+        except AssertionError as e:
+            self.violations.append(f"{t * 1e9:.3f} ns: {e}")
+            self.stop = True
+            return
+        old = self.controls
+        change = {}
+        for name in ("code", "div", "icp", "pfdrst", "preset", "freeze"):
+            if c[name] != old.get(name):
+                change["m" if name == "div" else name] = c[name] + (8 if name == "div" else 0)
+        if change:
+            source = self.synthetic or self.loop
+            source.set(max(t, source.t), **change)
+
+        if self.dut.presetn.value == 1:
+            if c["selref"] + c["selfull"] + c["selhalf"] != 1:
+                self.violations.append(f"{t * 1e9:.3f} ns: selects not one-hot "
+                                       f"({c['selref']}{c['selfull']}{c['selhalf']})")
+            if c["lostref"] and not (c["selhalf"] and c["freeze"] and c["clrref"]):
+                self.violations.append(f"{t * 1e9:.3f} ns: LOSTREF without HALF, FREEZE, CLRREF")
+            if c["bt"] != old.get("bt") and old.get("selfull"):
+                self.bt_changes_on_full += 1
+        if c["lock"] and not old.get("lock"):
+            self.lock_times.append(t)
+        if old.get("lock") and not c["lock"]:
+            self.unlock_times.append(t)
+        if c["lostref"] and not old.get("lostref"):
+            self.lost_times.append(t)
+        if old.get("lostref") and not c["lostref"]:
+            self.lost_clear_times.append(t)
+        state = int(self.dut.u_seq.state.value)
+        if not self.states or self.states[-1][1] != state:
+            self.states.append((t, state))
+        if state == SEARCH and not (c["preset"] and c["freeze"] and c["pfdrst"]):
+            self.violations.append(f"{t * 1e9:.3f} ns: SEARCH without PRESET, FREEZE, PFDRST")
+        self.controls = c
+
+    # -- helpers for the cases -------------------------------------------------------------
+    def state(self) -> int:
+        return int(self.dut.u_seq.state.value)
+
+    async def wait_state(self, state: int, timeout: float) -> float | None:
+        """Time the sequencer enters state, or None after timeout."""
+        t_end = now() + timeout
+        while now() < t_end:
+            if self.state() == state:
+                return now()
+            await until(now() + 1e-9)
+        return None
+
+    async def wait_for(self, cond, timeout: float, step: float = 1e-9) -> float | None:
+        t_end = now() + timeout
+        while now() < t_end:
+            if cond():
+                return now()
+            await until(now() + step)
+        return None
+
+    def watchdog_periods(self) -> float | None:
+        """Reference periods from the first missing REF edge to LOSTREF."""
+        if self.ref.first_missing is None:
+            return None
+        later = [t for t in self.lost_times if t >= self.ref.first_missing]
+        if not later:
+            return None
+        return (later[0] - self.ref.first_missing) / T_REF
+
+
+# ------------------------------------------------------------------------------------------
+# Synthetic plant: FB of a set period and phase, an ideal pfd
+# ------------------------------------------------------------------------------------------
+class Synthetic:
+    """FB pulses one HALF cycle wide (width) at a period that the case sets (or that follows
+    DIV as period_of(div)), an ideal pfd (UP on REF, DN on FB, both cleared t_reset after
+    they meet, held clear by PFDRST) and SLIP toggled on demand."""
+
+    def __init__(self, period_of, width: float = 333e-12, t_reset: float = 40.6e-12,
+                 phase: float = 0.0):
+        self.period_of = period_of
+        self.width, self.t_reset = width, t_reset
+        self.phase = phase                # FB rising edge minus the REF grid, s
+        self.t = 0.0
+        self.ev: list = []
+        self.seq = 0
+        self.up = self.dn = self.fb = self.slip = 0
+        self.pfdrst = 1
+        self.div = 0
+        self.next_fb = math.inf
+        self.slip_times: list[float] = []
+
+    def attach(self, plant: Plant, c: dict) -> None:
+        self.plant = plant
+        self.t = now()
+        self.div, self.pfdrst = c["div"], c["pfdrst"]
+        self.next_fb = self.t + 1e-9 + T_REF + self.phase
+
+    def retime(self, t_edge: float) -> None:
+        """Places the next FB rising edge at t_edge."""
+        self.next_fb = t_edge
+
+    def toggle_slip(self, t: float) -> None:
+        self.slip_times.append(t)
+
+    def set(self, t: float, **inputs) -> None:
+        self._advance(t)
+        if "m" in inputs:
+            self.div = inputs["m"] - 8
+        if "pfdrst" in inputs:
+            self.pfdrst = inputs["pfdrst"]
+            if self.pfdrst:
+                self._out(t, "upmon", 0)
+                self._out(t, "dnmon", 0)
+
+    def ref_edge(self, t: float) -> None:
+        self._advance(t)
+        if not self.pfdrst and not self.up:
+            self._out(t, "upmon", 1)
+            if self.dn:
+                self._clear(t)
+
+    def _out(self, t: float, name: str, lvl: int) -> None:
+        if name in ("upmon", "dnmon"):
+            if getattr(self, name[:2]) == lvl:
+                return
+            setattr(self, name[:2], lvl)
+        self.seq += 1
+        heapq.heappush(self.ev, (t, self.seq, name, lvl))
+
+    def _clear(self, t: float) -> None:
+        self.seq += 1
+        heapq.heappush(self.ev, (t + self.t_reset, self.seq, "clear", 0))
+
+    def _advance(self, t: float) -> None:
+        """Generates FB edges and SLIP toggles up to t."""
+        while True:
+            nxt = min(self.next_fb, self.slip_times[0] if self.slip_times else math.inf)
+            if nxt > t:
+                break
+            if self.slip_times and self.slip_times[0] == nxt:
+                self.slip_times.pop(0)
+                self.slip ^= 1
+                self.seq += 1
+                heapq.heappush(self.ev, (nxt, self.seq, "slip", self.slip))
+                continue
+            tf = self.next_fb
+            self._out(tf, "fb", 1)
+            self.seq += 1
+            heapq.heappush(self.ev, (tf + self.width, self.seq, "fb", 0))
+            if not self.pfdrst and not self.dn:
+                self._out(tf, "dnmon", 1)
+                if self.up:
+                    self._clear(tf)
+            self.next_fb = tf + self.period_of(self.div)
+        self.t = max(self.t, t)
+
+    def run_until(self, t: float):
+        self._advance(t)
+        out = []
+        while self.ev and self.ev[0][0] <= t:
+            te, _, name, lvl = heapq.heappop(self.ev)
+            if name == "clear":
+                if self.up:
+                    self.up = 0
+                    out.append((te, "upmon", 0))
+                if self.dn:
+                    self.dn = 0
+                    out.append((te, "dnmon", 0))
+                continue
+            out.append((te, name, lvl))
+        return out
