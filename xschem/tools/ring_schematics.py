@@ -207,6 +207,11 @@ def build(cell):
               f"{dm}output p: 9 fins for the n's 8 give equal edges, so the duty cycle hardly depends on the load")
         s.fet("nfet", x + 200, y + 730, f"NT2N{j}", "nmos_lvt", "20n", 8, 1, o, f"t2_{j}", "VSS", "VSS",
               f"{dm}output n, 8 fins")
+        if j:
+            s.two("capa", x + 560, y + 600, f"CDT{j}", "cw_block*wire*cscale", o, "VSS",
+                  "dummy: the output's wire load, as the tap's own output carries, so that all three "
+                  "taps load alike; unloaded, this node switched within one 3.3 ps step at ff_cold, "
+                  "which ngspice with the kit's OSDI devices could not follow")
     s.text("Wire loads: one wcap (cw_local) on every net inside the cell.", -1000, y0 + 900, 0.2)
     s.wcaps(ports, -1000, y0 + 960)
     return "\n".join(s.lines) + "\n"
