@@ -155,7 +155,8 @@ class Loop:
 
     # -- outputs ---------------------------------------------------------------------------
     def run_until(self, t: float) -> list[tuple[float, str, int]]:
-        self._advance(t)
+        if t > self.t:
+            self._advance(t)
         done = [o for o in self.out if o[0] <= t]
         self.out = [o for o in self.out if o[0] > t]
         return done

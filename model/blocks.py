@@ -1,0 +1,596 @@
+# ------------------------------------------------------------------------------------------
+# blocks.py  Block measurements that set the loop model's parameters
+# ------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from hurdle import measure as waves
+from hurdle import spice
+
+from .params import N_CODES, N_ICP, Params
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# VCTRL points, in shares of VDD
+VCO_FRACS    = (0.2, 0.35, 0.5, 0.65, 0.8)
+CP_FRACS     = tuple(round(0.1 + 0.05 * k, 2) for k in range(17))      # 0.1 .. 0.9
+WINDOW       = (0.2, 0.8)                                              # control window
+
+# oscillator runs: start from the operating point with a kick, then whole FULL cycles
+OSC_START    = 1.0e-9
+OSC_CYCLES   = 8
+OSC_MAXSTEP  = "1p"
+
+# divider and phase detector runs: start window of 3 M HALF cycles (the tspc's own from a
+# supply ramp), then the counts; FB's lag in the placed cycles
+TSPC_MAXSTEP = "2p"
+PFD_MAXSTEP  = "2p"
+PFD_LAG      = 20e-12
+
+# chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's
+# charge; the oscillator runs keep the default, with which they start
+SMALL_CHARGE = "method=gear chgtol=1e-18"
+
+BT = [f"bt{k}" for k in range(15)]
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------------------------------
+class Runner:
+    """Decks of one corner, one folder a run, at most `jobs` ngspice runs at a time."""
+
+    def __init__(self, corner: str, work: Path, jobs: int = 1):
+        self.corner = corner
+        self.work = Path(work).resolve()
+        self.work.mkdir(parents=True, exist_ok=True)
+        c = spice.corner(corner)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or c["vdd"])
+        self.params = {k: float(os.environ.get(f"SIGNOFF_{k.upper()}", v))
+                       for k, v in c.get("params", {}).items()}
+        self.jobs = jobs
+        self.runs = 0
+        self.cpu_s = 0.0
+        self.sim_ns = 0.0
+
+    def deck(self, name: str, body: str, control: str) -> str:
+        wd = self.work / name
+        hdr, cells = spice.prepare(wd, self.corner)
+        deck = wd / f"{name}.sp"
+        deck.write_text(f"* {name}\n.include {hdr}\n.include {cells}\n{body}\n"
+                        f".control\n{control}\n.endc\n.end\n")
+        t0 = time.time()
+        log = spice.run(deck, wd)
+        self.cpu_s += time.time() - t0
+        self.runs += 1
+        return log
+
+    def tran(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: str,
+             options: str = "method=gear") -> dict:
+        # a final time off the 10 ps grid left a step of 1e-24 s at the end (design failure
+        # 'Model bench: a run stopped at its final time point')
+        tstop = math.ceil(tstop / 10e-12 - 1e-6) * 10e-12
+        control = ("set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+                   f"tran 1p {tstop:.6e} 0 {maxstep}\n"
+                   f"wrdata {name}.txt {' '.join(vectors)}")
+        self.deck(name, body + f"\n.option {options}\n", control)
+        self.sim_ns += tstop * 1e9
+        return waves.read_wrdata(self.work / name / f"{name}.txt")
+
+    def map(self, fn, items):
+        with ThreadPoolExecutor(self.jobs) as ex:
+            return list(ex.map(fn, items))
+
+
+def bt_lines(code: int) -> str:
+    return "\n".join(f"V{b} {b} 0 {{{'vdd' if k < code else '0'}}}" for k, b in enumerate(BT))
+
+
+def icp_lines(code: int) -> str:
+    return "\n".join(f"Vicp{k} icp{k} 0 {{{'vdd' if (code >> k) & 1 else '0'}}}" for k in range(3))
+
+
+def div_lines(m: int) -> str:
+    d = m - 8
+    return "\n".join(f"Vdiv{k} div{k} 0 {{{'vdd' if (d >> k) & 1 else '0'}}}" for k in range(3))
+
+
+# ------------------------------------------------------------------------------------------
+# Oscillator with its divider
+# ------------------------------------------------------------------------------------------
+def osc_body(code: int, vctrl: float) -> str:
+    """vco driving the ilfd as the core connects them, with the core's wire loads and 2 fF
+    on FULL and HALF for the gates of the slip detector, the mux and the tspc. Each cell
+    has sources of its own: with the slip detector in, or with shared sources, the
+    operating point did not converge (design failure 'Model bench: the oscillator deck's
+    operating point')."""
+    bi = bt_lines(code).replace("Vbt", "Vbi").replace(" bt", " bi")
+    return f"""Vddo vddo 0 {{vdd}}
+Vddi vddi 0 {{vdd}}
+Vctl vctrl 0 {vctrl:.6f}
+Vctli vctrli 0 {vctrl:.6f}
+{bt_lines(code)}
+{bi}
+xvco vddo 0 vctrl {' '.join(BT)} p0 p1 p2 full vco
+xilfd vddi 0 vctrli {' '.join(BT).replace('bt', 'bi')} p0 p2 p1 half ilfd
+Cp0 p0 0 {{cw_block*wire*cscale}}
+Cp1 p1 0 {{cw_block*wire*cscale}}
+Cp2 p2 0 {{cw_block*wire*cscale}}
+Cfull full 0 {{cw_block*wire*cscale + 2f}}
+Chalf half 0 {{cw_block*wire*cscale + 2f}}
+* start: a 10 ps kick into P0 from the operating point
+Ikick 0 p0 PULSE(0 200u 5p 5p 5p 10p 1)
+"""
+
+
+@dataclass
+class Osc:
+    f: float            # FULL, Hz
+    t_half: float       # FULL rising edge to the next HALF rising edge, s
+
+
+def osc(r: Runner, code: int, vctrl: float) -> Osc:
+    f_guess = 0.6 * 8.0e9 / 1.089 ** code
+    tstop = OSC_START + (OSC_CYCLES + 2.5) / f_guess
+    name = f"osc_c{code:02d}_v{vctrl:.4f}".replace(".", "p")
+    w = r.tran(name, osc_body(code, vctrl), ["v(full)", "v(half)"], tstop, OSC_MAXSTEP)
+    t, h = w["time"], r.vdd / 2
+    ef = waves.edges(t, w["v(full)"], h)
+    eh = waves.edges(t, w["v(half)"], h)
+    ef = ef[ef > OSC_START]
+    if len(ef) < OSC_CYCLES + 1:
+        raise BlockError(f"{name}: {len(ef)} FULL edges after the start, {OSC_CYCLES + 1} needed")
+    ef = ef[-(OSC_CYCLES + 1):]
+    eh = eh[(eh > ef[0]) & (eh < ef[-1])]
+    f = waves.frequency(ef)
+    if len(eh) < 2 or abs(waves.frequency(eh) / f - 0.5) > 2e-3:
+        raise BlockError(f"{name}: HALF is not FULL / 2")
+    k = np.searchsorted(ef, eh) - 1
+    t_half = float(np.mean(eh - ef[k]))
+    return Osc(f=f, t_half=t_half)
+
+
+def tuning(r: Runner, codes_full: list[int], codes_vref: list[int]) -> dict:
+    """FULL at every VCTRL point for codes_full and at VREF for codes_vref."""
+    items = [(c, VCO_FRACS.index(0.5)) for c in sorted(set(codes_vref) | set(codes_full))]
+    items += [(c, k) for c in sorted(set(codes_full)) for k in range(len(VCO_FRACS))
+              if VCO_FRACS[k] != 0.5]
+    res = r.map(lambda it: osc(r, it[0], VCO_FRACS[it[1]] * r.vdd), items)
+    return dict(zip(items, res))
+
+
+def fill_table(vdd: float, runs: dict) -> tuple[list[float], list[list[float]]]:
+    """Every code on the VCTRL points: a code measured at VREF alone takes the shape of the
+    nearest fully measured code; a code not measured at all takes the band step of its
+    nearest measured neighbours."""
+    kmid = VCO_FRACS.index(0.5)
+    full = sorted({c for c, k in runs if k != kmid})
+    at_vref = {c: runs[(c, kmid)].f for c, k in runs if k == kmid}
+    if not full:
+        raise BlockError("no code measured across VCTRL")
+    shape = {c: [runs[(c, k)].f / at_vref[c] for k in range(len(VCO_FRACS))] for c in full}
+
+    # log frequency at VREF over codes, interpolated and extrapolated linearly
+    known = sorted(at_vref)
+    logf = np.log([at_vref[c] for c in known])
+    if len(known) == 1:
+        step = math.log(1.089)
+        centre = np.array([logf[0] - step * (c - known[0]) for c in range(N_CODES)])
+    else:
+        centre = np.interp(range(N_CODES), known, logf)
+        lo_slope = (logf[1] - logf[0]) / (known[1] - known[0])
+        hi_slope = (logf[-1] - logf[-2]) / (known[-1] - known[-2])
+        for c in range(N_CODES):
+            if c < known[0]:
+                centre[c] = logf[0] + lo_slope * (c - known[0])
+            elif c > known[-1]:
+                centre[c] = logf[-1] + hi_slope * (c - known[-1])
+
+    table = []
+    for c in range(N_CODES):
+        if c in full:
+            table.append([runs[(c, k)].f for k in range(len(VCO_FRACS))])
+            continue
+        near = min(full, key=lambda x: abs(x - c))
+        f0 = at_vref.get(c, math.exp(centre[c]))
+        table.append([f0 * s for s in shape[near]])
+    return [x * vdd for x in VCO_FRACS], table
+
+
+# ------------------------------------------------------------------------------------------
+# Charge pump with its bias
+# ------------------------------------------------------------------------------------------
+PUMP_BODY = """Vdd vdd 0 {vdd}
+Vctl vctrl 0 {vdd/2}
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vlo lo 0 0
+Vicp0 icp0 0 0
+Vicp1 icp1 0 0
+Vicp2 icp2 0 0
+* pump and bias as the core joins them, FREEZE and PRESET low
+xcp vdd 0 up upb dn dnb lo lo icp0 icp1 icp2 ibias vref vctrl cp
+xbias vdd 0 vdd ibias vref bias
+CW_IBIAS ibias 0 {cw_block*wire*cscale}
+CW_VREF vref 0 {cw_block*wire*cscale}
+"""
+
+
+def pump(r: Runner, codes: list[int]) -> dict[int, tuple[list[float], list[float]]]:
+    """Up current (UP on) into VCTRL and down current (DN on) out of it, VCTRL held at each
+    point, for each ICP code: operating points."""
+    vd = r.vdd
+    lines = ["op"]
+    for c in codes:
+        for k in range(3):
+            lines.append(f"alter vicp{k} dc = {vd if (c >> k) & 1 else 0}")
+        for j, frac in enumerate(CP_FRACS):
+            lines += [f"alter vctl dc = {frac * vd:.6f}",
+                      f"alter vup dc = {vd}", "alter vupb dc = 0", "op",
+                      "let iu = i(vctl)", f'echo "iup_c{c}_k{j} = $&iu"',
+                      "alter vup dc = 0", f"alter vupb dc = {vd}",
+                      f"alter vdn dc = {vd}", "alter vdnb dc = 0", "op",
+                      "let id = -i(vctl)", f'echo "idn_c{c}_k{j} = $&id"',
+                      "alter vdn dc = 0", f"alter vdnb dc = {vd}"]
+    log = r.deck("pump", PUMP_BODY, "\n".join(lines))
+    fig = spice.figures(log)
+    out = {}
+    for c in codes:
+        try:
+            up = [fig[f"iup_c{c}_k{j}"] for j in range(len(CP_FRACS))]
+            dn = [fig[f"idn_c{c}_k{j}"] for j in range(len(CP_FRACS))]
+        except KeyError as e:
+            raise BlockError(f"pump: no figure {e} in the log") from None
+        if min(up + dn) <= 0:
+            raise BlockError(f"pump: code {c} has a current of the wrong sign")
+        out[c] = (up, dn)
+    return out
+
+
+def mismatch_pct(vdd: float, up: list[float], dn: list[float]) -> float:
+    """Largest |up - dn| over their mean across the control window, %."""
+    worst = 0.0
+    for frac, u, d in zip(CP_FRACS, up, dn):
+        if WINDOW[0] - 1e-9 <= frac <= WINDOW[1] + 1e-9:
+            worst = max(worst, abs(u - d) / (0.5 * (u + d)))
+    return 100 * worst
+
+
+# ------------------------------------------------------------------------------------------
+# Feedback divider, phase detector and pump
+# ------------------------------------------------------------------------------------------
+# HALF comes through a clock driver into the tspc; FB from the tspc drives the pfd, as in the
+# core. The first run finds the divider's delay and FB's edges; the second places REF (through
+# a clock driver) on three of those edges, FB late by 0, +PFD_LAG and -PFD_LAG, with the pfd
+# driving the pump (VCTRL held by a source) and released from reset just before.
+def divider_body(m: int, f_half: float) -> str:
+    th = 1.0 / f_half
+    return f"""Vdd vdd 0 PWL(0 0 50p {{vdd}})
+Vsup vsup 0 {{vdd}}
+Vhalfs halfi 0 PULSE(0 {{vdd}} 100p 10p 10p {th / 2 - 10e-12:.6e} {th:.6e})
+{div_lines(m)}
+xdhalf vsup 0 halfi half clkdrv
+xt vdd 0 half div0 div1 div2 fb tspc
+CW_HALF half 0 {{cw_block*wire*cscale + 2f}}
+CW_FB fb 0 {{cw_block*wire*cscale}}
+"""
+
+
+def pump_side(vctrl: float, icp_code: int, ref_pwl: str, rst_pwl: str) -> str:
+    """REF through a clock driver; the pfd drives the pump with its bias and the monitor
+    buffers' first inverters as in the core."""
+    return f"""Vctl vctrl 0 {vctrl:.6f}
+Vlo lo 0 0
+{icp_lines(icp_code)}
+Vrefs refi 0 PWL({ref_pwl})
+Vrst rst 0 PWL({rst_pwl})
+xdref vsup 0 refi ref clkdrv
+xpfd vsup 0 ref fb rst up upb dn dnb pfd
+xcp vsup 0 up upb dn dnb lo lo icp0 icp1 icp2 ibias vref vctrl cp
+xbias vsup 0 vsup ibias vref bias
+* first inverters of the monitor buffers, as in the core
+NupmA upmb up 0 0 nmos_rvt l=20n nfin=1 m=1
+NupmB upmb up vsup vsup pmos_rvt l=20n nfin=1 m=1
+NdnmA dnmb dn 0 0 nmos_rvt l=20n nfin=1 m=1
+NdnmB dnmb dn vsup vsup pmos_rvt l=20n nfin=1 m=1
+CW_REF ref 0 {{cw_block*wire*cscale}}
+CW_UP up 0 {{cw_block*wire*cscale}}
+CW_UPB upb 0 {{cw_block*wire*cscale}}
+CW_DN dn 0 {{cw_block*wire*cscale}}
+CW_DNB dnb 0 {{cw_block*wire*cscale}}
+CW_IBIAS ibias 0 {{cw_block*wire*cscale}}
+CW_VREF vref 0 {{cw_block*wire*cscale}}
+CW_UPMB upmb 0 {{cw_local*wire*cscale}}
+CW_DNMB dnmb 0 {{cw_local*wire*cscale}}
+"""
+
+
+@dataclass
+class Pfd:
+    t_tspc: float           # HALF rising edge to FB rising edge
+    t_reset: float          # both on: the later rise to the earlier fall
+    t_reset_skew: float     # UP's fall minus DN's fall
+    t_up: float             # REF to UP
+    t_dn: float             # FB to DN
+    lags: list              # FB minus REF of each placed cycle, s
+    charge: list            # charge into VCTRL over each placed cycle, C
+    widths: list            # (UP width, DN width) of each placed cycle, s
+
+
+def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
+    """The divider alone, FB loaded by the pfd held in reset: HALF to FB delay, and the
+    first FB rising edge after the start window."""
+    th = 1.0 / f_half
+    start = 100e-12 + 3 * m * th
+    load = (f"Vlo lo 0 0\nVrst rst 0 {{vdd}}\nxpfd vsup 0 lo fb rst up upb dn dnb pfd\n"
+            "CW_UP up 0 {cw_block*wire*cscale}\nCW_DN dn 0 {cw_block*wire*cscale}\n")
+    tstop = start + (m + 0.5) * th
+    w = r.tran(f"tspc_m{m}", divider_body(m, f_half) + load, ["v(half)", "v(fb)"], tstop,
+               TSPC_MAXSTEP, SMALL_CHARGE)
+    t, h = w["time"], r.vdd / 2
+    eh = waves.edges(t, w["v(half)"], h)
+    efb = waves.edges(t, w["v(fb)"], h)
+    if len(efb) < 2 or efb[-1] <= start:
+        raise BlockError(f"tspc, M = {m}: no FB edge after the start window")
+    efb = efb[-2:]
+    if abs((efb[1] - efb[0]) * f_half - m) > 0.01:
+        raise BlockError(f"tspc, M = {m}: divides by {(efb[1] - efb[0]) * f_half:.4f}")
+    t_tspc = float(np.mean(efb - eh[np.searchsorted(eh, efb) - 1]))
+    return t_tspc, float(efb[1])
+
+
+def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: float,
+            icp_code: int) -> Pfd:
+    """REF placed on three FB edges from fb0 on; the pfd released half a count before."""
+    th = 1.0 / f_half
+    vd, h = r.vdd, r.vdd / 2
+    period = m * th
+    lags = [0.0, PFD_LAG, -PFD_LAG]
+    ref_t = [fb0 + k * period - lag for k, lag in enumerate(lags)]
+    pwl = ["0 0"]
+    for x in ref_t:
+        # the source's edge ends 10 ps before the FB edge: about the clock driver's delay
+        pwl += [f"{x - 20e-12:.6e} 0", f"{x - 10e-12:.6e} {vd}",
+                f"{x + period / 2 - 20e-12:.6e} {vd}", f"{x + period / 2 - 10e-12:.6e} 0"]
+    t_rel = fb0 - period / 2
+    rst = f"0 {vd} {t_rel:.6e} {vd} {t_rel + 20e-12:.6e} 0"
+    tstop = fb0 + 2.6 * period
+    body = divider_body(m, f_half) + pump_side(vctrl, icp_code, " ".join(pwl), rst)
+    w = r.tran(f"pfd_m{m}", body, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vctl)"], tstop,
+               PFD_MAXSTEP, SMALL_CHARGE)
+    t = w["time"]
+    e = {n: (waves.edges(t, w[f"v({n})"], h, True), waves.edges(t, w[f"v({n})"], h, False))
+         for n in ("ref", "fb", "up", "dn")}
+    res = dict(lags=[], charge=[], widths=[], delays=[])
+    for k in range(3):
+        lo = fb0 + (k - 0.5) * period
+        hi = lo + period
+
+        def one(name, rising):
+            x = e[name][0 if rising else 1]
+            x = x[(x > lo) & (x < hi)]
+            if len(x) != 1:
+                raise BlockError(f"pfd, cycle {k}: {len(x)} {'rising' if rising else 'falling'} "
+                                 f"edges of {name.upper()}")
+            return float(x[0])
+
+        ref, fb = one("ref", True), one("fb", True)
+        ur, uf, dr, df = one("up", True), one("up", False), one("dn", True), one("dn", False)
+        win = (t >= lo) & (t <= hi)
+        res["lags"].append(fb - ref)
+        res["charge"].append(float(np.trapezoid(w["i(vctl)"][win], t[win])))
+        res["widths"].append((uf - ur, df - dr))
+        res["delays"].append((ur - ref, dr - fb, min(uf, df) - max(ur, dr), uf - df))
+    t_up, t_dn, t_reset, skew = res["delays"][0]
+    return Pfd(t_tspc=t_tspc, t_reset=t_reset, t_reset_skew=skew, t_up=t_up, t_dn=t_dn,
+               lags=res["lags"], charge=res["charge"], widths=res["widths"])
+
+
+# ------------------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------------------
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(expr: str, params: dict) -> float:
+    """Value of a SPICE element's value or {expression} of corner parameters."""
+    expr = expr.strip().strip("{}").lower()
+
+    def number(mt):
+        suf = mt.group(2)
+        return repr(float(mt.group(1)) * SUFFIX.get(suf, 1.0))
+
+    expr = re.sub(r"(?<![a-z_])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?![a-z_0-9])", number, expr)
+    return float(eval(expr, {"__builtins__": {}}, dict(params)))
+
+
+def subckt(text: str, name: str) -> list[str]:
+    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BlockError(f"no subcircuit {name}")
+    return [ln.split() for ln in m.group(0).splitlines()[1:-1] if ln and ln[0] not in "*."]
+
+
+def filter_from_text(cells: str, core: str, params: dict) -> tuple[float, float, float]:
+    """R1, the capacitance at C1's node and that at VCTRL (the lpf's and the core's wire
+    load on VCTRL), from netlist texts with the corner's parameters."""
+    r1 = c1 = c2 = 0.0
+    for el in subckt(cells, "lpf"):
+        kind, a, b, val = el[0][0].upper(), el[1].upper(), el[2].upper(), el[3]
+        v = spice_value(val, params)
+        if kind == "R":
+            if {a, b} != {"VCTRL", "VC1"}:
+                raise BlockError(f"lpf: resistor {el[0]} is not R1 from VCTRL to VC1")
+            r1 += v
+        elif kind == "C":
+            if "VSS" not in (a, b):
+                raise BlockError(f"lpf: capacitor {el[0]} is not to VSS")
+            node = ({a, b} - {"VSS"}).pop()
+            if node == "VC1":
+                c1 += v
+            elif node == "VCTRL":
+                c2 += v
+            else:
+                raise BlockError(f"lpf: capacitor {el[0]} on {node}")
+        else:
+            raise BlockError(f"lpf: element {el[0]} is neither R nor C")
+    for el in subckt(core, "hurdle_core"):
+        if el[0][0].upper() == "C" and "VCTRL" in (el[1].upper(), el[2].upper()):
+            c2 += spice_value(el[3], params)
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise BlockError(f"lpf: R1 {r1}, C1 {c1}, C2 {c2}")
+    return r1, c1, c2
+
+
+def filter_values(r: Runner) -> tuple[float, float, float]:
+    """The filter at the runner's corner: signoff's cells under signoff, else build/netlist."""
+    cells = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") \
+        else ROOT / "build" / "netlist" / "lpf.spice"
+    core = (ROOT / "spice" / "hurdle_core.spice").read_text()
+    return filter_from_text(cells.read_text(), core, r.params)
+
+
+# ------------------------------------------------------------------------------------------
+# Measurement of a corner
+# ------------------------------------------------------------------------------------------
+@dataclass
+class Report:
+    """What the measurement found besides the parameters, for the bench to print."""
+    mismatch_pct: dict = field(default_factory=dict)        # ICP code -> %
+    pfd: Pfd | None = None
+    t_half: float = 0.0
+    t_tspc: float = 0.0
+    q_switch: float = 0.0
+    spo_vctrl: float = 0.0
+    runs: int = 0
+    cpu_s: float = 0.0
+    sim_ns: float = 0.0
+    codes_full: list = field(default_factory=list)
+    codes_vref: list = field(default_factory=list)
+
+
+def find_code(r: Runner, target: float, start: int) -> tuple[int, dict]:
+    """Band code whose FULL at VREF is nearest the target, by steps from a first guess."""
+    kmid = VCO_FRACS.index(0.5)
+    seen = {}
+
+    def f(c):
+        if c not in seen:
+            seen[c] = osc(r, c, 0.5 * r.vdd)
+        return seen[c].f
+
+    code = start
+    while True:
+        step = 1 if f(code) > target else -1
+        nxt = code + step
+        if not 0 <= nxt < N_CODES:
+            break
+        if (f(code) - target) * (f(nxt) - target) <= 0:
+            f(nxt)
+            break
+        code = nxt
+    best = min(seen, key=lambda c: abs(math.log(seen[c].f / target)))
+    return best, {(c, kmid): o for c, o in seen.items()}
+
+
+def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code: int = 3,
+                   code: int | None = None, jobs: int = 1) -> tuple[Params, Report]:
+    """Parameters of the loop at a corner from runs of its blocks, and what else was found.
+    scope "loop": the tuning curve of one band code, the pump at icp_code, the pfd and the
+    divider at N = 2 m. scope "full": the tuning of every band code (the codes of the locked
+    points for N = 16..24 across VCTRL, the rest at VREF), the pump at every ICP code."""
+    if scope not in ("loop", "full"):
+        raise ValueError(f"scope {scope!r}: loop or full")
+    r = Runner(corner, Path(work), jobs)
+    rep = Report()
+    f_ref = 250e6
+
+    # tuning, with the divider's run beside it
+    with ThreadPoolExecutor(1) as side:
+        divider = side.submit(divider_edges, r, m, m * f_ref)
+        if scope == "loop":
+            if code is None:
+                code, runs = find_code(r, 2 * m * f_ref, 3)
+            else:
+                runs = {}
+            runs.update(tuning(r, [code], []))
+            codes_full = [code]
+        else:
+            runs = tuning(r, [], list(range(N_CODES)))
+            kmid = VCO_FRACS.index(0.5)
+            fv = {c: runs[(c, kmid)].f for c in range(N_CODES)}
+            codes_full = sorted({min(fv, key=lambda c: abs(math.log(fv[c] / (2 * mm * f_ref))))
+                                 for mm in range(8, 13)})
+            runs.update(tuning(r, codes_full, []))
+        t_tspc, fb0 = divider.result()
+    vco_vctrl, vco_f = fill_table(r.vdd, runs)
+    rep.codes_full = codes_full
+    rep.codes_vref = sorted({c for c, _ in runs})
+
+    # pump
+    codes = list(range(N_ICP)) if scope == "full" else [icp_code]
+    cp = pump(r, codes)
+    rep.mismatch_pct = {c: mismatch_pct(r.vdd, *cp[c]) for c in codes}
+    cp_v = [x * r.vdd for x in CP_FRACS]
+    up_codes = [list(cp[c][0]) if c in cp else [] for c in range(N_ICP)] if scope == "full" else []
+    dn_codes = [list(cp[c][1]) if c in cp else [] for c in range(N_ICP)] if scope == "full" else []
+
+    # filter
+    r1, c1, c2 = filter_values(r)
+
+    p = Params(corner=corner, vdd=r.vdd, f_ref=f_ref, vco_vctrl=vco_vctrl, vco_f=vco_f,
+               icp_code=icp_code, cp_vctrl=cp_v, cp_up=list(cp[icp_code][0]),
+               cp_dn=list(cp[icp_code][1]), cp_up_codes=up_codes, cp_dn_codes=dn_codes,
+               r1=r1, c1=c1, c2=c2, source=f"blocks at {corner}, scope {scope}")
+
+    # locked point at N = 2 m, for the pfd and divider runs
+    lock_code, v_lock = p.locked_point(2 * m)
+    if scope == "loop":
+        lock_code = code
+        v_lock = p.vctrl_for(code, 2 * m * f_ref)
+    rep.spo_vctrl = v_lock
+
+    # divider, phase detector and pump: delays, reset pulse, charge beyond the pulses
+    pd = pfd_run(r, m, m * f_ref, fb0, t_tspc, v_lock, icp_code)
+    rep.pfd = pd
+    up, dn = p.pump(v_lock)
+    w_up, w_dn = pd.widths[0]
+    rep.q_switch = pd.charge[0] - (up * w_up - dn * w_dn)
+    p.t_reset, p.t_reset_skew = pd.t_reset, pd.t_reset_skew
+    p.t_pfd_up, p.t_pfd_dn = pd.t_up, pd.t_dn
+    p.q_switch = rep.q_switch
+
+    # dividers: FULL to HALF from the oscillator run nearest the locked point, HALF to FB
+    near = min((k for k in runs if k[0] == lock_code),
+               key=lambda k: abs(VCO_FRACS[k[1]] * r.vdd - v_lock))
+    rep.t_half = runs[near].t_half
+    rep.t_tspc = pd.t_tspc
+    p.t_div = rep.t_half + rep.t_tspc
+
+    rep.runs, rep.cpu_s, rep.sim_ns = r.runs, r.cpu_s, r.sim_ns
+    return p, rep
+
+
+def measure(corner: str, work=None, scope: str = "full", m: int = 12, icp_code: int = 3,
+            code: int | None = None, jobs: int = 1) -> Params:
+    """Params of a corner from block runs (see measure_blocks)."""
+    if work is None:
+        base = os.environ.get("SIGNOFF_DIR")
+        work = Path(base) / "blocks" if base else ROOT / "build" / "run" / f"model_blocks_{corner}"
+    return measure_blocks(corner, work, scope, m, icp_code, code, jobs)[0]

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------------------
+# test_model_blocks.py  Known answers of the block measurements' arithmetic
+# ------------------------------------------------------------------------------------------
+import math
+
+import pytest
+
+from model import blocks
+from model.blocks import Osc
+
+PARAMS = {"rscale": 1.15, "cscale": 0.9, "wire": 2.0, "cw_local": 1.5e-16, "cw_block": 2e-15}
+
+LPF = """* filter
+.subckt lpf VCTRL VSS
+R1 VCTRL VC1 {10k*rscale} m=1
+C1 VC1 VSS {10p*cscale} m=1
+C2 VCTRL VSS {0.5p*cscale} m=1
+CW1 VC1 VSS {cw_local*wire*cscale}
+.ends
+"""
+
+CORE = """.subckt hurdle_core VDD VSS VCTRL FULL
+xlpf VCTRL VSS lpf
+CW_VCTRL VCTRL VSS {cw_block*wire*cscale}
+CW_FULL FULL VSS {cw_block*wire*cscale}
+.ends hurdle_core
+"""
+
+
+def test_spice_values():
+    assert blocks.spice_value("{10k*rscale}", PARAMS) == pytest.approx(11.5e3)
+    assert blocks.spice_value("0.5p", {}) == pytest.approx(0.5e-12)
+    assert blocks.spice_value("{cw_block*wire*cscale + 2f}", PARAMS) == pytest.approx(5.6e-15)
+    assert blocks.spice_value("1meg", {}) == pytest.approx(1e6)
+    assert blocks.spice_value("{1.5e-3*2}", {}) == pytest.approx(3e-3)
+
+
+def test_filter_from_netlists():
+    r1, c1, c2 = blocks.filter_from_text(LPF, CORE, PARAMS)
+    assert r1 == pytest.approx(11.5e3)
+    assert c1 == pytest.approx(9e-12 + 1.5e-16 * 2 * 0.9)
+    assert c2 == pytest.approx(0.45e-12 + 2e-15 * 2 * 0.9)
+
+
+def test_filter_rejects_a_stray_element():
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_from_text(LPF.replace("C2 VCTRL VSS", "C2 VCTRL VDD"), CORE, PARAMS)
+
+
+def test_mismatch_over_the_window_only():
+    # 0.1 .. 0.9 VDD in 0.05 steps; 30 % apart at 0.1 VDD (outside), 4 % at 0.8 VDD (inside)
+    up = [50e-6] * 17
+    dn = [50e-6] * 17
+    dn[0] = 65e-6
+    dn[14] = 52e-6
+    assert blocks.mismatch_pct(0.7, up, dn) == pytest.approx(100 * 2 / 51)
+
+
+def test_tuning_table_filled_by_band_steps_and_shapes():
+    vdd, step, kf = 0.7, 1.09, 0.4
+
+    def law(c, v):
+        return 8e9 / step ** c * math.exp(kf * (v - vdd / 2))
+
+    runs = {}
+    kmid = blocks.VCO_FRACS.index(0.5)
+    for c in (2, 5, 9):
+        runs[(c, kmid)] = Osc(law(c, vdd / 2), 0.0)
+    for k, frac in enumerate(blocks.VCO_FRACS):
+        runs[(5, k)] = Osc(law(5, frac * vdd), 0.0)
+    vctrl, table = blocks.fill_table(vdd, runs)
+    assert vctrl == pytest.approx([x * vdd for x in blocks.VCO_FRACS])
+    for c in (0, 3, 5, 12, 15):
+        assert table[c] == pytest.approx([law(c, v) for v in vctrl], rel=1e-12)
