@@ -13,8 +13,8 @@ module lock_detect (
   input  logic [1:0] windows,         // good windows for lock: 2 (windows + 1)
   output logic       lock,            // pulse: lock reached
   output logic       loss,            // pulse: loss of lock while locked
-  output logic       lead,            // last window: UPMON seen more often (output slow)
-  output logic       lag              // last window: DNMON seen more often (output fast)
+  output logic       lead,            // this attempt: UPMON seen more often (output slow)
+  output logic       lag              // this attempt: DNMON seen more often (output fast)
 );
 
   localparam int W = 32;              // reference cycles a window; FB count W when locked
@@ -23,7 +23,7 @@ module lock_detect (
   logic [8:0] start_count;
   logic       seen;                   // UPMON, DNMON or SLIP in this window
   logic [3:0] good;                   // consecutive good windows
-  logic [5:0] ups, dns;               // strobe samples high in this window
+  logic [8:0] ups, dns;               // strobe samples high in this attempt
 
   logic [8:0] window;
   logic       exact, off2;
@@ -61,8 +61,10 @@ module lock_detect (
         lag         <= 1'b0;
       end else begin
         // strobe samples and SLIP through the window
-        if (up && ups != '1) ups <= ups + 6'd1;
-        if (dn && dns != '1) dns <= dns + 6'd1;
+        if (up && ups != '1) ups <= ups + 9'd1;
+        if (dn && dns != '1) dns <= dns + 9'd1;
+        lead <= (ups > dns);
+        lag  <= (dns > ups);
         if (up || dn || slip_change)
           seen <= 1'b1;
 
@@ -74,10 +76,6 @@ module lock_detect (
         if (timer == 5'(W - 1)) begin
           start_count <= fb_count;
           seen        <= 1'b0;
-          ups         <= '0;
-          dns         <= '0;
-          lead        <= (ups > dns);
-          lag         <= (dns > ups);
 
           if (locked) begin
             if (off2)

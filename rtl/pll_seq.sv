@@ -246,24 +246,22 @@ module pll_seq (
         pending <= 1'b0;
       end
 
-      // entering BYPASS: band 8, the search's start
+      // entering BYPASS: the override's band, else band 8 (the search's start)
       if (state_n == BYPASS && (state != BYPASS || pending)) begin
         band_load <= 1'b1;
-        band_code <= 4'd8;
+        band_code <= override ? ovr_code : 4'd8;
+        widen     <= override;
         band_ok   <= 1'b0;
         if (state != BYPASS) timer <= '0;
         else if (pending)    timer <= '0;
       end
 
-      // leaving BYPASS: search, or the override's band
+      // leaving BYPASS: search, or acquire on the override's band
       if (state == BYPASS && state_n == SEARCH)
         search_start <= 1'b1;
       if (state == BYPASS && state_n == ACQUIRE) begin
-        band_load <= 1'b1;
-        band_code <= ovr_code;
-        band_ok   <= 1'b1;
-        widen     <= 1'b1;
-        retries   <= '0;
+        band_ok <= 1'b1;
+        retries <= '0;
       end
 
       if (state == SEARCH && search_done) begin

@@ -33,7 +33,7 @@ module watchdog (
     if (!ref_rst_n) begin
       cycle8     <= '0;
       count_then <= '0;
-      thermo     <= 3'b000;           // at reset: band 8, M = 8, FB under 370 MHz at every corner
+      thermo     <= 3'b111;           // widest until the first count
       widen_left <= '0;
     end else begin
       cycle8 <= cycle8 + 3'd1;
@@ -61,7 +61,7 @@ module watchdog (
   logic [2:0] thermo_fb;
   logic       arm_fb, hold_fb, ack_fb, ack_seen;
 
-  sync2 #(.WIDTH(6), .INIT(6'b000100)) u_levels (
+  sync2 #(.WIDTH(6), .INIT(6'b111100)) u_levels (
     .clk(fb), .rst_n(fb_rst_n),
     .d({thermo, arm, hold_ready, ack_toggle}),
     .q({thermo_fb, arm_fb, hold_fb, ack_fb})

@@ -3,25 +3,45 @@
 # ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import dataclasses
+
 import cocotb
-from cocotb.triggers import Timer
 
 from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, FLAGS, F_ADDR, F_BUSY, F_FAIL,
-                     F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED, MODE, MULT, PUMP,
-                     RESET, SEARCH, STATE_NAMES, STATUS, T_REF, Apb, Plant, Synthetic, level,
-                     now, until)
+                     F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED, MODE, MULT, PUMP, SEARCH,
+                     STATUS, T_REF, Apb, Plant, Synthetic, level, now, until)
 from model.params import Params
-
-LOCK_LIMIT = 4e-6            # cold start to the lock flag
+from scenarios import LOCK_LIMIT, WATCHDOG_LIMIT, check, cold_start, lose_reference, start
 
 
 def nominal() -> Params:
     return Params.nominal("tt")
 
 
-def check(plant: Plant) -> None:
-    """Monitors that hold in every case."""
-    assert not plant.violations, "; ".join(plant.violations[:5])
+def scaled(factor: float) -> Params:
+    """Every band's frequency times factor: a slower or faster corner, or an unreachable one."""
+    p = nominal()
+    return dataclasses.replace(p, vco_f=[[f * factor for f in row] for row in p.vco_f])
+
+
+async def locked_loop(dut, m: int = 12, seed: int = 1, params: Params | None = None):
+    params = params or nominal()
+    plant, apb, lock_us = await cold_start(dut, params, m, seed)
+    assert lock_us <= LOCK_LIMIT * 1e6, f"lock in {lock_us:.3f} us"
+    return plant, apb
+
+
+async def synthetic_loop(dut, phase: float, m: int = 12, code: int = 3, period_of=None):
+    """FB at REF's rate and a set phase from REF (or at period_of(div, code)), an ideal pfd;
+    the band is overridden so that no search runs."""
+    syn = Synthetic(period_of or (lambda div, code: T_REF), phase=phase)
+    plant = Plant(dut, nominal(), seed=2, synthetic=syn)
+    apb = Apb(dut)
+    await plant.reset()
+    if m != 12:
+        assert await apb.write(MULT, m) == 0
+    assert await apb.write(BAND, 0x10 | code) == 0
+    return plant, apb, syn
 
 
 # ------------------------------------------------------------------------------------------
@@ -34,35 +54,515 @@ async def reset_known(dut):
     await plant.reset(hold=30e-9)
     for name in CONTROLS:
         level(getattr(dut, name))
-    await until(now() + 200e-9)
+    await until(now() + 300e-9)
     for name in CONTROLS:
         level(getattr(dut, name))
     check(plant)
 
 
 # ------------------------------------------------------------------------------------------
-# Cold start at every N
+# Cold start at every N; DR-14: coincident edges resolved at random, several seeds
 # ------------------------------------------------------------------------------------------
-async def cold_start(dut, m: int, seed: int = 1) -> Plant:
+async def cold(dut, m: int, seed: int = 1) -> None:
     p = nominal()
-    plant = Plant(dut, p, seed=seed)
-    apb = Apb(dut)
-    await plant.reset()
-    if m != 12:
-        assert await apb.write(MULT, m) == 0
-    t = await plant.wait_for(lambda: plant.lock_times, LOCK_LIMIT + 0.5e-6)
-    assert t is not None, f"no lock at N = {2 * m} in {(now() - plant.t_release) * 1e6:.2f} us"
-    lock_us = (plant.lock_times[0] - plant.t_release) * 1e6
-    dut._log.info(f"N = {2 * m}: lock in {lock_us:.3f} us, code {plant.controls['code']}")
-    assert lock_us <= LOCK_LIMIT * 1e6
-    want, _ = p.locked_point(2 * m)
-    assert abs(plant.controls["code"] - want) <= 1, f"code {plant.controls['code']}, want {want}"
+    plant, apb = await locked_loop(dut, m, seed, p)
+    chosen = plant.controls["code"]
+    target = 2 * m * p.f_ref
+    err = [abs(p.f_vco(c, p.vref) / target - 1) for c in range(16)]
+    pair = [c for c in range(15) if p.f_vco(c, p.vref) >= target > p.f_vco(c + 1, p.vref)]
+    assert pair and chosen in (pair[0], pair[0] + 1), f"code {chosen} does not bracket"
+    other = pair[0] + 1 if chosen == pair[0] else pair[0]
+    assert err[chosen] <= err[other] + 1 / (8 * m), f"code {chosen} the farther of the pair"
+    assert plant.controls["div"] == m - 8
+    flags = (await apb.read(FLAGS))[0]
+    assert not flags & (F_TIMEOUT | F_FAIL | F_LOSS | F_LOST), f"flags {flags:#x}"
+    # lock holds, with no false alarm of any kind
+    await until(now() + 1e-6)
+    assert plant.controls["lock"] == 1 and not plant.unlock_times, "lock lost on a clean loop"
     assert not plant.lost_times, "LOSTREF on a live reference"
-    assert plant.controls["selfull"] == 1
     check(plant)
-    return plant
+
+
+@cocotb.test()
+async def cold_start_n16(dut):
+    await cold(dut, 8)
+
+
+@cocotb.test()
+async def cold_start_n18(dut):
+    await cold(dut, 9)
+
+
+@cocotb.test()
+async def cold_start_n20(dut):
+    await cold(dut, 10)
+
+
+@cocotb.test()
+async def cold_start_n22(dut):
+    await cold(dut, 11)
 
 
 @cocotb.test()
 async def cold_start_n24(dut):
-    await cold_start(dut, 12)
+    await cold(dut, 12)
+
+
+# Locked FB edges lie within a few ps of REF's and each is resolved at random: every seed
+# locks at its first acquisition and holds lock.
+@cocotb.test()
+async def dr14_random_edges_seed11(dut):
+    await cold(dut, 12, 11)
+
+
+@cocotb.test()
+async def dr14_random_edges_seed12(dut):
+    await cold(dut, 12, 12)
+
+
+@cocotb.test()
+async def dr14_random_edges_seed13(dut):
+    await cold(dut, 12, 13)
+
+
+# ------------------------------------------------------------------------------------------
+# Loss and return of lock
+# ------------------------------------------------------------------------------------------
+@cocotb.test()
+async def lock_loss_and_return(dut):
+    """The reference's phase steps 3 ns over two edges (no gap between its edges reaches a
+    period, so the reference stays live): lock drops, the loop searches and locks again."""
+    plant, apb = await locked_loop(dut)
+    plant.ref.step(1.5e-9)
+    await until(plant.ref.t_next + 0.1e-9)
+    plant.ref.step(1.5e-9)
+    t = await plant.wait_for(lambda: plant.unlock_times, 300e-9)
+    assert t is not None, "loss of lock not declared"
+    await until(now() + 50e-9)
+    assert (await apb.read(FLAGS))[0] & F_LOSS
+    t0 = now()
+    t = await plant.wait_for(lambda: plant.lock_times[-1] > t0, LOCK_LIMIT + 1e-6)
+    assert t is not None, "no relock"
+    assert not plant.lost_times
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# Lost and returned reference in each state (DR-4, DR-13; second review, case 2)
+# ------------------------------------------------------------------------------------------
+async def lost(dut, state: int, stuck: int) -> None:
+    plant, periods = await lose_reference(dut, nominal(), 12, state, stuck, seed=3 + stuck)
+    assert periods <= WATCHDOG_LIMIT, f"LOSTREF after {periods:.2f} periods"
+    check(plant)
+
+
+@cocotb.test()
+async def ref_stuck_high_bypass(dut):
+    await lost(dut, BYPASS, 1)
+
+
+@cocotb.test()
+async def ref_stuck_low_bypass(dut):
+    await lost(dut, BYPASS, 0)
+
+
+@cocotb.test()
+async def ref_stuck_high_search(dut):
+    await lost(dut, SEARCH, 1)
+
+
+@cocotb.test()
+async def ref_stuck_low_search(dut):
+    await lost(dut, SEARCH, 0)
+
+
+@cocotb.test()
+async def ref_stuck_high_acquire(dut):
+    await lost(dut, ACQUIRE, 1)
+
+
+@cocotb.test()
+async def ref_stuck_low_acquire(dut):
+    await lost(dut, ACQUIRE, 0)
+
+
+@cocotb.test()
+async def ref_stuck_high_locked(dut):
+    await lost(dut, LOCKED, 1)
+
+
+@cocotb.test()
+async def ref_stuck_low_locked(dut):
+    await lost(dut, LOCKED, 0)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-3: SEARCH holds PRESET, FREEZE, PFDRST (monitored in every case); ACQUIRE times out
+# ------------------------------------------------------------------------------------------
+# The model's VCTRL is not bounded by the rails, so its loop reaches every band: the time-out
+# is driven by a synthetic FB 2 % slow on band 5 and at REF's rate on band 4.
+def band_rate(div: int, code: int) -> float:
+    return T_REF * (1.02 if code >= 5 else 0.98 if code <= 3 else 1.0)
+
+
+@cocotb.test()
+async def dr3_acquire_timeout_steps(dut):
+    """A band that cannot lock: ACQUIRE times out after 1.5 us, steps one band faster (the
+    strobe sees UPMON) and locks there."""
+    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=5, period_of=band_rate)
+    t = await plant.wait_for(lambda: plant.state() == ACQUIRE, 1e-6)
+    assert t is not None
+    t_acq = now()
+    t = await plant.wait_for(lambda: plant.controls["code"] != 5, 2e-6)
+    assert t is not None, "no time-out"
+    assert plant.controls["code"] == 4, f"stepped to code {plant.controls['code']}"
+    assert t - t_acq >= 1.5e-6, "stepped before the time-out"
+    # FB on the new band takes a phase 0.5 ns behind REF, as the loop would pull it
+    nxt = plant.ref.ideal if plant.ref.rising else plant.ref.ideal + T_REF / 2
+    syn.retime(nxt + T_REF + 0.5e-9)
+    t = await plant.wait_for(lambda: plant.lock_times, 1.5e-6)
+    assert t is not None, "no lock after the time-out's step"
+    assert (await apb.read(FLAGS))[0] & F_TIMEOUT
+    check(plant)
+
+
+@cocotb.test()
+async def dr3_acquire_gives_up(dut):
+    """No band locks: three time-outs, then a flag and BYPASS, never a hang."""
+    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=5,
+                                           period_of=lambda div, code: T_REF * 1.03)
+    t = await plant.wait_for(lambda: int(dut.u_seq.parked.value) == 1, 7e-6)
+    assert t is not None, "never gave up"
+    assert plant.state() == BYPASS and not plant.lock_times
+    await until(now() + 50e-9)
+    flags = (await apb.read(FLAGS))[0]
+    assert flags & F_TIMEOUT and flags & F_FAIL, f"flags {flags:#x}"
+    assert (await apb.state()) == BYPASS
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-5: M outside 8..12 rejected; M and band changes served through BYPASS
+# ------------------------------------------------------------------------------------------
+@cocotb.test()
+async def dr5_mult_rejected(dut):
+    plant, apb = await locked_loop(dut)
+    for m in (7, 13, 15):
+        assert await apb.write(MULT, m) == 1, f"M = {m} not refused"
+        assert (await apb.read(MULT))[0] == 12, f"M = {m} changed MULT"
+        assert (await apb.read(FLAGS))[0] & F_MULT
+        assert await apb.write(FLAGS, F_MULT) == 0
+    await until(now() + 300e-9)
+    assert plant.controls["lock"] == 1 and not plant.unlock_times
+    assert plant.controls["div"] == 4 and plant.bt_changes_on_full == 0
+    check(plant)
+
+
+@cocotb.test()
+async def dr5_override_while_locked(dut):
+    """A band override written while locked never lands under the running FULL clock."""
+    p = nominal()
+    plant, apb = await locked_loop(dut, params=p)
+    want, _ = p.locked_point(24)
+    t0 = now()
+    assert await apb.write(BAND, 0x10 | want) == 0
+    t = await plant.wait_for(lambda: plant.lock_times[-1] > t0, LOCK_LIMIT)
+    assert t is not None, "no relock on the override"
+    assert any(s == BYPASS for ts, s in plant.states if ts > t0), "not served through BYPASS"
+    assert not any(s == SEARCH for ts, s in plant.states if ts > t0), "searched on an override"
+    assert plant.bt_changes_on_full == 0, "band changed under FULL"
+    assert plant.controls["code"] == want
+    check(plant)
+
+
+@cocotb.test()
+async def dr5_mult_change_while_locked(dut):
+    p = nominal()
+    plant, apb = await locked_loop(dut, params=p)
+    t0 = now()
+    assert await apb.write(MULT, 10) == 0
+    t = await plant.wait_for(lambda: plant.lock_times[-1] > t0, LOCK_LIMIT + 0.5e-6)
+    assert t is not None, "no relock at N = 20"
+    assert plant.controls["div"] == 2
+    assert plant.controls["code"] == p.locked_point(20)[0]
+    assert any(s == BYPASS for ts, s in plant.states if ts > t0)
+    assert plant.bt_changes_on_full == 0
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-9: a slipping divider gives no lock
+# ------------------------------------------------------------------------------------------
+@cocotb.test()
+async def dr9_slip_no_lock(dut):
+    """SLIP toggles at every count: the search repeats its step, gives up with a flag and
+    parks in BYPASS; an override then times out without lock. Never a lock, never a hang."""
+    p = dataclasses.replace(nominal(), div_offset=0.2)
+    plant, apb = await start(dut, p, 12, seed=6)
+    t = await plant.wait_for(lambda: plant.state() == BYPASS and now() - plant.t_release > 1e-6,
+                             4e-6)
+    assert t is not None
+    assert (await apb.read(FLAGS))[0] & F_FAIL, "search did not flag the slipping divider"
+    want, _ = p.locked_point(24)
+    assert await apb.write(BAND, 0x10 | want) == 0
+    await until(now() + 6e-6)
+    assert not plant.lock_times, "locked while SLIP toggled"
+    assert (await apb.read(FLAGS))[0] & F_TIMEOUT
+    assert (await apb.state()) == BYPASS, "not parked after the time-outs"
+    check(plant)
+
+
+@cocotb.test()
+async def dr9_slip_in_lock(dut):
+    """One SLIP toggle while locked drops lock."""
+    plant, apb, syn = await synthetic_loop(dut, phase=0.3e-9)
+    t = await plant.wait_for(lambda: plant.lock_times, 2e-6)
+    assert t is not None, "synthetic loop did not lock"
+    await until(now() + 200e-9)
+    syn.toggle_slip(now() + 1e-9)
+    t = await plant.wait_for(lambda: plant.unlock_times, 100e-9)
+    assert t is not None, "SLIP in lock not seen"
+    await until(now() + 50e-9)
+    assert (await apb.read(FLAGS))[0] & F_LOSS
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-12: FB one HALF cycle wide, REF leading and lagging
+# ------------------------------------------------------------------------------------------
+async def phase_case(dut, lead: float) -> None:
+    """REF leads FB by a fixed lead (lags when negative), within half a period: lock."""
+    plant, apb, syn = await synthetic_loop(dut, phase=lead)
+    t = await plant.wait_for(lambda: plant.state() == ACQUIRE, 1e-6)
+    assert t is not None
+    t = await plant.wait_for(lambda: plant.lock_times, 1.4e-6)
+    assert t is not None, f"no lock with REF {lead * 1e9:+.2f} ns ahead"
+    check(plant)
+
+
+async def drift_case(dut, slow: bool) -> None:
+    """FB 0.5 % slow (REF's lead grows 20 ps a cycle) or fast (its lag grows): every window
+    counts W or one less, so only UPMON or DNMON at the strobe refuses lock; the time-out
+    steps the band towards the side the strobe saw."""
+    eps = 1 / 200 if slow else -1 / 200
+    plant, apb, syn = await synthetic_loop(dut, phase=0.3e-9 if slow else -0.3e-9,
+                                           period_of=lambda div, code: T_REF * (1 + eps))
+    t = await plant.wait_for(lambda: plant.state() == ACQUIRE, 1e-6)
+    assert t is not None
+    t = await plant.wait_for(lambda: plant.lock_times or plant.controls["code"] != 3, 1.7e-6)
+    assert not plant.lock_times, f"locked with FB {'slow' if slow else 'fast'}"
+    assert t is not None, "time-out did not step the band"
+    step = plant.controls["code"] - 3
+    assert step == (-1 if slow else 1), f"band stepped {step:+d}"
+    check(plant)
+
+
+@cocotb.test()
+async def dr12_ref_leading_locks(dut):
+    await phase_case(dut, 1.2e-9)
+
+
+@cocotb.test()
+async def dr12_ref_lagging_locks(dut):
+    await phase_case(dut, -1.2e-9)
+
+
+@cocotb.test()
+async def dr12_ref_leading_refused(dut):
+    await drift_case(dut, slow=True)
+
+
+@cocotb.test()
+async def dr12_ref_lagging_refused(dut):
+    await drift_case(dut, slow=False)
+
+
+# ------------------------------------------------------------------------------------------
+# Second review, case 1: an output off by less than one count a window is caught
+# ------------------------------------------------------------------------------------------
+@cocotb.test()
+async def review2_case1_slow_output(dut):
+    plant, apb, syn = await synthetic_loop(dut, phase=0.2e-9)
+    t = await plant.wait_for(lambda: plant.lock_times, 2e-6)
+    assert t is not None, "synthetic loop did not lock"
+    await until(now() + 100e-9)
+    syn.scale = 1 + 1 / 128          # half a count slow a 32-cycle window
+    t0 = now()
+    t = await plant.wait_for(lambda: plant.unlock_times, 600e-9)
+    assert t is not None, "a slow output was not caught"
+    # the phase reaches half a period after 2 ns / 31 ps = 59 cycles
+    assert t - t0 < 400e-9, f"caught after {(t - t0) * 1e9:.0f} ns"
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# Second review, case 2: acknowledging a dead reference never releases the pump
+# ------------------------------------------------------------------------------------------
+@cocotb.test()
+async def review2_case2_ack_dead_ref(dut):
+    plant, apb = await locked_loop(dut)
+    plant.ref.stick(now(), 0)
+    t = await plant.wait_for(lambda: plant.lost_times, 100e-9)
+    assert t is not None
+    for _ in range(3):
+        assert await apb.write(CMD, 2) == 0
+        await until(now() + 150e-9)
+        assert plant.controls["lostref"] == 1 and plant.controls["freeze"] == 1
+        assert plant.controls["selhalf"] == 1
+    assert not (await apb.read(STATUS))[0] & 4, "HOLD reported on a dead reference"
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# Second review, case 3, and DR-13: catches, not a sampled level, at every FB rate
+# ------------------------------------------------------------------------------------------
+async def fb_rate(dut, f_fb: float, timed: bool = True) -> None:
+    """FB at a fixed rate while pll_seq stays in BYPASS: no false alarm on a live reference,
+    then REF sticks and LOSTREF comes within 4 periods."""
+    syn = Synthetic(lambda div, code: 1 / f_fb, width=min(333e-12, 0.4 / f_fb), phase=0.77e-9)
+    plant = Plant(dut, nominal(), seed=7, synthetic=syn)
+    apb = Apb(dut)
+    await plant.reset()
+    assert await apb.write(MODE, 0x11) == 0
+    await until(now() + 1.5e-6)
+    assert not plant.lost_times, f"false alarm at FB {f_fb / 1e6:.0f} MHz"
+    for stuck in (1, 0):
+        n = len(plant.lost_times)
+        plant.ref.stick(now(), stuck)
+        t = await plant.wait_for(lambda: len(plant.lost_times) > n, 300e-9, step=0.1e-9)
+        assert t is not None, f"no LOSTREF at FB {f_fb / 1e6:.0f} MHz"
+        periods = plant.watchdog_periods()
+        dut._log.info(f"FB {f_fb / 1e6:.0f} MHz, stuck {stuck}: {periods:.2f} periods")
+        if timed:
+            assert periods <= WATCHDOG_LIMIT, f"{periods:.2f} periods"
+        # back to a live reference and a clear flag
+        plant.ref.resume(now() + 20e-9)
+        t = await plant.wait_for(lambda: plant.state() == HOLD, 300e-9)
+        assert t is not None
+        await until(now() + 100e-9)
+        assert await apb.write(CMD, 2) == 0
+        t = await plant.wait_for(lambda: not plant.controls["lostref"], 200e-9)
+        assert t is not None
+        n = len(plant.lost_times)
+        await until(now() + 1e-6)
+        assert len(plant.lost_times) == n, "false alarm after the return"
+    check(plant)
+
+
+@cocotb.test()
+async def review2_case3_fb_at_half_ref(dut):
+    """FB at exactly half REF's rate, where a sampled REF/2 level never moves: no false
+    alarm (the watchdog's delay is not judged at a rate the search never runs)."""
+    await fb_rate(dut, 125e6, timed=False)
+
+
+@cocotb.test()
+async def dr13_fb_207mhz(dut):
+    """Slowest FB of the search: band 8 at M = 8 with the slowest corner's oscillator."""
+    await fb_rate(dut, 207e6)
+
+
+@cocotb.test()
+async def dr13_fb_250mhz_coincident(dut):
+    await fb_rate(dut, 250e6)
+
+
+@cocotb.test()
+async def dr13_fb_500mhz(dut):
+    await fb_rate(dut, 500e6)
+
+
+@cocotb.test()
+async def dr13_fb_800mhz(dut):
+    """Fastest FB: band 0 at M = 8 at the fastest corner (DR-11)."""
+    await fb_rate(dut, 800e6)
+
+
+@cocotb.test()
+async def dr13_search_slow_corner(dut):
+    """The oscillator 0.82 times typical (band 0 near 6.5 GHz): REF lost in SEARCH."""
+    plant, periods = await lose_reference(dut, scaled(0.82), 12, SEARCH, 0, seed=8, ret=False)
+    assert periods <= WATCHDOG_LIMIT, f"{periods:.2f} periods"
+    check(plant)
+
+
+@cocotb.test()
+async def dr13_search_fast_corner(dut):
+    """The oscillator 1.25 times typical: REF lost in SEARCH at M = 8."""
+    plant, periods = await lose_reference(dut, scaled(1.25), 8, SEARCH, 1, seed=9, ret=False)
+    assert periods <= WATCHDOG_LIMIT, f"{periods:.2f} periods"
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# Calibration that cannot succeed
+# ------------------------------------------------------------------------------------------
+async def unreachable(dut, factor: float) -> None:
+    plant, apb = await start(dut, scaled(factor), 12, seed=10)
+    for attempt in range(2):
+        t0 = now()
+        t = await plant.wait_for(lambda: (now() - t0 > 0.5e-6) and plant.state() == BYPASS
+                                 and (int(dut.u_seq.parked.value) == 1), 3e-6)
+        assert t is not None, "search neither failed nor parked"
+        await until(now() + 50e-9)
+        assert (await apb.read(FLAGS))[0] & F_FAIL
+        assert await apb.write(FLAGS, F_FAIL) == 0
+        assert not plant.lock_times
+        # a restart searches again
+        assert await apb.write(CMD, 1) == 0
+    check(plant)
+
+
+@cocotb.test()
+async def calfail_too_slow(dut):
+    await unreachable(dut, 0.55)
+
+
+@cocotb.test()
+async def calfail_too_fast(dut):
+    await unreachable(dut, 3.0)
+
+
+# ------------------------------------------------------------------------------------------
+# Registers
+# ------------------------------------------------------------------------------------------
+@cocotb.test()
+async def reg_errors(dut):
+    plant, apb = await start(dut, nominal(), 12, seed=12)
+    assert (await apb.read(MULT))[0] == 12
+    assert (await apb.read(BAND))[0] == 0
+    assert (await apb.read(PUMP))[0] == 3
+    assert (await apb.read(MODE))[0] == 0x10
+
+    # unknown address, read-only register
+    assert (await apb.read(0x40))[1] == 1
+    assert await apb.write(0x40, 1) == 1
+    assert await apb.write(STATUS, 0) == 1
+    assert (await apb.read(FLAGS))[0] & F_ADDR
+
+    # M outside 8..12
+    for m in (0, 7, 13, 15, 0x1C):
+        assert await apb.write(MULT, m) == 1
+    assert (await apb.read(MULT))[0] == 12
+    assert (await apb.read(FLAGS))[0] & F_MULT
+
+    # flags clear by writing ones
+    assert await apb.write(FLAGS, F_ADDR | F_MULT) == 0
+    assert (await apb.read(FLAGS))[0] & (F_ADDR | F_MULT) == 0
+
+    # settings reach the core
+    assert await apb.write(PUMP, 5) == 0
+    t = await plant.wait_for(lambda: plant.controls["icp"] == 5, 100e-9)
+    assert t is not None, "ICP not applied"
+
+    # with the reference dead a request stays open; a second write is refused
+    plant.ref.stick(now(), 1)
+    await until(now() + 50e-9)
+    assert await apb.write(PUMP, 6) == 0
+    await until(now() + 100e-9)
+    assert (await apb.read(STATUS))[0] & 8, "request not open"
+    assert await apb.write(PUMP, 7) == 1
+    assert (await apb.read(FLAGS))[0] & F_BUSY
+    assert (await apb.read(PUMP))[0] == 6
+    assert (await apb.read(FLAGS))[0] & F_LOST
+    check(plant)

@@ -188,6 +188,7 @@ class Plant:
         self.lost_clear_times: list[float] = []
         self.bt_changes_on_full = 0
         self.states: list[tuple[float, int]] = []
+        self.selects: list[tuple[float, str]] = []
         self.task = None
         self._fb_last_delay = fb_delay[0]
         self.stop = False
@@ -305,9 +306,14 @@ class Plant:
             self.lost_times.append(t)
         if old.get("lostref") and not c["lostref"]:
             self.lost_clear_times.append(t)
+        sel = "ref" if c["selref"] else "full" if c["selfull"] else "half" if c["selhalf"] else "-"
+        if not self.selects or self.selects[-1][1] != sel:
+            self.selects.append((t, sel))
         state = int(self.dut.u_seq.state.value)
         if not self.states or self.states[-1][1] != state:
             self.states.append((t, state))
+            self.dut._log.info(f"{STATE_NAMES[state]:8s} code {c['code']:2d} div {c['div']} "
+                               f"lock {c['lock']} lostref {c['lostref']}")
         if state == SEARCH and not (c["preset"] and c["freeze"] and c["pfdrst"]):
             self.violations.append(f"{t * 1e9:.3f} ns: SEARCH without PRESET, FREEZE, PFDRST")
         self.controls = c
@@ -347,13 +353,14 @@ class Plant:
 # Synthetic plant: FB of a set period and phase, an ideal pfd
 # ------------------------------------------------------------------------------------------
 class Synthetic:
-    """FB pulses one HALF cycle wide (width) at a period that the case sets (or that follows
-    DIV as period_of(div)), an ideal pfd (UP on REF, DN on FB, both cleared t_reset after
+    """FB pulses one HALF cycle wide (width) at a period that the case sets as
+    period_of(div, code), an ideal pfd (UP on REF, DN on FB, both cleared t_reset after
     they meet, held clear by PFDRST) and SLIP toggled on demand."""
 
     def __init__(self, period_of, width: float = 333e-12, t_reset: float = 40.6e-12,
                  phase: float = 0.0):
         self.period_of = period_of
+        self.scale = 1.0                  # FB period multiplier, set by the case
         self.width, self.t_reset = width, t_reset
         self.phase = phase                # FB rising edge minus the REF grid, s
         self.t = 0.0
@@ -362,13 +369,15 @@ class Synthetic:
         self.up = self.dn = self.fb = self.slip = 0
         self.pfdrst = 1
         self.div = 0
+        self.code = 8
         self.next_fb = math.inf
         self.slip_times: list[float] = []
+        self.last_ref = -1.0
 
     def attach(self, plant: Plant, c: dict) -> None:
         self.plant = plant
         self.t = now()
-        self.div, self.pfdrst = c["div"], c["pfdrst"]
+        self.div, self.code, self.pfdrst = c["div"], c["code"], c["pfdrst"]
         self.next_fb = self.t + 1e-9 + T_REF + self.phase
 
     def retime(self, t_edge: float) -> None:
@@ -382,14 +391,21 @@ class Synthetic:
         self._advance(t)
         if "m" in inputs:
             self.div = inputs["m"] - 8
+        if "code" in inputs:
+            self.code = inputs["code"]
         if "pfdrst" in inputs:
             self.pfdrst = inputs["pfdrst"]
             if self.pfdrst:
                 self._out(t, "upmon", 0)
                 self._out(t, "dnmon", 0)
+            elif t - self.last_ref < 1e-12 and self.next_fb - t < T_REF / 2:
+                # released by the REF edge of this instant, whose FB edge follows within
+                # half a period: the pfd pairs the two, as a loop near lock would
+                self._out(t, "upmon", 1)
 
     def ref_edge(self, t: float) -> None:
         self._advance(t)
+        self.last_ref = t
         if not self.pfdrst and not self.up:
             self._out(t, "upmon", 1)
             if self.dn:
@@ -427,7 +443,7 @@ class Synthetic:
                 self._out(tf, "dnmon", 1)
                 if self.up:
                     self._clear(tf)
-            self.next_fb = tf + self.period_of(self.div)
+            self.next_fb = tf + self.period_of(self.div, self.code) * self.scale
         self.t = max(self.t, t)
 
     def run_until(self, t: float):

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------------------
+# scenarios.py  Cold start and lost reference, shared by both case lists
+# ------------------------------------------------------------------------------------------
+from __future__ import annotations
+
+from harness import (ACQUIRE, BYPASS, CMD, HOLD, LOCKED, MULT, SEARCH, STATE_NAMES, STATUS,
+                     T_REF, Apb, Plant, now, until)
+
+LOCK_LIMIT     = 4e-6        # cold start to the lock flag
+WATCHDOG_LIMIT = 4.0         # reference periods, first missing edge to LOSTREF
+
+# when in each state the reference is lost, after the state is entered
+LOSS_DELAY = {BYPASS: 60e-9, SEARCH: 250e-9, ACQUIRE: 200e-9, LOCKED: 100e-9}
+
+
+def check(plant: Plant) -> None:
+    """Monitors that hold in every case."""
+    assert not plant.violations, "; ".join(plant.violations[:5])
+
+
+async def start(dut, params, m: int, seed: int = 1, **kw) -> tuple[Plant, Apb]:
+    """Reset released with REF and the model running; M written unless it is 12."""
+    plant = Plant(dut, params, seed=seed, **kw)
+    apb = Apb(dut)
+    await plant.reset()
+    if m != 12:
+        assert await apb.write(MULT, m) == 0, "MULT write refused"
+    return plant, apb
+
+
+async def cold_start(dut, params, m: int, seed: int = 1) -> tuple[Plant, Apb, float]:
+    """Cold start to the lock flag: microseconds from reset's release."""
+    plant, apb = await start(dut, params, m, seed)
+    t = await plant.wait_for(lambda: plant.lock_times, LOCK_LIMIT + 1e-6)
+    assert t is not None, f"no lock at N = {2 * m} in {(now() - plant.t_release) * 1e6:.2f} us"
+    lock_us = (plant.lock_times[0] - plant.t_release) * 1e6
+    dut._log.info(f"N = {2 * m}: lock in {lock_us:.3f} us, code {plant.controls['code']}")
+    return plant, apb, lock_us
+
+
+async def lose_reference(dut, params, m: int, state: int, stuck: int, seed: int = 1,
+                         ret: bool = True) -> tuple[Plant, float]:
+    """REF sticks high or low in a state; returns the plant and the watchdog's delay in
+    reference periods. With ret, REF comes back, the lost reference is acknowledged and
+    the loop relocks."""
+    plant, apb = await start(dut, params, m, seed)
+    t_served = now()
+    if m != 12:
+        # the write's request restarts BYPASS once pll_seq takes it
+        t_end = now() + 1e-6
+        while now() < t_end and (await apb.read(STATUS))[0] & 8:
+            pass
+        t_served = now()
+    if state == LOCKED:
+        t = await plant.wait_for(lambda: plant.lock_times, LOCK_LIMIT + 1e-6)
+        t_entry = t
+    else:
+        t = await plant.wait_for(lambda: plant.state() == state, 3e-6)
+        t_entry = max([ts for ts, s in plant.states if s == state] + [0.0])
+        if state == BYPASS:
+            t_entry = max(t_entry, t_served)
+    assert t is not None, f"{STATE_NAMES[state]} never reached"
+    await until(max(now(), t_entry + LOSS_DELAY[state]))
+    assert plant.state() == state, f"left {STATE_NAMES[state]} before the loss"
+
+    plant.ref.stick(now(), stuck)
+    t = await plant.wait_for(lambda: plant.lost_times, 200e-9, step=0.1e-9)
+    assert t is not None, f"no LOSTREF in 200 ns (REF stuck {'high' if stuck else 'low'})"
+    periods = plant.watchdog_periods()
+    dut._log.info(f"N = {2 * m}, {STATE_NAMES[state]}, stuck {stuck}: LOSTREF "
+                  f"{periods:.2f} periods after the first missing edge")
+    if not ret:
+        return plant, periods
+
+    # an acknowledge while the reference is dead is refused and keeps the pump frozen
+    assert await apb.write(CMD, 2) == 0
+    await until(now() + 100e-9)
+    assert plant.controls["lostref"] == 1, "acknowledge of a dead reference cleared LOSTREF"
+    assert plant.controls["freeze"] == 1, "pump released on a dead reference"
+
+    # the reference returns at a random phase; acknowledge once HOLD is reported
+    plant.ref.resume(now() + 50e-9)
+    t = await plant.wait_for(lambda: plant.state() == HOLD, 200e-9)
+    assert t is not None, "HOLD not reached after the reference returned"
+    ready = False
+    t_end = now() + 300e-9
+    while now() < t_end and not ready:
+        ready = bool((await apb.read(STATUS))[0] & 4)
+    assert ready, "HOLD with HALF and FREEZE never reported"
+    assert await apb.write(CMD, 2) == 0
+    t = await plant.wait_for(lambda: plant.controls["lostref"] == 0, 200e-9)
+    assert t is not None, "acknowledge in HOLD did not clear LOSTREF"
+    t_ack = now()
+
+    # relock: ACQUIRE on HALF when a band was found, else BYPASS and a new search
+    t = await plant.wait_for(lambda: plant.lock_times and plant.lock_times[-1] > t_ack,
+                             LOCK_LIMIT + 1e-6)
+    assert t is not None, "no lock after the reference returned"
+    between = [s for (ts, s) in plant.selects if t_ack <= ts < plant.lock_times[-1]]
+    if state in (ACQUIRE, LOCKED):
+        assert all(s == "half" for s in between), f"selects before relock: {between}"
+    assert plant.controls["selfull"] == 1
+    return plant, periods
