@@ -331,15 +331,48 @@ async def dr9_slip_in_lock(dut):
 # DR-12: FB one HALF cycle wide, REF leading and lagging
 # ------------------------------------------------------------------------------------------
 async def phase_case(dut, lead: float) -> None:
-    """REF leads FB by a fixed lead (lags when negative), within half a period: lock."""
+    """REF leads FB by a fixed lead (lags when negative). Within half a period the loop
+    locks; beyond it UPMON or DNMON at the strobe refuses lock, and the time-out steps the
+    band towards the side the strobe saw."""
     plant, apb, syn = await synthetic_loop(dut, phase=lead)
     t = await plant.wait_for(lambda: plant.state() == ACQUIRE, 1e-6)
     assert t is not None
-    t = await plant.wait_for(lambda: plant.lock_times, 1.4e-6)
-    assert t is not None, f"no lock with REF {lead * 1e9:+.2f} ns ahead"
+    if abs(lead) < T_REF / 2:
+        t = await plant.wait_for(lambda: plant.lock_times, 1.4e-6)
+        assert t is not None, f"no lock with REF {lead * 1e9:+.2f} ns ahead"
+    else:
+        t = await plant.wait_for(lambda: plant.lock_times or plant.controls["code"] != 3,
+                                 1.7e-6)
+        assert not plant.lock_times, f"locked with REF {lead * 1e9:+.2f} ns ahead"
+        assert t is not None, "time-out did not step the band"
+        step = plant.controls["code"] - 3
+        assert step == (-1 if lead > 0 else 1), f"band stepped {step:+d}"
     check(plant)
 
 
+@cocotb.test()
+async def dr12_ref_leading_locks(dut):
+    await phase_case(dut, 1.2e-9)
+
+
+@cocotb.test()
+async def dr12_ref_leading_refused(dut):
+    await phase_case(dut, 2.6e-9)
+
+
+@cocotb.test()
+async def dr12_ref_lagging_locks(dut):
+    await phase_case(dut, -1.2e-9)
+
+
+@cocotb.test()
+async def dr12_ref_lagging_refused(dut):
+    await phase_case(dut, -2.6e-9)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-3: the time-out steps towards the side UPMON or DNMON holds, FB slow or fast
+# ------------------------------------------------------------------------------------------
 async def drift_case(dut, slow: bool) -> None:
     """FB 0.5 % slow (REF's lead grows 20 ps a cycle) or fast (its lag grows): every window
     counts W or one less, so only UPMON or DNMON at the strobe refuses lock; the time-out
@@ -358,22 +391,12 @@ async def drift_case(dut, slow: bool) -> None:
 
 
 @cocotb.test()
-async def dr12_ref_leading_locks(dut):
-    await phase_case(dut, 1.2e-9)
-
-
-@cocotb.test()
-async def dr12_ref_lagging_locks(dut):
-    await phase_case(dut, -1.2e-9)
-
-
-@cocotb.test()
-async def dr12_ref_leading_refused(dut):
+async def dr3_timeout_side_fb_slow(dut):
     await drift_case(dut, slow=True)
 
 
 @cocotb.test()
-async def dr12_ref_lagging_refused(dut):
+async def dr3_timeout_side_fb_fast(dut):
     await drift_case(dut, slow=False)
 
 

@@ -398,9 +398,9 @@ class Synthetic:
             if self.pfdrst:
                 self._out(t, "upmon", 0)
                 self._out(t, "dnmon", 0)
-            elif t - self.last_ref < 1e-12 and self.next_fb - t < T_REF / 2:
-                # released by the REF edge of this instant, whose FB edge follows within
-                # half a period: the pfd pairs the two, as a loop near lock would
+            elif t - self.last_ref < 1e-12 and self.phase >= 0:
+                # released by the REF edge of this instant: with REF set to lead, the pfd
+                # pairs that edge with the FB edge after it; set to lag, with the one before
                 self._out(t, "upmon", 1)
 
     def ref_edge(self, t: float) -> None:
