@@ -1,37 +1,28 @@
-* pfd_pulses: the phase detector's output pulses against the offset between REF and FB.
-* REF and FB: 250 MHz, rail to rail, 20 ps edges (ideal pulse sources). Each output carries
-* cw_block (the wire of the level above) and a 5-fin inverter, as large as the pump's steering
-* gates on one input (cp schematic). One transient per offset, from the operating point (which
-* may leave both flip-flops set: the first cycle carries the start); the second cycle, from
-* 4.5 ns, is measured.
-* Printed, for FB lagging REF by dt = 0, 10, 50, 500 ps and leading by the same (names _mNN),
-* and lagging by 2 and 5 ps (the transfer near zero offset, where a locked loop sits):
-*   up_width_ps_NN, dn_width_ps_NN: UP and DN high time (50 % to 50 %)
-*   updn_ps_NN: UP width minus DN width (the charge the pump sees; ideally dt)
-* and at zero offset:
-*   reset_pulse_ps: both UP and DN high (the later rise to the earlier fall), the reset pulse
-*   up_cross_v_rise, up_cross_v_fall, dn_cross_v_rise, dn_cross_v_fall: the level at which
-*     UP meets UPB (DN meets DNB) on UP's rising and falling edge
-*   pfd_power_uw: supply power at 250 MHz over one reference cycle
-* RST: held high over two cycles with REF leading FB by 500 ps, then released while REF and FB
-* are both high:
-*   rst_up_max_mv, rst_dn_max_mv: the highest UP and DN while RST is high
-*   release_up_max_mv, release_dn_max_mv: the highest UP and DN from the release to the next
-*     REF edge (no edge, no pulse)
-*   release_updn_ps: UP width minus DN width on the first cycle after the release (500 ps)
+* ------------------------------------------------------------------------------------------
+* pfd_pulses.sp  Phase detector: output pulses against REF-FB offset
+* ------------------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
 
 VDDP vddp 0 {vdd}
-VREFS ref 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
-VFBS fb 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+VDDC vddc 0 {vdd}
+
+* REF and FB from clock drivers, 250 MHz
+VREFS refin 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+VFBS fbin 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+xdref vddc 0 refin ref clkdrv
+xdfb vddc 0 fbin fb clkdrv
+
+* phase detector, RST a level
 VRSTS rst 0 pulse(0 0 1n 20p 20p 1n 100n)
 xp vddp 0 ref fb rst up upb dn dnb pfd
+
+* output loads: wire and the pump's steering gates
 CWup up 0 {cw_block*wire*cscale}
 CWupb upb 0 {cw_block*wire*cscale}
 CWdn dn 0 {cw_block*wire*cscale}
 CWdnb dnb 0 {cw_block*wire*cscale}
-* the pump's gates: 2 n + 3 p fins on each output
+* 2 n + 3 p fins on each output: the pump's steering gates (cp schematic)
 NL1n lu1 up 0 0 nmos_lvt l=20n nfin=2
 NL1p lu1 up vddp vddp pmos_lvt l=20n nfin=3
 NL2n lu2 upb 0 0 nmos_lvt l=20n nfin=2
@@ -40,7 +31,7 @@ NL3n lu3 dn 0 0 nmos_lvt l=20n nfin=2
 NL3p lu3 dn vddp vddp pmos_lvt l=20n nfin=3
 NL4n lu4 dnb 0 0 nmos_lvt l=20n nfin=2
 NL4p lu4 dnb vddp vddp pmos_lvt l=20n nfin=3
-* a node that carries VDD's value for the control block
+* VDD's value for the control block
 VSUP vsup 0 {vdd}
 * chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's charge
 .option method=gear chgtol=1e-18
@@ -52,8 +43,9 @@ let vd0 = v(vsup)
 let vh0 = vd0/2
 set vd = "$&vd0"
 set vh = "$&vh0"
-* ---- offsets: FB starts dt after REF; the second cycle's edges are at 5 ns (+dt).
-* First loop: FB lags by d ps (names _d); second loop: FB leads by d ps (names _md).
+* offsets, FB lagging by d ps (names _d), then leading (names _md)
+* The operating point may leave both flip-flops set, so the first cycle carries the start:
+* the second cycle, from 4.5 ns, is measured.
 foreach d 0 2 5 10 50 500
   let tfb = 1n + $d*1e-12
   alter @VFBS[pulse] = [ 0 $vd $&tfb 20p 20p 1.98n 4n ]
@@ -111,7 +103,7 @@ foreach d 10 50 500
   echo "dn_width_ps_m$d = $&dnw"
   echo "updn_ps_m$d = $&dud"
 end
-* ---- RST: high from 4.6 ns to 13.6 ns, over the REF edges at 5 and 9 ns and the FB edges at
+* RST: high from 4.6 ns to 13.6 ns, over the REF edges at 5 and 9 ns and the FB edges at
 * 5.5 and 9.5 ns; released while both REF and FB are high (after their edges at 13 and 13.5 ns),
 * so that nothing may rise before REF's edge at 17 ns; FB follows at 17.5 ns.
 alter @VFBS[pulse] = [ 0 $vd 1.5n 20p 20p 1.98n 4n ]

@@ -1,26 +1,23 @@
-* slipdet_lock: the slip detector with HALF locked to FULL/2, at 16 phases and 3 frequencies.
-* FULL: 4, 6 and 12 GHz; HALF = FULL/2, delayed by k/16 of a FULL period (k = 0..15) from
-* FULL's first edge: offsets across one FULL period (a FULL period more is the same lock, one
-* slip on). Ideal pulse sources, rail to rail, 20 ps edges, 50 % duty. SLIP carries cw_block.
-* Each run starts from uic with all nodes at 0 V and VDD ramped in 50 ps; the first 12 FULL
-* cycles are the start (R2 and the samples settle, SLIP may toggle once) and the next 24 are
-* watched. 40 steps a FULL cycle, 3 ps at most.
-* Printed:
-*   slip_toggles_locked_4ghz, _6ghz, _12ghz: the most SLIP toggles (crossings of VDD/2) over
-*     the 16 phases, in the watched cycles
-*   slip_toggles_locked_max: the most over all 48 runs (must be 0)
-*   slip_locked_excursion_mv_max: SLIP's largest move from its rail in the watched cycles,
-*     over all runs (a glitch that does not reach VDD/2)
-*   slip_startup_toggles_max: the most toggles in the 12 start cycles (for a loop deck that
-*     starts from uic; the logic ignores SLIP in its first cycles)
+* ------------------------------------------------------------------------------------------
+* slipdet_lock.sp  Slip detector locked: 16 phases at 3 frequencies
+* ------------------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
 
+* supplies ramped from 0 with every node, as a loop deck starts
 VDDS vdds 0 pwl(0 0 50p {vdd})
-VFULL full 0 pulse(0 {vdd} 100p 20p 20p 63.33p 166.67p)
-VHALF half 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+VDDC vddc 0 pwl(0 0 50p {vdd})
+
+* FULL and HALF from clock drivers
+VFULL fullin 0 pulse(0 {vdd} 100p 20p 20p 63.33p 166.67p)
+VHALF halfin 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+xdfull vddc 0 fullin full clkdrv
+xdhalf vddc 0 halfin half clkdrv
+
+* slip detector and its wire
 xs vdds 0 full half slip slipdet
 CWslip slip 0 {cw_block*wire*cscale}
+* VDD's value for the control block
 VSUP vsup 0 {vdd}
 * chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's charge
 .option method=gear chgtol=1e-18
@@ -36,6 +33,8 @@ set vh = "$&vh0"
 set worst = 0
 set exmax = 0
 set stmax = 0
+* FULL at 4, 6, 12 GHz; HALF = FULL/2, delayed by k/16 of a FULL period
+* The first 12 FULL cycles are the start, where SLIP may toggle once; the next 24 are watched.
 foreach fg 4 6 12
   set wf = 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -1,26 +1,23 @@
-* slipdet_slip: the slip detector with HALF off FULL/2, so that HALF slips against FULL.
-* FULL and HALF: ideal pulse sources, rail to rail, 20 ps edges, 50 % duty. SLIP carries
-* cw_block. Each run starts from uic with all nodes at 0 V and VDD ramped in 50 ps; toggles of
-* SLIP (crossings of VDD/2) are counted after the first 12 FULL cycles.
-* A slip is one FULL period gained or lost by HALF against FULL/2: in a window W there are
-* |f_FULL - 2 f_HALF| W of them. Cases:
-*   FULL 6 GHz, HALF 1 % above FULL/2, 60 ns: slip_toggles_offset, slips_expected_offset
-*   FULL 6 GHz, HALF 1 % below FULL/2, 60 ns: slip_toggles_offset_slow, slips_expected_offset_slow
-*   FULL 4 GHz, HALF 5 % above, 20 ns: slip_toggles_offset5_4ghz, slips_expected_offset5_4ghz
-*   FULL 12 GHz, HALF 5 % above, 10 ns: slip_toggles_offset5_12ghz, slips_expected_offset5_12ghz
-* (the last two show that the detector works at the ends of the FULL range of slipdet_lock.sp).
-* One toggle a slip is the design. SLIP toggles at one phase point a FULL period, so a window of
-* W slips holds floor(W) or ceil(W) of them, less one when the first only sets SLIP to the value
-* it already had after the start: a count from floor(W) - 1 to ceil(W) is one toggle a slip.
-* 40 steps a FULL cycle, 3 ps at most.
+* ------------------------------------------------------------------------------------------
+* slipdet_slip.sp  Slip detector with HALF off FULL/2
+* ------------------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
 
+* supplies ramped from 0 with every node, as a loop deck starts
 VDDS vdds 0 pwl(0 0 50p {vdd})
-VFULL full 0 pulse(0 {vdd} 100p 20p 20p 63.33p 166.67p)
-VHALF half 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+VDDC vddc 0 pwl(0 0 50p {vdd})
+
+* FULL and HALF from clock drivers
+VFULL fullin 0 pulse(0 {vdd} 100p 20p 20p 63.33p 166.67p)
+VHALF halfin 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+xdfull vddc 0 fullin full clkdrv
+xdhalf vddc 0 halfin half clkdrv
+
+* slip detector and its wire
 xs vdds 0 full half slip slipdet
 CWslip slip 0 {cw_block*wire*cscale}
+* VDD's value for the control block
 VSUP vsup 0 {vdd}
 * chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's charge
 .option method=gear chgtol=1e-18
@@ -33,6 +30,7 @@ let vd0 = v(vsup)
 set vd = "$&vd0"
 let vh0 = vd0/2
 set vh = "$&vh0"
+* four cases: FULL, HALF's ratio to FULL/2, window
 foreach cs 1 2 3 4
   if $cs = 1
     set fg = 6
@@ -80,6 +78,9 @@ foreach cs 1 2 3 4
   let tt = time
   let late = tt[1,$&n1] gt tset
   let nw = mean(ch and late)*length(ch)
+* slips expected after the start's 12 FULL cycles
+* SLIP toggles at one phase point a FULL period, so a window of W slips holds floor(W) or
+* ceil(W) of them, less one when the first only sets SLIP to its value after the start.
   let nexp = abs($fg*1e9 - 2*$fg*1e9*$rt/2)*($tw - tset)
   echo "slip_toggles_$tag = $&nw"
   echo "slips_expected_$tag = $&nexp"

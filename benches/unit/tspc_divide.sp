@@ -1,35 +1,29 @@
-* tspc_divide: the feedback divider (three div23 cells) from HALF to FB.
-* HALF: ideal pulse source, rail to rail, 20 ps edges, 50 % duty. DIV2..0 ideal levels.
-* FB carries cw_block and the pfd's FB input (about 4 fins of gates: a 2-fin inverter on its
-* own supply stands in). Every run starts from uic with all nodes at 0 V and VDD ramped in
-* 50 ps, the way a loop deck starts, so the start-up of the dynamic nodes is part of the test.
-* FB's rising edges (at VDD/2, interpolated) are found after a start window of 3 M HALF cycles
-* (from 0 V the chain took about 2.7 M at tt); each interval between later rising edges, times
-* the HALF frequency, is one measured M; each run holds at least 3 such intervals.
-* Printed:
-*   tspc_m_div0 .. tspc_m_div4: mean measured M, HALF = 3 GHz (8 + DIV)
-*   tspc_m_spread_div0 .. 4: largest minus smallest measured M of those intervals (0: exact)
-*   fb_high_ps_div0 .. 4: FB's high time (one HALF cycle)
-*   tspc_power_uw: supply power at HALF = 3 GHz, M = 12 (DIV = 4), after the start window
-*   fb_low_max_mv, fb_high_min_mv: FB's highest level while low and lowest while high (40 ps
-*     from its edges), M = 12 at 3 GHz: the output stage's glitch on each HALF edge
-* The highest HALF that the divider divides at is printed by tspc_fmax.sp.
-* Steps: 5 ps at most (67 a HALF cycle at 3 GHz).
-* The deck reads v(xt.c3), a net of spice/tspc.spice, so that it fails unless it runs the
-* project's tspc level.
+* ------------------------------------------------------------------------------------------
+* tspc_divide.sp  Feedback divider: measured M at every DIV
+* ------------------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
 
+* supplies ramped from 0 with every node, as a loop deck starts
 VDDT vddt 0 pwl(0 0 50p {vdd})
-VHALF half 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+VDDC vddc 0 pwl(0 0 50p {vdd})
+
+* HALF from the clock driver
+VHALF halfin 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+xdrv vddc 0 halfin half clkdrv
+
+* divider and its FB load
 VD0 div0 0 0
 VD1 div1 0 0
 VD2 div2 0 0
 xt vddt 0 half div0 div1 div2 fb tspc
 CWfb fb 0 {cw_block*wire*cscale}
+* 2 fins: the pfd's FB input
 NLfn lfb fb 0 0 nmos_rvt l=20n nfin=2
 VDDL vddl 0 {vdd}
+* 2 fins: as NLfn
 NLfp lfb fb vddl vddl pmos_rvt l=20n nfin=2
+* VDD's value for the control block
 VSUP vsup 0 {vdd}
 * chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's charge
 .option method=gear chgtol=1e-18
@@ -42,7 +36,7 @@ let vd0 = v(vsup)
 set vd = "$&vd0"
 let vh0 = vd0/2
 set vh = "$&vh0"
-* ---------------- M for DIV = 0..4 at HALF = 3 GHz
+* M for DIV = 0..4 at HALF = 3 GHz
 set fh = 3e9
 let th = 1/$fh
 let pw = th/2 - 20p
@@ -73,7 +67,9 @@ foreach dv 0 1 2 3 4
   let tstop = 100e-12 + 7.2*(8 + $dv)/$fh
   set tstops = "$&tstop"
   tran 5p $&tstop uic
+* c3 is a net of spice/tspc.spice: the deck fails unless it runs the project's level
   meas tran c3max max v(xt.c3)
+* From 0 V the chain takes about 2.7 M HALF cycles to count M: FB is read after 3 M.
   let tskip = 100e-12 + 3*(8 + $dv)/$fh
   let s = v(fb)
   let tt = time
@@ -135,6 +131,7 @@ foreach dv 0 1 2 3 4
   echo "tspc_m_div$dv = $&mavg"
   echo "tspc_m_spread_div$dv = $&msp"
   echo "fb_high_ps_div$dv = $&hi"
+* power and FB's levels at M = 12
   if $dv = 4
     let tpa = tskip
     meas tran iavg avg i(VDDT) from=$&tpa to=$tstops

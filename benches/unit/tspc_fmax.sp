@@ -1,31 +1,29 @@
-* tspc_fmax: the highest HALF at which the feedback divider (three div23 cells) still divides
-* exactly, at M = 8 (DIV = 0) and M = 12 (DIV = 4).
-* HALF: ideal pulse source, rail to rail, 20 ps edges (pulse width at least 10 ps), 50 % duty.
-* FB carries cw_block and a 2-fin inverter on its own supply (the pfd's FB input). Each run
-* starts from uic with all nodes at 0 V and VDD ramped in 50 ps; FB's rising edges (at VDD/2,
-* interpolated) are found after a start window of 3 M HALF cycles, and each interval between
-* later rising edges, times the HALF frequency, is one measured M; a frequency passes when at
-* least 3 intervals are found and each is within 0.02 of M. 40 steps a HALF cycle.
-* Printed:
-*   tspc_fmax_ghz_m8, tspc_fmax_ghz_m12: the highest HALF of the list 4.7, 6.4, 9, 12 GHz up
-*     to which every listed frequency passes; 4.7 GHz is about the fastest HALF at tt and
-*     6.4 GHz at ff_cold (architecture, "Frequency plan"); 0 if 4.7 GHz fails. The list ends
-*     at 12 GHz: a 12 means at least 12 GHz.
-* The deck reads v(xt.c3), a net of spice/tspc.spice, so that it fails unless it runs the
-* project's tspc level.
+* ------------------------------------------------------------------------------------------
+* tspc_fmax.sp  Feedback divider: highest HALF divided exactly
+* ------------------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
 
+* supplies ramped from 0 with every node, as a loop deck starts
 VDDT vddt 0 pwl(0 0 50p {vdd})
-VHALF half 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+VDDC vddc 0 pwl(0 0 50p {vdd})
+
+* HALF from the clock driver
+VHALF halfin 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+xdrv vddc 0 halfin half clkdrv
+
+* divider and its FB load
 VD0 div0 0 0
 VD1 div1 0 0
 VD2 div2 0 0
 xt vddt 0 half div0 div1 div2 fb tspc
 CWfb fb 0 {cw_block*wire*cscale}
+* 2 fins: the pfd's FB input
 NLfn lfb fb 0 0 nmos_rvt l=20n nfin=2
 VDDL vddl 0 {vdd}
+* 2 fins: as NLfn
 NLfp lfb fb vddl vddl pmos_rvt l=20n nfin=2
+* VDD's value for the control block
 VSUP vsup 0 {vdd}
 * chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's charge
 .option method=gear chgtol=1e-18
@@ -38,7 +36,9 @@ let vd0 = v(vsup)
 set vd = "$&vd0"
 let vh0 = vd0/2
 set vh = "$&vh0"
-* ---------------- highest HALF for M = 8 and M = 12
+* highest HALF for M = 8 and M = 12
+* The result is the highest listed frequency up to which every one divides exactly (each
+* interval within 0.02 of M, at least 3 of them); 0 if 4.7 GHz fails, and 12 means 12 or more.
 foreach dv 0 4
   if $dv = 4
     alter @VD2[dc] = $vd
@@ -60,8 +60,10 @@ foreach dv 0 4
       let tstop = 100e-12 + 7.2*(8 + $dv)*th
       let tstep = th/40
       tran $&tstep $&tstop uic
-      meas tran c3max max v(xt.c3)
+    * c3 is a net of spice/tspc.spice: the deck fails unless it runs the project's level
+  meas tran c3max max v(xt.c3)
       let mexp = 8 + $dv
+* From 0 V the chain takes about 2.7 M HALF cycles to count M: FB is read after 3 M.
       let tskip = 100e-12 + 3*(8 + $dv)/$f
       let s = v(fb)
       let tt = time

@@ -1,29 +1,29 @@
-* tspc_slow: the feedback divider (three div23 cells) at the low end of HALF, 1.5 GHz, where
-* its dynamic nodes hold longest (the last cell's clock is HALF/4 to HALF/6, 250-375 MHz), at
-* M = 8 (DIV = 0) and M = 12 (DIV = 4).
-* HALF: ideal pulse source, rail to rail, 20 ps edges, 50 % duty. FB carries cw_block and a
-* 2-fin inverter on its own supply (the pfd's FB input). Each run starts from uic with all
-* nodes at 0 V and VDD ramped in 50 ps; FB's rising edges (at VDD/2, interpolated) are found
-* after a start window of 3 M HALF cycles, and each interval between later rising edges, times
-* the HALF frequency, is one measured M; at least 3 intervals. Steps of 4 ps at most.
-* Printed:
-*   tspc_m_slow_m8, tspc_m_slow_m12: mean measured M at 1.5 GHz (8 and 12)
-*   tspc_m_slow_spread_m8, tspc_m_slow_spread_m12: largest minus smallest measured M (0: exact)
-* The deck reads v(xt.c3), a net of spice/tspc.spice, so that it fails unless it runs the
-* project's tspc level.
+* ------------------------------------------------------------------------------------------
+* tspc_slow.sp  Feedback divider at HALF = 1.5 GHz
+* ------------------------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
 
+* supplies ramped from 0 with every node, as a loop deck starts
 VDDT vddt 0 pwl(0 0 50p {vdd})
-VHALF half 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+VDDC vddc 0 pwl(0 0 50p {vdd})
+
+* HALF from the clock driver
+VHALF halfin 0 pulse(0 {vdd} 100p 20p 20p 146.67p 333.33p)
+xdrv vddc 0 halfin half clkdrv
+
+* divider and its FB load
 VD0 div0 0 0
 VD1 div1 0 0
 VD2 div2 0 0
 xt vddt 0 half div0 div1 div2 fb tspc
 CWfb fb 0 {cw_block*wire*cscale}
+* 2 fins: the pfd's FB input
 NLfn lfb fb 0 0 nmos_rvt l=20n nfin=2
 VDDL vddl 0 {vdd}
+* 2 fins: as NLfn
 NLfp lfb fb vddl vddl pmos_rvt l=20n nfin=2
+* VDD's value for the control block
 VSUP vsup 0 {vdd}
 * chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's charge
 .option method=gear chgtol=1e-18
@@ -50,7 +50,9 @@ foreach dv 0 4
   alter @VD1[dc] = 0
   let tstop = 100e-12 + 7.2*(8 + $dv)/$fh
   tran 4p $&tstop uic
+* c3 is a net of spice/tspc.spice: the deck fails unless it runs the project's level
   meas tran c3max max v(xt.c3)
+* From 0 V the chain takes about 2.7 M HALF cycles to count M: FB is read after 3 M.
   let tskip = 100e-12 + 3*(8 + $dv)/$fh
   let s = v(fb)
   let tt = time
