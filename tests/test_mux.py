@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------------------
+# test_mux.py  Known answers for the mux bench's measurements
+# ------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import mux  # noqa: E402
+
+VDD = 0.7
+
+
+def square(t, period, high, delay, edge=4e-12):
+    """Clock with mid-rail crossings at delay + k period (rising) and high later (falling)."""
+    x = (t - delay) % period
+    up = np.clip(0.5 + x / edge, 0, 1)
+    down = np.clip(0.5 - (x - high) / edge, 0, 1)
+    up_next = np.clip(0.5 + (x - period) / edge, 0, 1)
+    return VDD * np.maximum(np.minimum(up, down), up_next)
+
+
+T = np.linspace(0, 4e-9, 400001)        # 10 fs steps
+
+
+# ---- pulses ----------------------------------------------------------------------------------
+
+def test_pulses_of_a_clock():
+    v = square(T, 200e-12, 80e-12, 50e-12)
+    st, wi, hi = mux.pulses(T, v, VDD / 2, 0.0)
+    assert st[0] == pytest.approx(50e-12, abs=1e-14)
+    assert hi[0] and not hi[1]
+    assert wi[0] == pytest.approx(80e-12, abs=1e-14)
+    assert wi[1] == pytest.approx(120e-12, abs=1e-14)
+    assert len(wi) == 2 * 20 - 1          # 20 rising and 20 falling crossings
+
+
+def test_windows_find_a_short_pulse_and_the_new_input():
+    # FULL-like 100 ps clock, a 30 ps runt at 1.0 ns, then a 300 ps clock from 1.2 ns
+    a = square(T, 100e-12, 50e-12, 20e-12) * (T < 1.0e-9)
+    runt = VDD * ((T > 1.05e-9) & (T < 1.08e-9))
+    b = square(T, 300e-12, 150e-12, 1.2e-9) * (T > 1.19e-9)
+    v = np.maximum(np.maximum(a, runt), b)
+    st, wi, hi = mux.pulses(T, v, VDD / 2, 0.0)
+    ev = [mux.Event(0.0, "switch", "half", "full"), mux.Event(0.99e-9, "switch", "full", "half")]
+    ws = mux.windows(ev, 4e-9, st, wi, hi, {"full": 50e-12, "half": 150e-12, "ref": 2e-9})
+    assert ws[0].reached and ws[1].reached
+    assert ws[0].min_ps == pytest.approx(50.0, abs=0.1)
+    assert ws[1].min_ps == pytest.approx(30.0, abs=0.1)
+    assert np.mean(ws[1].duty) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_window_that_never_reaches_the_new_input():
+    v = square(T, 100e-12, 50e-12, 20e-12)
+    st, wi, hi = mux.pulses(T, v, VDD / 2, 0.0)
+    ev = [mux.Event(1e-9, "switch", "full", "half")]
+    ws = mux.windows(ev, 4e-9, st, wi, hi, {"full": 50e-12, "half": 150e-12, "ref": 2e-9})
+    assert not ws[0].reached
+
+
+def test_duty_of_an_unequal_clock():
+    v = square(T, 200e-12, 90e-12, 10e-12)
+    st, wi, hi = mux.pulses(T, v, VDD / 2, 0.0)
+    ev = [mux.Event(0.0, "rstb_high", "", "half")]
+    ws = mux.windows(ev, 4e-9, st, wi, hi, {"full": 50e-12, "half": 100e-12, "ref": 2e-9})
+    assert np.mean(ws[0].duty) == pytest.approx(0.45, abs=1e-4)
+
+
+def test_pulse_cut_by_reset_is_left_out_of_the_windows():
+    v = square(T, 200e-12, 100e-12, 0.0) * (T < 1.03e-9)          # high from 1.0, cut at 1.03
+    st, wi, hi = mux.pulses(T, v, VDD / 2, 0.0)
+    ev = [mux.Event(0.0, "rstb_high", "", "half"), mux.Event(1.01e-9, "rstb_low", "half", "")]
+    ws = mux.windows(ev, 4e-9, st, wi, hi, {"full": 50e-12, "half": 100e-12, "ref": 2e-9}, skip=1.01e-9)
+    assert ws[0].min_ps == pytest.approx(100.0, abs=0.1)
+    assert mux.cut_pulse(st, wi, 1.01e-9) == pytest.approx(30e-12, abs=1e-14)
+
+
+def test_phase_in_a_cycle():
+    e = np.array([0.0, 100e-12, 200e-12])
+    assert mux.phase_in(e, 125e-12) == pytest.approx(0.25)
+    assert np.isnan(mux.phase_in(e, 250e-12))
+
+
+# ---- the replayed period ---------------------------------------------------------------------
+
+def test_period_window_is_one_half_period_closed():
+    full = square(T, 1 / 6e9, 0.48 / 6e9, 30e-12)
+    half = square(T, 2 / 6e9, 1 / 6e9, 40e-12)
+    w = mux.period_window(T, full, half, VDD, 1e-9)
+    assert w["ph"] == pytest.approx(2 / 6e9, rel=1e-6)
+    assert w["half"][0] == pytest.approx(VDD / 2, abs=0.01)
+    assert w["full"][-1] == w["full"][0]
+    # FULL's high share over the window: its duty
+    assert np.mean(w["full"][:-1] > VDD / 2) == pytest.approx(0.48, abs=0.01)
+
+
+# ---- the schedule ----------------------------------------------------------------------------
+
+def test_schedule_covers_every_pair_at_four_phases():
+    pf = 1 / 5.992e9
+    s = mux.schedule(pf, 10e-12)
+    sw = [e for e in s.events if e.kind == "switch"]
+    for pair in mux.PAIR_NAME:
+        ts = [e.t for e in sw if (e.old, e.new) == pair]
+        assert len(ts) >= 4
+        ph = sorted(((np.array(ts[:4]) - ts[0]) / pf) % 1)
+        assert ph == pytest.approx([0, 0.25, 0.5, 0.75], abs=1e-6)
+
+
+def test_selects_stay_one_hot():
+    s = mux.schedule(1 / 6e9, 10e-12)
+    sel = mux.selects(s)
+    state = {"ref": 0, "full": 1, "half": 0}
+    for t in sorted({t for ch in sel.values() for t, _ in ch}):
+        for k in mux.INPUTS:
+            for tc, v in sel[k]:
+                if tc == t:
+                    state[k] = v
+        assert sum(state.values()) == 1
+
+
+def test_select_changes_wait_for_ref_edges():
+    s = mux.schedule(1 / 6e9, 10e-12)
+    rise = np.array(sorted(s.ref_rise))
+    for e in s.events:
+        if e.kind == "switch" and "ref" in (e.old, e.new):
+            lead = rise[rise > e.t][0] - e.t
+            assert 0.3e-9 < lead < 1.4e-9
+
+
+def test_fourier_series_gives_back_its_harmonics():
+    ph = 1 / 3e9
+    t = np.linspace(0, ph, 401)
+    w = 2 * np.pi / ph
+    v = 0.35 + 0.2 * np.cos(w * t) - 0.1 * np.sin(3 * w * t) + 0.05 * np.cos(2 * w * t + 0.3)
+    mean, terms = mux.fourier(v)
+    assert mean == pytest.approx(0.35, abs=1e-9)
+    got = {k: (a, b) for k, a, b in terms}
+    assert set(got) == {1, 2, 3}
+    assert got[1] == pytest.approx((0.2, 0.0), abs=1e-9)
+    assert got[2] == pytest.approx((0.05 * np.cos(0.3), -0.05 * np.sin(0.3)), abs=1e-9)
+    assert got[3] == pytest.approx((0.0, -0.1), abs=1e-9)
+    assert np.abs(mux.fourier_eval(mean, terms, t, ph) - v).max() < 1e-9
