@@ -1,27 +1,10 @@
 #!/usr/bin/env python3
-"""Bench loop: the whole transistor loop at 6 GHz (N = 24), rows loop_lock and power.
-
-Under signoff this is a command bench: it runs in $SIGNOFF_DIR and builds its decks from
-$SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (the leaf
-cells), with the SPICE levels tspc and hurdle_core from spice/. Outside signoff it writes
-the same header from signoff/hurdle.limits.toml (make lock).
-
-1. Oscillator runs of its own (vco and ilfd with their wire loads, VCTRL from a source):
-   the band code whose frequency at VREF is nearest 6 GHz, then the VCTRL that gives 6 GHz.
-2. The operating point of bias, idle pump and filter at that VCTRL; then a short run of
-   the whole deck with the pfd in reset (the pump idle), from VCTRL and C1 at the
-   setting, the pump and bias at their operating point and every other node at 0: the time
-   of a divided edge once start-up has passed.
-3. The loop run: the same deck, the pfd released 2 ns before that edge, REF's
-   first rising edge placed on it, for a fixed count of reference cycles.
-Measured on the last 50 reference cycles: lock (the specification's definition), output
-frequency, mean phase offset, supply power, duty cycle at CLKOUT on FULL, SLIP toggles.
-Exits non-zero when a simulation fails or a figure cannot be measured.
-"""
+# ------------------------------------------------------------------------------------------
+# loop.py  Whole transistor loop: acquisition, lock, power and step
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse
-import math
 import os
 import sys
 import time
@@ -34,18 +17,116 @@ import numpy as np  # noqa: E402
 
 from hurdle import measure, spice  # noqa: E402
 
-F_REF = 250e6
-M = 12                     # tspc ratio: DIV = 4 (DIV2 high)
-N = 2 * M                  # ilfd divides by two
-F_TARGET = N * F_REF       # 6.0 GHz
-ICP_CODE = 3               # the plan's nominal pump current
-N_CODES = 16
-BT = [f"BT{i}" for i in range(15)]
-LOCK_CYCLES = 50           # the row: 50 consecutive reference cycles within 20 ps
-SETTLE_CYCLES = 25         # reference cycles allowed for settling before the lock window
-MAXSTEP = "3p"             # about 55 steps a 6 GHz cycle
+# ------------------------------------------------------------------------------------------
+# Loop setting and run lengths
+# ------------------------------------------------------------------------------------------
+F_REF        = 250e6
+M            = 12                   # tspc ratio: DIV = 4 (DIV2 high)
+N            = 2 * M                # the ilfd divides by two
+F_TARGET     = N * F_REF            # 6.0 GHz
+ICP_CODE     = 3                    # the plan's nominal pump current
+BT           = [f"BT{i}" for i in range(15)]
+STEP         = 50e-12               # REF's first edge after FB's
+CYCLES       = 100                  # reference cycles after the step
+LOCK_CYCLES  = 50                   # the lock rows read the last 50
+MAXSTEP      = 1 / (50 * F_TARGET)  # trap, 50 steps a 6 GHz cycle
+START_WINDOW = 3 * M * 2 / F_TARGET # tspc from uic: FB counts M only after 3 M HALF cycles
+PRE_END      = START_WINDOW + 1.25 / F_REF
+PRE_KEEP     = 2.2 / F_REF          # the preparation run keeps its last two FB periods
+REF_PULSE    = PRE_END - 1.6 / F_REF
+SRC_EDGE     = 10e-12               # ideal source edges into the clock driver
+FB_MARGIN    = 1.0e-9               # earliest FB edge of the loop run that takes the step
+RELEASE      = 2.0e-9               # the pfd leaves reset this long before that edge
+RUN_TIMEOUT  = 3 * 3600             # s, one ngspice run on a loaded machine
+
+# nodes held by the deck's sources, never given an initial condition
+SOURCE_NODES = {"vdd", "vdrv", "refs", "rel", "rstb", "lo", "hi", "div0", "div1", "div2",
+                "icp0", "icp1", "icp2"} | {b.lower() for b in BT}
 
 
+def cpu_children() -> float:
+    """CPU seconds of the finished child processes (the ngspice runs)."""
+    t = os.times()
+    return t.children_user + t.children_system
+
+
+def spice_time(x: float) -> str:
+    return f"{x:.6e}"
+
+
+# ------------------------------------------------------------------------------------------
+# ngspice binary raw file
+# ------------------------------------------------------------------------------------------
+def read_raw(path) -> dict[str, np.ndarray]:
+    """Vectors of an ngspice binary raw file (real data), by name in lower case."""
+    data = Path(path).read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise ValueError(f"{path}: no binary section")
+    head = data[:mark].decode("ascii", "replace").splitlines()
+    n_var = n_pts = None
+    names: list[str] = []
+    in_vars = False
+    for line in head:
+        if line.startswith("No. Variables:"):
+            n_var = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            n_pts = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise ValueError(f"{path}: complex data")
+        elif line.startswith("Variables:"):
+            in_vars = True
+        elif in_vars and line.strip():
+            names.append(line.split()[1].lower())
+    if n_var is None or n_pts is None or len(names) != n_var:
+        raise ValueError(f"{path}: header gives {n_var} variables, {len(names)} names")
+    body = data[mark + len(b"Binary:\n"):]
+    n_pts = min(n_pts, len(body) // (8 * n_var))
+    arr = np.frombuffer(body[:8 * n_var * n_pts], dtype="<f8").reshape(n_pts, n_var)
+    return {name: arr[:, k] for k, name in enumerate(names)}
+
+
+def write_raw(path, vectors: dict[str, np.ndarray]) -> None:
+    """A binary raw file in ngspice's form (for the tests' own cases)."""
+    names = list(vectors)
+    n = len(vectors[names[0]])
+    head = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
+    for k, name in enumerate(names):
+        kind = "time" if k == 0 else ("current" if "#branch" in name else "voltage")
+        head.append(f"\t{k}\t{name}\t{kind}")
+    data = np.column_stack([np.asarray(vectors[k], float) for k in names]).astype("<f8")
+    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
+
+
+# ------------------------------------------------------------------------------------------
+# Start of the loop run
+# ------------------------------------------------------------------------------------------
+def plan_start(t_end: float, fb_last: float, f_pre: float, f_new: float,
+               margin: float = FB_MARGIN) -> float:
+    """Time after t_end of the divider's first FB edge at least `margin` on, when the run that
+    ended at t_end saw its last FB edge at fb_last with FULL at f_pre, and the next run goes
+    on at f_new: the rest of the count is N cycles less those already gone."""
+    left = (N - (t_end - fb_last) * f_pre) / f_new
+    while left < margin:
+        left += N / f_new
+    return left
+
+
+def ic_lines(final: dict[str, float], vctrl: float) -> str:
+    """Initial conditions of every node from the state that ended the preparation run, with
+    VCTRL and C1 set to the loop's start."""
+    out = []
+    for name, v in sorted(final.items()):
+        if name in ("xcore.vctrl", "xcore.xlpf.vc1"):
+            v = vctrl
+        out.append(f"+ v({name})={v:.9g}")
+    return ".ic\n" + "\n".join(out)
+
+
+# ------------------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------------------
 def bt_sources(code: int) -> str:
     return "\n".join(f"V{b} {b.lower()} 0 {{{'vdd' if k < code else '0'}}}"
                      for k, b in enumerate(BT))
@@ -55,102 +136,25 @@ def bt_nodes() -> str:
     return " ".join(b.lower() for b in BT)
 
 
-class Bench:
-    def __init__(self, work: Path, corner: str, behav: list[str]):
-        self.work = work
-        self.corner = corner
-        self.behav = behav
-        self.hdr, self.cells = spice.prepare(work, corner, behav)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
-        self.runs = 0
-        self.cpu_s = 0.0
-        self.ic_lines = ""
+def high_nodes(code: int) -> list[str]:
+    """Nodes of the control sources that sit at VDD (band, DIV = 4, ICP code)."""
+    nodes = [b.lower() for k, b in enumerate(BT) if k < code] + ["div2"]
+    return nodes + [f"icp{k}" for k in range(3) if (ICP_CODE >> k) & 1]
 
-    def _run(self, name: str, body: str, vectors: list[str]) -> dict[str, np.ndarray]:
-        deck = self.work / f"{name}.sp"
-        deck.write_text(
-            f"* loop bench: {name}\n.include {self.hdr}\n.include {self.cells}\n"
-            + body
-            + "\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
-            + f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
-        t0 = time.time()
-        spice.run(deck, self.work)
-        self.cpu_s += time.time() - t0
-        self.runs += 1
-        return measure.read_wrdata(self.work / f"{name}.txt")
 
-    # -- 1. oscillator runs ---------------------------------------------------------------
-    def osc(self, code: int, vctl: float) -> float:
-        """FULL's frequency (Hz) at a band code and VCTRL; checks HALF = FULL / 2."""
-        body = f"""
-.param vctl={vctl:.6f}
+def core_body(code: int, rel: str, ref: str, start: str, tran: str) -> str:
+    div = {0: 0, 1: 0, 2: 1}                      # DIV = 4: M = 12
+    icp = {k: (ICP_CODE >> k) & 1 for k in range(3)}
+    return f"""
+* supplies: the core's, and the bench's clock driver on its own
 Vdd vdd 0 {{vdd}}
-Vctl vctrl 0 {{vctl}}
-{bt_sources(code)}
-xvco vdd 0 vctrl {bt_nodes()} p0 p1 p2 full vco
-xilfd vdd 0 vctrl {bt_nodes()} p0 p2 p1 half ilfd
-xslip vdd 0 full half slip slipdet
-Cp0 p0 0 {{cw_block*wire*cscale}}
-Cp1 p1 0 {{cw_block*wire*cscale}}
-Cp2 p2 0 {{cw_block*wire*cscale}}
-Cfull full 0 {{cw_block*wire*cscale}}
-Chalf half 0 {{cw_block*wire*cscale}}
-.ic v(vdd)={{vdd}}
-.tran 1p 8n 0 {MAXSTEP} uic
-"""
-        w = self._run(f"osc_c{code}_v{vctl:.4f}", body, ["v(full)", "v(half)"])
-        t, half_v = w["time"], self.vdd / 2
-        ef = measure.edges(t, w["v(full)"], half_v)
-        eh = measure.edges(t, w["v(half)"], half_v)
-        ef, eh = ef[ef > 3e-9], eh[eh > 3e-9]
-        f = measure.frequency(ef)
-        fh = measure.frequency(eh)
-        if abs(fh / f - 0.5) > 2e-3:
-            raise RuntimeError(f"code {code}, VCTRL {vctl:.3f}: HALF/FULL = {fh / f:.4f}, not 0.5")
-        return f
+Vdrv vdrv 0 {{vdd}}
 
-    def find_band(self) -> tuple[int, float, float]:
-        """Band code whose frequency at VREF is nearest 6 GHz, then VCTRL for 6 GHz."""
-        vref = self.vdd / 2
-        f = {}
-        code = 5
-        f[code] = self.osc(code, vref)
-        while True:
-            step = 1 if f[code] > F_TARGET else -1     # higher code: slower
-            nxt = code + step
-            if not 0 <= nxt < N_CODES:
-                break
-            if nxt not in f:
-                f[nxt] = self.osc(nxt, vref)
-            if (f[code] - F_TARGET) * (f[nxt] - F_TARGET) <= 0:
-                break
-            code = nxt
-        best = min(f, key=lambda c: abs(math.log(f[c] / F_TARGET)))
-        # VCTRL by secant steps from VREF and VREF + 0.1 VDD
-        v0, v1 = vref, vref + 0.1 * self.vdd
-        f0, f1 = f[best], self.osc(best, v1)
-        for _ in range(4):
-            v2 = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
-            v2 = min(max(v2, 0.05 * self.vdd), 0.95 * self.vdd)
-            f2 = self.osc(best, v2)
-            v0, f0, v1, f1 = v1, f1, v2, f2
-            if abs(f2 / F_TARGET - 1) < 5e-4:
-                break
-        return best, v1, f1
+* REF through the clock driver
+Vrefs refs 0 {ref}
+xdref vdrv 0 refs ref clkdrv
 
-    # -- 2 and 3. the whole deck -------------------------------------------------------------
-    def core_body(self, code: int, vctl: float, t_rel: float | None, t_ref0: float | None,
-                  tstop: float) -> str:
-        vdd = self.vdd
-        rel = (f"PWL(0 {vdd} {t_rel:.6e} {vdd} {t_rel + 20e-12:.6e} 0)"
-               if t_rel is not None else f"DC {vdd}")
-        ref = (f"PULSE(0 {vdd} {t_ref0 - 10e-12:.6e} 20p 20p 1.98n 4n)"
-               if t_ref0 is not None else "DC 0")
-        div = {0: 0, 1: 0, 2: 1}                      # DIV = 4: M = 12
-        icp = {k: (ICP_CODE >> k) & 1 for k in range(3)}
-        return f"""
-Vdd vdd 0 {{vdd}}
-Vref ref 0 {ref}
+* pins: PFDRST = rel, PRESET low, FREEZE low, SELFULL high, CLRREF low
 Vrel rel 0 {rel}
 Vrstb rstb 0 PWL(0 0 0.5n 0 0.52n {{vdd}})
 {bt_sources(code)}
@@ -162,25 +166,47 @@ Vi1 icp1 0 {{{'vdd' if icp[1] else '0'}}}
 Vi2 icp2 0 {{{'vdd' if icp[2] else '0'}}}
 Vlo lo 0 0
 Vhi hi 0 {{vdd}}
-* pins: PFDRST = rel, PRESET low, FREEZE low (the pfd's reset alone holds the pump idle,
-* both currents in the dump node), SELFULL high, CLRREF low
 xcore vdd 0 ref {bt_nodes()} div0 div1 div2 icp0 icp1 icp2 rel lo lo lo hi lo lo rstb clkout fb upmon dnmon slip hurdle_core
 Cload clkout 0 {{cload*cscale}}
-* start: VCTRL and C1 at the 6 GHz setting, the pump and bias at their own operating point
-* (idle, at that VCTRL), every other node at 0
-.ic v(xcore.vctrl)={vctl:.6f} v(xcore.xlpf.vc1)={vctl:.6f}
-* the sources' nodes at their own starting values, so that a capacitor to VDD starts charged
-.ic v(vdd)={{vdd}} v(hi)={{vdd}} v(rel)={{vdd}} {" ".join(f"v({n})={{vdd}}" for n in self.high_nodes(code))}
-{self.ic_lines}
-.tran 1p {tstop:.6e} 0 {MAXSTEP} uic
+
+* start
+{start}
+
+{tran}
 """
 
-    def analog_op(self, vctl: float) -> None:
-        """Operating point of the bias, the idle pump and the filter at VCTRL, in the core's
-        own hierarchy, for the .ic lines of the whole deck (the whole deck's operating
-        point, with its flip-flops and rings, does not converge)."""
-        icp = {k: (ICP_CODE >> k) & 1 for k in range(3)}
-        pins = " ".join("hi" if icp[k] else "lo" for k in range(3))
+
+class Bench:
+    def __init__(self, work: Path, corner: str, behav: list[str]):
+        self.work = work
+        self.corner = corner
+        self.behav = behav
+        self.hdr, self.cells = spice.prepare(work, corner, behav)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
+        self.runs = 0
+        self.sim_ns = 0.0
+        self.seconds: dict[str, float] = {}
+        self.cpu: dict[str, float] = {}
+
+    def _deck(self, name: str, body: str, control: str) -> str:
+        deck = self.work / f"{name}.sp"
+        deck.write_text(f"* loop bench: {name}\n.include {self.hdr}\n.include {self.cells}\n"
+                        f"{body}\n.control\n{control}\n.endc\n.end\n")
+        t0, c0 = time.time(), cpu_children()
+        log = spice.run(deck, self.work, timeout_s=RUN_TIMEOUT)
+        self.seconds[name] = time.time() - t0
+        self.cpu[name] = cpu_children() - c0
+        self.runs += 1
+        return log
+
+    # --------------------------------------------------------------------------------------
+    # Operating point of bias, idle pump and filter
+    # --------------------------------------------------------------------------------------
+    def analog_op(self, vctl: float) -> str:
+        """Node voltages of bias, idle pump and filter at VCTRL in the core's hierarchy, as
+        .ic lines (the whole deck's operating point, with its flip-flops and rings, does not
+        converge)."""
+        pins = " ".join("hi" if (ICP_CODE >> k) & 1 else "lo" for k in range(3))
         body = f"""
 .subckt opcore VDD VSS VCTRL hi lo
 * cp pins: UP low, UPB high, DN low, DNB high (the pfd in reset), FREEZE low, PRESET low
@@ -197,11 +223,7 @@ Vctl vctrl 0 {vctl:.6f}
 xcore vdd 0 vctrl hi lo opcore
 .op
 """
-        deck = self.work / "analog_op.sp"
-        deck.write_text(f"* loop bench: analog operating point\n.include {self.hdr}\n"
-                        f".include {self.cells}\n{body}\n.control\nrun\nprint all\n.endc\n.end\n")
-        log = spice.run(deck, self.work)
-        self.runs += 1
+        log = self._deck("analog_op", body, "run\nprint all")
         ics = []
         for name, val in spice.figures(log).items():
             low = name.lower()
@@ -210,95 +232,217 @@ xcore vdd 0 vctrl hi lo opcore
                 ics.append(f"+ v({low})={val:.6g}")
         if len(ics) < 3:
             raise RuntimeError(f"analog operating point gave {len(ics)} node voltages")
-        self.ic_lines = ".ic\n" + "\n".join(ics) if ics else ""
+        return ".ic\n" + "\n".join(ics)
 
-    @staticmethod
-    def high_nodes(code: int) -> list[str]:
-        """Nodes of the deck's control sources that sit at VDD (band, DIV = 4, ICP code)."""
-        nodes = [b.lower() for k, b in enumerate(BT) if k < code] + ["div2"]
-        return nodes + [f"icp{k}" for k in range(3) if (ICP_CODE >> k) & 1]
+    # --------------------------------------------------------------------------------------
+    # Preparation run: the whole deck with the pfd in reset
+    # --------------------------------------------------------------------------------------
+    def prepare_run(self, code: int, vctl: float) -> dict:
+        """The whole deck from uic with the pfd held in reset: VCTRL and C1 at vctl, bias and
+        idle pump at their operating point, every other node at 0. One REF pulse times the
+        clock driver. Returns its FULL frequency, last FB edge and final node voltages."""
+        vdd = self.vdd
+        highs = " ".join(f"v({n})={{vdd}}" for n in high_nodes(code))
+        start = (f".ic v(xcore.vctrl)={vctl:.6f} v(xcore.xlpf.vc1)={vctl:.6f}\n"
+                 "* the sources' nodes at their own values, so that a capacitor to VDD starts charged\n"
+                 f".ic v(vdd)={{vdd}} v(vdrv)={{vdd}} v(hi)={{vdd}} v(rel)={{vdd}} {highs}\n"
+                 + self.analog_op(vctl))
+        ref = (f"PULSE(0 {vdd} {spice_time(REF_PULSE)} {SRC_EDGE:.3e} {SRC_EDGE:.3e} "
+               f"{spice_time(0.5 / F_REF - SRC_EDGE)} {spice_time(10 / F_REF)})")
+        tran = f".tran 1p {spice_time(PRE_END)} {spice_time(PRE_END - PRE_KEEP)} {MAXSTEP:.4e} uic"
+        body = core_body(code, f"DC {vdd}", ref, start, tran)
+        self._deck("prepare", body, "run\nwrite prepare.raw")
+        self.sim_ns += PRE_END * 1e9
+        w = read_raw(self.work / "prepare.raw")
+        t, h = w["time"], vdd / 2
 
-    def first_fb(self, code: int, vctl: float) -> float:
-        body = self.core_body(code, vctl, None, None, 12e-9)
-        w = self._run("prerun", body, ["v(fb)"])
-        e = measure.edges(w["time"], w["v(fb)"], self.vdd / 2)
-        e = e[e > 6e-9]
-        if len(e) == 0:
-            raise RuntimeError("no divided edge after 6 ns with the loop open")
-        return float(e[0])
+        fb = measure.edges(t, w["v(fb)"], h)
+        full = measure.edges(t, w["v(xcore.full)"], h)
+        if len(fb) < 2:
+            raise RuntimeError(f"preparation run: {len(fb)} FB edges in its last {PRE_KEEP * 1e9:.1f} ns")
+        count = np.sum((full > fb[-2]) & (full <= fb[-1]))
+        if count != N:
+            raise RuntimeError(f"preparation run: {count} FULL cycles between FB edges, not {N}")
+        f_pre = measure.frequency(full[full > fb[-2]])
 
-    def loop(self, code: int, vctl: float, t_fb: float):
-        t_rel = t_fb - 2e-9
-        tstop = t_fb + (SETTLE_CYCLES + LOCK_CYCLES + 0.5) / F_REF
-        body = self.core_body(code, vctl, t_rel, t_fb, tstop)
-        w = self._run("loop", body, ["v(ref)", "v(fb)", "v(clkout)", "v(slip)",
-                                     "v(xcore.vctrl)", "v(xcore.full)", "i(vdd)"])
-        return w, t_rel
+        src = REF_PULSE + SRC_EDGE / 2
+        ref_e = measure.edges(t, w["v(ref)"], h)
+        ref_e = ref_e[ref_e > src]
+        if len(ref_e) == 0:
+            raise RuntimeError("preparation run: no REF edge from the clock driver")
+        final = {k[2:-1]: float(v[-1]) for k, v in w.items()
+                 if k.startswith("v(") and "#" not in k and k[2:-1] not in SOURCE_NODES}
+        return {"vctrl": vctl, "f": f_pre, "fb_last": float(fb[-1]), "t_end": float(t[-1]),
+                "t_drv": float(ref_e[0] - src), "final": final}
+
+    # --------------------------------------------------------------------------------------
+    # Loop run
+    # --------------------------------------------------------------------------------------
+    def loop_run(self, code: int, vctl: float, pre: dict, kvco: float) -> dict:
+        """The loop from the preparation run's state with VCTRL and C1 moved to vctl, the pfd
+        released before the first FB edge after FB_MARGIN, REF's first edge STEP after it."""
+        vdd = self.vdd
+        f_new = pre["f"] + kvco * (vctl - pre["vctrl"])
+        t_fb = plan_start(pre["t_end"], pre["fb_last"], pre["f"], f_new)
+        t_ref = t_fb + STEP
+        t_src = t_ref - pre["t_drv"] - SRC_EDGE / 2
+        t_rel = max(0.2e-9, t_fb - RELEASE)
+        t_end = t_ref + CYCLES / F_REF + 0.25e-9
+        rel = f"PWL(0 {vdd} {spice_time(t_rel)} {vdd} {spice_time(t_rel + 20e-12)} 0)"
+        ref = (f"PULSE(0 {vdd} {spice_time(t_src)} {SRC_EDGE:.3e} {SRC_EDGE:.3e} "
+               f"{spice_time(0.5 / F_REF - SRC_EDGE)} {spice_time(1 / F_REF)})")
+        start = ic_lines(pre["final"], vctl)
+        save = (".save v(ref) v(fb) v(clkout) v(slip) v(upmon) v(dnmon) v(xcore.vctrl) "
+                "v(xcore.full) i(vdd)")
+        tran = f"{save}\n.tran 1p {spice_time(t_end)} 0 {MAXSTEP:.4e}"
+        body = core_body(code, rel, ref, start, tran)
+        self._deck("loop", body, "run\nwrite loop.raw")
+        self.sim_ns += t_end * 1e9
+        w = read_raw(self.work / "loop.raw")
+        return {"w": w, "t_fb": t_fb, "t_ref": t_ref, "t_rel": t_rel, "t_end": t_end,
+                "f_new": f_new}
 
 
+# ------------------------------------------------------------------------------------------
+# Model of the same corner
+# ------------------------------------------------------------------------------------------
+def block_model(work: Path, corner: str):
+    """Loop model parameters and band code from block runs of this corner."""
+    from model import blocks
+    return blocks.measure_blocks(corner, work / "blocks", scope="loop", m=M, icp_code=ICP_CODE)
+
+
+def model_errors(p, code: int, vctrl: float, ref: np.ndarray, fb_first: float,
+                 t_end: float) -> tuple[np.ndarray, object]:
+    from model import pll
+    r = pll.simulate(p, M, code, vctrl, vctrl, ref, fb_first, t_end, icp=ICP_CODE)
+    return r.phase_errors(), r
+
+
+# ------------------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------------------
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Whole transistor loop: acquisition, lock, power, step")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", ""))
-    ap.add_argument("--behav", default="", help="blocks taken from behav/ (stand-in runs only)")
     ap.add_argument("--plot", default="", help="PNG of the lock transient")
+    ap.add_argument("--replot", default="", help="work folder of an earlier run: plot it, run nothing")
     args = ap.parse_args(argv)
-    behav = [b for b in args.behav.split(",") if b]
-    if behav == ["all"]:
-        behav = sorted(p.stem for p in (ROOT / "behav").glob("*.spice"))
+    if args.replot:
+        plot(Path(args.replot) / "step.npz", args.plot, args.corner)
+        return 0
     work = (Path(args.work) if args.work else ROOT / "build" / "loop" / args.corner).resolve()
     work.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
-    b = Bench(work, args.corner, behav)
-    code, vctl, f_osc = b.find_band()
+
+    c_start = cpu_children()
+
+    # block runs: band code, tuning and the model's parameters
+    p, rep = block_model(work, args.corner)
+    code = rep.codes_full[0]
+    v_model = p.vctrl_for(code, F_TARGET)
+    kvco = p.kvco(code, v_model)
+    t_blocks = time.time() - t_start
     print(f"band_code = {code}")
-    print(f"vctrl_v = {vctl:.4f}")
-    print(f"osc_ghz = {f_osc / 1e9:.5f}")
-    b.analog_op(vctl)
-    t_fb = b.first_fb(code, vctl)
-    w, t_rel = b.loop(code, vctl, t_fb)
+    print(f"vctrl_model_v = {v_model:.5f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"model_reset_ps = {p.t_reset * 1e12:.2f}")
+
+    # preparation run at the model's 6 GHz point, then VCTRL moved by the measured error
+    b = Bench(work, args.corner, [])
+    pre = b.prepare_run(code, v_model)
+    vctl = v_model + (F_TARGET - pre["f"]) / kvco
+    print(f"prepare_f_ghz = {pre['f'] / 1e9:.6f}")
+    print(f"clock_driver_ps = {pre['t_drv'] * 1e12:.2f}")
+    print(f"vctrl_v = {vctl:.5f}")
+    sys.stdout.flush()
+    run = b.loop_run(code, vctl, pre, kvco)
+    w = run["w"]
+
+    # edges
     t, h = w["time"], b.vdd / 2
     ref = measure.edges(t, w["v(ref)"], h)
+    ref = ref[ref > run["t_ref"] - 0.5 / F_REF]
     fb = measure.edges(t, w["v(fb)"], h)
     full = measure.edges(t, w["v(xcore.full)"], h)
-    lk = measure.lock(ref, fb, full, N, F_REF)
+    if len(ref) < CYCLES + 1:
+        raise RuntimeError(f"loop run: {len(ref)} REF edges, {CYCLES + 1} needed")
+    ref = ref[:CYCLES + 1]
+    err = measure.phase_errors(ref, fb)
+    fb_first = float(fb[np.argmin(np.abs(fb - (ref[0] + err[0])))])
+    before = full[(full > 0.3e-9) & (full < fb_first)]
+    if len(before) > 4:
+        print(f"start_f_error_ppm = {(measure.frequency(before) / F_TARGET - 1) * 1e6:.0f}")
+    print(f"step_ps = {-err[0] * 1e12:.2f}")
+
+    # lock on the last 50 cycles
+    lk = measure.lock(ref, fb, full, N, F_REF, n_cycles=LOCK_CYCLES)
     w0, w1 = lk.window
-    p = measure.mean_power(t, w["i(vdd)"], b.vdd, w0, w1)
-    d = measure.duty(t, w["v(clkout)"], h, w0, w1)
-    slips = measure.toggles(t, w["v(slip)"], h, w0, w1)
     print(f"locked = {int(lk.locked)}")
-    print(f"lock_ns = {(lk.lock_time - t_rel) * 1e9:.2f}")
+    if np.isfinite(lk.lock_time):
+        print(f"lock_ns = {(lk.lock_time - ref[0]) * 1e9:.2f}")
     print(f"cycles_in_tol = {lk.cycles_in_tol}")
-    print(f"fout_ghz = {lk.f_out / 1e9:.5f}")
+    print(f"fout_ghz = {lk.f_out / 1e9:.6f}")
     print(f"fout_error_ppm = {lk.f_error * 1e6:.1f}")
     print(f"phase_offset_ps = {lk.phase_offset * 1e12:.2f}")
-    print(f"power_mw = {p * 1e3:.3f}")
-    print(f"duty_pct = {d * 100:.2f}")
-    print(f"slip_toggles = {slips}")
-    print(f"spice_runs = {b.runs}")
+
+    # power, duty, slip and reset pulse on the same cycles
+    print(f"power_mw = {measure.mean_power(t, w['i(vdd)'], b.vdd, w0, w1) * 1e3:.3f}")
+    print(f"duty_pct = {measure.duty(t, w['v(clkout)'], h, w0, w1) * 100:.2f}")
+    print(f"slip_toggles = {measure.toggles(t, w['v(slip)'], h, w0, w1)}")
+    print(f"reset_ps = {measure.overlap(t, w['v(upmon)'], w['v(dnmon)'], h, w0, w1) * 1e12:.2f}")
+
+    # model from the same state: FULL at N f_ref on its own tuning, C1 at VCTRL, pfd idle,
+    # the same FB edge and REF edges; also from the transistors' VCTRL itself
+    e_model, res = model_errors(p, code, v_model, ref, fb_first, ref[-1] + 0.25e-9)
+    e_same, _ = model_errors(p, code, vctl, ref, fb_first, ref[-1] + 0.25e-9)
+    step = abs(err[0])
+    print(f"step_error_pct = {measure.step_error(err[:CYCLES], e_model[:CYCLES], step):.2f}")
+    print(f"step_error_same_vctrl_pct = {measure.step_error(err[:CYCLES], e_same[:CYCLES], step):.2f}")
+
+    # cost
+    loop_ns = run["t_end"] * 1e9
+    print(f"spice_runs = {b.runs + rep.runs}")
+    print(f"blocks_s = {t_blocks:.0f}")
+    print(f"prepare_s = {b.seconds['prepare']:.0f}")
+    print(f"loop_s = {b.seconds['loop']:.0f}")
+    print(f"loop_sim_ns = {loop_ns:.1f}")
+    print(f"loop_s_per_ns = {b.seconds['loop'] / loop_ns:.2f}")
+    print(f"loop_cpu_s_per_ns = {b.cpu['loop'] / loop_ns:.2f}")
+    print(f"cpu_s = {cpu_children() - c_start:.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
+    np.savez(work / "step.npz", t=t, vctrl=w["v(xcore.vctrl)"], ref=ref, err=err,
+             model_t=res.t, model_vctrl=res.vctrl, e_model=e_model, window=np.array(lk.window))
     if args.plot:
-        plot(w, ref, fb, t_rel, lk, args.plot, args.corner, b.behav)
+        plot(work / "step.npz", args.plot, args.corner)
     return 0
 
 
-def plot(w, ref, fb, t_rel, lk, path, corner, behav):
+# ------------------------------------------------------------------------------------------
+# Lock plot
+# ------------------------------------------------------------------------------------------
+def plot(data, path, corner):
+    """VCTRL and FB - REF of the transistor loop with the model's, from a run's step.npz."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    t = w["time"]
-    err = measure.phase_errors(ref, fb)
+    d = np.load(data)
+    t, vctrl, ref, err, e_model = d["t"], d["vctrl"], d["ref"], d["err"], d["e_model"]
+    t0 = ref[0]
     fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    ax[0].plot((t - t_rel) * 1e9, w["v(xcore.vctrl)"], lw=0.8)
+    ax[0].plot((t - t0) * 1e9, vctrl, lw=0.8, label="transistors")
+    ax[0].plot((d["model_t"] - t0) * 1e9, d["model_vctrl"], lw=0.8, ls="--", label="model")
     ax[0].set_ylabel("VCTRL (V)")
-    what = "behavioural blocks" if behav else "transistor blocks"
-    ax[0].set_title(f"Hurdle loop at {corner}, N = {N}, 6 GHz ({what}; make lock)")
-    ax[1].plot((ref - t_rel) * 1e9, err * 1e12, ".", ms=3)
+    ax[0].set_title(f"Hurdle loop at {corner}, N = {N}, 6 GHz, 50 ps start (make lock)")
+    ax[0].legend(loc="upper right", fontsize=8)
+    ax[1].plot((ref - t0) * 1e9, err * 1e12, ".", ms=3, label="transistors")
+    ax[1].plot((ref - t0) * 1e9, e_model[:len(ref)] * 1e12, "-", lw=0.8, label="model")
     ax[1].axhspan(-20, 20, color="g", alpha=0.15, label="lock tolerance +-20 ps")
-    ax[1].axvline((lk.lock_time - t_rel) * 1e9, color="k", lw=0.8, ls="--", label="lock")
+    ax[1].axvline((d["window"][0] - t0) * 1e9, color="k", lw=0.8, ls="--", label="lock window")
     ax[1].set_ylabel("FB - REF (ps)")
-    ax[1].set_xlabel("time from release (ns)")
-    ax[1].legend(loc="upper right", fontsize=8)
+    ax[1].set_xlabel("time from REF's first edge (ns)")
+    ax[1].legend(loc="lower right", fontsize=8)
     fig.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)

@@ -118,3 +118,31 @@ def read_wrdata(path) -> dict[str, np.ndarray]:
     if data.shape[1] != len(names):
         raise ValueError(f"{path}: {data.shape[1]} columns, {len(names)} names")
     return {n: data[:, k] for k, n in enumerate(names)}
+
+
+def overlap(t: np.ndarray, a: np.ndarray, b: np.ndarray, level: float, t0: float,
+            t1: float) -> float:
+    """Mean length of the intervals, starting within [t0, t1], in which a and b are both
+    above level (the pfd's reset pulse, from UP and DN)."""
+    both = np.minimum(np.asarray(a, float), np.asarray(b, float))
+    r = edges(t, both, level, True)
+    f = edges(t, both, level, False)
+    widths = []
+    for x in r[(r >= t0) & (r <= t1)]:
+        later = f[f > x]
+        if len(later):
+            widths.append(later[0] - x)
+    if not widths:
+        raise ValueError("no interval with both signals high in the window")
+    return float(np.mean(widths))
+
+
+def step_error(e_ref: np.ndarray, e_model: np.ndarray, step: float) -> float:
+    """Largest difference of two phase-error sequences, in percent of the step."""
+    e_ref = np.asarray(e_ref, float)
+    e_model = np.asarray(e_model, float)
+    if len(e_ref) != len(e_model) or len(e_ref) == 0:
+        raise ValueError(f"phase errors of {len(e_ref)} and {len(e_model)} cycles")
+    if step == 0:
+        raise ValueError("step of zero")
+    return float(100 * np.max(np.abs(e_ref - e_model)) / abs(step))

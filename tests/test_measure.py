@@ -137,3 +137,33 @@ def test_phase_error_sign():
     fb = np.array([1.01e-9, 4.98e-9, 9e-9])
     err = measure.phase_errors(ref, fb)
     assert err == pytest.approx([10e-12, -20e-12, 0.0], abs=1e-15)
+
+
+def test_overlap_of_up_and_dn():
+    # UP high 0..100 ps and DN high 60..140 ps after each 4 ns edge: both high for 40 ps
+    t = uneven_time(40e-9, 200000, 6)
+
+    def pulses(start, width):
+        v = np.zeros_like(t)
+        for e in 1e-9 + np.arange(10) * 4e-9 + start:
+            v += VDD * np.clip((t - e + 5e-12) / 10e-12, 0, 1) * np.clip((e + width - t + 5e-12) / 10e-12, 0, 1)
+        return np.clip(v, 0, VDD)
+
+    w = measure.read_wrdata(write_case("reset_pulse", {
+        "time": t, "v(upmon)": pulses(0.0, 100e-12), "v(dnmon)": pulses(60e-12, 80e-12)}))
+    r = measure.overlap(w["time"], w["v(upmon)"], w["v(dnmon)"], VDD / 2, 0, 40e-9)
+    assert r == pytest.approx(40e-12, abs=0.2e-12)
+    with pytest.raises(ValueError):
+        measure.overlap(w["time"], w["v(upmon)"], np.zeros_like(t), VDD / 2, 0, 40e-9)
+
+
+def test_step_error():
+    # a 50 ps step decaying in 10 cycles; the model 5 ps apart at one cycle: 10 %
+    k = np.arange(100)
+    e = -50e-12 * np.exp(-k / 10)
+    model = e.copy()
+    model[3] += 5e-12
+    assert measure.step_error(e, model, 50e-12) == pytest.approx(10.0)
+    assert measure.step_error(e, e, -50e-12) == 0.0
+    with pytest.raises(ValueError):
+        measure.step_error(e, e[:50], 50e-12)

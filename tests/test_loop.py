@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------------------
+# test_loop.py  Known answers of the loop bench's own code
+# ------------------------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+
+# ------------------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------------------
+def test_raw_round_trip():
+    CASES.mkdir(exist_ok=True)
+    t = np.linspace(0, 1e-9, 11)
+    vec = {"time": t, "v(xcore.vctrl)": 0.3 + t * 1e6, "i(vdd)": -1e-3 * np.ones_like(t)}
+    path = CASES / "loop_raw.raw"
+    loop.write_raw(path, vec)
+    w = loop.read_raw(path)
+    assert list(w) == ["time", "v(xcore.vctrl)", "i(vdd)"]
+    for k in vec:
+        assert w[k] == pytest.approx(vec[k], abs=0)
+
+
+def test_raw_cut_short():
+    # a run stopped early leaves fewer points than the header counts: read what is there
+    t = np.linspace(0, 1e-9, 11)
+    path = CASES / "loop_raw_short.raw"
+    loop.write_raw(path, {"time": t, "v(fb)": t})
+    data = path.read_bytes()
+    path.write_bytes(data[:-8 * 2 * 3 - 4])
+    w = loop.read_raw(path)
+    assert len(w["time"]) == 7
+    assert w["v(fb)"] == pytest.approx(t[:7], abs=0)
+
+
+# ------------------------------------------------------------------------------------------
+# Start of the loop run
+# ------------------------------------------------------------------------------------------
+def test_next_fb_edge():
+    # 9 FULL cycles gone since the last FB edge: the next one 15 cycles after the end
+    assert loop.plan_start(17e-9, 15.5e-9, 6e9, 6e9) == pytest.approx(15 / 6e9)
+    # at a new frequency the rest of the count runs at that frequency
+    assert loop.plan_start(17e-9, 15.5e-9, 6e9, 6.06e9) == pytest.approx(15 / 6.06e9)
+    # 22.8 cycles gone: the next edge 0.2 ns on is too soon, so the one after it
+    assert loop.plan_start(17e-9, 13.2e-9, 6e9, 6e9) == pytest.approx(1.2 / 6e9 + 4e-9)
+
+
+def test_initial_conditions():
+    text = loop.ic_lines({"xcore.vctrl": 0.30, "xcore.xlpf.vc1": 0.31, "fb": 0.0}, 0.35)
+    lines = text.splitlines()
+    assert lines[0] == ".ic"
+    assert "+ v(xcore.vctrl)=0.35" in lines
+    assert "+ v(xcore.xlpf.vc1)=0.35" in lines
+    assert "+ v(fb)=0" in lines
