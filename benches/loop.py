@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from hurdle import measure, spice  # noqa: E402
+from model import blocks, pll  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Loop setting and run lengths
@@ -308,13 +309,11 @@ xcore vdd 0 vctrl hi lo opcore
 # ------------------------------------------------------------------------------------------
 def block_model(work: Path, corner: str):
     """Loop model parameters and band code from block runs of this corner."""
-    from model import blocks
     return blocks.measure_blocks(corner, work / "blocks", scope="loop", m=M, icp_code=ICP_CODE)
 
 
 def model_errors(p, code: int, vctrl: float, ref: np.ndarray, fb_first: float,
                  t_end: float) -> tuple[np.ndarray, object]:
-    from model import pll
     r = pll.simulate(p, M, code, vctrl, vctrl, ref, fb_first, t_end, icp=ICP_CODE)
     return r.phase_errors(), r
 
@@ -434,7 +433,7 @@ def plot(data, path, corner):
     ax[0].plot((t - t0) * 1e9, vctrl, lw=0.8, label="transistors")
     ax[0].plot((d["model_t"] - t0) * 1e9, d["model_vctrl"], lw=0.8, ls="--", label="model")
     ax[0].set_ylabel("VCTRL (V)")
-    ax[0].set_title(f"Hurdle loop at {corner}, N = {N}, 6 GHz, 50 ps start (make lock)")
+    ax[0].set_title(f"Hurdle loop at {corner}, N = {N}, 6 GHz, 50 ps start (benches/loop.py)")
     ax[0].legend(loc="upper right", fontsize=8)
     ax[1].plot((ref - t0) * 1e9, err * 1e12, ".", ms=3, label="transistors")
     ax[1].plot((ref - t0) * 1e9, e_model[:len(ref)] * 1e12, "-", lw=0.8, label="model")
