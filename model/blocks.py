@@ -142,8 +142,11 @@ class Osc:
     t_half: float       # FULL rising edge to the next HALF rising edge, s
 
 
-def osc(r: Runner, code: int, vctrl: float) -> Osc:
-    f_guess = 0.6 * 8.0e9 / 1.089 ** code
+def osc(r: Runner, code: int, vctrl: float, f_guess: float | None = None) -> Osc:
+    """FULL's frequency over OSC_CYCLES cycles after the start; f_guess, a frequency below
+    FULL's, sets the run's length."""
+    if f_guess is None:
+        f_guess = 0.6 * 8.0e9 / 1.089 ** code
     tstop = OSC_START + (OSC_CYCLES + 2.5) / f_guess
     name = f"osc_c{code:02d}_v{vctrl:.4f}".replace(".", "p")
     w = r.tran(name, osc_body(code, vctrl), ["v(full)", "v(half)"], tstop, OSC_MAXSTEP)
@@ -163,13 +166,28 @@ def osc(r: Runner, code: int, vctrl: float) -> Osc:
     return Osc(f=f, t_half=t_half)
 
 
-def tuning(r: Runner, codes_full: list[int], codes_vref: list[int]) -> dict:
-    """FULL at every VCTRL point for codes_full and at VREF for codes_vref."""
-    items = [(c, VCO_FRACS.index(0.5)) for c in sorted(set(codes_vref) | set(codes_full))]
-    items += [(c, k) for c in sorted(set(codes_full)) for k in range(len(VCO_FRACS))
-              if VCO_FRACS[k] != 0.5]
-    res = r.map(lambda it: osc(r, it[0], VCO_FRACS[it[1]] * r.vdd), items)
-    return dict(zip(items, res))
+def tuning(r: Runner, codes_full: list[int], codes_vref: list[int], known: dict | None = None) -> dict:
+    """FULL at every VCTRL point for codes_full and at VREF for codes_vref. Each run's length
+    follows the lowest frequency expected: from FULL at VREF where known (x0.8), else from
+    the lowest code's run and band steps of at most x1.095 (x0.85)."""
+    kmid = VCO_FRACS.index(0.5)
+    known = dict(known or {})
+    out = {}
+    vref_codes = sorted(c for c in set(codes_vref) | set(codes_full) if c not in known)
+    if vref_codes:
+        first = vref_codes[0]
+        out[(first, kmid)] = osc(r, first, 0.5 * r.vdd)
+        known[first] = out[(first, kmid)].f
+        rest = vref_codes[1:]
+        guess = {c: 0.85 * known[first] / 1.095 ** (c - first) for c in rest}
+        res = r.map(lambda c: osc(r, c, 0.5 * r.vdd, guess[c]), rest)
+        for c, o in zip(rest, res):
+            out[(c, kmid)] = o
+            known[c] = o.f
+    items = [(c, k) for c in sorted(set(codes_full)) for k in range(len(VCO_FRACS)) if k != kmid]
+    res = r.map(lambda it: osc(r, it[0], VCO_FRACS[it[1]] * r.vdd, 0.8 * known[it[0]]), items)
+    out.update(zip(items, res))
+    return out
 
 
 def fill_table(vdd: float, runs: dict) -> tuple[list[float], list[list[float]]]:
@@ -529,7 +547,7 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
                 code, runs = find_code(r, 2 * m * f_ref, 3)
             else:
                 runs = {}
-            runs.update(tuning(r, [code], []))
+            runs.update(tuning(r, [code], [], {c: o.f for (c, _), o in runs.items()}))
             codes_full = [code]
         else:
             runs = tuning(r, [], list(range(N_CODES)))
@@ -537,7 +555,7 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
             fv = {c: runs[(c, kmid)].f for c in range(N_CODES)}
             codes_full = sorted({min(fv, key=lambda c: abs(math.log(fv[c] / (2 * mm * f_ref))))
                                  for mm in range(8, 13)})
-            runs.update(tuning(r, codes_full, []))
+            runs.update(tuning(r, codes_full, [], fv))
         t_tspc, fb0 = divider.result()
     vco_vctrl, vco_f = fill_table(r.vdd, runs)
     rep.codes_full = codes_full
@@ -594,3 +612,37 @@ def measure(corner: str, work=None, scope: str = "full", m: int = 12, icp_code: 
         base = os.environ.get("SIGNOFF_DIR")
         work = Path(base) / "blocks" if base else ROOT / "build" / "run" / f"model_blocks_{corner}"
     return measure_blocks(corner, work, scope, m, icp_code, code, jobs)[0]
+
+
+# ------------------------------------------------------------------------------------------
+# Command line: Params JSON of a corner
+# ------------------------------------------------------------------------------------------
+def main(argv=None) -> int:
+    import argparse
+    import sys
+
+    ap = argparse.ArgumentParser(description="loop model parameters of a corner from block runs")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--scope", default="loop", choices=("loop", "full"))
+    ap.add_argument("--m", type=int, default=12)
+    ap.add_argument("--icp", type=int, default=3)
+    ap.add_argument("--code", type=int, default=None)
+    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--out", required=True, help="Params JSON")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    try:
+        p, rep = measure_blocks(args.corner, ROOT / "build" / "run" / f"model_blocks_{args.corner}",
+                                args.scope, args.m, args.icp, args.code, args.jobs)
+    except (BlockError, spice.SpiceError, ValueError) as e:
+        print(f"FAILED: {e}", file=sys.stderr)
+        return 1
+    p.save(args.out)
+    print(f"runs = {rep.runs}")
+    print(f"core_s = {rep.cpu_s:.0f}")
+    print(f"wall_s = {time.time() - t0:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -351,6 +351,21 @@ class Loop:
 
 
 # ------------------------------------------------------------------------------------------
+# One pfd cycle
+# ------------------------------------------------------------------------------------------
+def cycle_charge(p: Params, lag: float, vctrl: float, icp: int | None = None) -> float:
+    """Charge into VCTRL over one cycle with FB late by lag at the pfd's inputs and VCTRL
+    held: the state machine's pulses times the pump's currents, plus the switching charge."""
+    up_rise, dn_rise = p.t_pfd_up, lag + p.t_pfd_dn
+    later = max(up_rise, dn_rise)
+    skew = p.t_reset_skew
+    up_fall = later + p.t_reset + max(skew, 0.0)
+    dn_fall = later + p.t_reset + max(-skew, 0.0)
+    i_up, i_dn = p.pump(vctrl, icp)
+    return i_up * (up_fall - up_rise) - i_dn * (dn_fall - dn_rise) + p.q_switch
+
+
+# ------------------------------------------------------------------------------------------
 # Loop from a known state
 # ------------------------------------------------------------------------------------------
 @dataclass

@@ -148,3 +148,15 @@ def test_params_round_trip(tmp_path):
     q = Params.load(tmp_path / "p.json")
     assert q == p
     assert q.f_vco(4, 0.3) == p.f_vco(4, 0.3)
+
+
+def test_cycle_charge_of_the_pulses():
+    """FB late by 10 ps: UP on 10 ps + reset, DN for the reset; skew lengthens UP's pulse."""
+    p = flat_params(icp=40e-6)
+    p.t_reset, p.t_reset_skew, p.q_switch = 40e-12, 2e-12, 0.01e-15
+    p.t_pfd_up = p.t_pfd_dn = 30e-12
+    q = pll.cycle_charge(p, 10e-12, p.vref)
+    assert q == pytest.approx(40e-6 * (10e-12 + 42e-12) - 40e-6 * 40e-12 + 0.01e-15, rel=1e-12)
+    # FB early by 10 ps: DN on 10 ps longer
+    q = pll.cycle_charge(p, -10e-12, p.vref)
+    assert q == pytest.approx(40e-6 * 42e-12 - 40e-6 * 50e-12 + 0.01e-15, rel=1e-12)
