@@ -199,3 +199,14 @@ def test_sources_add_in_squares():
     out = jt.by_source(spectra)
     assert list(out) == list(jt.SOURCES)
     assert out["bias"] == pytest.approx(np.full_like(f, 4e-13))
+
+
+def test_bias_breakdown_shares():
+    h = np.ones((3, 4))
+    slope = np.ones((3, 4))
+    white = np.zeros((3, 3, 4))
+    white[:, 1] = 1.0                 # 3 coherent nodes: (3 * 1)^2 = 9
+    white[:, 2] = 1.0 / 9.0           # (3 / 3)^2 = 1
+    bias = np.array([False, True, True])
+    got = jt.bias_breakdown(h, white, slope, bias, ["ring", "a", "b"])
+    assert got == pytest.approx({"a": 0.9, "b": 0.1})
