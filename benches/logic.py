@@ -49,10 +49,11 @@ def run_cases(workdir: Path, module: str, env: dict[str, str] | None = None,
     results = workdir / f"{module}.xml"
     if results.exists():
         results.unlink()
-    # the runner hands this process's path to the simulator's Python
-    for path in (str(ROOT), str(ROOT / "tests" / "logic")):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+    # the runner hands this process's path to the simulator's Python: the project's root
+    # and the cases first, and not benches/, whose model.py would shadow the model package
+    keep = [p for p in sys.path
+            if Path(p or ".").resolve() not in (ROOT / "benches", ROOT, ROOT / "tests" / "logic")]
+    sys.path[:] = [str(ROOT / "tests" / "logic"), str(ROOT)] + keep
     extra = dict(env or {})
     runner.test(test_module=module, hdl_toplevel=TOP, build_dir=workdir / "sim_build",
                 test_dir=workdir, results_xml=str(results), seed=SEED, extra_env=extra,
