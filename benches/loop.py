@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 
 from hurdle import measure, spice  # noqa: E402
 from model import blocks, pll  # noqa: E402
+from model.params import Params  # noqa: E402
 
 # ------------------------------------------------------------------------------------------
 # Loop setting and run lengths
@@ -312,6 +313,18 @@ def block_model(work: Path, corner: str):
     return blocks.measure_blocks(corner, work / "blocks", scope="loop", m=M, icp_code=ICP_CODE)
 
 
+def block_tuning(work: Path, corner: str) -> tuple[int, float, float]:
+    """Band code, VCTRL for 6 GHz and Kvco from the model's oscillator runs alone, for a
+    loop run whose model could not be measured."""
+    r = blocks.Runner(corner, work / "tuning")
+    code, runs = blocks.find_code(r, F_TARGET, 3)
+    runs.update(blocks.tuning(r, [code], [], {c: o.f for (c, _), o in runs.items()}))
+    vco_vctrl, vco_f = blocks.fill_table(r.vdd, runs)
+    p = Params(corner=corner, vdd=r.vdd, vco_vctrl=vco_vctrl, vco_f=vco_f)
+    v = p.vctrl_for(code, F_TARGET)
+    return code, v, p.kvco(code, v)
+
+
 def model_errors(p, code: int, vctrl: float, ref: np.ndarray, fb_first: float,
                  t_end: float) -> tuple[np.ndarray, object]:
     r = pll.simulate(p, M, code, vctrl, vctrl, ref, fb_first, t_end, icp=ICP_CODE)
@@ -337,16 +350,27 @@ def main(argv=None) -> int:
 
     c_start = cpu_children()
 
-    # block runs: band code, tuning and the model's parameters
-    p, rep = block_model(work, args.corner)
-    code = rep.codes_full[0]
-    v_model = p.vctrl_for(code, F_TARGET)
-    kvco = p.kvco(code, v_model)
+    # block runs: band code, tuning and the model's parameters; when the model's runs fail,
+    # the transistor loop still runs from the oscillator runs, and the bench fails at the end
+    model_failure = ""
+    try:
+        p, rep = block_model(work, args.corner)
+        code = rep.codes_full[0]
+        v_model = p.vctrl_for(code, F_TARGET)
+        kvco = p.kvco(code, v_model)
+        model_runs = rep.runs
+    except (spice.SpiceError, RuntimeError, ValueError) as e:
+        model_failure = str(e).splitlines()[0][:300]
+        print(f"model block runs failed: {model_failure}", file=sys.stderr)
+        p = None
+        code, v_model, kvco = block_tuning(work, args.corner)
+        model_runs = 0
     t_blocks = time.time() - t_start
     print(f"band_code = {code}")
     print(f"vctrl_model_v = {v_model:.5f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"model_reset_ps = {p.t_reset * 1e12:.2f}")
+    if p is not None:
+        print(f"model_reset_ps = {p.t_reset * 1e12:.2f}")
 
     # preparation run at the model's 6 GHz point, then VCTRL moved by the measured error
     b = Bench(work, args.corner, [])
@@ -394,15 +418,16 @@ def main(argv=None) -> int:
 
     # model from the same state: FULL at N f_ref on its own tuning, C1 at VCTRL, pfd idle,
     # the same FB edge and REF edges; also from the transistors' VCTRL itself
-    e_model, res = model_errors(p, code, v_model, ref, fb_first, ref[-1] + 0.25e-9)
-    e_same, _ = model_errors(p, code, vctl, ref, fb_first, ref[-1] + 0.25e-9)
-    step = abs(err[0])
-    print(f"step_error_pct = {measure.step_error(err[:CYCLES], e_model[:CYCLES], step):.2f}")
-    print(f"step_error_same_vctrl_pct = {measure.step_error(err[:CYCLES], e_same[:CYCLES], step):.2f}")
+    if p is not None:
+        e_model, res = model_errors(p, code, v_model, ref, fb_first, ref[-1] + 0.25e-9)
+        e_same, _ = model_errors(p, code, vctl, ref, fb_first, ref[-1] + 0.25e-9)
+        step = abs(err[0])
+        print(f"step_error_pct = {measure.step_error(err[:CYCLES], e_model[:CYCLES], step):.2f}")
+        print(f"step_error_same_vctrl_pct = {measure.step_error(err[:CYCLES], e_same[:CYCLES], step):.2f}")
 
     # cost
     loop_ns = run["t_end"] * 1e9
-    print(f"spice_runs = {b.runs + rep.runs}")
+    print(f"spice_runs = {b.runs + model_runs}")
     print(f"blocks_s = {t_blocks:.0f}")
     print(f"prepare_s = {b.seconds['prepare']:.0f}")
     print(f"loop_s = {b.seconds['loop']:.0f}")
@@ -411,6 +436,10 @@ def main(argv=None) -> int:
     print(f"loop_cpu_s_per_ns = {b.cpu['loop'] / loop_ns:.2f}")
     print(f"cpu_s = {cpu_children() - c_start:.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
+    if p is None:
+        np.savez(work / "step.npz", t=t, vctrl=w["v(xcore.vctrl)"], ref=ref, err=err,
+                 window=np.array(lk.window))
+        raise RuntimeError(f"the model's block runs failed, so loop_step is not measured: {model_failure}")
     np.savez(work / "step.npz", t=t, vctrl=w["v(xcore.vctrl)"], ref=ref, err=err,
              model_t=res.t, model_vctrl=res.vctrl, e_model=e_model, window=np.array(lk.window))
     if args.plot:
@@ -427,16 +456,19 @@ def plot(data, path, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     d = np.load(data)
-    t, vctrl, ref, err, e_model = d["t"], d["vctrl"], d["ref"], d["err"], d["e_model"]
+    t, vctrl, ref, err = d["t"], d["vctrl"], d["ref"], d["err"]
+    has_model = "e_model" in d
     t0 = ref[0]
     fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     ax[0].plot((t - t0) * 1e9, vctrl, lw=0.8, label="transistors")
-    ax[0].plot((d["model_t"] - t0) * 1e9, d["model_vctrl"], lw=0.8, ls="--", label="model")
+    if has_model:
+        ax[0].plot((d["model_t"] - t0) * 1e9, d["model_vctrl"], lw=0.8, ls="--", label="model")
     ax[0].set_ylabel("VCTRL (V)")
     ax[0].set_title(f"Hurdle loop at {corner}, N = {N}, 6 GHz, 50 ps start (benches/loop.py)")
     ax[0].legend(loc="upper right", fontsize=8)
     ax[1].plot((ref - t0) * 1e9, err * 1e12, ".", ms=3, label="transistors")
-    ax[1].plot((ref - t0) * 1e9, e_model[:len(ref)] * 1e12, "-", lw=0.8, label="model")
+    if has_model:
+        ax[1].plot((ref - t0) * 1e9, d["e_model"][:len(ref)] * 1e12, "-", lw=0.8, label="model")
     ax[1].axhspan(-20, 20, color="g", alpha=0.15, label="lock tolerance +-20 ps")
     ax[1].axvline((d["window"][0] - t0) * 1e9, color="k", lw=0.8, ls="--", label="lock window")
     ax[1].set_ylabel("FB - REF (ps)")
