@@ -103,7 +103,7 @@ module hurdle_ctrl (
   // ----------------------------------------------------------------------------------------
   logic        req_toggle, ack_toggle, lost_ack_toggle;
   logic [3:0]  cfg_mult, cfg_code;
-  logic        cfg_override, cfg_stay, cfg_restart;
+  logic        cfg_override, cfg_stay, cfg_autoack, cfg_restart;
   logic [2:0]  cfg_icp;
   logic [1:0]  cfg_windows;
 
@@ -112,7 +112,7 @@ module hurdle_ctrl (
   logic        detect_enable, detect_locked, detect_lock, detect_loss, lead, lag;
   logic [1:0]  detect_windows;
   logic        seq_pfdrst, seq_preset, seq_freeze, seq_ref, seq_full, seq_half;
-  logic        arm, widen, hold_ready, seq_locked;
+  logic        arm, widen, hold_ready, seq_ack, seq_locked;
   logic [2:0]  state;
   logic [3:0]  mult;
   logic        loss_toggle, fail_toggle, timeout_toggle;
@@ -124,7 +124,7 @@ module hurdle_ctrl (
     .req_toggle(req_toggle), .ack_toggle(ack_toggle),
     .cfg_mult(cfg_mult), .cfg_override(cfg_override), .cfg_code(cfg_code),
     .cfg_icp(cfg_icp), .cfg_stay(cfg_stay), .cfg_windows(cfg_windows),
-    .cfg_restart(cfg_restart), .lost_ack_toggle(lost_ack_toggle),
+    .cfg_autoack(cfg_autoack), .cfg_restart(cfg_restart), .lost_ack_toggle(lost_ack_toggle),
     .st_locked(seq_locked), .st_lost(lostref), .st_hold_ready(hold_ready),
     .st_state(state), .st_code(code),
     .ev_loss_toggle(loss_toggle), .ev_fail_toggle(fail_toggle),
@@ -136,7 +136,7 @@ module hurdle_ctrl (
     .req_toggle(req_toggle), .ack_toggle(ack_toggle),
     .cfg_mult(cfg_mult), .cfg_override(cfg_override), .cfg_code(cfg_code),
     .cfg_icp(cfg_icp), .cfg_stay(cfg_stay), .cfg_windows(cfg_windows),
-    .cfg_restart(cfg_restart),
+    .cfg_autoack(cfg_autoack), .cfg_restart(cfg_restart),
     .lost(lost_ref),
     .search_start(search_start), .band_load(band_load), .band_code(band_code),
     .code(code), .search_done(search_done), .search_fail(search_fail),
@@ -145,7 +145,8 @@ module hurdle_ctrl (
     .lead(lead), .lag(lag),
     .mult(mult), .div(div), .icp(icp), .pfdrst(seq_pfdrst), .preset(seq_preset), .freeze(seq_freeze),
     .sel_ref(seq_ref), .sel_full(seq_full), .sel_half(seq_half),
-    .arm(arm), .widen(widen), .hold_ready(hold_ready), .state(state), .locked(seq_locked),
+    .arm(arm), .widen(widen), .hold_ready(hold_ready), .ack_lost(seq_ack),
+    .state(state), .locked(seq_locked),
     .loss_toggle(loss_toggle), .fail_toggle(fail_toggle), .timeout_toggle(timeout_toggle)
   );
 
@@ -166,7 +167,7 @@ module hurdle_ctrl (
   watchdog u_watchdog (
     .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
     .fb_count(fb_counted), .widen(widen), .arm(arm), .hold_ready(hold_ready),
-    .ack_toggle(lost_ack_toggle), .lost(lostref)
+    .ack_toggle(lost_ack_toggle), .seq_ack_toggle(seq_ack), .lost(lostref)
   );
 
   // ----------------------------------------------------------------------------------------

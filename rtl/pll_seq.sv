@@ -14,6 +14,7 @@ module pll_seq (
   input  logic [2:0]  cfg_icp,
   input  logic        cfg_stay,
   input  logic [1:0]  cfg_windows,
+  input  logic        cfg_autoack,
   input  logic        cfg_restart,
 
   // lost reference, synchronised from the FB domain
@@ -51,6 +52,7 @@ module pll_seq (
   output logic        arm,            // every state but HOLD
   output logic        widen,          // pulse: band loaded by override
   output logic        hold_ready,     // HOLD with HALF selected and FREEZE on
+  output logic        ack_lost,       // toggle: acknowledge of a lost reference, from HOLD
   output logic [2:0]  state,
   output logic        locked,
   output logic        loss_toggle,    // events for the sticky flags
@@ -86,6 +88,7 @@ module pll_seq (
   logic       override;
   logic [3:0] ovr_code;
   logic       stay;
+  logic       autoack;
   logic       relock;
 
   assign relock = (cfg_mult != mult) || (cfg_override != override) ||
@@ -209,6 +212,8 @@ module pll_seq (
       override       <= 1'b0;
       ovr_code       <= 4'd0;
       stay           <= 1'b0;
+      autoack        <= 1'b1;
+      ack_lost       <= 1'b0;
       icp            <= 3'd3;
       detect_windows <= 2'd1;
       search_start   <= 1'b0;
@@ -234,6 +239,7 @@ module pll_seq (
         override       <= cfg_override;
         ovr_code       <= cfg_code;
         stay           <= cfg_stay;
+        autoack        <= cfg_autoack;
         icp            <= cfg_icp;
         detect_windows <= cfg_windows;
         if (relock) begin
@@ -289,6 +295,10 @@ module pll_seq (
           band_code <= code + 4'd1;
         end
       end
+
+      // HOLD on the returned reference: acknowledge the lost reference every 32 cycles
+      if (state == HOLD && autoack && timer[4:0] == 5'd31)
+        ack_lost <= ~ack_lost;
 
       if (state_n == LOCKED || (state == HOLD && state_n != HOLD))
         retries <= '0;

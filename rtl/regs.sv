@@ -22,6 +22,7 @@ module regs (
   output logic [2:0]  cfg_icp,
   output logic        cfg_stay,
   output logic [1:0]  cfg_windows,
+  output logic        cfg_autoack,
   output logic        cfg_restart,
   output logic        lost_ack_toggle,
 
@@ -42,7 +43,7 @@ module regs (
   localparam logic [7:0] A_MULT   = 8'h00;   // M, 8..12
   localparam logic [7:0] A_BAND   = 8'h04;   // band override: code, enable
   localparam logic [7:0] A_PUMP   = 8'h08;   // ICP
-  localparam logic [7:0] A_MODE   = 8'h0C;   // stay in BYPASS, lock windows
+  localparam logic [7:0] A_MODE   = 8'h0C;   // stay in BYPASS, acknowledge by itself, lock windows
   localparam logic [7:0] A_CMD    = 8'h10;   // restart, acknowledge a lost reference
   localparam logic [7:0] A_STATUS = 8'h14;   // live status
   localparam logic [7:0] A_FLAGS  = 8'h18;   // sticky flags, write one to clear
@@ -114,6 +115,7 @@ module regs (
       cfg_icp         <= 3'd3;
       cfg_stay        <= 1'b0;
       cfg_windows     <= 2'd1;
+      cfg_autoack     <= 1'b1;
       cfg_restart     <= 1'b0;
       lost_ack_toggle <= 1'b0;
       flag_loss       <= 1'b0;
@@ -147,6 +149,7 @@ module regs (
             A_PUMP: cfg_icp <= pwdata[2:0];
             A_MODE: begin
               cfg_stay    <= pwdata[0];
+              cfg_autoack <= pwdata[1];
               cfg_windows <= pwdata[5:4];
             end
             A_CMD: if (pwdata[1]) lost_ack_toggle <= ~lost_ack_toggle;
@@ -190,7 +193,7 @@ module regs (
         A_MULT:   prdata = {28'd0, cfg_mult};
         A_BAND:   prdata = {27'd0, cfg_override, cfg_code};
         A_PUMP:   prdata = {29'd0, cfg_icp};
-        A_MODE:   prdata = {26'd0, cfg_windows, 3'd0, cfg_stay};
+        A_MODE:   prdata = {26'd0, cfg_windows, 2'd0, cfg_autoack, cfg_stay};
         A_STATUS: prdata = status_word;
         A_FLAGS:  prdata = flags_word;
         default:  prdata = '0;

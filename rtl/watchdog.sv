@@ -11,6 +11,7 @@ module watchdog (
   input  logic       arm,             // REF domain: every state but HOLD
   input  logic       hold_ready,      // REF domain: HOLD with HALF selected and FREEZE on
   input  logic       ack_toggle,      // register clock: acknowledge of a lost reference
+  input  logic       seq_ack_toggle,  // REF domain: pll_seq's own acknowledge from HOLD
   output logic       lost             // FB domain: LOSTREF
 );
 
@@ -59,16 +60,17 @@ module watchdog (
   // FB domain: levels and the acknowledge
   // ----------------------------------------------------------------------------------------
   logic [2:0] thermo_fb;
-  logic       arm_fb, hold_fb, ack_fb, ack_seen;
+  logic       arm_fb, hold_fb;
+  logic [1:0] ack_fb, ack_seen;
 
-  sync2 #(.WIDTH(6), .INIT(6'b111100)) u_levels (
+  sync2 #(.WIDTH(7), .INIT(7'b1111000)) u_levels (
     .clk(fb), .rst_n(fb_rst_n),
-    .d({thermo, arm, hold_ready, ack_toggle}),
+    .d({thermo, arm, hold_ready, ack_toggle, seq_ack_toggle}),
     .q({thermo_fb, arm_fb, hold_fb, ack_fb})
   );
 
   always_ff @(posedge fb or negedge fb_rst_n)
-    if (!fb_rst_n) ack_seen <= 1'b0;
+    if (!fb_rst_n) ack_seen <= '0;
     else           ack_seen <= ack_fb;
 
   // ----------------------------------------------------------------------------------------

@@ -157,6 +157,15 @@ async def lost(dut, state: int, stuck: int) -> None:
 
 
 @cocotb.test()
+async def ref_returns_auto_ack(dut):
+    """pll_seq acknowledges the lost reference by itself from HOLD on the returned
+    reference; the core stays on HALF until the loop locks again."""
+    plant, periods = await lose_reference(dut, nominal(), 12, LOCKED, 0, seed=14, autoack=True)
+    assert periods <= WATCHDOG_LIMIT, f"LOSTREF after {periods:.2f} periods"
+    check(plant)
+
+
+@cocotb.test()
 async def ref_stuck_high_bypass(dut):
     await lost(dut, BYPASS, 1)
 
@@ -555,7 +564,7 @@ async def reg_errors(dut):
     assert (await apb.read(MULT))[0] == 12
     assert (await apb.read(BAND))[0] == 0
     assert (await apb.read(PUMP))[0] == 3
-    assert (await apb.read(MODE))[0] == 0x10
+    assert (await apb.read(MODE))[0] == 0x12
 
     # unknown address, read-only register
     assert (await apb.read(0x40))[1] == 1

@@ -88,6 +88,14 @@ class Apb:
     async def read(self, addr: int) -> tuple[int, int]:
         return await self._transfer(addr, False)
 
+    async def setting(self, addr: int, data: int, timeout: float = 1e-6) -> int:
+        """Writes a setting once the last request is served; returns PSLVERR."""
+        t_end = now() + timeout
+        while (await self.read(STATUS))[0] & 8:
+            if now() > t_end:
+                raise AssertionError("a register request stayed open")
+        return await self.write(addr, data)
+
     async def state(self) -> int:
         return ((await self.read(STATUS))[0] >> 4) & 7
 

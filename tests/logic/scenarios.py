@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-from harness import (ACQUIRE, BYPASS, CMD, HOLD, LOCKED, MULT, SEARCH, STATE_NAMES, STATUS,
-                     T_REF, Apb, Plant, now, until)
+from harness import (ACQUIRE, BYPASS, CMD, HOLD, LOCKED, MODE, MULT, SEARCH, STATE_NAMES,
+                     STATUS, T_REF, Apb, Plant, now, until)
 
 LOCK_LIMIT     = 4e-6        # cold start to the lock flag
 WATCHDOG_LIMIT = 4.0         # reference periods, first missing edge to LOSTREF
@@ -18,13 +18,17 @@ def check(plant: Plant) -> None:
     assert not plant.violations, "; ".join(plant.violations[:5])
 
 
-async def start(dut, params, m: int, seed: int = 1, **kw) -> tuple[Plant, Apb]:
-    """Reset released with REF and the model running; M written unless it is 12."""
+async def start(dut, params, m: int, seed: int = 1, autoack: bool = True,
+                **kw) -> tuple[Plant, Apb]:
+    """Reset released with REF and the model running; M written unless it is 12; pll_seq's
+    own acknowledge of a lost reference turned off unless autoack."""
     plant = Plant(dut, params, seed=seed, **kw)
     apb = Apb(dut)
     await plant.reset()
     if m != 12:
-        assert await apb.write(MULT, m) == 0, "MULT write refused"
+        assert await apb.setting(MULT, m) == 0, "MULT write refused"
+    if not autoack:
+        assert await apb.setting(MODE, 0x10) == 0, "MODE write refused"
     return plant, apb
 
 
@@ -39,14 +43,17 @@ async def cold_start(dut, params, m: int, seed: int = 1) -> tuple[Plant, Apb, fl
 
 
 async def lose_reference(dut, params, m: int, state: int, stuck: int, seed: int = 1,
-                         ret: bool = True) -> tuple[Plant, float]:
+                         ret: bool = True, autoack: bool = False) -> tuple[Plant, float]:
     """REF sticks high or low in a state; returns the plant and the watchdog's delay in
-    reference periods. With ret, REF comes back, the lost reference is acknowledged and
-    the loop relocks."""
-    plant, apb = await start(dut, params, m, seed)
+    reference periods. With ret, REF comes back, the lost reference is acknowledged (by
+    pll_seq with autoack, else through the registers) and the loop relocks."""
+    plant, apb = await start(dut, params, m, seed, autoack=autoack or not ret)
     t_served = now()
-    if m != 12:
-        # the write's request restarts BYPASS once pll_seq takes it
+    if state == BYPASS and not (autoack or not ret):
+        # the settings took BYPASS's time after reset: a restart gives a fresh BYPASS
+        assert await apb.setting(CMD, 1) == 0
+    if m != 12 or not (autoack or not ret):
+        # a request that changes M or restarts is served through a new BYPASS
         t_end = now() + 1e-6
         while now() < t_end and (await apb.read(STATUS))[0] & 8:
             pass
@@ -82,14 +89,20 @@ async def lose_reference(dut, params, m: int, state: int, stuck: int, seed: int 
     plant.ref.resume(now() + 50e-9)
     t = await plant.wait_for(lambda: plant.state() == HOLD, 200e-9)
     assert t is not None, "HOLD not reached after the reference returned"
-    ready = False
-    t_end = now() + 300e-9
-    while now() < t_end and not ready:
-        ready = bool((await apb.read(STATUS))[0] & 4)
-    assert ready, "HOLD with HALF and FREEZE never reported"
-    assert await apb.write(CMD, 2) == 0
-    t = await plant.wait_for(lambda: plant.controls["lostref"] == 0, 200e-9)
-    assert t is not None, "acknowledge in HOLD did not clear LOSTREF"
+    if autoack:
+        t = await plant.wait_for(lambda: plant.controls["lostref"] == 0, 300e-9)
+        assert t is not None, "pll_seq did not acknowledge from HOLD"
+    else:
+        ready = False
+        t_end = now() + 300e-9
+        while now() < t_end and not ready:
+            ready = bool((await apb.read(STATUS))[0] & 4)
+        assert ready, "HOLD with HALF and FREEZE never reported"
+        await until(now() + 200e-9)
+        assert plant.controls["lostref"] == 1, "LOSTREF cleared with no acknowledge"
+        assert await apb.write(CMD, 2) == 0
+        t = await plant.wait_for(lambda: plant.controls["lostref"] == 0, 200e-9)
+        assert t is not None, "acknowledge in HOLD did not clear LOSTREF"
     t_ack = now()
 
     # relock: ACQUIRE on HALF when a band was found, else BYPASS and a new search
