@@ -61,16 +61,32 @@ def fourier_eval(coef: np.ndarray, phase) -> np.ndarray:
 
 
 def isf_table(node: np.ndarray, phase: np.ndarray, shift: np.ndarray, charge: float,
-              at: np.ndarray, harmonics: int = 4) -> np.ndarray:
+              at: np.ndarray, harmonics: int = 6, symmetric: bool = True) -> tuple[np.ndarray, float]:
     """Timing sensitivity h_k(phase) of each node, s/C, at the phases `at`, from the shift
-    each kick left (Fourier fit of each node's kicks)."""
+    each kick left, and the fit's rms residual over its largest sample. Symmetric: the
+    stages are alike, so node k is node 0 inverted k sixths of a cycle later, and all the
+    kicks are fitted as one Fourier series; else each node's kicks alone."""
+    node = np.asarray(node)
+    h = np.asarray(shift, float) / charge
     nodes = sorted(set(int(k) for k in node))
     out = np.zeros((len(nodes), len(at)))
-    for k in nodes:
-        m = node == k
-        h = max(1, min(harmonics, (int(m.sum()) - 1) // 2))
-        out[k] = fourier_eval(fourier_fit(phase[m], shift[m] / charge, h), at)
-    return out
+    if symmetric:
+        th = np.concatenate([(phase[node == k] - k / 6) % 1.0 for k in nodes])
+        val = np.concatenate([(-1) ** k * h[node == k] for k in nodes])
+        coef = fourier_fit(th, val, harmonics)
+        for k in nodes:
+            out[k] = (-1) ** k * fourier_eval(coef, (np.asarray(at) - k / 6) % 1.0)
+        resid = val - fourier_eval(coef, th)
+    else:
+        resid = []
+        for k in nodes:
+            m = node == k
+            n_h = max(1, min(harmonics, (int(m.sum()) - 1) // 2 - 1))
+            coef = fourier_fit(phase[m], h[m], n_h)
+            out[k] = fourier_eval(coef, at)
+            resid.append(h[m] - fourier_eval(coef, phase[m]))
+        resid = np.concatenate(resid)
+    return out, float(np.sqrt(np.mean(resid ** 2)) / np.max(np.abs(h)))
 
 
 # ------------------------------------------------------------------------------------------
@@ -250,7 +266,7 @@ def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 1
         rn = nb.ring_noise(wd / "ring", hdr, cells, code, vctrl, kr.wave_t, kr.wave_v)
         pn = nb.pump_noise(wd / "pump", hdr, cells, vctrl, p.icp_code)
 
-        h = isf_table(kr.node, kr.phase, kr.shift, kr.charge, rn.phase)
+        h, isf_resid = isf_table(kr.node, kr.phase, kr.shift, kr.charge, rn.phase)
         bias = np.array([d in nb.VCO_BIAS_DEVICES for d in rn.devices])
         if bias.sum() != len(nb.VCO_BIAS_DEVICES):
             missing = sorted(set(nb.VCO_BIAS_DEVICES) - set(rn.devices))
@@ -274,6 +290,7 @@ def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 1
             "vco_power_mw": kr.power * 1e3,
             "ring_scale": {lim: ring_scale(total ** 2 - vco_sq, vco_sq, lim) for lim in limits},
             "isf_spread_ps": kr.fit_rms * 1e12,
+            "isf_fit_residual": isf_resid,
             "bias_white_by_device": bias_breakdown(h, rn.white, rn.slope, bias, rn.devices),
             "kicks": len(kr.node), "runs": kr.runs + 3,
             "core_seconds": core_s, "sim_ns": kr.sim_ns,
@@ -355,7 +372,8 @@ def main(argv=None) -> int:
         top = sorted(r["bias_white_by_device"].items(), key=lambda kv: -kv[1])[:4]
         print(f"N {r['n']}: bias white noise by device " + ", ".join(f"{k} {v:.0%}" for k, v in top))
         print(f"N {r['n']}: free-running {r['free_running_dbc_1mhz']:.1f} dBc/Hz at 1 MHz, "
-              f"ISF gain over table gain {r['kvco_isf_over_table']:.3f}, vco {r['vco_power_mw']:.3f} mW, "
+              f"ISF gain over table gain {r['kvco_isf_over_table']:.3f}, "
+              f"ISF fit residual {r['isf_fit_residual']:.1%}, vco {r['vco_power_mw']:.3f} mW, "
               f"ring scale for 4 ps {r['ring_scale'][4.0]:.2f}, for 3 ps {r['ring_scale'][3.0]:.2f}")
     print(f"runs {res['runs']}, ngspice {res['core_seconds']:.0f} s, simulated {res['sim_ns']:.1f} ns")
     return 0

@@ -78,16 +78,15 @@ class KickRun:
 
 
 def kick_times(f_guess: float, t_first: float) -> list[tuple[int, float, int]]:
-    """Node, time and sign of each kick: nodes in turn, phases spread by the golden ratio so
-    that each node's kicks cover the cycle whatever the true frequency. Node k+1 repeats
-    node k inverted a sixth of a cycle later, so its phases are offset by a sixth and a bit,
-    so that the three nodes' kicks fall between each other's. Signs alternate, so that the
-    sum of the shifts stays small."""
+    """Node, time and sign of each kick: nodes in turn. Node k repeats node 0 inverted k
+    sixths of a cycle later, so kick j goes to node k at k / 6 past the j-th point of one
+    golden-ratio sequence: together the kicks cover node 0's cycle evenly, and each node's
+    alone cover its own. Signs alternate, so that the sum of the shifts stays small."""
     g = (math.sqrt(5) - 1) / 2
     out = []
     for j in range(N_NODES * KICKS_PER_NODE):
         node = j % N_NODES
-        phase = ((j // N_NODES) * g + node * (1 / 6 + 1 / (N_NODES * KICKS_PER_NODE))) % 1.0
+        phase = (j * g + node / 6) % 1.0
         out.append((node, t_first + (j * KICK_SPACING + phase) / f_guess, 1 - 2 * (j % 2)))
     return out
 
@@ -180,7 +179,6 @@ def run_kicks(work: Path, hdr: Path, cells: Path, vdd: float, code: int, vctrl: 
     cancels."""
     import time
     from concurrent.futures import ThreadPoolExecutor
-    level = vdd / 2
 
     def one(name: str, charge: float):
         wd = work / name
@@ -196,7 +194,15 @@ def run_kicks(work: Path, hdr: Path, cells: Path, vdd: float, code: int, vctrl: 
         fut_minus = ex.submit(one, "minus", -KICK_CHARGE)
         w_plus, kicks, tstop, s_plus = fut_plus.result()
         w_minus, _, _, s_minus = fut_minus.result()
+    return kick_result(w_plus, w_minus, kicks, vdd, code, vctrl, f_guess,
+                       seconds=s_plus + s_minus, sim_ns=2 * tstop * 1e9)
 
+
+def kick_result(w_plus: dict, w_minus: dict, kicks: list, vdd: float, code: int, vctrl: float,
+                f_guess: float, seconds: float = 0.0, sim_ns: float = 0.0) -> KickRun:
+    """Shifts, phases, the last cycle before the kicks, HALF's edge and the power from the
+    waveforms of a kicked run and its mirror."""
+    level = vdd / 2
     t_min = 3 / f_guess
     plus = crossings(w_plus, level, t_min)
     minus = crossings(w_minus, level, t_min)
@@ -239,7 +245,7 @@ def run_kicks(work: Path, hdr: Path, cells: Path, vdd: float, code: int, vctrl: 
     return KickRun(code=code, vctrl=vctrl, f=1 / period, node=nodes, phase=phase,
                    shift=steps * signs / 2, charge=KICK_CHARGE, wave_t=wave_t, wave_v=wave_v,
                    half_edge=half_edge, power=power, fit_rms=spread / 2, runs=2,
-                   seconds=s_plus + s_minus, sim_ns=2 * tstop * 1e9)
+                   seconds=seconds, sim_ns=sim_ns)
 
 
 # ------------------------------------------------------------------------------------------

@@ -50,18 +50,32 @@ def golden_phases(n, start=0.1):
     return (start + g * np.arange(n)) % 1.0
 
 
-def test_isf_fit_recovers_a_band_limited_function():
-    def h(x):
-        return 1e3 * (0.2 + np.cos(2 * np.pi * x) - 0.5 * np.sin(4 * np.pi * x))
+def h_node0(x):
+    return 1e3 * (0.2 + np.cos(2 * np.pi * x) - 0.5 * np.sin(4 * np.pi * x))
 
-    q = 2e-15
-    ph = np.concatenate([golden_phases(16, s) for s in (0.0, 0.3, 0.6)])
-    node = np.repeat([0, 1, 2], 16)
-    shift = np.concatenate([h(ph[node == k] + k / 3) for k in range(3)]) * q
+
+def test_isf_fit_of_three_alike_stages():
+    # node k is node 0 inverted k sixths of a cycle later
+    q = 0.5e-15
+    kicks = nb.kick_times(6e9, 0.0)
+    node = np.array([k for k, _, _ in kicks])
+    phase = np.array([(t * 6e9) % 1.0 for _, t, _ in kicks])
+    shift = np.array([(-1) ** k * h_node0(ph - k / 6) for k, ph in zip(node, phase)]) * q
     at = np.linspace(0, 1, 24, endpoint=False)
-    table = jt.isf_table(node, ph, shift, q, at)
-    for k in range(3):
-        assert table[k] == pytest.approx(h(at + k / 3), abs=1e-6)
+    for symmetric in (True, False):
+        table, resid = jt.isf_table(node, phase, shift, q, at, symmetric=symmetric)
+        assert resid < 1e-9
+        for k in range(3):
+            assert table[k] == pytest.approx((-1) ** k * h_node0(at - k / 6), abs=1e-6)
+
+
+def test_kicks_cover_the_cycle():
+    kicks = nb.kick_times(6e9, 0.0)
+    assert len(kicks) == 3 * nb.KICKS_PER_NODE
+    universal = np.sort([((t * 6e9) - k / 6) % 1.0 for k, t, _ in kicks])
+    gaps = np.diff(np.concatenate([universal, [universal[0] + 1]]))
+    assert gaps.max() < 2.5 / len(kicks)
+    assert sum(s for _, _, s in kicks) == 0
 
 
 def test_kick_steps_from_a_drifting_twin():
