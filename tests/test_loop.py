@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
 
 spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(spec)
@@ -18,11 +17,10 @@ spec.loader.exec_module(loop)
 # ------------------------------------------------------------------------------------------
 # Raw files
 # ------------------------------------------------------------------------------------------
-def test_raw_round_trip():
-    CASES.mkdir(exist_ok=True)
+def test_raw_round_trip(tmp_path):
     t = np.linspace(0, 1e-9, 11)
     vec = {"time": t, "v(xcore.vctrl)": 0.3 + t * 1e6, "i(vdd)": -1e-3 * np.ones_like(t)}
-    path = CASES / "loop_raw.raw"
+    path = tmp_path / "loop_raw.raw"
     loop.write_raw(path, vec)
     w = loop.read_raw(path)
     assert list(w) == ["time", "v(xcore.vctrl)", "i(vdd)"]
@@ -30,10 +28,10 @@ def test_raw_round_trip():
         assert w[k] == pytest.approx(vec[k], abs=0)
 
 
-def test_raw_cut_short():
+def test_raw_cut_short(tmp_path):
     # a run stopped early leaves fewer points than the header counts: read what is there
     t = np.linspace(0, 1e-9, 11)
-    path = CASES / "loop_raw_short.raw"
+    path = tmp_path / "loop_raw_short.raw"
     loop.write_raw(path, {"time": t, "v(fb)": t})
     data = path.read_bytes()
     path.write_bytes(data[:-8 * 2 * 3 - 4])
