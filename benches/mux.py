@@ -470,14 +470,16 @@ def judge(x: dict, s: Schedule, vdd: float, pf: float, ph: float) -> dict:
     st, wi, hi = pulses(t, x["v(clkout)"], vdd / 2, t_first)
     ws = windows(s.events, s.tstop, st, wi, hi, hp, skip=s.rstb_cut)
     mst, mwi, _ = pulses(t, x["v(muxout)"], vdd / 2, t_first)
-    keep = ~((mst < s.rstb_cut) & (mst + mwi > s.rstb_cut))
+    t_back = min(e.t for e in s.events if e.kind == "rstb_high" and e.t > s.rstb_cut)
+    keep = ~((mst < s.rstb_cut) & (mst + mwi > s.rstb_cut)) & ~((mst >= s.rstb_cut) & (mst < t_back))
     ef = measure.edges(t, x["v(full)"], vdd / 2)
     eh = measure.edges(t, x["v(half)"], vdd / 2)
     er = measure.edges(t, x["v(ref)"], vdd / 2)
 
-    # the row: least over every window
-    mins = [w.min_ps for w in ws if w.n]
+    # the row: least over every window but RSTB's assertion, whose pulses are printed apart
+    mins = [w.min_ps for w in ws if w.n and w.event.kind != "rstb_low"]
     print(f"min_pulse_ps = {min(mins):.2f}")
+    cut = [cut_pulse(st, wi, s.rstb_cut) * 1e12] + [w.min_ps for w in ws if w.n and w.event.kind == "rstb_low"]
 
     # each switch, each pair, each path's duty
     pair_min: dict[str, float] = {}
@@ -513,7 +515,7 @@ def judge(x: dict, s: Schedule, vdd: float, pf: float, ph: float) -> dict:
             print(f"duty_{k}_pct = {np.mean(duty[k]) * 100:.2f}")
             print(f"duty_{k}_cycles = {len(duty[k])}")
     print(f"muxout_min_pulse_ps = {mwi[keep].min() * 1e12:.2f}")
-    print(f"rstb_cut_pulse_ps = {cut_pulse(st, wi, s.rstb_cut) * 1e12:.2f}")
+    print(f"rstb_cut_pulse_ps = {np.nanmin(cut):.2f}")
     print(f"switches = {n_sw}")
     print(f"switch_failures = {failures}")
     print(f"clkout_pulses = {len(wi)}")
