@@ -152,7 +152,8 @@ class Reference:
                 self.rising = True
                 self._draw()
                 return None
-            if new != self.stuck[1]:
+            if new != self.stuck[1] or self.level == new:
+                # only an edge to the stuck level passes; every other is missing
                 if self.first_missing is None:
                     self.first_missing = t
                 if rising and self.first_missing_rise is None:

@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------------------
+# test_logic_bench.py  Known answers for the logic bench's reading and timing code
+# ------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import logic  # noqa: E402
+from harness import T_REF, Plant, Reference  # noqa: E402
+
+
+class NoJitter:
+    def uniform(self, a, b):
+        return 0.0
+
+
+# ------------------------------------------------------------------------------------------
+# Results and case lists
+# ------------------------------------------------------------------------------------------
+def test_outcomes(tmp_path):
+    xml = tmp_path / "results.xml"
+    xml.write_text(
+        '<testsuites><testsuite name="all">'
+        '<testcase classname="cases" name="good"/>'
+        '<testcase classname="cases" name="bad"><failure message="x"/></testcase>'
+        '<testcase classname="cases" name="broken"><error message="y"/></testcase>'
+        '<testcase classname="cases" name="left"><skipped/></testcase>'
+        '</testsuite></testsuites>')
+    assert logic.outcomes(xml) == {"good": True, "bad": False, "broken": False, "left": False}
+
+
+def test_declared_cases(tmp_path):
+    module = tmp_path / "cases.py"
+    module.write_text(
+        "import cocotb\n"
+        "@cocotb.test()\nasync def first(dut):\n    pass\n"
+        "async def helper(dut):\n    pass\n"
+        "@cocotb.test\nasync def second(dut):\n    pass\n")
+    assert logic.declared_cases(module) == ["first", "second"]
+
+
+def test_every_case_declared_once():
+    names = logic.declared_cases(ROOT / "tests" / "logic" / "cases.py")
+    assert len(names) == len(set(names)) and len(names) > 30
+
+
+# ------------------------------------------------------------------------------------------
+# Reference source: which edges are missing, and the watchdog's delay
+# ------------------------------------------------------------------------------------------
+def edges(ref: Reference, t_end: float) -> list[tuple[float, int | None]]:
+    out = []
+    while ref.t_next < t_end:
+        t = ref.t_next
+        out.append((round(t * 1e12), ref.pop()))
+    return out
+
+
+def test_stuck_low_after_a_fall():
+    ref = Reference(NoJitter(), 0.0, 0.0)
+    ref.stick(9e-9, 0)
+    got = edges(ref, 17e-9)
+    # rise 0, fall 2000, ..., rise 8000; fall 10000 reaches the stuck level; no rise after
+    assert got[:6] == [(0, 1), (2000, 0), (4000, 1), (6000, 0), (8000, 1), (10000, 0)]
+    assert got[6:] == [(12000, None), (14000, None), (16000, None)]
+    assert ref.first_missing == pytest.approx(12e-9)
+    assert ref.first_missing_rise == pytest.approx(12e-9)
+    assert ref.level == 0
+
+
+def test_stuck_high_misses_both_edges():
+    ref = Reference(NoJitter(), 0.0, 0.0)
+    ref.stick(9e-9, 1)
+    got = edges(ref, 17e-9)
+    assert got[5:] == [(10000, None), (12000, None), (14000, None), (16000, None)]
+    assert ref.first_missing == pytest.approx(10e-9)
+    assert ref.first_missing_rise == pytest.approx(12e-9)
+    assert ref.level == 1
+
+
+def test_watchdog_periods():
+    plant = Plant(None, None)
+    plant.ref = Reference(NoJitter(), 0.0, 0.0)
+    plant.ref.stick(9e-9, 1)
+    edges(plant.ref, 20e-9)
+    plant.lost_times = [3e-9, 10e-9 + 2.5 * T_REF]
+    assert plant.watchdog_periods() == pytest.approx(2.5)
