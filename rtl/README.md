@@ -1,0 +1,134 @@
+# Hurdle control logic
+
+## 1. Overview
+
+The control logic starts the loop, chooses its band, declares lock and loss of lock, watches
+the reference and holds the register bus. It is synthesisable SystemVerilog, one module a file.
+
+| module | clock | job |
+|---|---|---|
+| hurdle_ctrl | - | top: APB slave, core controls, status; LOSTREF forces HALF, FREEZE and CLRREF |
+| pll_seq | REF | sequencer: RESET, BYPASS, SEARCH, ACQUIRE, LOCKED, HOLD |
+| band_search | REF | binary search of the 4-bit band code, override and steps, thermometer BT |
+| lock_detect | REF | lock, loss of lock, side of the phase error |
+| watchdog | FB, REF | lost reference in every state but HOLD |
+| regs | pclk | settings, commands, status, sticky flags |
+| fb_count | FB, REF | FB edges in Gray code, read on REF's falling edge |
+| sync2, reset_sync | any | two-flop synchroniser; reset held at once and released on a clock |
+
+## 2. Pins
+
+| pin | dir | function |
+|---|---|---|
+| pclk, presetn | in | register clock (4 ns); presetn low resets the whole logic |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB |
+| prdata[31:0], pready, pslverr | out | APB; pready is always high |
+| ref_clk | in | REF, 250 MHz |
+| fb | in | FB from the core, one HALF cycle high |
+| upmon, dnmon, slip | in | the core's monitors |
+| bt[14:0], div[2:0], icp[2:0] | out | band (thermometer), M - 8, pump current code |
+| pfdrst, preset, freeze | out | core controls |
+| selref, selfull, selhalf | out | one-hot output select |
+| clrref, rstb | out | the mux's REF enable clear and reset |
+| lock, lostref | out | status |
+
+## 3. Clocks, resets and timing exceptions
+
+REF runs at 4.0 ns and pclk at 4.0 ns. FB is timed at 1.2 ns: during the search it runs up to
+0.8 GHz (fastest band at the fast corner) and down to 180 MHz. FB is high for one HALF cycle
+only, 156 ps at the fastest band and 333 ps at N = 24. Each clock has its own reset
+synchroniser; rstb follows presetn, since the mux synchronises each enable on its own input.
+
+The flow's constraints need these exceptions.
+
+| path | what it is |
+|---|---|
+| watchdog caught_meta (FB rising) to caught (FB falling) | second synchroniser flop on FB's falling edge; it has FB's real high time, 156 ps at the fastest band |
+| fb_count g_fall, up_strobe, dn_strobe (REF falling) to REF rising flops | half-period paths, 2 ns |
+| watchdog rise_a, fall_a, rise_b, fall_b | set by REF's edges, cleared asynchronously by the FB-domain turn flop; read through caught_meta |
+| every crossing below | false paths (or a maximum delay of one destination period) |
+
+Crossings: FB count in Gray code (FB to REF); UPMON, DNMON, SLIP, LOSTREF into REF through two
+flops; the watchdog's threshold (a thermometer, each bit moving alone), arm, hold_ready and the
+two acknowledge toggles into FB through two flops; settings by a request toggle with its
+acknowledge (pclk to REF and back), stable while the request is open; status into pclk through
+two flops, the state and band buses taken once two samples agree; events as toggles.
+
+## 4. Sequence
+
+| state | select | PRESET | FREEZE | PFDRST | DIV | leaves when |
+|---|---|---|---|---|---|---|
+| RESET | REF | 1 | 1 | 1 | 0 | at once |
+| BYPASS | REF | 1 | 1 | 1 | 0 | after 100 ns (bias start), to SEARCH, or to ACQUIRE on an override; stays when parked or told to |
+| SEARCH | REF | 1 | 1 | 1 | 0 | band found: ACQUIRE; none reaches the target: BYPASS, parked |
+| ACQUIRE | REF (HALF after HOLD) | 0 | 0 | 0 | M - 8 | lock: LOCKED; 1.5 us without lock: one band towards the side seen, 100 ns preset, again; after three: BYPASS, parked |
+| LOCKED | FULL | 0 | 0 | 0 | M - 8 | loss of lock: BYPASS and a new search |
+| HOLD | HALF | 0 | 1 | 1 | as before | LOSTREF cleared: ACQUIRE on HALF (or BYPASS if no band was found yet) |
+
+A lost reference sends every state but RESET to HOLD. A change of M, of the band override or
+of the stay bit, and a restart, are served through BYPASS. The search runs the dividers at
+M = 8, so that FB runs 1.5 times faster at N = 24 than in lock, which shortens the watchdog's
+time.
+
+## 5. Band search
+
+The search counts FB over windows cut on REF's falling edge. It starts at code 8 and keeps a
+trial when its count reaches the target; three steps count over 32 reference cycles (target
+4 M), the last step and a final comparison over 64 (target 8 M), 16 ns of settling before
+each. Of the two codes that bracket the target it keeps the one whose count is nearer (the
+faster on a tie), and fails when that count is more than 1/12 from the target. A count during
+which SLIP moved is taken again, three times at most before the search fails. The whole search
+takes 244 reference cycles (976 ns).
+
+## 6. Lock detect
+
+Lock needs 4 consecutive windows of 32 reference cycles (MODE sets 2, 4, 6 or 8) that count
+exactly 32, with UPMON and DNMON low at every phase strobe and SLIP steady. The strobe is REF's
+falling edge, half a period after the edges. Once locked, a window off by 2 or more, UPMON or
+DNMON high at a strobe, or a move of SLIP declares loss of lock. Over an acquisition attempt
+the logic counts the strobes that saw UPMON and those that saw DNMON; the larger count gives
+the side for the time-out's band step.
+
+## 7. Watchdog
+
+REF's rising and falling edges are caught in flops that REF sets and the FB domain clears
+after reading. Two sets take turns, one watching a whole FB period while the other is held
+clear. FB periods in a row without a catch are counted; K of them raise LOSTREF. K follows
+the FB count over 8 reference cycles (C8), so that a live reference never leaves K empty
+periods even after the search's largest step (x1.4).
+
+| C8 | K |
+|---|---|
+| 0 to 8 | 1 |
+| 9 to 18 | 2 |
+| 19 to 28 | 3 |
+| over 28, at reset, for two counts after an override | 4 |
+
+LOSTREF drives FREEZE, CLRREF and the HALF select itself. It clears on an acknowledge, from
+the registers or from pll_seq (every 32 cycles in HOLD when MODE allows), only while pll_seq,
+clocked by the returned reference, reports HOLD with HALF selected and FREEZE on. An
+acknowledge while the reference is dead is dropped.
+
+From the last REF edge, LOSTREF comes within K + 2 FB periods. From the first missing edge of
+either kind this bounds the delay at 3.7 reference periods, set by the slowest FB of the search
+(M = 8, a band four codes slower than the target, 180 MHz). The longest delay measured is 3.64
+periods, in that very case (benches/model_logic.py on the tt block parameters, 2026-12-21,
+commit 0e7a10f).
+
+## 8. Registers
+
+Each register is 32 bits; unused bits read 0. An access to an unknown address, a write to
+STATUS, a value of M outside 8 to 12, or a setting written while a request is open answers
+with PSLVERR, changes nothing and sets its flag (a read sets none).
+
+| address | name | access | fields (reset) |
+|---|---|---|---|
+| 0x00 | MULT | RW | [3:0] M, 8 to 12 (12) |
+| 0x04 | BAND | RW | [3:0] override code (0), [4] override on (0) |
+| 0x08 | PUMP | RW | [2:0] ICP code (3) |
+| 0x0C | MODE | RW | [0] stay in BYPASS (0), [1] pll_seq acknowledges a lost reference (1), [5:4] lock windows 2 (n + 1) (1) |
+| 0x10 | CMD | WO | [0] restart through BYPASS, [1] acknowledge a lost reference |
+| 0x14 | STATUS | RO | [0] lock, [1] LOSTREF, [2] HOLD ready, [3] request open, [6:4] state, [11:8] band code |
+| 0x18 | FLAGS | W1C | [0] loss of lock, [1] lost reference, [2] M refused, [3] calibration failed, [4] acquisition time-out, [5] write while busy, [6] bad address |
+
+States read as RESET 0, BYPASS 1, SEARCH 2, ACQUIRE 3, LOCKED 4, HOLD 5.
