@@ -260,7 +260,8 @@ def ramp_run(b: Bench, code: int, frac: float, rec: dict, f0: float, sign: int, 
                             if loss["lost"] and loss["t"] + 1e-9 < tstop else 0)
     out["t_after"] = (tstop - loss["t"] - 1e-9) if loss["lost"] else 0.0
     if hold_out >= SETTLE_OUT + N_OUT:
-        win = dm.lock(e[e <= t_ramp], drive, t_on + SETTLE_OUT * 2 / f0, N_OUT)
+        # from half a cycle before the settling's end: N_OUT + 1 edges at any phase
+        win = dm.lock(e[e <= t_ramp], drive, t_on + (SETTLE_OUT - 0.5) * 2 / f0, N_OUT)
         k = e[e <= t_ramp]
         win["slip_toggles"] = measure.toggles(w["time"], w["v(slip)"], b.vdd / 2, k[-(N_OUT + 1)], t_ramp)
         out["window"] = win
@@ -330,7 +331,7 @@ def main(argv=None) -> int:
             _, c, sign, rate = key
             rec = recs[(c, MID_VCTRL)]
             return range_edge(b, c, MID_VCTRL, rec, rec["f"] * (1 + sign * first), sign, delay,
-                              rate=rate, hold_out=SETTLE_OUT + N_OUT + 1.5)
+                              rate=rate, hold_out=SETTLE_OUT + N_OUT + 0.5)
         raise KeyError(key)
 
     first = offsets[0] / 100
