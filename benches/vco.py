@@ -33,12 +33,14 @@ TIME_MARGIN  = 1.1                      # run length over the guessed need
 STEPS        = 100                      # largest time step: a hundredth of the cycle
 RISE_TO_EDGE = 0.3e-9                   # op start and kick to the first FULL edge, at most
 JOBS         = 2
-FIRST_PERIOD = 100e-12                  # band 0's step guess, 10 GHz
+FIRST_PERIOD = 100e-12                  # band 0: period for its time step, 10 GHz
 FIRST_TSTOP  = 3.0e-9                   # band 0's run, 15 cycles of 180 ps
 TSPC_MS      = (8, 12)                  # DIV = 0 and DIV = 4
 TSPC_TOL     = 0.02                     # measured M within this of M
 TSPC_START   = 3                        # start window, in M HALF cycles
 TSPC_COUNTS  = 3                        # intervals measured after the start window
+# tspc ends run at each corner: ff_cold holds the fastest HALF, ss_hot the slowest and leakiest
+TSPC_ENDS    = {"tt": ("high", "low"), "ss_hot": ("low",), "ff_cold": ("high",)}
 
 
 # ---- measurement --------------------------------------------------------------------------
@@ -255,9 +257,10 @@ def main(argv=None) -> int:
             wr.writerow([args.corner, c, v, f"{x['f'] / 1e9:.5f}", f"{x['f_half'] / 1e9:.5f}",
                          f"{x['duty'] * 100:.3f}"])
 
-    # tspc at the highest and the lowest HALF of this corner, FULL / 2 of the end bands
+    # tspc at the corner's highest or lowest HALF, FULL / 2 of the end bands
     ends = {"high": f[(0, VCS[-1])] / 2, "low": f[(N_CODES - 1, VCS[0])] / 2}
-    cases = [(tag, fin, m) for tag, fin in ends.items() for m in TSPC_MS]
+    tags = TSPC_ENDS.get(args.corner, ("high", "low"))
+    cases = [(tag, ends[tag], m) for tag in tags for m in TSPC_MS]
     for (tag, fin, m), x in zip(cases, b.map(lambda q: b.tspc(*q), cases)):
         print(f"tspc_{tag}_m{m}_fin_ghz = {fin / 1e9:.4f}")
         print(f"tspc_{tag}_m{m}_min = {x['m_min']:.4f}")
