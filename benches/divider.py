@@ -298,7 +298,8 @@ def phase_transfer(b: Bench, code: int, frac: float, rec: dict, delay: float) ->
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="divider bench: locking window, range and phase transfer")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_JOBS", "2")),
+                    help="ngspice runs at a time (default 2, or DIVIDER_JOBS)")
     ap.add_argument("--offsets", default="5", help="window offsets in %% of f_vco, each side")
     ap.add_argument("--codes", default="", help="band codes (default all; partial runs judge nothing)")
     args = ap.parse_args(argv)
