@@ -16,9 +16,9 @@ part of the response that does not change sign with the charge is second order i
 
 Fix: 0.5 fC kicks, crossings paired by time (a pair added by a kick is dropped), and the
 second run is the mirror with every sign reversed, so that half the difference of the two
-runs cancels the even-order part. The three nodes' sensitivities so found repeat each
-other a third of a cycle apart. Checked against the tuning curves: the sensitivities,
-weighted by each node's current per volt of VCTRL from the noise runs, give a gain 1.02 to
-1.05 times the slope of the oscillator's measured tuning curve at N = 16 to 24 (ss_hot,
-`python3 -m model.jitter --corner ss_hot` on a tuning table of band codes 1 to 6 measured
-for the purpose, 2026-12-21).
+runs cancels the even-order part. The three nodes' sensitivities repeat each other, node
+k as node 0 inverted k sixths of a cycle later: one Fourier series fits all 36 kicks of a
+run within 1.1 to 1.4 % of its peak. Checked against the tuning curves: the sensitivities,
+weighted by each node's current per volt of VCTRL from the noise runs, give a gain 1.007
+to 1.041 times the slope of the oscillator's measured tuning curve at N = 16 to 24
+(ss_hot, the run named in "Jitter: the oscillator's own bias sets most of it").
