@@ -242,6 +242,13 @@ def pump_average(pn: nb.PumpNoise, duty: float) -> dict:
 # ------------------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------------------
+def child_cpu() -> float:
+    """CPU seconds of the finished child processes (the ngspice runs) so far."""
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def grid() -> np.ndarray:
     return np.logspace(math.log10(F_LOW), math.log10(F_HIGH), GRID_POINTS)
 
@@ -258,6 +265,7 @@ def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 1
     out: dict = {"kind": KIND, "by_m": {}, "runs": 0, "core_seconds": 0.0, "sim_ns": 0.0}
     for m in ms:
         t_start = time.time()
+        cpu_start = child_cpu()
         n = 2 * m
         code, vctrl = p.locked_point(n)
         f0 = n * p.f_ref
@@ -281,7 +289,7 @@ def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 1
         free = phase_psd_from_rate(np.array([1e6]), kr.f, ring.thermal_w + ring.bias_w,
                                    ring.flicker_k + ring.bias_k)[0]
         kvco_isf = -kr.f * float(np.mean(np.sum(h * rn.slope * rn.gain, axis=0)))
-        core_s = kr.seconds + rn.seconds + pn.seconds
+        core_s = child_cpu() - cpu_start
         out["by_m"][m] = {
             "n": n, "code": code, "vctrl": vctrl, "f_ring": kr.f,
             "jitter_ps": total, "share_ps": shares,
@@ -375,7 +383,8 @@ def main(argv=None) -> int:
               f"ISF gain over table gain {r['kvco_isf_over_table']:.3f}, "
               f"ISF fit residual {r['isf_fit_residual']:.1%}, vco {r['vco_power_mw']:.3f} mW, "
               f"ring scale for 4 ps {r['ring_scale'][4.0]:.2f}, for 3 ps {r['ring_scale'][3.0]:.2f}")
-    print(f"runs {res['runs']}, ngspice {res['core_seconds']:.0f} s, simulated {res['sim_ns']:.1f} ns")
+    print(f"runs {res['runs']}, ngspice CPU {res['core_seconds']:.0f} s, kick runs simulated "
+          f"{res['sim_ns']:.1f} ns")
     return 0
 
 
