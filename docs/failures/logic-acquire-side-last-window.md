@@ -1,7 +1,7 @@
 # Logic: an acquisition time-out stepped no band
 
-**Run:** logic bench, 2026-12-21, sources of commit 97d138e's parent; case with FB 0.5 % fast
-(now dr3_timeout_side_fb_fast).
+**Run:** logic bench, 2026-12-21, sources between commits 9b12411 and 4b55af6; the case with
+FB 0.5 % fast (named dr3_timeout_side_fb_fast since commit 97d138e).
 
 **Seen:** after 1.5 us without lock the band stayed where it was, so the next attempt had the
 same outcome.
@@ -11,4 +11,4 @@ only. While the phase drifts, the last window before the time-out can lie where 
 under half a period, with no UPMON or DNMON sample at all.
 
 **Fix:** lock_detect counts the strobe samples over the whole attempt (9-bit, saturating) and
-the side with more samples wins. Both drift cases step the right way (commit 97d138e).
+the side with more samples wins. Both drift cases step the right way (commit 4b55af6).
