@@ -19,14 +19,13 @@ import numpy as np  # noqa: E402
 
 from hurdle import measure, spice  # noqa: E402
 
-# ---- plan ------------------------------------------------------------------------------------
+# ---- settings --------------------------------------------------------------------------------
 
 F_TARGET   = 6.0e9
 PR         = 4e-9          # reference period, 250 MHz
 REF_EDGE   = 20e-12        # ideal source edges into the drivers
 SEL_EDGE   = 20e-12
 CODES0     = [2, 3, 4]     # first band codes tried for 6 GHz
-DIV_CODE   = 4             # tspc at M = 12, as in the locked loop
 PWL_POINTS = 400           # samples of one HALF period of the sources' run
 N_HARM     = 48            # harmonics of HALF replayed: 144 GHz, within 2 mV of the samples
 TOL        = 0.10          # a pulse of an input: its half period within 10 %
@@ -39,7 +38,7 @@ ROUNDS     = 4
 # rising edge where REF is involved (REF rises at 0.1 + 4 k): every ordered pair once.
 ROUND = [(0.8, "full", "half"), (3.0, "half", "ref"), (15.7, "ref", "full"),
          (23.0, "full", "ref"), (35.7, "ref", "half"), (44.0, "half", "full")]
-ROUND_NS = 48.0            # 12 reference periods, made a whole count of FULL periods and 3/4
+ROUND_NS = 48.0            # 12 reference periods; rounded to whole FULL periods, plus 3/4 of one
 
 INPUTS = ("ref", "full", "half")
 
@@ -218,6 +217,7 @@ Vddb vddb 0 {{vdd}}
 Vddd vddd 0 {{vdd}}
 Vctl vctrl 0 {vctl:.6f}
 {bt_lines(code)}
+* tspc at M = 12 (DIV = 4), as in the locked loop
 Vd0 div0 0 0
 Vd1 div1 0 0
 Vd2 div2 0 {{vdd}}
@@ -538,7 +538,8 @@ def plot(x: dict, s: Schedule, vdd: float, path: str, corner: str) -> None:
         a.plot(tn, x[v][m], lw=0.9)
         a.set_ylabel(f"{lab} (V)")
         a.axhline(vdd / 2, color="k", lw=0.4, ls=":")
-    ax[0].set_title(f"clkmux and outbuf at {corner}: FULL to HALF, inputs from the ring", fontsize=10)
+    ax[0].set_title(f"clkmux and outbuf at {corner}: FULL to HALF, inputs from the ring "
+                    "(benches/mux.py --plot)", fontsize=10)
     ax[-1].set_xlabel("time from the select's change (ns)")
     fig.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
