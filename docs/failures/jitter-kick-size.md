@@ -17,8 +17,8 @@ part of the response that does not change sign with the charge is second order i
 Fix: 0.5 fC kicks, crossings paired by time (a pair added by a kick is dropped), and the
 second run is the mirror with every sign reversed, so that half the difference of the two
 runs cancels the even-order part. The three nodes' sensitivities repeat each other, node
-k as node 0 inverted k sixths of a cycle later: one Fourier series fits all 36 kicks of a
-run within 1.1 to 1.4 % of its peak. Checked against the tuning curves: the sensitivities,
+k as node 0 inverted k sixths of a cycle later: one Fourier series fits all 30 kicks of a
+run within 1.0 to 1.4 % of its peak. Checked against the tuning curves: the sensitivities,
 weighted by each node's current per volt of VCTRL from the noise runs, give a gain 1.007
-to 1.041 times the slope of the oscillator's measured tuning curve at N = 16 to 24
+to 1.042 times the slope of the oscillator's measured tuning curve at N = 16 to 24
 (ss_hot, the run named in "Jitter: the oscillator's own bias sets most of it").

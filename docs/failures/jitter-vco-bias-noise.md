@@ -1,13 +1,13 @@
 # Jitter: the oscillator's own bias sets most of it
 
 Run: `python3 -m model.jitter --corner ss_hot --params <the parameters model/blocks.py
-measured at ss_hot> --plot docs/plots/phase_noise_ss_hot.png --jobs 2`, sources of commit
-e750dba, 2026-12-21.
+measured at ss_hot> --jobs 2`, sources of commit 97e211f, 2026-12-22 00:01 UTC; its plot is
+docs/plots/phase_noise_ss_hot.png.
 
-Seen: the estimated jitter of the full-rate output, 10 kHz to 100 MHz, is 4.26 to 4.47 ps
-at N = 16 to 24, over the 4 ps row at every N. The oscillator's bias gives 3.76 to 3.97 ps
-of it, the ring's own devices 1.83 to 1.88 ps (thermal) and 0.12 ps (flicker), the pump
-0.61 ps, R1 0.49 to 0.51 ps, the reference and the dividers under 0.1 ps each. The loop's
+Seen: the estimated jitter of the full-rate output, 10 kHz to 100 MHz, is 4.27 to 4.46 ps
+at N = 16 to 24, over the 4 ps row at every N. The oscillator's bias gives 3.77 to 3.97 ps
+of it, the ring's own devices 1.82 to 1.87 ps (thermal) and 0.12 ps (flicker), the pump
+0.60 to 0.62 ps, R1 0.49 to 0.51 ps, the reference and the dividers under 0.1 ps each. The loop's
 bandwidth is 10.0 to 10.6 MHz with these parameters, and the bias's noise peaks at the
 output near 3 to 4 MHz, where the loop no longer holds it down.
 
@@ -21,6 +21,6 @@ not noise converted from the harmonics.
 
 Open: the oscillator schematic is unchanged. Scaling the ring (fins and capacitors by s,
 resistors by 1 / s) lowers every oscillator source's variance by s: s = 1.26 meets 4 ps at
-every N (oscillator 0.99-1.03 mW now at ss_hot, so about 1.3 mW), s = 2.33 meets the 3 ps
+every N (oscillator 0.99-1.03 mW now at ss_hot, so about 1.3 mW), s = 2.32 meets the 3 ps
 stretch (about 2.4 mW). A bias whose diode noise is filtered before the mirrors would act
 on the largest term alone.
