@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import math
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +24,7 @@ KICK_CHARGE     = 0.5e-15     # C, about 1 % of a node's swing charge
 KICK_WIDTH      = 2e-12       # s, triangle at the base
 SETTLE_CYCLES   = 8           # cycles from the start before the first kick
 RECOVER_CYCLES  = 0.75        # cycles after a kick whose crossings are left out
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 200         # largest time step, cycles over this
 N_PHASES        = 24          # bias points of the cycle for .noise
 F_WHITE         = 1e8         # Hz, where the white part of each source is read
 F_FLICKER       = 1e6         # Hz, where the flicker part is read
@@ -32,6 +32,7 @@ F_FLICKER       = 1e6         # Hz, where the flicker part is read
 # devices of the oscillator's bias and control path (VBN, VBP); every other device is the ring's
 VCO_BIAS_DEVICES = ("ngn", "rn", "npa", "npa2", "ngp", "rp", "nnc", "nnc2", "r0", "nnb", "nnd", "npd")
 
+# next stages' loads: wire on every net, 2 fF of gates on FULL and HALF
 LOADS = """Cp0 p0 0 {cw_block*wire*cscale}
 Cp1 p1 0 {cw_block*wire*cscale}
 Cp2 p2 0 {cw_block*wire*cscale}
