@@ -29,8 +29,9 @@ REF_NOISE    = ((1e4, -130.0), (1e5, -150.0), (1e6, -155.0))   # Hz, dBc/Hz; fla
 # Divider edges
 # ------------------------------------------------------------------------------------------
 # Each edge from the oscillator to the phase detector outside the ring is given the thermal
-# noise kT/C of its node over its slew rate, taken as HALF's measured 20-80 % slope. A node
-# of 1 fF is smaller than any on the path, so the floor is an upper estimate.
+# noise kT/C of a 1 fF node over HALF's measured 20-80 % slope: an estimate, since these
+# edges' own noise is not simulated. The divider ring's own noise is left out, as injection
+# locking holds its phase to the oscillator's far beyond 100 MHz.
 DIV_EDGES    = 9             # divider tap 2, tspc retiming flip-flop 3, pfd clock paths 2 + 2
 DIV_NODE_C   = 1e-15         # F
 
