@@ -30,8 +30,9 @@ REF_NOISE    = ((1e4, -130.0), (1e5, -150.0), (1e6, -155.0))   # Hz, dBc/Hz; fla
 # ------------------------------------------------------------------------------------------
 # Each edge from the oscillator to the phase detector outside the ring is given the thermal
 # noise kT/C of a 1 fF node over HALF's measured 20-80 % slope: an estimate, since these
-# edges' own noise is not simulated. The divider ring's own noise is left out, as injection
-# locking holds its phase to the oscillator's far beyond 100 MHz.
+# edges' own noise is not simulated. The divider ring's own noise is left out: injection
+# locking holds its phase to the oscillator's within a bandwidth of the order of its
+# locking range (about 10 % of 2 to 3 GHz), above the 100 MHz of the integration.
 DIV_EDGES    = 9             # divider tap 2, tspc retiming flip-flop 3, pfd clock paths 2 + 2
 DIV_NODE_C   = 1e-15         # F
 
