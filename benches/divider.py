@@ -34,6 +34,7 @@ MID_VCTRL   = 0.5
 AMPLITUDES  = (0.2, 0.4, 0.6, 0.8, 1.0)   # of the ring's own swing
 POINTS      = 48                      # template points a cycle
 STEPS       = 50                      # largest time step: this many an input cycle
+MAXSTEP     = 5e-12                   # and never over this (the ilfd's stiff nodes)
 N_OUT       = 20                      # output cycles the lock is judged on
 SETTLE_OUT  = 4                       # output cycles allowed to settle after a step
 FREE_OUT    = 6                       # free-running output cycles measured (DR-1)
@@ -61,8 +62,11 @@ def f_guess(code: int) -> float:
 class Bench:
     """One corner: a folder a run, at most `jobs` ngspice runs at a time."""
 
-    def __init__(self, corner: str, jobs: int):
+    def __init__(self, corner: str, jobs: int, reuse: bool = False):
         self.corner = corner
+        self.reuse = reuse
+        self.reused = 0
+        self.retries: list[str] = []
         base = os.environ.get("SIGNOFF_DIR")
         self.work = (Path(base) if base else ROOT / "build" / "run" / f"divider_{corner}").resolve()
         self.work.mkdir(parents=True, exist_ok=True)
@@ -75,14 +79,36 @@ class Bench:
         self.cpu_s = 0.0
 
     def run(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: float) -> dict:
+        """One run; a run that stops with "timestep too small" is run once more at half the
+        step ceiling."""
+        maxstep = min(maxstep, MAXSTEP)
+        try:
+            return self._run(name, body, vectors, tstop, maxstep)
+        except spice.SpiceError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            with self.lock:
+                self.retries.append(name)
+            return self._run(name, body, vectors, tstop, maxstep / 2)
+
+    def _run(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: float) -> dict:
         wd = self.work / name
-        hdr, cells = spice.prepare(wd, self.corner)
         deck = wd / f"{name}.sp"
-        deck.write_text(
-            f"* divider bench: {name}\n.include {hdr}\n.include {cells}\n{body}\n"
-            f".option method=gear\n.tran 1p {tstop:.6e} 0 {maxstep:.4e}\n"
-            ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
-            f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
+        old = deck.read_text() if self.reuse and deck.exists() else None
+        hdr, cells = spice.prepare(wd, self.corner)
+        text = (f"* divider bench: {name}\n.include {hdr}\n.include {cells}\n{body}\n"
+                f".option method=gear\n.tran 1p {tstop:.6e} 0 {maxstep:.4e}\n"
+                ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+                f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
+        # an unchanged deck's waveform is read again, never simulated (--reuse)
+        if old == text and (wd / f"{name}.txt").exists():
+            spice.check_log((wd / f"{name}.log").read_text())
+            with self.lock:
+                self.reused += 1
+                self.runs += 1
+                self.sim_ns += tstop * 1e9
+            return measure.read_wrdata(wd / f"{name}.txt")
+        deck.write_text(text)
         with self.slots:
             t0 = time.time()
             spice.run(deck, wd)
@@ -302,9 +328,13 @@ def main(argv=None) -> int:
                     help="ngspice runs at a time (default 2, or DIVIDER_JOBS)")
     ap.add_argument("--offsets", default="5", help="window offsets in %% of f_vco, each side")
     ap.add_argument("--codes", default="", help="band codes (default all; partial runs judge nothing)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="measure again the waveforms of an earlier run whose decks are unchanged")
     args = ap.parse_args(argv)
+    if args.reuse and os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("--reuse is for measuring an earlier run again, never under signoff")
     t_start = time.time()
-    b = Bench(args.corner, args.jobs)
+    b = Bench(args.corner, args.jobs, args.reuse)
     offsets = sorted(float(x) for x in args.offsets.split(","))
     codes = [int(x) for x in args.codes.split(",")] if args.codes else CODES
     if MID_CODE not in codes:
@@ -366,6 +396,11 @@ def main(argv=None) -> int:
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = ru.ru_utime + ru.ru_stime
     print(f"runs = {b.runs}")
+    print(f"runs_at_half_step = {len(b.retries)}")
+    for name in b.retries:
+        print(f"note: {name} stopped with 'timestep too small' and ran again at half the step ceiling")
+    if b.reused:
+        print(f"runs_read_again = {b.reused}")
     print(f"sim_ns = {b.sim_ns:.1f}")
     print(f"cpu_core_s = {cpu:.0f}")
     print(f"cpu_s_per_sim_ns = {cpu / b.sim_ns:.3f}")
