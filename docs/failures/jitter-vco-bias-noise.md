@@ -22,5 +22,9 @@ not noise converted from the harmonics.
 Open: the oscillator schematic is unchanged. Scaling the ring (fins and capacitors by s,
 resistors by 1 / s) lowers every oscillator source's variance by s: s = 1.26 meets 4 ps at
 every N (oscillator 0.99-1.03 mW now at ss_hot, so about 1.3 mW), s = 2.32 meets the 3 ps
-stretch (about 2.4 mW). A bias whose diode noise is filtered before the mirrors would act
-on the largest term alone.
+stretch (about 2.4 mW). A copy of the oscillator's netlist scaled by s = 2, run through the
+same estimate at N = 24 (design run, 2026-12-22, sources of commit 74146d0; the copy is not
+part of the project), gave 3.07 ps: the bias 2.67 ps, the ring 1.31 ps (thermal) and
+0.09 ps (flicker), each its share over the square root of 2, at 2.04 mW; the ring ran at
+6.33 GHz there, since the fixed loads weigh less on it, and would take another VCTRL. A
+bias whose diode noise is filtered before the mirrors would act on the largest term alone.
