@@ -58,28 +58,31 @@ def core_seconds() -> float:
 # Static phase offset
 # ------------------------------------------------------------------------------------------
 def spo_split(p, rep) -> dict[str, float]:
-    """Locked FB minus REF (s) by cause, to first order, at the loop's locked VCTRL: pump
-    mismatch over the reset pulse, the reset's unequal ends, the pfd's unequal edge delays,
-    the pump's switching charge; their sum; the edge-by-edge model's own locked offset; and
-    the balance point of the pfd and pump runs (zero charge, fitted over their lags)."""
+    """Locked FB minus REF (s) by cause, at the loop's locked VCTRL: pump mismatch over the
+    reset pulse, the reset's unequal ends, the pfd's unequal edge delays, the pump's
+    switching charge, and their sum; the edge-by-edge model's own locked offset; and the
+    balance point of the pfd and pump runs (zero charge, fitted over their lags)."""
     v = rep.spo_vctrl
-    up, dn = p.pump(v)
-    s_up, s_dn = max(p.t_reset_skew, 0.0), max(-p.t_reset_skew, 0.0)
-    terms = {
-        "pump": p.t_reset * (dn / up - 1),
-        "reset": dn / up * s_dn - s_up,
-        "delay": p.t_pfd_up - p.t_pfd_dn,
-        "charge": -p.q_switch / up,
-    }
-    terms["sum"] = sum(terms.values())
-
     code, _ = p.locked_point(2 * M_LOOP)
     ref = np.arange(SPO_CYCLES) * p.t_ref + 10e-9
     r = pll.simulate(p, M_LOOP, code, v, v, ref, ref[0], ref[-1] + 1e-9)
-    terms["model"] = float(np.mean(r.phase_errors()[-50:]))
+    model = float(np.mean(r.phase_errors()[-50:]))
+
+    # charge balance at the model's locked lag: FB's pulse rises last, or REF's
+    up, dn = p.pump(v)
+    end_up, end_dn = p.reset_ends(model)
+    delay = p.t_pfd_up - p.t_pfd_dn
+    if model >= delay:
+        terms = {"pump": end_dn * (dn / up - 1), "charge": -p.q_switch / up}
+    else:
+        terms = {"pump": end_up * (1 - up / dn), "charge": -p.q_switch / dn}
+    terms.update(reset=end_dn - end_up, delay=delay)
+    terms["sum"] = sum(terms.values())
+    terms["model"] = model
 
     lag, q = np.array(rep.pfd.lags), np.array(rep.pfd.charge)
-    slope, icept = np.polyfit(lag, q, 1)
+    near = np.argsort(np.abs(lag))[:3]
+    slope, icept = np.polyfit(lag[near], q[near], 1)
     terms["blocks"] = -icept / slope
     return terms
 
@@ -131,6 +134,8 @@ def main(argv=None) -> int:
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", ""))
     ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
     ap.add_argument("--params-out", default="", help="copy of the measured Params JSON")
+    ap.add_argument("--blocks-only", action="store_true",
+                    help="stop before the jitter estimate and the model with logic (design runs)")
     args = ap.parse_args(argv)
     t_start = time.time()
     work = (Path(args.work) if args.work else ROOT / "build" / "run" / f"model_{args.corner}").resolve()
@@ -182,23 +187,27 @@ def main(argv=None) -> int:
     say("half_to_fb_ps", rep.t_tspc * 1e12, ".2f")
     say("div_delay_ps", p.t_div * 1e12, ".2f")
 
-    # static phase offset at N = 24
+    # static phase offset at N = 24, and the pfd cycles of the blocks against the model
     for k, v in spo_split(p, rep).items():
         say(f"spo_{k}_ps", v * 1e12, ".3f")
     say("spo_vctrl_v", rep.spo_vctrl)
-    for lag, q in zip(rep.pfd.lags, rep.pfd.charge):
-        tag = f"{'m' if lag < 0 else ''}{abs(round(lag * 1e12)):d}"
-        say(f"pfd_lag_ps_{tag}", lag * 1e12, ".3f")
-        say(f"pfd_charge_fc_{tag}", q * 1e15, ".5f")
-        say(f"model_charge_fc_{tag}", pll.cycle_charge(p, lag, rep.spo_vctrl) * 1e15, ".5f")
+    for k, (lag, q) in enumerate(zip(rep.pfd.lags, rep.pfd.charge)):
+        say(f"pfd_cycle{k}_lag_ps", lag * 1e12, ".3f")
+        say(f"pfd_cycle{k}_up_end_ps", rep.pfd.ends[k][0] * 1e12, ".2f")
+        say(f"pfd_cycle{k}_dn_end_ps", rep.pfd.ends[k][1] * 1e12, ".2f")
+        say(f"pfd_cycle{k}_charge_fc", q * 1e15, ".5f")
+        say(f"model_cycle{k}_charge_fc", pll.cycle_charge(p, lag, rep.spo_vctrl) * 1e15, ".5f")
 
     say("block_runs", rep.runs, "d")
     say("block_core_s", core_blocks, ".0f")
     say("block_run_wall_s", rep.cpu_s, ".0f")
     say("block_sim_ns", rep.sim_ns, ".1f")
 
-    jitter(p, args.corner, work, args.jobs)
-    logic(params_json)
+    if args.blocks_only:
+        print("# jitter and the model with logic: not run (--blocks-only)")
+    else:
+        jitter(p, args.corner, work, args.jobs)
+        logic(params_json)
     say("core_s", core_seconds(), ".0f")
     say("runtime_s", time.time() - t_start, ".0f")
     return 0

@@ -34,7 +34,10 @@ OSC_MAXSTEP  = "1p"
 # supply ramp), then the counts; FB's lag in the placed cycles
 TSPC_MAXSTEP = "2p"
 PFD_MAXSTEP  = "2p"
-PFD_LAG      = 20e-12
+PFD_LAGS     = (0.0, 20e-12, -20e-12, 50e-12, -50e-12)
+# FB is the first cell's output, clocked by HALF, at every M (spice/tspc.spice): the divider
+# and pfd runs count by the shortest M with HALF at the loop's rate, for the shortest start
+M_PFD        = 8
 
 # chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's
 # charge; the oscillator runs keep the default, with which they start
@@ -294,8 +297,8 @@ def mismatch_pct(vdd: float, up: list[float], dn: list[float]) -> float:
 # ------------------------------------------------------------------------------------------
 # HALF comes through a clock driver into the tspc; FB from the tspc drives the pfd, as in the
 # core. The first run finds the divider's delay and FB's edges; the second places REF (through
-# a clock driver) on three of those edges, FB late by 0, +PFD_LAG and -PFD_LAG, with the pfd
-# driving the pump (VCTRL held by a source) and released from reset just before.
+# a clock driver) on later FB edges, FB late by each of PFD_LAGS in turn, with the pfd driving
+# the pump (VCTRL held by a source) and released from reset just before.
 def divider_body(m: int, f_half: float) -> str:
     th = 1.0 / f_half
     return f"""Vdd vdd 0 PWL(0 0 50p {{vdd}})
@@ -341,13 +344,14 @@ CW_DNMB dnmb 0 {{cw_local*wire*cscale}}
 @dataclass
 class Pfd:
     t_tspc: float           # HALF rising edge to FB rising edge
-    t_reset: float          # both on: the later rise to the earlier fall
-    t_reset_skew: float     # UP's fall minus DN's fall
-    t_up: float             # REF to UP
-    t_dn: float             # FB to DN
+    t_reset: float          # both on: the later rise to the earlier fall, nearest zero lag
+    t_reset_skew: float     # UP's fall minus DN's fall, nearest zero lag
+    t_up: float             # REF to UP, mean of the cycles
+    t_dn: float             # FB to DN, mean of the cycles
     lags: list              # FB minus REF of each placed cycle, s
     charge: list            # charge into VCTRL over each placed cycle, C
     widths: list            # (UP width, DN width) of each placed cycle, s
+    ends: list              # (UP fall, DN fall) after the later rise, each cycle, s
 
 
 def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
@@ -374,11 +378,12 @@ def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
 
 def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: float,
             icp_code: int) -> Pfd:
-    """REF placed on three FB edges from fb0 on; the pfd released half a count before."""
+    """REF placed on FB edges from fb0 on, one lag a cycle; the pfd released half a count
+    before."""
     th = 1.0 / f_half
     vd, h = r.vdd, r.vdd / 2
     period = m * th
-    lags = [0.0, PFD_LAG, -PFD_LAG]
+    lags = PFD_LAGS
     ref_t = [fb0 + k * period - lag for k, lag in enumerate(lags)]
     pwl = ["0 0"]
     for x in ref_t:
@@ -387,15 +392,15 @@ def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: 
                 f"{x + period / 2 - 20e-12:.6e} {vd}", f"{x + period / 2 - 10e-12:.6e} 0"]
     t_rel = fb0 - period / 2
     rst = f"0 {vd} {t_rel:.6e} {vd} {t_rel + 20e-12:.6e} 0"
-    tstop = fb0 + 2.6 * period
+    tstop = fb0 + (len(lags) - 0.4) * period
     body = divider_body(m, f_half) + pump_side(vctrl, icp_code, " ".join(pwl), rst)
     w = r.tran(f"pfd_m{m}", body, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vctl)"], tstop,
                PFD_MAXSTEP, SMALL_CHARGE)
     t = w["time"]
     e = {n: (waves.edges(t, w[f"v({n})"], h, True), waves.edges(t, w[f"v({n})"], h, False))
          for n in ("ref", "fb", "up", "dn")}
-    res = dict(lags=[], charge=[], widths=[], delays=[])
-    for k in range(3):
+    res = dict(lags=[], charge=[], widths=[], delays=[], ends=[])
+    for k in range(len(lags)):
         lo = fb0 + (k - 0.5) * period
         hi = lo + period
 
@@ -414,9 +419,13 @@ def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: 
         res["charge"].append(float(np.trapezoid(w["i(vctl)"][win], t[win])))
         res["widths"].append((uf - ur, df - dr))
         res["delays"].append((ur - ref, dr - fb, min(uf, df) - max(ur, dr), uf - df))
-    t_up, t_dn, t_reset, skew = res["delays"][0]
-    return Pfd(t_tspc=t_tspc, t_reset=t_reset, t_reset_skew=skew, t_up=t_up, t_dn=t_dn,
-               lags=res["lags"], charge=res["charge"], widths=res["widths"])
+        res["ends"].append((uf - max(ur, dr), df - max(ur, dr)))
+    near = int(np.argmin(np.abs(res["lags"])))
+    _, _, t_reset, skew = res["delays"][near]
+    return Pfd(t_tspc=t_tspc, t_reset=t_reset, t_reset_skew=skew,
+               t_up=float(np.mean([d[0] for d in res["delays"]])),
+               t_dn=float(np.mean([d[1] for d in res["delays"]])),
+               lags=res["lags"], charge=res["charge"], widths=res["widths"], ends=res["ends"])
 
 
 # ------------------------------------------------------------------------------------------
@@ -495,6 +504,7 @@ class Report:
     t_half: float = 0.0
     t_tspc: float = 0.0
     q_switch: float = 0.0
+    q_each: list = field(default_factory=list)
     spo_vctrl: float = 0.0
     runs: int = 0
     cpu_s: float = 0.0
@@ -541,7 +551,7 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
 
     # tuning, with the divider's run beside it
     with ThreadPoolExecutor(1) as side:
-        divider = side.submit(divider_edges, r, m, m * f_ref)
+        divider = side.submit(divider_edges, r, M_PFD, m * f_ref)
         if scope == "loop":
             if code is None:
                 code, runs = find_code(r, 2 * m * f_ref, 3)
@@ -585,13 +595,18 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
     rep.spo_vctrl = v_lock
 
     # divider, phase detector and pump: delays, reset pulse, charge beyond the pulses
-    pd = pfd_run(r, m, m * f_ref, fb0, t_tspc, v_lock, icp_code)
+    pd = pfd_run(r, M_PFD, m * f_ref, fb0, t_tspc, v_lock, icp_code)
     rep.pfd = pd
     up, dn = p.pump(v_lock)
-    w_up, w_dn = pd.widths[0]
-    rep.q_switch = pd.charge[0] - (up * w_up - dn * w_dn)
+    rep.q_each = [q - (up * wu - dn * wd) for q, (wu, wd) in zip(pd.charge, pd.widths)]
+    near = np.argsort(np.abs(pd.lags))[:3]
+    rep.q_switch = float(np.mean([rep.q_each[k] for k in near]))      # the cycles near lock
     p.t_reset, p.t_reset_skew = pd.t_reset, pd.t_reset_skew
     p.t_pfd_up, p.t_pfd_dn = pd.t_up, pd.t_dn
+    order = np.argsort(pd.lags)
+    p.reset_lag = [float(pd.lags[k]) for k in order]
+    p.reset_up = [float(pd.ends[k][0]) for k in order]
+    p.reset_dn = [float(pd.ends[k][1]) for k in order]
     p.q_switch = rep.q_switch
 
     # dividers: FULL to HALF from the oscillator run nearest the locked point, HALF to FB

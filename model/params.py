@@ -57,6 +57,11 @@ class Params:
     t_pfd_up: float = 0.0          # REF rising edge to UP rising, s
     t_pfd_dn: float = 0.0          # FB rising edge to DN rising, s
     q_switch: float = 0.0          # charge into VCTRL at each reset beyond the pump's currents, C
+    # reset by lag: UP's and DN's fall after the later rise, against FB minus REF (s); when
+    # empty, t_reset and t_reset_skew hold at every lag
+    reset_lag: list[float] = field(default_factory=list)
+    reset_up: list[float] = field(default_factory=list)
+    reset_dn: list[float] = field(default_factory=list)
 
     # filter, after rscale and cscale
     r1: float = R1_NOM
@@ -133,6 +138,14 @@ class Params:
             up, dn = self.cp_up_codes[code], self.cp_dn_codes[code]
         return (float(np.interp(vctrl, self.cp_vctrl, up)),
                 float(np.interp(vctrl, self.cp_vctrl, dn)))
+
+    def reset_ends(self, lag: float) -> tuple[float, float]:
+        """UP's and DN's fall after the later of their rises, for FB late by lag, s."""
+        if self.reset_lag:
+            return (float(np.interp(lag, self.reset_lag, self.reset_up)),
+                    float(np.interp(lag, self.reset_lag, self.reset_dn)))
+        skew = self.t_reset_skew
+        return self.t_reset + max(skew, 0.0), self.t_reset + max(-skew, 0.0)
 
     def icp(self, vctrl: float, code: int | None = None) -> float:
         up, dn = self.pump(vctrl, code)

@@ -111,6 +111,7 @@ class Loop:
         self.pfdrst = self.preset = self.freeze = 0
         self.resetting = False
         self.gen = 0
+        self.t_up_rise = self.t_dn_rise = t0
 
         # scheduled events, outputs, records
         self.heap: list = []
@@ -319,11 +320,13 @@ class Loop:
             return
         elif kind == "up_set":
             if not self.resetting and not self.up:
+                self.t_up_rise = self.t
                 self._set_up(1)
                 if self.dn:
                     self._start_reset()
         elif kind == "dn_set":
             if not self.resetting and not self.dn:
+                self.t_dn_rise = self.t
                 self._set_dn(1)
                 if self.up:
                     self._start_reset()
@@ -343,11 +346,13 @@ class Loop:
             self.v2 += self.p.q_switch / self.p.c2
 
     def _start_reset(self) -> None:
-        """Both flip-flops set: the reset clears them after the reset pulse."""
+        """Both flip-flops set: the reset clears them after the reset pulse, whose ends
+        follow the lag of FB behind REF."""
         self.resetting = True
-        skew = self.p.t_reset_skew
-        self._schedule(self.t + self.p.t_reset + max(skew, 0.0), "up_clr")
-        self._schedule(self.t + self.p.t_reset + max(-skew, 0.0), "dn_clr")
+        lag = (self.t_dn_rise - self.p.t_pfd_dn) - (self.t_up_rise - self.p.t_pfd_up)
+        up_end, dn_end = self.p.reset_ends(lag)
+        self._schedule(self.t + up_end, "up_clr")
+        self._schedule(self.t + dn_end, "dn_clr")
 
 
 # ------------------------------------------------------------------------------------------
@@ -358,9 +363,9 @@ def cycle_charge(p: Params, lag: float, vctrl: float, icp: int | None = None) ->
     held: the state machine's pulses times the pump's currents, plus the switching charge."""
     up_rise, dn_rise = p.t_pfd_up, lag + p.t_pfd_dn
     later = max(up_rise, dn_rise)
-    skew = p.t_reset_skew
-    up_fall = later + p.t_reset + max(skew, 0.0)
-    dn_fall = later + p.t_reset + max(-skew, 0.0)
+    up_end, dn_end = p.reset_ends(lag)
+    up_fall = later + up_end
+    dn_fall = later + dn_end
     i_up, i_dn = p.pump(vctrl, icp)
     return i_up * (up_fall - up_rise) - i_dn * (dn_fall - dn_rise) + p.q_switch
 

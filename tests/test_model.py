@@ -160,3 +160,17 @@ def test_cycle_charge_of_the_pulses():
     # FB early by 10 ps: DN on 10 ps longer
     q = pll.cycle_charge(p, -10e-12, p.vref)
     assert q == pytest.approx(40e-6 * 42e-12 - 40e-6 * 50e-12 + 0.01e-15, rel=1e-12)
+
+
+def test_reset_ends_follow_the_lag():
+    """Reset ends tabled by lag: the pulses and the locked offset follow the table."""
+    p = flat_params()
+    p.t_pfd_up = p.t_pfd_dn = 0.0
+    p.reset_lag = [-20e-12, 0.0, 20e-12]
+    p.reset_up = [50e-12, 40e-12, 44e-12]
+    p.reset_dn = [52e-12, 40e-12, 42e-12]
+    # FB late by 10 ps: UP from 0 to 10 + 42, DN from 10 to 10 + 41
+    q = pll.cycle_charge(p, 10e-12, p.vref)
+    assert q == pytest.approx(50e-6 * (52e-12 - 41e-12), rel=1e-9)
+    # locked with equal ends near zero lag: no offset
+    assert abs(locked_offset(p)) < 0.01e-12
