@@ -67,6 +67,7 @@ class Bench:
         self.reuse = reuse
         self.reused = 0
         self.retries: list[str] = []
+        self.uic_starts: list[str] = []
         base = os.environ.get("SIGNOFF_DIR")
         self.work = (Path(base) if base else ROOT / "build" / "run" / f"divider_{corner}").resolve()
         self.work.mkdir(parents=True, exist_ok=True)
@@ -79,25 +80,36 @@ class Bench:
         self.cpu_s = 0.0
 
     def run(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: float) -> dict:
-        """One run; a run that stops with "timestep too small" is run once more at half the
-        step ceiling."""
+        """One run. A run whose operating point fails starts again from 0 V with the
+        divider's supply ramped (uic); one that stops with "timestep too small" runs again
+        at half the step ceiling."""
         maxstep = min(maxstep, MAXSTEP)
-        try:
-            return self._run(name, body, vectors, tstop, maxstep)
-        except spice.SpiceError as e:
-            if "timestep too small" not in str(e).lower():
-                raise
-            with self.lock:
-                self.retries.append(name)
-            return self._run(name, body, vectors, tstop, maxstep / 2)
+        uic, halved = False, False
+        while True:
+            try:
+                return self._run(name, uic_body(body) if uic else body, vectors, tstop, maxstep, uic)
+            except spice.SpiceError as e:
+                msg = str(e).lower()
+                if "op failed" in msg and not uic:
+                    uic = True
+                    with self.lock:
+                        self.uic_starts.append(name)
+                elif "timestep too small" in msg and not halved:
+                    halved = True
+                    maxstep /= 2
+                    with self.lock:
+                        self.retries.append(name)
+                else:
+                    raise
 
-    def _run(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: float) -> dict:
+    def _run(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: float,
+             uic: bool = False) -> dict:
         wd = self.work / name
         deck = wd / f"{name}.sp"
         old = deck.read_text() if self.reuse and deck.exists() else None
         hdr, cells = spice.prepare(wd, self.corner)
         text = (f"* divider bench: {name}\n.include {hdr}\n.include {cells}\n{body}\n"
-                f".option method=gear\n.tran 1p {tstop:.6e} 0 {maxstep:.4e}\n"
+                f".option method=gear\n.tran 1p {tstop:.6e} 0 {maxstep:.4e}{' uic' if uic else ''}\n"
                 ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
                 f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
         # an unchanged deck's waveform is read again, never simulated (--reuse)
@@ -123,6 +135,16 @@ class Bench:
         """fn over items in threads; the slots keep at most `jobs` ngspice runs at a time."""
         with ThreadPoolExecutor(max(1, len(items))) as ex:
             return list(ex.map(fn, items))
+
+
+def uic_body(body: str) -> str:
+    """A divider deck started from 0 V: its supply ramped like the loads', the kick later."""
+    for a, b in (("Vdd vdd 0 {vdd}\n", "Vdd vdd 0 PWL(0 0 100p {vdd})\n"),
+                 ("PULSE(0 200u 5p 5p 5p 10p 1)", "PULSE(0 200u 150p 5p 5p 10p 1)")):
+        if a not in body:
+            raise BenchError("a deck without the divider's supply or kick cannot start from 0 V")
+        body = body.replace(a, b)
+    return body
 
 
 def tag(code: int, frac: float) -> str:
@@ -397,6 +419,9 @@ def main(argv=None) -> int:
     cpu = ru.ru_utime + ru.ru_stime
     print(f"runs = {b.runs}")
     print(f"runs_at_half_step = {len(b.retries)}")
+    print(f"runs_from_zero = {len(b.uic_starts)}")
+    for name in b.uic_starts:
+        print(f"note: {name} found no operating point and started from 0 V (uic, supply ramped)")
     for name in b.retries:
         print(f"note: {name} stopped with 'timestep too small' and ran again at half the step ceiling")
     if b.reused:
