@@ -38,7 +38,7 @@ ROUNDS     = 4
 # rising edge where REF is involved (REF rises at 0.1 + 4 k): every ordered pair once.
 ROUND = [(0.8, "full", "half"), (3.0, "half", "ref"), (15.7, "ref", "full"),
          (23.0, "full", "ref"), (35.7, "ref", "half"), (44.0, "half", "full")]
-ROUND_NS = 48.0            # 12 reference periods; rounded to whole FULL periods, plus 3/4 of one
+ROUND_NS = 48.0            # 12 reference periods; rounded to whole HALF periods, plus 3/4 of FULL's
 
 INPUTS = ("ref", "full", "half")
 
@@ -70,11 +70,12 @@ def schedule(pf: float, half_rise: float) -> Schedule:
     rising crossing time of HALF in the replay, where the RSTB assertion is placed from."""
     s = Schedule()
     ns = 1e-9
-    rp = (round(ROUND_NS * ns / pf) + 0.75) * pf
+    rp = (2 * round(ROUND_NS * ns / pf / 2) + 0.75) * pf
     s.rstb.append((0.3 * ns, 1))
     s.events.append(Event(0.3 * ns, "rstb_high", "", "full", "start"))
 
-    # four rounds: REF edges move with the round, 3/4 of a FULL period each
+    # four rounds, each moved by 3/4 of a FULL period (3/8 of HALF's) against the inputs;
+    # REF edges move with the round
     for j in range(ROUNDS):
         s0 = 1.0 * ns + j * rp
         for k in range(12):

@@ -98,15 +98,16 @@ def test_period_window_is_one_half_period_closed():
 
 # ---- the schedule ----------------------------------------------------------------------------
 
-def test_schedule_covers_every_pair_at_four_phases():
-    pf = 1 / 5.992e9
+@pytest.mark.parametrize("f_full", [5.992e9, 5.979e9])      # 288 and 287 FULL periods in 48 ns
+def test_schedule_covers_every_pair_at_four_phases(f_full):
+    pf = 1 / f_full
     s = mux.schedule(pf, 10e-12)
     sw = [e for e in s.events if e.kind == "switch"]
     for pair in mux.PAIR_NAME:
-        ts = [e.t for e in sw if (e.old, e.new) == pair]
-        assert len(ts) >= 4
-        ph = sorted(((np.array(ts[:4]) - ts[0]) / pf) % 1)
-        assert ph == pytest.approx([0, 0.25, 0.5, 0.75], abs=1e-6)
+        ts = np.array([e.t for e in sw if (e.old, e.new) == pair][:4])
+        assert len(ts) == 4
+        assert sorted(((ts - ts[0]) / pf) % 1) == pytest.approx([0, 0.25, 0.5, 0.75], abs=1e-6)
+        assert sorted(((ts - ts[0]) / (2 * pf)) % 1) == pytest.approx([0, 0.125, 0.375, 0.75], abs=1e-6)
 
 
 def test_selects_stay_one_hot():
