@@ -25,8 +25,10 @@ VCO_FRACS    = (0.2, 0.35, 0.5, 0.65, 0.8)
 CP_FRACS     = tuple(round(0.1 + 0.05 * k, 2) for k in range(17))      # 0.1 .. 0.9
 WINDOW       = (0.2, 0.8)                                              # control window
 
-# oscillator runs: start from the operating point with a kick, then whole FULL cycles
-OSC_START    = 1.0e-9
+# oscillator runs: start from the operating point with a kick, 0.5 ns and 10 cycles for the
+# divider to lock (about 10 at band 15, ss_hot), then whole FULL cycles
+OSC_START    = 0.5e-9
+OSC_SETTLE   = 10
 OSC_CYCLES   = 8
 OSC_MAXSTEP  = "1p"
 
@@ -82,12 +84,12 @@ class Runner:
         return log
 
     def tran(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: str,
-             options: str = "method=gear") -> dict:
+             options: str = "method=gear", uic: bool = False) -> dict:
         # a final time off the 10 ps grid left a step of 1e-24 s at the end (design failure
         # 'Model bench: a run stopped at its final time point')
         tstop = math.ceil(tstop / 10e-12 - 1e-6) * 10e-12
         control = ("set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-                   f"tran 1p {tstop:.6e} 0 {maxstep}\n"
+                   f"tran 1p {tstop:.6e} 0 {maxstep}{' uic' if uic else ''}\n"
                    f"wrdata {name}.txt {' '.join(vectors)}")
         self.deck(name, body + f"\n.option {options}\n", control)
         self.sim_ns += tstop * 1e9
@@ -150,15 +152,16 @@ def osc(r: Runner, code: int, vctrl: float, f_guess: float | None = None) -> Osc
     FULL's, sets the run's length."""
     if f_guess is None:
         f_guess = 0.6 * 8.0e9 / 1.089 ** code
-    tstop = OSC_START + (OSC_CYCLES + 2.5) / f_guess
+    tstop = OSC_START + (OSC_SETTLE + OSC_CYCLES + 1.5) / f_guess
     name = f"osc_c{code:02d}_v{vctrl:.4f}".replace(".", "p")
     w = r.tran(name, osc_body(code, vctrl), ["v(full)", "v(half)"], tstop, OSC_MAXSTEP)
     t, h = w["time"], r.vdd / 2
     ef = waves.edges(t, w["v(full)"], h)
     eh = waves.edges(t, w["v(half)"], h)
     ef = ef[ef > OSC_START]
-    if len(ef) < OSC_CYCLES + 1:
-        raise BlockError(f"{name}: {len(ef)} FULL edges after the start, {OSC_CYCLES + 1} needed")
+    if len(ef) < OSC_SETTLE + OSC_CYCLES + 1:
+        raise BlockError(f"{name}: {len(ef)} FULL edges after the start, "
+                         f"{OSC_SETTLE + OSC_CYCLES + 1} needed")
     ef = ef[-(OSC_CYCLES + 1):]
     eh = eh[(eh > ef[0]) & (eh < ef[-1])]
     f = waves.frequency(ef)
@@ -283,6 +286,25 @@ def pump(r: Runner, codes: list[int]) -> dict[int, tuple[list[float], list[float
     return out
 
 
+def pump_state(r: Runner, vctrl: float, icp_code: int) -> str:
+    """.ic lines of the idle pump and its bias at VCTRL (UP and DN off): the start of a run
+    whose divider must start from 0 V."""
+    body = PUMP_BODY.replace("Vctl vctrl 0 {vdd/2}", f"Vctl vctrl 0 {vctrl:.6f}")
+    for k in range(3):
+        body = body.replace(f"Vicp{k} icp{k} 0 0",
+                            f"Vicp{k} icp{k} 0 {{{'vdd' if (icp_code >> k) & 1 else '0'}}}")
+    log = r.deck("pump_state", body, "op\nprint all")
+    ics = []
+    for name, val in spice.figures(log).items():
+        low = name.lower()
+        if (low.startswith("xcp.") or low.startswith("xbias.") or low in ("ibias", "vref")) \
+                and "#" not in low:
+            ics.append(f"+ v({low})={val:.6g}")
+    if len(ics) < 3:
+        raise BlockError(f"pump state: {len(ics)} node voltages in the operating point")
+    return ".ic\n" + "\n".join(ics)
+
+
 def mismatch_pct(vdd: float, up: list[float], dn: list[float]) -> float:
     """Largest |up - dn| over their mean across the control window, %."""
     worst = 0.0
@@ -362,8 +384,9 @@ def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
     load = (f"Vlo lo 0 0\nVrst rst 0 {{vdd}}\nxpfd vsup 0 lo fb rst up upb dn dnb pfd\n"
             "CW_UP up 0 {cw_block*wire*cscale}\nCW_DN dn 0 {cw_block*wire*cscale}\n")
     tstop = start + (m + 0.5) * th
-    w = r.tran(f"tspc_m{m}", divider_body(m, f_half) + load, ["v(half)", "v(fb)"], tstop,
-               TSPC_MAXSTEP, SMALL_CHARGE)
+    start_ic = ".ic v(vsup)={vdd} v(rst)={vdd}\n"
+    w = r.tran(f"tspc_m{m}", divider_body(m, f_half) + load + start_ic, ["v(half)", "v(fb)"],
+               tstop, TSPC_MAXSTEP, SMALL_CHARGE, uic=True)
     t, h = w["time"], r.vdd / 2
     eh = waves.edges(t, w["v(half)"], h)
     efb = waves.edges(t, w["v(fb)"], h)
@@ -377,7 +400,7 @@ def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
 
 
 def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: float,
-            icp_code: int) -> Pfd:
+            icp_code: int, state: str) -> Pfd:
     """REF placed on FB edges from fb0 on, one lag a cycle; the pfd released half a count
     before."""
     th = 1.0 / f_half
@@ -394,8 +417,10 @@ def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: 
     rst = f"0 {vd} {t_rel:.6e} {vd} {t_rel + 20e-12:.6e} 0"
     tstop = fb0 + (len(lags) - 0.4) * period
     body = divider_body(m, f_half) + pump_side(vctrl, icp_code, " ".join(pwl), rst)
+    high = " ".join(f"v(icp{k})={{vdd}}" for k in range(3) if (icp_code >> k) & 1)
+    body += f".ic v(vsup)={{vdd}} v(rst)={{vdd}} v(vctrl)={vctrl:.6f} {high}\n{state}\n"
     w = r.tran(f"pfd_m{m}", body, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vctl)"], tstop,
-               PFD_MAXSTEP, SMALL_CHARGE)
+               PFD_MAXSTEP, SMALL_CHARGE, uic=True)
     t = w["time"]
     e = {n: (waves.edges(t, w[f"v({n})"], h, True), waves.edges(t, w[f"v({n})"], h, False))
          for n in ("ref", "fb", "up", "dn")}
@@ -595,7 +620,8 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
     rep.spo_vctrl = v_lock
 
     # divider, phase detector and pump: delays, reset pulse, charge beyond the pulses
-    pd = pfd_run(r, M_PFD, m * f_ref, fb0, t_tspc, v_lock, icp_code)
+    pd = pfd_run(r, M_PFD, m * f_ref, fb0, t_tspc, v_lock, icp_code,
+                 pump_state(r, v_lock, icp_code))
     rep.pfd = pd
     up, dn = p.pump(v_lock)
     rep.q_each = [q - (up * wu - dn * wd) for q, (wu, wd) in zip(pd.charge, pd.widths)]
