@@ -3,7 +3,8 @@
 **Seen:** band 0 at 0.8 VDD, tt, with the divider on the ring, started from the operating
 point. FULL's period over two cycles rose from 234.0 ps at 1 ns to 235.19 ps at 10 ns, 0.5 %
 in all, and was still moving. Band 15, where every segment is on, held its period from 2.5 ns
-on. These were design runs of the bench's own deck, 10 ns each.
+on. These were design runs of the bench's own deck, 10 ns each, on the vco as it was
+before its bias mirrors went 1:1 (the bank is the same in both).
 
 **Cause:** in a segment that is off, the capacitor's lower plate floats on the off switch.
 The operating point leaves that node at 0 V. The ring's swing then drives it about 0.2 V
