@@ -118,7 +118,6 @@ class Bench:
             with self.lock:
                 self.reused += 1
                 self.runs += 1
-                self.sim_ns += tstop * 1e9
             return measure.read_wrdata(wd / f"{name}.txt")
         deck.write_text(text)
         with self.slots:
@@ -414,7 +413,7 @@ def main(argv=None) -> int:
         amp_runs = amp_future.result()
 
     report(b, args, codes, offsets, recs, mid, delay, results, amp_runs)
-    # cost: ngspice's CPU time over all runs (children of this process), and the runs' wall time
+    # cost: ngspice's CPU time over the runs simulated here, and their wall time
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = ru.ru_utime + ru.ru_stime
     print(f"runs = {b.runs}")
@@ -428,7 +427,8 @@ def main(argv=None) -> int:
         print(f"runs_read_again = {b.reused}")
     print(f"sim_ns = {b.sim_ns:.1f}")
     print(f"cpu_core_s = {cpu:.0f}")
-    print(f"cpu_s_per_sim_ns = {cpu / b.sim_ns:.3f}")
+    if b.sim_ns:
+        print(f"cpu_s_per_sim_ns = {cpu / b.sim_ns:.3f}")
     print(f"run_wall_s = {b.cpu_s:.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     return 0
