@@ -73,9 +73,9 @@ def spo_split(p, rep) -> dict[str, float]:
     end_up, end_dn = p.reset_ends(model)
     delay = p.t_pfd_up - p.t_pfd_dn
     if model >= delay:
-        terms = {"pump": end_dn * (dn / up - 1), "charge": -p.q_switch / up}
+        terms = {"pump": end_dn * (dn / up - 1), "charge": -p.q_switch / (p.cp_pulse_gain * up)}
     else:
-        terms = {"pump": end_up * (1 - up / dn), "charge": -p.q_switch / dn}
+        terms = {"pump": end_up * (1 - up / dn), "charge": -p.q_switch / (p.cp_pulse_gain * dn)}
     terms.update(reset=end_dn - end_up, delay=delay)
     terms["sum"] = sum(terms.values())
     terms["model"] = model
@@ -166,6 +166,7 @@ def main(argv=None) -> int:
         say(f"kvco_mhz_per_v_n{n}", lti.kvco(p, code, v) / 1e6, ".1f")
         say(f"kvco_frac_per_v_n{n}", lti.kvco(p, code, v) / (n * p.f_ref), ".4f")
         say(f"icp_ua_n{n}", p.icp(v) * 1e6, ".3f")
+        say(f"icp_pulse_ua_n{n}", p.icp_pulse(v) * 1e6, ".3f")
         say(f"crossover_mhz_n{n}", lti.crossover(p, m) / 1e6, ".3f")
         say("bw_mhz", lti.bandwidth(p, m) / 1e6, ".3f")
         say("pm_deg", lti.phase_margin(p, m), ".2f")
@@ -183,6 +184,7 @@ def main(argv=None) -> int:
     say("pfd_ref_to_up_ps", p.t_pfd_up * 1e12, ".2f")
     say("pfd_fb_to_dn_ps", p.t_pfd_dn * 1e12, ".2f")
     say("pump_switch_charge_fc", p.q_switch * 1e15, ".5f")
+    say("pump_pulse_gain", p.cp_pulse_gain, ".4f")
     say("full_to_half_ps", rep.t_half * 1e12, ".2f")
     say("half_to_fb_ps", rep.t_tspc * 1e12, ".2f")
     say("div_delay_ps", p.t_div * 1e12, ".2f")

@@ -529,7 +529,6 @@ class Report:
     t_half: float = 0.0
     t_tspc: float = 0.0
     q_switch: float = 0.0
-    q_each: list = field(default_factory=list)
     spo_vctrl: float = 0.0
     runs: int = 0
     cpu_s: float = 0.0
@@ -624,9 +623,8 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
                  pump_state(r, v_lock, icp_code))
     rep.pfd = pd
     up, dn = p.pump(v_lock)
-    rep.q_each = [q - (up * wu - dn * wd) for q, (wu, wd) in zip(pd.charge, pd.widths)]
-    near = np.argsort(np.abs(pd.lags))[:3]
-    rep.q_switch = float(np.mean([rep.q_each[k] for k in near]))      # the cycles near lock
+    static = [up * wu - dn * wd for wu, wd in pd.widths]
+    p.cp_pulse_gain, rep.q_switch = (float(x) for x in np.polyfit(static, pd.charge, 1))
     p.t_reset, p.t_reset_skew = pd.t_reset, pd.t_reset_skew
     p.t_pfd_up, p.t_pfd_dn = pd.t_up, pd.t_dn
     order = np.argsort(pd.lags)

@@ -31,7 +31,7 @@ def operating_point(p: Params, m: int, code: int | None = None,
     """Band code, VCTRL, pump current and Kvco of the loop locked at N = 2 m."""
     if code is None or vctrl is None:
         code, vctrl = p.locked_point(2 * m)
-    return code, vctrl, p.icp(vctrl), p.kvco(code, vctrl)
+    return code, vctrl, p.icp_pulse(vctrl), p.kvco(code, vctrl)
 
 
 # ------------------------------------------------------------------------------------------

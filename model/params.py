@@ -50,6 +50,7 @@ class Params:
     cp_dn: list[float] = field(default_factory=list)
     cp_up_codes: list[list[float]] = field(default_factory=list)
     cp_dn_codes: list[list[float]] = field(default_factory=list)
+    cp_pulse_gain: float = 1.0     # charge of a pulse over its width times the static current
 
     # phase detector
     t_reset: float = T_RESET
@@ -148,8 +149,13 @@ class Params:
         return self.t_reset + max(skew, 0.0), self.t_reset + max(-skew, 0.0)
 
     def icp(self, vctrl: float, code: int | None = None) -> float:
+        """Static pump current, the mean of up and down, A."""
         up, dn = self.pump(vctrl, code)
         return 0.5 * (up + dn)
+
+    def icp_pulse(self, vctrl: float, code: int | None = None) -> float:
+        """Pump current that the pulses deliver, A: the loop's gain."""
+        return self.cp_pulse_gain * self.icp(vctrl, code)
 
     def tuning(self, code: int) -> PchipInterpolator:
         """FULL frequency against VCTRL for one band code (monotone cubic, extrapolated)."""

@@ -223,7 +223,7 @@ class Loop:
         if self.freeze or not (self.up or self.dn):
             return 0.0
         up, dn = self.p.pump(v, self.icp)
-        return self.up * up - self.dn * dn
+        return self.p.cp_pulse_gain * (self.up * up - self.dn * dn)
 
     def _phase_gain(self, i: float, h: float) -> float:
         """FULL cycles over h from the present state with a constant current."""
@@ -367,7 +367,8 @@ def cycle_charge(p: Params, lag: float, vctrl: float, icp: int | None = None) ->
     up_fall = later + up_end
     dn_fall = later + dn_end
     i_up, i_dn = p.pump(vctrl, icp)
-    return i_up * (up_fall - up_rise) - i_dn * (dn_fall - dn_rise) + p.q_switch
+    pulses = i_up * (up_fall - up_rise) - i_dn * (dn_fall - dn_rise)
+    return p.cp_pulse_gain * pulses + p.q_switch
 
 
 # ------------------------------------------------------------------------------------------

@@ -52,6 +52,14 @@ def test_second_order_loop():
     assert lti.bandwidth(p, m, code, vctrl) == pytest.approx(w3 / (2 * math.pi), rel=1e-6)
 
 
+def test_pulse_gain_scales_the_crossover():
+    """Above the zero L falls as 1 / f, so the crossover follows the pump's gain."""
+    p = flat_params(c2=1e-20, f_ref=1e15)
+    fc = lti.crossover(p, 12, 3, p.vref)
+    p.cp_pulse_gain = 1.2
+    assert lti.crossover(p, 12, 3, p.vref) == pytest.approx(1.2 * fc, rel=0.02)
+
+
 def test_closed_loop_gain_is_n_at_low_frequency():
     p = Params.nominal()
     h = lti.closed_loop(p, 10, [1e3])
@@ -160,6 +168,10 @@ def test_cycle_charge_of_the_pulses():
     # FB early by 10 ps: DN on 10 ps longer
     q = pll.cycle_charge(p, -10e-12, p.vref)
     assert q == pytest.approx(40e-6 * 42e-12 - 40e-6 * 50e-12 + 0.01e-15, rel=1e-12)
+    # pulses that deliver 5 % more than the static current
+    p.cp_pulse_gain = 1.05
+    q = pll.cycle_charge(p, -10e-12, p.vref)
+    assert q == pytest.approx(1.05 * 40e-6 * (42e-12 - 50e-12) + 0.01e-15, rel=1e-12)
 
 
 def test_reset_ends_follow_the_lag():
