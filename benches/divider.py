@@ -84,9 +84,13 @@ class Bench:
         divider's supply ramped (uic); one that stops with "timestep too small" runs again
         at half the step ceiling."""
         maxstep = min(maxstep, MAXSTEP)
-        uic, halved = False, False
+        # after one divider deck found no operating point, the others start from 0 V at once
+        uic, halved = bool(self.uic_starts) and "Vdd vdd 0 {vdd}" in body, False
         while True:
             try:
+                if uic and name not in self.uic_starts:
+                    with self.lock:
+                        self.uic_starts.append(name)
                 return self._run(name, uic_body(body) if uic else body, vectors, tstop, maxstep, uic)
             except spice.SpiceError as e:
                 msg = str(e).lower()
@@ -420,7 +424,7 @@ def main(argv=None) -> int:
     print(f"runs_at_half_step = {len(b.retries)}")
     print(f"runs_from_zero = {len(b.uic_starts)}")
     for name in b.uic_starts:
-        print(f"note: {name} found no operating point and started from 0 V (uic, supply ramped)")
+        print(f"note: {name} started from 0 V (uic, supply ramped): this or an earlier deck found no operating point")
     for name in b.retries:
         print(f"note: {name} stopped with 'timestep too small' and ran again at half the step ceiling")
     if b.reused:
