@@ -16,5 +16,6 @@ operating-point search did not recover from that.
 
 Fix: a divider deck whose operating point fails starts from 0 V instead (uic), its supply
 ramped from 0 to VDD in 100 ps like the loads' supply, the kick into the ring 150 ps after
-the start; the bench prints each run that started so. The same deck then ran (FULL through
-the clock driver at 182.7 ps a cycle, every cycle).
+the start; once one deck has failed so, the bench's later divider decks start from 0 V at
+once, and it prints each run that started so. The same deck then ran (FULL through the
+clock driver at 182.7 ps a cycle, every cycle).
