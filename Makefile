@@ -1,4 +1,6 @@
-# Hurdle: build, benches and tests. `make lock` runs the locked loop at tt; `make test` is CI's.
+# ------------------------------------------------------------------------------------------
+# Makefile  Hurdle: netlists, benches, plots and tests
+# ------------------------------------------------------------------------------------------
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
@@ -18,7 +20,7 @@ PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots times clean
+.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter logic model-logic times clean
 
 all: netlists
 
@@ -66,11 +68,27 @@ review: build/.deps netlists
 	  echo "run_time_s = $$(( $$(date +%s) - t0 ))"; \
 	done
 
-# The tuning curves' plot (docs/plots/tuning_tt.png) from a vco_tune run at tt.
-plots: build/.deps netlists
+# Tuning curves of every band at each corner (docs/plots/tuning_CORNER.png), from the vco bench
+tuning: build/.deps netlists
 	@mkdir -p build
-	set -o pipefail; $(PYTHON) benches/unit/vco_tune.py --corner tt | tee build/vco_tune_tt.log
-	$(PYTHON) benches/plot_tuning.py build/vco_tune_tt.log docs/plots/tuning_tt.png
+	@set -o pipefail; for c in tt ss_hot ff_cold; do \
+	  $(PYTHON) benches/vco.py --corner $$c | tee build/vco_$$c.log || exit 1; \
+	  $(PYTHON) benches/plot_tuning.py build/run/vco_$$c/tuning.csv docs/plots/tuning_$$c.png || exit 1; \
+	done
+
+# Phase noise by source at ss_hot, N = 24 (docs/plots/phase_noise_ss_hot.png), and the jitter at every N
+jitter: build/.deps netlists
+	$(PYTHON) -m model.jitter --corner ss_hot --jobs 2 --plot docs/plots/phase_noise_ss_hot.png
+
+# The logic bench alone: the control logic's cocotb cases under Icarus
+logic: build/.deps
+	$(PYTHON) benches/logic.py
+
+# The model with logic at one corner's parameters: make model-logic PARAMS=FILE (a Params JSON)
+model-logic: build/.deps
+	$(PYTHON) benches/model_logic.py --params $(PARAMS)
+
+plots: tuning jitter
 
 pending:
 	@echo "== signoff/pending: open items, one a line =="
