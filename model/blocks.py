@@ -566,7 +566,8 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
     """Parameters of the loop at a corner from runs of its blocks, and what else was found.
     scope "loop": the tuning curve of one band code, the pump at icp_code, the pfd and the
     divider at N = 2 m. scope "full": the tuning of every band code (the codes of the locked
-    points for N = 16..24 across VCTRL, the rest at VREF), the pump at every ICP code."""
+    points for N = 16..24 across VCTRL, every second other code at VREF and the rest by the
+    band step), the pump at every ICP code."""
     if scope not in ("loop", "full"):
         raise ValueError(f"scope {scope!r}: loop or full")
     r = Runner(corner, Path(work), jobs)
@@ -584,12 +585,17 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
             runs.update(tuning(r, [code], [], {c: o.f for (c, _), o in runs.items()}))
             codes_full = [code]
         else:
-            runs = tuning(r, [], list(range(N_CODES)))
+            # every second code and the last at VREF, the others between them by the
+            # band step (x1.087 to x1.090 a code at tt); then the locked points' codes
+            sweep = sorted(set(range(0, N_CODES, 2)) | {N_CODES - 1})
+            runs = tuning(r, [], sweep)
             kmid = VCO_FRACS.index(0.5)
-            fv = {c: runs[(c, kmid)].f for c in range(N_CODES)}
+            measured = {c: runs[(c, kmid)].f for c in sweep}
+            logf = np.interp(range(N_CODES), sweep, np.log([measured[c] for c in sweep]))
+            fv = {c: float(math.exp(logf[c])) for c in range(N_CODES)}
             codes_full = sorted({min(fv, key=lambda c: abs(math.log(fv[c] / (2 * mm * f_ref))))
                                  for mm in range(8, 13)})
-            runs.update(tuning(r, codes_full, [], fv))
+            runs.update(tuning(r, codes_full, codes_full, measured))
         t_tspc, fb0 = divider.result()
     vco_vctrl, vco_f = fill_table(r.vdd, runs)
     rep.codes_full = codes_full
