@@ -19,12 +19,72 @@ and R0 11 %; the control transconductor's devices the rest. It moves the frequen
 offsets (91 to 92 % of it through the sensitivity's mean, at N = 24 and 16), so it is frequency noise,
 not noise converted from the harmonics.
 
-Open: the oscillator schematic is unchanged. Scaling the ring (fins and capacitors by s,
-resistors by 1 / s) lowers every oscillator source's variance by s: s = 1.26 meets 4 ps at
-every N (oscillator 0.99-1.03 mW now at ss_hot, so about 1.3 mW), s = 2.32 meets the 3 ps
-stretch (about 2.4 mW). A copy of the oscillator's netlist scaled by s = 2, run through the
-same estimate at N = 24 (design run, 2026-12-22, sources of commit 74146d0; the copy is not
-part of the project), gave 3.07 ps: the bias 2.67 ps, the ring 1.31 ps (thermal) and
-0.09 ps (flicker), each its share over the square root of 2, at 2.04 mW; the ring ran at
-6.33 GHz there, since the fixed loads weigh less on it, and would take another VCTRL. A
-bias whose diode noise is filtered before the mirrors would act on the largest term alone.
+Tried first: scaling the ring (fins and capacitors by s, resistors by 1 / s) lowers every
+oscillator source's variance by s. The estimate puts s = 1.26 at 4 ps at every N (about
+1.3 mW at ss_hot) and s = 2.32 at the 3 ps stretch (about 2.4 mW). A copy of the
+oscillator's netlist scaled by s = 2, run through the same estimate at N = 24 (design run,
+2026-12-22, sources of commit 74146d0; the copy is not part of the project), gave 3.07 ps
+at 2.04 mW: the bias 2.67 ps, the ring 1.31 ps (thermal) and 0.09 ps (flicker). The ring
+ran at 6.33 GHz there, since the fixed loads weigh less on it, and would have needed
+another VCTRL.
+
+Fix: the bias now runs at the ring's current and mirrors 1:1. NNB, NND, NPD and the control
+transconductor's devices carry four times their fins at the same length, and R0, RN and RP
+a quarter of their values, so the current density, VBN, VBP and the fractional gain stay
+as they were. The diodes' gm rises four times while the noise currents of R0 and the
+transconductor rise four times in power, so the bias's noise against the ring's current
+falls by four in variance. The ilfd keeps its own bias, since injection holds its phase.
+A filter on VBN was not used: the control current and R0's current meet in the VBN diode,
+so a pole there would sit in the oscillator's tuning path inside the loop's bandwidth.
+The variance of the bias's share goes with the mirror ratio, so 2:1 would leave it near
+2.7 ps and the total near 3.5 ps, meeting 4 ps but not the 3 ps stretch. 1:1 meets both,
+and the oscillator's power stays far under the power row.
+
+Run after the fix: `python3 -m model.jitter --corner ss_hot --jobs 2 --plot
+docs/plots/phase_noise_ss_hot.png`, which measures the blocks itself, sources of commit
+5da8b3d, 2026-12-22 00:21 UTC (13.5 minutes of wall time). The jitter is 2.78 to 2.86 ps
+at N = 16 to 24, under the 4 ps row and the 3 ps stretch at every N. The table gives each
+source's share at each N.
+
+| N | jitter, ps | bias, ps | ring thermal, ps | ring flicker, ps | pump, ps | R1, ps | reference, ps | dividers, ps | vco power, mW |
+|---|---|---|---|---|---|---|---|---|---|
+| 16 | 2.859 | 1.992 | 1.879 | 0.124 | 0.620 | 0.517 | 0.066 | 0.082 | 1.880 |
+| 18 | 2.801 | 1.930 | 1.861 | 0.123 | 0.616 | 0.504 | 0.066 | 0.080 | 1.917 |
+| 20 | 2.778 | 1.901 | 1.862 | 0.123 | 0.606 | 0.495 | 0.066 | 0.079 | 1.939 |
+| 22 | 2.779 | 1.904 | 1.862 | 0.124 | 0.601 | 0.490 | 0.066 | 0.077 | 1.945 |
+| 24 | 2.792 | 1.919 | 1.868 | 0.125 | 0.600 | 0.488 | 0.065 | 0.076 | 1.940 |
+
+The bias's share halved in rms (3.77 to 3.97 ps before), as the quarter in variance gives,
+and the ring's own share did not move. The oscillator's power at ss_hot rose from 0.99 to
+1.03 mW to 1.88 to 1.95 mW. The bias and the ring's thermal noise now weigh about alike.
+Scaling the ring would lower both of them together from here.
+
+The ring runs 0.5 % (band 0) to 1.4 % (bands 8 to 10) slower at tt with the same VBN and
+VBP (vco bench at tt, below). The ring's switching kicks VBN and VBP through the tails'
+and heads' gate-drain capacitance, and the stiffer 1:1 diodes cut that ripple from 2.2 to
+0.9 mV rms on VBN at band 9 (mean VBN and VBP unchanged to 0.1 mV). The kicks come in step
+with each stage's switching, so the smaller ripple most likely lowers the ring's mean
+current a little; no run has separated this further. The locked VCTRL at ss_hot rose by
+about 20 mV (0.260 V at N = 16, 0.237 V before).
+
+Checks of the oscillator after the fix, sources of commit 5da8b3d, 2026-12-22, each run
+beside the same bench's run of the 4:1 bias (sources of commit f14b0d1, 2026-12-21).
+
+| Check | 4:1 | 1:1 | Run |
+|---|---|---|---|
+| FULL over all 48 points, tt | | 0.5 to 1.4 % slower | `python3 benches/vco.py --corner tt`, 00:06 UTC |
+| band step, tt | x1.0879 to x1.0899 | x1.0872 to x1.0912 | the same |
+| reach a band, 0.2 to 0.8 VDD, tt | 17.1 to 17.7 % | 17.2 to 17.9 % | the same |
+| fractional gain, tt | 0.374 to 0.388 /V | 0.376 to 0.391 /V | the same |
+| least overlap, tt | 47.7 % | 47.2 % | the same |
+| range, tt | 2.019 to 8.505 GHz | 1.996 to 8.465 GHz | the same |
+| FULL over all 48 points, ff_cold | | 0.4 to 1.6 % slower | `python3 benches/vco.py --corner ff_cold`, 00:36 UTC |
+| range, ff_cold | 2.652 to 10.283 GHz | 2.613 to 10.245 GHz | the same |
+| ilfd free run over f_vco/2, codes 0, 7, 15, tt | 1.136 to 1.153 | 1.150 to 1.161 | `python3 benches/unit/ilfd_free.py --corner tt`, 00:42 UTC |
+| vco power, code 3 at VREF, tt | 1.292 mW at 6.112 GHz | 2.428 mW at 6.057 GHz | a vco and ilfd pair from the operating point, 00:46 UTC |
+| vco power, code 1 at VREF, ss_hot | 1.027 mW at 5.975 GHz | 1.926 mW at 5.948 GHz | the same, 00:47 UTC |
+
+The ff_cold run covers codes 0 and 15 at both ends of VCTRL and every code between. All 50
+of its runs finished without a time step too small, as did all 52 at tt. The ilfd's own
+schematic did not change, so its free run is the same and the ratio rises by the ring's
+slowing. The 4:1 power figures come from the same deck on the 4:1 netlist.
