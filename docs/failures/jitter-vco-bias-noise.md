@@ -67,8 +67,9 @@ with each stage's switching, so the smaller ripple most likely lowers the ring's
 current a little; no run has separated this further. The locked VCTRL at ss_hot rose by
 about 20 mV (0.260 V at N = 16, 0.237 V before).
 
-Checks of the oscillator after the fix, sources of commit 5da8b3d, 2026-12-22, each run
-beside the same bench's run of the 4:1 bias (sources of commit f14b0d1, 2026-12-21).
+Checks of the oscillator after the fix, sources of commit 5da8b3d, 2026-12-22, each beside
+the same bench's run on the 4:1 bias (schematic of commit a5a86f2, runs of 2026-12-21 at
+23:16 UTC at tt and 23:39 UTC at ff_cold; the ilfd's ratio from make review of 2026-12-21).
 
 | Check | 4:1 | 1:1 | Run |
 |---|---|---|---|
