@@ -81,11 +81,18 @@ the same bench's run on the 4:1 bias (schematic of commit a5a86f2, runs of 2026-
 | range, tt | 2.019 to 8.505 GHz | 1.996 to 8.465 GHz | the same |
 | FULL over all 48 points, ff_cold | | 0.4 to 1.6 % slower | `python3 benches/vco.py --corner ff_cold`, 00:36 UTC |
 | range, ff_cold | 2.652 to 10.283 GHz | 2.613 to 10.245 GHz | the same |
+| FULL over all 48 points, ss_hot | | 0.4 to 0.9 % slower | `python3 benches/vco.py --corner ss_hot`, 01:05 UTC |
+| range, ss_hot | 1.581 to 6.971 GHz | 1.569 to 6.946 GHz | the same |
+| least overlap, ss_hot | 38.2 % | 37.9 % | the same |
 | ilfd free run over f_vco/2, codes 0, 7, 15, tt | 1.136 to 1.153 | 1.150 to 1.161 | `python3 benches/unit/ilfd_free.py --corner tt`, 00:42 UTC |
+| vco and ilfd power at 6 GHz, tt | 1.263 and 0.542 mW | 2.412 and 0.549 mW, code 3 at 0.467 VDD | `python3 benches/unit/vco_tune.py --corner tt`, 00:47 UTC (4:1 from make review) |
+| ilfd locked at the 6 GHz setting, tt | -40.4 % and +25.6 %, not +29.6 % | -40.6 % and +24.9 %, not +28.8 % | `python3 benches/unit/ilfd_lock.py --corner tt`, 00:57 UTC |
 | vco power, code 3 at VREF, tt | 1.292 mW at 6.112 GHz | 2.428 mW at 6.057 GHz | a vco and ilfd pair from the operating point, 00:46 UTC |
 | vco power, code 1 at VREF, ss_hot | 1.027 mW at 5.975 GHz | 1.926 mW at 5.948 GHz | the same, 00:47 UTC |
 
-The ff_cold run covers codes 0 and 15 at both ends of VCTRL and every code between. All 50
-of its runs finished without a time step too small, as did all 52 at tt. The ilfd's own
+The ff_cold run covers codes 0 and 15 at both ends of VCTRL and every code between. None of
+the runs at the three corners (52 at tt, 50 at ff_cold, 50 at ss_hot) stopped on a time
+step too small. The ilfd's own
 schematic did not change, so its free run is the same and the ratio rises by the ring's
-slowing. The 4:1 power figures come from the same deck on the 4:1 netlist.
+slowing. In the last two rows both figures come from one deck, run on the 4:1 and on the
+1:1 netlist.
