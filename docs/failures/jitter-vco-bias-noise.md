@@ -1,8 +1,8 @@
 # Jitter: the oscillator's own bias sets most of it
 
 Run: `python3 -m model.jitter --corner ss_hot --params <the parameters model/blocks.py
-measured at ss_hot> --jobs 2`, sources of commit 97e211f, 2026-12-22 00:01 UTC; its plot is
-docs/plots/phase_noise_ss_hot.png.
+measured at ss_hot> --jobs 2`, sources of commit 97e211f, 2026-12-22 00:01 UTC. The phase
+noise plot at ss_hot now shows the run after the fix, further below.
 
 Seen: the estimated jitter of the full-rate output, 10 kHz to 100 MHz, is 4.27 to 4.46 ps
 at N = 16 to 24, over the 4 ps row at every N. The oscillator's bias gives 3.77 to 3.97 ps
@@ -37,7 +37,7 @@ falls by four in variance. The ilfd keeps its own bias, since injection holds it
 A filter on VBN was not used: the control current and R0's current meet in the VBN diode,
 so a pole there would sit in the oscillator's tuning path inside the loop's bandwidth.
 The variance of the bias's share goes with the mirror ratio, so 2:1 would leave it near
-2.7 ps and the total near 3.5 ps, meeting 4 ps but not the 3 ps stretch. 1:1 meets both,
+2.7 to 2.8 ps and the total near 3.3 to 3.5 ps, meeting 4 ps but not the 3 ps stretch. 1:1 meets both,
 and the oscillator's power stays far under the power row.
 
 Run after the fix: `python3 -m model.jitter --corner ss_hot --jobs 2 --plot
