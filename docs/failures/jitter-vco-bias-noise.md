@@ -42,7 +42,8 @@ and the oscillator's power stays far under the power row.
 
 Run after the fix: `python3 -m model.jitter --corner ss_hot --jobs 2 --plot
 docs/plots/phase_noise_ss_hot.png`, which measures the blocks itself, sources of commit
-5da8b3d, 2026-12-22 00:21 UTC (13.5 minutes of wall time). The jitter is 2.78 to 2.86 ps
+5da8b3d with the work tree's model/blocks.py (the oscillator runs' ten settling cycles that
+commit 08b1ae5 holds), 2026-12-22 00:21 UTC (13.5 minutes of wall time). The jitter is 2.78 to 2.86 ps
 at N = 16 to 24, under the 4 ps row and the 3 ps stretch at every N. The table gives each
 source's share at each N.
 
@@ -65,7 +66,9 @@ and heads' gate-drain capacitance, and the stiffer 1:1 diodes cut that ripple fr
 0.9 mV rms on VBN at band 9 (mean VBN and VBP unchanged to 0.1 mV). The kicks come in step
 with each stage's switching, so the smaller ripple most likely lowers the ring's mean
 current a little; no run has separated this further. The locked VCTRL at ss_hot rose by
-about 20 mV (0.260 V at N = 16, 0.237 V before).
+about 20 mV (0.260 V at N = 16, 0.237 V before), near what a ring 0.4 to 0.9 % slower at a
+fractional gain of 0.38 /V asks. The parameters before came from oscillator runs without
+the settling cycles, so a part of the rise may be theirs.
 
 Checks of the oscillator after the fix, sources of commit 5da8b3d, 2026-12-22, each beside
 the same bench's run on the 4:1 bias (schematic of commit a5a86f2, runs of 2026-12-21 at
