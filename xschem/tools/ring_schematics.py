@@ -74,14 +74,14 @@ def build(cell):
                "Each stage's pull-down passes an injection device driven by one oscillator phase: stage j drives node n<j> from "
                "n<j-1> and its injection gate is INJj;\nthe level above connects INJ0 <- P0, INJ1 <- P2, INJ2 <- P1 "
                "(the other order cancels: locked_other_order = 0 in the unit bench ilfd_lock at tt).\n"
-               "Same density: every device of the vco is halved in fins here (bias resistors doubled), so VBN, VBP and the "
+               "Same density: every ring device is the vco's halved in fins and the bias runs at the vco's current density (its mirrors 4.6:1, the vco's 1:1), so VBN, VBP and the "
                "switches' trip points are the vco's; the switches' removed\ngate and drain capacitance is put back by CCOMP, the "
                "bank segments are the vco's, and a dummy injection gate and a wire-load copy stand in for the ilfd's own\n"
                "injection gates and wire that load the vco's nodes. Heads and tails are 222 fins, 1.156 x half of the vco's: "
                "a pull-down can only fall while its injection\ngate is high, which slows the ring under injection, so the free "
-               "run with INJ held at VDD sits 14-15 % above f_vco/2 (ilfd_free at tt: 1.136-1.153 over codes 0, 7, 15 and the "
+               "run with INJ held at VDD sits 15-16 % above f_vco/2 (ilfd_free at tt: 1.150-1.161 over codes 0, 7, 15 and the "
                "window)\nand the divider stays locked from 40 % below to 25 % above the 6 GHz setting's FULL (ilfd_lock at tt: "
-               "locked at -40.4 % and +25.6 %, not at +29.6 %).", -1400, -1500, 0.25)
+               "locked at -40.6 % and +24.9 %, not at +28.8 %).", -1400, -1500, 0.25)
     else:
         s.text("vco: three-stage single-ended current-starved inverter ring, 4-bit band as 15 thermometer segments per node, "
                "FULL through a self-biased tap.\n"
@@ -105,7 +105,7 @@ def build(cell):
     # share, so that its noise current weighs a quarter as much against the ring's
     kb = 1 if il else 4
     f80, f96 = kb * h(80), kb * h(96)
-    half_note = " (half the vco's fins, same density)" if il else ""
+    half_note = " (an eighth of the vco's fins at the same density, since the vco's bias mirrors 1:1)" if il else ""
     why_kb = (", 4 x 80 for the 1:1 mirror: the bias's noise a quarter of the 4:1 mirror's against the ring's "
               "(jitter row)") if not il else ""
     rn = "28k" if il else "3.5k"
@@ -114,7 +114,7 @@ def build(cell):
           f"N half of the control transconductor: (VCTRL - Vgs)/RN; slvt conducts from 0.2 VDD; {f80} fins keep it in weak inversion, where 1/gm is small against RN{half_note}{why_kb}")
     s.two("res", x + 20, y + 120, "RN", f"{rn}*rscale", "ngs", "VSS",
           f"{'28' if il else '3.5'} k: with RP sets the fractional gain "
-          + ("(vco_tune at tt: 0.37-0.39 /V); doubled at half the current" if il else
+          + ("(vco_tune at tt: 0.37-0.39 /V); eight times the vco's at an eighth of its current" if il else
              "(vco bench at tt: 0.38-0.39 /V), a quarter of 14 k at four times the current"))
     s.fet("pfet", x, y + 300, "NPA", "pmos_lvt", "40n", 8, f80 // 8, "ngd", "ngd", "VDD", "VDD",
           f"diode of the N half's current; {f80} fins, l 40n for matching")
@@ -132,8 +132,8 @@ def build(cell):
     x = 400
     if il:
         r0_why = "3 k: the fixed, resistor-referenced current (VDD - VBN)/R0, most of the ring's current; the control part is the smaller share"
-        nnb_why = f"VBN diode: tails at 4:1 (222 fins); {f96} fins and l 40n for matching and flicker"
-        npd_why = f"VBP diode: heads at 4:1; {f96} fins, l 40n"
+        nnb_why = f"VBN diode: tails at 4.6:1 (222 fins); {f96} fins and l 40n for matching and flicker"
+        npd_why = f"VBP diode: heads at 4.6:1 (222 fins); {f96} fins, l 40n"
     else:
         r0_why = ("375 ohm, a quarter of 1.5 k at the 1:1 mirror's four times the current: the fixed, resistor-referenced "
                   "current (VDD - VBN)/R0, most of the ring's current; the control part is the smaller share")
@@ -177,7 +177,7 @@ def build(cell):
               "20 fF fixed load: with the devices, sets band 0, aimed at about 6.3 GHz at ss_hot and VREF (Hurdle: architecture and budgets, Frequency plan)")
         if il:
             s.two("capa", x + 560, y + 460, f"CCOMP{j}", "11.5f*cscale", o_, "VSS",
-                  "11.5 fF: the gate and drain capacitance of the switches' removed half (ilfd_free at tt: ratio to f_vco/2 within 1.5 % over codes 0, 7, 15 and the window)")
+                  "11.5 fF: the gate and drain capacitance of the switches' removed half (ilfd_free at tt: ratio to f_vco/2 within 0.93 % over codes 0, 7, 15 and the window)")
             s.fet("nfet", x + 560, y + 640, f"NDI{j}", "nmos_slvt", "20n", 8, 8, "VSS", o_, "VSS", "VSS",
                   "dummy injection gate: loads this node as the divider's own injection device loads the vco's node", wrap=45)
             s.two("capa", x + 560, y + 780, f"CDW{j}", "cw_block*wire*cscale", o_, "VSS",
