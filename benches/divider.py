@@ -299,7 +299,8 @@ def ramp_run(b: Bench, code: int, frac: float, rec: dict, f0: float, sign: int, 
     tstop = t_ramp + max(abs(end - f0), 0.05 * f0) / abs(slope)
     drive = dm.Drive(f0, t_on, t_ramp, slope)
     name = (f"ramp_{tag(code, frac)}_a{round(amplitude * 100):03d}_r{rate * 1000:.0f}"
-            f"_{'up' if sign > 0 else 'dn'}_{abs(f0 / rec['f'] - 1) * 1000:03.0f}")
+            f"_{'up' if sign > 0 else 'dn'}_{abs(f0 / rec['f'] - 1) * 1000:03.0f}"
+            f"{'' if span == RAMP_SPAN else '_wide'}")
     f_max = max(f0, end)
     w = b.run(name, divider_body(b, code, frac, rec["tpl"], drive, amplitude, delay * f0),
               DIV_VECTORS, tstop, 1 / f_max / STEPS)
