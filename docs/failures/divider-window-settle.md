@@ -13,5 +13,5 @@ Cause: the bench judged the lock from the fifth output cycle after the injection
 ss_hot the fastest bands (6.55 and 5.98 GHz) pull in over more output cycles than that.
 
 Fix: ten output cycles of settling before the 20 judged. With ten, both settings lock:
-drift 0.0014 and 0.0012 of a cycle, two input cycles an output cycle within 0.013 %, no SLIP
+drift 0.0014 and 0.0012 of a cycle, two input cycles an output cycle within 0.007 %, no SLIP
 toggle.
