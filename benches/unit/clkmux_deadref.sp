@@ -8,7 +8,7 @@
 * CLKOUT, in HALF cycles (deadref_high_half_cycles, deadref_low_half_cycles); the HALF period
 * at CLKOUT after each (deadref_*_period_ps, 333.3 ps when CLKOUT follows HALF); and the
 * shortest high or low pulse at CLKOUT from 11 ns to the end (deadref_min_pulse_ps).
-* FULL (6 GHz) and HALF (3 GHz) run throughout: ideal 50 % clocks with 20 ps edges.
+* FULL (6 GHz) and HALF (3 GHz) run throughout: 50 % clocks through the bench driver (clkdrv).
 * A measure that fails prints an error, and the runner fails the run on it.
 .include header.spice
 .include cells.spice
@@ -28,7 +28,7 @@ vdb vddb 0 {vdd}
 vss VSS 0 0
 * REF: 250 MHz, 20 ps edges; high from 16.1 ns to 24.05 ns (stopped high), back at 26.1 ns,
 * low from 40.1 ns on (stopped low)
-vref REF 0 pwl(0 0
+vref REFI 0 pwl(0 0
 + 0.10n 0 0.12n {vdd} 2.10n {vdd} 2.12n 0
 + 4.10n 0 4.12n {vdd} 6.10n {vdd} 6.12n 0
 + 8.10n 0 8.12n {vdd} 10.10n {vdd} 10.12n 0
@@ -38,13 +38,19 @@ vref REF 0 pwl(0 0
 + 30.10n 0 30.12n {vdd} 32.10n {vdd} 32.12n 0
 + 34.10n 0 34.12n {vdd} 36.10n {vdd} 36.12n 0
 + 38.10n 0 38.12n {vdd} 40.10n {vdd} 40.12n 0)
-vfull FULL 0 pulse(0 {vdd} 50p {tedge} {tedge} {pf/2-tedge} {pf})
-vhalf HALF 0 pulse(0 {vdd} 60p {tedge} {tedge} {ph/2-tedge} {ph})
+vfull FULLI 0 pulse(0 {vdd} 50p {tedge} {tedge} {pf/2-tedge} {pf})
+vhalf HALFI 0 pulse(0 {vdd} 60p {tedge} {tedge} {ph/2-tedge} {ph})
 vrstb RSTB 0 pwl(0 0 300p 0 320p {vdd})
 vclr CLRREF 0 pwl(0 0 {tsh} 0 {tsh+20p} {vdd} 27n {vdd} 27.02n 0 {tsl} 0 {tsl+20p} {vdd})
 vsr SELREF 0 pwl(0 {vdd} {tsh} {vdd} {tsh+20p} 0 28n 0 28.02n {vdd} {tsl} {vdd} {tsl+20p} 0)
 vsh SELHALF 0 pwl(0 0 {tsh} 0 {tsh+20p} {vdd} 28n {vdd} 28.02n 0 {tsl} 0 {tsl+20p} {vdd})
 vsf SELFULL 0 0
+
+* clocks through the bench driver
+vdk vddk 0 {vdd}
+xdref vddk VSS REFI REF clkdrv
+xdfull vddk VSS FULLI FULL clkdrv
+xdhalf vddk VSS HALFI HALF clkdrv
 
 xm vddm VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB MO clkmux
 xb vddb VSS MO CLKOUT outbuf

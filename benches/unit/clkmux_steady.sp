@@ -1,5 +1,5 @@
 * clkmux + outbuf, steady state at one corner (unit bench).
-* Ideal 50 % clocks with 20 ps edges: REF 250 MHz, FULL 6 GHz, HALF 3 GHz. The mux output
+* 50 % clocks through the bench driver (clkdrv): REF 250 MHz, FULL 6 GHz, HALF 3 GHz. The mux output
 * drives the buffer through a block-to-block wire (cw_block) and the buffer drives
 * cload x cscale plus its wire, as in hurdle_core. Each input is selected in turn
 * (FULL, HALF, REF); the duty cycle is measured at the buffered output (duty_*_pct) and at the
@@ -27,15 +27,21 @@
 vdm vddm 0 {vdd}
 vdb vddb 0 {vdd}
 vss VSS 0 0
-vref REF 0 pulse(0 {vdd} 100p {tedge} {tedge} {pr/2-tedge} {pr})
-vfull FULL 0 pulse(0 {vdd} 50p {tedge} {tedge} {pf/2-tedge} {pf})
-vhalf HALF 0 pulse(0 {vdd} 60p {tedge} {tedge} {ph/2-tedge} {ph})
+vref REFI 0 pulse(0 {vdd} 100p {tedge} {tedge} {pr/2-tedge} {pr})
+vfull FULLI 0 pulse(0 {vdd} 50p {tedge} {tedge} {pf/2-tedge} {pf})
+vhalf HALFI 0 pulse(0 {vdd} 60p {tedge} {tedge} {ph/2-tedge} {ph})
 * reset released at 0.3 ns; FULL selected first, HALF from 4.0 ns, REF from 7.2 ns
 vrstb RSTB 0 pwl(0 0 300p 0 320p {vdd})
 vclr CLRREF 0 0
 vsf SELFULL 0 pwl(0 {vdd} 4000p {vdd} 4020p 0)
 vsh SELHALF 0 pwl(0 0 4000p 0 4020p {vdd} 7200p {vdd} 7220p 0)
 vsr SELREF 0 pwl(0 0 7200p 0 7220p {vdd})
+
+* clocks through the bench driver
+vdk vddk 0 {vdd}
+xdref vddk VSS REFI REF clkdrv
+xdfull vddk VSS FULLI FULL clkdrv
+xdhalf vddk VSS HALFI HALF clkdrv
 
 xm vddm VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB MO clkmux
 xb vddb VSS MO CLKOUT outbuf

@@ -1,6 +1,6 @@
 * clkmux + outbuf, switches between the three inputs at one corner (unit bench for the
 * glitch row, mux_glitch: shortest high or low pulse at the buffered output >= 75 ps).
-* Ideal 50 % clocks with 20 ps edges: REF 250 MHz, FULL 6 GHz, HALF 3 GHz; the mux output drives
+* 50 % clocks through the bench driver (clkdrv): REF 250 MHz, FULL 6 GHz, HALF 3 GHz; the mux output drives
 * the buffer through cw_block, the buffer drives cload x cscale plus its wire.
 * Four rounds of six switches, FULL->HALF->REF->FULL->REF->HALF->FULL, so every ordered pair of
 * inputs is switched once a round. Round j starts at j*rp, rp = 48 ns + pf/4: 48 ns is 288 FULL
@@ -38,9 +38,9 @@
 vdm vddm 0 {vdd}
 vdb vddb 0 {vdd}
 vss VSS 0 0
-vref REF 0 pulse(0 {vdd} 100p {tedge} {tedge} {pr/2-tedge} {pr})
-vfull FULL 0 pulse(0 {vdd} 50p {tedge} {tedge} {pf/2-tedge} {pf})
-vhalf HALF 0 pulse(0 {vdd} 60p {tedge} {tedge} {ph/2-tedge} {ph})
+vref REFI 0 pulse(0 {vdd} 100p {tedge} {tedge} {pr/2-tedge} {pr})
+vfull FULLI 0 pulse(0 {vdd} 50p {tedge} {tedge} {pf/2-tedge} {pf})
+vhalf HALFI 0 pulse(0 {vdd} 60p {tedge} {tedge} {ph/2-tedge} {ph})
 vrstb RSTB 0 pwl(0 0 300p 0 320p {vdd})
 vclr CLRREF 0 0
 * selects, 20 ps edges; FULL selected at the start
@@ -59,6 +59,12 @@ vsr SELREF 0 pwl(0 0
 + {tsb+1*rp} 0 {tsb+1*rp+20p} {vdd} {tsc+1*rp} {vdd} {tsc+1*rp+20p} 0 {tsd+1*rp} 0 {tsd+1*rp+20p} {vdd} {tse+1*rp} {vdd} {tse+1*rp+20p} 0
 + {tsb+2*rp} 0 {tsb+2*rp+20p} {vdd} {tsc+2*rp} {vdd} {tsc+2*rp+20p} 0 {tsd+2*rp} 0 {tsd+2*rp+20p} {vdd} {tse+2*rp} {vdd} {tse+2*rp+20p} 0
 + {tsb+3*rp} 0 {tsb+3*rp+20p} {vdd} {tsc+3*rp} {vdd} {tsc+3*rp+20p} 0 {tsd+3*rp} 0 {tsd+3*rp+20p} {vdd} {tse+3*rp} {vdd} {tse+3*rp+20p} 0)
+
+* clocks through the bench driver
+vdk vddk 0 {vdd}
+xdref vddk VSS REFI REF clkdrv
+xdfull vddk VSS FULLI FULL clkdrv
+xdhalf vddk VSS HALFI HALF clkdrv
 
 xm vddm VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB MO clkmux
 xb vddb VSS MO CLKOUT outbuf
