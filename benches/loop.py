@@ -144,7 +144,7 @@ def high_nodes(code: int) -> list[str]:
     return nodes + [f"icp{k}" for k in range(3) if (ICP_CODE >> k) & 1]
 
 
-def core_body(code: int, rel: str, ref: str, start: str, tran: str) -> str:
+def core_body(code: int, rel: str, ref: str, start: str, tran: str, rstb: str) -> str:
     div = {0: 0, 1: 0, 2: 1}                      # DIV = 4: M = 12
     icp = {k: (ICP_CODE >> k) & 1 for k in range(3)}
     return f"""
@@ -158,7 +158,7 @@ xdref vdrv 0 refs ref clkdrv
 
 * pins: PFDRST = rel, PRESET low, FREEZE low, SELFULL high, CLRREF low
 Vrel rel 0 {rel}
-Vrstb rstb 0 PWL(0 0 0.5n 0 0.52n {{vdd}})
+Vrstb rstb 0 {rstb}
 {bt_sources(code)}
 Vd0 div0 0 {{{'vdd' if div[0] else '0'}}}
 Vd1 div1 0 {{{'vdd' if div[1] else '0'}}}
@@ -252,7 +252,7 @@ xcore vdd 0 vctrl hi lo opcore
         ref = (f"PULSE(0 {vdd} {spice_time(REF_PULSE)} {SRC_EDGE:.3e} {SRC_EDGE:.3e} "
                f"{spice_time(0.5 / F_REF - SRC_EDGE)} {spice_time(10 / F_REF)})")
         tran = f".tran 1p {spice_time(PRE_END)} {spice_time(PRE_END - PRE_KEEP)} {MAXSTEP:.4e} uic"
-        body = core_body(code, f"DC {vdd}", ref, start, tran)
+        body = core_body(code, f"DC {vdd}", ref, start, tran, f"PWL(0 0 0.5n 0 0.52n {vdd})")
         self._deck("prepare", body, "run\nwrite prepare.raw")
         self.sim_ns += PRE_END * 1e9
         w = read_raw(self.work / "prepare.raw")
@@ -265,7 +265,12 @@ xcore vdd 0 vctrl hi lo opcore
         count = np.sum((full > fb[-2]) & (full <= fb[-1]))
         if count != N:
             raise RuntimeError(f"preparation run: {count} FULL cycles between FB edges, not {N}")
-        f_pre = measure.frequency(full[full > fb[-2]])
+        # over whole HALF cycles: with the divider's injection, FULL's cycles alternate in length
+        f_pre = N / (fb[-1] - fb[-2])
+
+        # VCTRL over the same cycles: the rings' start-up moves it off its initial value
+        win = (t >= fb[-2]) & (t <= fb[-1])
+        v_mean = float(np.trapezoid(w["v(xcore.vctrl)"][win], t[win]) / (t[win][-1] - t[win][0]))
 
         src = REF_PULSE + SRC_EDGE / 2
         ref_e = measure.edges(t, w["v(ref)"], h)
@@ -274,7 +279,7 @@ xcore vdd 0 vctrl hi lo opcore
             raise RuntimeError("preparation run: no REF edge from the clock driver")
         final = {k[2:-1]: float(v[-1]) for k, v in w.items()
                  if k.startswith("v(") and "#" not in k and k[2:-1] not in SOURCE_NODES}
-        return {"vctrl": vctl, "f": f_pre, "fb_last": float(fb[-1]), "t_end": float(t[-1]),
+        return {"vctrl": v_mean, "f": f_pre, "fb_last": float(fb[-1]), "t_end": float(t[-1]),
                 "t_drv": float(ref_e[0] - src), "final": final}
 
     # --------------------------------------------------------------------------------------
@@ -297,7 +302,7 @@ xcore vdd 0 vctrl hi lo opcore
         save = (".save v(ref) v(fb) v(clkout) v(slip) v(upmon) v(dnmon) v(xcore.vctrl) "
                 "v(xcore.full) i(vdd)")
         tran = f"{save}\n.tran 1p {spice_time(t_end)} 0 {MAXSTEP:.4e}"
-        body = core_body(code, rel, ref, start, tran)
+        body = core_body(code, rel, ref, start, tran, f"DC {vdd}")
         self._deck("loop", body, "run\nwrite loop.raw")
         self.sim_ns += t_end * 1e9
         w = read_raw(self.work / "loop.raw")
@@ -372,11 +377,12 @@ def main(argv=None) -> int:
     if p is not None:
         print(f"model_reset_ps = {p.t_reset * 1e12:.2f}")
 
-    # preparation run at the model's 6 GHz point, then VCTRL moved by the measured error
+    # preparation run from the model's 6 GHz point, then VCTRL moved by the measured error
     b = Bench(work, args.corner, [])
     pre = b.prepare_run(code, v_model)
-    vctl = v_model + (F_TARGET - pre["f"]) / kvco
+    vctl = pre["vctrl"] + (F_TARGET - pre["f"]) / kvco
     print(f"prepare_f_ghz = {pre['f'] / 1e9:.6f}")
+    print(f"prepare_vctrl_v = {pre['vctrl']:.5f}")
     print(f"clock_driver_ps = {pre['t_drv'] * 1e12:.2f}")
     print(f"vctrl_v = {vctl:.5f}")
     sys.stdout.flush()
@@ -395,6 +401,7 @@ def main(argv=None) -> int:
     err = measure.phase_errors(ref, fb)
     fb_first = float(fb[np.argmin(np.abs(fb - (ref[0] + err[0])))])
     before = full[(full > 0.3e-9) & (full < fb_first)]
+    before = before[len(before) % 2 == 0:]
     if len(before) > 4:
         print(f"start_f_error_ppm = {(measure.frequency(before) / F_TARGET - 1) * 1e6:.0f}")
     print(f"step_ps = {-err[0] * 1e12:.2f}")
