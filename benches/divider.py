@@ -503,9 +503,14 @@ def report(b, args, codes, offsets, recs, mid, delay, results, amp_runs) -> None
     found = [h for h in highs if h == h]
     if found:
         print(f"highest_input_ghz = {max(found) / 1e9:.4f}")
-    up = results[("ramp", MID_CODE, 1, RAMP)]
-    print(f"slip_toggles_outside = {up['toggles_after']}")
-    print(f"slip_outside_ns = {up['t_after'] * 1e9:.2f}")
+    # SLIP outside the window: the band ramp that ran longest after losing lock
+    out_key = max((k for k in results if k[0] == "ramp" and k[3] == RAMP),
+                  key=lambda k: results[k]["t_after"])
+    out = results[out_key]
+    print(f"slip_outside_code = {out_key[1]}")
+    print(f"slip_outside_up = {int(out_key[2] > 0)}")
+    print(f"slip_toggles_outside = {out['toggles_after']}")
+    print(f"slip_outside_ns = {out['t_after'] * 1e9:.2f}")
     ok2, lo2, hi2 = edges_of(results[("ramp", MID_CODE, 1, RAMP / 2)], results[("ramp", MID_CODE, -1, RAMP / 2)])
     f = mid["f"]
     print(f"edge_lo_half_rate_pct = {(lo2 / f - 1) * 100:.2f}")
