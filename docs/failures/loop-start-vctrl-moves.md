@@ -9,6 +9,11 @@ measured error: -593 ppm at tt and -1088 ppm at ss_hot over the FULL cycles befo
 first REF edge. The model, started on its own 6 GHz point, did not see that frequency error,
 and loop_step came out at 23.05 % (tt) and 29.67 % (ss_hot) against 20 %.
 
+Started instead at the transistors' own start frequency (-593 ppm), the model, with its
+block runs made again at tt at 01:23 UTC from the model of commit fa831fc, differed from the
+tt run's divided-edge errors by 0.93 % of the step at most; from its own 6 GHz point, by
+22.28 %. The frequency at the start, not the loop's dynamics, made the miss.
+
 Cause: the preparation run starts VCTRL and C1 at the block runs' 6 GHz point, but the rings'
 start-up from 0 V pulls charge through the control transconductors' gates (320 fins each in
 the 1:1 bias), and VCTRL sat 1 to 3 mV off that point while the frequency was measured. The
