@@ -7,7 +7,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import resource
+import subprocess
 import sys
 import threading
 import time
@@ -67,7 +67,6 @@ class Bench:
         self.reuse = reuse
         self.reused = 0
         self.retries: list[str] = []
-        self.uic_starts: list[str] = []
         base = os.environ.get("SIGNOFF_DIR")
         self.work = (Path(base) if base else ROOT / "build" / "run" / f"divider_{corner}").resolve()
         self.work.mkdir(parents=True, exist_ok=True)
@@ -78,27 +77,23 @@ class Bench:
         self.runs = 0
         self.sim_ns = 0.0
         self.cpu_s = 0.0
+        self.wall_s = 0.0
+        self.kinds: dict[str, list] = {}
 
     def run(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: float) -> dict:
-        """One run. A run whose operating point fails starts again from 0 V with the
-        divider's supply ramped (uic); one that stops with "timestep too small" runs again
-        at half the step ceiling."""
+        """One run; one that stops with "timestep too small" runs again at half the step
+        ceiling. A divider deck starts from 0 V (uic) with its supply ramped."""
         maxstep = min(maxstep, MAXSTEP)
-        # after one divider deck found no operating point, the others start from 0 V at once
-        uic, halved = bool(self.uic_starts) and "Vdd vdd 0 {vdd}" in body, False
+        uic, halved = "Vdd vdd 0 {vdd}" in body, False
+        if uic:
+            body = uic_body(body)
         while True:
             try:
-                if uic and name not in self.uic_starts:
-                    with self.lock:
-                        self.uic_starts.append(name)
-                return self._run(name, uic_body(body) if uic else body, vectors, tstop, maxstep, uic)
+                return self._run(name, body, vectors, tstop, maxstep, uic)
             except spice.SpiceError as e:
                 msg = str(e).lower()
-                if "op failed" in msg and not uic:
-                    uic = True
-                    with self.lock:
-                        self.uic_starts.append(name)
-                elif "timestep too small" in msg and not halved:
+                self.count_failed(name, getattr(e, "cpu_s", 0.0))
+                if "timestep too small" in msg and not halved:
                     halved = True
                     maxstep /= 2
                     with self.lock:
@@ -126,13 +121,24 @@ class Bench:
         deck.write_text(text)
         with self.slots:
             t0 = time.time()
-            spice.run(deck, wd)
+            cpu = run_timed(deck, wd)
             dt = time.time() - t0
         with self.lock:
-            self.cpu_s += dt
+            self.cpu_s += cpu
+            self.wall_s += dt
             self.runs += 1
             self.sim_ns += tstop * 1e9
+            k = self.kinds.setdefault(kind_of(name), [0, 0.0, 0.0])
+            k[0] += 1
+            k[1] += cpu
+            k[2] += tstop * 1e9
         return measure.read_wrdata(wd / f"{name}.txt")
+
+    def count_failed(self, name: str, cpu: float) -> None:
+        """A failed run's CPU time, counted with its kind."""
+        with self.lock:
+            self.cpu_s += cpu
+            self.kinds.setdefault(kind_of(name), [0, 0.0, 0.0])[1] += cpu
 
     def map(self, fn, items):
         """fn over items in threads; the slots keep at most `jobs` ngspice runs at a time."""
@@ -140,8 +146,50 @@ class Bench:
             return list(ex.map(fn, items))
 
 
+def kind_of(name: str) -> str:
+    """Kind of a run for the cost print: recordings, driver, windows, band ramps,
+    amplitude ramps, half-rate ramps, phase transfer."""
+    kind = {"rec": "recordings", "win": "windows", "pm": "phase_transfer",
+            "driver": "driver"}.get(name.split("_")[0], "ramps")
+    if kind == "ramps" and "_a100_" not in name:
+        kind = "amplitude"
+    elif kind == "ramps" and "_r10_" not in name:
+        kind = "half_rate"
+    return kind
+
+
+def run_timed(deck: Path, wd: Path, timeout_s: float = 3600) -> float:
+    """One ngspice run as hurdle.spice.run makes it; returns the run's own CPU seconds (user
+    and system, from wait4) and gives them to a SpiceError when the run fails."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(wd), OMP_NUM_THREADS="1")
+    log = wd / (deck.stem + ".log")
+    with open(log, "w") as out:
+        p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=wd, env=env, stdout=out,
+                             stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, p.kill)
+        timer.start()
+        try:
+            _, status, ru = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+    code = os.waitstatus_to_exitcode(status)
+    p.returncode = code
+    cpu = ru.ru_utime + ru.ru_stime
+    text = log.read_text()
+    try:
+        if code != 0:
+            raise spice.SpiceError(f"ngspice exit {code} on {deck}: {text[-2000:]}")
+        spice.check_log(text)
+    except spice.SpiceError as e:
+        e.cpu_s = cpu
+        raise
+    return cpu
+
+
 def uic_body(body: str) -> str:
-    """A divider deck started from 0 V: its supply ramped like the loads', the kick later."""
+    """A divider deck started from 0 V: its supply ramped like the loads', the kick after it.
+    With the supply up at once, the dummy gates' internal nodes leave the operating point
+    singular at ff_cold: every divider deck starts so, at every corner."""
     for a, b in (("Vdd vdd 0 {vdd}\n", "Vdd vdd 0 PWL(0 0 100p {vdd})\n"),
                  ("PULSE(0 200u 5p 5p 5p 10p 1)", "PULSE(0 200u 150p 5p 5p 10p 1)")):
         if a not in body:
@@ -402,9 +450,8 @@ def main(argv=None) -> int:
         out = {}
         f0 = mid["f"]
         for a in sorted(AMPLITUDES, reverse=True)[1:]:
-            # a weak injection pulls the free-running divider in more slowly: a longer hold
-            up, dn = b.map(lambda s: range_edge(b, MID_CODE, MID_VCTRL, mid, f0, s, delay, a,
-                                                hold_out=(SETTLE_OUT + 4) / a), [1, -1])
+            # the hold as at full amplitude: the weakest held lock within five output cycles
+            up, dn = b.map(lambda s: range_edge(b, MID_CODE, MID_VCTRL, mid, f0, s, delay, a), [1, -1])
             out[a] = (up, dn)
             if up["held"] and dn["held"] and up["lost"] and dn["lost"]:
                 f0 = (up["edge"] + dn["edge"]) / 2
@@ -417,14 +464,14 @@ def main(argv=None) -> int:
         amp_runs = amp_future.result()
 
     report(b, args, codes, offsets, recs, mid, delay, results, amp_runs)
-    # cost: ngspice's CPU time over the runs simulated here, and their wall time
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = ru.ru_utime + ru.ru_stime
+    # cost: each ngspice run's own CPU time (failed runs too), by kind of run
+    cpu = b.cpu_s
     print(f"runs = {b.runs}")
     print(f"runs_at_half_step = {len(b.retries)}")
-    print(f"runs_from_zero = {len(b.uic_starts)}")
-    for name in b.uic_starts:
-        print(f"note: {name} started from 0 V (uic, supply ramped): this or an earlier deck found no operating point")
+    for kind, (n, c, ns) in sorted(b.kinds.items()):
+        print(f"runs_{kind} = {n}")
+        print(f"cpu_s_{kind} = {c:.0f}")
+        print(f"sim_ns_{kind} = {ns:.1f}")
     for name in b.retries:
         print(f"note: {name} stopped with 'timestep too small' and ran again at half the step ceiling")
     if b.reused:
@@ -433,7 +480,9 @@ def main(argv=None) -> int:
     print(f"cpu_core_s = {cpu:.0f}")
     if b.sim_ns:
         print(f"cpu_s_per_sim_ns = {cpu / b.sim_ns:.3f}")
-    print(f"run_wall_s = {b.cpu_s:.0f}")
+    print(f"cpu_core_min = {cpu / 60:.1f}")
+    print(f"run_wall_s = {b.wall_s:.0f}")
+    print(f"workers = {b.jobs}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     return 0
 
