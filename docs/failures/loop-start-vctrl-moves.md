@@ -9,10 +9,12 @@ measured error: -593 ppm at tt and -1088 ppm at ss_hot over the FULL cycles befo
 first REF edge. The model, started on its own 6 GHz point, did not see that frequency error,
 and loop_step came out at 23.05 % (tt) and 29.67 % (ss_hot) against 20 %.
 
-Started instead at the transistors' own start frequency (-593 ppm), the model, with its
-block runs made again at tt at 01:23 UTC from the model of commit fa831fc, differed from the
-tt run's divided-edge errors by 0.93 % of the step at most; from its own 6 GHz point, by
-22.28 %. The frequency at the start, not the loop's dynamics, made the miss.
+Started instead at the transistors' own start frequency (over an even count of FULL cycles:
+-593 ppm at tt, -672 ppm at ss_hot, -804 ppm at ff_cold), the model, with its block runs made
+again at 01:23 to 01:36 UTC from the model of commit fa831fc, differed from the runs'
+divided-edge errors by 0.93 %, 3.12 % and 5.82 % of the step at most; from its own 6 GHz
+point, by 22.28 %, 28.68 % and 21.37 %. The frequency at the start, not the loop's dynamics,
+made the miss.
 
 Cause: the preparation run starts VCTRL and C1 at the block runs' 6 GHz point, but the rings'
 start-up from 0 V pulls charge through the control transconductors' gates (320 fins each in
