@@ -1,13 +1,13 @@
 # Loop bench: the start was off 6 GHz because VCTRL moved in the preparation run
 
-Run: signoff sim signoff/hurdle.toml loop at tt and ss_hot, 2026-12-22 00:31 to 01:14 UTC,
-from the sources of commit 64590be with the vco of commit 5da8b3d; then the bench's
-preparation and first loop cycles alone at tt, 2026-12-22 01:15 to 01:23 UTC.
+Run: signoff sim signoff/hurdle.toml loop at tt and ss_hot (2026-12-22 00:31 to 01:14 UTC)
+and at ff_cold (00:45 to 01:30 UTC), bench of commit 64590be with the vco of commit 5da8b3d;
+then the bench's preparation and first loop cycles alone at tt, 01:15 to 01:23 UTC.
 
-Seen: both loops locked, but they started below 6 GHz although VCTRL had been moved by the
-measured error: -593 ppm at tt and -1088 ppm at ss_hot over the FULL cycles before the
-first REF edge. The model, started on its own 6 GHz point, did not see that frequency error,
-and loop_step came out at 23.05 % (tt) and 29.67 % (ss_hot) against 20 %.
+Seen: all three loops locked, but they started below 6 GHz although VCTRL had been moved by
+the measured error. The model, started on its own 6 GHz point, did not see that frequency
+error, and loop_step came out at 23.05 % (tt), 29.67 % (ss_hot) and 21.37 % (ff_cold)
+against 20 %.
 
 Started instead at the transistors' own start frequency (over an even count of FULL cycles:
 -593 ppm at tt, -672 ppm at ss_hot, -804 ppm at ff_cold), the model, with its block runs made
