@@ -20,7 +20,7 @@ PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter logic model-logic times clean
+.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic model-logic times clean
 
 all: netlists
 
@@ -30,9 +30,10 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# The main job: the locked loop at tt, its figures, and the lock transient's plot.
+# The main job: the whole loop at one corner, its figures and docs/plots/lock_CORNER.png
+CORNER ?= tt
 lock: build/.deps netlists
-	$(PYTHON) benches/loop.py --corner tt --plot docs/plots/lock_tt.png
+	$(PYTHON) benches/loop.py --corner $(CORNER) --work build/loop/$(CORNER) --plot docs/plots/lock_$(CORNER).png
 
 # CI's test command: measurement tests, then the sign-off, then the open items.
 test: pytest
@@ -80,6 +81,25 @@ tuning: build/.deps netlists
 jitter: build/.deps netlists
 	$(PYTHON) -m model.jitter --corner ss_hot --jobs 2 --plot docs/plots/phase_noise_ss_hot.png
 
+# The mux switch plot at tt (docs/plots/mux_switch_tt.png) from the mux bench
+mux-plot: build/.deps netlists
+	$(PYTHON) benches/mux.py --corner tt --plot docs/plots/mux_switch_tt.png
+
+# The divider bench with the window's wider offsets at each corner, and its locking-range plots
+DIVIDER_CORNERS := tt ss_hot ff_cold
+divider-margin: build/.deps netlists
+	@mkdir -p build
+	@set -o pipefail; for c in $(DIVIDER_CORNERS); do \
+	  $(PYTHON) benches/divider.py --corner $$c --offsets 5,7.5,10,15 | tee build/divider_margin_$$c.log || exit 1; \
+	  $(PYTHON) benches/divider_plot.py build/divider_margin_$$c.log docs/plots/divider_range_$$c.png --corner $$c || exit 1; \
+	done
+
+# The divider's locking-range plots from the last signoff run's logs
+divider-plots: build/.deps
+	@for c in $(DIVIDER_CORNERS); do \
+	  $(PYTHON) benches/divider_plot.py build/signoff/hurdle/spec/divider/$$c/command.log docs/plots/divider_range_$$c.png --corner $$c || exit 1; \
+	done
+
 # The logic bench alone: the control logic's cocotb cases under Icarus
 logic: build/.deps
 	$(PYTHON) benches/logic.py
@@ -88,7 +108,7 @@ logic: build/.deps
 model-logic: build/.deps
 	$(PYTHON) benches/model_logic.py --params $(PARAMS)
 
-plots: tuning jitter
+plots: tuning jitter mux-plot divider-plots
 
 pending:
 	@echo "== signoff/pending: open items, one a line =="

@@ -50,7 +50,7 @@ def run_cases(workdir: Path, module: str, env: dict[str, str] | None = None,
     if results.exists():
         results.unlink()
     # the runner hands this process's path to the simulator's Python: the project's root
-    # and the cases first, and not benches/, whose model.py would shadow the model package
+    # and the cases first, and not benches/, whose scripts are no package of the cases
     keep = [p for p in sys.path
             if Path(p or ".").resolve() not in (ROOT / "benches", ROOT, ROOT / "tests" / "logic")]
     sys.path[:] = [str(ROOT / "tests" / "logic"), str(ROOT)] + keep

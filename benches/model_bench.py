@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------
-# model.py  Model bench: block measurements, loop figures, model with logic
+# model_bench.py  Model bench: block measurements, loop figures, model with logic
 # ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -16,17 +16,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-
-# A script that puts benches/ ahead of the root on its path finds this file for the package
-# model: the package takes this module's place, which the import then returns.
-if __name__ == "model":
-    import importlib.util
-
-    _spec = importlib.util.spec_from_file_location(
-        "model", ROOT / "model" / "__init__.py", submodule_search_locations=[str(ROOT / "model")])
-    _package = importlib.util.module_from_spec(_spec)
-    sys.modules["model"] = _package
-    _spec.loader.exec_module(_package)
 
 import numpy as np  # noqa: E402
 

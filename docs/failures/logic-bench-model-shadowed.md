@@ -12,3 +12,7 @@ before the model package of the project's root.
 
 **Fix:** benches/logic.py puts the project's root and tests/logic first and leaves benches/ out
 of the simulator's path, and the plant puts the root first again (commit a029802).
+
+**Mended at its cause:** the model bench's script is now benches/model_bench.py, so no file of
+benches/ carries the package's name, and the stand-in import that the script had grown for
+the same reason is gone.
