@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------------------------------
+# test_results_table.py  Known answers of the results table's worst value and margin
+# ------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
+
+import results_table as rt  # noqa: E402
+
+
+def test_worst_of_a_lone_min_is_the_least():
+    assert rt.worst({"min": 5}, [7.0, 5.5, 9.0]) == 5.5
+
+
+def test_worst_of_a_lone_max_is_the_greatest():
+    assert rt.worst({"max": 4}, [2.7, 2.9, 2.8]) == 2.9
+
+
+def test_worst_of_a_range_is_nearest_either_end():
+    assert rt.worst({"min": 0.45, "max": 0.55}, [0.50, 0.46, 0.54, 0.455]) == 0.455
+
+
+def test_margin_in_unit_and_share_of_limit():
+    assert rt.margin({"min": 75}, 82.5) == "+7.5 (+10 %)"
+    assert rt.margin({"max": 20}, 25.0) == "-5 (-25 %)"
+
+
+def test_margin_of_a_zero_limit_has_no_share():
+    assert rt.margin({"max": 0}, 0.0) == "+0"
