@@ -1,36 +1,50 @@
 # Hurdle: review table
 
-Each finding of the plan's design review (Hurdle: design review of the plan, DR-1 to DR-11)
-with the test or run that covers it in this project, or "not built yet"; then the cases of
-the second review of the plan. Figures name the run that printed them: "make review" runs
-the unit benches named below at tt, "make lock" the whole loop at tt (both runs of
-2026-12-21, on the sources of commit 7e8c0e6).
+## 1. Scope
 
-## Design review of the plan
+This table names, for each finding of the design reviews (Hurdle: design review of the
+plan, DR-1 to DR-15) and each case of the second review of the plan, the test or run that
+covers it in the project and what that run showed. A run is named by its command, date and
+the commit of its sources. "signoff sim" runs are `signoff sim signoff/hurdle.toml BENCH
+--corner C`, one bench at one corner as signoff runs it; the logic cases live in
+tests/logic/cases.py and run as bench logic.
+
+## 2. Design review of the plan
+
+The table below holds the first round, DR-1 to DR-11.
 
 | finding | what it guards | covered by | status and figures |
 |---|---|---|---|
-| DR-1 divider at half the oscillator's frequency | ilfd = the vco's stage at half current, same node capacitance at every code | make review: benches/unit/ilfd_free.py (free-running ilfd over f_vco/2 at codes 0, 7, 15 and 0.2, 0.5, 0.8 VDD) | built. The ratio is 1.136 to 1.153 over all nine points (spread 1.48 %): it tracks the band and VCTRL as the fix asks, but it is centred 14-15 % above f_vco/2 on purpose. Injection through a pull-down can only slow a ring, so a divider free-running at exactly f_vco/2 locked from -50 % to only +10 % (design failure 'ilfd: the locking window was one-sided'); raised 1.156x, it locks from beyond -40 % to +25.6 % of offset (ilfd_lock at tt). The plan's literal f_free = f_vco/2 is therefore not followed. |
-| DR-2 equal band steps | 15-segment thermometer bank, x1.087 a step | make review: benches/unit/vco_tune.py | built: steps x1.0879 to x1.0900, reach 17.0 to 17.7 % a band, least overlap 47.6 % (tt). The rows vco_low, vco_high, vco_overlap need every corner: pending. |
-| DR-3 band search end and ACQUIRE exit | logic (band_search, pll_seq) | not built yet (signoff/pending: band_search, pll_seq) | open |
-| DR-4 lost reference hands the core HALF | watchdog, hurdle_ctrl; clkmux CLRREF | clkmux part: benches/unit/clkmux_deadref.sp (REF stopped high or low, CLRREF: HALF within 2.4 HALF cycles, no pulse under 166 ps); the logic is not built yet | partly built |
-| DR-5 register writes reach the running loop | regs | not built yet (signoff/pending: regs) | open |
-| DR-6 loop gain within budget | vco's resistor-degenerated VCTRL path | vco_tune prints the mean fractional gain of each band (0.37 to 0.39 /V at tt); Kvco at the locked point for every N and corner needs the model bench, not built yet | partly built |
-| DR-7 up and down matched across the window | cp replica leg and amplifier | make review: benches/unit/cp_static.sp | built: mismatch 0.007, 0.092, 0.42 % at 0.2, 0.5, 0.8 VDD (code 3); at most 0.60 % at codes 0 and 7 (tt). Row cp_match needs the model bench at every corner: pending. |
-| DR-8 duty-cycle chain budget | vco tap, clkmux, outbuf | make lock (duty at CLKOUT on FULL, whole loop); make review: benches/unit/clkmux_steady.sp (each mux path through the buffer from ideal inputs) | built: 50.04 % at CLKOUT in the locked loop; FULL duty 49.91 % at the 6 GHz setting (vco_tune); through mux and buffer 50.26 % (FULL), 50.14 % (HALF), 50.01 % (REF) (tt) |
-| DR-9 slipping divider gives a false lock | slipdet | make lock (SLIP in the locked loop, the project's row slip_steady); make review: benches/review_dr9.py and benches/unit/slipdet_lock.sp | built: 0 toggles in the locked loop; 0 with the divider locked and 22 in 20 ns with its input outside its window (review_dr9); 0 at each of 16 phases of HALF at 4, 6 and 12 GHz (slipdet_lock, 223 s) |
-| DR-10 simulation cost | every bench | make lock prints runtime_s; make review prints run_time_s for each run; CI's log prints the whole run's time | loop 1744 s on one core at tt; review runs: ilfd_free 140 s, vco_tune 410 s (two workers), cp_static 8 s, clkmux_steady 35 s, review_dr9 93 s, slipdet_lock 223 s |
-| DR-11 top of the range at ff_cold | tspc and ilfd divide at every band | benches/unit/tspc_fmax.sp (M = 8 and 12 exact up to 12 GHz of HALF, the top of its list, at tt) | partly built: the corners are not run yet (signoff/pending: tspc_corners) |
+| DR-1 divider at half the oscillator's frequency | ilfd as the vco's stage at half current, same node capacitance at every code | bench divider (free-running HALF over f_vco/2 at every code and both window ends, each corner); benches/unit/ilfd_free.py | built. The ratio tracks the band within 1.5 to 2.7 % at each corner (tt 1.139 to 1.156, ss_hot 1.111 to 1.139, ff_cold 1.178 to 1.210; divider bench, 2026-12-22, commits 7a07b6c and 69a0850). It is centred above f_vco/2 on purpose, since a pull-down injection can only slow a ring; the divider locks from about -61 % to +30 % of the oscillator's frequency at tt. div_window holds at every code and control voltage. |
+| DR-2 equal band steps | 15-segment thermometer bank, x1.087 a step | bench vco (every code at 0.2, 0.5 and 0.8 VDD, each corner) | built. Steps x1.0821 to x1.0963, least span 15.2 %, least overlap 37.85 % (ss_hot); vco_low, vco_high and vco_overlap met at every corner (signoff sim vco, 2026-12-22, bench f14b0d1, cells 5da8b3d) |
+| DR-3 search end and ACQUIRE exit | band_search, pll_seq | logic cases dr3_acquire_timeout_steps, dr3_acquire_gives_up, dr3_timeout_side_fb_slow, dr3_timeout_side_fb_fast; every case checks that SEARCH holds PRESET, FREEZE and PFDRST; cold_start_n16 to n24 in the model with logic | built. All pass (signoff sim logic, 2026-12-21, commit 17d0089) |
+| DR-4 lost reference hands the core HALF | watchdog, hurdle_ctrl, clkmux CLRREF | logic cases ref_stuck_high and ref_stuck_low in bypass, search, acquire and locked, ref_returns_auto_ack; bench mux (REF stopped high and low, CLRREF, move to HALF, each corner) | built. Logic cases pass; the mux leaves a stopped REF at every corner, its shortest pulse there 159.8 to 161.2 ps (signoff sim mux, 2026-12-22, bench 1535719) |
+| DR-5 register writes reach the running loop | regs | logic cases dr5_mult_rejected (M = 7, 13, 15), dr5_override_while_locked, dr5_mult_change_while_locked, reg_errors | built. All pass (signoff sim logic, commit 17d0089) |
+| DR-6 loop gain within budget | vco's resistor-degenerated control path | bench model prints Kvco at the locked point for every N (kvco_mhz_per_v_nNN); rows bandwidth and phase_margin | built. Kvco 1607 to 2458 MHz/V at tt over N = 16 to 24 (Kvco/N 100 to 105 MHz/V); bandwidth 10.5 to 13.1 MHz and phase margin 59.1 to 60.5 deg at every N and corner (signoff sim model, 2026-12-22, commits 404ed9d, c417dcc, 1ec2e08) |
+| DR-7 up and down matched across the window | cp replica leg and amplifier | bench model (cp_mismatch_pct at every ICP code, 0.1 to 0.9 VDD) | built. At most 0.60 % (tt), 1.13 % (ss_hot), 0.33 % (ff_cold) against 10 % (signoff sim model, same runs) |
+| DR-8 duty-cycle chain budget | vco tap, clkmux, outbuf | bench mux (steady duty of each path at CLKOUT, FULL and HALF from the ring); bench loop (duty at CLKOUT, locked) | built. CLKOUT on FULL 50.03 / 50.40 / 49.50 % (tt / ss_hot / ff_cold, signoff sim mux); 50.02 / 50.39 / 49.49 % in the locked loop (signoff sim loop, bench 64590be) |
+| DR-9 slipping divider gives a false lock | slipdet, lock_detect | project rows slip_steady (bench loop) and slip_locked_divider (bench divider, every code and control voltage); logic cases dr9_slip_no_lock, dr9_slip_in_lock | built. SLIP 0 toggles in every locked divider run and in the locked loop; it toggles once lock is lost (divider bench); the logic refuses lock while SLIP moves |
+| DR-10 simulation cost | every bench | each bench prints runtime_s and its CPU time; `make times` prints them after the signoff run; Hurdle: simulation budget | built; the loop bench does not meet its 30-minute share (open item loop_runtime) |
+| DR-11 top of the range at ff_cold | tspc and ilfd divide at every band | project row tspc_extremes (bench vco: the tspc by 8 and 12 at the corner's fastest and slowest HALF); bench divider (highest input divided at code 0) | built. The tspc divides exactly at 5.12 GHz of HALF at ff_cold and at 0.78 GHz at ss_hot (signoff sim vco); the ilfd divides up to 13.28 GHz at ff_cold (divider bench) |
 
-## Second review of the plan
+The second round, DR-12 to DR-15, was made on the first loop as built.
 
-Five cases found by reading the plan and the specification, each checked here against the
-plan's own words and numbers, and the shortest run where a built part could show it.
-
-| case | where | held for the plan? | what the project does |
+| finding | what it guards | covered by | status and figures |
 |---|---|---|---|
-| 1. A loop up to 3 % slow is never declared unlocked | lock_detect, watchdog | yes, by arithmetic: at 5.88 GHz FB makes 31.4 cycles in a 32-cycle window, counts read 31 or 32, loss of lock needs 2; SLIP is steady and the watchdog reads only DNMON | not built yet: the rule (in LOCKED, UPMON high at an FB falling edge also declares loss of lock) stands in signoff/pending under lock_detect |
-| 2. Acknowledging a lost reference while it is still dead releases the pump | pll_seq, watchdog, hurdle_ctrl | yes, by reading: the watchdog row holds LOSTREF "until acknowledged", and pll_seq has no clock while REF is dead | not built yet: the rule (clear LOSTREF only when pll_seq, on the returned reference, reports HOLD with HALF and FREEZE) stands in signoff/pending under watchdog |
-| 3. The watchdog calls a live reference lost with FB near 125 MHz | watchdog, band_search | yes, by arithmetic: REF/2 sampled at 126 MHz moves 0.063 ns a sample, 0.5 ns in 8 samples, across a 4 ns half-period | not built yet: the rule (REF edges caught in a flop set by REF and cleared by the FB domain) stands in signoff/pending under watchdog |
-| 4. SLIP can toggle while the divider is locked | slipdet | yes for the plan's form: in lock, a sampler whose edge meets HALF's edge is random at every cycle | fixed: slipdet samples HALF at the rising edges of two non-slipping divide-by-two copies of FULL, half a FULL period apart, and a C-element changes SLIP only when both samples change. benches/unit/slipdet_lock.sp (16 phases at 4, 6, 12 GHz: 0 toggles), slipdet_wobble.sp (phase swung across each point: the single samples inside toggled 80 times, SLIP none) and the loop's own row slip_steady; the corner bench is pending (slipdet_corners) |
-| 5. The divider mismatch budget tests 3 of 16 codes | divider_mm budget | yes, by the plan's own budget line (16 draws at 3 codes) | not built yet: the divider_mm row's pending reason carries the rule (all 16 codes for every draw, at the 5 % offset each side) |
+| DR-12 phase checks at FB's falling edge | lock_detect | logic cases dr12_ref_leading_locks, dr12_ref_leading_refused, dr12_ref_lagging_locks, dr12_ref_lagging_refused, with FB one HALF cycle wide; fault logic_strobe_on_fb_fall (the strobe moved back to FB's falling edge) | built. The strobe is REF's falling edge; the planted fault fails three cases (dr12_ref_leading_refused, dr12_ref_lagging_locks, review2_case1_slow_output) on a patched copy (2026-12-21, commit 6b8c003) |
+| DR-13 watchdog within 4 periods in every state | watchdog | logic cases dr13_fb_207mhz, dr13_fb_250mhz_coincident, dr13_fb_500mhz, dr13_fb_800mhz, dr13_search_slow_corner, dr13_search_fast_corner; model with logic at every corner, each state, every N | built. At most 2.68 (tt), 3.03 (ss_hot), 2.74 (ff_cold) reference periods (signoff sim model, same runs) |
+| DR-14 count windows cut at coincident edges | fb_count, lock_detect | logic cases dr14_random_edges_seed11, 12 and 13 (REF and FB edges moved by seeded random few ps, so that coincident edges fall either way) | built. Windows are cut on REF's falling edge; all pass |
+| DR-15 simulation budget | loop bench, divider bench | bench loop runs 100 reference cycles from its 50 ps start; the divider alone with injection replayed from the ring's own cycle; Hurdle: simulation budget | partly met: the loop bench takes about 42 minutes a corner, not 30 (open item loop_runtime) |
+
+## 3. Second review of the plan
+
+Five cases found by reading the plan and the specification; the first three are now built in
+the logic.
+
+| case | where | what the project does |
+|---|---|---|
+| 1. A loop up to 3 % slow is never declared unlocked | lock_detect | built: in LOCKED, UPMON or DNMON high at the phase strobe declares loss of lock. Logic case review2_case1_slow_output passes |
+| 2. Acknowledging a lost reference while it is dead releases the pump | pll_seq, watchdog, hurdle_ctrl | built: LOSTREF clears only when pll_seq, on the returned reference, reports HOLD with HALF and FREEZE; an acknowledge while the reference is dead is dropped. Logic case review2_case2_ack_dead_ref passes |
+| 3. The watchdog calls a live reference lost with FB near 125 MHz | watchdog | built: REF's edges are caught in flops that REF sets and the FB domain clears after reading. Logic case review2_case3_fb_at_half_ref passes |
+| 4. SLIP can toggle while the divider is locked | slipdet | fixed in the first loop; held at every code, control voltage and corner by the project's row slip_locked_divider |
+| 5. The divider mismatch budget tests 3 of 16 codes | divider_mm | not built yet: the rule (all 16 codes for every draw at 5 % each side) stands in the open item of div_mismatch |
