@@ -89,6 +89,7 @@ def jitter(p, corner: str, work: Path, jobs: int) -> None:
     from model import jitter as jit
     hdr, cells = spice.prepare(work / "jitter", corner)
     res = jit.estimate(work / "jitter", hdr, cells, p, ms=tuple(M_RANGE), jobs=jobs)
+    print(f"# jitter: {res['kind']}")
     for m, r in res["by_m"].items():
         say(f"jitter_ps", r["jitter_ps"], ".3f")
         for k, v in r["share_ps"].items():
