@@ -1,13 +1,37 @@
-# Hurdle: datasheet (first cut, typical corner)
+# Hurdle: datasheet
 
-Hurdle is a clock-multiplying integer-N charge-pump PLL for a many-core accelerator's core
-clock: 4.0 to 6.0 GHz (N = 16 to 24, even) from a 250 MHz reference, on ASAP7 predictive
-FinFET models at 0.7 V, with a slip detector, monitor outputs for the clock monitor and a
-glitch-free three-input output multiplexer. Pre-layout: every figure is from schematic
-netlists with the specification's wire loads. Only a `signoff run` ending in SIGNOFF PASS is
-signed off; this release ends in SIGNOFF OPEN (open items: signoff/pending).
+## 1. Overview
 
-## Pins of hurdle_core
+Hurdle is a clock-multiplying integer-N charge-pump PLL for the core clock of a many-core
+accelerator. It makes 4.0 to 6.0 GHz (N = 16 to 24, even) from a 250 MHz reference on ASAP7
+predictive FinFET models at 0.7 V +- 5 %, from -40 to 125 C. It carries its own clock monitor
+(lock, loss of lock, lost reference) and a glitch-free three-input output multiplexer that
+selects the reference, the full-rate clock or the half-rate clock.
+
+The oscillator is a three-stage single-ended inverter ring with a four-bit band code decoded
+into 15 thermometer segments. A divide-by-two injection-locked ring, built from the
+oscillator's own stage, follows the oscillator's band and control voltage, so no full-rate
+digital divider is needed. A TSPC divider by M = 8 to 12 follows it.
+
+This is a pre-layout design: every figure comes from schematic netlists with the wire loads
+of the corner conditions. Only a `signoff run` that ends in SIGNOFF PASS is signed off; the
+present design ends in SIGNOFF OPEN, with its open items in signoff/pending (section 10).
+
+## 2. Corners and conditions
+
+Three corners bound the speed. Resistors and capacitors are ideal and spread with the
+corner, every net carries its wire load, and the output buffer drives the 50 fF input of the
+core clock tree.
+
+| corner | models | VDD | temperature | rscale | cscale |
+|---|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 C | 1.00 | 1.00 |
+| ss_hot | ss | 0.665 V | 125 C | 1.15 | 1.10 |
+| ff_cold | ff | 0.735 V | -40 C | 0.85 | 0.90 |
+
+## 3. Pins of hurdle_core
+
+The analog core's pins are listed below; the control logic drives its inputs.
 
 | pin | dir | function |
 |---|---|---|
@@ -15,38 +39,134 @@ signed off; this release ends in SIGNOFF OPEN (open items: signoff/pending).
 | REF | in | 250 MHz reference, rail to rail |
 | BT0..BT14 | in | band, thermometer: code c sets BT0..BT(c-1) high; code 0 is the fastest band |
 | DIV0..DIV2 | in | M = 8 + DIV (0..4 in use), N = 2 M |
-| ICP0..ICP2 | in | pump current, about 25 uA x 4^(code/7); code 3 (45.7 uA at tt, make review: cp_static) nominal |
+| ICP0..ICP2 | in | pump current code; code 3 (45.4 uA at tt) is the loop's setting |
 | PFDRST | in | high: phase detector held in reset, pump idle |
-| PRESET | in | high: VCTRL tied to VREF (VDD/2) through 85 ohm (tt, make review: cp_static) |
+| PRESET | in | high: VCTRL tied to VREF (VDD/2) |
 | FREEZE | in | high: both pump currents steered to the dump node, VCTRL holds |
-| SELREF, SELFULL, SELHALF | in | one-hot output select (reference, full rate, half rate) |
-| CLRREF | in | high: clears the reference path's enable at once (a dead reference can be left) |
+| SELREF, SELFULL, SELHALF | in | one-hot output select |
+| CLRREF | in | high: clears the reference path's enable at once, so a dead reference can be left |
 | RSTB | in | low: clears every enable, CLKOUT low |
-| CLKOUT | out | core clock, drives the 50 fF clock-tree input |
-| FB | out | divided clock, one rising edge per N output cycles (a pulse one HALF cycle wide) |
+| CLKOUT | out | core clock into the 50 fF clock-tree input |
+| FB | out | divided clock, one rising edge per N output cycles, high for one HALF cycle |
 | UPMON, DNMON | out | buffered copies of the pump's UP and DN |
 | SLIP | out | steady while the divide-by-two is locked; toggles at each slip |
 
-## Figures at tt (0.7 V, 25 C), each with the run that made it
+## 4. Operation
 
-| figure | value | run |
-|---|---|---|
-| lock at 6 GHz, N = 24 | locked; divided edges within 20 ps of REF | make lock (benches/loop.py), 2026-12-21 |
-| static phase offset FB - REF | -4.40 ps | make lock |
-| supply power, locked at 6 GHz, CLKOUT on FULL into 50 fF | 2.155 mW | make lock |
-| duty cycle at CLKOUT on FULL | 50.04 % | make lock |
-| band for 6 GHz | code 3, VCTRL 0.308 V | make lock |
-| oscillator range, code 15 at 0.2 VDD to code 0 at 0.8 VDD | 2.02 to 8.51 GHz | make review (vco_tune) |
-| band step, reach, least overlap | x1.088-1.090, 17.0-17.7 %, 47.6 % | make review (vco_tune) |
-| fractional oscillator gain | 0.37 to 0.39 /V | make review (vco_tune) |
-| vco and ilfd power at 6 GHz | 1.263 and 0.542 mW | make review (vco_tune) |
-| divider locking, 6 GHz setting | locked with its own free-running frequency moved -10 % and +10 % from the setting | unit bench ilfd_lock, 2026-12-21 |
-| pump up/down mismatch at 0.2/0.5/0.8 VDD | 0.007 / 0.092 / 0.42 % | make review (cp_static) |
-| phase detector reset pulse | 40.6 ps | unit bench pfd_pulses, 2026-12-21 |
-| output multiplexer, shortest pulse over switches (ideal input clocks) | 82.8 ps | unit bench clkmux_switch, 2026-12-21 |
-| bias: IBIAS, VREF, start-up from 0 V | 4.89 uA, 0.3524 V, 11.6 ns | unit bench bias_start, 2026-12-21 |
+After reset the control logic holds the core on the reference (BYPASS) for 100 ns while the
+bias starts. It then searches the band with the pump frozen, the filter preset to VDD/2 and
+the phase detector in reset: a binary search from code 8 counts FB against the reference over
+32 reference cycles, and over 64 for its last step and a final comparison, and keeps the
+bracketing code whose count is nearer the target. The search runs the dividers at M = 8. The
+loop then acquires at the chosen M; after four windows of exact counts with UPMON and DNMON
+low at every phase strobe and SLIP steady, the logic declares lock and moves the core to the
+full-rate clock through the glitch-free multiplexer.
 
-Not yet characterised: the other corners (ss_hot, ff_cold), doubled wire loads, jitter,
-loop bandwidth and phase margin, mismatch, and the control logic (sequencer, band search,
-lock detect, watchdog, registers), which is not built yet. Plots: docs/plots/lock_tt.png,
-docs/plots/tuning_tt.png.
+Loss of lock sends the core back to the reference and the search starts again. A lost
+reference is flagged within four reference periods in every state; the flag freezes the pump,
+clears the reference path and hands the core the half-rate clock, and it clears only once the
+reference has returned and the sequencer, clocked by it, reports the hold state. The logic's
+pins, timing exceptions, sequence, search, lock detection, watchdog and registers are given
+in Hurdle control logic, sections 2 to 8.
+
+## 5. Results by row
+
+Every row of the specification at every corner it names, with its worst value, margin and
+status, stands in Hurdle: results by row and corner, generated from the last signoff run. The
+table below collects the main figures from the benches' own `signoff sim` runs of 2026-12-22,
+each bench as signoff runs it, on the sources named in the last column.
+
+| row | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| vco_low: slowest band at 0.2 VDD | <= 4.0 GHz | 1.996 | 1.569 | 2.613 | vco, bench f14b0d1, cells 5da8b3d |
+| vco_high: fastest band at 0.8 VDD | >= 6.0 GHz | 8.465 | 6.946 | 10.245 | same |
+| vco_overlap: least overlap of adjacent bands | >= 10 % | 47.24 | 37.85 | 55.31 | same |
+| mux_glitch: shortest pulse at CLKOUT over every switch | >= 75 ps | 82.88 | 82.56 | 82.23 | mux, bench 1535719, cells 5da8b3d |
+| loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 | loop, bench 64590be |
+| power: whole locked loop at 6 GHz | <= 18 mW | 3.312 | (2.714) | (4.419) | loop, bench 64590be |
+| bandwidth, every N | 4 to 16 MHz | 11.82 to 12.17 | 10.48 to 10.95 | 12.79 to 13.11 | model, commits 404ed9d, c417dcc, 1ec2e08 |
+| phase_margin, every N | >= 50 deg | 59.91 to 60.04 | 60.23 to 60.50 | 59.13 to 59.16 | same |
+| jitter, every N | <= 4 ps | - | 2.74 to 2.83 | - | model, commit c417dcc |
+| cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 | model, same runs |
+| lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 | model with logic, same runs |
+| watchdog, every state and N | <= 4 periods | 2.68 | 3.03 | 2.74 | model with logic, same runs |
+| logic_tests | 0 | 0 of 44 cases failed | - | - | logic, commit 17d0089 |
+
+The divider's rows (div_window, div_amplitude, div_band_shift, div_band_width,
+div_phase_transfer), loop_step and the figures of the closing signoff run are given in
+Hurdle: results by row and corner.
+
+## 6. Oscillator and divider
+
+The oscillator's band steps are x1.082 to x1.096 and every band reaches at least 15.2 % over
+the control window, so adjacent bands overlap by at least 37.85 % (vco bench, ss_hot). The
+fractional gain is 0.375 to 0.391 /V at tt. The oscillator's bias mirrors 1:1 into the ring,
+which keeps its noise a quarter of what a 4:1 mirror gave (Hurdle design failure "Jitter: the
+oscillator's own bias sets most of it"). Tuning curves of every band at each corner are
+docs/plots/tuning_tt.png, tuning_ss_hot.png and tuning_ff_cold.png, written by `make tuning`.
+
+The divider free-runs 11 to 21 % above half the oscillator's frequency, by design, and tracks
+it within 1.5 to 2.7 % over codes and the control window at each corner. It locks from about
+-61 % to +30 % of the oscillator's frequency at the middle band at tt, and its locking range
+rises with injection amplitude and moves with the band without widening (divider bench,
+2026-12-22). The ranges against amplitude and band code are plotted in
+docs/plots/divider_range_CORNER.png (`make divider-plots`).
+
+## 7. Loop
+
+The loop's crossover stays near 7.2 MHz at every N at tt, since the oscillator's gain over N
+is held within 5 % (Kvco 1608 to 2458 MHz/V for N = 16 to 24, model bench, tt). The pump runs
+at 44 to 46 uA (code 3, tt), R1 is 10 kohm, C1 10 pF and C2 0.5 pF at tt.
+
+The static phase offset is set mostly by the phase detector's unequal input paths: FB reaches
+DN about 4 ps later than REF reaches UP. Pump mismatch, the reset's unequal ends and the
+pump's switching charge move it by less than 0.6 ps. The table below gives the split that the
+model carries, FB minus REF, from the model bench's block runs of 2026-12-22.
+
+| corner | pump mismatch | reset ends | input path delays | switching charge | model | transistors (pfd and pump) |
+|---|---|---|---|---|---|---|
+| tt | -0.04 ps | -0.41 ps | -4.04 ps | +0.36 ps | -4.14 ps | -3.99 ps |
+| ss_hot | -0.20 ps | -0.17 ps | -6.12 ps | +0.21 ps | -6.28 ps | -6.42 ps |
+| ff_cold | -0.03 ps | -0.40 ps | -2.60 ps | +0.28 ps | -2.75 ps | -2.67 ps |
+
+The phase detector's reset pulse is 38.9 ps at tt, 56.8 ps at ss_hot and 28.4 ps at ff_cold
+(model bench). The lock transients at each corner, VCTRL and FB minus REF with the model
+overlaid, are docs/plots/lock_CORNER.png (`make lock CORNER=...`).
+
+## 8. Jitter
+
+The rms jitter of the full-rate output from 10 kHz to 100 MHz at ss_hot is an estimate from
+the ring's impulse sensitivity (30 charge kicks in one transient and its mirror) and device
+noise (.noise at 24 bias points of the cycle), carried through the closed loop. The table
+gives its share by source at each N (model bench, ss_hot, commit c417dcc; the split from
+`make jitter`, 2026-12-22, commit 5da8b3d).
+
+| N | total | oscillator bias | ring thermal | ring flicker | pump | R1 | reference | dividers |
+|---|---|---|---|---|---|---|---|---|
+| 16 | 2.86 ps | 1.99 | 1.88 | 0.12 | 0.62 | 0.52 | 0.07 | 0.08 |
+| 20 | 2.78 ps | 1.90 | 1.86 | 0.12 | 0.61 | 0.50 | 0.07 | 0.08 |
+| 24 | 2.79 ps | 1.92 | 1.87 | 0.13 | 0.60 | 0.49 | 0.07 | 0.08 |
+
+The phase noise by source at N = 24 is docs/plots/phase_noise_ss_hot.png (`make jitter`).
+
+## 9. Output multiplexer and power
+
+Each input has an enable synchronised on its own rising edges and gated through a latch, so a
+switch never cuts a pulse. With FULL and HALF taken from the ring and divider themselves, the
+shortest pulse at CLKOUT over every ordered switch at four instants of a cycle, leaving a
+stopped reference and releasing reset, is 82.2 to 82.9 ps over the corners (mux bench). The
+duty cycle at CLKOUT on FULL is 50.03 % (tt), 50.40 % (ss_hot) and 49.50 % (ff_cold). A reset
+asserted while the output runs can shorten the pulse in progress (147 ps at tt in the one
+phase tried). RSTB follows the control logic's own reset, so it falls only when the whole logic is reset.
+
+The whole locked loop draws 3.31 mW at 6 GHz at tt with CLKOUT on FULL into 50 fF (loop
+bench); the oscillator takes 2.41 mW of it and the divider 0.55 mW.
+
+## 10. Open items
+
+Items not met or not built stand in signoff/pending, which CI prints. At this release they
+are the divider's mismatch row (its bench is not built), the logic's OpenROAD flow and its
+five rows, the duty-cycle sensor, the rows at doubled wire loads, the timing of the FB
+domain's falling-edge flop in the flow, and the loop bench's run time, which exceeds its
+30-minute share of the simulation budget (Hurdle: simulation budget, section 3). The stretch
+row spur is not measured yet.
