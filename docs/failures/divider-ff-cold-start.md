@@ -14,12 +14,12 @@ Cause: the dummy gates' internal nodes have almost no conductance to the rest of
 circuit when the device's three other terminals share one node, and at ff_cold the
 operating-point search did not recover from that.
 
-First fix: a divider deck whose operating point failed started again from 0 V (uic), its
-supply ramped from 0 to VDD in 100 ps like the loads' supply, the kick into the ring 150 ps
-after the start, and the later decks started so at once. The failed search cost 340 s of
-CPU before the first run at ff_cold.
+Fix: a divider deck whose operating point fails starts from 0 V instead (uic), its supply
+ramped from 0 to VDD in 100 ps like the loads' supply, the kick into the ring 150 ps after
+the start; once one deck has failed so, the bench's later divider decks start from 0 V at
+once, and it prints each run that started so. The same deck then ran (FULL through the
+clock driver at 182.7 ps a cycle, every cycle).
 
-Fix: every divider deck at every corner starts from 0 V with its supply ramped, so no deck
-searches for an operating point. The oscillator recordings keep theirs (they found it at
-every corner). Run: signoff sim signoff/hurdle.toml divider --corner ff_cold --out
-build/signoff/sim_divider2_ff_cold (2026-12-22, from 01:30).
+Tried since: every divider deck at every corner started from 0 V, so that none searches for
+an operating point. At ff_cold this stopped ten band ramps twice (see "Divider bench: decks
+started from 0 V stopped at ff_cold"), so the start above stands.
