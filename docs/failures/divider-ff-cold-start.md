@@ -20,6 +20,7 @@ the start; once one deck has failed so, the bench's later divider decks start fr
 once, and it prints each run that started so. The same deck then ran (FULL through the
 clock driver at 182.7 ps a cycle, every cycle).
 
-Tried since: every divider deck at every corner started from 0 V, so that none searches for
-an operating point. At ff_cold this stopped ten band ramps twice (see "Divider bench: decks
-started from 0 V stopped at ff_cold"), so the start above stands.
+Since: every divider deck at every corner starts from 0 V with its supply ramped, so that none
+searches for an operating point; a search first, with the 0 V start only after a failure,
+stopped at ff_cold at its first deck (see "Divider bench: decks started from 0 V stopped at
+ff_cold", which also gives the step retries).

@@ -17,6 +17,14 @@ without a warning.
 Cause: not found. The same deck stops in one run and passes in another, so the stopping
 depends on more than the deck's text; the 0 V start makes it far more frequent at ff_cold.
 
-Fix: the decks search for their operating point again, and start from 0 V only after one
-has failed, as before. A run that stops at half its step ceiling now runs once more at a
-quarter of it, so that one more stop does not end the bench.
+Tried: the decks searching for their operating point again, and starting from 0 V only after
+one had failed (commit 8bd8c74). At ff_cold that bench stopped at its first run, the clock
+driver's delay, whose operating point failed with "timestep too small" at the initial time
+point on the divider's node ngd (signoff sim divider at ff_cold, 2026-12-22 02:27 to 02:40,
+in a clean clone of commit f1e1ed0), so it was taken back.
+
+Fix: every divider deck keeps its 0 V start, and a run that stops at half its step ceiling
+runs once more at a quarter of it, so that one more stop does not end the bench. In the full
+signoff run of 2026-12-22 (CI from a clean clone of commit 689a8a2, which had the 0 V start
+without the quarter step) 29 runs at ff_cold stopped once and all passed at half the
+ceiling, and every divider row was met there.
