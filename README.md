@@ -42,13 +42,16 @@ datasheet, in docs/) explains the figures, from the oscillator and divider to th
 what sets its static phase offset, jitter by source, the multiplexer and power. Each bench's cost is in
 Hurdle: simulation budget, and the review findings with their tests in Hurdle: review table.
 
-In short, at the benches' own signoff runs of 2026-12-22: the whole transistor loop acquires
-and locks at 6 GHz from a 50 ps start at tt, ss_hot and ff_cold and draws 3.31 mW at tt; the
-oscillator covers 1.57 to 6.95 GHz at ss_hot and 2.61 to 10.25 GHz at ff_cold with bands that
-overlap by at least 37.85 %; bandwidth is 10.5 to 13.1 MHz and phase margin 59.1 to 60.5 deg
-at every N and corner; the estimated jitter at ss_hot is 2.74 to 2.83 ps; the shortest pulse
-at CLKOUT over every multiplexer switch is 82.2 ps; the model with logic locks within 1.77 us
-and flags a lost reference within 3.03 reference periods.
+In short, in the full signoff run of 2026-12-22 (.ci/run from a clean clone of commit
+689a8a2): the whole transistor loop acquires and locks at 6 GHz from a 50 ps start at tt,
+ss_hot and ff_cold, the loop model follows its step response within 3.0 % of the step,
+and the loop draws 3.31 mW at tt; the oscillator covers 1.57 to 6.95 GHz at ss_hot and 2.61
+to 10.25 GHz at ff_cold with bands that overlap by at least 37.85 %; the divider holds lock
+at 5 % offset at every band and control voltage; bandwidth is 10.5 to 13.1 MHz and phase
+margin 59.1 to 60.5 deg at every N and corner; the estimated jitter at ss_hot is 2.74 to
+2.83 ps; the shortest pulse at CLKOUT over every multiplexer switch is 82.2 ps; the model with
+logic locks within 1.77 us and flags a lost reference within 3.03 reference periods. The run
+took 88 minutes, over its 60-minute budget (Hurdle: simulation budget).
 
 Plots (generated; each names its generator): tuning curves of every band at each corner
 (docs/plots/tuning_CORNER.png, `make tuning`), lock transients with the model overlaid

@@ -72,29 +72,35 @@ in Hurdle control logic, sections 2 to 8.
 ## 5. Results by row
 
 Every row of the specification at every corner it names, with its worst value, margin and
-status, stands in Hurdle: results by row and corner, generated from the last signoff run. The
-table below collects the main figures from the benches' own `signoff sim` runs of 2026-12-22,
-each bench as signoff runs it, on the sources named in the last column.
+status, stands in Hurdle: results by row and corner, generated from the full signoff run of
+2026-12-22 (.ci/run from a clean clone of commit 689a8a2). The table below collects the main
+figures of that run.
 
-| row | limit | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|---|
-| vco_low: slowest band at 0.2 VDD | <= 4.0 GHz | 1.996 | 1.569 | 2.613 | vco, bench f14b0d1, cells 5da8b3d |
-| vco_high: fastest band at 0.8 VDD | >= 6.0 GHz | 8.465 | 6.946 | 10.245 | same |
-| vco_overlap: least overlap of adjacent bands | >= 10 % | 47.24 | 37.85 | 55.31 | same |
-| mux_glitch: shortest pulse at CLKOUT over every switch | >= 75 ps | 82.88 | 82.56 | 82.23 | mux, bench 1535719, cells 5da8b3d |
-| loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 | loop, bench 64590be |
-| power: whole locked loop at 6 GHz | <= 18 mW | 3.312 | (2.714) | (4.419) | loop, bench 64590be |
-| bandwidth, every N | 4 to 16 MHz | 11.82 to 12.17 | 10.48 to 10.95 | 12.79 to 13.11 | model, commits 404ed9d, c417dcc, 1ec2e08 |
-| phase_margin, every N | >= 50 deg | 59.91 to 60.04 | 60.23 to 60.50 | 59.13 to 59.16 | same |
-| jitter, every N | <= 4 ps | - | 2.74 to 2.83 | - | model, commit c417dcc |
-| cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 | model, same runs |
-| lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 | model with logic, same runs |
-| watchdog, every state and N | <= 4 periods | 2.68 | 3.03 | 2.74 | model with logic, same runs |
-| logic_tests | 0 | 0 of 44 cases failed | - | - | logic, commit 17d0089 |
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| vco_low: slowest band at 0.2 VDD | <= 4.0 GHz | 1.996 | 1.569 | 2.613 |
+| vco_high: fastest band at 0.8 VDD | >= 6.0 GHz | 8.465 | 6.946 | 10.245 |
+| vco_overlap: least overlap of adjacent bands | >= 10 % | 47.24 | 37.85 | 55.31 |
+| div_window: largest offset locked, every code and VCTRL | >= 5 % | 5 | 5 | 5 |
+| div_amplitude: range drops with amplitude | 0 | 0 | 0 | 0 |
+| div_band_shift: centre drops over codes | 0 | 0 | 0 | 0 |
+| div_band_width: widest over narrowest range | <= 1.5 | 1.042 | 1.050 | 1.038 |
+| div_phase_transfer: output over input phase at 1 MHz | 0.45 to 0.55 | 0.499 | 0.500 | 0.498 |
+| mux_glitch: shortest pulse at CLKOUT over every switch | >= 75 ps | 82.88 | 82.56 | 82.23 |
+| loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 |
+| loop_step: model against transistors after the 50 ps step | <= 20 % | 1.88 | 2.68 | 3.00 |
+| power: whole locked loop at 6 GHz | <= 18 mW | 3.312 | (2.714) | (4.419) |
+| bandwidth, every N | 4 to 16 MHz | 11.82 to 12.17 | 10.48 to 10.95 | 12.79 to 13.12 |
+| phase_margin, every N | >= 50 deg | 59.91 to 60.04 | 60.23 to 60.50 | 59.13 to 59.16 |
+| jitter, every N (estimate) | <= 4 ps | - | 2.74 to 2.83 | - |
+| cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 |
+| lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 |
+| watchdog, every state and N | <= 4 periods | 2.68 | 3.03 | 2.74 |
+| logic_tests | 0 | 0 of 44 cases failed | - | - |
 
-The divider's rows (div_window, div_amplitude, div_band_shift, div_band_width,
-div_phase_transfer), loop_step and the figures of the closing signoff run are given in
-Hurdle: results by row and corner.
+Power is a row at tt only; the other corners' figures stand in brackets. The rows of the
+project's own (SLIP steady in the locked loop and in every locked divider run, the tspc at
+the fastest and slowest HALF) are met at every corner they name.
 
 ## 6. Oscillator and divider
 
@@ -130,8 +136,12 @@ model carries, FB minus REF, from the model bench's block runs of 2026-12-22.
 | ff_cold | -0.03 ps | -0.40 ps | -2.60 ps | +0.28 ps | -2.75 ps | -2.67 ps |
 
 The phase detector's reset pulse is 38.9 ps at tt, 56.8 ps at ss_hot and 28.4 ps at ff_cold
-(model bench). The lock transients at each corner, VCTRL and FB minus REF with the model
-overlaid, are docs/plots/lock_CORNER.png (`make lock CORNER=...`).
+(model bench). In the whole loop the static phase offset was -3.20 ps at tt, -6.46 ps at ss_hot and
+-2.43 ps at ff_cold (loop bench, same signoff run). The model's own tuning runs put its locked VCTRL about
+10 mV below the whole deck's, since they load FULL with a 2 fF stand-in for the slip
+detector's gates; the loop bench starts both from the same frequency and phase. The lock transients at each corner, VCTRL and FB minus REF with the model
+overlaid, are docs/plots/lock_CORNER.png, drawn from that signoff run's loop folders by
+`benches/loop.py --replot` (`make lock CORNER=...` runs and draws one corner).
 
 ## 8. Jitter
 
@@ -167,6 +177,7 @@ bench); the oscillator takes 2.41 mW of it and the divider 0.55 mW.
 Items not met or not built stand in signoff/pending, which CI prints. At this release they
 are the divider's mismatch row (its bench is not built), the logic's OpenROAD flow and its
 five rows, the duty-cycle sensor, the rows at doubled wire loads, the timing of the FB
-domain's falling-edge flop in the flow, and the loop bench's run time, which exceeds its
-30-minute share of the simulation budget (Hurdle: simulation budget, section 3). The stretch
+domain's falling-edge flop in the flow, the loop bench's run time, which exceeds its
+30-minute share of the simulation budget, and the whole signoff run's time, 88 minutes
+against 60 (Hurdle: simulation budget, section 3). The stretch
 row spur is not measured yet.
