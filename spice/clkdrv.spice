@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------------------
 * clkdrv.spice  Bench clock driver of kit devices
 * ------------------------------------------------------------------------------------------
-* An ideal source drives IN; OUT gives the block edges of real devices. Sized for about
+* An ideal source drives IN, and OUT gives the block edges of real devices. Sized for about
 * 21-22 ps (10-90 %) at tt into 3 fF, 14-16 ps at ff_cold and 32-33 ps at ss_hot.
 * Not part of the core: benches only.
 .subckt clkdrv VDD VSS IN OUT
