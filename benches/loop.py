@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 from hurdle import measure, spice  # noqa: E402
 from model import blocks, pll  # noqa: E402
 from model.params import Params  # noqa: E402
+from model.rawfile import final_state, read_raw, write_raw  # noqa: E402,F401
 
 # ------------------------------------------------------------------------------------------
 # Loop setting and run lengths
@@ -54,51 +55,6 @@ def cpu_children() -> float:
 
 def spice_time(x: float) -> str:
     return f"{x:.6e}"
-
-
-# ------------------------------------------------------------------------------------------
-# ngspice binary raw file
-# ------------------------------------------------------------------------------------------
-def read_raw(path) -> dict[str, np.ndarray]:
-    """Vectors of an ngspice binary raw file (real data), by name in lower case."""
-    data = Path(path).read_bytes()
-    mark = data.find(b"Binary:\n")
-    if mark < 0:
-        raise ValueError(f"{path}: no binary section")
-    head = data[:mark].decode("ascii", "replace").splitlines()
-    n_var = n_pts = None
-    names: list[str] = []
-    in_vars = False
-    for line in head:
-        if line.startswith("No. Variables:"):
-            n_var = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            n_pts = int(line.split(":")[1])
-        elif line.startswith("Flags:") and "complex" in line:
-            raise ValueError(f"{path}: complex data")
-        elif line.startswith("Variables:"):
-            in_vars = True
-        elif in_vars and line.strip():
-            names.append(line.split()[1].lower())
-    if n_var is None or n_pts is None or len(names) != n_var:
-        raise ValueError(f"{path}: header gives {n_var} variables, {len(names)} names")
-    body = data[mark + len(b"Binary:\n"):]
-    n_pts = min(n_pts, len(body) // (8 * n_var))
-    arr = np.frombuffer(body[:8 * n_var * n_pts], dtype="<f8").reshape(n_pts, n_var)
-    return {name: arr[:, k] for k, name in enumerate(names)}
-
-
-def write_raw(path, vectors: dict[str, np.ndarray]) -> None:
-    """A binary raw file in ngspice's form (for the tests' own cases)."""
-    names = list(vectors)
-    n = len(vectors[names[0]])
-    head = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-            f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
-    for k, name in enumerate(names):
-        kind = "time" if k == 0 else ("current" if "#branch" in name else "voltage")
-        head.append(f"\t{k}\t{name}\t{kind}")
-    data = np.column_stack([np.asarray(vectors[k], float) for k in names]).astype("<f8")
-    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
 
 
 # ------------------------------------------------------------------------------------------
@@ -277,8 +233,7 @@ xcore vdd 0 vctrl hi lo opcore
         ref_e = ref_e[ref_e > src]
         if len(ref_e) == 0:
             raise RuntimeError("preparation run: no REF edge from the clock driver")
-        final = {k[2:-1]: float(v[-1]) for k, v in w.items()
-                 if k.startswith("v(") and "#" not in k and k[2:-1] not in SOURCE_NODES}
+        final = final_state(w, SOURCE_NODES)
         return {"vctrl": v_mean, "f": f_pre, "fb_last": float(fb[-1]), "t_end": float(t[-1]),
                 "t_drv": float(ref_e[0] - src), "final": final}
 
@@ -345,6 +300,8 @@ def main(argv=None) -> int:
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", ""))
     ap.add_argument("--plot", default="", help="PNG of the lock transient")
     ap.add_argument("--replot", default="", help="work folder of an earlier run: plot it, run nothing")
+    ap.add_argument("--prepare-only", action="store_true",
+                    help="stop after the block runs and the preparation run (design runs)")
     args = ap.parse_args(argv)
     if args.replot:
         plot(Path(args.replot) / "step.npz", args.plot, args.corner)
@@ -371,11 +328,15 @@ def main(argv=None) -> int:
         code, v_model, kvco = block_tuning(work, args.corner)
         model_runs = 0
     t_blocks = time.time() - t_start
+    c_blocks = cpu_children() - c_start
     print(f"band_code = {code}")
     print(f"vctrl_model_v = {v_model:.5f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     if p is not None:
         print(f"model_reset_ps = {p.t_reset * 1e12:.2f}")
+        for kind, (runs, cpu) in sorted(rep.by_kind.items()):
+            print(f"block_runs_{kind} = {runs}")
+            print(f"block_cpu_s_{kind} = {cpu:.1f}")
 
     # preparation run from the model's 6 GHz point, then VCTRL moved by the measured error
     b = Bench(work, args.corner, [])
@@ -385,7 +346,15 @@ def main(argv=None) -> int:
     print(f"prepare_vctrl_v = {pre['vctrl']:.5f}")
     print(f"clock_driver_ps = {pre['t_drv'] * 1e12:.2f}")
     print(f"vctrl_v = {vctl:.5f}")
+    print(f"blocks_s = {t_blocks:.0f}")
+    print(f"blocks_cpu_s = {c_blocks:.0f}")
+    print(f"prepare_s = {b.seconds['prepare'] + b.seconds['analog_op']:.0f}")
+    print(f"prepare_cpu_s = {b.cpu['prepare'] + b.cpu['analog_op']:.0f}")
+    print(f"prepare_sim_ns = {b.sim_ns:.1f}")
     sys.stdout.flush()
+    if args.prepare_only:
+        print(f"runtime_s = {time.time() - t_start:.0f}")
+        return 0
     run = b.loop_run(code, vctl, pre, kvco)
     w = run["w"]
 
@@ -435,8 +404,6 @@ def main(argv=None) -> int:
     # cost
     loop_ns = run["t_end"] * 1e9
     print(f"spice_runs = {b.runs + model_runs}")
-    print(f"blocks_s = {t_blocks:.0f}")
-    print(f"prepare_s = {b.seconds['prepare']:.0f}")
     print(f"loop_s = {b.seconds['loop']:.0f}")
     print(f"loop_sim_ns = {loop_ns:.1f}")
     print(f"loop_s_per_ns = {b.seconds['loop'] / loop_ns:.2f}")

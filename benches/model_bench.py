@@ -122,7 +122,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="model bench at one corner")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", ""))
-    ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
+    ap.add_argument("--jobs", type=int, default=1,
+                    help="ngspice runs at a time in the jitter estimate (1 under signoff)")
     ap.add_argument("--params-out", default="", help="copy of the measured Params JSON")
     ap.add_argument("--blocks-only", action="store_true",
                     help="stop before the jitter estimate and the model with logic (design runs)")
@@ -132,8 +133,7 @@ def main(argv=None) -> int:
     work.mkdir(parents=True, exist_ok=True)
 
     # blocks
-    p, rep = blocks.measure_blocks(args.corner, work / "blocks", "full", M_LOOP, ICP_CODE,
-                                   jobs=args.jobs)
+    p, rep = blocks.measure_blocks(args.corner, work / "blocks", "full", M_LOOP, ICP_CODE)
     core_blocks = core_seconds()
     params_json = work / f"params_{args.corner}.json"
     p.save(params_json)
@@ -194,6 +194,9 @@ def main(argv=None) -> int:
     say("block_core_s", core_blocks, ".0f")
     say("block_run_wall_s", rep.cpu_s, ".0f")
     say("block_sim_ns", rep.sim_ns, ".1f")
+    for kind, (runs, cpu) in sorted(rep.by_kind.items()):
+        say(f"block_runs_{kind}", runs, "d")
+        say(f"block_cpu_s_{kind}", cpu, ".1f")
 
     if args.blocks_only:
         print("# jitter and the model with logic: not run (--blocks-only)")

@@ -6,8 +6,8 @@ from __future__ import annotations
 import math
 import os
 import re
+import resource
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -25,12 +25,15 @@ VCO_FRACS    = (0.2, 0.35, 0.5, 0.65, 0.8)
 CP_FRACS     = tuple(round(0.1 + 0.05 * k, 2) for k in range(17))      # 0.1 .. 0.9
 WINDOW       = (0.2, 0.8)                                              # control window
 
-# oscillator runs: start from the operating point with a kick, 0.5 ns and 10 cycles for the
-# divider to lock (about 10 at band 15, ss_hot), then whole FULL cycles
-OSC_START    = 0.5e-9
+# oscillator runs: start from the operating point with a kick, 0.1 ns and 10 cycles for the
+# divider to lock (about 10 at band 15, ss_hot), then whole FULL cycles; a run of one band
+# steps VCTRL through its points, each held for a settle and a count
+OSC_START    = 0.1e-9
 OSC_SETTLE   = 10
-OSC_CYCLES   = 8
-OSC_MAXSTEP  = "1p"
+OSC_CYCLES   = 6
+OSC_STEP_SETTLE = 4                # FULL cycles after a VCTRL step (3.7 % in frequency)
+OSC_RAMP     = 20e-12              # VCTRL step's ramp
+OSC_STEPS    = 50                  # trap, steps a cycle of the run's fastest FULL
 
 # divider and phase detector runs: start window of 3 M HALF cycles (the tspc's own from a
 # supply ramp), then the counts; FB's lag in the placed cycles
@@ -40,9 +43,12 @@ PFD_LAGS     = (0.0, 20e-12, -20e-12, 50e-12, -50e-12)
 # FB is the first cell's output, clocked by HALF, at every M (spice/tspc.spice): the divider
 # and pfd runs count by the shortest M with HALF at the loop's rate, for the shortest start
 M_PFD        = 8
+HALF_DELAY   = 100e-12             # HALF's first edge in the divider and pfd runs
 
 # chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's
-# charge; the oscillator runs keep the default, with which they start
+# charge, and the pump's charge a cycle is read to 0.01 fC in the pfd run. The oscillator and
+# divider runs keep the default: they read edges alone (the divider's HALF to FB delay moves
+# by 0.1 ps with it, at twice the cost)
 SMALL_CHARGE = "method=gear chgtol=1e-18"
 
 BT = [f"bt{k}" for k in range(15)]
@@ -52,13 +58,19 @@ class BlockError(RuntimeError):
     pass
 
 
+def child_cpu() -> float:
+    """CPU seconds of the finished child processes (the ngspice runs) so far."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
 # ------------------------------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------------------------------
 class Runner:
-    """Decks of one corner, one folder a run, at most `jobs` ngspice runs at a time."""
+    """Decks of one corner, one folder a run, one ngspice run at a time."""
 
-    def __init__(self, corner: str, work: Path, jobs: int = 1):
+    def __init__(self, corner: str, work: Path):
         self.corner = corner
         self.work = Path(work).resolve()
         self.work.mkdir(parents=True, exist_ok=True)
@@ -66,8 +78,8 @@ class Runner:
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or c["vdd"])
         self.params = {k: float(os.environ.get(f"SIGNOFF_{k.upper()}", v))
                        for k, v in c.get("params", {}).items()}
-        self.jobs = jobs
         self.runs = 0
+        self.by_kind: dict[str, tuple[int, float]] = {}     # kind of run -> runs, CPU s
         self.cpu_s = 0.0
         self.sim_ns = 0.0
 
@@ -77,10 +89,13 @@ class Runner:
         deck = wd / f"{name}.sp"
         deck.write_text(f"* {name}\n.include {hdr}\n.include {cells}\n{body}\n"
                         f".control\n{control}\n.endc\n.end\n")
-        t0 = time.time()
+        t0, c0 = time.time(), child_cpu()
         log = spice.run(deck, wd)
         self.cpu_s += time.time() - t0
         self.runs += 1
+        kind = name.split("_")[0] + ("_chain" if name.endswith("_chain") else "")
+        runs, cpu = self.by_kind.get(kind, (0, 0.0))
+        self.by_kind[kind] = (runs + 1, cpu + child_cpu() - c0)
         return log
 
     def tran(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: str,
@@ -94,10 +109,6 @@ class Runner:
         self.deck(name, body + f"\n.option {options}\n", control)
         self.sim_ns += tstop * 1e9
         return waves.read_wrdata(self.work / name / f"{name}.txt")
-
-    def map(self, fn, items):
-        with ThreadPoolExecutor(self.jobs) as ex:
-            return list(ex.map(fn, items))
 
 
 def bt_lines(code: int) -> str:
@@ -116,17 +127,18 @@ def div_lines(m: int) -> str:
 # ------------------------------------------------------------------------------------------
 # Oscillator with its divider
 # ------------------------------------------------------------------------------------------
-def osc_body(code: int, vctrl: float) -> str:
+def osc_body(code: int, vctrl: float | str) -> str:
     """vco driving the ilfd as the core connects them, with the core's wire loads and 2 fF
     on FULL and HALF for the gates of the slip detector, the mux and the tspc. Each cell
     has sources of its own: with the slip detector in, or with shared sources, the
     operating point did not converge (design failure 'Model bench: the oscillator deck's
-    operating point')."""
+    operating point'). vctrl: a voltage, or a source's value (a PWL of VCTRL's steps)."""
     bi = bt_lines(code).replace("Vbt", "Vbi").replace(" bt", " bi")
+    value = f"{vctrl:.6f}" if isinstance(vctrl, float) else vctrl
     return f"""Vddo vddo 0 {{vdd}}
 Vddi vddi 0 {{vdd}}
-Vctl vctrl 0 {vctrl:.6f}
-Vctli vctrli 0 {vctrl:.6f}
+Vctl vctrl 0 {value}
+Vctli vctrli 0 {value}
 {bt_lines(code)}
 {bi}
 xvco vddo 0 vctrl {' '.join(BT)} p0 p1 p2 full vco
@@ -147,52 +159,97 @@ class Osc:
     t_half: float       # FULL rising edge to the next HALF rising edge, s
 
 
-def osc(r: Runner, code: int, vctrl: float, f_guess: float | None = None) -> Osc:
-    """FULL's frequency over OSC_CYCLES cycles after the start; f_guess, a frequency below
-    FULL's, sets the run's length."""
-    if f_guess is None:
-        f_guess = 0.6 * 8.0e9 / 1.089 ** code
-    tstop = OSC_START + (OSC_SETTLE + OSC_CYCLES + 1.5) / f_guess
-    name = f"osc_c{code:02d}_v{vctrl:.4f}".replace(".", "p")
-    w = r.tran(name, osc_body(code, vctrl), ["v(full)", "v(half)"], tstop, OSC_MAXSTEP)
-    t, h = w["time"], r.vdd / 2
-    ef = waves.edges(t, w["v(full)"], h)
-    eh = waves.edges(t, w["v(half)"], h)
-    ef = ef[ef > OSC_START]
-    if len(ef) < OSC_SETTLE + OSC_CYCLES + 1:
-        raise BlockError(f"{name}: {len(ef)} FULL edges after the start, "
-                         f"{OSC_SETTLE + OSC_CYCLES + 1} needed")
+def osc_step(f_top: float) -> str:
+    """Step ceiling of an oscillator run whose fastest FULL is about f_top."""
+    return f"{1 / (OSC_STEPS * f_top):.4e}"
+
+
+def count(name: str, t: np.ndarray, full: np.ndarray, half: np.ndarray, level: float,
+          t0: float, t1: float, settle: int) -> Osc:
+    """FULL's frequency over the last OSC_CYCLES cycles between t0 and t1, at least `settle`
+    cycles after t0, with HALF at FULL / 2 over the same cycles."""
+    ef = waves.edges(t, full, level)
+    eh = waves.edges(t, half, level)
+    ef = ef[(ef > t0) & (ef < t1)]
+    if len(ef) < settle + OSC_CYCLES + 1:
+        raise BlockError(f"{name}: {len(ef)} FULL edges after {t0 * 1e9:.3f} ns, "
+                         f"{settle + OSC_CYCLES + 1} needed")
     ef = ef[-(OSC_CYCLES + 1):]
     eh = eh[(eh > ef[0]) & (eh < ef[-1])]
     f = waves.frequency(ef)
     if len(eh) < 2 or abs(waves.frequency(eh) / f - 0.5) > 2e-3:
         raise BlockError(f"{name}: HALF is not FULL / 2")
     k = np.searchsorted(ef, eh) - 1
-    t_half = float(np.mean(eh - ef[k]))
-    return Osc(f=f, t_half=t_half)
+    return Osc(f=f, t_half=float(np.mean(eh - ef[k])))
+
+
+def osc(r: Runner, code: int, vctrl: float, f_guess: float | None = None,
+        f_top: float | None = None) -> Osc:
+    """FULL's frequency over OSC_CYCLES cycles after the start; f_guess, a frequency below
+    FULL's, sets the run's length, and f_top, about FULL's, its step."""
+    if f_guess is None:
+        f_guess = 0.6 * 8.0e9 / 1.089 ** code
+    f_top = f_top or f_guess / 0.6
+    tstop = OSC_START + (OSC_SETTLE + OSC_CYCLES + 1.5) / f_guess
+    name = f"osc_c{code:02d}_v{vctrl:.4f}".replace(".", "p")
+    w = r.tran(name, osc_body(code, vctrl), ["v(full)", "v(half)"], tstop, osc_step(f_top),
+               "method=trap")
+    return count(name, w["time"], w["v(full)"], w["v(half)"], r.vdd / 2, OSC_START, tstop,
+                 OSC_SETTLE)
+
+
+def osc_chain(r: Runner, code: int, vctrls: list[float], f_guess: float,
+              f_top: float) -> list[Osc]:
+    """FULL at each VCTRL of one band in one run: VCTRL steps from point to point, each held
+    for a settle and the count. f_guess, below FULL at the lowest point, sets the lengths;
+    f_top, about FULL at the highest, the step."""
+    first = OSC_START + (OSC_SETTLE + OSC_CYCLES + 1.5) / f_guess
+    hold = OSC_RAMP + (OSC_STEP_SETTLE + OSC_CYCLES + 1.5) / f_guess
+    ends = [first + k * hold for k in range(len(vctrls))]
+    pwl = [f"0 {vctrls[0]:.6f}"]
+    for k in range(1, len(vctrls)):
+        pwl += [f"{ends[k - 1]:.4e} {vctrls[k - 1]:.6f}",
+                f"{ends[k - 1] + OSC_RAMP:.4e} {vctrls[k]:.6f}"]
+    name = f"osc_c{code:02d}_chain"
+    w = r.tran(name, osc_body(code, f"PWL({' '.join(pwl)})"), ["v(full)", "v(half)"],
+               ends[-1], osc_step(f_top), "method=trap")
+    out = []
+    for k in range(len(vctrls)):
+        t0 = OSC_START if k == 0 else ends[k - 1] + OSC_RAMP
+        out.append(count(f"{name}, VCTRL {vctrls[k]:.4f} V", w["time"], w["v(full)"],
+                         w["v(half)"], r.vdd / 2, t0, ends[k],
+                         OSC_SETTLE if k == 0 else OSC_STEP_SETTLE))
+    return out
+
+
+def band_guess(known: dict, code: int) -> float | None:
+    """A frequency below FULL at VREF of a code, from the nearest code measured: band steps
+    of x1.080 to x1.095 a code, and x0.85."""
+    if not known:
+        return None
+    near = min(known, key=lambda c: abs(c - code))
+    step = 1.080 if code < near else 1.095
+    return 0.85 * known[near] * step ** (near - code)
 
 
 def tuning(r: Runner, codes_full: list[int], codes_vref: list[int], known: dict | None = None) -> dict:
-    """FULL at every VCTRL point for codes_full and at VREF for codes_vref. Each run's length
-    follows the lowest frequency expected: from FULL at VREF where known (x0.8), else from
-    the lowest code's run and band steps of at most x1.095 (x0.85)."""
+    """FULL at VREF for codes_vref, a run each, and at every VCTRL point for codes_full, a run
+    of VCTRL's steps each (after the codes at VREF). Each run's length follows the lowest
+    frequency expected: from FULL at VREF where known (x0.88, FULL at 0.2 VDD being 0.926 of
+    it at every corner), else from the nearest code measured and band steps of
+    x1.080 to x1.095 (x0.85)."""
     kmid = VCO_FRACS.index(0.5)
     known = dict(known or {})
     out = {}
-    vref_codes = sorted(c for c in set(codes_vref) | set(codes_full) if c not in known)
-    if vref_codes:
-        first = vref_codes[0]
-        out[(first, kmid)] = osc(r, first, 0.5 * r.vdd)
-        known[first] = out[(first, kmid)].f
-        rest = vref_codes[1:]
-        guess = {c: 0.85 * known[first] / 1.095 ** (c - first) for c in rest}
-        res = r.map(lambda c: osc(r, c, 0.5 * r.vdd, guess[c]), rest)
-        for c, o in zip(rest, res):
-            out[(c, kmid)] = o
-            known[c] = o.f
-    items = [(c, k) for c in sorted(set(codes_full)) for k in range(len(VCO_FRACS)) if k != kmid]
-    res = r.map(lambda it: osc(r, it[0], VCO_FRACS[it[1]] * r.vdd, 0.8 * known[it[0]]), items)
-    out.update(zip(items, res))
+    for c in sorted(set(codes_vref) - set(codes_full) - set(known)):
+        guess = band_guess(known, c)
+        out[(c, kmid)] = osc(r, c, 0.5 * r.vdd, guess, guess and guess / 0.85)
+        known[c] = out[(c, kmid)].f
+    for c in sorted(set(codes_full)):
+        at_vref = known[c] if c in known else band_guess(known, c) / 0.85
+        res = osc_chain(r, c, [x * r.vdd for x in VCO_FRACS], 0.88 * at_vref, 1.1 * at_vref)
+        out.update({(c, k): o for k, o in enumerate(res)})
+        known[c] = res[kmid].f
     return out
 
 
@@ -257,32 +314,44 @@ CW_VREF vref 0 {cw_block*wire*cscale}
 
 def pump(r: Runner, codes: list[int]) -> dict[int, tuple[list[float], list[float]]]:
     """Up current (UP on) into VCTRL and down current (DN on) out of it, VCTRL held at each
-    point, for each ICP code: operating points."""
+    point, for each ICP code: a DC sweep of VCTRL each."""
     vd = r.vdd
-    lines = ["op"]
+    step = (CP_FRACS[1] - CP_FRACS[0]) * vd
+    # the sweep's end half a step past the last point, so that rounding keeps it
+    sweep = f"dc vctl {CP_FRACS[0] * vd:.6f} {CP_FRACS[-1] * vd + step / 2:.6f} {step:.6f}"
+    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for c in codes:
-        for k in range(3):
-            lines.append(f"alter vicp{k} dc = {vd if (c >> k) & 1 else 0}")
-        for j, frac in enumerate(CP_FRACS):
-            lines += [f"alter vctl dc = {frac * vd:.6f}",
-                      f"alter vup dc = {vd}", "alter vupb dc = 0", "op",
-                      "let iu = i(vctl)", f'echo "iup_c{c}_k{j} = $&iu"',
-                      "alter vup dc = 0", f"alter vupb dc = {vd}",
-                      f"alter vdn dc = {vd}", "alter vdnb dc = 0", "op",
-                      "let id = -i(vctl)", f'echo "idn_c{c}_k{j} = $&id"',
-                      "alter vdn dc = 0", f"alter vdnb dc = {vd}"]
-    log = r.deck("pump", PUMP_BODY, "\n".join(lines))
-    fig = spice.figures(log)
+        lines += [f"alter vicp{k} dc = {vd if (c >> k) & 1 else 0}" for k in range(3)]
+        lines += [f"alter vup dc = {vd}", "alter vupb dc = 0", sweep,
+                  f"wrdata up_c{c}.txt i(vctl)",
+                  "alter vup dc = 0", f"alter vupb dc = {vd}",
+                  f"alter vdn dc = {vd}", "alter vdnb dc = 0", sweep,
+                  f"wrdata dn_c{c}.txt i(vctl)",
+                  "alter vdn dc = 0", f"alter vdnb dc = {vd}"]
+    r.deck("pump", PUMP_BODY, "\n".join(lines))
     out = {}
     for c in codes:
-        try:
-            up = [fig[f"iup_c{c}_k{j}"] for j in range(len(CP_FRACS))]
-            dn = [fig[f"idn_c{c}_k{j}"] for j in range(len(CP_FRACS))]
-        except KeyError as e:
-            raise BlockError(f"pump: no figure {e} in the log") from None
+        up = sweep_points(r.work / "pump" / f"up_c{c}.txt", vd, 1.0)
+        dn = sweep_points(r.work / "pump" / f"dn_c{c}.txt", vd, -1.0)
         if min(up + dn) <= 0:
             raise BlockError(f"pump: code {c} has a current of the wrong sign")
         out[c] = (up, dn)
+    return out
+
+
+def sweep_points(path: Path, vdd: float, sign: float) -> list[float]:
+    """The current of a VCTRL sweep at each of CP_FRACS, times sign."""
+    try:
+        w = waves.read_wrdata(path)
+    except (OSError, ValueError) as e:
+        raise BlockError(f"pump: {e}") from None
+    v, i = w["v-sweep"], w["i(vctl)"]
+    out = []
+    for frac in CP_FRACS:
+        k = np.flatnonzero(np.abs(v - frac * vdd) < 1e-6)
+        if len(k) != 1:
+            raise BlockError(f"pump: {path.name} has no point at {frac * vdd:.6f} V")
+        out.append(sign * float(i[k[0]]))
     return out
 
 
@@ -325,7 +394,7 @@ def divider_body(m: int, f_half: float) -> str:
     th = 1.0 / f_half
     return f"""Vdd vdd 0 PWL(0 0 50p {{vdd}})
 Vsup vsup 0 {{vdd}}
-Vhalfs halfi 0 PULSE(0 {{vdd}} 100p 10p 10p {th / 2 - 10e-12:.6e} {th:.6e})
+Vhalfs halfi 0 PULSE(0 {{vdd}} {HALF_DELAY:.6e} 10p 10p {th / 2 - 10e-12:.6e} {th:.6e})
 {div_lines(m)}
 xdhalf vsup 0 halfi half clkdrv
 xt vdd 0 half div0 div1 div2 fb tspc
@@ -380,13 +449,13 @@ def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
     """The divider alone, FB loaded by the pfd held in reset: HALF to FB delay, and the
     first FB rising edge after the start window."""
     th = 1.0 / f_half
-    start = 100e-12 + 3 * m * th
+    start = HALF_DELAY + 3 * m * th
     load = (f"Vlo lo 0 0\nVrst rst 0 {{vdd}}\nxpfd vsup 0 lo fb rst up upb dn dnb pfd\n"
             "CW_UP up 0 {cw_block*wire*cscale}\nCW_DN dn 0 {cw_block*wire*cscale}\n")
     tstop = start + (m + 0.5) * th
     start_ic = ".ic v(vsup)={vdd} v(rst)={vdd}\n"
     w = r.tran(f"tspc_m{m}", divider_body(m, f_half) + load + start_ic, ["v(half)", "v(fb)"],
-               tstop, TSPC_MAXSTEP, SMALL_CHARGE, uic=True)
+               tstop, TSPC_MAXSTEP, "method=gear", uic=True)
     t, h = w["time"], r.vdd / 2
     eh = waves.edges(t, w["v(half)"], h)
     efb = waves.edges(t, w["v(fb)"], h)
@@ -402,7 +471,9 @@ def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
 def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: float,
             icp_code: int, state: str) -> Pfd:
     """REF placed on FB edges from fb0 on, one lag a cycle; the pfd released half a count
-    before."""
+    before. The run starts from 0 V again, not from the divider run's state: the devices'
+    self-heating nodes take no initial condition, and restarted cold they moved the pump's
+    charge a cycle by up to 0.02 fC for about 6 ns."""
     th = 1.0 / f_half
     vd, h = r.vdd, r.vdd / 2
     period = m * th
@@ -533,6 +604,7 @@ class Report:
     runs: int = 0
     cpu_s: float = 0.0
     sim_ns: float = 0.0
+    by_kind: dict = field(default_factory=dict)
     codes_full: list = field(default_factory=list)
     codes_vref: list = field(default_factory=list)
 
@@ -544,7 +616,8 @@ def find_code(r: Runner, target: float, start: int) -> tuple[int, dict]:
 
     def f(c):
         if c not in seen:
-            seen[c] = osc(r, c, 0.5 * r.vdd)
+            guess = band_guess({k: o.f for k, o in seen.items()}, c)
+            seen[c] = osc(r, c, 0.5 * r.vdd, guess, guess and guess / 0.85)
         return seen[c].f
 
     code = start
@@ -562,7 +635,7 @@ def find_code(r: Runner, target: float, start: int) -> tuple[int, dict]:
 
 
 def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code: int = 3,
-                   code: int | None = None, jobs: int = 1) -> tuple[Params, Report]:
+                   code: int | None = None) -> tuple[Params, Report]:
     """Parameters of the loop at a corner from runs of its blocks, and what else was found.
     scope "loop": the tuning curve of one band code, the pump at icp_code, the pfd and the
     divider at N = 2 m. scope "full": the tuning of every band code (the codes of the locked
@@ -570,33 +643,31 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
     band step), the pump at every ICP code."""
     if scope not in ("loop", "full"):
         raise ValueError(f"scope {scope!r}: loop or full")
-    r = Runner(corner, Path(work), jobs)
+    r = Runner(corner, Path(work))
     rep = Report()
     f_ref = 250e6
 
-    # tuning, with the divider's run beside it
-    with ThreadPoolExecutor(1) as side:
-        divider = side.submit(divider_edges, r, M_PFD, m * f_ref)
-        if scope == "loop":
-            if code is None:
-                code, runs = find_code(r, 2 * m * f_ref, 3)
-            else:
-                runs = {}
-            runs.update(tuning(r, [code], [], {c: o.f for (c, _), o in runs.items()}))
-            codes_full = [code]
+    # divider, then tuning: one ngspice run at a time
+    t_tspc, fb0 = divider_edges(r, M_PFD, m * f_ref)
+    if scope == "loop":
+        if code is None:
+            code, runs = find_code(r, 2 * m * f_ref, 3)
         else:
-            # every second code and the last at VREF, the others between them by the
-            # band step (x1.087 to x1.090 a code at tt); then the locked points' codes
-            sweep = sorted(set(range(0, N_CODES, 2)) | {N_CODES - 1})
-            runs = tuning(r, [], sweep)
-            kmid = VCO_FRACS.index(0.5)
-            measured = {c: runs[(c, kmid)].f for c in sweep}
-            logf = np.interp(range(N_CODES), sweep, np.log([measured[c] for c in sweep]))
-            fv = {c: float(math.exp(logf[c])) for c in range(N_CODES)}
-            codes_full = sorted({min(fv, key=lambda c: abs(math.log(fv[c] / (2 * mm * f_ref))))
-                                 for mm in range(8, 13)})
-            runs.update(tuning(r, codes_full, codes_full, measured))
-        t_tspc, fb0 = divider.result()
+            runs = {}
+        runs.update(tuning(r, [code], [], {c: o.f for (c, _), o in runs.items()}))
+        codes_full = [code]
+    else:
+        # every second code and the last at VREF, the others between them by the
+        # band step (x1.087 to x1.090 a code at tt); then the locked points' codes
+        sweep = sorted(set(range(0, N_CODES, 2)) | {N_CODES - 1})
+        runs = tuning(r, [], sweep)
+        kmid = VCO_FRACS.index(0.5)
+        measured = {c: runs[(c, kmid)].f for c in sweep}
+        logf = np.interp(range(N_CODES), sweep, np.log([measured[c] for c in sweep]))
+        fv = {c: float(math.exp(logf[c])) for c in range(N_CODES)}
+        codes_full = sorted({min(fv, key=lambda c: abs(math.log(fv[c] / (2 * mm * f_ref))))
+                             for mm in range(8, 13)})
+        runs.update(tuning(r, codes_full, codes_full, measured))
     vco_vctrl, vco_f = fill_table(r.vdd, runs)
     rep.codes_full = codes_full
     rep.codes_vref = sorted({c for c, _ in runs})
@@ -646,17 +717,17 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
     rep.t_tspc = pd.t_tspc
     p.t_div = rep.t_half + rep.t_tspc
 
-    rep.runs, rep.cpu_s, rep.sim_ns = r.runs, r.cpu_s, r.sim_ns
+    rep.runs, rep.cpu_s, rep.sim_ns, rep.by_kind = r.runs, r.cpu_s, r.sim_ns, r.by_kind
     return p, rep
 
 
 def measure(corner: str, work=None, scope: str = "full", m: int = 12, icp_code: int = 3,
-            code: int | None = None, jobs: int = 1) -> Params:
+            code: int | None = None) -> Params:
     """Params of a corner from block runs (see measure_blocks)."""
     if work is None:
         base = os.environ.get("SIGNOFF_DIR")
         work = Path(base) / "blocks" if base else ROOT / "build" / "run" / f"model_blocks_{corner}"
-    return measure_blocks(corner, work, scope, m, icp_code, code, jobs)[0]
+    return measure_blocks(corner, work, scope, m, icp_code, code)[0]
 
 
 # ------------------------------------------------------------------------------------------
@@ -672,13 +743,12 @@ def main(argv=None) -> int:
     ap.add_argument("--m", type=int, default=12)
     ap.add_argument("--icp", type=int, default=3)
     ap.add_argument("--code", type=int, default=None)
-    ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--out", required=True, help="Params JSON")
     args = ap.parse_args(argv)
     t0 = time.time()
     try:
         p, rep = measure_blocks(args.corner, ROOT / "build" / "run" / f"model_blocks_{args.corner}",
-                                args.scope, args.m, args.icp, args.code, args.jobs)
+                                args.scope, args.m, args.icp, args.code)
     except (BlockError, spice.SpiceError, ValueError) as e:
         print(f"FAILED: {e}", file=sys.stderr)
         return 1

@@ -366,7 +366,7 @@ def main(argv=None) -> int:
         if args.params:
             p = Params.load(args.params)
         else:
-            p = blocks.measure(args.corner, work / "blocks", scope="full", jobs=args.jobs)
+            p = blocks.measure(args.corner, work / "blocks", scope="full")
         hdr, cells = spice.prepare(work, args.corner)
         res = estimate(work, hdr, cells, p, plot=Path(args.plot) if args.plot else None,
                        jobs=args.jobs)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------------------
 import math
 
+import numpy as np
 import pytest
 
 from model import blocks
@@ -72,3 +73,50 @@ def test_tuning_table_filled_by_band_steps_and_shapes():
     assert vctrl == pytest.approx([x * vdd for x in blocks.VCO_FRACS])
     for c in (0, 3, 5, 12, 15):
         assert table[c] == pytest.approx([law(c, v) for v in vctrl], rel=1e-12)
+
+
+def test_band_guess_from_the_nearest_code():
+    known = {4: 5.0e9, 8: 3.5e9}
+    assert blocks.band_guess({}, 3) is None
+    assert blocks.band_guess(known, 5) == pytest.approx(0.85 * 5.0e9 / 1.095)
+    assert blocks.band_guess(known, 2) == pytest.approx(0.85 * 5.0e9 * 1.080 ** 2)
+    assert blocks.band_guess(known, 7) == pytest.approx(0.85 * 3.5e9 * 1.080)
+
+
+def test_pump_sweep_points_by_voltage(tmp_path):
+    vdd = 0.7
+    volts = [round(0.1 + 0.05 * k, 2) * vdd for k in range(18)]        # one past the last
+    lines = [" v-sweep i(vctl)"] + [f" {v:.12e} {-(1e-6 + v * 1e-5):.12e}" for v in volts]
+    path = tmp_path / "dn_c3.txt"
+    path.write_text("\n".join(lines) + "\n")
+    got = blocks.sweep_points(path, vdd, -1.0)
+    assert len(got) == len(blocks.CP_FRACS)
+    assert got[8] == pytest.approx(1e-6 + 0.5 * vdd * 1e-5)
+    path.write_text("\n".join(lines[:10]) + "\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.sweep_points(path, vdd, -1.0)
+
+
+def test_count_of_full_and_half():
+    f, vdd = 5e9, 0.7
+    t = np.arange(0, 6e-9, 1e-12)
+    full = vdd / 2 * (1 + np.sin(2 * np.pi * f * t))
+    # HALF rises 30 ps after every second FULL rising edge
+    half = vdd / 2 * (1 + np.sin(np.pi * f * (t - 30e-12)))
+    o = blocks.count("test", t, full, half, vdd / 2, 0.1e-9, 5.9e-9, 10)
+    assert o.f == pytest.approx(f, rel=1e-6)
+    assert o.t_half == pytest.approx(30e-12, abs=0.5e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.count("test", t, full, full, vdd / 2, 0.1e-9, 5.9e-9, 10)
+    with pytest.raises(blocks.BlockError):
+        blocks.count("test", t, full, half, vdd / 2, 3e-9, 5.9e-9, 10)
+
+
+def test_final_state_leaves_out_sources_and_internal_nodes(tmp_path):
+    from model import rawfile
+    t = np.linspace(0, 1e-9, 5)
+    path = tmp_path / "state.raw"
+    rawfile.write_raw(path, {"time": t, "v(xt.q)": t * 1e8, "v(vdd)": t * 0 + 0.7,
+                             "v(xt.n1#d)": t, "i(vdd)": t, "v(fb)": 0.7 - t * 1e8})
+    w = rawfile.read_raw(path)
+    assert rawfile.final_state(w, {"vdd"}) == pytest.approx({"xt.q": 0.1, "fb": 0.6})
