@@ -1,13 +1,11 @@
-"""Runs ngspice decks the way every Hurdle bench does.
-
-A deck includes `header.spice` (models, temperature, corner parameters) and `cells.spice`
-(the leaf netlists and the SPICE levels above them). Under signoff these are
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST; outside it they are written here from the locked
-limits file and build/netlist, so that a unit bench sees the same corner as signoff.
-
-One thread a run, one folder a run. A run fails on any ngspice error in its log, since
-ngspice can abort with exit code 0.
-"""
+# ------------------------------------------------------------------------------------------
+# spice.py  ngspice runner: corner headers, cells and logs
+# ------------------------------------------------------------------------------------------
+# A deck includes header.spice (models, temperature, corner parameters) and cells.spice (the
+# leaf netlists and the SPICE levels above them). Under signoff these are $SIGNOFF_HEADER and
+# $SIGNOFF_NETLIST; outside it they are written here from the locked limits file and
+# build/netlist, so that a unit bench sees the same corner as signoff. A run fails on any
+# ngspice error in its log, since ngspice can abort with exit code 0.
 from __future__ import annotations
 
 import argparse
@@ -151,3 +149,26 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---- corner crossings -----------------------------------------------------------------------
+
+def header_at(name: str, changes: dict | None = None) -> str:
+    """header_text of a corner with vdd, temp or corner parameters replaced, as signoff's
+    `--at NAME=VALUE` replaces them; a name that the corner lacks is an error."""
+    c = dict(corner(name))
+    params = dict(c.get("params", {}))
+    for k, v in (changes or {}).items():
+        if k in ("vdd", "temp"):
+            c[k] = v
+        elif k in params:
+            params[k] = v
+        else:
+            raise SpiceError(f"corner {name} has no parameter {k!r}")
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    label = " ".join(f"{k}={v}" for k, v in (changes or {}).items())
+    lines = [f"* {name} {label}".rstrip(),
+             f".include {pdk}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
+             f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in params.items()]
+    return "\n".join(lines) + "\n"
