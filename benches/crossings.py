@@ -49,15 +49,19 @@ TSPC_MS     = (8, 12)                   # DIV = 0 and DIV = 4
 TSPC_TOL    = 0.02                      # each FB interval within this of M
 TSPC_START  = 3                         # start window, in M HALF cycles
 TSPC_COUNTS = 3                         # FB intervals judged after it
+VCO_COUNTS  = 2                         # the vco bench's own count, for the ends it runs
 FREE_SET    = ((0, 0.2), (0, 0.8), (7, 0.5), (15, 0.2), (15, 0.8))   # ilfd free runs
 FREE_OUT    = 10                        # HALF cycles measured in each
 SPREAD_MAX  = 3.0                       # %: the window's tracking budget
+WINDOW_SET  = (0, 7)                    # band codes of the window probes, ilfd at 0.5 VDD
+WINDOW_PCT  = 5.0                       # div_window's offset
+WINDOW_OUT  = 24                        # HALF cycles of a probe after its 3 ns start
 IR_BUDGET   = 1.15                      # Icp R1 within x/÷ this of tt's (loop gain budget)
 C1          = 10e-12                    # the filter's C1 before cscale
 HOLD_S      = 1.0e-6                    # the band search's length, over which FREEZE holds VCTRL
 HOLD_SHARE  = 0.01                      # VCTRL may move this share of VDD over it
 
-# Changes to three unit decks, each matched exactly once in the deck's text.
+# Changes to four unit decks, each matched exactly once in the deck's text.
 SHORTER = {
     # the load inverters' outputs carry their wire load, as every net does: without it the
     # operating point stopped at ss, -40 C (Hurdle design failure "Crossings: pfd_pulses
@@ -68,9 +72,18 @@ SHORTER = {
          "CWlu1 lu1 0 {cw_local*wire*cscale}\nCWlu2 lu2 0 {cw_local*wire*cscale}\n"
          "CWlu3 lu3 0 {cw_local*wire*cscale}\nCWlu4 lu4 0 {cw_local*wire*cscale}\n"),
     ],
-    # every other phase of HALF: 8 of 16 at each FULL frequency
+    # every other phase of HALF (8 of 16) at 4 and 6 GHz of FULL: 12 GHz lies above every
+    # crossing's fastest band
     "slipdet_lock.sp": [
+        ("foreach fg 4 6 12", "foreach fg 4 6"),
         ("foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15", "foreach k 0 2 4 6 8 10 12 14"),
+    ],
+    # CLKOUT written out: its duty is measured here from its own rising edges, since the
+    # deck's measure assumes CLKOUT low at its start instant (Hurdle design failure
+    # "Crossings: clkmux_steady's duty measure starts on a high CLKOUT")
+    "clkmux_steady.sp": [
+        (".endc\n.end", "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+                        "wrdata clkout.txt v(clkout)\n.endc\n.end"),
     ],
     # two rounds of the six switches, the second half a FULL cycle later than the first
     "clkmux_switch.sp": [
@@ -183,6 +196,16 @@ def unit_deck(x: Crossing, deck: str) -> dict:
     return spice.figures(timed(x, Path(deck).stem, wd / deck, wd))
 
 
+def clkout_duty(x: Crossing) -> dict:
+    """CLKOUT's duty over whole cycles of its own rising edges in each select window of
+    clkmux_steady (FULL 2.06 to 3.9 ns, HALF 5.4 to 7.1 ns, REF 16.1 to 20.4 ns)."""
+    w = measure.read_wrdata(x.work / "clkmux_steady" / "clkout.txt")
+    t, v = w["time"], w["v(clkout)"]
+    pf, ph = 1 / 6e9, 2 / 6e9
+    spans = {"full": (60e-12 + 12 * pf, 3.9e-9), "half": (70e-12 + 16 * ph, 7.1e-9), "ref": (16.11e-9, 20.4e-9)}
+    return {f"clkout_duty_{k}_pct": 100 * measure.duty(t, v, x.vdd / 2, a, b) for k, (a, b) in spans.items()}
+
+
 def fb_divides(e, f_in: float, m: int, t_skip: float) -> dict:
     """Exact division by m: every interval of FB's rising edges after t_skip, in input
     cycles, within TSPC_TOL of m, and at least TSPC_COUNTS of them."""
@@ -268,6 +291,29 @@ def ilfd_free(x: Crossing, code: int, frac: float, f_vco: float) -> float:
     return measure.frequency(e)
 
 
+def window_probe(x: Crossing, code: int, side: int, f_vco: dict) -> dict:
+    """The ilfd at (code, 0.5 VDD) injected by the ring at the same code and one end of the
+    control window, about 8 % off the setting's own frequency: locked or not (the
+    specification's lock, vco_meas.divider_lock), and the offset reached."""
+    frac = 0.8 if side > 0 else 0.2
+    f0 = f_vco[(code, 0.5)]
+    f_in = f_vco[(code, frac)]
+    name = f"window_c{code:02d}_{'up' if side > 0 else 'down'}"
+    wd = folder(x, name)
+    write_corner(x, wd)
+    tstop = 3e-9 + WINDOW_OUT / (min(f0, f_in) / 2)
+    (wd / f"{name}.sp").write_text(
+        f"* {name}\n.include header.spice\n.include cells.spice\n"
+        f"{vm.pair_body(code, frac * x.vdd, code, 0.5 * x.vdd)}\n"
+        f".option method=gear\n.tran 1p {tstop:.6e} 0 {vm.MAXSTEP}\n"
+        ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+        f"wrdata {name}.txt v(full) v(half)\n.endc\n.end\n")
+    timed(x, name, wd / f"{name}.sp", wd)
+    w = measure.read_wrdata(wd / f"{name}.txt")
+    d = vm.divider_lock(w["time"], w["v(full)"], w["v(half)"], x.vdd)
+    return dict(locked=int(d["locked"]), offset_pct=(d["f_full"] / f0 - 1) * 100, drift=d["drift"])
+
+
 def command(x: Crossing, name: str, argv: list[str]) -> tuple[str, int]:
     """signoff itself; its output, and its CPU with every child's."""
     t0 = time.time()
@@ -300,7 +346,7 @@ def vco_bench(x: Crossing) -> dict:
 
 # ---- one crossing -------------------------------------------------------------------------
 
-def run_crossing(x: Crossing, jobs: int) -> tuple[dict, dict]:
+def run_crossing(x: Crossing, jobs: int, window: bool = False) -> tuple[dict, dict]:
     """Every bench at the crossing: results by task, and the error of each task that failed."""
     x.work.mkdir(parents=True, exist_ok=True)
     (x.work / "header.spice").write_text(spice.header_at(x.base, x.changes))
@@ -317,7 +363,7 @@ def run_crossing(x: Crossing, jobs: int) -> tuple[dict, dict]:
         "clkmux": lambda: unit_deck(x, "clkmux_switch.sp"),
         "bias": lambda: unit_deck(x, "bias_start.sp"),
         "pfd": lambda: unit_deck(x, "pfd_pulses.sp"),
-        "outbuf": lambda: unit_deck(x, "clkmux_steady.sp"),
+        "outbuf": lambda: dict(unit_deck(x, "clkmux_steady.sp"), **clkout_duty(x)),
         "cp": lambda: unit_deck(x, "cp_static.sp"),
     }
     vco = res.get("vco")
@@ -329,7 +375,7 @@ def run_crossing(x: Crossing, jobs: int) -> tuple[dict, dict]:
                 key = f"tspc_{tag}_m{m}"
                 if f"{key}_min" in vco:
                     lo, hi, n = vco[f"{key}_min"], vco[f"{key}_max"], vco[f"{key}_counts"]
-                    ok = n >= TSPC_COUNTS and abs(lo - m) <= TSPC_TOL and abs(hi - m) <= TSPC_TOL
+                    ok = n >= VCO_COUNTS and abs(lo - m) <= TSPC_TOL and abs(hi - m) <= TSPC_TOL
                     res[key] = dict(divides=int(ok), m_min=lo, m_max=hi, counts=n,
                                     f_in=vco[f"{key}_fin_ghz"] * 1e9, source="vco bench")
                 else:
@@ -338,6 +384,12 @@ def run_crossing(x: Crossing, jobs: int) -> tuple[dict, dict]:
             f_vco = vco[f"f_c{code:02d}_v{round(frac * 10):02d}_ghz"] * 1e9
             tasks[f"free_{code}_{frac}"] = (lambda code=code, frac=frac, f_vco=f_vco:
                                             (f_vco, ilfd_free(x, code, frac, f_vco)))
+        if window:
+            fv = {(c, v): vco[f"f_c{c:02d}_v{round(v * 10):02d}_ghz"] * 1e9
+                  for c in WINDOW_SET for v in (0.2, 0.5, 0.8)}
+            for code in WINDOW_SET:
+                for side in (1, -1):
+                    tasks[f"window_{code}_{side}"] = (lambda code=code, side=side: window_probe(x, code, side, fv))
 
     # at most `jobs` ngspice at a time, the longest first
     with ThreadPoolExecutor(jobs) as ex:
@@ -345,14 +397,14 @@ def run_crossing(x: Crossing, jobs: int) -> tuple[dict, dict]:
         for k, fut in futures.items():
             try:
                 res[k] = fut.result()
-            except (spice.SpiceError, CannotRun, vm.BenchError, OSError, ValueError, KeyError) as e:
-                errors[k] = str(e)
+            except Exception as e:  # noqa: BLE001  a bench that fails is reported, the others go on
+                errors[k] = f"{type(e).__name__}: {e}"
     return res, errors
 
 
 # ---- judging ------------------------------------------------------------------------------
 
-def judge(x: Crossing, res: dict, errors: dict, ref: dict) -> list[Check]:
+def judge(x: Crossing, res: dict, errors: dict, ref: dict, window: bool = False) -> list[Check]:
     """Each block's figures at the crossing against its row or its bench's own criterion; a
     block whose bench failed or left a figure out gets one check that did not run."""
     out = []
@@ -457,6 +509,21 @@ def judge(x: Crossing, res: dict, errors: dict, ref: dict) -> list[Check]:
         add("ratio_spread_pct", v, f"<= {SPREAD_MAX} % (the window's tracking budget)", v <= SPREAD_MAX)
     block("ilfd", "ilfd free runs", ["vco"] + [f"free_{c}_{f}" for c, f in FREE_SET], ilfd)
 
+    # ilfd: locked beyond the window's offset on each side (with the lock at zero offset, the
+    # locking range holds the window's offset between them)
+    for code in WINDOW_SET if window else ():
+        for side in (1, -1):
+            key = f"window_{code}_{side}"
+
+            def probe(add, get, key=key, side=side):
+                r = res[key]
+                reach = side * r["offset_pct"] >= WINDOW_PCT
+                add(f"{key}_offset_pct", r["offset_pct"], "printed: the probe's offset", True)
+                add(f"{key}_locked", r["locked"],
+                    f"1 at an offset of {'+' if side > 0 else '-'}{WINDOW_PCT} % or beyond (div_window)",
+                    r["locked"] == 1 and reach)
+            block("ilfd", "window probe", ["vco", key], probe)
+
     # tspc at the crossing's fastest and slowest HALF
     for tag in ("high", "low"):
         for m in TSPC_MS:
@@ -474,7 +541,7 @@ def judge(x: Crossing, res: dict, errors: dict, ref: dict) -> list[Check]:
         v = get("slipdet", "slip_toggles_locked_max")
         add("slip_toggles_locked_max", v, "0 (slip_steady, slip_locked_divider)", v == 0)
         add("slip_locked_excursion_mv_max", get("slipdet", "slip_locked_excursion_mv_max"), "printed", True)
-    block("slipdet", "slipdet_lock (8 phases)", ["slipdet"], slipdet)
+    block("slipdet", "slipdet_lock (8 phases, 4 and 6 GHz)", ["slipdet"], slipdet)
 
     # clkmux
     def clkmux(add, get):
@@ -492,8 +559,10 @@ def judge(x: Crossing, res: dict, errors: dict, ref: dict) -> list[Check]:
     # outbuf, behind the mux in steady state
     def outbuf(add, get):
         for k in ("duty_full_pct", "duty_half_pct", "duty_ref_pct"):
-            v = get("outbuf", k)
-            add(k, v, "50 +- 5 % at CLKOUT (DR-8)", abs(v - 50) <= 5)
+            add(k, get("outbuf", k), "printed: the deck's own measure", True)
+        for k in ("full", "half", "ref"):
+            v = get("outbuf", f"clkout_duty_{k}_pct")
+            add(f"clkout_duty_{k}_pct", v, "50 +- 5 % at CLKOUT (DR-8)", abs(v - 50) <= 5)
         for k, exp in (("period_full_ps", 1e12 / 6e9), ("period_half_ps", 1e12 / 3e9), ("period_ref_ps", 4000.0)):
             v = get("outbuf", k)
             add(k, v, f"{exp:.1f} ps +- 0.5 %: CLKOUT follows the input", abs(v / exp - 1) <= 5e-3)
@@ -508,6 +577,8 @@ def main(argv=None) -> int:
     ap.add_argument("--crossings", default=",".join(CROSSINGS), help="names, with commas")
     ap.add_argument("--work", default=str(ROOT / "build" / "crossings"))
     ap.add_argument("--jobs", type=int, default=JOBS, choices=(1, 2))
+    ap.add_argument("--window", action="store_true",
+                    help="the ilfd's window probes too (six pair runs a crossing)")
     args = ap.parse_args(argv)
     t_start = time.time()
     # outside signoff: every deck takes the crossing's header, never a signoff run's
@@ -534,10 +605,10 @@ def main(argv=None) -> int:
         x = Crossing(n, base, changes, work / n, vdd=changes.get("vdd", spice.corner(base)["vdd"]))
         print(f"== crossing {n}: {ABOUT[n]} (signoff sim --corner {base} "
               + " ".join(f"--at {k}={v}" for k, v in changes.items()) + ")", flush=True)
-        res, errors = run_crossing(x, args.jobs)
+        res, errors = run_crossing(x, args.jobs, args.window)
         for line in res.get("vco", {}).get("rows", []):
             print(f"{n} signoff {line}")
-        found = judge(x, res, errors, ref)
+        found = judge(x, res, errors, ref, args.window)
         checks += found
         for c in found:
             if c.ran:

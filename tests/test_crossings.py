@@ -82,7 +82,9 @@ def test_shortened_decks_change_what_they_name():
     assert ".param tstop={1*rp+46.2n}" in short and "while i < 12" in short
     assert "while i < 24" not in short
     slip = cx.shortened("slipdet_lock.sp", (cx.UNIT / "slipdet_lock.sp").read_text())
-    assert "foreach k 0 2 4 6 8 10 12 14\n" in slip
+    assert "foreach k 0 2 4 6 8 10 12 14\n" in slip and "foreach fg 4 6\n" in slip
+    steady = cx.shortened("clkmux_steady.sp", (cx.UNIT / "clkmux_steady.sp").read_text())
+    assert steady.endswith("wrdata clkout.txt v(clkout)\n.endc\n.end\n")
     pfd = cx.shortened("pfd_pulses.sp", (cx.UNIT / "pfd_pulses.sp").read_text())
     assert pfd.count("{cw_local*wire*cscale}") == 4
     bias = (cx.UNIT / "bias_start.sp").read_text()
@@ -114,6 +116,7 @@ def good_results():
         "slipdet": {"slip_toggles_locked_max": 0, "slip_locked_excursion_mv_max": 1},
         "clkmux": {"min_pulse_ps": 80, "switch_failures": 0},
         "outbuf": {"duty_full_pct": 51, "duty_half_pct": 50.5, "duty_ref_pct": 50,
+                   "clkout_duty_full_pct": 51, "clkout_duty_half_pct": 50.5, "clkout_duty_ref_pct": 50,
                    "period_full_ps": 166.67, "period_half_ps": 333.33, "period_ref_ps": 4000,
                    "q2_low_phase_min_v": 0.66},
     }
@@ -147,7 +150,7 @@ def test_judge_passes_a_good_crossing():
     ("clkmux", "min_pulse_ps", 74.9, "min_pulse_ps"),
     ("vco", "fmax_ghz", 5.99, "fmax_ghz"),
     ("slipdet", "slip_toggles_locked_max", 1, "slip_toggles_locked_max"),
-    ("outbuf", "duty_full_pct", 55.2, "duty_full_pct"),
+    ("outbuf", "clkout_duty_full_pct", 55.2, "clkout_duty_full_pct"),
     ("cp", "mismatch_pct_max", 10.5, "mismatch_pct_max"),
     ("pfd", "updn_ps_10", 0.5 + 13.5, "updn_ps_10 - updn_ps_0"),
     ("cp", "iup_ua_0p5", 34.0, "iup_ua_0p5 x rscale / tt"),   # 39.1 / 45.65 = 0.857 < 1/1.15
@@ -180,3 +183,13 @@ def test_a_failed_bench_is_a_check_that_did_not_run():
     assert all(not c.ok for c in checks if not c.ran)
     # the filter's figure of the same deck is still judged
     assert [c.ok for c in checks if c.block == "lpf"] == [True]
+
+
+def test_window_probes_judged_by_offset_and_lock():
+    res = good_results()
+    res["window_0_1"] = {"locked": 1, "offset_pct": 8.1}
+    res["window_0_-1"] = {"locked": 1, "offset_pct": -4.2}      # short of the window: not shown
+    res["window_7_1"] = {"locked": 0, "offset_pct": 8.3}
+    res["window_7_-1"] = {"locked": 1, "offset_pct": -8.0}
+    bad = [c.figure for c in cx.judge(crossing(), res, {}, REF, window=True) if not c.ok]
+    assert bad == ["window_0_-1_locked", "window_7_1_locked"]
