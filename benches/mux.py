@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import resource
 import sys
 import time
 from dataclasses import dataclass, field
@@ -25,20 +26,44 @@ F_TARGET   = 6.0e9
 PR         = 4e-9          # reference period, 250 MHz
 REF_EDGE   = 20e-12        # ideal source edges into the drivers
 SEL_EDGE   = 20e-12
-CODES0     = [2, 3, 4]     # first band codes tried for 6 GHz
 PWL_POINTS = 400           # samples of one HALF period of the sources' run
 N_HARM     = 48            # harmonics of HALF replayed: 144 GHz, within 2 mV of the samples
 TOL        = 0.10          # a pulse of an input: its half period within 10 %
-RECORD_NS  = 7.0           # the sources' run: start, divider lock, steady cycles
-SETTLE_NS  = 4.0
-SWITCH_MAXSTEP = "2p"      # about 83 steps a 6 GHz cycle
+MAXSTEP    = 1 / (50 * F_TARGET)   # switch run: 50 steps a 6 GHz cycle
 ROUNDS     = 4
 
-# Switch instants of one round (ns from the round's start), each 0.4-1.3 ns before a REF
-# rising edge where REF is involved (REF rises at 0.1 + 4 k): every ordered pair once.
-ROUND = [(0.8, "full", "half"), (3.0, "half", "ref"), (15.7, "ref", "full"),
-         (23.0, "full", "ref"), (35.7, "ref", "half"), (44.0, "half", "full")]
-ROUND_NS = 48.0            # 12 reference periods; rounded to whole HALF periods, plus 3/4 of FULL's
+# 6 GHz setting from the oscillator pair: band codes stepped at VREF, then VCTRL stepped
+# through VREF - 0.15 VDD and VREF + 0.15 VDD at the nearest band
+CODE_GUESS = {"tt": 3, "ss_hot": 1, "ff_cold": 6}   # the middle of the three codes run first
+BAND_STEP  = 1.089         # measured band step, for the run lengths of the search only
+VC_DELTA   = 0.15          # VCTRL levels about VREF, in VDD
+SKIP_FIRST = 8             # cycles from the operating point's kick to the first measured
+                           # cycle: the divider locks within 7 (vco bench, ss_hot)
+SKIP_STEP  = 2             # cycles after a code or VCTRL step
+MEAS       = 4             # cycles measured at each setting, an even count (the divider
+                           # lengthens every other cycle)
+
+# Sources' run: the pair at the setting with every block it drives, from 0 V; a HALF period
+# of its end is replayed. From 0 V FULL's duty settles within 0.05 % by 3 ns and HALF's
+# within 0.02 % by 4.4 ns (the bench's 7 ns run at tt, 2026-12-22).
+RECORD_NS  = 4.5
+RECORD_LOCK_CYCLES = 5     # HALF cycles of the divider's lock check at its end
+RECORD_MAXSTEP = 1e-12     # resolves FULL's edges for the replay (gear)
+
+# Switch instants of one round (ns from the round's start), each ordered pair once; REF rises
+# at 0.1 + 4 k. Each spacing is what the enables need (two rising edges of the input
+# left, its latch, then two rising edges of the input taken and its latch) and one whole
+# cycle of the new input at the output:
+#   FULL to HALF  2.2 ns: 3 FULL and 3 HALF cycles, one HALF cycle seen
+#   to REF        1.1 ns before a REF edge, so that the old enable has fallen by then
+#                 (3 HALF cycles, 1.0 ns); REF reaches the output two REF edges later
+#   REF to X      0.4 ns before REF's first pulse at the output: REF's enable falls two REF
+#                 edges later, so REF shows two whole pulses; X follows within 3 of its cycles
+#   HALF to FULL  0.7 ns after HALF has come, then 1.2 ns to the next round's first switch
+ROUND = [(0.8, "full", "half"), (3.0, "half", "ref"), (11.7, "ref", "full"),
+         (19.0, "full", "ref"), (27.7, "ref", "half"), (36.0, "half", "full")]
+ROUND_REFS = 9             # REF cycles of a round
+ROUND_NS   = 37.0          # rounded to whole HALF periods, plus 3/4 of FULL's
 
 INPUTS = ("ref", "full", "half")
 
@@ -78,28 +103,29 @@ def schedule(pf: float, half_rise: float) -> Schedule:
     # REF edges move with the round
     for j in range(ROUNDS):
         s0 = 1.0 * ns + j * rp
-        for k in range(12):
+        for k in range(ROUND_REFS):
             s.ref_rise.append(s0 + (0.1 + 4 * k) * ns)
             s.ref_fall.append(s0 + (2.1 + 4 * k) * ns)
         for t, a, b in ROUND:
             s.events.append(Event(s0 + t * ns, "switch", a, b, f"round {j}"))
 
-    # leaving a stopped REF: stuck high, back, stuck low; then a reset while on HALF
+    # leaving a stopped REF: one whole REF pulse at the output, then stuck high; back, one
+    # whole pulse, then stuck low; then a reset while on HALF
     s0 = 1.0 * ns + ROUNDS * rp
-    rise = [0.1, 4.1, 8.1, 12.1, 16.1, 24.1, 28.1, 32.1, 36.1]
-    fall = [2.1, 6.1, 10.1, 14.1, 22.0, 26.1, 30.1, 34.1, 38.1]
+    rise = [0.1, 4.1, 8.1, 12.1, 16.1, 24.1, 28.1, 32.1]
+    fall = [2.1, 6.1, 10.1, 14.1, 22.0, 26.1, 30.1, 34.1]
     s.ref_rise += [s0 + x * ns for x in rise]
     s.ref_fall += [s0 + x * ns for x in fall]
     s.events.append(Event(s0 + 3.0 * ns, "switch", "full", "ref", "before stopped REF"))
     s.events.append(Event(s0 + 19.1 * ns, "clrref", "ref", "half", "REF stopped high"))
-    s.clrref += [(s0 + 19.1 * ns, 1), (s0 + 25.0 * ns, 0)]
-    s.events.append(Event(s0 + 27.0 * ns, "switch", "half", "ref", "REF back"))
-    s.events.append(Event(s0 + 41.1 * ns, "clrref", "ref", "half", "REF stopped low"))
-    s.clrref.append((s0 + 41.1 * ns, 1))
+    s.clrref += [(s0 + 19.1 * ns, 1), (s0 + 21.1 * ns, 0)]
+    s.events.append(Event(s0 + 23.0 * ns, "switch", "half", "ref", "REF back"))
+    s.events.append(Event(s0 + 37.1 * ns, "clrref", "ref", "half", "REF stopped low"))
+    s.clrref.append((s0 + 37.1 * ns, 1))
 
     # RSTB low for 1 ns from a quarter HALF period after a HALF rising crossing
     ph = 2 * pf
-    t = s0 + 44.0 * ns
+    t = s0 + 40.0 * ns
     t = half_rise + np.ceil((t - half_rise) / ph) * ph + 0.25 * ph
     s.rstb += [(t, 0), (t + 1.0 * ns, 1)]
     s.rstb_cut = t
@@ -207,9 +233,13 @@ Cwmux muxout 0 {cw_block*wire*cscale}
 """
 
 
-def record_body(code: int, vctl: float) -> str:
+def record_body(code: int, vctl: float, vdd: float) -> str:
     """The sources' run: vco and ilfd at the setting with every block they drive in the core
-    (slipdet, tspc, mux on FULL into the buffer and cload), from every node at 0."""
+    (slipdet, tspc, mux on FULL into the buffer and cload), from every node at 0 but the
+    supplies, the controls and the off segments' floating nodes. The operating point of
+    this deck is not found (gmin and source stepping fail at the vco's bias node)."""
+    floating = " ".join(f"v({cell}.x{s}_{k})={0.3 * vdd:.4f}"
+                        for cell in ("xvco", "xilfd") for s in range(3) for k in range(code, 15))
     return f"""* abstol 100 pA: the control sources' branch currents are gate leakage alone
 .option abstol=1e-10
 Vdd vdd 0 {{vdd}}
@@ -242,6 +272,9 @@ Vrst rstbi 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
 {REF_LOAD}{MUX_DECK}
 .ic v(vdd)={{vdd}} v(vddm)={{vdd}} v(vddb)={{vdd}} v(vddd)={{vdd}} v(div2)={{vdd}} v(selfulli)={{vdd}}
 {".ic " + " ".join(f"v(bt{k})={{vdd}}" for k in range(code)) if code else ""}
+* off segments' floating nodes near their running level (design failure 'vco bench: off
+* segments drift')
+{".ic " + floating if floating else ""}
 """
 
 
@@ -267,7 +300,7 @@ Vsh selhalfi 0 {pwl_levels(sel['half'], 0, SEL_EDGE)}
 Vclr clrrefi 0 {pwl_levels(s.clrref, 0, SEL_EDGE)}
 Vrst rstbi 0 {pwl_levels(s.rstb, 0, SEL_EDGE)}
 {REF_LOAD}{MUX_DECK}
-.tran 1p {s.tstop:.6e} 0 {SWITCH_MAXSTEP} uic
+.tran 1p {s.tstop:.6e} 0 {MAXSTEP:.4e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -308,17 +341,26 @@ def windows(events: list[Event], tstop: float, start: np.ndarray, width: np.ndar
             high: np.ndarray, half_period: dict[str, float], skip: float = float("nan")) -> list[Window]:
     """Assigns each pulse to the event window it starts in; for each window the shortest pulse,
     whether the new input reached the output, and the duty of its whole cycles once there.
-    A pulse that contains the time `skip` is left out (RSTB's cut)."""
+    The new input is looked for until the window after next when the next event leaves it
+    again: a switch away takes two of the input's own edges, so an input left before its
+    first pulse (REF, whose first pulse comes two REF edges after the switch) still shows
+    it there. A pulse that contains the time `skip` is left out (RSTB's cut)."""
     out = []
+    cut = (start < skip) & (start + width > skip)
     for k, e in enumerate(events):
         t1 = events[k + 1].t if k + 1 < len(events) else tstop
         w = Window(e, t1)
-        m = (start >= e.t) & (start < t1) & ~((start < skip) & (start + width > skip))
-        ws, ww, wh = start[m], width[m], high[m]
+        m = (start >= e.t) & (start < t1) & ~cut
+        ww = width[m]
         w.n = int(m.sum())
         if w.n:
             w.min_ps = float(ww.min() * 1e12)
         if e.new:
+            t_reach = t1
+            if k + 1 < len(events) and events[k + 1].old == e.new:
+                t_reach = events[k + 2].t if k + 2 < len(events) else tstop
+            m = (start >= e.t) & (start < t_reach) & ~cut
+            ww, wh = width[m], high[m]
             hp = half_period[e.new]
             ok = np.abs(ww / hp - 1) <= TOL
             w.reached = bool(ok.any())
@@ -376,58 +418,174 @@ PAIR_NAME = {("full", "half"): "full_half", ("half", "full"): "half_full", ("ref
              ("full", "ref"): "full_ref", ("ref", "half"): "ref_half", ("half", "ref"): "half_ref"}
 
 
-def find_setting(r, vm, vdd: float) -> tuple[int, float, float]:
-    """Band code and VCTRL for 6 GHz from the bench's own oscillator runs (vco driving ilfd)."""
-    cache: dict[tuple[int, float], float] = {}
+def vctrl_for(target: float, vs: list[float], fs: list[float], lo: float, hi: float) -> tuple[float, float]:
+    """VCTRL giving the target from the quadratic through three (VCTRL, f) points: the root
+    within [lo, hi] nearest the middle point, and the quadratic's value there (nan, nan if
+    none lies within)."""
+    q = np.polyfit(vs, fs, 2)
+    roots = [x.real for x in np.roots([q[0], q[1], q[2] - target]) if abs(x.imag) < 1e-12]
+    inside = [x for x in roots if lo <= x <= hi]
+    if not inside:
+        return float("nan"), float("nan")
+    v = min(inside, key=lambda x: abs(x - vs[1]))
+    return float(v), float(np.polyval(q, v))
 
-    def f_of(code: int, vctl: float) -> float:
-        key = (code, round(vctl, 7))
-        if key not in cache:
-            tstop = 1.5e-9 + 12.5 / (0.6 * 7.7e9 / 1.087 ** code)
-            w = r.run(f"osc_c{code:02d}_v{vctl / vdd:.4f}".replace(".", "p"),
-                      vm.pair_body(code, vctl), vm.PAIR_VECTORS, tstop)
-            cache[key] = vm.osc_figures(w, vdd, 10)["f"]
-        return cache[key]
 
-    codes = list(CODES0)
-    r.map(lambda c: f_of(c, vdd / 2), codes)
-    while f_of(codes[0], vdd / 2) < F_TARGET and codes[0] > 0:
-        codes.insert(0, codes[0] - 1)
-        f_of(codes[0], vdd / 2)
-    while f_of(codes[-1], vdd / 2) > F_TARGET and codes[-1] < vm.N_CODES - 1:
-        codes.append(codes[-1] + 1)
-        f_of(codes[-1], vdd / 2)
-    return vm.six_ghz_setting(f_of, vdd, codes, F_TARGET)
+class Search:
+    """Runs of the oscillator pair (vco driving ilfd) with their band code or VCTRL stepped
+    inside one run, one ngspice run at a time. They integrate as the sources' run does (gear,
+    1 ps), which reads a ring about 0.1 % slower than trap does, so that the setting holds
+    there."""
+
+    def __init__(self, r, vm, vdd: float):
+        self.r, self.vm, self.vdd = r, vm, vdd
+        self.cpu_s = 0.0
+        self.sim_ns = 0.0
+        self.runs = 0
+
+    def run(self, name: str, code_vc: list[tuple[int, float]], periods: list[float]) -> list[float]:
+        """FULL's frequency at each (code, VCTRL) in run order; codes only rise, so that no
+        segment turns off. Each setting holds its skipped and measured cycles of its guessed
+        period, a tenth to spare, and the first one a cycle more for the kick. A run whose
+        settings held too few cycles runs once more with every period guessed a third longer."""
+        got = self._run(name, code_vc, periods)
+        if got is None:
+            got = self._run(name + "_long", code_vc, [1.33 * p for p in periods])
+            if got is None:
+                raise RuntimeError(f"{name}: too few FULL edges at a setting in its second run")
+        return got
+
+    def _run(self, name: str, code_vc: list[tuple[int, float]], periods: list[float]) -> list[float] | None:
+        vm, vdd = self.vm, self.vdd
+        t, bounds = 0.0, []
+        for k, p in enumerate(periods):
+            n = (SKIP_FIRST if k == 0 else SKIP_STEP) + MEAS + 1
+            length = (p if k == 0 else SEL_EDGE) + 1.1 * n * p
+            bounds.append((t, t + length))
+            t += length
+        code0, vc0 = code_vc[0]
+        body = vm.pair_body(code0, vc0)
+        vc = [f"0 {vc0:.6f}"] + [f"{a:.6e} {code_vc[k - 1][1]:.6f} {a + SEL_EDGE:.6e} {code_vc[k][1]:.6f}"
+                                 for k, (a, _) in enumerate(bounds) if k]
+        pwl = "pwl(" + " ".join(vc) + ")"
+        lines = []
+        for line in body.splitlines():
+            if line.startswith("Vctl vctrl 0") or line.startswith("Vctli vctrli 0"):
+                line = line.split(" 0 ")[0] + f" 0 {pwl}"
+            elif line.startswith("Vbt") or line.startswith("Vbi"):
+                name_, node = line.split()[:2]
+                j = int(node[2:])
+                on = [k for k, (c, _) in enumerate(code_vc) if j < c]
+                if on and on[0] > 0:
+                    a = bounds[on[0]][0]
+                    line = f"{name_} {node} 0 pwl(0 0 {a:.6e} 0 {a + SEL_EDGE:.6e} {{vdd}})"
+            lines.append(line)
+        body = "\n".join(lines) + "\n"
+        floating = " ".join(f"v({cell}.x{s}_{k})={0.3 * vdd:.4f}"
+                            for cell in ("xvco", "xilfd") for s in range(3) for k in range(code0, 15))
+        if floating:
+            body += f".ic {floating}\n"
+        wd = self.r.work / name
+        hdr, cells = spice.prepare(wd, self.r.corner)
+        deck = wd / f"{name}.sp"
+        deck.write_text(
+            f"* mux bench: {name}\n.include {hdr}\n.include {cells}\n{body}.option method=gear\n"
+            f".tran 1p {t:.6e} 0 {RECORD_MAXSTEP:.3e}\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+            f"wrdata {name}.txt v(full)\n.endc\n.end\n")
+        r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(deck, wd)
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s += r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime
+        self.sim_ns += t * 1e9
+        self.runs += 1
+        self.r.runs += 1
+        w = measure.read_wrdata(wd / f"{name}.txt")
+        e = measure.edges(w["time"], w["v(full)"], vdd / 2)
+        out = []
+        for k, (a, b) in enumerate(bounds):
+            ek = e[(e > a + (SEL_EDGE if k else 0.0)) & (e <= b)]
+            skip = SKIP_FIRST if k == 0 else SKIP_STEP
+            if len(ek) < skip + MEAS + 1:
+                return None
+            out.append(measure.frequency(ek[skip:skip + MEAS + 1]))
+        return out
+
+
+def find_setting(r, vm, vdd: float, corner: str) -> tuple[int, float, float, Search]:
+    """Band code nearest 6 GHz at VREF (measured at three codes in one run, moved on while
+    the end code is the nearest and not the last), then VCTRL for 6 GHz from a quadratic
+    through VREF and VREF +- VC_DELTA VDD at that code (one run)."""
+    srch = Search(r, vm, vdd)
+    vref = vdd / 2
+    wire = float(os.environ.get("SIGNOFF_WIRE") or spice.corner(corner)["params"]["wire"])
+    fr: dict[int, float] = {}
+    mid = CODE_GUESS.get(corner, 3)
+    codes = [c for c in (mid - 1, mid, mid + 1) if 0 <= c < vm.N_CODES]
+    while True:
+        todo = [c for c in codes if c not in fr]
+        if todo:
+            p = [BAND_STEP ** (c - mid) / F_TARGET * (1 + 0.1 * (wire - 1)) for c in todo]
+            if fr:
+                k0 = min(fr, key=lambda c: abs(c - todo[0]))
+                p = [BAND_STEP ** (c - k0) / fr[k0] for c in todo]
+            got = srch.run(f"codes_{todo[0]:02d}_{todo[-1]:02d}", [(c, vref) for c in todo], p)
+            fr.update(zip(todo, got))
+        best = min(fr, key=lambda c: abs(np.log(fr[c] / F_TARGET)))
+        if best == min(fr) and best > 0 and fr[best] < F_TARGET:
+            codes = [best - 1]
+        elif best == max(fr) and best < vm.N_CODES - 1 and fr[best] > F_TARGET:
+            codes = [best + 1]
+        else:
+            break
+    code = best
+    lo, hi = vref - VC_DELTA * vdd, vref + VC_DELTA * vdd
+    p = 1 / fr[code]
+    f_lo, f_hi = srch.run(f"vctrl_c{code:02d}", [(code, lo), (code, hi)], [1.2 * p, p])
+    vctl, f_fit = vctrl_for(F_TARGET, [lo, vref, hi], [f_lo, fr[code], f_hi], 0.2 * vdd, 0.8 * vdd)
+    if vctl != vctl:
+        raise RuntimeError(f"6 GHz not reached at band {code} in the control window: "
+                           f"{f_lo / 1e9:.4f}, {fr[code] / 1e9:.4f}, {f_hi / 1e9:.4f} GHz")
+    return code, float(vctl), f_fit, srch
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="mux bench: output pulses around every input switch")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--plot", default="", help="PNG of one switch's waveforms")
     args = ap.parse_args(argv)
     t_start = time.time()
     import vco_meas as vm
-    r = vm.Runner("mux", args.corner, args.jobs)
+    r = vm.Runner("mux", args.corner, 1)
     vdd = r.vdd
 
     # 6 GHz setting
-    code, vctl, f_osc = find_setting(r, vm, vdd)
+    code, vctl, f_osc, srch = find_setting(r, vm, vdd, args.corner)
     print(f"band_code = {code}")
     print(f"vctrl_v = {vctl:.4f}")
     print(f"osc_pair_ghz = {f_osc / 1e9:.5f}")
 
     # sources' run: FULL and HALF with their real loads
-    t0 = time.time()
-    w = r.run("record", record_body(code, vctl), ["v(full)", "v(half)", "v(clkout)"],
-              RECORD_NS * 1e-9, uic=True)
-    record_s = time.time() - t0
+    wd = r.work / "record"
+    hdr, cells = spice.prepare(wd, args.corner)
+    deck = wd / "record.sp"
+    deck.write_text(
+        f"* mux bench: sources' run\n.include {hdr}\n.include {cells}\n{record_body(code, vctl, vdd)}"
+        f".option method=gear\n.tran 1p {RECORD_NS * 1e-9:.6e} 0 {RECORD_MAXSTEP:.3e} uic\n"
+        ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+        "wrdata record.txt v(full) v(half) v(clkout)\n.endc\n.end\n")
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, wd)
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    record_s = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime
+    r.runs += 1
+    w = measure.read_wrdata(wd / "record.txt")
     t = w["time"]
-    lk = vm.divider_lock(t, w["v(full)"], w["v(half)"], vdd, n_out=8)
+    lk = vm.divider_lock(t, w["v(full)"], w["v(half)"], vdd, n_out=RECORD_LOCK_CYCLES)
     if not lk["locked"]:
         raise RuntimeError(f"divider not locked in the sources' run: ratio {lk['ratio']:.4f}, "
                            f"drift {lk['drift']:.4f}")
-    wave = period_window(t, w["v(full)"], w["v(half)"], vdd, SETTLE_NS * 1e-9)
+    wave = period_window(t, w["v(full)"], w["v(half)"], vdd, lk["window"][0])
     ph = wave["ph"]
     pf = ph / 2
     print(f"replay_error_mv = {wave['series_error'] * 1e3:.2f}")
@@ -444,16 +602,23 @@ def main(argv=None) -> int:
     hdr, cells = spice.prepare(wd, args.corner)
     deck = wd / "switch.sp"
     deck.write_text(switch_deck(hdr, cells, wave, s))
-    t0 = time.time()
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck, wd, timeout_s=3600)
-    switch_s = time.time() - t0
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    switch_s = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime
     r.runs += 1
     x = measure.read_wrdata(wd / "switch.txt")
     res = judge(x, s, vdd, pf, ph)
-    print(f"switch_run_s = {switch_s:.0f}")
-    print(f"switch_run_s_per_ns = {switch_s / (s.tstop * 1e9):.2f}")
-    print(f"record_run_s = {record_s:.0f}")
+    print(f"search_runs = {srch.runs}")
+    print(f"search_cpu_s = {srch.cpu_s:.1f}")
+    print(f"search_sim_ns = {srch.sim_ns:.1f}")
+    print(f"record_cpu_s = {record_s:.1f}")
+    print(f"record_sim_ns = {RECORD_NS:.1f}")
+    print(f"switch_cpu_s = {switch_s:.1f}")
+    print(f"switch_s_per_ns = {switch_s / (s.tstop * 1e9):.2f}")
     print(f"spice_runs = {r.runs}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"core_s = {ru.ru_utime + ru.ru_stime:.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     if args.plot:
         plot(x, s, vdd, args.plot, args.corner)

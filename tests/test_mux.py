@@ -144,3 +144,45 @@ def test_fourier_series_gives_back_its_harmonics():
     assert got[2] == pytest.approx((0.05 * np.cos(0.3), -0.05 * np.sin(0.3)), abs=1e-9)
     assert got[3] == pytest.approx((0.0, -0.1), abs=1e-9)
     assert np.abs(mux.fourier_eval(mean, terms, t, ph) - v).max() < 1e-9
+
+
+# ---- the 6 GHz setting -----------------------------------------------------------------------
+
+def test_vctrl_for_solves_the_quadratic_inside_the_window():
+    # f = 5 + 4 v - 2 v^2 (GHz): 6 GHz at v = 1 - sqrt(0.5)
+    vs = [0.2, 0.35, 0.5]
+    fs = [5 + 4 * v - 2 * v * v for v in vs]
+    v, f = mux.vctrl_for(6.0, vs, fs, 0.14, 0.56)
+    assert v == pytest.approx(1 - np.sqrt(0.5), abs=1e-9)
+    assert f == pytest.approx(6.0, abs=1e-9)
+    v, f = mux.vctrl_for(8.0, vs, fs, 0.14, 0.56)
+    assert np.isnan(v) and np.isnan(f)
+
+
+def test_round_spacings_leave_each_switch_its_cycles():
+    s = mux.schedule(1 / 6e9, 10e-12)
+    sw = [e for e in s.events if e.kind == "switch"]
+    gaps = np.diff([e.t for e in sw[:7]]) * 1e9
+    # FULL to HALF 2.2, to REF and back two REF periods less 0.4 or plus 0.7, HALF to FULL 1.8
+    assert gaps == pytest.approx([2.2, 8.7, 7.3, 8.7, 8.3, 1.8 + 0.75 / 6], abs=0.01)
+    assert s.tstop < 200e-9
+
+
+def test_an_input_left_before_its_first_pulse_still_counts_as_reached():
+    # FULL until 1.0 ns; REF selected at 0.5 ns shows its first pulse (2 ns) at 1.2 ns, after
+    # the switch away at 1.1 ns; HALF (150 ps) follows from 3.4 ns
+    a = square(T, 100e-12, 50e-12, 20e-12) * (T < 1.0e-9)
+    ref = VDD * ((T > 1.2e-9) & (T < 3.2e-9))
+    b = square(T, 300e-12, 150e-12, 3.4e-9) * (T > 3.39e-9)
+    v = np.maximum(np.maximum(a, ref), b)
+    st, wi, hi = mux.pulses(T, v, VDD / 2, 0.0)
+    ev = [mux.Event(0.5e-9, "switch", "full", "ref"), mux.Event(1.1e-9, "switch", "ref", "half")]
+    ws = mux.windows(ev, 4e-9, st, wi, hi, {"full": 50e-12, "half": 150e-12, "ref": 2e-9})
+    assert ws[0].reached and ws[1].reached
+    # the REF pulse belongs to the second window for the shortest pulse
+    assert ws[1].min_ps == pytest.approx(150.0, abs=0.1)
+    # a switch to REF that never shows it is still caught
+    v2 = np.maximum(a, b)
+    st, wi, hi = mux.pulses(T, v2, VDD / 2, 0.0)
+    ws = mux.windows(ev, 4e-9, st, wi, hi, {"full": 50e-12, "half": 150e-12, "ref": 2e-9})
+    assert not ws[0].reached and ws[1].reached

@@ -121,3 +121,51 @@ def test_plot_reads_csv_and_log(tmp_path):
     assert f == {(3, 0.5): 5.25, (0, 0.8): 7.0}
     g = plot_tuning.read_log(["f_c03_v05_ghz = 5.2500\n", "span_c03_pct = 17\n", "f_c00_v08_ghz = 7\n"])
     assert g == {(3, 0.5): 5.25, (0, 0.8): 7.0}
+
+
+# ---- one run a band -----------------------------------------------------------------------
+
+def test_level_plan_holds_each_levels_cycles():
+    p = {0.2: 140e-12, 0.5: 128e-12, 0.8: 118e-12}
+    plan = vco.level_plan(p, skip_first=4, skip_step=2, meas=4, margin=1.0)
+    assert [v for v, _, _ in plan] == [0.2, 0.5, 0.8]
+    # the kick's cycle, four skipped, four measured and the edge closing them
+    assert plan[0][1] == 0.0
+    assert plan[0][2] == pytest.approx(10 * 140e-12)
+    assert plan[1][1] == pytest.approx(plan[0][2])
+    assert plan[1][2] - plan[1][1] == pytest.approx(vco.STEP_RAMP + 7 * 128e-12)
+    assert plan[2][2] - plan[2][1] == pytest.approx(vco.STEP_RAMP + 7 * 118e-12)
+
+
+def test_level_windows_split_the_edges_at_the_steps():
+    plan = [(0.2, 0.0, 1e-9), (0.5, 1e-9, 2e-9), (0.8, 2e-9, 3e-9)]
+    e = np.array([0.1, 0.9, 0.99, 1.01, 1.05, 1.5, 1.99, 2.5, 2.9, 3.1]) * 1e-9
+    w = vco.level_windows(e, plan)
+    assert list(w[0] * 1e9) == pytest.approx([0.1, 0.9, 0.99])
+    # an edge inside the step's ramp belongs to no level
+    assert list(w[1] * 1e9) == pytest.approx([1.05, 1.5, 1.99])
+    assert list(w[2] * 1e9) == pytest.approx([2.5, 2.9])
+
+
+# ---- the tspc's parts ---------------------------------------------------------------------
+
+def test_tspc_phases_of_one_end():
+    ph = vco.tspc_phases(1e9, counts=3, start=2)
+    assert [(p["m"], p["f"]) for p in ph] == [(8, 1e9), (12, 1e9)]
+    # from 0 V: the start window, one interval's wait for an edge, then the counts
+    assert ph[0]["guard"] == 16 and ph[0]["cycles"] == 16 + 8 + 24 + 1
+    # M changed: the interval running and one more may keep 8
+    assert ph[1]["guard"] == 8.5 and ph[1]["cycles"] == 16 + 36 + 1
+    ph = vco.tspc_phases(4e9, counts=2, start=2)
+    assert ph[0]["cycles"] == 16 + 8 + 16 + 1 and ph[1]["cycles"] == 16 + 24 + 1
+
+
+def test_tspc_phase_judges_the_new_m_only():
+    # M = 12 until an edge at 100 cycles, the change at 103, one more interval of 12 (the old
+    # one running, then one more), then 8s: the part judges from 103 + 12.5 cycles
+    f_in = 1e9
+    e = np.concatenate([np.arange(4, 101, 12), [112, 124, 132, 140, 148]]) / f_in
+    ok, lo, hi, n = vco.divides(e, f_in, 8, 103e-9 + 12.5e-9, counts=3)
+    assert ok and n == 3 and lo == pytest.approx(8)
+    ok, lo, _, _ = vco.divides(e, f_in, 8, 103e-9 + 8.5e-9, counts=3)
+    assert not ok and lo == pytest.approx(8)
