@@ -26,12 +26,15 @@ CP_FRACS     = tuple(round(0.1 + 0.05 * k, 2) for k in range(17))      # 0.1 .. 
 WINDOW       = (0.2, 0.8)                                              # control window
 
 # oscillator runs: start from the operating point with a kick, 0.1 ns and 10 cycles for the
-# divider to lock (about 10 at band 15, ss_hot), then whole FULL cycles; a run of one band
-# steps VCTRL through its points, each held for a settle and a count
+# divider to lock (about 10 at band 15, ss_hot), then whole FULL cycles. A run of one band
+# steps VCTRL through its points, each held for a settle and a count, after a warm-up: FULL
+# still slows as the devices heat (by 0.23 % from cycle 10 to 40 at ss_hot), and a first
+# point read at cycle 10 against later ones read 1 to 6 % low slopes.
 OSC_START    = 0.1e-9
 OSC_SETTLE   = 10
-OSC_CYCLES   = 6
-OSC_STEP_SETTLE = 4                # FULL cycles after a VCTRL step (3.7 % in frequency)
+OSC_CYCLES   = 4
+OSC_WARM     = 40                  # FULL cycles before a band run's first count
+OSC_STEP_SETTLE = 3                # FULL cycles after a VCTRL step (3.7 % in frequency)
 OSC_RAMP     = 20e-12              # VCTRL step's ramp
 OSC_STEPS    = 50                  # trap, steps a cycle of the run's fastest FULL
 
@@ -203,7 +206,7 @@ def osc_chain(r: Runner, code: int, vctrls: list[float], f_guess: float,
     """FULL at each VCTRL of one band in one run: VCTRL steps from point to point, each held
     for a settle and the count. f_guess, below FULL at the lowest point, sets the lengths;
     f_top, about FULL at the highest, the step."""
-    first = OSC_START + (OSC_SETTLE + OSC_CYCLES + 1.5) / f_guess
+    first = OSC_START + (OSC_WARM + OSC_CYCLES + 1.5) / f_guess
     hold = OSC_RAMP + (OSC_STEP_SETTLE + OSC_CYCLES + 1.5) / f_guess
     ends = [first + k * hold for k in range(len(vctrls))]
     pwl = [f"0 {vctrls[0]:.6f}"]
@@ -218,7 +221,7 @@ def osc_chain(r: Runner, code: int, vctrls: list[float], f_guess: float,
         t0 = OSC_START if k == 0 else ends[k - 1] + OSC_RAMP
         out.append(count(f"{name}, VCTRL {vctrls[k]:.4f} V", w["time"], w["v(full)"],
                          w["v(half)"], r.vdd / 2, t0, ends[k],
-                         OSC_SETTLE if k == 0 else OSC_STEP_SETTLE))
+                         OSC_WARM if k == 0 else OSC_STEP_SETTLE))
     return out
 
 

@@ -109,7 +109,7 @@ def test_count_of_full_and_half():
     with pytest.raises(blocks.BlockError):
         blocks.count("test", t, full, full, vdd / 2, 0.1e-9, 5.9e-9, 10)
     with pytest.raises(blocks.BlockError):
-        blocks.count("test", t, full, half, vdd / 2, 3e-9, 5.9e-9, 10)
+        blocks.count("test", t, full, half, vdd / 2, 3.5e-9, 5.9e-9, 10)
 
 
 def test_final_state_leaves_out_sources_and_internal_nodes(tmp_path):
