@@ -49,10 +49,12 @@ M_PFD        = 8
 HALF_DELAY   = 100e-12             # HALF's first edge in the divider and pfd runs
 
 # chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's
-# charge, and the pump's charge a cycle is read to 0.01 fC in the pfd run. The oscillator and
-# divider runs keep the default: they read edges alone (the divider's HALF to FB delay moves
-# by 0.1 ps with it, at twice the cost)
-SMALL_CHARGE = "method=gear chgtol=1e-18"
+# charge, and the pump's charge a cycle is read to 0.01 fC in the pfd run. At 1e-17 C the
+# five cycles' charges and delays agree with 1e-18 C within 0.004 fC and 0.1 ps, at 0.65 of
+# the cost; at 1e-16 C they move by 0.013 fC and 0.3 ps, as at the default (design runs at
+# tt, 2026-12-22). The oscillator and divider runs keep the default: they read edges alone
+# (the divider's HALF to FB delay moves by 0.1 ps with it, at half the cost).
+SMALL_CHARGE = "method=gear chgtol=1e-17"
 
 BT = [f"bt{k}" for k in range(15)]
 
