@@ -28,8 +28,8 @@ WINDOW       = (0.2, 0.8)                                              # control
 # oscillator runs: start from the operating point with a kick, 0.1 ns and 10 cycles for the
 # divider to lock (about 10 at band 15, ss_hot), then whole FULL cycles. A run of one band
 # steps VCTRL through its points, each held for a settle and a count, after a warm-up: FULL
-# still slows as the devices heat (by 0.23 % from cycle 10 to 40 at ss_hot), and a first
-# point read at cycle 10 against later ones read 1 to 6 % low slopes.
+# still slows as the devices heat (by 0.30 % from cycle 10 to 40 at ss_hot), and a first
+# point read at cycle 10 made its slope to the next up to 5 % low.
 OSC_START    = 0.1e-9
 OSC_SETTLE   = 10
 OSC_CYCLES   = 4
