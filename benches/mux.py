@@ -30,6 +30,8 @@ PWL_POINTS = 400           # samples of one HALF period of the sources' run
 N_HARM     = 48            # harmonics of HALF replayed: 144 GHz, within 2 mV of the samples
 TOL        = 0.10          # a pulse of an input: its half period within 10 %
 MAXSTEP    = 1 / (50 * F_TARGET)   # switch run: 50 steps a 6 GHz cycle
+RETRY_MAXSTEP = 2e-12      # once more at this after "timestep too small" (design failure
+                           # 'mux bench: the switch run stopped at ff_cold')
 ROUNDS     = 4
 
 # 6 GHz setting from the oscillator pair: band codes stepped at VREF, then VCTRL stepped
@@ -278,7 +280,7 @@ Vrst rstbi 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
 """
 
 
-def switch_deck(hdr: Path, cells: Path, wave: dict, s: Schedule) -> str:
+def switch_deck(hdr: Path, cells: Path, wave: dict, s: Schedule, maxstep: float = MAXSTEP) -> str:
     sel = selects(s)
     return f"""* mux bench: switch run
 .include {hdr}
@@ -300,7 +302,7 @@ Vsh selhalfi 0 {pwl_levels(sel['half'], 0, SEL_EDGE)}
 Vclr clrrefi 0 {pwl_levels(s.clrref, 0, SEL_EDGE)}
 Vrst rstbi 0 {pwl_levels(s.rstb, 0, SEL_EDGE)}
 {REF_LOAD}{MUX_DECK}
-.tran 1p {s.tstop:.6e} 0 {MAXSTEP:.4e} uic
+.tran 1p {s.tstop:.6e} 0 {maxstep:.4e} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -603,10 +605,21 @@ def main(argv=None) -> int:
     deck = wd / "switch.sp"
     deck.write_text(switch_deck(hdr, cells, wave, s))
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck, wd, timeout_s=3600)
+    retries = 0
+    try:
+        spice.run(deck, wd, timeout_s=3600)
+    except spice.SpiceError as err:
+        if "timestep too small" not in str(err).lower():
+            raise
+        print(f"switch run stopped ({err}); once more at {RETRY_MAXSTEP * 1e12:.1f} ps", file=sys.stderr)
+        r.runs += 1
+        retries = 1
+        deck.write_text(switch_deck(hdr, cells, wave, s, RETRY_MAXSTEP))
+        spice.run(deck, wd, timeout_s=3600)
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     switch_s = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime
     r.runs += 1
+    print(f"switch_retries = {retries}")
     x = measure.read_wrdata(wd / "switch.txt")
     res = judge(x, s, vdd, pf, ph)
     print(f"search_runs = {srch.runs}")

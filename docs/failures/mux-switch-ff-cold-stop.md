@@ -1,0 +1,19 @@
+# Mux bench: the switch run stopped at ff_cold
+
+Run: signoff sim signoff/hurdle.toml mux --corner ff_cold --out build/signoff/mux_w1_ff_cold,
+2026-12-22 05:21 to 05:23 UTC, sources of commit 8dc7830.
+
+Seen: the switch run, with its step ceiling at 3.33 ps (50 steps a 6 GHz cycle), stopped at
+15.135 ns with "timestep too small" on node rl1, the output of the inverter that stands for
+the pfd's gates on REF, 35 ps after a falling edge of REF. The bench exited 1. At tt and
+ss_hot the same deck passed, and at a 2 ps ceiling the switch runs had passed at every corner
+(the signoff run of 2026-12-22 and the bench's own runs).
+
+Cause: rl1 carries only its wire load (0.135 fF at ff_cold) and the devices' own
+capacitance, a stiff node at the fastest corner; gear's step, cut at the edge, fell below its
+floor. As with the divider's decks at ff_cold (design failure 'Divider bench: decks started
+from 0 V stopped at ff_cold'), the stop depends on the steps taken more than on the deck.
+
+Fix: a switch run that stops with "timestep too small" runs once more at a 2 ps ceiling, and
+the bench prints switch_retries. The first run's ceiling stays at 3.33 ps, where the runs at
+tt and ss_hot cost 40 % less.
