@@ -20,7 +20,7 @@ PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic model-logic times clean
+.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic model-logic times wire2 margins clean
 
 all: netlists
 
@@ -107,6 +107,25 @@ logic: build/.deps
 # The model with logic at one corner's parameters: make model-logic PARAMS=FILE (a Params JSON)
 model-logic: build/.deps
 	$(PYTHON) benches/model_logic.py --params $(PARAMS)
+
+# The whole transistor loop at doubled wire loads, the three corners side by side (outside CI:
+# about 40 minutes a corner). Each corner's figures and judged rows go to build/wire2/CORNER.log.
+WIRE2_CORNERS := tt ss_hot ff_cold
+wire2: build/.deps netlists
+	@mkdir -p build/wire2
+	@for c in $(WIRE2_CORNERS); do \
+	  signoff sim signoff/hurdle.toml loop --corner $$c --at wire=2 --out build/wire2/loop_$$c \
+	    > build/wire2/$$c.log 2>&1 & \
+	done; wait; rc=0; for c in $(WIRE2_CORNERS); do \
+	  echo "== loop at wire = 2, $$c"; grep -E "^row |^loop " build/wire2/$$c.log || rc=1; \
+	  grep -q "^row " build/wire2/$$c.log || { echo "no judged row: see build/wire2/$$c.log"; rc=1; }; \
+	done; exit $$rc
+
+# Margins at both wire loads (docs/margins.md) from the last signoff run and the wire2 runs
+margins: build/.deps
+	$(PYTHON) benches/margin_table.py docs/margins.md \
+	  --values build/signoff/hurdle/spec/values.csv=S="$(SIGNOFF_RUN)" \
+	  $(foreach c,$(WIRE2_CORNERS),--values build/wire2/loop_$(c)/spec/values.csv=W="$(WIRE2_RUN)")
 
 plots: tuning jitter mux-plot divider-plots
 
