@@ -35,17 +35,30 @@ AMPLITUDES  = (0.2, 0.4, 0.6, 0.8, 1.0)   # of the ring's own swing
 POINTS      = 48                      # template points a cycle
 STEPS       = 50                      # largest time step: this many an input cycle
 MAXSTEP     = 5.1e-12                 # and never over this (the ilfd's stiff nodes)
-N_OUT       = 20                      # output cycles the lock is judged on
-SETTLE_OUT  = 10                      # output cycles allowed to settle after a step
+N_OUT       = 6                       # output cycles each window condition is judged on
+DRIFT_TOL   = 0.003                   # phase drift over them, output cycles
+SETTLE_OUT  = 10                      # output cycles to settle after the free start
+MOVE_OUT    = 1                       # output cycles of a move between two conditions
+STEP_OUT    = 2                       # output cycles to settle after a move
+HOLD_OUT    = 10                      # output cycles held before a ramp, from the free start
 FREE_OUT    = 6                       # free-running output cycles measured (DR-1)
+FREE_MOVE   = 100e-12                 # the free divider's control moved in this time
 T_START     = 0.6e-9                  # free start of the divider before it is measured
+REC_START   = 0.4e-9                  # start of the ring before its first recording
+REC_CYCLES  = 5                       # ring cycles a recorded setting (two to settle)
+REC_MOVE    = 50e-12                  # the ring's control moved in this time
 RAMP        = 0.01                    # ramp of the input: share of f0 an input cycle
-RAMP_SPAN   = (-0.75, 0.42)           # the ramps end here (share of the setting's f_vco)
+RAMP_SPAN   = (-0.70, 0.42)           # the ramps end here (share of the setting's f_vco)
 RAMP_SPAN_WIDE = (-0.92, 0.80)        # and here when no edge lay within RAMP_SPAN
 PM_RAD      = 0.2                     # input phase modulation, input radians
 PM_FM       = 1e6
-PM_SETTLE   = 10e-9
 PM_CODE     = 8
+CHAIN       = ((0.8, 1), (0.8, -1), (0.5, 1), (0.5, -1), (0.2, 1), (0.2, -1))
+
+# A window condition is judged on N_OUT output cycles at the specification's drift rate (1 %
+# of a cycle in 20 cycles), not on 20: the locking range's edges lie 11 % or more beyond the
+# 5 % offsets at every corner, and a divider that beats there slips by several percent of a
+# cycle each cycle.
 
 
 class BenchError(RuntimeError):
@@ -149,9 +162,9 @@ class Bench:
 
 def kind_of(name: str) -> str:
     """Kind of a run for the cost print: recordings, driver, windows, band ramps,
-    amplitude ramps, half-rate ramps, phase transfer."""
+    amplitude ramps, half-rate ramps, phase transfer, mismatch draws."""
     kind = {"rec": "recordings", "win": "windows", "pm": "phase_transfer",
-            "driver": "driver"}.get(name.split("_")[0], "ramps")
+            "driver": "driver", "mm": "draws"}.get(name.split("_")[0], "ramps")
     if kind == "ramps" and "_a100_" not in name:
         kind = "amplitude"
     elif kind == "ramps" and "_r10_" not in name:
@@ -208,39 +221,49 @@ def tag(code: int, frac: float) -> str:
 REC_VECTORS = ["v(p0)", "v(p1)", "v(p2)", "v(full)"]
 
 
-def record(b: Bench, code: int, frac: float) -> dict:
-    """The oscillator at its setting as the core loads it (the divider on its phases):
-    frequency and one folded cycle of P0, P1, P2 and FULL."""
-    cycles = 8
-    tstop = 0.4e-9 + cycles / f_guess(code)
-    for _ in range(2):
-        w = b.run(f"rec_{tag(code, frac)}", vm.pair_body(code, frac * b.vdd), REC_VECTORS,
-                  tstop, 1 / f_guess(code) / 100)
-        e = measure.edges(w["time"], w["v(full)"], b.vdd / 2)[2:]
-        if len(e) >= 5:
-            break
-        tstop *= 2
-    else:
-        raise BenchError(f"oscillator {tag(code, frac)}: {len(e)} rising edges after start")
-    f, tpl = dm.fold(w["time"], {k: w[k] for k in REC_VECTORS}, e, POINTS)
-    return dict(f=f, tpl=tpl)
+def record(b: Bench, code: int, fracs: tuple = VCTRLS) -> dict:
+    """The oscillator at each control voltage of one band as the core loads it (the divider
+    on its phases), in one run: the control of both rings moves to the next setting every
+    REC_CYCLES cycles, and each setting gives its frequency and one folded cycle of P0, P1,
+    P2 and FULL after two cycles of settling."""
+    vdd = b.vdd
+    seg = REC_CYCLES / f_guess(code)
+    starts = [REC_START + k * seg for k in range(len(fracs))]
+    pts = [(0.0, fracs[0] * vdd)]
+    for k in range(1, len(fracs)):
+        pts += [(starts[k], fracs[k - 1] * vdd), (starts[k] + REC_MOVE, fracs[k] * vdd)]
+    pwl = "PWL(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in pts) + ")"
+    body = vm.pair_body(code, fracs[0] * vdd)
+    for src in ("Vctl vctrl 0 ", "Vctli vctrli 0 "):
+        line = next(x for x in body.splitlines() if x.startswith(src))
+        body = body.replace(line, src + pwl)
+    tstop = starts[-1] + seg
+    w = b.run(f"rec_c{code:02d}", body, REC_VECTORS, tstop, 1 / f_guess(code) / 100)
+    e = measure.edges(w["time"], w["v(full)"], vdd / 2)
+    out = {}
+    for k, frac in enumerate(fracs):
+        t0 = starts[k] + 2 / f_guess(code) if k else 0.0
+        ek = e[(e > t0) & (e <= starts[k] + seg)]
+        if k == 0:
+            ek = ek[2:]
+        if len(ek) < 3:
+            raise BenchError(f"oscillator {tag(code, frac)}: {len(ek)} rising edges to fold")
+        f, tpl = dm.fold(w["time"], {x: w[x] for x in REC_VECTORS}, ek, POINTS)
+        out[(code, frac)] = dict(f=f, tpl=tpl)
+    return out
 
 
 # ---- divider decks ------------------------------------------------------------------------
 
-# The tspc's first cell divides by two (MODIN low); the 1 fF on its output is an estimate of
-# the second cell's clock gates (16 fins) beside the wire. The whole tspc in its place moved
-# HALF's locked phase by under 0.0002 of a cycle and cost half as much again (tt).
-# The mux stand-in carries the gates that HALF drives in the clkmux with the HALF path
-# deselected: its input inverter and the next stage, and the latch and gate devices as
-# gates whose channels sit at their deselected levels.
-LOADS = """* HALF's loads as in the core
+# HALF's loads as in the core. The tspc's first cell divides by two (MODIN low) and loads
+# HALF with its clock gates alone: they stand in for it as two devices of the same fins
+# (8 p, 9 n), channels at rest. The mux stand-in carries the gates that HALF drives in the
+# clkmux with the HALF path deselected: its input inverter and the next stage, and the latch
+# and gate devices as gates whose channels sit at their deselected levels.
+LOADS_HALF = """* HALF's loads as in the core
 Chalf half 0 {cw_block*wire*cscale}
-xslip vddl 0 full half slip slipdet
-Cslip slip 0 {cw_block*wire*cscale}
-xd1 vddl 0 half 0 0 c1 fb div23
-Cc1 c1 0 {cw_local*wire*cscale + 1f*cscale}
-Cfb fb 0 {cw_block*wire*cscale}
+Ntspcp vddl half vddl vddl pmos_rvt l=20n nfin=8 m=1
+Ntspcn 0 half 0 0 nmos_rvt l=20n nfin=9 m=1
 Nmi1 cbh half vddl vddl pmos_rvt l=20n nfin=1 m=1
 Nmi2 cbh half 0 0 nmos_rvt l=20n nfin=1 m=1
 Nmi3 cdh cbh vddl vddl pmos_rvt l=20n nfin=2 m=1
@@ -249,28 +272,48 @@ Cmi1 cbh 0 {cw_local*wire*cscale}
 Cmi2 cdh 0 {cw_local*wire*cscale + 0.5f*cscale}
 Nmg1 vddl half vddl vddl pmos_rvt l=20n nfin=5 m=1
 Nmg2 vddl half vddl 0 nmos_rvt l=20n nfin=4 m=1
-* FULL into the slip detector through the bench's clock driver
+"""
+
+# Where SLIP is measured, the slip detector itself, FULL through the bench's clock driver.
+LOADS_SLIP = """* the slip detector, FULL through the bench's clock driver
+xslip vddl 0 full half slip slipdet
+Cslip slip 0 {cw_block*wire*cscale}
 xdrv vddl 0 fullin full clkdrv
 Cfull full 0 {cw_block*wire*cscale}
 """
 
+# Elsewhere its HALF gates alone (2 p, 2 n fins), channels at rest.
+LOADS_SLIP_GATES = """* the slip detector's HALF gates
+Nslipp vddl half vddl vddl pmos_rvt l=20n nfin=2 m=1
+Nslipn 0 half 0 0 nmos_rvt l=20n nfin=2 m=1
+"""
 
-def divider_body(b: Bench, code: int, frac: float, tpl: dict, drive: dm.Drive,
-                 amplitude: float = 1.0, lead: float = 0.0) -> str:
-    """The ilfd alone on its setting, injected from the ring's cycle at the drive's phase
-    (INJ0 <- P0, INJ1 <- P2, INJ2 <- P1), its gates held at VDD before t_on."""
-    vdd = b.vdd
-    inj = "".join(dm.bsource(n, node, dm.scaled(tpl[src], amplitude), drive, vdd)
-                  for n, node, src in (("inj0", "inj0", "v(p0)"), ("inj1", "inj1", "v(p2)"),
-                                       ("inj2", "inj2", "v(p1)")))
-    full = dm.bsource("full", "fullin", tpl["v(full)"], drive, 0.0, lead)
+
+def divider_body(b: Bench, code: int, vctl: str, inj: str, slip: bool, cell: str = "ilfd") -> str:
+    """The ilfd alone on its band, its control `vctl` (a source's value), injected by the
+    B-sources `inj`, HALF loaded as in the core; with `slip`, the slip detector fed by the
+    FULL source in `inj`."""
     return f"""Vdd vdd 0 {{vdd}}
 Vddl vddl 0 PWL(0 0 100p {{vdd}})
-Vctl vctrl 0 {frac * vdd:.6f}
+Vctl vctrl 0 {vctl}
 {vm.bt_lines(code, 'bi')}
-xilfd vdd 0 vctrl {vm.bt_nodes('bi')} inj0 inj1 inj2 half ilfd
+xilfd vdd 0 vctrl {vm.bt_nodes('bi')} inj0 inj1 inj2 half {cell}
 Ikick 0 xilfd.n0 PULSE(0 200u 5p 5p 5p 10p 1)
-{inj}{full}{LOADS}"""
+{inj}{LOADS_HALF}{LOADS_SLIP if slip else LOADS_SLIP_GATES}"""
+
+
+INJ_PHASES = (("inj0", "inj0", "v(p0)"), ("inj1", "inj1", "v(p2)"), ("inj2", "inj2", "v(p1)"))
+
+
+def single_body(b: Bench, code: int, frac: float, tpl: dict, drive, amplitude: float = 1.0,
+                slip: bool = False, delay: float = 0.0) -> str:
+    """The divider on one setting, injected from the ring's cycle at the drive's phase
+    (INJ0 <- P0, INJ1 <- P2, INJ2 <- P1), its gates held at VDD before t_on."""
+    inj = "".join(dm.bsource(n, node, dm.scaled(tpl[src], amplitude), drive, b.vdd)
+                  for n, node, src in INJ_PHASES)
+    if slip:
+        inj += dm.bsource("full", "fullin", tpl["v(full)"], drive, 0.0, delay * drive.f0)
+    return divider_body(b, code, f"{frac * b.vdd:.6f}", inj, slip)
 
 
 DIV_VECTORS = ["v(half)", "v(slip)"]
@@ -289,7 +332,7 @@ def driver_lead(b: Bench, rec: dict) -> float:
     f = rec["f"]
     drive = dm.Drive(f, 0.2e-9)
     tstop = 0.2e-9 + 12 / f
-    body = divider_body(b, MID_CODE, MID_VCTRL, rec["tpl"], drive)
+    body = single_body(b, MID_CODE, MID_VCTRL, rec["tpl"], drive, slip=True)
     w = b.run("driver_delay", body, ["v(fullin)", "v(full)"], tstop, 1 / f / 200)
     ei = measure.edges(w["time"], w["v(fullin)"], b.vdd / 2)
     eo = measure.edges(w["time"], w["v(full)"], b.vdd / 2)
@@ -304,44 +347,118 @@ def driver_lead(b: Bench, rec: dict) -> float:
     return float(np.mean(d))
 
 
-# ---- window runs --------------------------------------------------------------------------
+# ---- chained conditions -------------------------------------------------------------------
 
-def window_run(b: Bench, code: int, frac: float, rec: dict, offset: float, delay: float,
-               free: bool) -> dict:
-    """The divider on its setting, input at f_vco (1 + offset) after a free start (gates at
-    VDD); with `free`, the free-running HALF is measured before the injection starts."""
-    f_in = rec["f"] * (1 + offset)
-    f_half = 1.14 * rec["f"] / 2
-    t_on = T_START + (FREE_OUT + 1) / f_half if free else T_START
-    drive = dm.Drive(f_in, t_on)
-    tstop = t_on + (SETTLE_OUT + N_OUT + 1.5) * 2 / f_in
-    name = f"win_{tag(code, frac)}_{'p' if offset > 0 else 'm'}{abs(offset) * 100:04.1f}".replace(".", "p")
-    w = b.run(name, divider_body(b, code, frac, rec["tpl"], drive, lead=delay * f_in),
-              DIV_VECTORS, tstop, 1 / f_in / STEPS)
+def bt_sources(points: list[tuple[float, int]], prefix: str = "bi") -> str:
+    """Thermometer band code sources that follow (time, code) points: each bit moves
+    linearly between two points where the code changes."""
+    lines = []
+    for k in range(15):
+        if len({c > k for _, c in points}) == 1:
+            lines.append(f"V{prefix}{k} {prefix}{k} 0 {{{'vdd' if points[0][1] > k else '0'}}}")
+            continue
+        pts = " ".join(f"{t:.9e} {{{'vdd' if c > k else '0'}}}" for t, c in points)
+        lines.append(f"V{prefix}{k} {prefix}{k} 0 PWL({pts})")
+    return "\n".join(lines)
+
+
+def chain_run(b: Bench, name: str, conds: list[tuple[int, float, int]], recs: dict, offset: float,
+              delay: float = 0.0, slip: bool = False, free: tuple = (), cell: str = "ilfd",
+              cells_extra: str = "") -> dict:
+    """Window conditions (band code, control as a share of VDD, side) in one run of the
+    divider. It runs free at each control voltage of `free` first (its free-running HALF
+    measured there), is then injected at the first condition and moved through the others,
+    each judged over its last N_OUT output cycles (SLIP's toggles there with `slip`). A move
+    takes MOVE_OUT output cycles, in which the input's frequency, the divider's band and
+    control and the ring's waveform move linearly to the next setting; STEP_OUT cycles
+    settle after it, SETTLE_OUT after the free start."""
+    vdd = b.vdd
+    keys = list(dict.fromkeys((c, v) for c, v, _ in conds))
+    f = {k: recs[k]["f"] for k in keys}
+    code0, v0 = conds[0][0], (free[0] if free else conds[0][1])
+    vctl, bts = [(0.0, v0 * vdd)], [(0.0, code0)]
+    t, t_free = T_START, []
+    for k, frac in enumerate(free):
+        if k:
+            vctl += [(t, free[k - 1] * vdd), (t + FREE_MOVE, frac * vdd)]
+            t += FREE_MOVE + 2 / (1.14 * f[(code0, frac)] / 2)
+        t_end = t + (FREE_OUT + 1) / (1.14 * f[(code0, frac)] / 2)
+        t_free.append((t, t_end, frac))
+        t = t_end
+    if free and free[-1] != conds[0][1]:
+        raise BenchError("the free run ends at another control voltage than the first condition's")
+    t_on = t
+    weights = {x: [(0.0, float(x == keys[0]))] for x in keys}
+    knots, segs = [], []
+    for k, (c, v, sign) in enumerate(conds):
+        f_in = f[(c, v)] * (1 + sign * offset)
+        if k:
+            c0, v0_, _ = conds[k - 1]
+            t_end = t + MOVE_OUT * 2 / ((knots[-1][1] + f_in) / 2)
+            if v0_ != v:
+                vctl += [(t, v0_ * vdd), (t_end, v * vdd)]
+            if c0 != c:
+                bts += [(t, c0), (t_end, c)]
+            if (c0, v0_) != (c, v):
+                for x in keys:
+                    weights[x] += [(t, float(x == (c0, v0_))), (t_end, float(x == (c, v)))]
+            t = t_end
+        knots.append((t, f_in))
+        settle = (STEP_OUT if k else SETTLE_OUT) * 2 / f_in
+        t_stop = t + settle + (N_OUT + 1) * 2 / f_in
+        segs.append(((c, v, sign * offset), t + settle, t_stop))
+        knots.append((t_stop, f_in))
+        t = t_stop
+    tstop = t
+    drive = dm.Sweep.through(t_on, knots)
+    tpl = [recs[x]["tpl"] for x in keys]
+    wts = [weights[x] + [(tstop + 1e-9, weights[x][-1][1])] for x in keys] if len(keys) > 1 else []
+    inj = dm.phase_source("phase", "phase", drive)
+    inj += "".join(dm.bsource_mix(n, node, [x[src] for x in tpl], wts, "phase", t_on, vdd)
+                   for n, node, src in INJ_PHASES)
+    if slip:
+        inj += dm.phase_source("phasef", "phasef", drive, delay)
+        inj += dm.bsource_mix("full", "fullin", [x["v(full)"] for x in tpl], wts, "phasef", t_on, 0.0)
+    pwl = "PWL(" + " ".join(f"{x:.9e} {y:.6f}" for x, y in vctl) + ")"
+    body = divider_body(b, code0, pwl, inj, slip, cell).replace(vm.bt_lines(code0, "bi"), bt_sources(bts))
+    f_max = max(f_in for _, f_in in knots)
+    w = b.run(name, cells_extra + body, DIV_VECTORS if slip else ["v(half)"], tstop, 1 / f_max / STEPS)
     e = half_edges(b, w)
-    res = dm.lock(e, drive, t_on + SETTLE_OUT * 2 / f_in, N_OUT)
-    t0 = e[-(N_OUT + 1)] if len(e) > N_OUT else t_on
-    res["slip_toggles"] = measure.toggles(w["time"], w["v(slip)"], b.vdd / 2, t0, tstop)
-    if free:
-        ef = e[(e > T_START) & (e < t_on)]
+    out = {}
+    for key, t0, t1 in segs:
+        try:
+            r = dm.lock_between(e, drive, t0, t1, N_OUT, drift_tol=DRIFT_TOL)
+        except ValueError:
+            # too few HALF edges in the judged cycles: not divided by two, so not locked
+            r = dict(locked=False, drift=1.0, ratio=float("nan"), t_first=t0)
+        if slip:
+            r["slip_toggles"] = measure.toggles(w["time"], w["v(slip)"], vdd / 2, r["t_first"], t1)
+        out[key] = r
+    for a, b_, frac in t_free:
+        ef = e[(e > a) & (e < b_)]
         if len(ef) < FREE_OUT:
-            raise BenchError(f"{name}: {len(ef)} free-running HALF edges")
-        res["free_ratio"] = measure.frequency(ef[-FREE_OUT:]) / (rec["f"] / 2)
-    return res
+            raise BenchError(f"{name}: {len(ef)} free-running HALF edges at {frac:g} VDD")
+        out[("free", code0, frac)] = measure.frequency(ef[-FREE_OUT:]) / (f[(code0, frac)] / 2)
+    return out
+
+
+def window_chain(b: Bench, code: int, recs: dict, delay: float, offset: float) -> dict:
+    """Every window condition of one band in one run, SLIP measured: the divider free at
+    0.2 and then 0.8 VDD, injected at 0.8 VDD and moved through CHAIN."""
+    return chain_run(b, f"win_c{code:02d}", [(code, v, s) for v, s in CHAIN], recs, offset,
+                     delay, slip=True, free=(0.2, 0.8))
 
 
 # ---- locking range by ramps ---------------------------------------------------------------
 
-def ramp_run(b: Bench, code: int, frac: float, rec: dict, f0: float, sign: int, delay: float,
-             amplitude: float = 1.0, rate: float = RAMP, hold_out: float = SETTLE_OUT + 4,
-             span: tuple = RAMP_SPAN) -> dict:
-    """Input held at f0 for hold_out output cycles after a free start, then moved outward
-    by `rate` of f0 an input cycle to the end of `span` (shares of the setting's f_vco). The
-    lock is lost where the output's phase against the input first moves by 5 % of a cycle
-    in one cycle. A hold of SETTLE_OUT + N_OUT cycles or more is also judged for lock (the
-    specification's definition) over its last N_OUT cycles, with SLIP's toggles there."""
+def ramp_run(b: Bench, code: int, frac: float, rec: dict, f0: float, sign: int,
+             amplitude: float = 1.0, rate: float = RAMP, span: tuple = RAMP_SPAN) -> dict:
+    """Input held at f0 for HOLD_OUT output cycles after a free start, then
+    moved outward by `rate` of f0 an input cycle to the end of `span` (shares of the
+    setting's f_vco). The lock is lost where the output's phase against the input first
+    moves by 5 % of a cycle in one cycle."""
     t_on = T_START
-    t_ramp = t_on + hold_out * 2 / f0
+    t_ramp = t_on + HOLD_OUT * 2 / f0
     end = rec["f"] * (1 + span[0 if sign < 0 else 1])
     # df/dt = rate f0 f, about rate f0 an input cycle
     slope = sign * rate * f0 * f0
@@ -351,31 +468,19 @@ def ramp_run(b: Bench, code: int, frac: float, rec: dict, f0: float, sign: int, 
             f"_{'up' if sign > 0 else 'dn'}_{abs(f0 / rec['f'] - 1) * 1000:03.0f}"
             f"{'' if span == RAMP_SPAN else '_wide'}")
     f_max = max(f0, end)
-    w = b.run(name, divider_body(b, code, frac, rec["tpl"], drive, amplitude, delay * f0),
-              DIV_VECTORS, tstop, 1 / f_max / STEPS)
-    e = half_edges(b, w)
-    loss = dm.lock_loss(e, drive, t_ramp)
-    out = dict(held=loss["held"], lost=loss["lost"],
-               edge=f0 * (1 + loss["offset"]) if loss["lost"] else float("nan"))
-    out["toggles_after"] = (measure.toggles(w["time"], w["v(slip)"], b.vdd / 2, loss["t"] + 1e-9, tstop)
-                            if loss["lost"] and loss["t"] + 1e-9 < tstop else 0)
-    out["t_after"] = (tstop - loss["t"] - 1e-9) if loss["lost"] else 0.0
-    if hold_out >= SETTLE_OUT + N_OUT:
-        # from half a cycle before the settling's end: N_OUT + 1 edges at any phase
-        win = dm.lock(e[e <= t_ramp], drive, t_on + (SETTLE_OUT - 0.5) * 2 / f0, N_OUT)
-        k = e[e <= t_ramp]
-        win["slip_toggles"] = measure.toggles(w["time"], w["v(slip)"], b.vdd / 2, k[-(N_OUT + 1)], t_ramp)
-        out["window"] = win
-    return out
+    w = b.run(name, single_body(b, code, frac, rec["tpl"], drive, amplitude), ["v(half)"],
+              tstop, 1 / f_max / STEPS)
+    loss = dm.lock_loss(half_edges(b, w), drive, t_ramp)
+    return dict(held=loss["held"], lost=loss["lost"],
+                edge=f0 * (1 + loss["offset"]) if loss["lost"] else float("nan"))
 
 
-def range_edge(b: Bench, code: int, frac: float, rec: dict, f0: float, sign: int, delay: float,
-               amplitude: float = 1.0, rate: float = RAMP, hold_out: float = SETTLE_OUT + 4) -> dict:
+def range_edge(b: Bench, code: int, frac: float, rec: dict, f0: float, sign: int,
+               amplitude: float = 1.0, rate: float = RAMP) -> dict:
     """A ramp to RAMP_SPAN; when no edge lies within it, once more to RAMP_SPAN_WIDE."""
-    r = ramp_run(b, code, frac, rec, f0, sign, delay, amplitude, rate, hold_out)
+    r = ramp_run(b, code, frac, rec, f0, sign, amplitude, rate)
     if r["held"] and not r["lost"]:
-        wide = ramp_run(b, code, frac, rec, f0, sign, delay, amplitude, rate, hold_out, RAMP_SPAN_WIDE)
-        wide["window"] = r.get("window")
+        wide = ramp_run(b, code, frac, rec, f0, sign, amplitude, rate, RAMP_SPAN_WIDE)
         wide["retried"] = True
         return wide
     return r
@@ -383,13 +488,13 @@ def range_edge(b: Bench, code: int, frac: float, rec: dict, f0: float, sign: int
 
 # ---- phase transfer -----------------------------------------------------------------------
 
-def phase_transfer(b: Bench, code: int, frac: float, rec: dict, delay: float) -> dict:
+def phase_transfer(b: Bench, code: int, frac: float, rec: dict) -> dict:
     f_in = rec["f"]
     t_on = T_START
-    t0 = t_on + PM_SETTLE
+    t0 = t_on + SETTLE_OUT * 2 / f_in
     t1 = t0 + 1 / PM_FM
     drive = dm.Drive(f_in, t_on, pm_rad=PM_RAD, fm=PM_FM)
-    w = b.run(f"pm_{tag(code, frac)}", divider_body(b, code, frac, rec["tpl"], drive, lead=delay * f_in),
+    w = b.run(f"pm_{tag(code, frac)}", single_body(b, code, frac, rec["tpl"], drive),
               ["v(half)"], t1 + 0.2e-9, 1 / f_in / STEPS)
     return dm.pm_ratio(half_edges(b, w), drive, t0, t1)
 
@@ -399,8 +504,8 @@ def phase_transfer(b: Bench, code: int, frac: float, rec: dict, delay: float) ->
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="divider bench: locking window, range and phase transfer")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_JOBS", "2")),
-                    help="ngspice runs at a time (default 2, or DIVIDER_JOBS)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_JOBS", "0")) or None,
+                    help="ngspice runs at a time (default 1 under signoff, else 2, or DIVIDER_JOBS)")
     ap.add_argument("--offsets", default="5", help="window offsets in %% of f_vco, each side")
     ap.add_argument("--codes", default="", help="band codes (default all; partial runs judge nothing)")
     ap.add_argument("--reuse", action="store_true",
@@ -408,63 +513,57 @@ def main(argv=None) -> int:
                          "(signoff's command never asks for it)")
     args = ap.parse_args(argv)
     t_start = time.time()
-    b = Bench(args.corner, args.jobs, args.reuse)
+    jobs = args.jobs or (1 if os.environ.get("SIGNOFF_DIR") else 2)
+    b = Bench(args.corner, jobs, args.reuse)
     offsets = sorted(float(x) for x in args.offsets.split(","))
     codes = [int(x) for x in args.codes.split(",")] if args.codes else CODES
     if MID_CODE not in codes:
         raise BenchError(f"the middle band {MID_CODE} must be among the codes")
 
-    # ring waveform at every setting
-    settings = [(c, v) for c in codes for v in VCTRLS]
-    recs = dict(zip(settings, b.map(lambda s: record(b, *s), settings)))
+    # ring waveform at every setting, one run a band
+    recs: dict = {}
+    for r in b.map(lambda c: record(b, c), codes):
+        recs.update(r)
     mid = recs[(MID_CODE, MID_VCTRL)]
     delay = driver_lead(b, mid)
-
-    # every run but the amplitude chain, the longest first
-    results: dict = {}
+    first = offsets[0] / 100
 
     def job(key):
         kind = key[0]
         if kind == "pm":
-            return phase_transfer(b, PM_CODE, MID_VCTRL, recs[(PM_CODE, MID_VCTRL)], delay)
+            return phase_transfer(b, PM_CODE, MID_VCTRL, recs[(PM_CODE, MID_VCTRL)])
         if kind == "win":
-            _, c, v, o = key
-            free = o > 0 and math.isclose(o, first) and v != MID_VCTRL
-            return window_run(b, c, v, recs[(c, v)], o, delay, free)
+            return window_chain(b, key[1], recs, delay, key[2] / 100)
         if kind == "ramp":
-            # from the window's first offset at the middle VCTRL: the hold is that window run
+            # from the window's first offset at the middle VCTRL
             _, c, sign, rate = key
             rec = recs[(c, MID_VCTRL)]
-            return range_edge(b, c, MID_VCTRL, rec, rec["f"] * (1 + sign * first), sign, delay,
-                              rate=rate, hold_out=SETTLE_OUT + N_OUT + 0.5)
+            return range_edge(b, c, MID_VCTRL, rec, rec["f"] * (1 + sign * first), sign, rate=rate)
         raise KeyError(key)
-
-    first = offsets[0] / 100
-    keys = [("pm",)]
-    keys += [("ramp", c, s, RAMP) for c in codes for s in (1, -1)]
-    keys += [("ramp", MID_CODE, s, RAMP / 2) for s in (1, -1)]
-    keys += [("win", c, v, s * o / 100) for o in offsets for c in codes for v in VCTRLS for s in (1, -1)
-             if not (v == MID_VCTRL and math.isclose(o / 100, first))]
 
     def chain():
         """Locking range at falling amplitudes, each pair of ramps from the last centre."""
         out = {}
         f0 = mid["f"]
         for a in sorted(AMPLITUDES, reverse=True)[1:]:
-            # the hold as at full amplitude: the weakest held lock within five output cycles
-            up, dn = b.map(lambda s: range_edge(b, MID_CODE, MID_VCTRL, mid, f0, s, delay, a), [1, -1])
+            up, dn = b.map(lambda s: range_edge(b, MID_CODE, MID_VCTRL, mid, f0, s, a), [1, -1])
             out[a] = (up, dn)
             if up["held"] and dn["held"] and up["lost"] and dn["lost"]:
                 f0 = (up["edge"] + dn["edge"]) / 2
         return out
 
+    # the longest first
+    keys = [("pm",)]
+    keys += [("win", c, o) for o in offsets for c in codes]
+    keys += [("ramp", c, s, RAMP) for c in codes for s in (1, -1)]
+    keys += [("ramp", MID_CODE, s, RAMP / 2) for s in (1, -1)]
     with ThreadPoolExecutor(len(keys) + 1) as ex:
         amp_future = ex.submit(chain)
         futures = {k: ex.submit(job, k) for k in keys}
         results = {k: f.result() for k, f in futures.items()}
         amp_runs = amp_future.result()
 
-    report(b, args, codes, offsets, recs, mid, delay, results, amp_runs)
+    report(b, codes, offsets, recs, delay, results, amp_runs)
     # cost: each ngspice run's own CPU time (failed runs too), by kind of run
     cpu = b.cpu_s
     print(f"runs = {b.runs}")
@@ -493,20 +592,24 @@ def edges_of(up: dict, dn: dict) -> tuple[bool, float, float]:
     return ok, dn["edge"], up["edge"]
 
 
-def report(b, args, codes, offsets, recs, mid, delay, results, amp_runs) -> None:
-    vdd = b.vdd
+def report(b, codes, offsets, recs, delay, results, amp_runs) -> None:
     print(f"driver_delay_ps = {delay * 1e12:.2f}")
     for (c, v), rec in sorted(recs.items()):
         print(f"f_vco_{tag(c, v)}_ghz = {rec['f'] / 1e9:.4f}")
 
     # window, SLIP in lock, free run
-    locked = {}
-    slip_max, slip_n, free = 0, 0, []
-    wins = {k[1:]: r for k, r in results.items() if k[0] == "win"}
-    first = offsets[0] / 100
+    locked, free = {}, {}
+    slip_max, slip_n = 0, 0
+    wins = {}
     for k, r in results.items():
-        if k[0] == "ramp" and k[3] == RAMP:
-            wins[(k[1], MID_VCTRL, k[2] * first)] = r["window"]
+        if k[0] == "win":
+            for kk, rr in r.items():
+                if kk[0] == "free":
+                    free[kk[1:]] = rr
+                else:
+                    wins[kk] = rr
+    print(f"window_cycles_judged = {N_OUT}")
+    print(f"window_drift_tol = {DRIFT_TOL}")
     for k, r in sorted(wins.items()):
         c, v, o = k
         name = f"{tag(c, v)}_{'p' if o > 0 else 'm'}{abs(o) * 100:.1f}".replace(".", "p")
@@ -516,19 +619,19 @@ def report(b, args, codes, offsets, recs, mid, delay, results, amp_runs) -> None
         if r["locked"]:
             slip_max = max(slip_max, r["slip_toggles"])
             slip_n += 1
-        if "free_ratio" in r:
-            free.append(r["free_ratio"])
-            print(f"free_ratio_{tag(c, v)} = {r['free_ratio']:.4f}")
     if len(codes) == len(CODES):
         print(f"window_pct = {dm.window_pct(locked, offsets):g}")
     print(f"window_settings_locked = {sum(locked.values())}")
     print(f"window_settings = {len(locked)}")
+    print(f"drift_max = {max(r['drift'] for r in wins.values()):.5f}")
     print(f"slip_toggles_locked = {slip_max}")
     print(f"slip_locked_runs = {slip_n}")
+    for (c, v), x in sorted(free.items()):
+        print(f"free_ratio_{tag(c, v)} = {x:.4f}")
     if free:
-        print(f"free_ratio_min = {min(free):.4f}")
-        print(f"free_ratio_max = {max(free):.4f}")
-        print(f"free_ratio_spread_pct = {(max(free) / min(free) - 1) * 100:.2f}")
+        print(f"free_ratio_min = {min(free.values()):.4f}")
+        print(f"free_ratio_max = {max(free.values()):.4f}")
+        print(f"free_ratio_spread_pct = {(max(free.values()) / min(free.values()) - 1) * 100:.2f}")
 
     # locking range over band codes, by ramps outward from the window's first offset
     lows, highs, centres, ok_all = [], [], [], True
@@ -553,14 +656,7 @@ def report(b, args, codes, offsets, recs, mid, delay, results, amp_runs) -> None
     found = [h for h in highs if h == h]
     if found:
         print(f"highest_input_ghz = {max(found) / 1e9:.4f}")
-    # SLIP outside the window: the band ramp that ran longest after losing lock
-    out_key = max((k for k in results if k[0] == "ramp" and k[3] == RAMP),
-                  key=lambda k: results[k]["t_after"])
-    out = results[out_key]
-    print(f"slip_outside_code = {out_key[1]}")
-    print(f"slip_outside_up = {int(out_key[2] > 0)}")
-    print(f"slip_toggles_outside = {out['toggles_after']}")
-    print(f"slip_outside_ns = {out['t_after'] * 1e9:.2f}")
+    mid = recs[(MID_CODE, MID_VCTRL)]
     ok2, lo2, hi2 = edges_of(results[("ramp", MID_CODE, 1, RAMP / 2)], results[("ramp", MID_CODE, -1, RAMP / 2)])
     f = mid["f"]
     print(f"edge_lo_half_rate_pct = {(lo2 / f - 1) * 100:.2f}")

@@ -96,6 +96,107 @@ def bsource(name: str, node: str, template: np.ndarray, drive: Drive, idle: floa
             f"pwl({ph}-floor({ph}), {pts})\n")
 
 
+class Sweep:
+    """Phase of the injection in input cycles: zero before t_on, then from f0 a frequency
+    whose slope changes by `bends` (time, change of df/dt in Hz/s, each at or after t_on),
+    and a phase modulation of `pm_rad` input radians at `fm` from t_on."""
+
+    def __init__(self, f0: float, t_on: float, bends=(), pm_rad: float = 0.0, fm: float = 1e6):
+        self.f0 = f0
+        self.t_on = t_on
+        self.bends = [(float(t), float(s)) for t, s in bends if s]
+        self.pm_rad = pm_rad
+        self.fm = fm
+        if any(t < t_on for t, _ in self.bends):
+            raise ValueError("a bend before t_on")
+
+    @classmethod
+    def through(cls, t_on: float, knots: list[tuple[float, float]], end_slope: float = 0.0) -> "Sweep":
+        """Frequency linear between knots (time, Hz), the first at t_on, held after the last
+        (or moving on by end_slope, Hz/s)."""
+        bends, slope = [], 0.0
+        for k, (t, f) in enumerate(knots):
+            nxt = (knots[k + 1][1] - f) / (knots[k + 1][0] - t) if k + 1 < len(knots) else end_slope
+            bends.append((t, nxt - slope))
+            slope = nxt
+        return cls(knots[0][1], t_on, bends)
+
+    def frequency(self, t) -> np.ndarray:
+        """Instantaneous frequency without the modulation (Hz)."""
+        t = np.asarray(t, float)
+        f = np.full(t.shape, self.f0)
+        for tb, s in self.bends:
+            f = f + s * np.clip(t - tb, 0.0, None)
+        return f
+
+    def theta_nominal(self, t) -> np.ndarray:
+        t = np.asarray(t, float)
+        th = self.f0 * (t - self.t_on)
+        for tb, s in self.bends:
+            r = np.clip(t - tb, 0.0, None)
+            th = th + 0.5 * s * r * r
+        return th
+
+    def theta(self, t) -> np.ndarray:
+        th = self.theta_nominal(t)
+        if self.pm_rad:
+            d = np.asarray(t, float) - self.t_on
+            th = th + self.pm_rad / (2 * math.pi) * np.sin(2 * math.pi * self.fm * d)
+        return th
+
+    def spice(self) -> str:
+        """The same phase as a B-source expression of `time`."""
+        s = f"{self.f0:.12e}*(time-{self.t_on:.12e})"
+        for tb, sl in self.bends:
+            s += f"+(time>{tb:.12e} ? {0.5 * sl:.12e}*(time-{tb:.12e})*(time-{tb:.12e}) : 0)"
+        if self.pm_rad:
+            s += f"+{self.pm_rad / (2 * math.pi):.12e}*sin({2 * math.pi * self.fm:.12e}*(time-{self.t_on:.12e}))"
+        return s
+
+
+def phase_source(name: str, node: str, drive, advance: float = 0.0) -> str:
+    """A B-source whose voltage is the drive's phase in input cycles, `advance` seconds
+    early: one phase for every template a deck plays."""
+    return wrap(f"B{name} {node} 0 V = " + drive.spice().replace("time", f"(time+{advance:.6e})")) + "\n"
+
+
+def bsource_mix(name: str, node: str, templates: list[np.ndarray], weights: list[list[tuple[float, float]]],
+                phase: str, t_on: float, idle: float) -> str:
+    """A B-source that plays a blend of template cycles at the phase of node `phase`: each
+    template times its weight, a piecewise-linear function of time given as (time, weight)
+    points (no weights: one template alone). It holds `idle` volts before t_on and is
+    written on continuation lines."""
+    ph = f"(v({phase})-floor(v({phase})))"
+    terms = []
+    for k, tpl in enumerate(templates):
+        v = np.asarray(tpl, float)
+        m = len(v)
+        pts = ", ".join(f"{j / m:.6f}, {v[j]:.6f}" for j in range(m)) + f", 1, {v[0]:.6f}"
+        term = f"pwl({ph}, {pts})"
+        if weights:
+            wt = ", ".join(f"{t:.12e}, {x:.6f}" for t, x in weights[k])
+            term = f"pwl(time, {wt})*{term}"
+        terms.append(term)
+    text = f"B{name} {node} 0 V = time < {t_on:.9e} ? {idle:.6f} : ({' + '.join(terms)})"
+    return wrap(text) + "\n"
+
+
+def wrap(line: str, width: int = 200) -> str:
+    """A long deck line cut after its commas (or before its plus signs) onto continuation
+    lines."""
+    sep = ", " if ", " in line else "+("
+    out, cur = [], ""
+    for part in line.split(sep):
+        piece = part if not cur else sep + part
+        if len(cur) + len(piece) > width and cur:
+            out.append(cur + (sep if sep == ", " else ""))
+            cur = part if sep == ", " else sep + part
+        else:
+            cur += piece
+    out.append(cur)
+    return "\n+ ".join(x.rstrip() for x in out)
+
+
 # ---- lock ---------------------------------------------------------------------------------
 
 def output_phase(half_edges: np.ndarray, drive: Drive, nominal: bool = False) -> np.ndarray:
@@ -121,6 +222,18 @@ def lock(half_edges: np.ndarray, drive: Drive, t_min: float, n_out: int = 20,
     drift = float(ph.max() - ph.min())
     locked = abs(ratio / 2 - 1) <= ratio_tol and drift < drift_tol
     return dict(locked=bool(locked), ratio=float(ratio), drift=drift, phase=float(np.mean(ph) % 1))
+
+
+def lock_between(half_edges: np.ndarray, drive, t0: float, t1: float, n_out: int,
+                 ratio_tol: float = 1e-3, drift_tol: float = 0.01) -> dict:
+    """As lock, over the last n_out output cycles that end by t1 and begin after t0."""
+    e = np.asarray(half_edges, float)
+    e = e[(e > t0) & (e <= t1)]
+    if len(e) < n_out + 1:
+        raise ValueError(f"{len(e)} HALF edges between {t0 * 1e9:.3f} and {t1 * 1e9:.3f} ns, {n_out + 1} needed")
+    out = lock(e, drive, t0, n_out, ratio_tol, drift_tol)
+    out["t_first"] = float(e[-(n_out + 1)])
+    return out
 
 
 def lock_loss(half_edges: np.ndarray, drive: Drive, t_from: float, jump: float = 0.05) -> dict:

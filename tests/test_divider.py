@@ -2,6 +2,7 @@
 # test_divider.py  Known answers for the divider bench's measurements
 # ------------------------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -75,6 +76,47 @@ def test_bsource_plays_the_template_after_t_on():
     assert "floor(" in line and "sin(" in line and "+0.250000)" in line
 
 
+def test_sweep_through_knots_holds_moves_and_holds():
+    # 4 GHz for 1 ns, up to 4.4 GHz over 0.5 ns, held
+    s = dm.Sweep.through(1e-9, [(1e-9, F0), (2e-9, F0), (2.5e-9, 1.1 * F0), (3e-9, 1.1 * F0)])
+    assert s.frequency([1.5e-9, 2.25e-9, 5e-9]) == pytest.approx([F0, 1.05 * F0, 1.1 * F0])
+    # cycles: 4 in the hold, 2.1 in the move, 4.4 a ns after it
+    assert s.theta(3.5e-9) == pytest.approx(4 + 2.1 + 4.4)
+    assert s.theta(0.5e-9) == pytest.approx(-2)
+
+
+def test_sweep_equals_the_ramped_drive():
+    d = dm.Drive(F0, 1e-9, 2e-9, 1e18, 0.2, 1e6)
+    s = dm.Sweep(F0, 1e-9, [(2e-9, 1e18)], 0.2, 1e6)
+    t = np.linspace(0, 6e-9, 13)
+    assert s.theta(t) == pytest.approx(d.theta(t), abs=1e-9)
+    assert s.frequency(t) == pytest.approx(d.frequency(t))
+    assert s.theta_nominal(t) == pytest.approx(d.theta_nominal(t), abs=1e-9)
+
+
+def test_phase_source_is_the_sweep_in_time():
+    s = dm.Sweep.through(1e-9, [(1e-9, F0), (2e-9, F0), (2.5e-9, 1.1 * F0)])
+    line = dm.phase_source("ph", "ph", s, 1e-11)
+    expr = line.split(" V = ", 1)[1].replace("\n+ ", "")
+    # the expression read as Python: a ? b : c becomes (b if a else c)
+    py = re.sub(r"\(\(time\+1\.000000e-11\)>([0-9.e+-]+) \? (.*?) : 0\)", r"((\2) if (time+1e-11)>\1 else 0)", expr)
+    for t in (0.5e-9, 1.5e-9, 2.2e-9, 4e-9):
+        assert eval(py, {"time": t}) == pytest.approx(float(s.theta(t + 1e-11)), abs=1e-9)
+
+
+def test_bsource_mix_blends_with_weights_and_wraps():
+    tpl = [np.linspace(0, 0.7, 8), np.linspace(0.7, 0, 8)]
+    w = [[(0.0, 1.0), (1e-9, 0.0)], [(0.0, 0.0), (1e-9, 1.0)]]
+    text = dm.bsource_mix("x", "nx", tpl, w, "ph", 2e-10, 0.7)
+    assert text.startswith("Bx nx 0 V = time < 2.000000000e-10 ? 0.700000 : (pwl(time, ")
+    assert all(len(x) <= 203 for x in text.splitlines())
+    joined = text.replace("\n+ ", " ")
+    assert joined.count("pwl((v(ph)-floor(v(ph)))") == 2
+    # one template alone carries no weight
+    one = dm.bsource_mix("x", "nx", tpl[:1], [], "ph", 2e-10, 0.7).replace("\n+ ", " ")
+    assert "pwl(time" not in one and one.rstrip().endswith(", 1, 0.000000))")
+
+
 # ---- lock ---------------------------------------------------------------------------------
 
 def test_lock_at_half_rate():
@@ -100,6 +142,21 @@ def test_lock_needs_enough_edges():
     d = dm.Drive(F0, 1e-9)
     with pytest.raises(ValueError):
         dm.lock(half_edges(d, 15), d, 0.0)
+
+
+def test_lock_between_judges_the_window_before_t1():
+    # locked at phase 0.1 until 15 ns, then 1 % fast: the window before 15 ns is locked
+    d = dm.Drive(F0, 1e-9)
+    e = half_edges(d, 60)
+    late = e[e > 15e-9]
+    e = np.concatenate([e[e <= 15e-9], late[0] + (late - late[0]) / 1.01])
+    r = dm.lock_between(e, d, 5e-9, 15e-9, 10, drift_tol=0.005)
+    assert r["locked"] and r["drift"] < 1e-9
+    assert r["t_first"] == pytest.approx(e[e <= 15e-9][-11])
+    r2 = dm.lock_between(e, d, 15e-9, 30e-9, 10, drift_tol=0.005)
+    assert not r2["locked"] and r2["drift"] == pytest.approx(0.1, rel=0.05)
+    with pytest.raises(ValueError):
+        dm.lock_between(e, d, 14e-9, 15e-9, 10)
 
 
 def test_lock_loss_on_a_ramp():
