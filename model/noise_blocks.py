@@ -18,14 +18,14 @@ N_NODES = 3
 # ------------------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------------------
-KICKS_PER_NODE  = 8           # charge kicks into each ring node, 24 in one transient
+KICKS_PER_NODE  = 7           # charge kicks into each ring node, 21 in one transient
 KICK_SPACING    = 2           # oscillator cycles from one kick to the next
 KICK_CHARGE     = 0.5e-15     # C, about 1 % of a node's swing charge
 KICK_WIDTH      = 2e-12       # s, triangle at the base
 SETTLE_CYCLES   = 6           # cycles from the start before the first kick
 RECOVER_CYCLES  = 0.75        # cycles after a kick whose crossings are left out
 STEPS_PER_CYCLE = 200         # largest time step, cycles over this
-N_PHASES        = 24          # bias points of the cycle for .noise
+N_PHASES        = 16          # bias points of the cycle for .noise
 F_WHITE         = 1e8         # Hz, where the white part of each source is read
 F_FLICKER       = 1e6         # Hz, where the flicker part is read
 
