@@ -18,7 +18,7 @@ N_NODES = 3
 # ------------------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------------------
-KICKS_PER_NODE  = 7           # charge kicks into each ring node, 21 in one transient
+KICKS_PER_NODE  = 8           # charge kicks into each ring node, 24 in one transient
 KICK_SPACING    = 2           # oscillator cycles from one kick to the next
 KICK_CHARGE     = 0.5e-15     # C, about 1 % of a node's swing charge
 KICK_WIDTH      = 2e-12       # s, triangle at the base
