@@ -61,7 +61,9 @@ RECORD_MAXSTEP = 1e-12     # resolves FULL's edges for the replay (gear)
 #                 (3 HALF cycles, 1.0 ns); REF reaches the output two REF edges later
 #   REF to X      0.4 ns before REF's first pulse at the output: REF's enable falls two REF
 #                 edges later, so REF shows two whole pulses; X follows within 3 of its cycles
-#   HALF to FULL  0.7 ns after HALF has come, then 1.2 ns to the next round's first switch
+#   HALF to FULL  about 1 ns after HALF has come (REF's enable falls 2 ns after its last
+#                 edge), then 1.9 ns to the next round's first switch: 3 HALF and 3 FULL
+#                 cycles, and a FULL cycle seen
 ROUND = [(0.8, "full", "half"), (3.0, "half", "ref"), (11.7, "ref", "full"),
          (19.0, "full", "ref"), (27.7, "ref", "half"), (36.0, "half", "full")]
 ROUND_REFS = 9             # REF cycles of a round
@@ -611,7 +613,11 @@ def main(argv=None) -> int:
     except spice.SpiceError as err:
         if "timestep too small" not in str(err).lower():
             raise
-        print(f"switch run stopped ({err}); once more at {RETRY_MAXSTEP * 1e12:.1f} ps", file=sys.stderr)
+        # The stopped run's log stays in its folder; its error text is not printed, since the
+        # run is replaced by the next one (as the divider bench does).
+        print(f"switch run stopped at {MAXSTEP * 1e12:.2f} ps; once more at {RETRY_MAXSTEP * 1e12:.1f} ps",
+              file=sys.stderr)
+        (wd / "switch_first.log").write_text((wd / "switch.log").read_text())
         r.runs += 1
         retries = 1
         deck.write_text(switch_deck(hdr, cells, wave, s, RETRY_MAXSTEP))
