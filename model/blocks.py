@@ -29,10 +29,13 @@ WINDOW       = (0.2, 0.8)                                              # control
 # divider to lock (about 10 at band 15, ss_hot), then whole FULL cycles. A run of one band
 # steps VCTRL through its points, each held for a settle and a count, after a warm-up: FULL
 # still slows as the devices heat (by 0.30 % from cycle 10 to 40 at ss_hot), and a first
-# point read at cycle 10 made its slope to the next up to 5 % low.
+# point read at cycle 10 made its slope to the next up to 5 % low. Its counts take 8 cycles:
+# the divider's locked phase beats FULL's pairs of cycles by 0.07 % at ff_cold, which moved a
+# 4-cycle count's slope by 2 %.
 OSC_START    = 0.1e-9
 OSC_SETTLE   = 10
-OSC_CYCLES   = 4
+OSC_CYCLES   = 4                   # the count at VREF alone (band search and choice)
+OSC_CHAIN_CYCLES = 8               # the count of a band run's points (Kvco)
 OSC_WARM     = 40                  # FULL cycles before a band run's first count
 OSC_STEP_SETTLE = 3                # FULL cycles after a VCTRL step (3.7 % in frequency)
 OSC_RAMP     = 20e-12              # VCTRL step's ramp
@@ -170,16 +173,16 @@ def osc_step(f_top: float) -> str:
 
 
 def count(name: str, t: np.ndarray, full: np.ndarray, half: np.ndarray, level: float,
-          t0: float, t1: float, settle: int) -> Osc:
-    """FULL's frequency over the last OSC_CYCLES cycles between t0 and t1, at least `settle`
+          t0: float, t1: float, settle: int, cycles: int = OSC_CYCLES) -> Osc:
+    """FULL's frequency over the last `cycles` cycles between t0 and t1, at least `settle`
     cycles after t0, with HALF at FULL / 2 over the same cycles."""
     ef = waves.edges(t, full, level)
     eh = waves.edges(t, half, level)
     ef = ef[(ef > t0) & (ef < t1)]
-    if len(ef) < settle + OSC_CYCLES + 1:
+    if len(ef) < settle + cycles + 1:
         raise BlockError(f"{name}: {len(ef)} FULL edges after {t0 * 1e9:.3f} ns, "
-                         f"{settle + OSC_CYCLES + 1} needed")
-    ef = ef[-(OSC_CYCLES + 1):]
+                         f"{settle + cycles + 1} needed")
+    ef = ef[-(cycles + 1):]
     eh = eh[(eh > ef[0]) & (eh < ef[-1])]
     f = waves.frequency(ef)
     if len(eh) < 2 or abs(waves.frequency(eh) / f - 0.5) > 2e-3:
@@ -208,8 +211,8 @@ def osc_chain(r: Runner, code: int, vctrls: list[float], f_guess: float,
     """FULL at each VCTRL of one band in one run: VCTRL steps from point to point, each held
     for a settle and the count. f_guess, below FULL at the lowest point, sets the lengths;
     f_top, about FULL at the highest, the step."""
-    first = OSC_START + (OSC_WARM + OSC_CYCLES + 1.5) / f_guess
-    hold = OSC_RAMP + (OSC_STEP_SETTLE + OSC_CYCLES + 1.5) / f_guess
+    first = OSC_START + (OSC_WARM + OSC_CHAIN_CYCLES + 1.5) / f_guess
+    hold = OSC_RAMP + (OSC_STEP_SETTLE + OSC_CHAIN_CYCLES + 1.5) / f_guess
     ends = [first + k * hold for k in range(len(vctrls))]
     pwl = [f"0 {vctrls[0]:.6f}"]
     for k in range(1, len(vctrls)):
@@ -223,7 +226,7 @@ def osc_chain(r: Runner, code: int, vctrls: list[float], f_guess: float,
         t0 = OSC_START if k == 0 else ends[k - 1] + OSC_RAMP
         out.append(count(f"{name}, VCTRL {vctrls[k]:.4f} V", w["time"], w["v(full)"],
                          w["v(half)"], r.vdd / 2, t0, ends[k],
-                         OSC_WARM if k == 0 else OSC_STEP_SETTLE))
+                         OSC_WARM if k == 0 else OSC_STEP_SETTLE, OSC_CHAIN_CYCLES))
     return out
 
 
