@@ -30,8 +30,8 @@ PWL_POINTS = 400           # samples of one HALF period of the sources' run
 N_HARM     = 48            # harmonics of HALF replayed: 144 GHz, within 2 mV of the samples
 TOL        = 0.10          # a pulse of an input: its half period within 10 %
 MAXSTEP    = 1 / (50 * F_TARGET)   # switch run: 50 steps a 6 GHz cycle
-RETRY_MAXSTEP = 2e-12      # once more at this after "timestep too small" (design failure
-                           # 'mux bench: the switch run stopped at ff_cold')
+RETRY_MAXSTEPS = (2.5e-12, 2e-12)  # again at these after "timestep too small" (design
+                                   # failure 'mux bench: the switch run stopped at ff_cold')
 ROUNDS     = 4
 
 # 6 GHz setting from the oscillator pair: band codes stepped at VREF, then VCTRL stepped
@@ -608,20 +608,22 @@ def main(argv=None) -> int:
     deck.write_text(switch_deck(hdr, cells, wave, s))
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     retries = 0
-    try:
-        spice.run(deck, wd, timeout_s=3600)
-    except spice.SpiceError as err:
-        if "timestep too small" not in str(err).lower():
-            raise
-        # The stopped run's log stays in its folder; its error text is not printed, since the
-        # run is replaced by the next one (as the divider bench does).
-        print(f"switch run stopped at {MAXSTEP * 1e12:.2f} ps; once more at {RETRY_MAXSTEP * 1e12:.1f} ps",
-              file=sys.stderr)
-        (wd / "switch_first.log").write_text((wd / "switch.log").read_text())
-        r.runs += 1
-        retries = 1
-        deck.write_text(switch_deck(hdr, cells, wave, s, RETRY_MAXSTEP))
-        spice.run(deck, wd, timeout_s=3600)
+    steps = [MAXSTEP, *RETRY_MAXSTEPS]
+    while True:
+        try:
+            spice.run(deck, wd, timeout_s=3600)
+            break
+        except spice.SpiceError as err:
+            if "timestep too small" not in str(err).lower() or retries == len(RETRY_MAXSTEPS):
+                raise
+            # The stopped run's log stays in its folder; its error text is not printed, since
+            # the run is replaced by the next one (as the divider bench does).
+            print(f"switch run stopped at {steps[retries] * 1e12:.2f} ps; once more at "
+                  f"{steps[retries + 1] * 1e12:.1f} ps", file=sys.stderr)
+            (wd / f"switch_stopped_{retries}.log").write_text((wd / "switch.log").read_text())
+            r.runs += 1
+            retries += 1
+            deck.write_text(switch_deck(hdr, cells, wave, s, steps[retries]))
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     switch_s = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime
     r.runs += 1
