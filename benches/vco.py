@@ -113,8 +113,7 @@ def level_plan(periods: dict, skip_first: int = SKIP_FIRST, skip_step: int = SKI
     return out
 
 
-def level_windows(e: np.ndarray, plan: list, skip_first: int = SKIP_FIRST,
-                  skip_step: int = SKIP_STEP) -> list[np.ndarray]:
+def level_windows(e: np.ndarray, plan: list) -> list[np.ndarray]:
     """The rising edges of each level in the plan, from its first edge after the step's ramp;
     the first level keeps every edge of the run's start."""
     out = []
