@@ -368,17 +368,21 @@ def run_crossing(x: Crossing, jobs: int, window: bool = False) -> tuple[dict, di
     }
     vco = res.get("vco")
     if vco:
-        # the tspc ends that the vco bench ran are taken from it, the others run here
+        # the tspc ends that the vco bench ran are taken from it, the others run here; an
+        # end where the vco bench saw no division runs here too, and this run is judged
         ends = {"high": vco["fmax_ghz"] * 1e9 / 2, "low": vco["fmin_ghz"] * 1e9 / 2}
         for tag, fin in ends.items():
             for m in TSPC_MS:
                 key = f"tspc_{tag}_m{m}"
+                ok = False
                 if f"{key}_min" in vco:
                     lo, hi, n = vco[f"{key}_min"], vco[f"{key}_max"], vco[f"{key}_counts"]
                     ok = n >= VCO_COUNTS and abs(lo - m) <= TSPC_TOL and abs(hi - m) <= TSPC_TOL
-                    res[key] = dict(divides=int(ok), m_min=lo, m_max=hi, counts=n,
-                                    f_in=vco[f"{key}_fin_ghz"] * 1e9, source="vco bench")
-                else:
+                    res[f"{key}_vco"] = dict(divides=int(ok), m_min=lo, m_max=hi, counts=int(n),
+                                             f_in=vco[f"{key}_fin_ghz"] * 1e9, source="vco bench")
+                    if ok:
+                        res[key] = res[f"{key}_vco"]
+                if not ok:
                     tasks[key] = (lambda tag=tag, m=m, fin=fin: tspc_run(x, tag, fin, m))
         for code, frac in FREE_SET:
             f_vco = vco[f"f_c{code:02d}_v{round(frac * 10):02d}_ghz"] * 1e9
@@ -531,6 +535,11 @@ def judge(x: Crossing, res: dict, errors: dict, ref: dict, window: bool = False)
 
             def tspc(add, get, key=key, m=m):
                 t = res[key]
+                v = res.get(f"{key}_vco")
+                if v and not v["divides"]:
+                    add(f"{key}_vco_counts", v["counts"],
+                        f"printed: the vco bench's intervals, {v['m_min']:.4f} to {v['m_max']:.4f}; "
+                        f"it needs {VCO_COUNTS}", True, "tspc (vco bench)")
                 add(f"{key}_divides", t["divides"],
                     f"1: every FB interval {m} +- {TSPC_TOL} at HALF {t['f_in'] / 1e9:.3f} GHz (tspc_extremes)",
                     t["divides"] == 1, f"tspc ({t['source']})")
@@ -577,8 +586,9 @@ def main(argv=None) -> int:
     ap.add_argument("--crossings", default=",".join(CROSSINGS), help="names, with commas")
     ap.add_argument("--work", default=str(ROOT / "build" / "crossings"))
     ap.add_argument("--jobs", type=int, default=JOBS, choices=(1, 2))
+    ap.add_argument("--wire", type=float, default=1.0, help="the wire-load multiplier (2: doubled loads)")
     ap.add_argument("--window", action="store_true",
-                    help="the ilfd's window probes too (six pair runs a crossing)")
+                    help="the ilfd's window probes too (four pair runs a crossing)")
     args = ap.parse_args(argv)
     t_start = time.time()
     # outside signoff: every deck takes the crossing's header, never a signoff run's
@@ -602,6 +612,8 @@ def main(argv=None) -> int:
     checks: list[Check] = []
     for n in names:
         base, changes = CROSSINGS[n]
+        if args.wire != 1.0:
+            changes = dict(changes, wire=args.wire)
         x = Crossing(n, base, changes, work / n, vdd=changes.get("vdd", spice.corner(base)["vdd"]))
         print(f"== crossing {n}: {ABOUT[n]} (signoff sim --corner {base} "
               + " ".join(f"--at {k}={v}" for k, v in changes.items()) + ")", flush=True)

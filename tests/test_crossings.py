@@ -193,3 +193,13 @@ def test_window_probes_judged_by_offset_and_lock():
     res["window_7_-1"] = {"locked": 1, "offset_pct": -8.0}
     bad = [c.figure for c in cx.judge(crossing(), res, {}, REF, window=True) if not c.ok]
     assert bad == ["window_0_-1_locked", "window_7_1_locked"]
+
+
+def test_tspc_end_that_the_vco_bench_left_short_is_judged_on_the_own_run():
+    res = good_results()
+    res["tspc_low_m12_vco"] = {"divides": 0, "m_min": 12.0, "m_max": 12.0, "counts": 1,
+                               "f_in": 0.7273e9, "source": "vco bench"}
+    res["tspc_low_m12"] = {"divides": 1, "f_in": 0.7273e9, "source": "own run"}
+    checks = [c for c in cx.judge(crossing(), res, {}, REF) if c.figure.startswith("tspc_low_m12")]
+    assert [(c.figure, c.value, c.ok) for c in checks] == [("tspc_low_m12_vco_counts", 1, True),
+                                                         ("tspc_low_m12_divides", 1, True)]
