@@ -9,7 +9,8 @@ At ss, 125 C, 0.665 V with the fast corner's passives it printed -47.63.
 its k-th falling crossing after t0f, where t0f is a rising crossing of the FULL source. That
 holds only while CLKOUT is low at t0f, so while the delay from the source through the clock
 driver, the mux and the buffer is under half a FULL period (83.3 ps). At this crossing the
-delay is 100.2 ps (CLKOUT's rising crossings against the source's, in the same run): CLKOUT
+delay is 100.1 ps, and 104.0 ps at the second (CLKOUT's rising crossings against the
+source's, in the same runs; 61.4 and 73.6 ps at the two ff crossings): CLKOUT
 is high at t0f, each falling crossing comes before its rising one, and the sum is minus the
 low time. The circuit is not at fault. Measured over whole cycles of CLKOUT's own rising
 edges (hurdle.measure.duty on the written waveform), the duty is 53.21 %, which is 100 less
