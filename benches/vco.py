@@ -129,9 +129,10 @@ def tspc_phases(f_in: float, counts: int = TSPC_COUNTS, start: int = TSPC_START)
     From 0 V the chain divides after `start` M cycles, and the first judged interval begins
     within one interval more. After M changes, the interval then running and at most one more
     keep the old M (the last cell takes DIV2 once in each output period), so the new M is
-    judged from M_old + 1/2 cycles on and begins within 2 M_old."""
+    judged from M_old + 1/2 cycles on. An edge just before that guard puts the first judged
+    edge one new interval later, M_old + 1/2 + M_new cycles in, which sets the part's length."""
     return [dict(f=f_in, m=8, guard=start * 8, cycles=int(np.ceil(start * 8 + 8 + counts * 8 + 0.5))),
-            dict(f=f_in, m=12, guard=8.5, cycles=int(np.ceil(2 * 8 + counts * 12 + 0.5)))]
+            dict(f=f_in, m=12, guard=8.5, cycles=int(np.ceil(8 + 0.5 + 12 + counts * 12 + 0.5)))]
 
 
 # ---- runs ---------------------------------------------------------------------------------

@@ -154,10 +154,10 @@ def test_tspc_phases_of_one_end():
     assert [(p["m"], p["f"]) for p in ph] == [(8, 1e9), (12, 1e9)]
     # from 0 V: the start window, one interval's wait for an edge, then the counts
     assert ph[0]["guard"] == 16 and ph[0]["cycles"] == 16 + 8 + 24 + 1
-    # M changed: the interval running and one more may keep 8
-    assert ph[1]["guard"] == 8.5 and ph[1]["cycles"] == 16 + 36 + 1
+    # M changed: an edge just before the guard puts the first judged edge 12 cycles later
+    assert ph[1]["guard"] == 8.5 and ph[1]["cycles"] == 8 + 12 + 36 + 1
     ph = vco.tspc_phases(4e9, counts=2, start=2)
-    assert ph[0]["cycles"] == 16 + 8 + 16 + 1 and ph[1]["cycles"] == 16 + 24 + 1
+    assert ph[0]["cycles"] == 16 + 8 + 16 + 1 and ph[1]["cycles"] == 8 + 12 + 24 + 1
 
 
 def test_tspc_phase_judges_the_new_m_only():
