@@ -20,7 +20,7 @@ PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic model-logic times wire2 margins clean
+.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic model-logic times wire2 margins crossings clean
 
 all: netlists
 
@@ -120,6 +120,12 @@ wire2: build/.deps netlists
 	  echo "== loop at wire = 2, $$c"; grep -E "^row |^loop " build/wire2/$$c.log || rc=1; \
 	  grep -q "^row " build/wire2/$$c.log || { echo "no judged row: see build/wire2/$$c.log"; rc=1; }; \
 	done; exit $$rc
+
+# Each leaf block's shortest bench at the four corner crossings, outside CI (about 75 CPU
+# minutes and 45 minutes of wall time, two ngspice at a time)
+crossings: build/.deps netlists
+	@mkdir -p build
+	set -o pipefail; $(PYTHON) benches/crossings.py --window --work build/crossings | tee build/crossings.log
 
 # Margins at both wire loads (docs/margins.md) from the last signoff run and the wire2 runs
 margins: build/.deps
