@@ -445,8 +445,8 @@ def chain_run(b: Bench, name: str, conds: list[tuple[int, float, int]], recs: di
 def window_chain(b: Bench, code: int, recs: dict, delay: float, offset: float) -> dict:
     """Every window condition of one band in one run, SLIP measured: the divider free at
     0.2 and then 0.8 VDD, injected at 0.8 VDD and moved through CHAIN."""
-    return chain_run(b, f"win_c{code:02d}", [(code, v, s) for v, s in CHAIN], recs, offset,
-                     delay, slip=True, free=(0.2, 0.8))
+    return chain_run(b, f"win_c{code:02d}_o{offset * 1000:03.0f}", [(code, v, s) for v, s in CHAIN],
+                     recs, offset, delay, slip=True, free=(0.2, 0.8))
 
 
 # ---- locking range by ramps ---------------------------------------------------------------

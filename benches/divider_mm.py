@@ -127,7 +127,8 @@ Nm dm g 0 0 nmos_rvt l=20n nfin=1 m=1 delvtrand=-0.025
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="divider window under threshold mismatch")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_MM_JOBS", "2")),
+                    help="ngspice runs at a time (at most 2; default 2, or DIVIDER_MM_JOBS)")
     ap.add_argument("--draws", default="", help="draw names (default all)")
     args = ap.parse_args(argv)
     t_start = time.time()
