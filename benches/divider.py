@@ -57,8 +57,8 @@ CHAIN       = ((0.8, 1), (0.8, -1), (0.5, 1), (0.5, -1), (0.2, 1), (0.2, -1))
 
 # A window condition is judged on N_OUT output cycles at the specification's drift rate (1 %
 # of a cycle in 20 cycles), not on 20: the locking range's edges lie 11 % or more beyond the
-# 5 % offsets at every corner, and a divider that beats there slips by several percent of a
-# cycle each cycle.
+# 5 % offsets at every corner, and 2 % past either edge the divider divides by another ratio,
+# its phase moving by a quarter to half a cycle each cycle (tt, band 7).
 
 
 class BenchError(RuntimeError):
