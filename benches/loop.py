@@ -8,6 +8,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,10 +151,9 @@ class Bench:
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* loop bench: {name}\n.include {self.hdr}\n.include {self.cells}\n"
                         f"{body}\n.control\n{control}\n.endc\n.end\n")
-        t0, c0 = time.time(), cpu_children()
-        log = spice.run(deck, self.work, timeout_s=RUN_TIMEOUT)
+        t0 = time.time()
+        log, self.cpu[name] = spice.run_cpu(deck, self.work, timeout_s=RUN_TIMEOUT)
         self.seconds[name] = time.time() - t0
-        self.cpu[name] = cpu_children() - c0
         self.runs += 1
         return log
 
@@ -312,51 +312,58 @@ def main(argv=None) -> int:
 
     c_start = cpu_children()
 
-    # block runs: band code, tuning and the model's parameters; when the model's runs fail,
-    # the transistor loop still runs from the oscillator runs, and the bench fails at the end
-    model_failure = ""
-    try:
-        p, rep = block_model(work, args.corner)
-        code = rep.codes_full[0]
-        v_model = p.vctrl_for(code, F_TARGET)
-        kvco = p.kvco(code, v_model)
-        model_runs = rep.runs
-    except (spice.SpiceError, RuntimeError, ValueError) as e:
-        model_failure = str(e).splitlines()[0][:300]
-        print(f"model block runs failed: {model_failure}", file=sys.stderr)
-        p = None
-        code, v_model, kvco = block_tuning(work, args.corner)
-        model_runs = 0
-    t_blocks = time.time() - t_start
-    c_blocks = cpu_children() - c_start
-    print(f"band_code = {code}")
-    print(f"vctrl_model_v = {v_model:.5f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    if p is not None:
-        print(f"model_reset_ps = {p.t_reset * 1e12:.2f}")
-        for kind, (runs, cpu) in sorted(rep.by_kind.items()):
-            print(f"block_runs_{kind} = {runs}")
-            print(f"block_cpu_s_{kind} = {cpu:.1f}")
+    # the model's block runs in a worker of their own: the start needs only the band and its
+    # tuning, and the model is wanted only for the comparison after the loop run
+    pool = ThreadPoolExecutor(1)
+    model_job = pool.submit(block_model, work, args.corner)
 
-    # preparation run from the model's 6 GHz point, then VCTRL moved by the measured error
+    # band code, VCTRL for 6 GHz and Kvco from the band's own tuning run
+    code, v_start, kvco = block_tuning(work, args.corner)
+    t_tuning = time.time() - t_start
+    print(f"band_code = {code}")
+    print(f"vctrl_start_v = {v_start:.5f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"tuning_s = {t_tuning:.0f}")
+
+    # preparation run from the tuned 6 GHz point, then VCTRL moved by the measured error
     b = Bench(work, args.corner, [])
-    pre = b.prepare_run(code, v_model)
+    pre = b.prepare_run(code, v_start)
     vctl = pre["vctrl"] + (F_TARGET - pre["f"]) / kvco
     print(f"prepare_f_ghz = {pre['f'] / 1e9:.6f}")
     print(f"prepare_vctrl_v = {pre['vctrl']:.5f}")
     print(f"clock_driver_ps = {pre['t_drv'] * 1e12:.2f}")
     print(f"vctrl_v = {vctl:.5f}")
-    print(f"blocks_s = {t_blocks:.0f}")
-    print(f"blocks_cpu_s = {c_blocks:.0f}")
     print(f"prepare_s = {b.seconds['prepare'] + b.seconds['analog_op']:.0f}")
     print(f"prepare_cpu_s = {b.cpu['prepare'] + b.cpu['analog_op']:.0f}")
     print(f"prepare_sim_ns = {b.sim_ns:.1f}")
     sys.stdout.flush()
     if args.prepare_only:
+        model_job.result()
+        pool.shutdown()
         print(f"runtime_s = {time.time() - t_start:.0f}")
         return 0
     run = b.loop_run(code, vctl, pre, kvco)
     w = run["w"]
+
+    # the model's block runs; when they fail, the loop's figures still print and the bench
+    # fails at the end with their error
+    model_failure = ""
+    try:
+        p, rep = model_job.result()
+        if rep.codes_full[0] != code:
+            raise RuntimeError(f"the model's runs chose band {rep.codes_full[0]}, the tuning run band {code}")
+        v_model = p.vctrl_for(code, F_TARGET)
+        model_runs = rep.runs
+        print(f"vctrl_model_v = {v_model:.5f}")
+        print(f"model_reset_ps = {p.t_reset * 1e12:.2f}")
+        for kind, (runs, cpu) in sorted(rep.by_kind.items()):
+            print(f"block_runs_{kind} = {runs}")
+            print(f"block_cpu_s_{kind} = {cpu:.1f}")
+    except (spice.SpiceError, RuntimeError, ValueError) as e:
+        model_failure = str(e).splitlines()[0][:300]
+        print(f"model block runs failed: {model_failure}", file=sys.stderr)
+        p, model_runs = None, 0
+    pool.shutdown()
 
     # edges
     t, h = w["time"], b.vdd / 2

@@ -14,6 +14,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -147,9 +148,6 @@ def main(argv=None) -> int:
     return 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 # ---- corner crossings -----------------------------------------------------------------------
 
@@ -172,3 +170,31 @@ def header_at(name: str, changes: dict | None = None) -> str:
              f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     lines += [f".param {k}={v}" for k, v in params.items()]
     return "\n".join(lines) + "\n"
+
+
+# ---- run with its own CPU time ----------------------------------------------------------------
+
+def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600) -> tuple[str, float]:
+    """run, also returning the run's own CPU seconds (user and system, from wait4), which
+    stay exact while other runs of the same bench go on beside it."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir), OMP_NUM_THREADS="1")
+    path = workdir / (deck.stem + ".log")
+    with open(path, "w") as out:
+        p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, env=env, stdout=out,
+                             stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, p.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+    code = os.waitstatus_to_exitcode(status)
+    log = path.read_text()
+    if code != 0:
+        raise SpiceError(f"ngspice exit {code} on {deck}: {log[-2000:]}")
+    check_log(log)
+    return log, usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import math
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -259,20 +260,23 @@ def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 1
              plot: Path | None = None, jobs: int = 1, limits=(4.0, 3.0)) -> dict:
     """Jitter of the full-rate output at each M, in ps, with each source's share (the rms
     jitter it alone would give; shares add in squares). Measures the ring's sensitivity and
-    the blocks' noise at the corner of the header; jobs: ngspice runs at a time (1 or 2)."""
+    the blocks' noise at the corner of the header; jobs: ngspice runs at a time, each M in a
+    worker of its own when jobs is over 1."""
     work = Path(work)
     p = params
     temp_k = header_temp(hdr) + 273.15
     f = grid()
     out: dict = {"kind": KIND, "by_m": {}, "runs": 0, "core_seconds": 0.0, "sim_ns": 0.0}
-    for m in ms:
+    cpu_start = child_cpu()
+    inner = jobs if jobs > 1 and len(ms) == 1 else 1
+
+    def one(m):
         t_start = time.time()
-        cpu_start = child_cpu()
         n = 2 * m
         code, vctrl = p.locked_point(n)
         f0 = n * p.f_ref
         wd = work / f"jitter_m{m}"
-        kr = nb.run_kicks(wd / "kicks", hdr, cells, p.vdd, code, vctrl, p.f_vco(code, vctrl), jobs)
+        kr = nb.run_kicks(wd / "kicks", hdr, cells, p.vdd, code, vctrl, p.f_vco(code, vctrl), inner)
         rn = nb.ring_noise(wd / "ring", hdr, cells, code, vctrl, kr.wave_t, kr.wave_v)
         pn = nb.pump_noise(wd / "pump", hdr, cells, vctrl, p.icp_code)
 
@@ -291,8 +295,7 @@ def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 1
         free = phase_psd_from_rate(np.array([1e6]), kr.f, ring.thermal_w + ring.bias_w,
                                    ring.flicker_k + ring.bias_k)[0]
         kvco_isf = -kr.f * float(np.mean(np.sum(h * rn.slope * rn.gain, axis=0)))
-        core_s = child_cpu() - cpu_start
-        out["by_m"][m] = {
+        result = {
             "n": n, "code": code, "vctrl": vctrl, "f_ring": kr.f,
             "jitter_ps": total, "share_ps": shares,
             "free_running_dbc_1mhz": float(dbc(free)),
@@ -303,14 +306,21 @@ def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 1
             "isf_fit_residual": isf_resid,
             "bias_white_by_device": bias_breakdown(h, rn.white, rn.slope, bias, rn.devices),
             "kicks": len(kr.node), "runs": kr.runs + 3,
-            "core_seconds": core_s, "sim_ns": kr.sim_ns,
+            "sim_ns": kr.sim_ns,
             "wall_seconds": time.time() - t_start,
         }
-        out["runs"] += kr.runs + 3
-        out["sim_ns"] += kr.sim_ns
-        out["core_seconds"] += core_s
+        return result, (spectra, total, shares)
+
+    # each M alone, in workers of their own when jobs allows
+    with ThreadPoolExecutor(max(1, min(jobs, len(ms)))) as ex:
+        done = list(ex.map(one, ms))
+    for m, (result, (spectra, total, shares)) in zip(ms, done):
+        out["by_m"][m] = result
+        out["runs"] += result["runs"]
+        out["sim_ns"] += result["sim_ns"]
         if plot is not None and m == max(ms):
             plot_sources(Path(plot), f, by_source(spectra), p, m, total, shares)
+    out["core_seconds"] = child_cpu() - cpu_start
     return out
 
 
