@@ -108,17 +108,20 @@ logic: build/.deps
 model-logic: build/.deps
 	$(PYTHON) benches/model_logic.py --params $(PARAMS)
 
-# The whole transistor loop at doubled wire loads, the three corners side by side (outside CI:
-# about 40 minutes a corner). Each corner's figures and judged rows go to build/wire2/CORNER.log.
+# The rows that CI leaves at wire = 2: the whole transistor loop and the divider bench at the
+# three corners and the divider's mismatch draws at tt, all side by side (about 45 minutes of
+# wall time and 5 core-hours). Each run's figures and judged rows go to build/wire2/RUN.log.
 WIRE2_CORNERS := tt ss_hot ff_cold
+WIRE2_RUNS := $(foreach c,$(WIRE2_CORNERS),loop:$(c) divider:$(c)) divider_mm:tt
 wire2: build/.deps netlists
 	@mkdir -p build/wire2
-	@for c in $(WIRE2_CORNERS); do \
-	  signoff sim signoff/hurdle.toml loop --corner $$c --at wire=2 --out build/wire2/loop_$$c \
-	    > build/wire2/$$c.log 2>&1 & \
-	done; wait; rc=0; for c in $(WIRE2_CORNERS); do \
-	  echo "== loop at wire = 2, $$c"; grep -E "^row |^loop " build/wire2/$$c.log || rc=1; \
-	  grep -q "^row " build/wire2/$$c.log || { echo "no judged row: see build/wire2/$$c.log"; rc=1; }; \
+	@for r in $(WIRE2_RUNS); do \
+	  b=$${r%%:*}; c=$${r#*:}; \
+	  signoff sim signoff/hurdle.toml $$b --corner $$c --at wire=2 --out build/wire2/$${b}_$$c \
+	    > build/wire2/$${b}_$$c.log 2>&1 & \
+	done; wait; rc=0; for r in $(WIRE2_RUNS); do \
+	  b=$${r%%:*}; c=$${r#*:}; echo "== $$b at wire = 2, $$c"; \
+	  grep -E "^row " build/wire2/$${b}_$$c.log || { echo "no judged row: see build/wire2/$${b}_$$c.log"; rc=1; }; \
 	done; exit $$rc
 
 # Each leaf block's shortest bench at the four corner crossings, outside CI (about 75 CPU
@@ -131,7 +134,7 @@ crossings: build/.deps netlists
 margins: build/.deps
 	$(PYTHON) benches/margin_table.py docs/margins.md \
 	  --values build/signoff/hurdle/spec/values.csv=S="$(SIGNOFF_RUN)" \
-	  $(foreach c,$(WIRE2_CORNERS),--values build/wire2/loop_$(c)/spec/values.csv=W="$(WIRE2_RUN)")
+	  $(foreach r,$(subst :,_,$(WIRE2_RUNS)),--values build/wire2/$(r)/spec/values.csv=W="$(WIRE2_RUN)")
 
 plots: tuning jitter mux-plot divider-plots
 
