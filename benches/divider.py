@@ -35,8 +35,8 @@ AMPLITUDES  = (0.2, 0.4, 0.6, 0.8, 1.0)   # of the ring's own swing
 POINTS      = 48                      # template points a cycle
 STEPS       = 50                      # largest time step: this many an input cycle
 MAXSTEP     = 5.1e-12                 # and never over this (the ilfd's stiff nodes)
-N_OUT       = 6                       # output cycles each window condition is judged on
-DRIFT_TOL   = 0.003                   # phase drift over them, output cycles
+N_OUT       = 20                      # output cycles each window condition is judged on
+DRIFT_TOL   = 0.01                    # phase drift over them, output cycles
 SETTLE_OUT  = 10                      # output cycles to settle after the free start
 MOVE_OUT    = 1                       # output cycles of a move between two conditions
 STEP_OUT    = 2                       # output cycles to settle after a move
@@ -55,10 +55,8 @@ PM_FM       = 1e6
 PM_CODE     = 8
 CHAIN       = ((0.8, 1), (0.8, -1), (0.5, 1), (0.5, -1), (0.2, 1), (0.2, -1))
 
-# A window condition is judged on N_OUT output cycles at the specification's drift rate (1 %
-# of a cycle in 20 cycles), not on 20: the locking range's edges lie 11 % or more beyond the
-# 5 % offsets at every corner, and 2 % past either edge the divider divides by another ratio,
-# its phase moving by a quarter to half a cycle each cycle (tt, band 7).
+# A window condition is locked as the specification defines it: output period twice the
+# input's, and phase drift below 1 % of a cycle over its last 20 output cycles.
 
 
 class BenchError(RuntimeError):
