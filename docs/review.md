@@ -47,4 +47,4 @@ the logic.
 | 2. Acknowledging a lost reference while it is dead releases the pump | pll_seq, watchdog, hurdle_ctrl | built: LOSTREF clears only when pll_seq, on the returned reference, reports HOLD with HALF and FREEZE; an acknowledge while the reference is dead is dropped. Logic case review2_case2_ack_dead_ref passes |
 | 3. The watchdog calls a live reference lost with FB near 125 MHz | watchdog | built: REF's edges are caught in flops that REF sets and the FB domain clears after reading. Logic case review2_case3_fb_at_half_ref passes |
 | 4. SLIP can toggle while the divider is locked | slipdet | fixed in the first loop; held at every code, control voltage and corner by the project's row slip_locked_divider |
-| 5. The divider mismatch budget tests 3 of 16 codes | divider_mm | not built yet: the rule (all 16 codes for every draw at 5 % each side) stands in the open item of div_mismatch |
+| 5. The divider mismatch budget tests 3 of 16 codes | divider_mm | built: every one of 16 draws runs all 16 band codes at the control window's middle, 5 % each side, judged over 20 output cycles. All 16 draws locked in the full CI run of 2026-12-22 (.ci/run, clean clone of commit 1be488c), row div_mismatch met |
