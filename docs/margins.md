@@ -6,7 +6,7 @@ below; do not edit by hand.
 | run | what ran |
 |---|---|
 | S | .ci/run from a clean clone of commit 1be488c, 2026-12-22 06:51 UTC |
-| W | same |
+| W | signoff sim loop --at wire=2, tt and ff_cold at commit 0eaf60e (06:02 UTC), ss_hot at commit 43d700b (04:40 UTC) |
 
 Each row at every corner it names, with its worst value at the stated wire loads
 (wire = 1) and at doubled wire loads (wire = 2), the run that made each in brackets, and
