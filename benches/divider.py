@@ -7,7 +7,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import subprocess
 import sys
 import threading
 import time
@@ -171,31 +170,8 @@ def kind_of(name: str) -> str:
 
 
 def run_timed(deck: Path, wd: Path, timeout_s: float = 3600) -> float:
-    """One ngspice run as hurdle.spice.run makes it; returns the run's own CPU seconds (user
-    and system, from wait4) and gives them to a SpiceError when the run fails."""
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(wd), OMP_NUM_THREADS="1")
-    log = wd / (deck.stem + ".log")
-    with open(log, "w") as out:
-        p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=wd, env=env, stdout=out,
-                             stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout_s, p.kill)
-        timer.start()
-        try:
-            _, status, ru = os.wait4(p.pid, 0)
-        finally:
-            timer.cancel()
-    code = os.waitstatus_to_exitcode(status)
-    p.returncode = code
-    cpu = ru.ru_utime + ru.ru_stime
-    text = log.read_text()
-    try:
-        if code != 0:
-            raise spice.SpiceError(f"ngspice exit {code} on {deck}: {text[-2000:]}")
-        spice.check_log(text)
-    except spice.SpiceError as e:
-        e.cpu_s = cpu
-        raise
-    return cpu
+    """One ngspice run's own CPU seconds; a failed run's stand on its SpiceError (cpu_s)."""
+    return spice.run_cpu(deck, wd, timeout_s)[1]
 
 
 def uic_body(body: str) -> str:

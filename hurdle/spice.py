@@ -190,10 +190,15 @@ def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600) -> tuple[str, fl
             timer.cancel()
     code = os.waitstatus_to_exitcode(status)
     log = path.read_text()
-    if code != 0:
-        raise SpiceError(f"ngspice exit {code} on {deck}: {log[-2000:]}")
-    check_log(log)
-    return log, usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    try:
+        if code != 0:
+            raise SpiceError(f"ngspice exit {code} on {deck}: {log[-2000:]}")
+        check_log(log)
+    except SpiceError as e:
+        e.cpu_s = cpu
+        raise
+    return log, cpu
 
 
 if __name__ == "__main__":
