@@ -42,16 +42,18 @@ datasheet, in docs/) explains the figures, from the oscillator and divider to th
 what sets its static phase offset, jitter by source, the multiplexer and power. Each bench's cost is in
 Hurdle: simulation budget, and the review findings with their tests in Hurdle: review table.
 
-In short, in the full signoff run of 2026-12-22 (.ci/run from a clean clone of commit
-689a8a2): the whole transistor loop acquires and locks at 6 GHz from a 50 ps start at tt,
-ss_hot and ff_cold, the loop model follows its step response within 3.0 % of the step,
-and the loop draws 3.31 mW at tt; the oscillator covers 1.57 to 6.95 GHz at ss_hot and 2.61
-to 10.25 GHz at ff_cold with bands that overlap by at least 37.85 %; the divider holds lock
-at 5 % offset at every band and control voltage; bandwidth is 10.5 to 13.1 MHz and phase
-margin 59.1 to 60.5 deg at every N and corner; the estimated jitter at ss_hot is 2.74 to
-2.83 ps; the shortest pulse at CLKOUT over every multiplexer switch is 82.2 ps; the model with
-logic locks within 1.77 us and flags a lost reference within 3.03 reference periods. The run
-took 88 minutes. The full CI run of commit 1be488c (2026-12-22 06:51 UTC) took 47 minutes, within its 60-minute budget, with every row at doubled wire loads that fits CI (Hurdle: margins at both wire loads).
+In short, in the full CI run of commit 1be488c (2026-12-22 06:51 UTC, 47 minutes against its
+60-minute budget): the whole transistor loop acquires and locks at 6 GHz from a 50 ps start
+at tt, ss_hot and ff_cold, the loop model follows its step response within 2.7 % of the step,
+and the loop draws 3.31 mW at tt. The oscillator covers 1.57 to 6.94 GHz at ss_hot and 2.61
+to 10.24 GHz at ff_cold with bands that overlap by at least 37.73 %. The divider holds lock at
+5 % offset at every band and control voltage, in all 16 mismatch draws too. Bandwidth is 10.3
+to 13.1 MHz and phase margin 59.1 to 60.6 deg at every N and corner, and the estimated jitter
+at ss_hot is 2.74 to 2.85 ps. The shortest pulse at CLKOUT over every multiplexer switch is
+82.1 ps. The model with logic locks within 1.77 us and flags a lost reference within 3.69
+reference periods. Every row is also met with doubled wire loads, in the same run where it
+fits CI and otherwise in `make wire2` (commit c3abb84), as Hurdle: margins at both wire loads
+lists.
 
 Plots (generated; each names its generator): tuning curves of every band at each corner
 (docs/plots/tuning_CORNER.png, `make tuning`), lock transients with the model overlaid

@@ -73,29 +73,30 @@ in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification at every corner it names, with its worst value, margin and
 status, stands in Hurdle: results by row and corner, generated from the full signoff run of
-2026-12-22 (.ci/run from a clean clone of commit 689a8a2). The table below collects the main
-figures of that run.
+2026-12-22 (.ci/run from a clean clone of commit 1be488c, 06:51 UTC). The table below collects
+the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| vco_low: slowest band at 0.2 VDD | <= 4.0 GHz | 1.996 | 1.569 | 2.613 |
-| vco_high: fastest band at 0.8 VDD | >= 6.0 GHz | 8.465 | 6.946 | 10.245 |
-| vco_overlap: least overlap of adjacent bands | >= 10 % | 47.24 | 37.85 | 55.31 |
+| vco_low: slowest band at 0.2 VDD | <= 4.0 GHz | 1.995 | 1.568 | 2.612 |
+| vco_high: fastest band at 0.8 VDD | >= 6.0 GHz | 8.458 | 6.939 | 10.239 |
+| vco_overlap: least overlap of adjacent bands | >= 10 % | 47.11 | 37.73 | 55.17 |
 | div_window: largest offset locked, every code and VCTRL | >= 5 % | 5 | 5 | 5 |
 | div_amplitude: range drops with amplitude | 0 | 0 | 0 | 0 |
 | div_band_shift: centre drops over codes | 0 | 0 | 0 | 0 |
-| div_band_width: widest over narrowest range | <= 1.5 | 1.042 | 1.050 | 1.038 |
-| div_phase_transfer: output over input phase at 1 MHz | 0.45 to 0.55 | 0.499 | 0.500 | 0.498 |
-| mux_glitch: shortest pulse at CLKOUT over every switch | >= 75 ps | 82.88 | 82.56 | 82.23 |
+| div_band_width: widest over narrowest range | <= 1.5 | 1.043 | 1.045 | 1.054 |
+| div_phase_transfer: output over input phase at 1 MHz | 0.45 to 0.55 | 0.499 | 0.500 | 0.500 |
+| div_mismatch: offset locked by all 16 draws | >= 5 % | 5 | - | - |
+| mux_glitch: shortest pulse at CLKOUT over every switch | >= 75 ps | 82.61 | 82.08 | 82.15 |
 | loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 |
-| loop_step: model against transistors after the 50 ps step | <= 20 % | 1.88 | 2.68 | 3.00 |
-| power: whole locked loop at 6 GHz | <= 18 mW | 3.312 | (2.714) | (4.419) |
-| bandwidth, every N | 4 to 16 MHz | 11.82 to 12.17 | 10.48 to 10.95 | 12.79 to 13.12 |
-| phase_margin, every N | >= 50 deg | 59.91 to 60.04 | 60.23 to 60.50 | 59.13 to 59.16 |
-| jitter, every N (estimate) | <= 4 ps | - | 2.74 to 2.83 | - |
+| loop_step: model against transistors after the 50 ps step | <= 20 % | 1.23 | 2.69 | 2.01 |
+| power: whole locked loop at 6 GHz | <= 18 mW | 3.313 | (2.714) | (4.420) |
+| bandwidth, every N | 4 to 16 MHz | 11.79 to 12.10 | 10.33 to 10.91 | 12.72 to 13.11 |
+| phase_margin, every N | >= 50 deg | 59.94 to 60.05 | 60.26 to 60.58 | 59.13 to 59.17 |
+| jitter, every N (estimate) | <= 4 ps | - | 2.74 to 2.85 | - |
 | cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 |
 | lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 |
-| watchdog, every state and N | <= 4 periods | 2.68 | 3.03 | 2.74 |
+| watchdog, every state and N | <= 4 periods | 3.69 | 3.03 | 2.72 |
 | logic_tests | 0 | 0 of 44 cases failed | - | - |
 
 Power is a row at tt only; the other corners' figures stand in brackets. The rows of the
@@ -104,52 +105,58 @@ the fastest and slowest HALF) are met at every corner they name.
 
 ## 6. Oscillator and divider
 
-The oscillator's band steps are x1.082 to x1.096 and every band reaches at least 15.2 % over
-the control window, so adjacent bands overlap by at least 37.85 % (vco bench, ss_hot). The
-fractional gain is 0.375 to 0.391 /V at tt. The oscillator's bias mirrors 1:1 into the ring,
-which keeps its noise a quarter of what a 4:1 mirror gave (Hurdle design failure "Jitter: the
-oscillator's own bias sets most of it"). Tuning curves of every band at each corner are
-docs/plots/tuning_tt.png, tuning_ss_hot.png and tuning_ff_cold.png, written by `make tuning`.
+The oscillator's band steps are x1.082 to x1.096 and every band spans at least 14.1 % of its
+frequency over the control window, so adjacent bands overlap by at least 37.73 % (vco bench,
+ss_hot). The fractional gain is 0.376 to 0.390 /V at tt. The oscillator's bias mirrors 1:1
+into the ring, which keeps its noise a quarter of what a 4:1 mirror gave (Hurdle design
+failure "Jitter: the oscillator's own bias sets most of it"). Tuning curves of every band at
+each corner are docs/plots/tuning_tt.png, tuning_ss_hot.png and tuning_ff_cold.png, written
+by `make tuning`.
 
-The divider free-runs 11 to 21 % above half the oscillator's frequency, by design, and tracks
-it within 1.5 to 2.7 % over codes and the control window at each corner. It locks from about
--61 % to +30 % of the oscillator's frequency at the middle band at tt, and its locking range
-rises with injection amplitude and moves with the band without widening (divider bench,
-2026-12-22). The ranges against amplitude and band code are plotted in
-docs/plots/divider_range_CORNER.png (`make divider-plots`).
+The divider free-runs 10 to 21 % above half the oscillator's frequency, by design. Over codes
+and the control window that ratio spreads by 1.06 % at tt, 3.56 % at ss_hot and 2.71 % at
+ff_cold, and every code still locks at 5 % on each side of the middle of the window. The
+divider locks from 60.5 % below to 31.8 % above half the oscillator's frequency at the middle
+band at tt, and its locking range rises with injection amplitude and moves with the band
+without widening. These figures come from the divider bench in the CI run of commit 1be488c.
+The ranges against amplitude and band code are plotted in docs/plots/divider_range_CORNER.png
+(`make divider-plots`).
 
 ## 7. Loop
 
 The loop's crossover stays near 7.2 MHz at every N at tt, since the oscillator's gain over N
-is held within 5 % (Kvco 1608 to 2458 MHz/V for N = 16 to 24, model bench, tt). The pump runs
+is held within 5 % (Kvco 1604 to 2461 MHz/V for N = 16 to 24, model bench, tt). The pump runs
 at 44 to 46 uA (code 3, tt), R1 is 10 kohm, C1 10 pF and C2 0.5 pF at tt.
 
 The static phase offset is set mostly by the phase detector's unequal input paths: FB reaches
 DN about 4 ps later than REF reaches UP. Pump mismatch, the reset's unequal ends and the
-pump's switching charge move it by less than 0.6 ps. The table below gives the split that the
-model carries, FB minus REF, from the model bench's block runs of 2026-12-22.
+pump's switching charge move it by less than 0.5 ps. The table below gives the split that the
+model carries, FB minus REF, from the model bench's block runs in the CI run of commit
+1be488c.
 
 | corner | pump mismatch | reset ends | input path delays | switching charge | model | transistors (pfd and pump) |
 |---|---|---|---|---|---|---|
-| tt | -0.04 ps | -0.41 ps | -4.04 ps | +0.36 ps | -4.14 ps | -3.99 ps |
-| ss_hot | -0.20 ps | -0.17 ps | -6.12 ps | +0.21 ps | -6.28 ps | -6.42 ps |
-| ff_cold | -0.03 ps | -0.40 ps | -2.60 ps | +0.28 ps | -2.75 ps | -2.67 ps |
+| tt | -0.04 ps | -0.41 ps | -4.04 ps | +0.35 ps | -4.14 ps | -3.99 ps |
+| ss_hot | -0.20 ps | -0.15 ps | -6.08 ps | +0.05 ps | -6.38 ps | -6.53 ps |
+| ff_cold | -0.03 ps | -0.41 ps | -2.59 ps | +0.32 ps | -2.70 ps | -2.61 ps |
 
-The phase detector's reset pulse is 38.9 ps at tt, 56.8 ps at ss_hot and 28.4 ps at ff_cold
-(model bench). In the whole loop the static phase offset was -3.20 ps at tt, -6.46 ps at ss_hot and
--2.43 ps at ff_cold (loop bench, same signoff run). The model's own tuning runs put its locked VCTRL about
-10 mV below the whole deck's, since they load FULL with a 2 fF stand-in for the slip
-detector's gates; the loop bench starts both from the same frequency and phase. The lock transients at each corner, VCTRL and FB minus REF with the model
-overlaid, are docs/plots/lock_CORNER.png, drawn from that signoff run's loop folders by
+The phase detector's reset pulse is 39.0 ps at tt, 56.8 ps at ss_hot and 28.4 ps at ff_cold
+(model bench). In the whole loop the static phase offset was -3.23 ps at tt, -6.54 ps at
+ss_hot and -2.45 ps at ff_cold (loop bench, same run). The model's own tuning runs put its
+locked VCTRL about 10 mV below the whole deck's, since they load FULL with a 2 fF stand-in
+for the slip detector's gates; the loop bench starts both from the same frequency and phase.
+The lock transients at each corner, VCTRL and FB minus REF with the model overlaid, are
+docs/plots/lock_CORNER.png, drawn from a signoff run's loop folders by
 `benches/loop.py --replot` (`make lock CORNER=...` runs and draws one corner).
 
 ## 8. Jitter
 
 The rms jitter of the full-rate output from 10 kHz to 100 MHz at ss_hot is an estimate from
 the ring's impulse sensitivity (30 charge kicks in one transient and its mirror) and device
-noise (.noise at 24 bias points of the cycle), carried through the closed loop. The table
-gives its share by source at each N (model bench, ss_hot, commit c417dcc; the split from
-`make jitter`, 2026-12-22, commit 5da8b3d).
+noise (.noise at 24 bias points of the cycle), carried through the closed loop. The CI run of
+commit 1be488c gave 2.85, 2.81, 2.78, 2.76 and 2.74 ps at N = 16, 18, 20, 22 and 24. The
+table gives the share by source at three N from `make jitter` (2026-12-22, commit 5da8b3d),
+whose totals differ from that run's by at most 0.05 ps.
 
 | N | total | oscillator bias | ring thermal | ring flicker | pump | R1 | reference | dividers |
 |---|---|---|---|---|---|---|---|---|
@@ -164,22 +171,44 @@ The phase noise by source at N = 24 is docs/plots/phase_noise_ss_hot.png (`make 
 Each input has an enable synchronised on its own rising edges and gated through a latch, so a
 switch never cuts a pulse. With FULL and HALF taken from the ring and divider themselves, the
 shortest pulse at CLKOUT over every ordered switch at four instants of a cycle, leaving a
-stopped reference and releasing reset, is 82.2 to 82.9 ps over the corners (mux bench). The
-duty cycle at CLKOUT on FULL is 50.03 % (tt), 50.40 % (ss_hot) and 49.50 % (ff_cold). A reset
-asserted while the output runs can shorten the pulse in progress (147 ps at tt in the one
-phase tried). RSTB follows the control logic's own reset, so it falls only when the whole logic is reset.
+stopped reference and releasing reset, is 82.1 to 82.6 ps over the corners (mux bench, CI run
+of commit 1be488c). The duty cycle at CLKOUT on FULL is 50.06 % (tt), 50.45 % (ss_hot) and
+49.52 % (ff_cold). A reset asserted while the output runs can shorten the pulse in progress
+(148 ps at tt in the one phase tried). RSTB follows the control logic's own reset, so it falls
+only when the whole logic is reset.
 
 The whole locked loop draws 3.31 mW at 6 GHz at tt with CLKOUT on FULL into 50 fF (loop
-bench); the oscillator takes 2.41 mW of it and the divider 0.55 mW.
+bench, same run).
 
 ## 10. Margins at both wire loads
 
 Every transistor and model row is also run with doubled wire loads (wire = 2), which stand in
 for extraction. The table of every row at both wire loads and every corner, each figure with
-its run, is Hurdle: margins at both wire loads, generated by benches/margin_table.py. In the
-full CI run of 2026-12-22 (commit 1be488c) every row run at wire = 2 in CI is met. The whole
-loop at wire = 2 (make wire2) locked at every corner. The divider's rows at wire = 2 run
-outside CI and have not yet been run with the present bench.
+its run, is Hurdle: margins at both wire loads, generated by benches/margin_table.py. Every row
+is met at wire = 2 at every corner it names. The rows that fit CI ran there in the run of
+commit 1be488c. The whole loop, the divider and the divider's mismatch draws at wire = 2 run
+outside CI (`make wire2`, 2026-12-22 14:36 to 15:02 UTC, commit c3abb84), so their rows stand
+in the list of open items with that reason. The table below gives their figures.
+
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop_lock, loop_lock_corners | 1 | 1 | 1 |
+| power | 3.303 mW | (2.738 mW) | (4.350 mW) |
+| loop_step | 0.64 % | 1.63 % | 1.47 % |
+| slip_steady | 0 | 0 | 0 |
+| div_window | 5 % | 5 % | 5 % |
+| div_amplitude, div_band_shift | 0 | 0 | 0 |
+| div_band_width | 1.043 | 1.045 | 1.057 |
+| div_phase_transfer | 0.500 | 0.500 | 0.500 |
+| slip_locked_divider | 0 | 0 | 0 |
+| div_mismatch | 5 % | - | - |
+
+The doubled loads slow the ring, so the loop locks one band lower at each corner (band 2 at
+tt, 0 at ss_hot, 5 at ff_cold) with 1 to 4 ps more static phase offset. Among the rows above
+the most margin lost is 0.003 in div_band_width at ff_cold. Over all rows the largest losses
+are the fastest band's, 0.52 to 0.63 GHz lower (vco_high still reads 6.42 GHz at ss_hot), the
+multiplexer's 1.24 ps at ss_hot (80.84 ps) and the watchdog's 0.20 periods at ss_hot (3.23
+periods).
 
 ## 11. Corner crossings
 
@@ -246,10 +275,16 @@ signoff reruns the row's bench at every corner after the main run.
 
 ## 13. Open items
 
-Items not met or not built stand in signoff/pending, which CI prints. At this release they
-are the divider's mismatch row (its bench is not built), the logic's OpenROAD flow and its
-five rows, the duty-cycle sensor, the rows at doubled wire loads, the timing of the FB
-domain's falling-edge flop in the flow, the loop bench's run time, which exceeds its
-30-minute share of the simulation budget, and the whole signoff run's time, 88 minutes
-against 60 (Hurdle: simulation budget, section 3). The stretch
-row spur is not measured yet.
+Items not met or not built stand in signoff/pending, which CI prints. The table below groups
+them.
+
+| item | state |
+|---|---|
+| the logic's OpenROAD flow and its five rows | not built |
+| the duty-cycle sensor | not built |
+| the FB domain's falling-edge flop | waits for the flow's timing with FB's real waveform |
+| rows at doubled wire loads for the whole loop, the divider and its mismatch draws | met, but run outside CI (section 10) |
+| the divider's free-run spread | 3.56 % at ss_hot and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 11) |
+| VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 11) |
+| the loop bench's run time | 31.1 minutes at tt against its 30-minute share (Hurdle: simulation budget, section 3) |
+| the stretch row spur | not measured |

@@ -6,7 +6,7 @@ below; do not edit by hand.
 | run | what ran |
 |---|---|
 | S | .ci/run from a clean clone of commit 1be488c, 2026-12-22 06:51 UTC |
-| W | signoff sim loop --at wire=2, tt and ff_cold at commit 0eaf60e (06:02 UTC), ss_hot at commit 43d700b (04:40 UTC) |
+| W | make wire2 at commit c3abb84, 2026-12-22 14:36 to 15:02 UTC |
 
 Each row at every corner it names, with its worst value at the stated wire loads
 (wire = 1) and at doubled wire loads (wire = 2), the run that made each in brackets, and
@@ -24,22 +24,22 @@ negative figure is margin lost). A dash is a value that no listed run measured.
 | vco_overlap | >= 10 % | tt | 47.11 (S) | 51.62 (S) | +4.51 |
 | vco_overlap | >= 10 % | ss_hot | 37.73 (S) | 43.33 (S) | +5.6 |
 | vco_overlap | >= 10 % | ff_cold | 55.17 (S) | 56.3 (S) | +1.13 |
-| div_window | >= 5 % | tt | 5 (S) | - | - |
-| div_window | >= 5 % | ss_hot | 5 (S) | - | - |
-| div_window | >= 5 % | ff_cold | 5 (S) | - | - |
-| div_amplitude | <= 0 steps | tt | 0 (S) | - | - |
-| div_amplitude | <= 0 steps | ss_hot | 0 (S) | - | - |
-| div_amplitude | <= 0 steps | ff_cold | 0 (S) | - | - |
-| div_band_shift | <= 0 steps | tt | 0 (S) | - | - |
-| div_band_shift | <= 0 steps | ss_hot | 0 (S) | - | - |
-| div_band_shift | <= 0 steps | ff_cold | 0 (S) | - | - |
-| div_band_width | <= 1.5 | tt | 1.043 (S) | - | - |
-| div_band_width | <= 1.5 | ss_hot | 1.045 (S) | - | - |
-| div_band_width | <= 1.5 | ff_cold | 1.054 (S) | - | - |
-| div_phase_transfer | 0.45 to 0.55 | tt | 0.4994 (S) | - | - |
-| div_phase_transfer | 0.45 to 0.55 | ss_hot | 0.5002 (S) | - | - |
-| div_phase_transfer | 0.45 to 0.55 | ff_cold | 0.5001 (S) | - | - |
-| div_mismatch | >= 5 % | tt | 5 (S) | - | - |
+| div_window | >= 5 % | tt | 5 (S) | 5 (W) | +0 |
+| div_window | >= 5 % | ss_hot | 5 (S) | 5 (W) | +0 |
+| div_window | >= 5 % | ff_cold | 5 (S) | 5 (W) | +0 |
+| div_amplitude | <= 0 steps | tt | 0 (S) | 0 (W) | +0 |
+| div_amplitude | <= 0 steps | ss_hot | 0 (S) | 0 (W) | +0 |
+| div_amplitude | <= 0 steps | ff_cold | 0 (S) | 0 (W) | +0 |
+| div_band_shift | <= 0 steps | tt | 0 (S) | 0 (W) | +0 |
+| div_band_shift | <= 0 steps | ss_hot | 0 (S) | 0 (W) | +0 |
+| div_band_shift | <= 0 steps | ff_cold | 0 (S) | 0 (W) | +0 |
+| div_band_width | <= 1.5 | tt | 1.043 (S) | 1.043 (W) | -0.0001 |
+| div_band_width | <= 1.5 | ss_hot | 1.045 (S) | 1.045 (W) | -0.0001 |
+| div_band_width | <= 1.5 | ff_cold | 1.054 (S) | 1.057 (W) | -0.0028 |
+| div_phase_transfer | 0.45 to 0.55 | tt | 0.4994 (S) | 0.5 (W) | +0.0006 |
+| div_phase_transfer | 0.45 to 0.55 | ss_hot | 0.5002 (S) | 0.5002 (W) | +0 |
+| div_phase_transfer | 0.45 to 0.55 | ff_cold | 0.5001 (S) | 0.4998 (W) | -0.0001 |
+| div_mismatch | >= 5 % | tt | 5 (S) | 5 (W) | +0 |
 | mux_glitch | >= 75 ps | tt | 82.61 (S) | 82.59 (S) | -0.02 |
 | mux_glitch | >= 75 ps | ss_hot | 82.08 (S) | 80.84 (S) | -1.24 |
 | mux_glitch | >= 75 ps | ff_cold | 82.15 (S) | 82.68 (S) | +0.53 |
@@ -49,7 +49,7 @@ negative figure is margin lost). A dash is a value that no listed run measured.
 | loop_lock_corners | >= 1 | ff_cold | 1 (S) | 1 (W) | +0 |
 | power | <= 18 mW | tt | 3.313 (S) | 3.303 (W) | +0.01 |
 | loop_step | <= 20 % | tt | 1.23 (S) | 0.64 (W) | +0.59 |
-| loop_step | <= 20 % | ss_hot | 2.69 (S) | 1.93 (W) | +0.76 |
+| loop_step | <= 20 % | ss_hot | 2.69 (S) | 1.63 (W) | +1.06 |
 | loop_step | <= 20 % | ff_cold | 2.01 (S) | 1.47 (W) | +0.54 |
 | spur | <= -40 dBc | tt | - | - | - |
 | spur | <= -40 dBc | ss_hot | - | - | - |
@@ -74,9 +74,9 @@ negative figure is margin lost). A dash is a value that no listed run measured.
 | slip_steady | <= 0 | tt | 0 (S) | 0 (W) | +0 |
 | slip_steady | <= 0 | ss_hot | 0 (S) | 0 (W) | +0 |
 | slip_steady | <= 0 | ff_cold | 0 (S) | 0 (W) | +0 |
-| slip_locked_divider | <= 0 | tt | 0 (S) | - | - |
-| slip_locked_divider | <= 0 | ss_hot | 0 (S) | - | - |
-| slip_locked_divider | <= 0 | ff_cold | 0 (S) | - | - |
+| slip_locked_divider | <= 0 | tt | 0 (S) | 0 (W) | +0 |
+| slip_locked_divider | <= 0 | ss_hot | 0 (S) | 0 (W) | +0 |
+| slip_locked_divider | <= 0 | ff_cold | 0 (S) | 0 (W) | +0 |
 | tspc_extremes | >= 1 | tt | 1 (S) | 1 (S) | +0 |
 | tspc_extremes | >= 1 | ss_hot | 1 (S) | 1 (S) | +0 |
 | tspc_extremes | >= 1 | ff_cold | 1 (S) | 1 (S) | +0 |
