@@ -47,7 +47,7 @@ The whole run took 47 minutes of wall time (2823 s), 38 minutes for the rows and
 planted faults, against 60. Counting each bench's own CPU time where it prints one and its wall
 time where it does not, it used about 5 core-hours against 6. The loop bench sets the run's
 length, since signoff starts it only after the rows before it in the specification's order.
-Its run at tt took 31.1 minutes in this run against the 30 that the simulation budget gives a
+Its run at ff_cold took 31.1 minutes in this run against the 30 that the simulation budget gives a
 corner (open item loop_runtime). The whole loop and the divider at doubled wire loads do not
 fit beside the rest and run outside CI (`make wire2`, 26 minutes of wall time on seven
 processes at commit c3abb84).

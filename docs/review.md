@@ -22,10 +22,10 @@ The table below holds the first round, DR-1 to DR-11.
 | DR-5 register writes reach the running loop | regs | logic cases dr5_mult_rejected (M = 7, 13, 15), dr5_override_while_locked, dr5_mult_change_while_locked, reg_errors | built. All pass (signoff sim logic, commit 17d0089) |
 | DR-6 loop gain within budget | vco's resistor-degenerated control path | bench model prints Kvco at the locked point for every N (kvco_mhz_per_v_nNN); rows bandwidth and phase_margin | built. Kvco 1607 to 2458 MHz/V at tt over N = 16 to 24 (Kvco/N 100 to 105 MHz/V); bandwidth 10.5 to 13.1 MHz and phase margin 59.1 to 60.5 deg at every N and corner (signoff sim model, 2026-12-22, commits 404ed9d, c417dcc, 1ec2e08) |
 | DR-7 up and down matched across the window | cp replica leg and amplifier | bench model (cp_mismatch_pct at every ICP code, 0.1 to 0.9 VDD) | built. At most 0.60 % (tt), 1.13 % (ss_hot), 0.33 % (ff_cold) against 10 % (signoff sim model, same runs) |
-| DR-8 duty-cycle chain budget | vco tap, clkmux, outbuf | bench mux (steady duty of each path at CLKOUT, FULL and HALF from the ring); bench loop (duty at CLKOUT, locked) | built. CLKOUT on FULL 50.03 / 50.40 / 49.50 % (tt / ss_hot / ff_cold, signoff sim mux); 50.02 / 50.39 / 49.49 % in the locked loop (signoff sim loop, bench 64590be) |
+| DR-8 duty-cycle chain budget | vco tap, clkmux, outbuf | bench mux (steady duty of each path at CLKOUT, FULL and HALF from the ring); bench loop (duty at CLKOUT, locked) | built. CLKOUT on FULL 50.06 / 50.45 / 49.52 % (tt / ss_hot / ff_cold, mux bench, full CI run of commit 1be488c); 50.02 / 50.39 / 49.49 % in the locked loop (signoff sim loop, bench 64590be) |
 | DR-9 slipping divider gives a false lock | slipdet, lock_detect | project rows slip_steady (bench loop) and slip_locked_divider (bench divider, every code and control voltage); logic cases dr9_slip_no_lock, dr9_slip_in_lock | built. SLIP 0 toggles in every locked divider run and in the locked loop; it toggles once lock is lost (divider bench); the logic refuses lock while SLIP moves |
 | DR-10 simulation cost | every bench | each bench prints runtime_s and its CPU time; `make times` prints them after the signoff run; Hurdle: simulation budget | built; the loop bench does not meet its 30-minute share (open item loop_runtime) |
-| DR-11 top of the range at ff_cold | tspc and ilfd divide at every band | project row tspc_extremes (bench vco: the tspc by 8 and 12 at the corner's fastest and slowest HALF); bench divider (highest input divided at code 0) | built. The tspc divides exactly at 5.12 GHz of HALF at ff_cold and at 0.78 GHz at ss_hot (signoff sim vco); the ilfd divides up to 13.28 GHz at ff_cold (divider bench) |
+| DR-11 top of the range at ff_cold | tspc and ilfd divide at every band | project row tspc_extremes (bench vco: the tspc by 8 and 12 at the corner's fastest and slowest HALF); bench divider (highest input divided at code 0) | built. The tspc divides exactly at 5.12 GHz of HALF at ff_cold and at 0.78 GHz at ss_hot (vco bench), and the ilfd divides up to 13.19 GHz at ff_cold (divider bench), both in the full CI run of commit 1be488c |
 
 The second round, DR-12 to DR-15, was made on the first loop as built.
 
@@ -34,7 +34,7 @@ The second round, DR-12 to DR-15, was made on the first loop as built.
 | DR-12 phase checks at FB's falling edge | lock_detect | logic cases dr12_ref_leading_locks, dr12_ref_leading_refused, dr12_ref_lagging_locks, dr12_ref_lagging_refused, with FB one HALF cycle wide; fault logic_strobe_on_fb_fall (the strobe moved back to FB's falling edge) | built. The strobe is REF's falling edge; the planted fault fails three cases (dr12_ref_leading_refused, dr12_ref_lagging_locks, review2_case1_slow_output) on a patched copy (2026-12-21, commit 6b8c003) |
 | DR-13 watchdog within 4 periods in every state | watchdog | logic cases dr13_fb_207mhz, dr13_fb_250mhz_coincident, dr13_fb_500mhz, dr13_fb_800mhz, dr13_search_slow_corner, dr13_search_fast_corner; model with logic at every corner, each state, every N | built. At most 2.68 (tt), 3.03 (ss_hot), 2.74 (ff_cold) reference periods (signoff sim model, same runs) |
 | DR-14 count windows cut at coincident edges | fb_count, lock_detect | logic cases dr14_random_edges_seed11, 12 and 13 (REF and FB edges moved by seeded random few ps, so that coincident edges fall either way) | built. Windows are cut on REF's falling edge; all pass |
-| DR-15 simulation budget | loop bench, divider bench | bench loop runs 100 reference cycles from its 50 ps start; the divider alone with injection replayed from the ring's own cycle; Hurdle: simulation budget | partly met: the loop bench takes about 42 minutes a corner, not 30 (open item loop_runtime) |
+| DR-15 simulation budget | loop bench, divider bench | bench loop runs 100 reference cycles from its 50 ps start; the divider alone with injection replayed from the ring's own cycle; Hurdle: simulation budget | partly met: in the full CI run of commit 1be488c the loop bench took 30.0, 28.2 and 31.1 minutes at tt, ss_hot and ff_cold against 30 a corner, and the divider bench 27.6 to 34.2 (open item loop_runtime) |
 
 ## 3. Second review of the plan
 
