@@ -47,7 +47,10 @@ The whole run took 47 minutes of wall time (2823 s), 38 minutes for the rows and
 planted faults, against 60. Counting each bench's own CPU time where it prints one and its wall
 time where it does not, it used about 5 core-hours against 6. The loop bench sets the run's
 length, since signoff starts it only after the rows before it in the specification's order.
-Its run at ff_cold took 31.1 minutes in this run against the 30 that the simulation budget gives a
-corner (open item loop_runtime). The whole loop and the divider at doubled wire loads do not
+Its run at ff_cold took 31.1 minutes in this run against the 30 that the simulation budget
+gives a corner. The next full CI run (commit 6617fbb, 2026-12-22 18:15 UTC, 2619 s in all) on
+the same benches gave 27.6, 26.0 and 28.9 minutes at tt, ss_hot and ff_cold, at 3.3 to 3.7 CPU
+seconds a simulated ns, so the loop bench meets its share only with the few percent that the
+machine's load moves it. The whole loop and the divider at doubled wire loads do not
 fit beside the rest and run outside CI (`make wire2`, 26 minutes of wall time on seven
 processes at commit c3abb84).

@@ -286,5 +286,4 @@ them.
 | rows at doubled wire loads for the whole loop, the divider and its mismatch draws | met, but run outside CI (section 10) |
 | the divider's free-run spread | 3.56 % at ss_hot and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 11) |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 11) |
-| the loop bench's run time | 31.1 minutes at ff_cold against its 30-minute share (Hurdle: simulation budget, section 3) |
 | the stretch row spur | not measured |

@@ -18,7 +18,9 @@ Tried: KLU, gear, a looser reltol and vntol, and saving only the vectors the ben
 none changed the cost measurably. The machine's load was 8 to 12 during the runs, so the
 wall times hold some sharing.
 
-Open: the loop bench keeps its 100 cycles and its step, and the item loop_runtime stands in
-the list of open items. The two-run alternative (a behavioural settling run and ten cycles
-on transistors) was not built, since the whole transistor loop runs at every corner within
-signoff's time-out of 90 minutes.
+Fix: the loop bench keeps its 100 cycles and its step. Its block runs for the model's
+parameters go in a second thread beside its preparation and loop runs. The full CI run of
+commit 6617fbb (2026-12-22) gave 27.6, 26.0 and 28.9 minutes at tt, ss_hot and ff_cold,
+within 30 a corner, and the run of commit 1be488c before it 31.1 at ff_cold, so the margin is
+small and moves with the machine's load. The two-run alternative (a behavioural settling run
+and ten cycles on transistors) was not built.
