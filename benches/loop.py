@@ -399,6 +399,10 @@ def main(argv=None) -> int:
     print(f"slip_toggles = {measure.toggles(t, w['v(slip)'], h, w0, w1)}")
     print(f"reset_ps = {measure.overlap(t, w['v(upmon)'], w['v(dnmon)'], h, w0, w1) * 1e12:.2f}")
 
+    # reference spur: CLKOUT's phase modulation at f_ref over the same cycles
+    clkout = measure.edges(t, w["v(clkout)"], h)
+    print(f"spur_dbc = {measure.spur_dbc(clkout, F_REF, w0, w1):.1f}")
+
     # model from the same state: FULL at N f_ref on its own tuning, C1 at VCTRL, pfd idle,
     # the same FB edge and REF edges; also from the transistors' VCTRL itself
     if p is not None:

@@ -146,3 +146,31 @@ def step_error(e_ref: np.ndarray, e_model: np.ndarray, step: float) -> float:
     if step == 0:
         raise ValueError("step of zero")
     return float(100 * np.max(np.abs(e_ref - e_model)) / abs(step))
+
+
+def spur_dbc(out: np.ndarray, f_mod: float, t0: float, t1: float) -> float:
+    """Level of the first sideband at f_mod of a clock's phase modulation, dBc.
+
+    The rising edges in [t0, t1] are fitted by a straight line and a parabola (the clock's
+    frequency and a slow drift of the loop's settling); what is left is the time-interval
+    error, read as phase at the clock's own period. Its Fourier component at f_mod, through
+    a Hann window, gives the peak phase deviation beta, and a narrowband PM sideband lies at
+    20 log10(beta / 2)."""
+    e = np.asarray(out, float)
+    e = e[(e >= t0) & (e <= t1)]
+    if len(e) < 16:
+        raise ValueError(f"{len(e)} edges in the spur window: too few")
+    if (e[-1] - e[0]) * f_mod < 4:
+        raise ValueError("the spur window spans fewer than four periods of the modulation")
+    k = np.arange(len(e), dtype=float)
+    period = np.polyfit(k, e, 1)[0]
+    tie = e - np.polyval(np.polyfit(k, e, 2), k)
+    phase = 2 * np.pi * tie / period
+
+    # Hann window over the edges, amplitude-corrected
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * (k + 0.5) / len(e))
+    a = 2 * np.sum(w * phase * np.exp(-2j * np.pi * f_mod * e)) / np.sum(w)
+    beta = abs(a)
+    if beta == 0:
+        raise ValueError("no phase modulation at all: the edges are exact")
+    return float(20 * np.log10(beta / 2))

@@ -167,3 +167,22 @@ def test_step_error():
     assert measure.step_error(e, e, -50e-12) == 0.0
     with pytest.raises(ValueError):
         measure.step_error(e, e[:50], 50e-12)
+
+
+def test_spur_of_a_known_phase_modulation():
+    # 6 GHz edges over 50 cycles of 250 MHz, phase-modulated by 2 mrad at 250 MHz on top of a
+    # slow parabolic drift: the sideband is 20 log10(1e-3) = -60 dBc
+    f_out, f_ref, beta = 6e9, 250e6, 2e-3
+    k = np.arange(1201)
+    t_ideal = 1e-9 + k / f_out
+    drift = 2e-12 * ((t_ideal - t_ideal[0]) / (t_ideal[-1] - t_ideal[0])) ** 2
+    e = t_ideal + drift + beta / (2 * np.pi * f_out) * np.sin(2 * np.pi * f_ref * t_ideal + 0.3)
+    spur = measure.spur_dbc(e, f_ref, t_ideal[0], t_ideal[-1])
+    assert spur == pytest.approx(-60.0, abs=0.2)
+
+    # a modulation at another frequency leaves the reference sideband far below
+    e2 = t_ideal + beta / (2 * np.pi * f_out) * np.sin(2 * np.pi * 3.3 * f_ref * t_ideal)
+    assert measure.spur_dbc(e2, f_ref, t_ideal[0], t_ideal[-1]) < -90
+
+    with pytest.raises(ValueError):
+        measure.spur_dbc(e[:10], f_ref, t_ideal[0], t_ideal[-1])
