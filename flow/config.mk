@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------------------
+# config.mk  OpenROAD-flow-scripts design configuration of hurdle_ctrl
+# ------------------------------------------------------------------------------------------
+HURDLE_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+# Design
+export DESIGN_NAME            = hurdle_ctrl
+export PLATFORM               = asap7
+export VERILOG_FILES          = $(sort $(wildcard $(HURDLE_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND     = slang
+export SDC_FILE               = $(HURDLE_ROOT)/flow/hurdle_ctrl.sdc
+
+# The flow drops SDC_FILE before clock tree synthesis. post_cts.tcl reads it by this name.
+export HURDLE_SDC_FILE        = $(HURDLE_ROOT)/flow/hurdle_ctrl.sdc
+
+# Corners, synthesis at the slow one and every later step at both
+export CORNER                 = WC
+export CORNERS                = slow fast
+export SLOW_LIB_FILES         = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES         = $(BC_NLDM_LIB_FILES)
+
+# ABC maps against FB's period. The flow would take the SDC's first clock, REF, which is slower.
+export ABC_CLOCK_PERIOD_IN_PS = 1200
+
+# Floorplan
+export CORE_UTILIZATION       = 40
+export CORE_ASPECT_RATIO      = 1
+export CORE_MARGIN            = 2
+export PLACE_DENSITY          = 0.60
+
+# Timing repair on the built tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(HURDLE_ROOT)/flow/post_cts.tcl
+export SETUP_SLACK_MARGIN     = 0
+export HOLD_SLACK_MARGIN      = 20
+
+# Corner report for benches/flow.py
+export POST_FINAL_REPORT_TCL  = $(HURDLE_ROOT)/flow/corner_report.tcl
