@@ -20,7 +20,7 @@ PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic model-logic times wire2 margins crossings clean
+.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic model-logic times wire2 margins crossings flow flow-plot clean
 
 all: netlists
 
@@ -135,6 +135,14 @@ margins: build/.deps
 	$(PYTHON) benches/margin_table.py docs/margins.md \
 	  --values build/signoff/hurdle/spec/values.csv=S="$(SIGNOFF_RUN)" \
 	  $(foreach r,$(subst :,_,$(WIRE2_RUNS)),--values build/wire2/$(r)/spec/values.csv=W="$(WIRE2_RUN)")
+
+# The control logic through the stock asap7 flow into build/flow, two cores (about 12 minutes)
+flow:
+	$(PYTHON) benches/flow.py
+
+# The routed logic's picture (docs/plots/logic_layout.png) from the last run of make flow
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py
 
 plots: tuning jitter mux-plot divider-plots
 
