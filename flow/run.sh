@@ -27,6 +27,6 @@ flow finish
 deck="$FLOW_HOME/platforms/asap7/drc/asap7.lydrc"
 mkdir -p "$WORK/deck"
 sed 's/^threads([0-9]*)/threads(2)/' "$deck" > "$WORK/deck/asap7.lydrc"
-grep -q '^threads(2)$' "$WORK/deck/asap7.lydrc" || { echo "run.sh: no threads() line in $deck"; exit 1; }
+grep -q '^threads(2)' "$WORK/deck/asap7.lydrc" || { echo "run.sh: no threads() line in $deck"; exit 1; }
 
 flow drc KLAYOUT_DRC_FILE="$WORK/deck/asap7.lydrc"
