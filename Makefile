@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-CELLS := pfd cp lpf bias vco ilfd slipdet div23 clkmux outbuf
+CELLS := pfd cp lpf bias vco ilfd slipdet div23 clkmux outbuf duty
 BT := BT0 BT1 BT2 BT3 BT4 BT5 BT6 BT7 BT8 BT9 BT10 BT11 BT12 BT13 BT14
 # Port order of each leaf, as the plan gives it; hurdle_core connects them by position.
 PORTS_pfd := VDD VSS REF FB RST UP UPB DN DNB
@@ -18,9 +18,10 @@ PORTS_slipdet := VDD VSS FULL HALF SLIP
 PORTS_div23 := VDD VSS CKIN MODIN P CKOUT MODOUT
 PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
+PORTS_duty := VDD VSS CLK CK EN Q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic model-logic times wire2 margins crossings flow flow-plot clean
+.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty model-logic times wire2 margins crossings flow flow-plot clean
 
 all: netlists
 
@@ -103,6 +104,10 @@ divider-plots: build/.deps
 # The logic bench alone: the control logic's cocotb cases under Icarus
 logic: build/.deps
 	$(PYTHON) benches/logic.py
+
+# The duty-cycle sensor's bench at one corner: make duty CORNER=ss_hot
+duty: build/.deps netlists
+	$(PYTHON) benches/duty.py --corner $(CORNER)
 
 # The model with logic at one corner's parameters: make model-logic PARAMS=FILE (a Params JSON)
 model-logic: build/.deps

@@ -1,0 +1,123 @@
+# ------------------------------------------------------------------------------------------
+# test_duty.py  Known answers for the duty bench's counting and band
+# ------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import duty  # noqa: E402
+
+VDD = 0.7
+
+
+# ---- the logic's constants -------------------------------------------------------------------
+
+def test_constants_of_the_logic():
+    c = duty.logic_constants()
+    assert c["WINDOW"] in (128, 256)
+    # the band's edges are the counts nearest inside 45 and 55 % of the window
+    assert c["LOW"] == int(np.ceil(0.45 * c["WINDOW"]))
+    assert c["HIGH"] == int(np.floor(0.55 * c["WINDOW"]))
+
+
+def test_constants_missing(tmp_path):
+    p = tmp_path / "duty_count.sv"
+    p.write_text("localparam int WINDOW = 128;\nlocalparam int LOW = 58;\n")
+    with pytest.raises(duty.BenchError):
+        duty.logic_constants(p)
+
+
+def test_constants_read_from_text(tmp_path):
+    p = tmp_path / "duty_count.sv"
+    p.write_text("  localparam int WINDOW = 256;\n  localparam int LOW    = 116;\n"
+                 "  localparam int HIGH   = 140;\n")
+    assert duty.logic_constants(p) == {"WINDOW": 256, "LOW": 116, "HIGH": 140}
+
+
+# ---- band and flags --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, out", [(0, True), (57, True), (58, False), (64, False),
+                                        (70, False), (71, True), (128, True)])
+def test_out_of_band_at_128(count, out):
+    assert duty.out_of_band(count, 58, 70) is out
+
+
+def test_flag_wrong_for_each_tested_duty():
+    # right: out of band at 40, 43, 57, 60 and in band at 47, 50, 53
+    for label, count in [(40, 51), (43, 55), (57, 73), (60, 77)]:
+        assert not duty.flag_wrong(label, count, 58, 70)
+    for label, count in [(47, 60), (50, 64), (53, 68)]:
+        assert not duty.flag_wrong(label, count, 58, 70)
+    # wrong: a reading that crossed the band's edge
+    assert duty.flag_wrong(43, 58, 58, 70)
+    assert duty.flag_wrong(47, 57, 58, 70)
+    assert duty.flag_wrong(53, 71, 58, 70)
+    assert duty.flag_wrong(57, 70, 58, 70)
+
+
+# ---- samples and counts ----------------------------------------------------------------------
+
+def test_sample_times_fall_half_a_period_after_each_decision():
+    t = duty.sample_times(128, first=1e-9, settle=3, period=4e-9)
+    assert len(t) == 128
+    assert t[0] == pytest.approx(1e-9 + 3 * 4e-9 + 2e-9)
+    assert np.allclose(np.diff(t), 4e-9)
+
+
+def q_wave(bits, first=1e-9, period=4e-9, delay=80e-12, edge=15e-12):
+    """Q as the sensor makes it: each bit from `delay` after a rising edge of REF, with
+    finite edges, on an uneven time grid."""
+    rng = np.random.default_rng(5)
+    t = np.sort(np.concatenate([np.linspace(0, first + (len(bits) + 1) * period, 20001),
+                                rng.uniform(0, first + len(bits) * period, 3000)]))
+    q = np.zeros_like(t)
+    level = 0
+    for k, b in enumerate(bits):
+        t0 = first + k * period + delay
+        ramp = np.clip((t - t0) / edge, 0, 1)
+        seg = t >= t0
+        q[seg] = VDD * (level + (b - level) * ramp[seg])
+        level = b
+    return t, q
+
+
+def test_count_of_a_known_stream():
+    bits = [((k + 1) * 55) // 128 - (k * 55) // 128 for k in range(128)]
+    bits = [1, 0, 1] + bits            # three cycles before the window
+    t, q = q_wave(bits)
+    times = duty.sample_times(128, first=1e-9, settle=3, period=4e-9)
+    assert duty.count_ones(t, q, times, VDD) == 55
+
+
+def test_count_of_all_ones_and_none():
+    times = duty.sample_times(128, first=1e-9, settle=3, period=4e-9)
+    t, q = q_wave([1] * 131)
+    assert duty.count_ones(t, q, times, VDD) == 128
+    t, q = q_wave([0] * 131)
+    assert duty.count_ones(t, q, times, VDD) == 0
+
+
+def test_mid_rail_sample_fails():
+    times = duty.sample_times(4, first=1e-9, settle=0, period=4e-9)
+    t = np.linspace(0, 20e-9, 2001)
+    q = np.full_like(t, VDD / 2)
+    with pytest.raises(duty.BenchError):
+        duty.count_ones(t, q, times, VDD)
+
+
+def test_run_shorter_than_the_window_fails():
+    times = duty.sample_times(128, first=1e-9, settle=3, period=4e-9)
+    t, q = q_wave([1] * 20)
+    t, q = t[t < 60e-9], q[t < 60e-9]
+    with pytest.raises(duty.BenchError):
+        duty.count_ones(t, q, times, VDD)
+
+
+# ---- source ----------------------------------------------------------------------------------
+
+def test_source_high_takes_off_the_buffer_shift():
+    assert duty.source_high(50, 0.0) == pytest.approx(duty.T_CLK / 2)
+    assert duty.source_high(40, 1e-12) == pytest.approx(0.4 * duty.T_CLK - 1e-12)
