@@ -20,6 +20,7 @@ module hurdle_ctrl (
   input  logic        upmon,
   input  logic        dnmon,
   input  logic        slip,
+  input  logic        duty_q,         // the duty-cycle sensor's density output
 
   // to the core
   output logic [14:0] bt,
@@ -33,6 +34,7 @@ module hurdle_ctrl (
   output logic        selhalf,
   output logic        clrref,
   output logic        rstb,
+  output logic        duty_en,        // the duty-cycle sensor's enable
 
   // status
   output logic        lock,
@@ -116,6 +118,8 @@ module hurdle_ctrl (
   logic [2:0]  state;
   logic [3:0]  mult;
   logic        loss_toggle, fail_toggle, timeout_toggle;
+  logic        cfg_duty, duty_valid, duty_oob;
+  logic [7:0]  duty_count_q;
 
   regs u_regs (
     .pclk(pclk), .rst_n(p_rst_n),
@@ -125,10 +129,12 @@ module hurdle_ctrl (
     .cfg_mult(cfg_mult), .cfg_override(cfg_override), .cfg_code(cfg_code),
     .cfg_icp(cfg_icp), .cfg_stay(cfg_stay), .cfg_windows(cfg_windows),
     .cfg_autoack(cfg_autoack), .cfg_restart(cfg_restart), .lost_ack_toggle(lost_ack_toggle),
+    .cfg_duty(cfg_duty),
     .st_locked(seq_locked), .st_lost(lostref), .st_hold_ready(hold_ready),
     .st_state(state), .st_code(code),
     .ev_loss_toggle(loss_toggle), .ev_fail_toggle(fail_toggle),
-    .ev_timeout_toggle(timeout_toggle)
+    .ev_timeout_toggle(timeout_toggle),
+    .st_duty_count(duty_count_q), .st_duty_valid(duty_valid), .st_duty_oob(duty_oob)
   );
 
   pll_seq u_seq (
@@ -168,6 +174,12 @@ module hurdle_ctrl (
     .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
     .fb_count(fb_counted), .widen(widen), .arm(arm), .hold_ready(hold_ready),
     .ack_toggle(lost_ack_toggle), .seq_ack_toggle(seq_ack), .lost(lostref)
+  );
+
+  duty_count u_duty (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .enable(cfg_duty), .q(duty_q), .sensor_en(duty_en),
+    .count(duty_count_q), .valid(duty_valid), .out_of_band(duty_oob)
   );
 
   // ----------------------------------------------------------------------------------------

@@ -25,6 +25,7 @@ module regs (
   output logic        cfg_autoack,
   output logic        cfg_restart,
   output logic        lost_ack_toggle,
+  output logic        cfg_duty,       // duty-cycle sensor on
 
   // status, from other domains
   input  logic        st_locked,
@@ -34,7 +35,10 @@ module regs (
   input  logic [3:0]  st_code,
   input  logic        ev_loss_toggle,
   input  logic        ev_fail_toggle,
-  input  logic        ev_timeout_toggle
+  input  logic        ev_timeout_toggle,
+  input  logic [7:0]  st_duty_count,
+  input  logic        st_duty_valid,
+  input  logic        st_duty_oob
 );
 
   // ----------------------------------------------------------------------------------------
@@ -47,6 +51,7 @@ module regs (
   localparam logic [7:0] A_CMD    = 8'h10;   // restart, acknowledge a lost reference
   localparam logic [7:0] A_STATUS = 8'h14;   // live status
   localparam logic [7:0] A_FLAGS  = 8'h18;   // sticky flags, write one to clear
+  localparam logic [7:0] A_DUTY   = 8'h1C;   // duty-cycle reading of CLKOUT
 
   assign pready = 1'b1;
 
@@ -70,17 +75,30 @@ module regs (
     .q({ev_sync, ack_sync})
   );
 
-  // state and code are buses from one domain: taken once two samples agree
+  logic [9:0]  duty_sync, duty_last, duty_held;
+
+  sync2 #(.WIDTH(10)) u_duty (
+    .clk(pclk), .rst_n(rst_n),
+    .d({st_duty_oob, st_duty_valid, st_duty_count}),
+    .q(duty_sync)
+  );
+
+  // state, code and the duty reading are buses from one domain: taken once two samples agree
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
-      st_last <= '0;
-      st_held <= '0;
-      ev_seen <= '0;
+      st_last   <= '0;
+      st_held   <= '0;
+      ev_seen   <= '0;
+      duty_last <= '0;
+      duty_held <= '0;
     end else begin
       st_last <= st_sync[6:0];
       if (st_sync[6:0] == st_last)
         st_held <= st_sync[6:0];
-      ev_seen <= ev_sync;
+      ev_seen   <= ev_sync;
+      duty_last <= duty_sync;
+      if (duty_sync == duty_last)
+        duty_held <= duty_sync;
     end
 
   logic busy;
@@ -98,13 +116,17 @@ module regs (
   assign rd       = psel && penable && !pwrite;
   assign known    = (paddr == A_MULT) || (paddr == A_BAND) || (paddr == A_PUMP) ||
                     (paddr == A_MODE) || (paddr == A_CMD) || (paddr == A_STATUS) ||
-                    (paddr == A_FLAGS);
+                    (paddr == A_FLAGS) || (paddr == A_DUTY);
   assign setting  = (paddr == A_MULT) || (paddr == A_BAND) || (paddr == A_PUMP) ||
                     (paddr == A_MODE) || (paddr == A_CMD && pwdata[0]);
   assign bad_mult = (paddr == A_MULT) && (pwdata[3:0] < 4'd8 || pwdata[3:0] > 4'd12 ||
                                           pwdata[31:4] != '0);
 
   logic       flag_loss, flag_lost, flag_mult, flag_fail, flag_timeout, flag_busy, flag_addr;
+  logic       flag_duty;
+  logic       read_only;
+
+  assign read_only = (paddr == A_STATUS) || (paddr == A_DUTY);
 
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
@@ -118,6 +140,7 @@ module regs (
       cfg_autoack     <= 1'b1;
       cfg_restart     <= 1'b0;
       lost_ack_toggle <= 1'b0;
+      cfg_duty        <= 1'b0;
       flag_loss       <= 1'b0;
       flag_lost       <= 1'b0;
       flag_mult       <= 1'b0;
@@ -125,15 +148,18 @@ module regs (
       flag_timeout    <= 1'b0;
       flag_busy       <= 1'b0;
       flag_addr       <= 1'b0;
+      flag_duty       <= 1'b0;
     end else begin
       // sticky events
       if (ev_sync[3] != ev_seen[3]) flag_loss    <= 1'b1;
       if (ev_sync[2] != ev_seen[2]) flag_fail    <= 1'b1;
       if (ev_sync[1] != ev_seen[1]) flag_timeout <= 1'b1;
       if (ev_sync[0] && !ev_seen[0]) flag_lost   <= 1'b1;
+      // set by every reading out of band, so a clear while it lasts does not hold
+      if (duty_held[9] && duty_held[8]) flag_duty <= 1'b1;
 
       if (wr) begin
-        if (!known || paddr == A_STATUS)
+        if (!known || read_only)
           flag_addr <= 1'b1;
         else if (bad_mult)
           flag_mult <= 1'b1;
@@ -150,6 +176,7 @@ module regs (
             A_MODE: begin
               cfg_stay    <= pwdata[0];
               cfg_autoack <= pwdata[1];
+              cfg_duty    <= pwdata[2];
               cfg_windows <= pwdata[5:4];
             end
             A_CMD: if (pwdata[1]) lost_ack_toggle <= ~lost_ack_toggle;
@@ -161,6 +188,7 @@ module regs (
               if (pwdata[4]) flag_timeout <= 1'b0;
               if (pwdata[5]) flag_busy    <= 1'b0;
               if (pwdata[6]) flag_addr    <= 1'b0;
+              if (pwdata[7]) flag_duty    <= 1'b0;
             end
             default: ;
           endcase
@@ -174,17 +202,18 @@ module regs (
 
   // rejected writes and unknown addresses answer with an error
   assign pslverr = psel && penable &&
-                   (!known || (pwrite && (paddr == A_STATUS || bad_mult || (setting && busy))));
+                   (!known || (pwrite && (read_only || bad_mult || (setting && busy))));
 
   // ----------------------------------------------------------------------------------------
   // Reads
   // ----------------------------------------------------------------------------------------
-  logic [31:0] status_word, flags_word;
+  logic [31:0] status_word, flags_word, duty_word;
 
   assign status_word = {20'd0, st_held[3:0], 1'b0, st_held[6:4], busy, st_sync[7],
                         st_sync[8], st_sync[9]};
-  assign flags_word  = {25'd0, flag_addr, flag_busy, flag_timeout, flag_fail, flag_mult,
-                        flag_lost, flag_loss};
+  assign flags_word  = {24'd0, flag_duty, flag_addr, flag_busy, flag_timeout, flag_fail,
+                        flag_mult, flag_lost, flag_loss};
+  assign duty_word   = {22'd0, duty_held};
 
   always_comb begin
     prdata = '0;
@@ -193,9 +222,10 @@ module regs (
         A_MULT:   prdata = {28'd0, cfg_mult};
         A_BAND:   prdata = {27'd0, cfg_override, cfg_code};
         A_PUMP:   prdata = {29'd0, cfg_icp};
-        A_MODE:   prdata = {26'd0, cfg_windows, 2'd0, cfg_autoack, cfg_stay};
+        A_MODE:   prdata = {26'd0, cfg_windows, 1'b0, cfg_duty, cfg_autoack, cfg_stay};
         A_STATUS: prdata = status_word;
         A_FLAGS:  prdata = flags_word;
+        A_DUTY:   prdata = duty_word;
         default:  prdata = '0;
       endcase
   end

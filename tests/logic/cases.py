@@ -7,9 +7,10 @@ import dataclasses
 
 import cocotb
 
-from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, FLAGS, F_ADDR, F_BUSY, F_FAIL,
-                     F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED, MODE, MULT, PUMP, SEARCH,
-                     STATUS, T_REF, Apb, Plant, Synthetic, level, now, until)
+from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FLAGS, F_ADDR,
+                     F_BUSY, F_DUTY, F_FAIL, F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED,
+                     MODE, MULT, PUMP, SEARCH, STATUS, T_REF, Apb, DutyStream, Plant, Synthetic,
+                     level, now, until)
 from model.params import Params
 from scenarios import LOCK_LIMIT, WATCHDOG_LIMIT, check, cold_start, lose_reference, start
 
@@ -597,4 +598,78 @@ async def reg_errors(dut):
     assert (await apb.read(FLAGS))[0] & F_BUSY
     assert (await apb.read(PUMP))[0] == 6
     assert (await apb.read(FLAGS))[0] & F_LOST
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# Duty-cycle sensor readout: counts, band, register and flag
+# ------------------------------------------------------------------------------------------
+DUTY_LOW, DUTY_HIGH = 58, 70       # counts in band, 45.3 to 54.7 % (duty_count.sv)
+MODE_DUTY = 0x04
+
+# ones in each window: 40, 44, 46, 50, 54, 56 and 60 % to the count, and each band edge
+DUTY_COUNTS = [51, 56, 59, 64, 69, 72, 77, 57, 58, 70, 71]
+
+
+async def duty_reading(apb) -> tuple[int, int, int]:
+    """DUTY read: count, valid, out of band."""
+    word, err = await apb.read(DUTY)
+    assert err == 0, "DUTY read refused"
+    return word & 0xFF, (word >> 8) & 1, (word >> 9) & 1
+
+
+@cocotb.test()
+async def duty_readout(dut):
+    """Bit streams of known density on duty_q: each window's count, the band flag, the
+    DUTY register, the sticky flag and the enable."""
+    window = DUTY_WINDOW * T_REF
+    plant, apb, syn = await synthetic_loop(dut, phase=0.2e-9)
+    stream = DutyStream(dut, DUTY_COUNTS[0])
+
+    # parked at reset: no enable, nothing valid
+    assert level(dut.duty_en) == 0
+    assert (await duty_reading(apb))[1] == 0
+
+    # enable: the first window is dropped, the second is read
+    assert await apb.setting(MODE, 0x12 | MODE_DUTY) == 0
+    assert (await apb.read(MODE))[0] == 0x12 | MODE_DUTY
+    t = await plant.wait_for(lambda: level(dut.duty_en) == 1, 50e-9)
+    assert t is not None, "duty_en did not rise"
+    await until(now() + 0.9 * window)
+    assert (await duty_reading(apb))[1] == 0, "valid within the first window"
+    await until(now() + 1.3 * window)
+    count, valid, oob = await duty_reading(apb)
+    assert valid and count == DUTY_COUNTS[0], f"first reading {count}, valid {valid}"
+
+    # each density: a whole window after the change is read, then the flag is cleared and
+    # read again after one more window
+    for ones in DUTY_COUNTS:
+        stream.set(ones)
+        await until(now() + 2.1 * window)
+        count, valid, oob = await duty_reading(apb)
+        out = ones < DUTY_LOW or ones > DUTY_HIGH
+        dut._log.info(f"{ones} ones: count {count}, valid {valid}, out of band {oob}")
+        assert valid == 1, f"{ones} ones: not valid"
+        assert count == ones, f"{ones} ones: count {count}"
+        assert oob == int(out), f"{ones} ones: out of band {oob}"
+        assert await apb.write(FLAGS, F_DUTY) == 0
+        await until(now() + 1.1 * window)
+        flags = (await apb.read(FLAGS))[0]
+        assert bool(flags & F_DUTY) == out, f"{ones} ones: FLAGS {flags:#x}"
+
+    # read-only register
+    assert await apb.write(DUTY, 0) == 1
+    assert (await apb.read(FLAGS))[0] & F_ADDR
+    assert await apb.write(FLAGS, F_ADDR | F_DUTY) == 0
+
+    # parked again: the enable falls, the count is held, nothing is valid
+    assert await apb.setting(MODE, 0x12) == 0
+    t = await plant.wait_for(lambda: level(dut.duty_en) == 0, 50e-9)
+    assert t is not None, "duty_en did not fall"
+    await until(now() + 50e-9)
+    count, valid, oob = await duty_reading(apb)
+    assert (count, valid, oob) == (DUTY_COUNTS[-1], 0, 0), f"parked: {count}, {valid}, {oob}"
+    assert await apb.write(FLAGS, F_DUTY) == 0
+    await until(now() + 1.1 * window)
+    assert not (await apb.read(FLAGS))[0] & F_DUTY, "flag set while parked"
     check(plant)

@@ -25,15 +25,15 @@ CHUNK    = 1e-9          # longest model step between looks at the logic, s
 FS       = 1e-15
 
 # registers
-MULT, BAND, PUMP, MODE, CMD, STATUS, FLAGS = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
-F_LOSS, F_LOST, F_MULT, F_FAIL, F_TIMEOUT, F_BUSY, F_ADDR = (1 << k for k in range(7))
+MULT, BAND, PUMP, MODE, CMD, STATUS, FLAGS, DUTY = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C
+F_LOSS, F_LOST, F_MULT, F_FAIL, F_TIMEOUT, F_BUSY, F_ADDR, F_DUTY = (1 << k for k in range(8))
 
 # pll_seq states
 RESET, BYPASS, SEARCH, ACQUIRE, LOCKED, HOLD = range(6)
 STATE_NAMES = ["RESET", "BYPASS", "SEARCH", "ACQUIRE", "LOCKED", "HOLD"]
 
 CONTROLS = ["bt", "div", "icp", "pfdrst", "preset", "freeze", "selref", "selfull", "selhalf",
-            "clrref", "rstb", "lock", "lostref", "prdata", "pready", "pslverr"]
+            "clrref", "rstb", "lock", "lostref", "duty_en", "prdata", "pready", "pslverr"]
 
 
 def now() -> float:
@@ -212,6 +212,7 @@ class Plant:
         d.paddr.value = d.pwdata.value = 0
         d.ref_clk.value = 0
         d.fb.value = d.upmon.value = d.dnmon.value = d.slip.value = 0
+        d.duty_q.value = 0
         cocotb.start_soon(Clock(d.pclk, int(round(T_PCLK / FS)), unit="fs").start())
         await Timer(1, unit="ns")
         c = self.read_controls()
@@ -469,3 +470,41 @@ class Synthetic:
                 continue
             out.append((te, name, lvl))
         return out
+
+
+# ------------------------------------------------------------------------------------------
+# Duty-cycle sensor: its one-bit output
+# ------------------------------------------------------------------------------------------
+DUTY_WINDOW = 128            # REF cycles a reading (duty_count.sv)
+DUTY_Q_DELAY = 100e-12       # Q after REF's rising edge, as the sensor decides on it
+
+
+def spread(ones: int, length: int = DUTY_WINDOW) -> list[int]:
+    """A pattern of length bits with exactly `ones` ones spread evenly, as a first-order
+    delta-sigma loop orders them. Repeated, every run of `length` bits holds `ones` ones."""
+    return [((k + 1) * ones) // length - (k * ones) // length for k in range(length)]
+
+
+class DutyStream:
+    """Drives duty_q one bit a REF cycle, DUTY_Q_DELAY after each rising edge, from a
+    repeated pattern; low while duty_en is low, as the parked sensor holds it."""
+
+    def __init__(self, dut, ones: int = 0):
+        self.dut = dut
+        self.pattern = spread(ones)
+        self.k = 0
+        self.task = cocotb.start_soon(self._run())
+
+    def set(self, ones: int) -> None:
+        self.pattern = spread(ones)
+
+    async def _run(self) -> None:
+        d = self.dut
+        while True:
+            await RisingEdge(d.ref_clk)
+            await Timer(int(round(DUTY_Q_DELAY / FS)), unit="fs")
+            if d.duty_en.value.is_resolvable and int(d.duty_en.value):
+                d.duty_q.value = self.pattern[self.k % len(self.pattern)]
+                self.k += 1
+            else:
+                d.duty_q.value = 0
