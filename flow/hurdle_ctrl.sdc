@@ -33,7 +33,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 set clock_ports [get_ports {ref_clk fb pclk}]
-set data_inputs [get_ports {presetn psel penable pwrite paddr[*] pwdata[*] upmon dnmon slip}]
+set data_inputs [get_ports {presetn psel penable pwrite paddr[*] pwdata[*] upmon dnmon slip duty_q}]
 
 set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y $clock_ports
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $data_inputs
@@ -45,7 +45,8 @@ set_load 4 [all_outputs]
 set apb_inputs  [get_ports {presetn psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr rstb}]
 set monitors    [get_ports {upmon dnmon slip}]
-set ref_outputs [get_ports {bt[*] div[*] icp[*] pfdrst preset freeze selref selfull selhalf lock}]
+set ref_inputs  [get_ports {duty_q}]
+set ref_outputs [get_ports {bt[*] div[*] icp[*] pfdrst preset freeze selref selfull selhalf lock duty_en}]
 set fb_outputs  [get_ports {lostref clrref}]
 
 set pclk_outside [at_mean_arrival PCLK]
@@ -61,6 +62,11 @@ set_output_delay {*}$pclk_outside -min 0                           $apb_outputs
 # core monitors
 set_input_delay  {*}$ref_outside  -max [expr {0.2 * $ref_period}]  $monitors
 set_input_delay  {*}$ref_outside  -min 0                           $monitors
+
+# the duty-cycle sensor's output, launched by REF's rising edge inside the sensor and taken
+# on REF's falling edge
+set_input_delay  {*}$ref_outside  -max [expr {0.2 * $ref_period}]  $ref_inputs
+set_input_delay  {*}$ref_outside  -min 0                           $ref_inputs
 
 # core controls; LOSTREF and CLRREF come straight from the watchdog's FB flop
 set_output_delay {*}$ref_outside  -max [expr {0.2 * $ref_period}]  $ref_outputs
@@ -95,12 +101,13 @@ set_max_delay -ignore_clock_latency $fb_period   -from [get_clocks PCLK] -to [ge
 set_false_path -hold                             -from [get_clocks PCLK] -to [get_clocks FB]
 
 # PCLK to REF: the request toggle into u_req and the settings, held while the request is
-# open, PRESETN into u_ref_rst; one REF period
+# open, the duty-cycle sensor's enable into its synchroniser, PRESETN into u_ref_rst; one REF
+# period
 set_max_delay -ignore_clock_latency $ref_period  -from [get_clocks PCLK] -to [get_clocks REF]
 set_false_path -hold                             -from [get_clocks PCLK] -to [get_clocks REF]
 
-# REF to PCLK: status into u_status, taken once two samples agree, event toggles and the
-# acknowledge toggle into u_events; one PCLK period
+# REF to PCLK: status and the duty reading, taken once two samples agree, event toggles and
+# the acknowledge toggle; one PCLK period
 set_max_delay -ignore_clock_latency $pclk_period -from [get_clocks REF]  -to [get_clocks PCLK]
 set_false_path -hold                             -from [get_clocks REF]  -to [get_clocks PCLK]
 
