@@ -10,7 +10,7 @@ import re
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +40,7 @@ STEPS       = (("gear", 4e-12), ("gear", 3e-12))
 TRUE_STEP   = 0.5e-12              # true-duty runs: fine steps, so edges are read to 0.01 ps
 TRUE_NS     = 3.0                  # true-duty runs: length, the cycles after 1.5 ns measured
 JOBS        = 3                    # ngspice runs at a time, one thread each
+GROSS       = 10.0                 # points: a reading this far off stops the runs not begun
 RTL         = ROOT / "rtl" / "duty_count.sv"
 
 
@@ -97,6 +98,29 @@ def source_high(label: int, shift: float) -> float:
     """High time of the ideal source (between its 50 % points) for a duty at the buffer's
     output, given the buffer's own widening of a high pulse (shift, s)."""
     return label / 100 * T_CLK - shift
+
+
+# ---- the loop's leak -------------------------------------------------------------------------
+
+def model_ones(duty: float, rc: float, cycles: int, x0: float = 0.501, period: float = T_REF) -> int:
+    """Ones of the loop's ideal model over `cycles` decisions: X (in VDD) steps exactly as an
+    RC node driven through R1 by B's mean and through R2 by F = 1 - Q, and Q is X > 1/2 at
+    each REF edge. The currents fall as X rises, so the model keeps the loop's leak and
+    nothing else (no offset, ideal edges)."""
+    x, ones = x0, 0
+    a = np.exp(-2 * period / rc)               # X's time constant is RC/2 through R1 || R2
+    for _ in range(cycles):
+        q = 1 if x > 0.5 else 0
+        ones += q
+        target = (duty + 1 - q) / 2
+        x = target + (x - target) * a
+    return ones
+
+
+def leak_error(rc: float, cycles: int = 4096, duties=None) -> float:
+    """Largest |ones/cycles - duty| of the model over 40 to 60 %, in points."""
+    duties = np.linspace(0.40, 0.60, 201) if duties is None else duties
+    return max(abs(100 * (model_ones(d, rc, cycles) / cycles - d)) for d in duties)
 
 
 # ---- decks -----------------------------------------------------------------------------------
@@ -247,19 +271,39 @@ def main(argv=None) -> int:
     shift = (d50 - 0.5) * T_CLK
     print(f"buffer_shift_ps = {shift * 1e12:.3f}")
 
-    # reading runs first (the long ones), then the true-duty runs in the workers left over
+    # reading runs first (the long ones), then the true-duty runs in the workers left over.
+    # A reading more than GROSS points from its duty cycle means a broken loop, which fails
+    # the rows whatever the other readings are: the readings not yet begun are left, and each
+    # one left counts as a wrong flag.
     highs = {d: source_high(d, shift) for d in DUTIES}
+    got = {}
     with ThreadPoolExecutor(JOBS) as ex:
-        reads = {d: ex.submit(r.reading, d, highs[d], window) for d in DUTIES}
+        reads = {ex.submit(r.reading, d, highs[d], window): d for d in DUTIES}
         trues = {d: ex.submit(r.true_duty, f"true_{d}", highs[d]) for d in DUTIES}
-        got = {d: reads[d].result() for d in DUTIES}
-        true = {d: trues[d].result() for d in DUTIES}
+        try:
+            for f in as_completed(reads):
+                if f.cancelled():
+                    continue
+                d = reads[f]
+                got[d] = f.result()
+                if abs(100 * got[d]["ones"] / window - d) > GROSS:
+                    for other in reads:
+                        other.cancel()
+            true = {d: trues[d].result() for d in DUTIES}
+        except Exception:
+            # a failed run fails the bench: the runs not begun are left
+            for other in list(reads) + list(trues.values()):
+                other.cancel()
+            raise
+    skipped = [d for d in DUTIES if d not in got]
 
     print(f"window_cycles = {window}")
     print(f"band_low_count = {low}")
     print(f"band_high_count = {high_count}")
-    errors, wrong = [], 0
+    errors, wrong = [], len(skipped)
     for d in DUTIES:
+        if d in skipped:
+            continue
         ones = got[d]["ones"]
         reading = 100 * ones / window
         errors.append(abs(reading - 100 * true[d]))
@@ -272,7 +316,12 @@ def main(argv=None) -> int:
         print(f"step_setting_{d} = {got[d]['step']}")
     print(f"error_pct = {max(errors):.3f}")
     print(f"flag_errors = {wrong}")
-    print(f"power_uw = {got[50]['power_w'] * 1e6:.3f}")
+    if 50 in got:
+        print(f"power_uw = {got[50]['power_w'] * 1e6:.3f}")
+    print(f"duties_skipped = {len(skipped)}")
+    if skipped:
+        print(f"duty bench: a reading off by more than {GROSS:.0f} points; "
+              f"{', '.join(map(str, skipped))} % not run", file=sys.stderr)
     print(f"step_retries = {r.retries}")
     print(f"spice_runs = {r.runs}")
     print(f"cpu_s = {r.cpu_s:.0f}")

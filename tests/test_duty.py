@@ -121,3 +121,22 @@ def test_run_shorter_than_the_window_fails():
 def test_source_high_takes_off_the_buffer_shift():
     assert duty.source_high(50, 0.0) == pytest.approx(duty.T_CLK / 2)
     assert duty.source_high(40, 1e-12) == pytest.approx(0.4 * duty.T_CLK - 1e-12)
+
+
+# ---- the loop's leak -------------------------------------------------------------------------
+
+def test_model_at_half_alternates():
+    assert duty.model_ones(0.5, 400e-9, 128) == 64
+
+
+def test_model_counts_within_one_of_the_duty():
+    for d in (0.40, 0.43, 0.47, 0.53, 0.57, 0.60):
+        assert abs(duty.model_ones(d, 400e-9, 128) - d * 128) <= 1.5
+
+
+def test_leak_error_falls_with_rc():
+    duties = np.linspace(0.40, 0.60, 41)
+    fast = duty.leak_error(100e-9, 2048, duties)
+    chosen = duty.leak_error(400e-9, 2048, duties)
+    assert fast > 1.5
+    assert chosen < 0.5

@@ -13,6 +13,7 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 | lock_detect | REF | lock, loss of lock, side of the phase error |
 | watchdog | FB, REF | lost reference in every state but HOLD |
 | regs | pclk | settings, commands, status, sticky flags |
+| duty_count | REF | the duty-cycle sensor's enable and its count of ones over a window |
 | fb_count | FB, REF | FB edges in Gray code, read on REF's falling edge |
 | sync2, reset_sync | any | two-flop synchroniser; reset held at once and released on a clock |
 
@@ -26,11 +27,13 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 | ref_clk | in | REF, 250 MHz |
 | fb | in | FB from the core, one HALF cycle high |
 | upmon, dnmon, slip | in | the core's monitors |
+| duty_q | in | the duty-cycle sensor's one-bit output, changed just after REF's rising edge |
 | bt[14:0], div[2:0], icp[2:0] | out | band (thermometer), M - 8, pump current code |
 | pfdrst, preset, freeze | out | core controls |
 | selref, selfull, selhalf | out | one-hot output select |
 | clrref, rstb | out | the mux's REF enable clear and reset |
 | lock, lostref | out | status |
+| duty_en | out | the duty-cycle sensor's enable (EN of its leaf) |
 
 ## 3. Clocks, resets and timing exceptions
 
@@ -44,7 +47,8 @@ The flow's constraints need these exceptions.
 | path | what it is |
 |---|---|
 | watchdog caught_meta (FB rising) to caught (FB falling) | second synchroniser flop on FB's falling edge; it has FB's real high time, 156 ps at the fastest band |
-| fb_count g_fall, up_strobe, dn_strobe (REF falling) to REF rising flops | half-period paths, 2 ns |
+| fb_count g_fall, up_strobe, dn_strobe, duty_count q_fall (REF falling) to REF rising flops | half-period paths, 2 ns |
+| duty_q to duty_count q_fall (REF falling) | an input launched by REF's rising edge inside the sensor, about 0.1 ns after it: 2 ns of setup and of hold |
 | watchdog rise_a, fall_a, rise_b, fall_b | set by REF's edges, cleared asynchronously by the FB-domain turn flop; read through caught_meta |
 | every crossing below | false paths (or a maximum delay of one destination period) |
 
@@ -52,7 +56,8 @@ Crossings: FB count in Gray code (FB to REF); UPMON, DNMON, SLIP, LOSTREF into R
 flops; the watchdog's threshold (a thermometer, each bit moving alone), arm, hold_ready and the
 two acknowledge toggles into FB through two flops; settings by a request toggle with its
 acknowledge (pclk to REF and back), stable while the request is open; status into pclk through
-two flops, the state and band buses taken once two samples agree; events as toggles.
+two flops, the state, band and duty-reading buses taken once two samples agree; events as
+toggles. The enable of the duty-cycle sensor enters REF through two flops.
 
 ## 4. Sequence
 
@@ -118,17 +123,34 @@ commit 0e7a10f).
 ## 8. Registers
 
 Each register is 32 bits; unused bits read 0. An access to an unknown address, a write to
-STATUS, a value of M outside 8 to 12, or a setting written while a request is open answers
-with PSLVERR, changes nothing and sets its flag (a read sets none).
+STATUS or DUTY, a value of M outside 8 to 12, or a setting written while a request is open
+answers with PSLVERR, changes nothing and sets its flag (a read sets none).
 
 | address | name | access | fields (reset) |
 |---|---|---|---|
 | 0x00 | MULT | RW | [3:0] M, 8 to 12 (12) |
 | 0x04 | BAND | RW | [3:0] override code (0), [4] override on (0) |
 | 0x08 | PUMP | RW | [2:0] ICP code (3) |
-| 0x0C | MODE | RW | [0] stay in BYPASS (0), [1] pll_seq acknowledges a lost reference (1), [5:4] lock windows 2 (n + 1) (1) |
+| 0x0C | MODE | RW | [0] stay in BYPASS (0), [1] pll_seq acknowledges a lost reference (1), [2] duty-cycle sensor on (0), [5:4] lock windows 2 (n + 1) (1) |
 | 0x10 | CMD | WO | [0] restart through BYPASS, [1] acknowledge a lost reference |
 | 0x14 | STATUS | RO | [0] lock, [1] LOSTREF, [2] HOLD ready, [3] request open, [6:4] state, [11:8] band code |
-| 0x18 | FLAGS | W1C | [0] loss of lock, [1] lost reference, [2] M refused, [3] calibration failed, [4] acquisition time-out, [5] write while busy, [6] bad address |
+| 0x18 | FLAGS | W1C | [0] loss of lock, [1] lost reference, [2] M refused, [3] calibration failed, [4] acquisition time-out, [5] write while busy, [6] bad address, [7] duty cycle out of band |
+| 0x1C | DUTY | RO | [7:0] ones in the last window of 128 REF cycles (0), [8] valid (0), [9] out of band (0) |
 
 States read as RESET 0, BYPASS 1, SEARCH 2, ACQUIRE 3, LOCKED 4, HOLD 5.
+
+## 9. Duty-cycle readout
+
+The duty-cycle sensor on CLKOUT gives one bit a REF cycle whose mean is CLKOUT's duty cycle.
+MODE bit 2 turns it on (a MODE write is a setting like the others, refused while a request is
+open): the enable crosses into REF through two flops and leaves as duty_en. duty_count takes
+duty_q on REF's falling edge, half a period after the sensor's decision, and counts the ones
+over windows of 128 REF cycles. One count is 0.78 points of duty cycle. The first window after
+the enable is dropped, since the sensor's integrating node starts at VDD and its midpoint
+settles within about 420 ns at the slow corner.
+
+At the end of each later window the count is held, with valid set, and the out-of-band bit is
+set when the count lies outside 58 to 70 (45.3 to 54.7 %, the counts inside 45 and 55 % of
+128). The reading reaches DUTY within four pclk cycles. FLAGS bit 7 is set while the held
+reading is valid and out of band, so a clear does not hold while the duty cycle stays out of
+band. Turning the sensor off clears valid and the out-of-band bit and keeps the last count.
