@@ -23,7 +23,7 @@ export FAST_LIB_FILES         = $(BC_NLDM_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 1200
 
 # Floorplan
-export CORE_UTILIZATION       = 40
+export CORE_UTILIZATION       = 50
 export CORE_ASPECT_RATIO      = 1
 export CORE_MARGIN            = 2
 export PLACE_DENSITY          = 0.60
