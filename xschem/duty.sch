@@ -11,10 +11,10 @@ each rising edge of CK, and an SR latch holds Q for the cycle. With R1 = R2 the 
 the mean of Q equals the duty cycle of B, so the count of ones over a window of REF cycles reads CLK's duty cycle,
 ratiometric in VDD. RC = 400 ns: X moves 2.8 to 4.2 mV a REF cycle over 40 to 60 % and its 6 GHz ripple
 is under 0.1 mV.
-EN low parks the sensor: the transmission gate opens B, the divider's switches open, the comparator's tail is off
-and the latch's output gate holds F high and Q low; no path carries static current and only the first inverter
-toggles. X rises to VDD, so after EN rises Q is 1 until X has fallen to M (RC/2 ln 3 at 50 %, 280 ns at the
-slow corner, 320 ns at 60 %), and M settles to 0.1 mV in 8 of its 40 ns time constants (420 ns at the slow
+EN low parks the sensor: the transmission gate opens B, the divider's foot opens, the comparator's tail is off
+and F is held high and Q low; no path carries static current and only the first inverter toggles. X and M rise
+to VDD, so after EN rises Q is 1 until X has fallen to M (RC/2 ln 3 at 50 %; 265, 333 and 201 ns at 60 % at tt,
+ss_hot and ff_cold in duty_start), and M settles to 0.1 mV in 8 of its 40 ns time constants (420 ns at the slow
 corner): the readout drops its first window of 512 ns.} -600 -700 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -350 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -320 0 0 {name=p2 lab=VSS}
@@ -88,10 +88,10 @@ T {400 f: RC 400 ns; X moves at most 4.2 mV a REF cycle, so the loop's leak (cur
 T {Midpoint M = VDD/2} 1380 -400 0 0 0.3 0.3 {}
 C {pfet.sym} 1400 -300 0 0 {name=NdP model=pmos_rvt l=20n nfin=4 m=4}
 C {lab_pin.sym} 1420 -330 0 0 {name=ldPs lab=VDD}
-C {lab_pin.sym} 1380 -300 0 0 {name=ldPg lab=ENB}
+C {lab_pin.sym} 1380 -300 0 0 {name=ldPg lab=VSS}
 C {lab_pin.sym} 1420 -270 0 0 {name=ldPd lab=DT}
 C {lab_pin.sym} 1420 -300 0 0 {name=ldPb lab=VDD}
-T {16 fins: switch of the divider's top, a few hundred ohms against 200 k, close to NdN's so that M sits within 0.1 mV of VDD/2} 1460 -320 0 0 0.15 0.15 {}
+T {16 fins, always on: matches NdN's few hundred ohms against 200 k, so that M sits within 0.05 mV of VDD/2 (duty_start); while parked the divider rests at VDD} 1460 -320 0 0 0.15 0.15 {}
 C {res.sym} 1420 -150 0 0 {name=Rd1 value=\{200k*rscale\} m=1}
 C {lab_pin.sym} 1420 -180 0 0 {name=lRd1p lab=DT}
 C {lab_pin.sym} 1420 -120 0 0 {name=lRd1m lab=M}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1420 120 0 0 {name=ldNd lab=DB}
 C {lab_pin.sym} 1380 150 0 0 {name=ldNg lab=EN}
 C {lab_pin.sym} 1420 180 0 0 {name=ldNs lab=VSS}
 C {lab_pin.sym} 1420 150 0 0 {name=ldNb lab=VSS}
-T {12 fins: switch of the divider's foot, as NdP} 1460 130 0 0 0.15 0.15 {}
+T {12 fins: switch of the divider's foot; opens the divider while parked} 1460 130 0 0 0.15 0.15 {}
 C {capa.sym} 1420 300 0 0 {name=CM value=\{400f*cscale\} m=1}
 C {lab_pin.sym} 1420 270 0 0 {name=lCMp lab=M}
 C {lab_pin.sym} 1420 330 0 0 {name=lCMm lab=VSS}

@@ -22,6 +22,9 @@ xs vdds 0 clk ck en q duty
 VSUP vsup 0 {vdd}
 * abstol 100 pA: EN's and CK's sources drive gates alone
 .option method=gear abstol=1e-10
+* X and M at VDD/2, where the running loop holds them: R1's current, and so B's levels
+* through the drivers' resistance, are the loop's (X moves under 6 mV in 3.2 ns)
+.ic v(xs.x)={vdd/2} v(xs.m)={vdd/2}
 
 .control
 op

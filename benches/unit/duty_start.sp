@@ -8,7 +8,7 @@
 * runs at 6 GHz and 60 % through outbuf (the slowest start: X falls towards M the least fast);
 * CK runs at 250 MHz throughout. EN rises at 60 ns. Prints the supply current while parked,
 * with CLK still and running, Q's highest level while parked, the time from EN's rise to
-* Q's first low (X has fallen to M) and M's distance from VDD/2 at 540 ns.
+* Q's first low (X has fallen to M) and M's distance from VDD/2 over the last two REF cycles.
 VDDB vddb 0 {vdd}
 VDDS vdds 0 {vdd}
 VIN in 0 pulse(0 {vdd} 30n 10p 10p 90p 166.6667p)
@@ -32,13 +32,13 @@ let vd0 = v(vsup)
 let vh0 = vd0/2
 set vd = "$&vd0"
 set vh = "$&vh0"
-tran 1p 541n 0 4p
+tran 1p 541n 0 3p
 meas tran istill avg i(VDDS) from=10n to=30n
 meas tran irun avg i(VDDS) from=31n to=59n
 meas tran qpark max v(q) from=1n to=60n
 meas tran xpark find v(xs.x) at=59n
 meas tran tq0 when v(q)=$vh fall=1 from=61n
-meas tran mend find v(xs.m) at=540n
+meas tran mend avg v(xs.m) from=532.99n to=540.99n
 let still = -istill*$vd*1e9
 let park = -irun*$vd*1e6
 let qmv = qpark*1e3

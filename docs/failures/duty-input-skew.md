@@ -15,5 +15,5 @@ p/n skew, and by an amount that follows each corner's p/n strength.
 **Fix.** Two inverters of the same p/n ratio (2 and 2 fins, then 4 and 4), so each edge
 passes one p and one n pull and stage 2 undoes stage 1's skew at every corner; EN gates B by
 a transmission gate in series with R1 instead. The unit deck duty_input now puts B's mean
-within -0.11 to +0.18 points of CLK's duty cycle over 40, 50 and 60 % at tt, ss_hot and
+within -0.17 to +0.10 points of CLK's duty cycle over 40, 50 and 60 % at tt, ss_hot and
 ff_cold.
