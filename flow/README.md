@@ -44,8 +44,8 @@ The settings that differ from the platform's defaults are these.
 | CORNERS | slow fast | every step after synthesis times and repairs both |
 | SLOW_LIB_FILES, FAST_LIB_FILES | WC and BC NLDM lists | SS at 0.63 V and 100 C, FF at 0.77 V and 25 C |
 | ABC_CLOCK_PERIOD_IN_PS | 1200 | FB's period, the fastest clock |
-| CORE_UTILIZATION | 40 % | 46 % after repair and the clock tree |
-| CORE_MARGIN | 2 um | routing room between the 115 pins and the rows |
+| CORE_UTILIZATION | 50 % | 57 % after repair and the tree; the die's area sets the DRC deck's run time |
+| CORE_MARGIN | 2 um | routing room between the 127 pins and the rows |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in post_cts.tcl instead |
 | POST_CTS_TCL | post_cts.tcl | SDC read again, repair, detailed placement |
 | HOLD_SLACK_MARGIN | 20 ps | hold repair aims past zero |
@@ -81,8 +81,8 @@ between unrelated clocks.
 | FB | REF | 1200 | Gray count into g_fall, LOSTREF into u_lost and the core controls it forces, turn clearing the REF catches |
 | REF | FB | 1200 | threshold thermometer, arm, hold_ready and pll_seq's acknowledge into u_levels, catches into caught_meta |
 | PCLK | FB | 1200 | acknowledge toggle into u_levels, PRESETN into u_fb_rst |
-| PCLK | REF | 4000 | request toggle and the settings it holds, PRESETN into u_ref_rst |
-| REF | PCLK | 4000 | status, taken once two samples agree, and event toggles |
+| PCLK | REF | 4000 | request toggle and the settings it holds, the duty-cycle sensor's enable, PRESETN into u_ref_rst |
+| REF | PCLK | 4000 | status and the duty reading, taken once two samples agree, and event toggles |
 | FB | PCLK | 4000 | LOSTREF into u_status and u_events |
 
 The bound from FB is one FB period although REF is slower: a Gray bit must settle before the
@@ -96,7 +96,8 @@ loaded with 4 fF.
 | psel, penable, pwrite, paddr, pwdata, presetn | PCLK | 800 in | |
 | prdata, pready, pslverr, rstb | PCLK | 800 out | rstb follows presetn |
 | upmon, dnmon, slip | REF | 800 in | asynchronous, no hold check |
-| bt, div, icp, pfdrst, preset, freeze, selref, selfull, selhalf, lock | REF | 800 out | |
+| duty_q | REF | 800 in | launched by REF's rising edge in the sensor, taken on the falling edge |
+| bt, div, icp, pfdrst, preset, freeze, selref, selfull, selhalf, lock, duty_en | REF | 800 out | |
 | lostref, clrref | FB | 240 out | straight from the watchdog's lost flop |
 
 ## 5. What the bench reads
@@ -118,47 +119,51 @@ inside a kit cell stands once for every placement of that cell in the same surro
 
 ## 6. Results
 
-These figures come from `python3 benches/flow.py --work /work/main/build/flow`, run on
-2026-12-22 at 21:04 UTC in an export of commit 0f40e62.
+These figures come from `python3 benches/flow.py --work /work/main/build/flow`, run from
+2026-12-22 22:30 UTC in an export of commit 4152fe3, with the duty-cycle readout in the logic.
 
 | figure | value | bound |
 |---|---|---|
-| setup_slack_ps | 38.58 | 0 or more |
-| hold_slack_ps | 18.98 | 0 or more |
-| drc_violations | 116 | 0 |
+| setup_slack_ps | 39.63 | 0 or more |
+| hold_slack_ps | 19.88 | 0 or more |
+| drc_violations | 125 | 0 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
 
-The run took 732 s of wall time and 975 s of CPU: 353 s for synthesis to the final report
-(219 s of it detailed routing) and 358 s for the DRC deck. The routed logic holds 2554
-cells, 327 of them flip-flops, on 303 um2 in a die of 29.9 um square. The picture
-docs/plots/logic_layout.png is drawn from this run's GDS by `make flow-plot`, with the cell
-rows' outlines, M1 to M7 and their vias.
+The run took 769 s of wall time and 1052 s of CPU: 374 s for synthesis to the final report
+(238 s of it detailed routing) and 367 s for the DRC deck. The same run at 40 % utilisation,
+from commit a11c068, took 1055 s, with slacks of 37.84 and 18.54 ps and 103 DRC markers. The
+routed logic holds 2845 cells, 399 of them flip-flops, on 350 um2 in a die of 28.9 um
+square. The picture docs/plots/logic_layout.png is drawn from this run's GDS by
+`make flow-plot`, with the cell rows' outlines, M1 to M7 and their vias.
 
 The worst setup path is the watchdog's FB half cycle: caught_meta, on FB's rising edge,
-through its output inverter to caught, on the falling edge 156 ps later, with 38.6 ps to
+through its output inverter to caught, on the falling edge 156 ps later, with 39.6 ps to
 spare at the slow corner. The recovery of caught from FB's reset synchroniser over the same
-half cycle follows with 46.0 ps. The worst hold path, 19.0 ps at the fast corner, is pwdata
-into the sticky flag register.
+half cycle follows with 46.4 ps. Both hold, so the RTL needs no change, but a quarter of the
+half cycle is all the margin there is. The worst hold path, 19.9 ps at the fast corner, runs
+from pwdata into a settings register.
 
 ## 7. DRC
 
-The router's report is clean, while the platform's deck marks 116 places. They fall into
+The router's report is clean, while the platform's deck marks 125 places. They fall into
 three kinds.
 
 | where | rules | markers |
 |---|---|---|
-| the routing of hurdle_ctrl | M4.S.5 34, M1.S.2 26, M1.S.6 14, V1.S.4 7 | 81 |
-| kit cells as drawn (TIEHIx1, TIELOx1, DFFASRHQNx1, AO211x2) | LIG.LISD.S.7 16, V0.S.1 6, V1.S.4 4, LIG.SDT.S.8 2, GATE.ACTIVE.S.4 2 | 30 |
-| via masters of the power grid | V2.M3.AUX.2 1, V4.M5.AUX.2 2, V5.M6.AUX.2 2 | 5 |
+| the routing and placement of hurdle_ctrl | M4.S.5 44, M1.S.2 29, GATE.S.1 11, V1.S.4 4, M1.S.6 2 | 90 |
+| kit cells as drawn (TIEHIx1, TIELOx1, DFFASRHQNx1, AO211x2) | LIG.LISD.S.7 16, V0.S.1 6, V1.S.4 4, LIG.SDT.S.8 2, GATE.ACTIVE.S.4 1 | 29 |
+| via masters, the power grid's three and the router's VIA56 | V2.M3.AUX.2 1, V4.M5.AUX.2 2, V5.M6.AUX.2 3 | 6 |
 
 The router's technology LEF carries none of the deck's parallel-run, corner-to-corner and
-via-width rules, so it neither avoids nor reports these. Of the 34 M4.S.5 markers, 28 lie
-within 3 um of the bottom edge, where the pins on M5 meet short M4 segments. The kit offers
-one flip-flop with an asynchronous reset, DFFASRHQNx1, and each of the 327 takes a tie cell
-on its unused set or reset input, so the tie cells' markers come with every register.
+via-width rules, so it neither avoids nor reports these. Of the 44 M4.S.5 markers, 22 lie
+within 3 um of the bottom edge, where the pins on M5 meet short M4 segments. The 11 GATE.S.1
+markers sit in one place, at the start of the first row, around a one-site filler between two
+tie cells. The kit offers one flip-flop with an asynchronous reset, DFFASRHQNx1, and each of
+the 399 takes a tie cell on its unused set or reset input, so the tie cells' markers come
+with every register.
 
 The platform's own example design gcd, run through the same flow and deck on the same day
 outside the project, shows 41 markers: GATE.S.1 22, M1.S.2 9 and V1.S.4 1 in its top cell,
-4 inside its DFFHQx4 flip-flop, and the same 5 in the grid's via masters. The DRC figure
+4 inside its DFFHQx4 flip-flop, and 5 in the same three via masters of the grid. The DRC figure
 therefore stays above zero with the stock flow and deck.
