@@ -113,11 +113,12 @@ duty: build/.deps netlists
 model-logic: build/.deps
 	$(PYTHON) benches/model_logic.py --params $(PARAMS)
 
-# The rows that CI leaves at wire = 2: the whole transistor loop and the divider bench at the
-# three corners and the divider's mismatch draws at tt, all side by side (about 45 minutes of
-# wall time and 5 core-hours). Each run's figures and judged rows go to build/wire2/RUN.log.
+# The rows that CI leaves at wire = 2: the whole transistor loop, the divider bench and the
+# duty sensor's bench at the three corners and the divider's mismatch draws at tt, all side by
+# side (about 45 minutes of wall time and 6 core-hours). Each run's figures and judged rows go
+# to build/wire2/RUN.log. WIRE2_RUNS="duty:tt ..." runs a part.
 WIRE2_CORNERS := tt ss_hot ff_cold
-WIRE2_RUNS := $(foreach c,$(WIRE2_CORNERS),loop:$(c) divider:$(c)) divider_mm:tt
+WIRE2_RUNS ?= $(foreach c,$(WIRE2_CORNERS),loop:$(c) divider:$(c) duty:$(c)) divider_mm:tt
 wire2: build/.deps netlists
 	@mkdir -p build/wire2
 	@for r in $(WIRE2_RUNS); do \
@@ -135,19 +136,15 @@ crossings: build/.deps netlists
 	@mkdir -p build
 	set -o pipefail; $(PYTHON) benches/crossings.py --window --work build/crossings | tee build/crossings.log
 
-# Margins at both wire loads (docs/margins.md) from the last signoff run and the wire2 runs
+# Margins at both wire loads (docs/margins.md) from the last signoff run, the wire2 runs that
+# this build folder holds (labelled WIRE2_LABEL) and, with CARRY=docs/margins.md=LABEL, the
+# figures of an earlier run carried from the table as it stands
+WIRE2_LABEL ?= W
 margins: build/.deps
 	$(PYTHON) benches/margin_table.py docs/margins.md \
 	  --values build/signoff/hurdle/spec/values.csv=S="$(SIGNOFF_RUN)" \
-	  $(foreach r,$(subst :,_,$(WIRE2_RUNS)),--values build/wire2/$(r)/spec/values.csv=W="$(WIRE2_RUN)")
-
-# The control logic through the stock asap7 flow into build/flow, two cores (about 12 minutes)
-flow:
-	$(PYTHON) benches/flow.py
-
-# The routed logic's picture (docs/plots/logic_layout.png) from the last run of make flow
-flow-plot:
-	$(PYTHON_EXE) flow/plot_layout.py
+	  $(foreach f,$(wildcard build/wire2/*/spec/values.csv),--values $(f)=$(WIRE2_LABEL)="$(WIRE2_RUN)") \
+	  $(if $(CARRY),--carry $(CARRY))
 
 plots: tuning jitter mux-plot divider-plots
 

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import results_table as rt  # noqa: E402
 
 TWIN = "_wire2"
+CARRIED = " (figures carried from the earlier table)"
 NOT_WIRED = {"logic_tests", "flow_setup", "flow_hold", "flow_drc", "flow_route", "flow_electrical"}
 
 
@@ -50,6 +51,28 @@ def read_runs(sources: list[tuple[Path, str]]) -> dict:
         for key, vals in found.items():
             table.setdefault(key, (vals, run))
     return table
+
+
+def carry_runs(path: Path, label: str) -> tuple[dict, str]:
+    """The figures of run `label` from an earlier table of this script, with its description.
+
+    The whole loop and the divider at doubled wire loads run outside CI, and their values
+    files stay only in the build folder of the machine that ran them; their figures are
+    carried from the table that was generated from those files."""
+    text, values = "", {}
+    for line in path.read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == 2 and cells[0] == label:
+            text = cells[1].removesuffix(CARRIED)
+        if len(cells) != 6:
+            continue
+        for wire, got in ((1.0, cells[3]), (2.0, cells[4])):
+            found = re.fullmatch(r"([-+0-9.eE]+) \(" + re.escape(label) + r"\)", got)
+            if found:
+                values[(cells[0], cells[2], wire)] = ([float(found.group(1))], label)
+    if not text or not values:
+        raise SystemExit(f"{path}: no run {label!r} to carry")
+    return values, text
 
 
 # ------------------------------------------------------------------------------------------
@@ -113,6 +136,8 @@ def main(argv=None) -> int:
     ap.add_argument("out", help="Markdown file to write")
     ap.add_argument("--values", action="append", required=True, metavar="CSV=LABEL=TEXT",
                     help="spec/values.csv of a signoff run, its short label and what ran; the first wins")
+    ap.add_argument("--carry", action="append", default=[], metavar="TABLE=LABEL",
+                    help="figures of run LABEL from an earlier table, where no values file was given")
     args = ap.parse_args(argv)
     sources, runs = [], {}
     for item in args.values:
@@ -121,8 +146,15 @@ def main(argv=None) -> int:
             raise SystemExit(f"--values {item!r}: give CSV=LABEL=TEXT")
         sources.append((Path(path), label))
         runs[label] = text
+    values = read_runs(sources)
+    for item in args.carry:
+        path, label = (item.split("=", 1) + [""])[:2]
+        carried, text = carry_runs(Path(path), label)
+        runs[label] = text + CARRIED
+        for key, got in carried.items():
+            values.setdefault(key, got)
     cfg = rt.load_config(rt.CONFIG)
-    Path(args.out).write_text(table(cfg, read_runs(sources), runs))
+    Path(args.out).write_text(table(cfg, values, runs))
     return 0
 
 

@@ -44,3 +44,22 @@ def test_first_run_wins(tmp_path):
 def test_margin_moved_is_lost_margin_negative():
     assert mt.moved({"min": 6.0}, 6.946, 6.431) == "-0.515"
     assert mt.moved({"max": 4.0}, 1.569, 1.553) == "+0.016"
+
+
+def test_carried_figures_keep_their_run(tmp_path):
+    old = tmp_path / "margins.md"
+    old.write_text("| run | what ran |\n|---|---|\n"
+                   "| S | a signoff run |\n| W | make wire2 at commit abc (figures carried from the earlier table) |\n\n"
+                   "| row | limit | corner | wire = 1 | wire = 2 | margin moved |\n|---|---|---|---|---|---|\n"
+                   "| div_window | >= 5 % | tt | 5 (S) | 5 (W) | +0 |\n"
+                   "| vco_high | >= 6 GHz | tt | 8.458 (S) | 7.878 (S) | -0.58 |\n")
+    values, text = mt.carry_runs(old, "W")
+    assert text == "make wire2 at commit abc"
+    assert values == {("div_window", "tt", 2.0): ([5.0], "W")}
+
+
+def test_carrying_an_absent_run_fails(tmp_path):
+    old = tmp_path / "margins.md"
+    old.write_text("| run | what ran |\n|---|---|\n| S | a signoff run |\n")
+    with pytest.raises(SystemExit):
+        mt.carry_runs(old, "W")
