@@ -12,7 +12,7 @@ the mean of Q equals the duty cycle of B, so the count of ones over a window of 
 ratiometric in VDD. RC = 400 ns: X moves 2.8 to 4.2 mV a REF cycle over 40 to 60 % and its 6 GHz ripple
 is under 0.1 mV.
 EN low parks the sensor: the transmission gate opens B, the divider's foot opens, the comparator's tail is off
-and F is held high and Q low; no path carries static current and only the first inverter toggles. X and M rise
+and F is held high and Q low; no path carries static current and only the two input inverters toggle. X and M rise
 to VDD, so after EN rises Q is 1 until X has fallen to M (RC/2 ln 3 at 50 %; 265, 333 and 201 ns at 60 % at tt,
 ss_hot and ff_cold in duty_start), and M settles to 0.1 mV in 8 of its 40 ns time constants (420 ns at the slow
 corner): the readout drops its first window of 512 ns.} -600 -700 0 0 0.2 0.2 {}

@@ -7,7 +7,8 @@ took 780 s and 328 s at tt and 889 s and 353 s at ss_hot (21:20 to 21:32 UTC), b
 ff_cold six of the seven reading runs stopped with "timestep too small" and ran again with
 gear at 4 ps: 1337 s and 483 s. The committed bench (gear at 4 ps, commit 8dfd4c6, from 21:49
 UTC, with other jobs on the machine) took 1088 s and 452 s at tt, 1163 s and 470 s at ss_hot
-and 1086 s and 451 s at ff_cold.
+and 1086 s and 451 s at ff_cold; at commit 91411de (from 22:36 UTC) it took 887 s and 367 s,
+856 s and 353 s, and 917 s and 381 s.
 
 **Cause.** Each reading simulates 131 REF cycles (524 ns) of 6 GHz edges through outbuf and
 the sensor's 36 devices. ngspice takes about 250 steps a nanosecond, and each step costs

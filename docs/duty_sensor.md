@@ -1,0 +1,180 @@
+# Hurdle: duty-cycle sensor
+
+## 1. Function
+
+The output multiplexer's glitch row holds only while CLKOUT's duty cycle stays within 45 to
+55 % at 6 GHz. The duty-cycle sensor reads that duty cycle over 40 to 60 %, and the clock
+monitor's logic flags a reading outside 45 to 55 %. The sensor is the leaf `duty`
+(xschem/duty.sch), clocked by REF; the readout is duty_count in the control logic.
+
+| pin | dir | function |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V +- 5 % |
+| CLK | in | CLKOUT, 4 to 6 GHz; its only load in the sensor is a 2-fin inverter |
+| CK | in | REF, 250 MHz |
+| EN | in | high: the sensor runs; low: parked, no static current |
+| Q | out | one bit a REF cycle, changed about 0.1 ns after CK's rising edge; low while parked |
+
+## 2. Circuit
+
+The sensor is a first-order charge-balancing loop. B follows CLK through two inverters and
+drives R1 into the integrating node X, which CX holds to VSS. F, the inverse of the decision
+Q, drives R2 into X. At each rising edge of CK a StrongARM comparator compares X with M, made
+at VDD/2 by two equal resistors, and an SR latch holds the decision for the cycle. With R1 =
+R2 the charge into X balances when
+
+    mean(B) + mean(F) = 2 mean(X),   so   mean(Q) = D - 2 (mean(X) - VDD/2) / VDD
+
+where D is B's duty cycle. The loop keeps X at M, so the count of ones over a window reads
+D. B, F and M all scale with VDD, so the reading does not depend on the supply. The bias
+block's VREF is not used: it sits about 10 mV from VDD/2 at ss_hot and ff_cold, which would
+read as 3 points.
+
+Each device's size and its reason stand beside it in the schematic; the table below
+collects them.
+
+| part | size | reason |
+|---|---|---|
+| first inverter | 2 p and 2 n fins | the only load on CLKOUT besides its wire |
+| second inverter | 4 p and 4 n fins | the first stage's p/n ratio, so each CLK edge passes one p and one n pull and stage 2 undoes stage 1's skew at every corner; twice the fins for its lighter load |
+| gate on B | 2 + 2 fins, transmission gate | a few kilo-ohms in series with R1; opens B while parked |
+| R1, R2 | 1 M each, times rscale | the drivers' resistances and their high-low difference stay under 0.1 % of them |
+| CX | 400 fF, times cscale | RC = 400 ns: X moves 2.8 to 4.2 mV a REF cycle, so the loop's leak stays under 0.43 points |
+| divider | 2 x 200 k; 16 p fins always on at the top, a 12 n fin switch at the foot | the two devices' resistances match, so M sits within 0.05 mV of VDD/2; 1.75 uA while on |
+| CM | 400 fF, equal to CX | the comparator's kick moves M as it moves X |
+| comparator | input pair 8 fins each, tail 8 fins, tail enable 16 fins | decides within 0.1 ns at a few millivolts |
+| latch, F, Q | NAND latch; F = NAND(QI, EN); Q = NOT F | F and Q held high and low while parked |
+
+Besides the window's one count, the input stages set most of the reading's error. R1 takes
+B's area, while CLKOUT's duty
+cycle is defined at its VDD/2 crossings. The unit deck duty_input, with X held at VDD/2 as
+the loop holds it, puts B's mean within -0.17 to +0.10 points of CLK's duty cycle over 40, 50
+and 60 % at tt, ss_hot and ff_cold. A first cut with a NAND in the second stage read 0.9 to
+1.2 points high (failure note 'Duty sensor: the first input stages read 1 point high').
+
+The 6 GHz ripple on X is under 0.1 mV, far below a few millivolts, since X's time constant is
+set by the loop's leak rather than by the ripple. The loop's currents fall as X rises, so the
+integrator leaks, and a reading can lock onto a nearby ratio by up to the step that X takes
+in one REF cycle. The loop's ideal model in benches/duty.py (model_ones and leak_error, over
+201 duty cycles from 40 to 60 % and 4096 decisions, run on 2026-12-22 at 22:10 UTC) gives the
+largest leak error as 1.9 points at RC = 100 ns, 0.90 at 200 ns, 0.43 at 400 ns and 0.20 at
+800 ns. 400 ns keeps the leak well under one count of the
+window while X still settles within the first window after the enable.
+
+EN low parks the sensor. The transmission gate opens B, the divider's foot opens, the
+comparator's tail is off and F is held high, so X and M rise to VDD and no path carries static
+current. Only the two input inverters still toggle with CLK. After EN rises, Q stays 1 until X
+has fallen to M, RC/2 ln 3 at 50 %, and M settles to 0.1 mV in eight of its 40 ns time
+constants, 420 ns at the slow corner. The readout drops its first window of 512 ns for both.
+
+The unit deck duty_start parks the sensor with CLK still, then running at 60 %, and raises EN
+at 60 ns. Its figures at each corner are below.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| supply while parked, CLK still (nW) | 0.97 | 14.02 | 0.46 |
+| supply while parked, CLK at 6 GHz (uW) | 2.96 | 2.67 | 3.49 |
+| highest Q while parked (mV) | 0.004 | 0.013 | 0.002 |
+| X while parked (mV) | 699.9 | 662.2 | 735.0 |
+| EN's rise to Q's first low (ns) | 265 | 333 | 201 |
+| M minus VDD/2 at 533 to 541 ns (mV) | -0.010 | -0.041 | +0.019 |
+
+The runs were `python3 -m hurdle.spice benches/unit/duty_start.sp --corner C` on 2026-12-22
+at 22:29 UTC, and duty_input's at 22:33 UTC, with the leaf of commit 91411de. The parked
+current is leakage, 14 nW at 125 C; with CLK running, the two input inverters draw about
+3 uW. The slowest start, 333 ns at ss_hot, lies inside the dropped window.
+
+## 3. Readout
+
+duty_count (rtl/duty_count.sv, REF domain) counts Q over windows of 128 REF cycles. It takes
+Q on REF's falling edge, 2 ns from the sensor's decision on the rising edge, so Q needs no
+synchroniser and the flow times it as an input with 2 ns of setup and hold. One count is 0.78
+points of duty cycle. A count of 58 to 70 (45.3 to 54.7 %) is in band: 0.45 x 128 = 57.6 and
+0.55 x 128 = 70.4.
+
+The registers hold the reading. MODE bit 2 turns the sensor on. DUTY (0x1C, read-only) gives
+the last count in bits 7:0, valid in bit 8 and out of band in bit 9; it reaches the register
+clock through two flops and is taken once two samples agree. FLAGS bit 7 is set while a valid
+reading is out of band and clears on a write of one. The logic bench's case duty_readout
+drives duty_q with patterns of 51, 56, 57, 58, 59, 64, 69, 70, 71, 72 and 77 ones in 128
+and checks each count, the band bit, the flag and the enable.
+
+## 4. Rows
+
+The project holds the sensor to two rows of its own at every corner.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| duty_reading | duty.error_pct | <= 1.5 points | the largest difference between reading and true duty cycle over the tested duty cycles; one count is 0.78 points, so 1.5 points leaves 0.7 for the circuit, and a reading 1.5 points off still flags right at 2 points from the band's edges |
+| duty_flag | duty.flag_errors | 0 | the flag, from each count with the logic's thresholds, is raised at 40, 43, 57 and 60 % and clear at 47, 50 and 53 % |
+
+## 5. Bench
+
+benches/duty.py runs the leaf as CLKOUT drives it: an ideal 6 GHz pulse source with 10 ps
+edges into outbuf, which drives cload, its wire and the sensor's CLK. REF comes from an ideal
+250 MHz source with 20 ps edges, EN is high. The source's high time is set so that CLK's duty
+cycle lands on 40, 43, 47, 50, 53, 57 and 60 %: a first run measures outbuf's widening of a
+50 % pulse, and each duty cycle's own run measures CLK's duty cycle at VDD/2 crossings at
+0.5 ps steps over 9 cycles, which is the true duty cycle.
+
+Each reading runs 131 REF cycles (524 ns) from X 2 mV above M. The first three decisions let
+the loop take its pattern; the next 128, the logic's window, are counted. Q is read at REF's
+falling edges, as the logic takes it. The reading runs use gear at 4 ps, and run again at 3 ps
+if ngspice stops. Against a 1 ps run, B's mean moves by -0.05 points at tt and +0.18 points
+at ss_hot (the reading deck run for 101 ns at 43 %, 2026-12-22 about 22:00 UTC, leaf of commit
+0a94d2a), so the bench's own error is about 0.2 points. A reading more than 10
+points from its duty cycle stops the runs not yet begun, each of which then counts as a wrong
+flag: a broken loop fails both rows without the full cost.
+
+The logic's window makes each run long. The bench takes 14 to 19 CPU minutes and 6 to 8
+minutes of wall time a corner, more than the 10 CPU minutes and 4 minutes it was planned at
+(failure note 'Duty bench: cost of the logic's window'). A window of 64 cycles would fit, but
+one count of it is 1.56 points, beyond the reading row's limit.
+
+## 6. Results
+
+The three corners ran as `python3 benches/duty.py --corner C`, one corner after the other, at
+commit 91411de on 2026-12-22 from 22:36:50 to 22:55:12 UTC, three ngspice runs at a time. The
+table gives the true duty cycle at CLK and the reading in percent, with the count in brackets.
+
+| duty cycle | tt true | tt reading | ss_hot true | ss_hot reading | ff_cold true | ff_cold reading |
+|---|---|---|---|---|---|---|
+| 40 % | 40.00 | 39.84 (51) | 39.93 | 39.84 (51) | 40.00 | 39.06 (50) |
+| 43 % | 43.00 | 42.97 (55) | 42.96 | 42.97 (55) | 43.00 | 42.97 (55) |
+| 47 % | 47.00 | 46.88 (60) | 46.99 | 46.88 (60) | 47.00 | 46.88 (60) |
+| 50 % | 50.00 | 50.00 (64) | 50.00 | 50.00 (64) | 50.00 | 50.00 (64) |
+| 53 % | 53.00 | 53.12 (68) | 53.01 | 53.12 (68) | 53.00 | 52.34 (67) |
+| 57 % | 57.00 | 57.81 (74) | 57.03 | 56.25 (72) | 57.00 | 57.81 (74) |
+| 60 % | 60.00 | 60.16 (77) | 60.05 | 59.38 (76) | 60.00 | 60.16 (77) |
+
+Every reading lies within 0.94 points of the true duty cycle, about one count of the window,
+and every flag is right. The next table collects each corner's figures and the bench's cost.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| error_pct: largest of the seven (points) | 0.812 | 0.779 | 0.937 |
+| flag_errors | 0 | 0 | 0 |
+| power_uw: the running sensor at 50 % | 5.50 | 4.84 | 6.72 |
+| outbuf's widening of a 50 % pulse (ps) | 0.16 | 0.69 | -0.13 |
+| CPU of the bench's ngspice runs (s) | 887 | 856 | 917 |
+| wall time (s) | 367 | 353 | 381 |
+
+## 7. Planted fault
+
+The patch tests/faults/duty_feedback_inverted.patch feeds F from the latch's QB instead of QI,
+so F follows the decision instead of its inverse. The loop's feedback turns positive and Q
+sticks low. Applied to a copy of commit 91411de and run as `python3 benches/duty.py --corner
+ss_hot` (2026-12-22, 22:59 to 23:03 UTC), the bench read 0 % at 40, 43, 47 and 50 %, printed
+error_pct = 49.998 and flag_errors = 5 (two wrong flags and three readings left), and took
+487 s of CPU and 234 s of wall time. Both rows fail.
+
+## 8. Limits of this design
+
+- The comparator's threshold offset enters the reading as 2 Voff / VDD, 0.29 points a
+  millivolt, and no row or run here covers it. By hand, sigvt1 = 25 mV gives the 8-fin input
+  devices an offset of about 12.5 mV sigma, 3.6 points. A mismatch bench (DELVTRAND drawn
+  with fixed seeds, as the divider's mismatch bench does) and a chopped comparator (inputs
+  and decision swapped every other cycle) or a trim are needed before the sensor is trusted
+  on silicon.
+- The sensor is not yet placed in hurdle_core, so no whole-core run includes it.
+- The rows ran at wire = 1 only; no doubled-wire twin has run.
