@@ -176,5 +176,13 @@ error_pct = 49.998 and flag_errors = 5 (two wrong flags and three readings left)
   with fixed seeds, as the divider's mismatch bench does) and a chopped comparator (inputs
   and decision swapped every other cycle) or a trim are needed before the sensor is trusted
   on silicon.
-- The sensor is not yet placed in hurdle_core, so no whole-core run includes it.
-- The rows ran at wire = 1 only; no doubled-wire twin has run.
+- The sensor is not yet placed in hurdle_core, so no whole-core run includes it. The loop
+  bench loads CLKOUT with cload alone, to which the sensor's first inverter adds about 0.1 fF.
+- At doubled wire loads the bench runs outside CI, its cost being beyond CI's budget beside
+  the rest. Its run (`make wire2 WIRE2_RUNS="duty:tt duty:ss_hot duty:ff_cold"`, 2026-12-22
+  from 22:54 UTC, commit f874a39) met duty_flag at every corner and duty_reading at tt (0.811
+  points) and ff_cold (0.937), but missed duty_reading at ss_hot with 1.573 points against
+  1.5. There the readings at 53 and 57 % came 1.45 and 1.57 points low (counts 66 and 71),
+  while the four duty cycles at and below 50 % read within 0.11 points. Readings above 50 %
+  read low at ss_hot at the stated loads too (0.78 points at 57 %). The cause has not been
+  isolated between B's mean and the loop's leak; no mend has been tried.
