@@ -113,12 +113,11 @@ duty: build/.deps netlists
 model-logic: build/.deps
 	$(PYTHON) benches/model_logic.py --params $(PARAMS)
 
-# The rows that CI leaves at wire = 2: the whole transistor loop, the divider bench and the
-# duty sensor's bench at the three corners and the divider's mismatch draws at tt, all side by
-# side (about 45 minutes of wall time and 6 core-hours). Each run's figures and judged rows go
-# to build/wire2/RUN.log. WIRE2_RUNS="duty:tt ..." runs a part.
+# Every row at wire = 2, outside CI: each bench at each corner it runs, all side by side
+# (about 6 core-hours, near an hour of wall time on eight cores). Each run's figures and judged
+# rows go to build/wire2/RUN.log. WIRE2_RUNS="duty:tt ..." runs a part.
 WIRE2_CORNERS := tt ss_hot ff_cold
-WIRE2_RUNS ?= $(foreach c,$(WIRE2_CORNERS),loop:$(c) divider:$(c) duty:$(c)) divider_mm:tt
+WIRE2_RUNS ?= $(foreach c,$(WIRE2_CORNERS),loop:$(c) divider:$(c) duty:$(c) vco:$(c) mux:$(c) model:$(c)) divider_mm:tt
 wire2: build/.deps netlists
 	@mkdir -p build/wire2
 	@for r in $(WIRE2_RUNS); do \
