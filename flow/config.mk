@@ -28,6 +28,16 @@ export CORE_ASPECT_RATIO      = 1
 export CORE_MARGIN            = 2
 export PLACE_DENSITY          = 0.60
 
+# Pins
+# Pins ten M5 tracks apart: at the default two, the bottom edge's M5 pins met short M4 stubs.
+export PLACE_PINS_ARGS        = -min_distance 0.48
+
+# Cells left out
+# The platform's list, then AND3x1 and OR3x1: the router's via on their output stub leaves
+# an M1 notch the deck marks (M1.S.2). The platform sets this list after the design's, so the
+# design's needs override.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* AND3x1_ASAP7* OR3x1_ASAP7*
+
 # Timing repair on the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(HURDLE_ROOT)/flow/post_cts.tcl

@@ -45,7 +45,9 @@ The settings that differ from the platform's defaults are these.
 | SLOW_LIB_FILES, FAST_LIB_FILES | WC and BC NLDM lists | SS at 0.63 V and 100 C, FF at 0.77 V and 25 C |
 | ABC_CLOCK_PERIOD_IN_PS | 1200 | FB's period, the fastest clock |
 | CORE_UTILIZATION | 50 % | 57 % after repair and the tree; the die's area sets the DRC deck's run time |
-| CORE_MARGIN | 2 um | routing room between the 127 pins and the rows |
+| CORE_MARGIN | 2 um | routing room between the 117 signal pins and the rows |
+| PLACE_PINS_ARGS | -min_distance 0.48 | pins ten M5 tracks apart, so that their M4 stubs do not meet |
+| DONT_USE_CELLS | the platform's list, AND3x1, OR3x1 | their output pins take the router's V1 with an M1 notch |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair runs in post_cts.tcl instead |
 | POST_CTS_TCL | post_cts.tcl | SDC read again, repair, detailed placement |
 | HOLD_SLACK_MARGIN | 20 ps | hold repair aims past zero |
@@ -119,49 +121,59 @@ inside a kit cell stands once for every placement of that cell in the same surro
 
 ## 6. Results
 
-These figures come from `python3 benches/flow.py --work /work/main/build/flow`, run from
-2026-12-22 22:30 UTC in an export of commit 4152fe3, with the duty-cycle readout in the logic.
+These figures come from `nice -n 19 python3 benches/flow.py --work
+/work/flowtry/2/build/flow`, run from 2026-12-22 23:34 UTC in an export of commit 747a05e
+(the RTL of 4152fe3, with the duty-cycle readout) with the pin spacing and cell list of
+section 3.
 
 | figure | value | bound |
 |---|---|---|
-| setup_slack_ps | 39.63 | 0 or more |
-| hold_slack_ps | 19.88 | 0 or more |
-| drc_violations | 125 | 0 |
+| setup_slack_ps | 39.36 | 0 or more |
+| hold_slack_ps | 16.45 | 0 or more |
+| drc_violations | 57 | 0 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
 
-The run took 769 s of wall time and 1052 s of CPU: 374 s for synthesis to the final report
-(238 s of it detailed routing) and 367 s for the DRC deck. The same run at 40 % utilisation,
-from commit a11c068, took 1055 s, with slacks of 37.84 and 18.54 ps and 103 DRC markers. The
-routed logic holds 2845 cells, 399 of them flip-flops, on 350 um2 in a die of 28.9 um
-square. The picture docs/plots/logic_layout.png is drawn from this run's GDS by
-`make flow-plot`, with the cell rows' outlines, M1 to M7 and their vias.
+The run took 826 s of wall time and 1107 s of CPU at the lowest priority, beside a sign-off
+run that held the other cores: 424 s for synthesis to the final report (254 s of it detailed
+routing) and 377 s for the DRC deck. The same RTL without the pin spacing and the cell list,
+from commit 4152fe3 on an idle machine, took 769 s, 382 s to the final report and 367 s for
+the deck. At 40 % utilisation, from commit a11c068, it took 1055 s. The routed logic holds
+2844 cells, 399 of them flip-flops, on 351 um2 in a die of 28.9 um square. The picture
+docs/plots/logic_layout.png is drawn from this run's GDS by flow/plot_layout.py, with the
+cell rows' outlines, M1 to M7 and their vias.
 
 The worst setup path is the watchdog's FB half cycle: caught_meta, on FB's rising edge,
-through its output inverter to caught, on the falling edge 156 ps later, with 39.6 ps to
+through its output inverter to caught, on the falling edge 156 ps later, with 39.4 ps to
 spare at the slow corner. The recovery of caught from FB's reset synchroniser over the same
-half cycle follows with 46.4 ps. Both hold, so the RTL needs no change, but a quarter of the
-half cycle is all the margin there is. The worst hold path, 19.9 ps at the fast corner, runs
-from pwdata into a settings register.
+half cycle follows with 43.3 ps. Both hold, so the RTL needs no change, but a quarter of the
+half cycle is all the margin there is. The worst hold check, 16.5 ps at the fast corner, is
+the data input of the register bus's flag_loss register.
 
 ## 7. DRC
 
-The router's report is clean, while the platform's deck marks 125 places. They fall into
+The router's report is clean, while the platform's deck marks 57 places. They fall into
 three kinds.
 
 | where | rules | markers |
 |---|---|---|
-| the routing and placement of hurdle_ctrl | M4.S.5 44, M1.S.2 29, GATE.S.1 11, V1.S.4 4, M1.S.6 2 | 90 |
+| the routing and placement of hurdle_ctrl | M4.S.5 14, M1.S.6 4, V1.S.4 4, M1.S.2 1 | 23 |
 | kit cells as drawn (TIEHIx1, TIELOx1, DFFASRHQNx1, AO211x2) | LIG.LISD.S.7 16, V0.S.1 6, V1.S.4 4, LIG.SDT.S.8 2, GATE.ACTIVE.S.4 1 | 29 |
-| via masters, the power grid's three and the router's VIA56 | V2.M3.AUX.2 1, V4.M5.AUX.2 2, V5.M6.AUX.2 3 | 6 |
+| via masters of the power grid | V2.M3.AUX.2 1, V4.M5.AUX.2 2, V5.M6.AUX.2 2 | 5 |
 
 The router's technology LEF carries none of the deck's parallel-run, corner-to-corner and
-via-width rules, so it neither avoids nor reports these. Of the 44 M4.S.5 markers, 22 lie
-within 3 um of the bottom edge, where the pins on M5 meet short M4 segments. The 11 GATE.S.1
-markers sit in one place, at the start of the first row, around a one-site filler between two
-tie cells. The kit offers one flip-flop with an asynchronous reset, DFFASRHQNx1, and each of
-the 399 takes a tie cell on its unused set or reset input, so the tie cells' markers come
-with every register.
+via-width rules, so it neither avoids nor reports these. Two settings keep the largest groups
+away. With the placer's default of two M5 tracks between pins, the pins on the bottom edge
+stood side by side and the router dropped each to a short M4 stub, on adjacent tracks. Ten
+tracks apart, 6 of the 14 M4.S.5 markers are left at the pins. AND3x1 and OR3x1 take the
+router's V1 on a short output stub with an M1 pad that leaves a notch under the pin's own leg.
+Left out of synthesis, they give way to AND3x2 and OR3x2, and the 29 M1.S.2 markers they
+carried are gone.
+
+The kit offers one flip-flop with an asynchronous reset, DFFASRHQNx1, and each of the 399
+takes a tie cell on its unused set or reset input, so the tie cells' markers come with every
+register. The one-site filler stays in the filler list: without it each one-site gap breaks
+the deck's exact gate pitch.
 
 The platform's own example design gcd, run through the same flow and deck on the same day
 outside the project, shows 41 markers: GATE.S.1 22, M1.S.2 9 and V1.S.4 1 in its top cell,
