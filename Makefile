@@ -145,6 +145,14 @@ margins: build/.deps
 	  $(foreach f,$(wildcard build/wire2/*/spec/values.csv),--values $(f)=$(WIRE2_LABEL)="$(WIRE2_RUN)") \
 	  $(if $(CARRY),--carry $(CARRY))
 
+# The control logic through the stock asap7 flow into build/flow, two cores (about 12 minutes)
+flow:
+	$(PYTHON) benches/flow.py
+
+# The routed logic's picture (docs/plots/logic_layout.png) from the last run of make flow
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py
+
 plots: tuning jitter mux-plot divider-plots
 
 pending:
