@@ -26,12 +26,14 @@ SPICE for ngspice 45.
                        +---------------------+
 ```
 
-Leaf cells (xschem/): pfd, cp, lpf, bias, vco, ilfd, slipdet, div23, clkmux, outbuf. SPICE
+Leaf cells (xschem/): pfd, cp, lpf, bias, vco, ilfd, slipdet, div23, clkmux, outbuf, and
+duty, the clock monitor's duty-cycle sensor on CLKOUT. SPICE
 levels (spice/): tspc (three div23 cells, M = 8 + DIV) and hurdle_core (every block, with
 the wire load of each net between blocks). Behavioural views of every leaf (behav/) are the
 fast stand-ins for later benches and faults; no sign-off netlist uses them. The control
 logic (rtl/, synthesisable SystemVerilog) sequences start-up, searches the band, detects lock
-and loss of lock, watches the reference and holds the registers.
+and loss of lock, watches the reference, reads the duty-cycle sensor and holds the registers.
+It goes through the stock OpenROAD flow of the ASAP7 platform (flow/) to a routed layout.
 
 ## Results
 
@@ -42,25 +44,31 @@ datasheet, in docs/) explains the figures, from the oscillator and divider to th
 what sets its static phase offset, jitter by source, the multiplexer and power. Each bench's cost is in
 Hurdle: simulation budget, and the review findings with their tests in Hurdle: review table.
 
-In short, in the full CI run of commit 1be488c (2026-12-22 06:51 UTC, 47 minutes against its
-60-minute budget): the whole transistor loop acquires and locks at 6 GHz from a 50 ps start
-at tt, ss_hot and ff_cold, the loop model follows its step response within 2.7 % of the step,
-and the loop draws 3.31 mW at tt. The oscillator covers 1.57 to 6.94 GHz at ss_hot and 2.61
-to 10.24 GHz at ff_cold with bands that overlap by at least 37.73 %. The divider holds lock at
-5 % offset at every band and control voltage, in all 16 mismatch draws too. Bandwidth is 10.3
-to 13.1 MHz and phase margin 59.1 to 60.6 deg at every N and corner, and the estimated jitter
-at ss_hot is 2.74 to 2.85 ps. The shortest pulse at CLKOUT over every multiplexer switch is
-82.1 ps. The model with logic locks within 1.77 us and flags a lost reference within 3.69
-reference periods. Every row is also met with doubled wire loads, in the same run where it
-fits CI and otherwise in `make wire2` (commit c3abb84), as Hurdle: margins at both wire loads
-lists.
+In short, in the CI run of commit 2d02a93 (.ci/run from a clean clone, 2026-12-22 23:53 UTC):
+the whole transistor loop acquires and locks at 6 GHz from a 50 ps start at tt, ss_hot and
+ff_cold, the loop model follows its step response within 2.7 % of the step, the loop draws
+3.31 mW at tt and its reference spur lies at -71.8 dBc or below. The oscillator covers 1.57
+to 6.94 GHz at ss_hot and 2.61 to 10.24 GHz at ff_cold with bands that overlap by at least
+37.73 %. The divider holds lock at 5 % offset at every band and control voltage, in all 16
+mismatch draws too. Bandwidth is 10.3 to 13.1 MHz and phase margin 59.1 to 60.6 deg at every
+N and corner, and the estimated jitter at ss_hot is 2.74 to 2.85 ps. The shortest pulse at
+CLKOUT over every multiplexer switch is 82.1 ps. The model with logic locks within 1.77 us and
+flags a lost reference within 3.69 reference periods. The duty-cycle sensor reads within 0.94
+points of the true duty cycle over 40 to 60 % and flags right at every corner. The routed
+control logic meets setup and hold at the flow's slow and fast corners with no router or
+electrical violation, but the platform's DRC deck marks 125 places (57 with the flow
+configuration committed after that run). Every row but flow_drc is met. At doubled wire
+loads, which run outside CI (Hurdle: margins at both wire loads), every row is met but the
+duty sensor's reading at ss_hot. That CI run took 64.3 minutes and 7.0 core-hours, over CI's
+60 minutes and 6 core-hours (Hurdle: simulation budget).
 
 Plots (generated; each names its generator): tuning curves of every band at each corner
 (docs/plots/tuning_CORNER.png, `make tuning`), lock transients with the model overlaid
 (docs/plots/lock_CORNER.png, `make lock CORNER=...`), phase noise by source at ss_hot
 (docs/plots/phase_noise_ss_hot.png, `make jitter`), the divider's locking range against
 amplitude and band (docs/plots/divider_range_CORNER.png, `make divider-plots`) and one
-multiplexer switch (docs/plots/mux_switch_tt.png, `make mux-plot`).
+multiplexer switch (docs/plots/mux_switch_tt.png, `make mux-plot`) and the routed control
+logic (docs/plots/logic_layout.png, `make flow-plot`).
 
 Design failures met on the way, each with its cause and fix, are in docs/failures/.
 Everything not met or not built yet stands in `signoff/pending`, which CI prints.
@@ -68,8 +76,9 @@ Everything not met or not built yet stands in `signoff/pending`, which CI prints
 ## Use
 
 This project needs the `signoff` command, the project's sign-off tool (on the PATH of this
-kind of machine), with ngspice 45, xschem, Icarus Verilog and the ASAP7 kit under
-`$PDK_ROOT`. A run of `signoff run signoff/hurdle.toml` ends in one line, and only
+kind of machine), with ngspice 45, xschem, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`,
+and OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` for the control
+logic's flow, whose bench fails when one of them is missing. A run of `signoff run signoff/hurdle.toml` ends in one line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the
 pending list.
 
@@ -81,8 +90,11 @@ requirements.txt first.
 
 `make test` is CI's test command; `.ci/run` installs what it uses and runs it. Other targets
 run one part: `make tuning`, `make jitter`, `make logic`, `make mux-plot`,
-`make divider-margin` (the divider's window at 5, 7.5, 10 and 15 %), `make review` (the
-design-review runs at tt) and `make times` (each bench's run time in the last signoff run).
+`make divider-margin` (the divider's window at 5, 7.5, 10 and 15 %), `make duty` (the
+duty-cycle sensor at one corner), `make flow` (the control logic through the OpenROAD flow),
+`make wire2` (every row at doubled wire loads, outside CI), `make crossings`, `make review`
+(the design-review runs at tt) and `make times` (each bench's run time in the last signoff
+run).
 
 ## Layout
 
@@ -93,10 +105,11 @@ The project's folders hold the following.
 | xschem/ | leaf schematics and symbols; xschem/tools writes the two ring cells |
 | spice/ | SPICE levels: tspc, hurdle_core, and the benches' clock driver clkdrv |
 | rtl/ | the control logic in SystemVerilog (Hurdle control logic, in rtl/) |
+| flow/ | the control logic's OpenROAD configuration, constraints and driver (Hurdle control logic through the asap7 flow) |
 | model/ | the loop model: parameters, linear loop, edge-by-edge loop, block runs, jitter |
 | behav/ | behavioural views of every leaf (stand-ins, not sign-off) |
-| benches/ | the signoff benches (loop, divider, model_bench, mux, vco, logic), unit/ (block benches at tt), review runs |
+| benches/ | the signoff benches (loop, divider, divider_mm, model_bench, mux, vco, duty, logic, flow), unit/ (block benches), review runs |
 | hurdle/ | Python: ngspice runner (spice.py), measurement code (measure.py) |
 | tests/ | pytest cases of known answer, the logic's cocotb bench (tests/logic/), planted faults (tests/faults/) |
 | signoff/ | hurdle.toml (configuration), hurdle.limits.toml (locked copy), pending |
-| docs/ | datasheet, results (generated), review table, simulation budget, failures/, plots/ |
+| docs/ | datasheet, duty-cycle sensor, results and margins (generated), review table, simulation budget, failures/, plots/ |

@@ -11,46 +11,40 @@ signoff run.
 
 ## 2. Measured cost
 
-The figures below come from the full signoff run of 2026-12-22 (.ci/run from a clean clone of
-commit 1be488c, started 06:51 UTC). Signoff ran up to eight bench runs at once, and the rows
-at doubled wire loads that fit CI ran beside the rest. CPU time is each bench's own count of
-its ngspice runs where it prints one.
+The figures below come from the CI run of 2026-12-22 (.ci/run from a clean clone of commit
+2d02a93, started 23:53 UTC). Signoff ran up to eight bench runs at once. For its first 12
+minutes a flow run of the control logic, outside the CI run, held two further cores. CPU time
+is each bench's own count of its ngspice runs where it prints one.
 
 | bench | corner | ngspice runs | CPU minutes | wall minutes | workers |
 |---|---|---|---|---|---|
-| vco | tt, ss_hot, ff_cold | 18 each | not printed | 2.6, 2.0, 2.1 | 1 |
-| vco at wire = 2 | tt, ss_hot, ff_cold | 18 each | not printed | 2.2, 1.7, 1.8 | 1 |
-| mux | tt, ss_hot, ff_cold | 4 to 5 | not printed | 4.3, 4.6, 6.1 | 1 |
-| mux at wire = 2 | tt, ss_hot, ff_cold | 4 to 5 | not printed | 3.6, 3.5, 3.7 | 1 |
-| divider | tt | 76 | 23.9 | 27.6 | 1 |
-| divider | ss_hot | 76 | 24.4 | 28.1 | 1 |
-| divider | ff_cold | 79 (6 again at half the step) | 30.4 | 34.2 | 1 |
-| divider_mm | tt | 80 | 39.8 | 23.9 | 2 |
-| model | tt, ss_hot, ff_cold | 18, 43, 18 | not printed | 4.3, 6.8, 4.7 | 1 to 3 |
-| model at wire = 2 | tt, ss_hot, ff_cold | 18, 43, 18 | not printed | 3.9, 5.9, 4.1 | 1 to 3 |
-| logic | none | 1 (44 cases under Icarus) | not printed | 0.8 | 1 |
-| loop | tt | 13 | 28.7 | 30.0 | 1 to 2 |
-| loop | ss_hot | 13 | 27.5 | 28.2 | 1 to 2 |
-| loop | ff_cold | 13 | 30.7 | 31.1 | 1 to 2 |
-| planted faults | as each row names | reruns of logic, model and vco | not printed | 9.2 | as above |
+| vco | tt, ss_hot, ff_cold | 18, 17, 17 | not printed | 3.9, 2.7, 3.0 | 1 |
+| mux | tt, ss_hot, ff_cold | 4, 4, 5 | not printed | 6.4, 7.0, 8.7 | 1 |
+| divider | tt, ss_hot, ff_cold | about 76 each | not printed | 37.2, 38.4, 47.5 | 1 |
+| divider_mm | tt | 80 | not printed | 31.1 | 2 |
+| model | tt, ss_hot, ff_cold | not printed | not printed | 5.8, 8.5, 5.3 | 1 to 3 |
+| logic | none | 1 (45 cases under Icarus) | not printed | 1.0 | 1 |
+| loop | tt, ss_hot, ff_cold | 10, 12, 12 | 28.7, 27.8, 31.2 | 31.6, 29.8, 34.5 | 1 to 2 |
+| duty | tt, ss_hot, ff_cold | 15 each | 16.0, 17.1, 18.2 | 9.4, 9.2, 9.6 | 3 |
+| flow | none | the flow's own steps and its DRC deck | not printed | 18.8 | 2 threads |
+| planted faults | as each row names | reruns of logic, model, vco and duty | not printed | 14.0 | as above |
 
-The loop bench's loop run is 100 reference cycles, about 402 ns of the whole deck of about
-700 devices at a 3.33 ps step ceiling, at 3.5 to 4.0 CPU seconds a simulated ns in this run.
-Its block runs for the model's parameters go in a second thread beside its preparation and
-loop runs. The divider bench chains six window conditions in one run, judges lock over 20
-output cycles, and runs its 1 us phase-transfer run once at 4.4 to 6.6 CPU minutes. The
-divider_mm bench runs its 64 draws' decks two at a time.
+The loop bench's loop run is now 75 reference cycles after the step, about 303 ns of the whole
+deck of about 700 devices at a 3.33 ps step ceiling. The duty bench runs seven readings of
+131 REF cycles each on three workers, and stops the readings not yet begun once one is more
+than 10 points off, so its planted fault costs about one round a corner.
 
 ## 3. Whole run
 
-The whole run took 47 minutes of wall time (2823 s), 38 minutes for the rows and 9 for the
-planted faults, against 60. Counting each bench's own CPU time where it prints one and its wall
-time where it does not, it used about 5 core-hours against 6. The loop bench sets the run's
-length, since signoff starts it only after the rows before it in the specification's order.
-Its run at ff_cold took 31.1 minutes in this run against the 30 that the simulation budget
-gives a corner. The next full CI run (commit 6617fbb, 2026-12-22 18:15 UTC, 2619 s in all) on
-the same benches gave 27.6, 26.0 and 28.9 minutes at tt, ss_hot and ff_cold, at 3.3 to 3.7 CPU
-seconds a simulated ns, so the loop bench meets its share only with the few percent that the
-machine's load moves it. The whole loop and the divider at doubled wire loads do not
-fit beside the rest and run outside CI (`make wire2`, 26 minutes of wall time on seven
-processes at commit c3abb84).
+The whole run took 64.3 minutes of wall time (3860 s), 50.2 minutes for the rows and 14.0 for
+the planted faults, against 60. Its processes used 7.0 core-hours of CPU (25239 s of user
+and system time, `/usr/bin/time` around .ci/run) against 6. Both miss the budget. The rows at doubled wire loads, which ran in CI
+before the duty sensor's and the flow's benches came in, now all run outside it: `make wire2`
+runs each bench at each corner at wire = 2, about 6 core-hours on its own. The divider bench
+at ff_cold, 47.5 minutes here against 34.2 in the CI run of commit 1be488c, set the run's
+length with the loop bench. Under full load every ngspice run costs more CPU than alone
+(the divider bench's 24 to 30 CPU minutes a corner in the run of 1be488c rose with its wall
+time here), so the sum of the benches' quiet costs understates the run. The planted faults
+took 14 minutes, since the pump fault reruns the whole model bench at every corner and the
+duty fault reruns one round of three readings at each. Aiming those two faults at shorter
+benches and the divider bench's cost are the next places to look.

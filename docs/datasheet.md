@@ -13,9 +13,14 @@ into 15 thermometer segments. A divide-by-two injection-locked ring, built from 
 oscillator's own stage, follows the oscillator's band and control voltage, so no full-rate
 digital divider is needed. A TSPC divider by M = 8 to 12 follows it.
 
-This is a pre-layout design: every figure comes from schematic netlists with the wire loads
-of the corner conditions. Only a `signoff run` that ends in SIGNOFF PASS is signed off; the
-present design ends in SIGNOFF OPEN, with its open items in signoff/pending (section 10).
+The clock monitor also reads CLKOUT's duty cycle with a small charge-balancing sensor and
+flags it outside 45 to 55 %. The control logic is synthesisable SystemVerilog and goes
+through the stock OpenROAD flow of the ASAP7 platform to a routed layout.
+
+The analog part is a pre-layout design: every figure comes from schematic netlists with the
+wire loads of the corner conditions, and doubled wire loads stand in for extraction. Only a
+`signoff run` that ends in SIGNOFF PASS is signed off; the present design ends in SIGNOFF
+OPEN, with its open items in signoff/pending (section 16).
 
 ## 2. Corners and conditions
 
@@ -71,15 +76,15 @@ in Hurdle control logic, sections 2 to 8.
 
 ## 5. Results by row
 
-Every row of the specification at every corner it names, with its worst value, margin and
-status, stands in Hurdle: results by row and corner, generated from the full signoff run of
-2026-12-22 (.ci/run from a clean clone of commit 1be488c, 06:51 UTC). The table below collects
-the main figures of that run.
+Every row of the specification and each of the project's own rows at every corner it names,
+with its worst value, margin and status, stands in Hurdle: results by row and corner,
+generated from the CI run of 2026-12-22 (.ci/run from a clean clone of commit 2d02a93,
+started 23:53 UTC). The table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| vco_low: slowest band at 0.2 VDD | <= 4.0 GHz | 1.995 | 1.568 | 2.612 |
-| vco_high: fastest band at 0.8 VDD | >= 6.0 GHz | 8.458 | 6.939 | 10.239 |
+| vco_low: slowest band at 0.2 VDD | <= 4.0 GHz | 1.994 | 1.568 | 2.612 |
+| vco_high: fastest band at 0.8 VDD | >= 6.0 GHz | 8.458 | 6.939 | 10.24 |
 | vco_overlap: least overlap of adjacent bands | >= 10 % | 47.11 | 37.73 | 55.17 |
 | div_window: largest offset locked, every code and VCTRL | >= 5 % | 5 | 5 | 5 |
 | div_amplitude: range drops with amplitude | 0 | 0 | 0 | 0 |
@@ -91,17 +96,24 @@ the main figures of that run.
 | loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 |
 | loop_step: model against transistors after the 50 ps step | <= 20 % | 1.23 | 2.69 | 2.01 |
 | power: whole locked loop at 6 GHz | <= 18 mW | 3.313 | (2.714) | (4.420) |
-| bandwidth, every N | 4 to 16 MHz | 11.79 to 12.10 | 10.33 to 10.91 | 12.72 to 13.11 |
+| spur: reference spur at CLKOUT (stretch) | <= -40 dBc | -71.8 | -80.1 | -71.9 |
+| bandwidth, every N | 4 to 16 MHz | 11.79 to 12.10 | 10.32 to 10.91 | 12.72 to 13.11 |
 | phase_margin, every N | >= 50 deg | 59.94 to 60.05 | 60.26 to 60.58 | 59.13 to 59.17 |
-| jitter, every N (estimate) | <= 4 ps | - | 2.74 to 2.85 | - |
+| jitter and jitter_stretch, every N (estimate) | <= 4 ps and <= 3 ps | - | 2.74 to 2.85 | - |
 | cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 |
 | lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 |
 | watchdog, every state and N | <= 4 periods | 3.69 | 3.03 | 2.72 |
-| logic_tests | 0 | 0 of 44 cases failed | - | - |
+| logic_tests | 0 | 0 of 45 cases failed | - | - |
+| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 39.63 and 19.88 | - | - |
+| flow_drc: markers of the platform's DRC deck | 0 | 125, missed | - | - |
+| flow_route, flow_electrical | 0 | 0 and 0 | - | - |
+| duty_reading: sensor's reading against the true duty cycle | <= 1.5 points | 0.812 | 0.779 | 0.937 |
+| duty_flag: wrong out-of-band flags | 0 | 0 | 0 | 0 |
 
 Power is a row at tt only; the other corners' figures stand in brackets. The rows of the
 project's own (SLIP steady in the locked loop and in every locked divider run, the tspc at
-the fastest and slowest HALF) are met at every corner they name.
+the fastest and slowest HALF) are met at every corner they name. Every row is met except
+flow_drc, whose markers a later configuration of the flow brought to 57 (section 11).
 
 ## 6. Oscillator and divider
 
@@ -141,13 +153,26 @@ model carries, FB minus REF, from the model bench's block runs in the CI run of 
 | ff_cold | -0.03 ps | -0.41 ps | -2.59 ps | +0.32 ps | -2.70 ps | -2.61 ps |
 
 The phase detector's reset pulse is 39.0 ps at tt, 56.8 ps at ss_hot and 28.4 ps at ff_cold
-(model bench). In the whole loop the static phase offset was -3.23 ps at tt, -6.54 ps at
-ss_hot and -2.45 ps at ff_cold (loop bench, same run). The model's own tuning runs put its
+(model bench). In the whole loop the mean phase offset over cycles 25 to 75 after the step was
+-1.88 ps at tt, -5.05 ps at ss_hot and -1.18 ps at ff_cold (loop bench, CI run of commit 2d02a93, 2026-12-22 23:53 UTC),
+with the loop still settling by tenths of a picosecond; over cycles 50 to 100 the CI run of
+commit 1be488c gave -3.23, -6.54 and -2.45 ps. The model's own tuning runs put its
 locked VCTRL about 10 mV below the whole deck's, since they load FULL with a 2 fF stand-in
 for the slip detector's gates; the loop bench starts both from the same frequency and phase.
 The lock transients at each corner, VCTRL and FB minus REF with the model overlaid, are
 docs/plots/lock_CORNER.png, drawn from a signoff run's loop folders by
 `benches/loop.py --replot` (`make lock CORNER=...` runs and draws one corner).
+
+The reference spur at CLKOUT is read from the locked loop's own edges. Over the last 50
+reference cycles the rising edges' time-interval error, once a straight line and a parabola
+are taken out, is read as phase at the output's period, and its component at 250 MHz
+through a Hann window gives the sideband. It is -71.8, -80.1 and -71.9 dBc at tt, ss_hot and
+ff_cold (loop bench, CI run of commit 2d02a93, 2026-12-22 23:53 UTC) against the stretch limit of -40 dBc. The worst, -71.8 dBc, is
+a peak phase deviation of 0.51 mrad, 14 fs at 6 GHz. These windows start 25 cycles after the
+step, while the loop still settles by tenths of a picosecond, and part of each figure may be
+that settling rather than ripple at the reference rate: the same measure on cycles 50 to 100
+of a longer loop run gave -84.0 dBc at tt (`python3 benches/loop.py --corner tt`, 2026-12-22
+20:24 UTC, commit 5941b42, read from its waveform).
 
 ## 8. Jitter
 
@@ -180,15 +205,104 @@ only when the whole logic is reset.
 The whole locked loop draws 3.31 mW at 6 GHz at tt with CLKOUT on FULL into 50 fF (loop
 bench, same run).
 
-## 10. Margins at both wire loads
+## 10. Duty-cycle sensor
+
+The clock monitor reads CLKOUT's duty cycle, since the multiplexer's glitch row holds only
+while it stays within 45 to 55 % at 6 GHz. The sensor is the leaf duty, a first-order
+charge-balancing loop clocked by REF. CLKOUT passes two small inverters into a 1 Mohm
+resistor onto an integrating node of 400 fF, the inverse of the last decision drives an equal
+resistor onto the same node, and a StrongARM comparator compares the node with a VDD/2 made
+inside the leaf at each REF rising edge. The density of ones then equals the duty cycle, in
+a ratio that does not depend on the supply. The sensor loads CLKOUT with one 2-fin inverter,
+draws 4.8 to 6.7 uW while running and no static current while parked.
+
+The control logic counts the decisions over windows of 128 REF cycles (0.78 points a count)
+and raises an out-of-band flag for a count outside 58 to 70, that is outside 45.3 to 54.7 %.
+MODE bit 2 turns the sensor on, DUTY (0x1C) holds the last count, its valid bit and the
+out-of-band bit, and FLAGS bit 7 is its sticky flag (Hurdle control logic, sections 8 and 9).
+
+The project holds the sensor to two rows of its own at every corner. Its reading may differ
+from the true duty cycle, measured at CLKOUT's VDD/2 crossings, by at most 1.5 points over
+40 to 60 %, so that a reading still flags right 2 points from the band's edges. The flag
+must be set at 40, 43, 57 and 60 % and clear at 47, 50 and 53 %. The duty bench drives the
+sensor through outbuf with its cload from 6 GHz sources of those seven duty cycles and counts
+Q over the logic's own window, as the logic takes it. The table gives its figures in the
+CI run of commit 2d02a93, 2026-12-22 23:53 UTC.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| error_pct: largest of the seven readings (points) | 0.812 | 0.779 | 0.937 |
+| flag_errors | 0 | 0 | 0 |
+| power_uw: running sensor at 50 % | 5.50 | 4.84 | 6.73 |
+
+Circuit, sizes, readout and the bench's method are in Hurdle: duty-cycle sensor. The
+comparator's offset under mismatch enters the reading as 0.29 points a millivolt and no row
+covers it yet, and no whole-core deck includes the sensor: the loop bench carries CLKOUT's
+cload alone, to which the sensor's input adds about 0.1 fF.
+
+## 11. Control logic on ASAP7
+
+The control logic goes through the stock OpenROAD-flow-scripts flow of the asap7 platform,
+from synthesis through yosys's SystemVerilog reader to the routed GDS and the platform's
+KLayout DRC deck, with the project's configuration and constraints in flow/. Synthesis maps
+at the slow corner, and every later step times and repairs at the slow and fast corners
+together. The flow bench reads its five figures from the flow's own reports, and a missing
+report or an unread line fails it.
+
+The constraints give each clock its real waveform. REF and the register clock run at 4.0 ns.
+FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps only, one HALF
+cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
+half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
+by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
+both corners. The table gives the flow bench's figures in the CI run of commit 2d02a93, 2026-12-22 23:53 UTC, and in
+the run of the configuration now committed, which leaves two cells out and spaces the pins
+(`python3 benches/flow.py` on 2026-12-22 from 23:34 UTC, the RTL of commit 747a05e with the
+flow configuration of commit ad5e78f). That configuration came after the CI run began.
+
+| figure | limit | CI run | committed configuration |
+|---|---|---|---|
+| setup_slack_ps, slow corner | >= 0 | 39.63 | 39.36 |
+| hold_slack_ps, fast corner | >= 0 | 19.88 | 16.45 |
+| drc_violations | 0 | 125 | 57 |
+| route_violations | 0 | 0 | 0 |
+| electrical_violations | 0 | 0 | 0 |
+
+The tightest setup path is that FB half cycle, from the watchdog's first synchroniser flop
+on FB's rising edge to its second on the falling edge. The router reports no violation, but
+the platform's deck marks places on the routed GDS: most lie in the routing, whose
+parallel-run, corner and via-width rules the router's technology file does not carry, and
+the rest inside the kit's own tie cells and its one flip-flop with an asynchronous reset, as
+drawn. The platform's example design gcd shows 41 markers of the same kinds through the same
+flow and deck. The flow's `make lvs` fails as installed, so the routed logic has no LVS and
+nothing here depends on it. The routed logic is drawn in docs/plots/logic_layout.png
+(`make flow-plot`, from the GDS of the last flow run, which is not kept). Configuration,
+clocks, exceptions and the markers by rule are in Hurdle control logic through the asap7
+flow.
+
+## 12. Margins at both wire loads
 
 Every transistor and model row is also run with doubled wire loads (wire = 2), which stand in
-for extraction. The table of every row at both wire loads and every corner, each figure with
-its run, is Hurdle: margins at both wire loads, generated by benches/margin_table.py. Every row
-is met at wire = 2 at every corner it names. The rows that fit CI ran there in the run of
-commit 1be488c. The whole loop, the divider and the divider's mismatch draws at wire = 2 run
-outside CI (`make wire2`, 2026-12-22 14:36 to 15:02 UTC, commit c3abb84), so their rows stand
-in the list of open items with that reason. The table below gives their figures.
+for extraction. With the duty sensor's and the flow's benches in CI, the rows at wire = 2 no
+longer fit CI's hour and six core-hours, so all of them run outside it: `make wire2` runs
+every bench at every corner through `signoff sim --at wire=2`, which judges each of its rows
+at doubled loads. No circuit, bench or model that these rows read has changed since the runs
+named below, except the duty sensor, which ran at wire = 2 after its last change, and the
+loop bench's run after the step, now 75 reference cycles instead of 100. The step settles
+within 12 cycles, and at tt the step error over the first 75 cycles equals that over 100,
+1.23 % (`python3 benches/loop.py --corner tt`, 2026-12-22 20:24 UTC, commit 5941b42). The
+spur row has no figure at wire = 2, since the loop bench printed none when run W was made.
+
+| label | run | rows at wire = 2 |
+|---|---|---|
+| S | .ci/run from a clean clone of commit 1be488c, 2026-12-22 06:51 UTC | oscillator, multiplexer, model and tspc rows |
+| W | `make wire2` at commit c3abb84, 2026-12-22 14:36 to 15:02 UTC | the whole loop, the divider and its mismatch draws |
+| D | `make wire2 WIRE2_RUNS="duty:tt duty:ss_hot duty:ff_cold"` at commit f874a39, 2026-12-22 from 22:54 UTC | the duty sensor |
+
+The table of every row at both wire loads and every corner, each figure with its run, is
+Hurdle: margins at both wire loads, generated by benches/margin_table.py. Every row is met at
+wire = 2 at every corner it names except duty_reading at ss_hot, 1.573 points against 1.5,
+which stands in the list of open items. The whole loop's and the divider's figures at
+wire = 2 follow.
 
 | row | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -210,7 +324,7 @@ are the fastest band's, 0.52 to 0.63 GHz lower (vco_high still reads 6.42 GHz at
 multiplexer's 1.24 ps at ss_hot (80.84 ps) and the watchdog's 0.20 periods at ss_hot (3.23
 periods).
 
-## 11. Corner crossings
+## 13. Corner crossings
 
 The three corners pair slow devices with slow passives and heat, and fast devices with fast
 passives and cold. Four crossings that the supply, temperature and process ranges also
@@ -256,9 +370,9 @@ building them from devices is the mend proposed. VREF sits up to 9.7 mV off VDD/
 crossings, as it does at ss_hot and ff_cold, against a 1 % rule that no row of the
 specification sets. Both stand in the list of open items.
 
-## 12. Planted faults
+## 14. Planted faults
 
-Three slips that a designer could make are planted by `signoff run`, each as a patch applied
+Four slips that a designer could make are planted by `signoff run`, each as a patch applied
 to a copy of the project, and each must turn a passing row into a failing one. The table
 names them, the row that catches each and what the row read with the fault.
 
@@ -267,23 +381,55 @@ names them, the row that catches each and what the row read with the fault.
 | phase strobe moved back to FB's falling edge | tests/faults/logic_strobe_on_fb_fall.patch | logic_tests | 3 cases failed (tt) |
 | replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | cp_match | 150.9 to 191.5 % mismatch |
 | feedback divider's programming bits in reverse order | tests/faults/tspc_div_bits_reversed.patch | tspc_extremes | M = 12 divided by 9, row 0 |
+| duty sensor's feedback driver fed from the latch's other output | tests/faults/duty_feedback_inverted.patch | duty_reading | reading stuck at 0 %, 50.0 points off, at every corner |
 
 The swapped amplifier drives the replica node to a rail, so the up current stays near its
 largest value while the down current follows its code. The reversed bits set the first
-div23 cell from DIV2, so M = 12 divides by 9. Each fault is aimed at a short bench, since
+div23 cell from DIV2, so M = 12 divides by 9. The duty sensor's feedback, fed from the
+wrong side of its latch, turns positive, so the integrating node runs to a rail and the
+reading sticks. Each fault is aimed at a short bench, since
 signoff reruns the row's bench at every corner after the main run.
 
-## 13. Open items
+## 15. Sign-off
 
-Items not met or not built stand in signoff/pending, which CI prints. The table below groups
-them.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
+run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean clone of commit 2d02a93,
+2026-12-22 23:53 UTC) exited 0 and ended in SIGNOFF OPEN. Of the 31 rows of the
+specification and the project's own, 30 were met at every corner they name and flow_drc
+failed, standing in the list of open items; all 4 planted faults were caught. The run took
+64.3 minutes of wall time and 7.0 core-hours of CPU, over the 60 minutes and 6 core-hours
+that CI allows (Hurdle: simulation budget, section 3).
 
-| item | state |
-|---|---|
-| the logic's OpenROAD flow and its five rows | not built |
-| the duty-cycle sensor | not built |
-| the FB domain's falling-edge flop | waits for the flow's timing with FB's real waveform |
-| rows at doubled wire loads for the whole loop, the divider and its mismatch draws | met, but run outside CI (section 10) |
-| the divider's free-run spread | 3.56 % at ss_hot and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 11) |
-| VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 11) |
-| the stretch row spur | not measured |
+A release run, `signoff run signoff/hurdle.toml --release`, checks the release bars as well,
+which allow no open item. It can end in SIGNOFF PASS only once the list of open items is
+empty or holds only rows marked out of reach with three recorded attempts each, which none
+of the present items is. It was started once, on 2026-12-22 at 23:13 UTC on a clean clone of
+commit bd109ce, and stopped after 40 minutes, before its end, so that the CI run above could
+have the machine's cores to itself within its hour. It gave no verdict.
+
+## 16. Open items
+
+Items not met stand in signoff/pending, which CI prints, each with its best figure. The table
+below groups them with the attempts made on each so far.
+
+| item | best figure and its run | attempts |
+|---|---|---|
+| flow_drc | 57 markers, 29 of them inside the kit's own cells as drawn (the committed configuration's run, section 11); 125 in the CI run with the configuration before | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62 |
+| CI's time and CPU | 64.3 minutes and 7.0 core-hours against 60 and 6 (CI run of commit 2d02a93) | one: every row at wire = 2 moved out of CI and the loop run cut to 75 cycles, which was not enough |
+| duty_reading at wire = 2 | 1.573 points at ss_hot against 1.5 (run D of section 12); met at tt and ff_cold | none: the cause, between the input stages' mean and the loop's leak, is not isolated |
+| spur at wire = 2 | not measured: the whole loop at wire = 2 ran before the loop bench printed the spur | none |
+| the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
+| VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
+
+## 17. Plots
+
+Each plot is generated by the command beside it.
+
+| plot | what it shows | made by |
+|---|---|---|
+| docs/plots/tuning_tt.png, tuning_ss_hot.png, tuning_ff_cold.png | frequency of every band against VCTRL | `make tuning` |
+| docs/plots/lock_tt.png, lock_ss_hot.png, lock_ff_cold.png | VCTRL and FB minus REF after the 50 ps start, model overlaid | `benches/loop.py --replot` on a signoff run's loop folder |
+| docs/plots/phase_noise_ss_hot.png | phase noise by source at N = 24 | `make jitter` |
+| docs/plots/divider_range_tt.png, divider_range_ss_hot.png, divider_range_ff_cold.png | the divider's locking range against injection amplitude and band code | `make divider-plots` |
+| docs/plots/mux_switch_tt.png | one switch of the output multiplexer | `make mux-plot` |
+| docs/plots/logic_layout.png | the routed control logic | `make flow-plot` |

@@ -24,14 +24,14 @@ The table below holds the first round, DR-1 to DR-11.
 | DR-7 up and down matched across the window | cp replica leg and amplifier | bench model (cp_mismatch_pct at every ICP code, 0.1 to 0.9 VDD) | built. At most 0.60 % (tt), 1.13 % (ss_hot), 0.33 % (ff_cold) against 10 % (signoff sim model, same runs) |
 | DR-8 duty-cycle chain budget | vco tap, clkmux, outbuf | bench mux (steady duty of each path at CLKOUT, FULL and HALF from the ring); bench loop (duty at CLKOUT, locked) | built. CLKOUT on FULL 50.06 / 50.45 / 49.52 % (tt / ss_hot / ff_cold, mux bench, full CI run of commit 1be488c); 50.02 / 50.39 / 49.49 % in the locked loop (signoff sim loop, bench 64590be) |
 | DR-9 slipping divider gives a false lock | slipdet, lock_detect | project rows slip_steady (bench loop) and slip_locked_divider (bench divider, every code and control voltage); logic cases dr9_slip_no_lock, dr9_slip_in_lock | built. SLIP 0 toggles in every locked divider run and in the locked loop; it toggles once lock is lost (divider bench); the logic refuses lock while SLIP moves |
-| DR-10 simulation cost | every bench | each bench prints runtime_s and its CPU time; `make times` prints them after the signoff run; Hurdle: simulation budget | built; the loop bench met its 30-minute share in the full CI run of commit 6617fbb, by 1.1 minutes at ff_cold |
+| DR-10 simulation cost | every bench | each bench prints runtime_s and its CPU time; `make times` prints them after the signoff run; Hurdle: simulation budget | built; the loop bench met its 30-minute share in the full CI run of commit 6617fbb, by 1.1 minutes at ff_cold. In the CI run of commit 2d02a93, its run after the step cut to 75 reference cycles, it took 31.6, 29.8 and 34.5 minutes at tt, ss_hot and ff_cold, with two cores held by a flow run outside CI for the first 12 minutes, and the whole run went past its hour (Hurdle: simulation budget, section 3) |
 | DR-11 top of the range at ff_cold | tspc and ilfd divide at every band | project row tspc_extremes (bench vco: the tspc by 8 and 12 at the corner's fastest and slowest HALF); bench divider (highest input divided at code 0) | built. The tspc divides exactly at 5.12 GHz of HALF at ff_cold and at 0.78 GHz at ss_hot (vco bench), and the ilfd divides up to 13.19 GHz at ff_cold (divider bench), both in the full CI run of commit 1be488c |
 
 The second round, DR-12 to DR-15, was made on the first loop as built.
 
 | finding | what it guards | covered by | status and figures |
 |---|---|---|---|
-| DR-12 phase checks at FB's falling edge | lock_detect | logic cases dr12_ref_leading_locks, dr12_ref_leading_refused, dr12_ref_lagging_locks, dr12_ref_lagging_refused, with FB one HALF cycle wide; fault logic_strobe_on_fb_fall (the strobe moved back to FB's falling edge) | built. The strobe is REF's falling edge; the planted fault fails three cases (dr12_ref_leading_refused, dr12_ref_lagging_locks, review2_case1_slow_output) on a patched copy (2026-12-21, commit 6b8c003) |
+| DR-12 phase checks at FB's falling edge | lock_detect | logic cases dr12_ref_leading_locks, dr12_ref_leading_refused, dr12_ref_lagging_locks, dr12_ref_lagging_refused, with FB one HALF cycle wide; fault logic_strobe_on_fb_fall (the strobe moved back to FB's falling edge) | built. The strobe is REF's falling edge; the planted fault fails three cases (dr12_ref_leading_refused, dr12_ref_lagging_locks, review2_case1_slow_output) on a patched copy (2026-12-21, commit 6b8c003). The flow's SDC draws FB high for 156 ps, and the watchdog's flop on FB's falling edge meets that half cycle with 39.63 ps at the slow corner (flow bench, CI run of commit 2d02a93, 2026-12-22 23:53 UTC) |
 | DR-13 watchdog within 4 periods in every state | watchdog | logic cases dr13_fb_207mhz, dr13_fb_250mhz_coincident, dr13_fb_500mhz, dr13_fb_800mhz, dr13_search_slow_corner, dr13_search_fast_corner; model with logic at every corner, each state, every N | built. At most 2.68 (tt), 3.03 (ss_hot), 2.74 (ff_cold) reference periods (signoff sim model, same runs) |
 | DR-14 count windows cut at coincident edges | fb_count, lock_detect | logic cases dr14_random_edges_seed11, 12 and 13 (REF and FB edges moved by seeded random few ps, so that coincident edges fall either way) | built. Windows are cut on REF's falling edge; all pass |
 | DR-15 simulation budget | loop bench, divider bench | bench loop runs 100 reference cycles from its 50 ps start; the divider alone with injection replayed from the ring's own cycle; Hurdle: simulation budget | met in the full CI run of commit 6617fbb: the loop bench took 27.6, 26.0 and 28.9 minutes at tt, ss_hot and ff_cold against 30 a corner (31.1 at ff_cold in the run of commit 1be488c), and the divider bench 26.4 to 32.6 |
