@@ -172,6 +172,16 @@ def header_at(name: str, changes: dict | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
+# ---- workers ----------------------------------------------------------------------------------
+
+def workers(most: int) -> int:
+    """ngspice runs at a time within one bench run: a quarter of the cores this process may
+    use, at least one and at most `most`. signoff already keeps one bench run a core going, so
+    a bench's own workers only fill the cores that the last long runs leave idle; the cores
+    come from the affinity, which taskset narrows, never from os.cpu_count()."""
+    return max(1, min(most, len(os.sched_getaffinity(0)) // 4))
+
+
 # ---- run with its own CPU time ----------------------------------------------------------------
 
 def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600) -> tuple[str, float]:
