@@ -24,8 +24,10 @@ $SIGNOFF_DIR under signoff) and prints the figures of section 5. `--reuse` reads
 run without running the flow again, for development only. `make flow-plot` draws the
 routed logic from the last run with the klayout module of $PYTHON_EXE.
 
-The flow keeps to two cores. Its own steps get NUM_CORES = 2, and the platform's DRC deck,
-which asks for 8 threads, runs from a copy in build/flow that asks for 2. The flow runs from
+The flow takes a quarter of the cores it may use, one or two threads: two on eight cores,
+one on two, since signoff keeps a bench run a core going beside it. Its own steps get that
+NUM_CORES, and the platform's DRC deck, which asks for 8 threads, runs from a copy in
+build/flow that asks for the same. The flow runs from
 its work folder, since extraction writes a file into the current folder. Every run starts
 afresh, because the flow's make would keep a finished step after the RTL or the SDC changed.
 
