@@ -560,7 +560,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     t_start = time.time()
     import vco_meas as vm
-    r = vm.Runner("mux", args.corner, 1)
+    r = vm.Runner("mux", args.corner, spice.workers(1))
     vdd = r.vdd
 
     # 6 GHz setting

@@ -99,13 +99,14 @@ def divides(fb_edges: np.ndarray, f_in: float, m: int, t_skip: float, counts: in
 
 
 def level_plan(periods: dict, skip_first: int = SKIP_FIRST, skip_step: int = SKIP_STEP,
-               meas: int = MEAS_CYCLES, margin: float = LEVEL_MARGIN) -> list[tuple[float, float, float]]:
+               meas: int = MEAS_CYCLES, margin: float = LEVEL_MARGIN,
+               vcs: tuple = VCS) -> list[tuple[float, float, float]]:
     """Each VCTRL level's (VCTRL / VDD, start, end) in run order, from guessed periods: the
     first level holds a cycle for the kick to start the ring and its skipped and measured
     cycles, each later one the step's ramp and its skipped and measured cycles, all times
     the margin."""
     out, t = [], 0.0
-    for k, v in enumerate(VCS):
+    for k, v in enumerate(vcs):
         cycles = (1 + skip_first + meas + 1) if k == 0 else (skip_step + meas + 1)
         length = (0.0 if k == 0 else STEP_RAMP) + cycles * periods[v] * margin
         out.append((v, t, t + length))
@@ -172,15 +173,15 @@ class Bench:
         return measure.read_wrdata(wd / f"{name}.txt")
 
     # oscillator and divider at one band code, VCTRL stepped through the window
-    def band(self, code: int, periods: dict, fast: float) -> dict:
+    def band(self, code: int, periods: dict, fast: float, vcs: tuple = VCS) -> dict:
         vdd = self.vdd
-        plan = level_plan(periods)
+        plan = level_plan(periods, vcs=vcs)
         maxstep = fast / STEPS
-        pts = [f"0 {VCS[0] * vdd:.6f}"]
+        pts = [f"0 {vcs[0] * vdd:.6f}"]
         for (v0, _, _), (v1, t1, _) in zip(plan[:-1], plan[1:]):
             pts.append(f"{t1:.6e} {v0 * vdd:.6f} {t1 + STEP_RAMP:.6e} {v1 * vdd:.6f}")
         pwl = "pwl(" + " ".join(pts) + ")"
-        body = vm.pair_body(code, VCS[0] * vdd)
+        body = vm.pair_body(code, vcs[0] * vdd)
         body = re.sub(r"^Vctl vctrl 0 .*$", f"Vctl vctrl 0 {pwl}", body, flags=re.M)
         body = re.sub(r"^Vctli vctrli 0 .*$", f"Vctli vctrli 0 {pwl}", body, flags=re.M)
         # Start each off segment's floating node near its running level: from the operating

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hurdle import spice
+
 from . import lti
 from . import noise_blocks as nb
 from .params import Params
@@ -257,12 +259,13 @@ def grid() -> np.ndarray:
 
 
 def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 11, 12),
-             plot: Path | None = None, jobs: int = 1, limits=(4.0, 3.0)) -> dict:
+             plot: Path | None = None, jobs: int | None = None, limits=(4.0, 3.0)) -> dict:
     """Jitter of the full-rate output at each M, in ps, with each source's share (the rms
     jitter it alone would give; shares add in squares). Measures the ring's sensitivity and
     the blocks' noise at the corner of the header; jobs: ngspice runs at a time, each M in a
-    worker of its own when jobs is over 1."""
+    worker of its own when jobs is over 1 (by default a quarter of the cores, at most 3)."""
     work = Path(work)
+    jobs = jobs or spice.workers(3)
     p = params
     temp_k = header_temp(hdr) + 273.15
     f = grid()
@@ -359,15 +362,13 @@ def main(argv=None) -> int:
     import argparse
     import sys
 
-    from hurdle import spice
-
     from . import blocks
 
     ap = argparse.ArgumentParser(description="jitter estimate by source at one corner")
     ap.add_argument("--corner", default="ss_hot")
     ap.add_argument("--params", help="Params JSON of the corner; measured from the blocks if absent")
     ap.add_argument("--plot", help="phase noise by source at N = 24, PNG")
-    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--jobs", type=int, default=spice.workers(3))
     args = ap.parse_args(argv)
 
     root = Path(__file__).resolve().parent.parent

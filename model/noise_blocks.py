@@ -172,7 +172,7 @@ def kick_steps(ref: list[np.ndarray], kicked: list[np.ndarray], kick_t: np.ndarr
 
 
 def run_kicks(work: Path, hdr: Path, cells: Path, vdd: float, code: int, vctrl: float,
-              f_guess: float, jobs: int = 1) -> KickRun:
+              f_guess: float, jobs: int | None = None) -> KickRun:
     """The oscillator driving the divider with every kick in one transient, and its mirror
     with every kick's sign reversed. Each kick's shift is half the difference of the two
     runs' delays: the free ring's period still drifts slowly long after its start, which
@@ -190,7 +190,7 @@ def run_kicks(work: Path, hdr: Path, cells: Path, vdd: float, code: int, vctrl: 
         spice.run(wd / "kicks.sp", wd, timeout_s=3600)
         return measure.read_wrdata(wd / "kicks.txt"), kicks, tstop, time.time() - t_run
 
-    with ThreadPoolExecutor(max(1, min(jobs, 2))) as ex:
+    with ThreadPoolExecutor(min(jobs, 2) if jobs else spice.workers(2)) as ex:
         fut_plus = ex.submit(one, "plus", KICK_CHARGE)
         fut_minus = ex.submit(one, "minus", -KICK_CHARGE)
         w_plus, kicks, tstop, s_plus = fut_plus.result()

@@ -51,13 +51,13 @@ def bt_nodes(prefix: str = "bt") -> str:
 class Runner:
     """One bench at one corner: a folder a run, at most `jobs` ngspice runs at a time."""
 
-    def __init__(self, bench: str, corner: str, jobs: int = 2):
+    def __init__(self, bench: str, corner: str, jobs: int | None = None):
         self.corner = corner
         base = os.environ.get("SIGNOFF_DIR")
         self.work = (Path(base) if base else ROOT / "build" / "run" / f"{bench}_{corner}").resolve()
         self.work.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
-        self.jobs = jobs
+        self.jobs = jobs or spice.workers(2)
         self.runs = 0
 
     def run(self, name: str, body: str, vectors: list[str], tstop: float, uic: bool = False) -> dict:
@@ -209,7 +209,7 @@ def start(bench: str, doc: str, argv=None):
     import time
     ap = argparse.ArgumentParser(description=doc.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, default=spice.workers(2))
     args = ap.parse_args(argv)
     return args, Runner(bench, args.corner, args.jobs), time.time()
 
