@@ -15,11 +15,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-# Every corner runs here in turn, so a corner's settings from the caller's environment would
-# set all of them: the decks take their corners from the locked limits file instead.
-for _key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
-    del os.environ[_key]
-
 from hurdle import spice  # noqa: E402
 from model import blocks  # noqa: E402
 from model.params import N_ICP  # noqa: E402
@@ -45,6 +40,10 @@ def corner_sweeps(corner: str, work: Path) -> dict[int, float]:
 
 
 def main() -> int:
+    # Every corner runs here in turn, so a corner's settings from the caller's environment
+    # would set all of them: the decks take their corners from the locked limits file instead.
+    for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
+        del os.environ[key]
     t_start = time.time()
     corners, limit = limits()
     work = ROOT / "build" / "run" / "pump_match"

@@ -16,11 +16,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "unit"))
 
-# Every corner runs here in turn, so a corner's settings from the caller's environment would
-# set all of them: the decks take their corners from the locked limits file instead.
-for _key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
-    del os.environ[_key]
-
 import vco  # noqa: E402
 from hurdle import spice  # noqa: E402
 
@@ -70,6 +65,10 @@ def corner_ends(corner: str, ends: tuple) -> tuple[list[str], list[str]]:
 
 
 def main() -> int:
+    # Every corner runs here in turn, so a corner's settings from the caller's environment
+    # would set all of them: the decks take their corners from the locked limits file instead.
+    for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
+        del os.environ[key]
     t_start = time.time()
     corners = list(vco.TSPC_ENDS)
     with ThreadPoolExecutor(spice.workers(len(corners))) as ex:
