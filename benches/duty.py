@@ -39,9 +39,11 @@ X_START     = 2e-3                 # X above M at the start, so the first decisi
 STEPS       = (("gear", 4e-12), ("gear", 3e-12))
 TRUE_STEP   = 0.5e-12              # true-duty runs: fine steps, so edges are read to 0.01 ps
 TRUE_NS     = 3.0                  # true-duty runs: length, the cycles after 1.5 ns measured
-JOBS        = 3                    # ngspice runs at a time, one thread each
+MOST_JOBS   = 3                    # ngspice runs at a time at most, one thread each
 GROSS       = 10.0                 # points: a reading this far off stops the runs not begun
 RTL         = ROOT / "rtl" / "duty_count.sv"
+CHECK_DUTY  = 50                   # own check: the duty cycle read
+CHECK_LIMIT = 1.5                  # own check: duty_reading's limit, points
 
 
 class BenchError(RuntimeError):
@@ -151,6 +153,7 @@ def true_deck(hdr: Path, cells: Path, high: float) -> str:
 .include {cells}
 * abstol 100 pA: EN's and CK's sources drive gates alone
 .option method=gear abstol=1e-10
+.save v(clk)
 {clk_source(high)}
 {CORE}Ven en 0 {{vdd}}
 Vck ck 0 0
@@ -173,6 +176,7 @@ def reading_deck(hdr: Path, cells: Path, high: float, tstop: float, method: str,
 .include {cells}
 * abstol 100 pA: EN's and CK's sources drive gates alone
 .option method={method} abstol=1e-10
+.save v(q) i(vdds)
 {clk_source(high)}
 {CORE}Ven en 0 {{vdd}}
 Vck ck 0 pulse(0 {{vdd}} {REF_FIRST - REF_EDGE / 2:.4e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.4e} {T_REF:.4e})
@@ -195,10 +199,11 @@ wrdata reading.txt v(q) i(vdds)
 class Runs:
     """One bench at one corner: a folder a run, the CPU of every ngspice run."""
 
-    def __init__(self, corner: str):
+    def __init__(self, corner: str, kind: str = ""):
         self.corner = corner
         base = os.environ.get("SIGNOFF_DIR")
-        self.work = (Path(base) if base else ROOT / "build" / "run" / f"duty_{corner}").resolve()
+        name = f"duty_{kind}_{corner}" if kind else f"duty_{corner}"
+        self.work = (Path(base) if base else ROOT / "build" / "run" / name).resolve()
         self.work.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner(corner)["vdd"])
         self.cpu_s = 0.0
@@ -257,14 +262,46 @@ class Runs:
 
 # ---- bench -----------------------------------------------------------------------------------
 
+def fault_check(r: Runs, window: int, jobs: int) -> int:
+    """One reading at CHECK_DUTY through the bench's own runs, against its true duty: exits
+    non-zero when the reading is more than CHECK_LIMIT points off."""
+    d50 = r.true_duty("buffer_shift", 0.5 * T_CLK)
+    shift = (d50 - 0.5) * T_CLK
+    high = source_high(CHECK_DUTY, shift)
+    with ThreadPoolExecutor(jobs) as ex:
+        got = ex.submit(r.reading, CHECK_DUTY, high, window)
+        true = ex.submit(r.true_duty, f"true_{CHECK_DUTY}", high)
+        got, true = got.result(), true.result()
+    reading = 100 * got["ones"] / window
+    error = abs(reading - 100 * true)
+    print(f"buffer_shift_ps = {shift * 1e12:.3f}")
+    print(f"true_pct_{CHECK_DUTY} = {100 * true:.3f}")
+    print(f"reading_pct_{CHECK_DUTY} = {reading:.3f}")
+    print(f"check_error_pct = {error:.3f}")
+    print(f"spice_runs = {r.runs}")
+    print(f"cpu_s = {r.cpu_s:.0f}")
+    if error > CHECK_LIMIT:
+        print(f"duty check failed: the reading at {CHECK_DUTY} % is {error:.3f} points off, "
+              f"more than {CHECK_LIMIT} points")
+        return 1
+    print(f"duty check passed: the reading at {CHECK_DUTY} % is {error:.3f} points off")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="duty bench: the duty-cycle sensor's reading of CLKOUT")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--fault-check", action="store_true",
+                    help=f"one reading at {CHECK_DUTY} %%, exit 1 when it is more than "
+                         f"{CHECK_LIMIT} points off (the planted fault's own check)")
     args = ap.parse_args(argv)
     t_start = time.time()
     logic = logic_constants()
     window, low, high_count = logic["WINDOW"], logic["LOW"], logic["HIGH"]
-    r = Runs(args.corner)
+    jobs = spice.workers(MOST_JOBS)
+    r = Runs(args.corner, "check" if args.fault_check else "")
+    if args.fault_check:
+        return fault_check(r, window, jobs)
 
     # the buffer's widening of a high pulse, from a 50 % source
     d50 = r.true_duty("buffer_shift", 0.5 * T_CLK)
@@ -277,7 +314,7 @@ def main(argv=None) -> int:
     # one left counts as a wrong flag.
     highs = {d: source_high(d, shift) for d in DUTIES}
     got = {}
-    with ThreadPoolExecutor(JOBS) as ex:
+    with ThreadPoolExecutor(jobs) as ex:
         reads = {ex.submit(r.reading, d, highs[d], window): d for d in DUTIES}
         trues = {d: ex.submit(r.true_duty, f"true_{d}", highs[d]) for d in DUTIES}
         try:
@@ -325,6 +362,7 @@ def main(argv=None) -> int:
     print(f"step_retries = {r.retries}")
     print(f"spice_runs = {r.runs}")
     print(f"cpu_s = {r.cpu_s:.0f}")
+    print(f"workers = {jobs}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     return 0
 

@@ -140,3 +140,26 @@ def test_leak_error_falls_with_rc():
     chosen = duty.leak_error(400e-9, 2048, duties)
     assert fast > 1.5
     assert chosen < 0.5
+
+
+# ---- the planted fault's own check -----------------------------------------------------------
+
+class FakeRuns:
+    """Runs with a known true duty and a known count: no simulation."""
+
+    def __init__(self, ones: int, true: float):
+        self.ones, self.true = ones, true
+        self.runs, self.cpu_s = 0, 0.0
+
+    def true_duty(self, name: str, high: float) -> float:
+        return 0.5 if name == "buffer_shift" else self.true
+
+    def reading(self, label: int, high: float, window: int) -> dict:
+        return {"ones": self.ones, "power_w": 0.0, "step": 0}
+
+
+@pytest.mark.parametrize("ones, code", [(64, 0), (65, 0), (66, 1), (128, 1), (0, 1)])
+def test_fault_check_fails_past_the_limit(ones, code, capsys):
+    assert duty.fault_check(FakeRuns(ones, 0.5), 128, 1) == code
+    out = capsys.readouterr().out
+    assert ("duty check failed" in out) == bool(code)
