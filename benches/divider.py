@@ -118,9 +118,11 @@ class Bench:
         deck = wd / f"{name}.sp"
         old = deck.read_text() if self.reuse and deck.exists() else None
         hdr, cells = spice.prepare(wd, self.corner)
+        # Only the written vectors are kept: the same waveforms, and the phase-transfer run
+        # holds tens of MB instead of about 0.5 GB.
         text = (f"* divider bench: {name}\n.include {hdr}\n.include {cells}\n{body}\n"
                 f".option method=gear\n.tran 1p {tstop:.6e} 0 {maxstep:.4e}{' uic' if uic else ''}\n"
-                ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nrun\n"
+                f".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nsave {' '.join(vectors)}\nrun\n"
                 f"wrdata {name}.txt {' '.join(vectors)}\n.endc\n.end\n")
         # an unchanged deck's waveform is read again, never simulated (--reuse)
         if old == text and (wd / f"{name}.txt").exists():
@@ -479,7 +481,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="divider bench: locking window, range and phase transfer")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_JOBS", "0")) or None,
-                    help="ngspice runs at a time (default 1 under signoff, else 2, or DIVIDER_JOBS)")
+                    help="ngspice runs at a time (default a quarter of the cores, at most 3, or DIVIDER_JOBS)")
     ap.add_argument("--offsets", default="5", help="window offsets in %% of f_vco, each side")
     ap.add_argument("--codes", default="", help="band codes (default all; partial runs judge nothing)")
     ap.add_argument("--reuse", action="store_true",
@@ -487,7 +489,7 @@ def main(argv=None) -> int:
                          "(signoff's command never asks for it)")
     args = ap.parse_args(argv)
     t_start = time.time()
-    jobs = args.jobs or (1 if os.environ.get("SIGNOFF_DIR") else 2)
+    jobs = args.jobs or spice.workers(3)
     b = Bench(args.corner, jobs, args.reuse)
     offsets = sorted(float(x) for x in args.offsets.split(","))
     codes = [int(x) for x in args.codes.split(",")] if args.codes else CODES

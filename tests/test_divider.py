@@ -209,3 +209,26 @@ def test_drops_and_width_ratio():
     assert dm.rise_drops([1, 2, 2, 3, 2.5]) == 2
     assert dm.fall_drops([5, 4, 4.5, 3]) == 1
     assert dm.width_ratio([0.9, 1.8], [1.1, 2.4]) == pytest.approx((0.6 / 2.1) / (0.2 / 1.0))
+
+
+# ---- decks --------------------------------------------------------------------------------
+
+def test_deck_keeps_only_the_written_vectors(tmp_path, monkeypatch):
+    import divider as dv
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def fake_run(deck, wd, timeout_s=3600):
+        decks.append(deck.read_text())
+        (wd / f"{deck.stem}.txt").write_text(" time v(half) v(slip)\n 0 0 0\n 1e-9 0.7 0\n")
+        return 1.0
+
+    monkeypatch.setattr(dv, "run_timed", fake_run)
+    b = dv.Bench("tt", 1)
+    w = b.run("win_test", "Rload half 0 1k\n", ["v(half)", "v(slip)"], 1e-9, 1e-12)
+    control = decks[0].split(".control\n")[1]
+    assert "save v(half) v(slip)\nrun\n" in control
+    assert "wrdata win_test.txt v(half) v(slip)" in control
+    assert list(w) == ["time", "v(half)", "v(slip)"]
+    assert b.runs == 1 and b.cpu_s == 1.0
