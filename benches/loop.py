@@ -6,7 +6,9 @@ from __future__ import annotations
 
 import argparse
 import os
+import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,8 +33,11 @@ F_TARGET     = N * F_REF            # 6.0 GHz
 ICP_CODE     = 3                    # the plan's nominal pump current
 BT           = [f"BT{i}" for i in range(15)]
 STEP         = 50e-12               # REF's first edge after FB's
-CYCLES       = 75                   # reference cycles after the step
+CYCLES       = 100                  # reference cycles after the step
 LOCK_CYCLES  = 50                   # the lock rows read the last 50
+OUT_SETTLE   = 2.0e-9               # the output run's multiplexer leaves reset and settles
+OUT_CYCLES   = 2                    # reference cycles of the output run's power and duty
+MUX_END      = 8.2e-9               # the multiplexer's load run: reset, then two REF cycles
 MAXSTEP      = 1 / (50 * F_TARGET)  # trap, 50 steps a 6 GHz cycle
 START_WINDOW = 3 * M * 2 / F_TARGET # tspc from uic: FB counts M only after 3 M HALF cycles
 PRE_END      = START_WINDOW + 1.25 / F_REF
@@ -42,6 +47,11 @@ SRC_EDGE     = 10e-12               # ideal source edges into the clock driver
 FB_MARGIN    = 1.0e-9               # earliest FB edge of the loop run that takes the step
 RELEASE      = 2.0e-9               # the pfd leaves reset this long before that edge
 RUN_TIMEOUT  = 3 * 3600             # s, one ngspice run on a loaded machine
+LOOP_LEVEL   = ROOT / "spice" / "hurdle_loop.spice"
+
+# the step run's vectors for the figures; every other node is saved for the output run's start
+STEP_SAVE    = ["v(ref)", "v(fb)", "v(slip)", "v(upmon)", "v(dnmon)", "v(xcore.vctrl)",
+                "v(xcore.full)", "i(vdd)"]
 
 # nodes held by the deck's sources, never given an initial condition
 SOURCE_NODES = {"vdd", "vdrv", "refs", "rel", "rstb", "lo", "hi", "div0", "div1", "div2",
@@ -83,6 +93,17 @@ def ic_lines(final: dict[str, float], vctrl: float) -> str:
     return ".ic\n" + "\n".join(out)
 
 
+def ic_all(final: dict[str, float]) -> str:
+    """Initial conditions of every node from the state that ended the step run."""
+    return ".ic\n" + "\n".join(f"+ v({name})={v:.9g}" for name, v in sorted(final.items()))
+
+
+def save_lines(vectors: list[str]) -> str:
+    """A .save card over continuation lines of ten vectors."""
+    rows = [" ".join(vectors[k:k + 10]) for k in range(0, len(vectors), 10)]
+    return ".save " + "\n+ ".join(rows)
+
+
 # ------------------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------------------
@@ -101,9 +122,20 @@ def high_nodes(code: int) -> list[str]:
     return nodes + [f"icp{k}" for k in range(3) if (ICP_CODE >> k) & 1]
 
 
-def core_body(code: int, rel: str, ref: str, start: str, tran: str, rstb: str) -> str:
+def core_body(code: int, rel: str, ref: str, start: str, tran: str, rstb: str,
+              mux: dict[str, float] | None = None) -> str:
+    """The deck around the core: the whole hurdle_core into cload, or with `mux` (the
+    multiplexer's input capacitances) hurdle_loop, the core without multiplexer and buffer."""
     div = {0: 0, 1: 0, 2: 1}                      # DIV = 4: M = 12
     icp = {k: (ICP_CODE >> k) & 1 for k in range(3)}
+    if mux is None:
+        core = (f"xcore vdd 0 ref {bt_nodes()} div0 div1 div2 icp0 icp1 icp2 rel lo lo lo hi lo lo "
+                "rstb clkout fb upmon dnmon slip hurdle_core\nCload clkout 0 {cload*cscale}")
+    else:
+        core = ("* the multiplexer's input capacitances, measured at this corner\n"
+                + "\n".join(f".param cmux_{k}={mux[k]:.5e}" for k in ("ref", "full", "half"))
+                + f"\nxcore vdd 0 ref {bt_nodes()} div0 div1 div2 icp0 icp1 icp2 rel lo lo fb "
+                "upmon dnmon slip hurdle_loop")
     return f"""
 * supplies: the core's, and the bench's clock driver on its own
 Vdd vdd 0 {{vdd}}
@@ -125,14 +157,36 @@ Vi1 icp1 0 {{{'vdd' if icp[1] else '0'}}}
 Vi2 icp2 0 {{{'vdd' if icp[2] else '0'}}}
 Vlo lo 0 0
 Vhi hi 0 {{vdd}}
-xcore vdd 0 ref {bt_nodes()} div0 div1 div2 icp0 icp1 icp2 rel lo lo lo hi lo lo rstb clkout fb upmon dnmon slip hurdle_core
-Cload clkout 0 {{cload*cscale}}
+{core}
 
 * start
 {start}
 
 {tran}
 """
+
+
+def run_to_raw(deck: Path, workdir: Path, timeout_s: float) -> tuple[str, float]:
+    """A deck without a control section in batch mode, its vectors written to DECK.raw as
+    they are computed: the step run saves every node, more than a run's memory should hold.
+    Returns the log and the run's CPU seconds; raises on any error in the log."""
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir), OMP_NUM_THREADS="1")
+    path = workdir / (deck.stem + ".log")
+    with open(path, "w") as out:
+        p = subprocess.Popen(["ngspice", "-b", "-r", deck.stem + ".raw", deck.name], cwd=workdir,
+                             env=env, stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, p.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+    code = os.waitstatus_to_exitcode(status)
+    log = path.read_text()
+    if code != 0:
+        raise spice.SpiceError(f"ngspice exit {code} on {deck}: {log[-2000:]}")
+    spice.check_log(log)
+    return log, usage.ru_utime + usage.ru_stime
 
 
 class Bench:
@@ -149,12 +203,18 @@ class Bench:
 
     def _deck(self, name: str, body: str, control: str) -> str:
         deck = self.work / f"{name}.sp"
+        control = f".control\n{control}\n.endc\n" if control else ""
         deck.write_text(f"* loop bench: {name}\n.include {self.hdr}\n.include {self.cells}\n"
-                        f"{body}\n.control\n{control}\n.endc\n.end\n")
+                        f".include {LOOP_LEVEL}\n{body}\n{control}.end\n")
         t0 = time.time()
-        log, self.cpu[name] = spice.run_cpu(deck, self.work, timeout_s=RUN_TIMEOUT)
+        if control:
+            log, self.cpu[name] = spice.run_cpu(deck, self.work, timeout_s=RUN_TIMEOUT)
+        else:
+            log, self.cpu[name] = run_to_raw(deck, self.work, timeout_s=RUN_TIMEOUT)
         self.seconds[name] = time.time() - t0
         self.runs += 1
+        print(f"cpu_s_{name} = {self.cpu[name]:.1f}")
+        sys.stdout.flush()
         return log
 
     # --------------------------------------------------------------------------------------
@@ -193,12 +253,79 @@ xcore vdd 0 vctrl hi lo opcore
         return ".ic\n" + "\n".join(ics)
 
     # --------------------------------------------------------------------------------------
-    # Preparation run: the whole deck with the pfd in reset
+    # The multiplexer's input load
     # --------------------------------------------------------------------------------------
-    def prepare_run(self, code: int, vctl: float) -> dict:
-        """The whole deck from uic with the pfd held in reset: VCTRL and C1 at vctl, bias and
-        idle pump at their operating point, every other node at 0. One REF pulse times the
-        clock driver. Returns its FULL frequency, last FB edge and final node voltages."""
+    def mux_load(self) -> tuple[dict[str, float], dict[str, float]]:
+        """Input capacitance of clkmux on REF, FULL and HALF: the multiplexer and buffer into
+        cload, FULL selected, driven by ideal clocks at the loop's frequencies; the charge a
+        rising edge draws from each source over the last REF cycle, over VDD. Its gates load
+        no other way, so the step and preparation runs carry it as a capacitor on each input.
+        Also returns the run's final node voltages of multiplexer and buffer, under their
+        names in the core, the output run's start with FULL selected."""
+        vdd = self.vdd
+        # 25 ps edges, about REF's in the core; 12 ps edges, about FULL's, draw 3 to 7 % more
+        # charge at tt (under 0.05 fF), beside the 2 fF wire load of each net
+        edge = 25e-12
+        def clock(f):
+            return (f"PULSE(0 {vdd} 0.1n {edge:.3e} {edge:.3e} {spice_time(0.5 / f - edge)} "
+                    f"{spice_time(1 / f)})")
+        body = f"""
+Vdd vdd 0 {{vdd}}
+Vref ref 0 {clock(F_REF)}
+Vfull full 0 {clock(F_TARGET)}
+Vhalf half 0 {clock(F_TARGET / 2)}
+Vlo lo 0 0
+Vhi hi 0 {{vdd}}
+Vrstb rstb 0 PWL(0 0 0.5n 0 0.52n {vdd})
+* pins as in the core: SELFULL high, SELREF, SELHALF and CLRREF low
+xmux vdd 0 ref full half lo hi lo lo rstb muxout clkmux
+xbuf vdd 0 muxout clkout outbuf
+CW_MUXOUT muxout 0 {{cw_block*wire*cscale}}
+CW_CLKOUT clkout 0 {{cw_block*wire*cscale}}
+Cload clkout 0 {{cload*cscale}}
+* from 0 V, the supplies' nodes at their sources' values: the operating point of the
+* multiplexer's flip-flops in reset does not converge at ff_cold
+.ic v(vdd)={{vdd}} v(hi)={{vdd}}
+.tran 1p {spice_time(MUX_END)} 0 {MAXSTEP:.4e} uic
+"""
+        self._deck("mux_load", body, "run\nwrite mux_load.raw")
+        w = read_raw(self.work / "mux_load.raw")
+        t, h = w["time"], vdd / 2
+        # the second REF cycle, from the start of a rising edge of every clock
+        t0 = 0.1e-9 + 1 / F_REF
+        t1 = t0 + 1 / F_REF
+
+        # FULL must reach CLKOUT: the multiplexer in the state of the core
+        full = measure.edges(t, w["v(full)"], h)
+        out = measure.edges(t, w["v(clkout)"], h)
+        n_full = int(np.sum((full > t0) & (full <= t1)))
+        n_out = int(np.sum((out > t0) & (out <= t1)))
+        if n_full != N or n_out != N:
+            raise RuntimeError(f"multiplexer load run: {n_full} FULL and {n_out} CLKOUT edges in a "
+                               f"REF cycle, not {N}")
+        cycles = {"ref": 1, "full": N, "half": N // 2}
+        caps = {k: measure.charge_drawn(t, w[f"i(v{k})"], t0, t1) / cycles[k] / vdd
+                for k in cycles}
+        inputs = {"vdd", "ref", "full", "half", "lo", "hi", "rstb"}
+        core = {"muxout": "xcore.muxout", "clkout": "clkout"}
+        state = {}
+        for name, v in final_state(w, inputs).items():
+            if name.startswith(("xmux.", "xbuf.")):
+                state["xcore." + name] = v
+            elif name in core:
+                state[core[name]] = v
+            else:
+                raise RuntimeError(f"multiplexer load run: node {name} has no place in the core")
+        return caps, state
+
+    # --------------------------------------------------------------------------------------
+    # Preparation run: the core with the pfd in reset
+    # --------------------------------------------------------------------------------------
+    def prepare_run(self, code: int, vctl: float, mux: dict[str, float]) -> dict:
+        """The core without multiplexer and buffer from uic with the pfd held in reset: VCTRL
+        and C1 at vctl, bias and idle pump at their operating point, every other node at 0.
+        One REF pulse times the clock driver. Returns its FULL frequency, last FB edge and
+        final node voltages."""
         vdd = self.vdd
         highs = " ".join(f"v({n})={{vdd}}" for n in high_nodes(code))
         start = (f".ic v(xcore.vctrl)={vctl:.6f} v(xcore.xlpf.vc1)={vctl:.6f}\n"
@@ -208,7 +335,7 @@ xcore vdd 0 vctrl hi lo opcore
         ref = (f"PULSE(0 {vdd} {spice_time(REF_PULSE)} {SRC_EDGE:.3e} {SRC_EDGE:.3e} "
                f"{spice_time(0.5 / F_REF - SRC_EDGE)} {spice_time(10 / F_REF)})")
         tran = f".tran 1p {spice_time(PRE_END)} {spice_time(PRE_END - PRE_KEEP)} {MAXSTEP:.4e} uic"
-        body = core_body(code, f"DC {vdd}", ref, start, tran, f"PWL(0 0 0.5n 0 0.52n {vdd})")
+        body = core_body(code, f"DC {vdd}", ref, start, tran, f"PWL(0 0 0.5n 0 0.52n {vdd})", mux)
         self._deck("prepare", body, "run\nwrite prepare.raw")
         self.sim_ns += PRE_END * 1e9
         w = read_raw(self.work / "prepare.raw")
@@ -238,11 +365,13 @@ xcore vdd 0 vctrl hi lo opcore
                 "t_drv": float(ref_e[0] - src), "final": final}
 
     # --------------------------------------------------------------------------------------
-    # Loop run
+    # Loop run: the step, and lock over the last 50 cycles
     # --------------------------------------------------------------------------------------
-    def loop_run(self, code: int, vctl: float, pre: dict, kvco: float) -> dict:
+    def loop_run(self, code: int, vctl: float, pre: dict, kvco: float,
+                 mux: dict[str, float]) -> dict:
         """The loop from the preparation run's state with VCTRL and C1 moved to vctl, the pfd
-        released before the first FB edge after FB_MARGIN, REF's first edge STEP after it."""
+        released before the first FB edge after FB_MARGIN, REF's first edge STEP after it.
+        Every node is saved, so that the output run starts from the state that ends it."""
         vdd = self.vdd
         f_new = pre["f"] + kvco * (vctl - pre["vctrl"])
         t_fb = plan_start(pre["t_end"], pre["fb_last"], pre["f"], f_new)
@@ -254,15 +383,52 @@ xcore vdd 0 vctrl hi lo opcore
         ref = (f"PULSE(0 {vdd} {spice_time(t_src)} {SRC_EDGE:.3e} {SRC_EDGE:.3e} "
                f"{spice_time(0.5 / F_REF - SRC_EDGE)} {spice_time(1 / F_REF)})")
         start = ic_lines(pre["final"], vctl)
-        save = (".save v(ref) v(fb) v(clkout) v(slip) v(upmon) v(dnmon) v(xcore.vctrl) "
-                "v(xcore.full) i(vdd)")
+        nodes = [f"v({n})" for n in sorted(pre["final"])]
+        save = save_lines(STEP_SAVE + [v for v in nodes if v not in STEP_SAVE])
         tran = f"{save}\n.tran 1p {spice_time(t_end)} 0 {MAXSTEP:.4e}"
-        body = core_body(code, rel, ref, start, tran, f"DC {vdd}")
-        self._deck("loop", body, "run\nwrite loop.raw")
+        body = core_body(code, rel, ref, start, tran, f"DC {vdd}", mux)
+        self._deck("loop", body, "")
         self.sim_ns += t_end * 1e9
-        w = read_raw(self.work / "loop.raw")
+
+        # the figures' vectors and the final state, then the raw file of every node deleted
+        raw = self.work / "loop.raw"
+        full = read_raw(raw)
+        w = {k: np.array(full[k]) for k in ["time"] + STEP_SAVE}
+        final = final_state(full, SOURCE_NODES)
+        del full
+        raw.unlink()
         return {"w": w, "t_fb": t_fb, "t_ref": t_ref, "t_rel": t_rel, "t_end": t_end,
-                "f_new": f_new}
+                "f_new": f_new, "t_src": t_src, "final": final}
+
+    # --------------------------------------------------------------------------------------
+    # Output run: the whole deck from the loop run's end
+    # --------------------------------------------------------------------------------------
+    def output_run(self, code: int, run: dict, mux_state: dict[str, float]) -> dict:
+        """The whole core with multiplexer, buffer and cload from the state that ended the
+        loop run, REF going on at its phase. The multiplexer and buffer start from the end of
+        their own load run, FULL selected, and settle to the core's clocks in OUT_SETTLE;
+        power and duty come from the OUT_CYCLES reference cycles after it. Locked, the power
+        repeats every REF cycle: one output run at tt read 3.3124 mW over 2 cycles and
+        3.3127 mW over 6."""
+        vdd = self.vdd
+        # REF's source is high at the loop run's end: its next fall, then every cycle
+        period = 1 / F_REF
+        fall = run["t_src"] + 0.5 * period
+        fall += np.ceil((run["t_end"] - fall) / period) * period
+        t_fall = fall - run["t_end"]
+        ref = (f"PULSE({vdd} 0 {spice_time(t_fall)} {SRC_EDGE:.3e} {SRC_EDGE:.3e} "
+               f"{spice_time(0.5 / F_REF - SRC_EDGE)} {spice_time(period)})")
+        first = t_fall + 0.5 * period
+        first += np.ceil((OUT_SETTLE - first) / period) * period
+        t_end = first + OUT_CYCLES * period + 0.25e-9
+        save = ".save v(ref) v(fb) v(clkout) v(xcore.full) i(vdd)"
+        tran = f"{save}\n.tran 1p {spice_time(t_end)} 0 {MAXSTEP:.4e}"
+        body = core_body(code, "DC 0", ref, ic_all({**run["final"], **mux_state}), tran,
+                         f"DC {vdd}")
+        self._deck("output", body, "run\nwrite output.raw")
+        self.sim_ns += t_end * 1e9
+        w = read_raw(self.work / "output.raw")
+        return {"w": w, "t_end": t_end}
 
 
 # ------------------------------------------------------------------------------------------
@@ -312,10 +478,12 @@ def main(argv=None) -> int:
 
     c_start = cpu_children()
 
-    # the model's block runs in a worker of their own: the start needs only the band and its
-    # tuning, and the model is wanted only for the comparison after the loop run
+    # the model's block runs in a worker of their own when the cores allow a second ngspice
+    # run, else after the loop: the start needs only the band and its tuning, and the model
+    # is wanted only for the comparison after the loop run
     pool = ThreadPoolExecutor(1)
-    model_job = pool.submit(block_model, work, args.corner)
+    beside = spice.workers(2) >= 2
+    model_job = pool.submit(block_model, work, args.corner) if beside else None
 
     # band code, VCTRL for 6 GHz and Kvco from the band's own tuning run
     code, v_start, kvco = block_tuning(work, args.corner)
@@ -325,9 +493,14 @@ def main(argv=None) -> int:
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"tuning_s = {t_tuning:.0f}")
 
-    # preparation run from the tuned 6 GHz point, then VCTRL moved by the measured error
+    # the multiplexer's input load for the runs of the core without it
     b = Bench(work, args.corner, [])
-    pre = b.prepare_run(code, v_start)
+    mux, mux_state = b.mux_load()
+    for k in ("ref", "full", "half"):
+        print(f"cmux_{k}_ff = {mux[k] * 1e15:.3f}")
+
+    # preparation run from the tuned 6 GHz point, then VCTRL moved by the measured error
+    pre = b.prepare_run(code, v_start, mux)
     vctl = pre["vctrl"] + (F_TARGET - pre["f"]) / kvco
     print(f"prepare_f_ghz = {pre['f'] / 1e9:.6f}")
     print(f"prepare_vctrl_v = {pre['vctrl']:.5f}")
@@ -338,18 +511,20 @@ def main(argv=None) -> int:
     print(f"prepare_sim_ns = {b.sim_ns:.1f}")
     sys.stdout.flush()
     if args.prepare_only:
-        model_job.result()
+        if beside:
+            model_job.result()
         pool.shutdown()
         print(f"runtime_s = {time.time() - t_start:.0f}")
         return 0
-    run = b.loop_run(code, vctl, pre, kvco)
+    run = b.loop_run(code, vctl, pre, kvco, mux)
     w = run["w"]
+    out = b.output_run(code, run, mux_state)
 
     # the model's block runs; when they fail, the loop's figures still print and the bench
     # fails at the end with their error
     model_failure = ""
     try:
-        p, rep = model_job.result()
+        p, rep = model_job.result() if beside else block_model(work, args.corner)
         if rep.codes_full[0] != code:
             raise RuntimeError(f"the model's runs chose band {rep.codes_full[0]}, the tuning run band {code}")
         v_model = p.vctrl_for(code, F_TARGET)
@@ -393,15 +568,36 @@ def main(argv=None) -> int:
     print(f"fout_error_ppm = {lk.f_error * 1e6:.1f}")
     print(f"phase_offset_ps = {lk.phase_offset * 1e12:.2f}")
 
-    # power, duty, slip and reset pulse on the same cycles
-    print(f"power_mw = {measure.mean_power(t, w['i(vdd)'], b.vdd, w0, w1) * 1e3:.3f}")
-    print(f"duty_pct = {measure.duty(t, w['v(clkout)'], h, w0, w1) * 100:.2f}")
+    # slip and reset pulse on the same cycles, and the core's power without the output stage
     print(f"slip_toggles = {measure.toggles(t, w['v(slip)'], h, w0, w1)}")
     print(f"reset_ps = {measure.overlap(t, w['v(upmon)'], w['v(dnmon)'], h, w0, w1) * 1e12:.2f}")
+    print(f"power_core_mw = {measure.mean_power(t, w['i(vdd)'], b.vdd, w0, w1) * 1e3:.3f}")
 
-    # reference spur: CLKOUT's phase modulation at f_ref over the same cycles
-    clkout = measure.edges(t, w["v(clkout)"], h)
-    print(f"spur_dbc = {measure.spur_dbc(clkout, F_REF, w0, w1):.1f}")
+    # reference spur: FULL's phase modulation at f_ref over the same cycles. The multiplexer
+    # and buffer pass FULL's phase to CLKOUT: the whole deck of commit c5daa6e run for 100
+    # cycles at tt read -84.0 dBc at CLKOUT and -83.9 dBc at FULL over its last 50.
+    print(f"spur_dbc = {measure.spur_dbc(full, F_REF, w0, w1):.1f}")
+
+    # power and duty at CLKOUT: the output run's whole reference cycles
+    wo = out["w"]
+    to = wo["time"]
+    ref_o = measure.edges(to, wo["v(ref)"], h)
+    ref_o = ref_o[ref_o > OUT_SETTLE]
+    if len(ref_o) < OUT_CYCLES + 1:
+        raise RuntimeError(f"output run: {len(ref_o)} REF edges after its settling, {OUT_CYCLES + 1} needed")
+    o0, o1 = float(ref_o[0]), float(ref_o[OUT_CYCLES])
+    # CLKOUT must carry FULL: the same frequency over the window
+    clkout = measure.edges(to, wo["v(clkout)"], h)
+    full_o = measure.edges(to, wo["v(xcore.full)"], h)
+    f_clkout = measure.frequency(clkout[(clkout >= o0) & (clkout <= o1)])
+    f_full = measure.frequency(full_o[(full_o >= o0) & (full_o <= o1)])
+    if abs(f_clkout / f_full - 1) > 1e-3:
+        raise RuntimeError(f"output run: CLKOUT at {f_clkout / 1e9:.4f} GHz, FULL at {f_full / 1e9:.4f} GHz")
+    err_o = measure.phase_errors(ref_o[:OUT_CYCLES + 1], measure.edges(to, wo["v(fb)"], h))
+    print(f"output_phase_error_ps = {np.max(np.abs(err_o)) * 1e12:.2f}")
+    print(f"output_fout_ghz = {f_clkout / 1e9:.6f}")
+    print(f"power_mw = {measure.mean_power(to, wo['i(vdd)'], b.vdd, o0, o1) * 1e3:.3f}")
+    print(f"duty_pct = {measure.duty(to, wo['v(clkout)'], h, o0, o1) * 100:.2f}")
 
     # model from the same state: FULL at N f_ref on its own tuning, C1 at VCTRL, pfd idle,
     # the same FB edge and REF edges; also from the transistors' VCTRL itself
@@ -419,6 +615,7 @@ def main(argv=None) -> int:
     print(f"loop_sim_ns = {loop_ns:.1f}")
     print(f"loop_s_per_ns = {b.seconds['loop'] / loop_ns:.2f}")
     print(f"loop_cpu_s_per_ns = {b.cpu['loop'] / loop_ns:.2f}")
+    print(f"spice_cpu_s_longest = {max(b.cpu.values()):.0f}")
     print(f"cpu_s = {cpu_children() - c_start:.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     if p is None:

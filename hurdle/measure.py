@@ -174,3 +174,15 @@ def spur_dbc(out: np.ndarray, f_mod: float, t0: float, t1: float) -> float:
     if beta == 0:
         raise ValueError("no phase modulation at all: the edges are exact")
     return float(20 * np.log10(beta / 2))
+
+
+def charge_drawn(t: np.ndarray, i_source: np.ndarray, t0: float, t1: float) -> float:
+    """Charge that a source delivers into its node over [t0, t1] (C), counting only the
+    current that leaves its positive terminal (ngspice's negative branch current): the charge
+    its rising edges put on a capacitive load."""
+    t = np.asarray(t, float)
+    i = np.asarray(i_source, float)
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise ValueError("fewer than two samples in the charge window")
+    return float(np.trapezoid(np.maximum(-i[m], 0.0), t[m]))

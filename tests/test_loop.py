@@ -59,3 +59,49 @@ def test_initial_conditions():
     assert "+ v(xcore.vctrl)=0.35" in lines
     assert "+ v(xcore.xlpf.vc1)=0.35" in lines
     assert "+ v(fb)=0" in lines
+
+
+# ------------------------------------------------------------------------------------------
+# Output run's start and the step run's saves
+# ------------------------------------------------------------------------------------------
+def test_initial_conditions_of_every_node():
+    lines = loop.ic_all({"xcore.vctrl": 0.30, "fb": 0.0}).splitlines()
+    assert lines == [".ic", "+ v(fb)=0", "+ v(xcore.vctrl)=0.3"]
+
+
+def test_save_card_over_continuation_lines():
+    vectors = [f"v(n{k})" for k in range(23)]
+    lines = loop.save_lines(vectors).splitlines()
+    assert len(lines) == 3
+    assert lines[0].startswith(".save v(n0) ")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    assert " ".join(lines).replace(".save", "").replace("+", "").split() == vectors
+
+
+def test_charge_of_a_capacitive_load():
+    # 1 fF driven at 0.7 V by 10 ps edges: 0.7 fC a rising edge, none back on the falling one
+    c, vdd = 1e-15, 0.7
+    t = np.linspace(0, 4e-10, 4001)
+    v = np.interp(t, [0, 1e-10, 1.1e-10, 2e-10, 2.1e-10, 3e-10, 3.1e-10],
+                  [0, 0, vdd, vdd, 0, 0, vdd])
+    i_source = -c * np.gradient(v, t)
+    q = loop.measure.charge_drawn(t, i_source, 0, 4e-10)
+    assert q == pytest.approx(2 * c * vdd, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------------------
+# The core without multiplexer and buffer
+# ------------------------------------------------------------------------------------------
+def test_loop_level_follows_the_core():
+    # every device and load of hurdle_core stays in hurdle_loop but the output stage's
+    def cards(name):
+        text = (ROOT / "spice" / f"{name}.spice").read_text().splitlines()
+        body = text[next(k for k, l in enumerate(text) if l.startswith(".subckt")) + 1:]
+        return [l for l in body if l.strip() and not l.startswith(("*", ".ends"))]
+    output_stage = ("xmux ", "xbuf ", "CW_MUXOUT ", "CW_SELREF ", "CW_SELFULL ", "CW_SELHALF ",
+                    "CW_CLRREF ", "CW_RSTB ", "CW_CLKOUT ")
+    core = [l for l in cards("hurdle_core") if not l.startswith(output_stage)]
+    loop_cards = cards("hurdle_loop")
+    assert [l for l in loop_cards if not l.startswith("CMUX_")] == core
+    assert sorted(l.split()[0] for l in loop_cards if l.startswith("CMUX_")) == [
+        "CMUX_FULL", "CMUX_HALF", "CMUX_REF"]
