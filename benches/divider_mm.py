@@ -30,6 +30,7 @@ OFFSET = 0.05                      # input offset each side, share of f_vco
 VCTRL = 0.5                        # of VDD: the control window's middle
 CELL = "ilfd"                      # the cell whose devices get the offsets
 GROUP = 4                          # band codes a run
+MOST_JOBS = 2                      # ngspice runs at a time at most
 
 
 class BenchError(RuntimeError):
@@ -127,12 +128,13 @@ Nm dm g 0 0 nmos_rvt l=20n nfin=1 m=1 delvtrand=-0.025
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="divider window under threshold mismatch")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_MM_JOBS", "2")),
-                    help="ngspice runs at a time (at most 2; default 2, or DIVIDER_MM_JOBS)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_MM_JOBS", "0")),
+                    help=f"ngspice runs at a time (at most {MOST_JOBS}; default from the cores "
+                         "present, or DIVIDER_MM_JOBS)")
     ap.add_argument("--draws", default="", help="draw names (default all)")
     args = ap.parse_args(argv)
     t_start = time.time()
-    b = dv.Bench(args.corner, min(args.jobs, 2))
+    b = dv.Bench(args.corner, min(args.jobs or spice.workers(MOST_JOBS), MOST_JOBS))
     if not os.environ.get("SIGNOFF_DIR"):
         b.work = b.work.parent / f"divider_mm_{args.corner}"
         b.work.mkdir(parents=True, exist_ok=True)
