@@ -6,7 +6,7 @@ Run: benches/divider_mm.py at tt with one ngspice run at a time (2026-12-23, 05:
 waveforms.
 
 Seen: the 64 draw runs took 2549 s of CPU for 6701.5 simulated ns, and the 16 recordings
-42 s, 43.2 CPU minutes in all, with every condition locked (drift at most 0.0014 of a
+42 s, 43.2 CPU minutes in all, with every condition locked (drift at most 0.0015 of a
 cycle). Each run took the time points that its step ceiling sets: 24,163, 24,074, 24,019
 and 31,952 on average for the runs from band codes 0, 4, 8 and 12, against 24,105, 24,019,
 23,922 and 31,868 from the ceilings alone. In the cut deck 2.83 of 3.03 s went to device
