@@ -40,12 +40,12 @@ lock: build/.deps netlists
 test: pytest
 	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory times pending; exit $$rc
 
-# Each bench's run time at each corner in the last signoff run (DR-10).
+# Each bench's run time and CPU at each corner in the last signoff run (DR-10).
 times:
-	@echo "== bench run times (s) of the last signoff run =="
+	@echo "== bench run times and CPU (s) of the last signoff run =="
 	@for f in build/signoff/hurdle/spec/*/*/command.log; do \
 	  [ -f "$$f" ] || continue; b=$${f#build/signoff/hurdle/spec/}; \
-	  echo "$${b%/command.log}: $$(grep -h '^runtime_s' $$f || echo 'no runtime_s printed (the bench stopped)')"; \
+	  echo "$${b%/command.log}: $$(grep -h '^runtime_s\|^bench_cpu_s' $$f | tr '\n' ' ' | grep . || echo 'no runtime_s printed (the bench stopped)')"; \
 	done
 
 pytest: build/.deps

@@ -559,6 +559,7 @@ def main(argv=None) -> int:
     print(f"cpu_core_min = {cpu / 60:.1f}")
     print(f"run_wall_s = {b.wall_s:.0f}")
     print(f"workers = {b.jobs}")
+    print(f"bench_cpu_s = {spice.process_cpu_s():.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     return 0
 

@@ -210,6 +210,7 @@ def main(argv=None) -> int:
     print(f"cpu_core_s = {cpu:.0f}")
     print(f"cpu_core_min = {cpu / 60:.1f}")
     print(f"workers = {b.jobs}")
+    print(f"bench_cpu_s = {spice.process_cpu_s():.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     return 0
 

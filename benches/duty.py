@@ -363,6 +363,7 @@ def main(argv=None) -> int:
     print(f"spice_runs = {r.runs}")
     print(f"cpu_s = {r.cpu_s:.0f}")
     print(f"workers = {jobs}")
+    print(f"bench_cpu_s = {spice.process_cpu_s():.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     return 0
 

@@ -222,6 +222,8 @@ def main(argv=None) -> int:
         if name in out:
             value = out[name]
             print(f"{name} = {value:.2f}" if name.endswith("_ps") else f"{name} = {value:d}")
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime:.0f}")
     print(f"runtime_s = {time.time() - t0:.0f}")
     for e in errors:
         print(f"flow bench: {e}")

@@ -7,6 +7,7 @@ from __future__ import annotations
 import argparse
 import ast
 import os
+import resource
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -104,6 +105,8 @@ def main(argv=None) -> int:
         failures += not ok
         print(f"case {n}: {'pass' if ok else 'MISS'}")
     print(f"failures = {failures}")
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime:.0f}")
     print(f"runtime_s = {time.time() - t0:.0f}")
     if missing:
         print(f"logic bench: no result for {', '.join(missing)}")

@@ -617,6 +617,7 @@ def main(argv=None) -> int:
     print(f"loop_cpu_s_per_ns = {b.cpu['loop'] / loop_ns:.2f}")
     print(f"spice_cpu_s_longest = {max(b.cpu.values()):.0f}")
     print(f"cpu_s = {cpu_children() - c_start:.0f}")
+    print(f"bench_cpu_s = {spice.process_cpu_s():.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     if p is None:
         np.savez(work / "step.npz", t=t, vctrl=w["v(xcore.vctrl)"], ref=ref, err=err,

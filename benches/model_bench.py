@@ -205,6 +205,7 @@ def main(argv=None) -> int:
         jitter(p, args.corner, work, args.jobs)
         logic(params_json)
     say("core_s", core_seconds(), ".0f")
+    say("bench_cpu_s", spice.process_cpu_s(), ".0f")
     say("runtime_s", time.time() - t_start, ".0f")
     return 0
 

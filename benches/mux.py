@@ -640,6 +640,7 @@ def main(argv=None) -> int:
     print(f"spice_runs = {r.runs}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"core_s = {ru.ru_utime + ru.ru_stime:.0f}")
+    print(f"bench_cpu_s = {spice.process_cpu_s():.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     if args.plot:
         plot(x, s, vdd, args.plot, args.corner)

@@ -368,6 +368,7 @@ def main(argv=None) -> int:
     core = ru.ru_utime + ru.ru_stime
     print(f"core_s = {core:.0f}")
     print(f"s_per_sim_ns = {core / b.sim_ns:.2f}")
+    print(f"bench_cpu_s = {spice.process_cpu_s():.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
     return 0
 

@@ -182,6 +182,15 @@ def workers(most: int) -> int:
     return max(1, min(most, len(os.sched_getaffinity(0)) // 4))
 
 
+def process_cpu_s() -> float:
+    """CPU seconds (user and system) of this process and of every child it has waited for,
+    their own children included: a bench's whole cost, ngspice runs and all."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 # ---- run with its own CPU time ----------------------------------------------------------------
 
 def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600) -> tuple[str, float]:
