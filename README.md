@@ -44,23 +44,27 @@ datasheet, in docs/) explains the figures, from the oscillator and divider to th
 what sets its static phase offset, jitter by source, the multiplexer and power. Each bench's cost is in
 Hurdle: simulation budget, and the review findings with their tests in Hurdle: review table.
 
-In short, in the CI run of commit 2d02a93 (.ci/run from a clean clone, 2026-12-22 23:53 UTC):
+In short, in the CI run of commit 47fab59 (.ci/run from a clean clone, 2026-12-23 06:31 UTC):
 the whole transistor loop acquires and locks at 6 GHz from a 50 ps start at tt, ss_hot and
-ff_cold, the loop model follows its step response within 2.7 % of the step, the loop draws
-3.31 mW at tt and its reference spur lies at -71.8 dBc or below. The oscillator covers 1.57
-to 6.94 GHz at ss_hot and 2.61 to 10.24 GHz at ff_cold with bands that overlap by at least
-37.73 %. The divider holds lock at 5 % offset at every band and control voltage, in all 16
-mismatch draws too. Bandwidth is 10.3 to 13.1 MHz and phase margin 59.1 to 60.6 deg at every
-N and corner, and the estimated jitter at ss_hot is 2.74 to 2.85 ps. The shortest pulse at
-CLKOUT over every multiplexer switch is 82.1 ps. The model with logic locks within 1.77 us and
-flags a lost reference within 3.69 reference periods. The duty-cycle sensor reads within 0.94
-points of the true duty cycle over 40 to 60 % and flags right at every corner. The routed
-control logic meets setup and hold at the flow's slow and fast corners with no router or
-electrical violation, but the platform's DRC deck marks 125 places (57 with the flow
-configuration committed after that run). Every row but flow_drc is met. At doubled wire
-loads, which run outside CI (Hurdle: margins at both wire loads), every row is met but the
-duty sensor's reading at ss_hot. That CI run took 64.3 minutes and 7.0 core-hours, over CI's
-60 minutes and 6 core-hours (Hurdle: simulation budget).
+ff_cold, the loop model follows its step response within 3.1 % of the step over the 100
+reference cycles after it, the loop draws 3.31 mW at tt and its reference spur lies at
+-79.9 dBc or below. The oscillator covers 1.57 to 6.94 GHz at ss_hot and 2.61 to 10.24 GHz
+at ff_cold with bands that overlap by at least 37.73 %. The divider holds lock at 5 % offset
+at every band and control voltage, in all 16 mismatch draws too. Bandwidth is 10.3 to 13.1
+MHz and phase margin 59.1 to 60.6 deg at every N and corner, and the estimated jitter at
+ss_hot is 2.74 to 2.85 ps. The shortest pulse at CLKOUT over every multiplexer switch is
+82.1 ps. The model with logic locks within 1.77 us and flags a lost reference within 3.69
+reference periods. The duty-cycle sensor reads within 0.94 points of the true duty cycle over
+40 to 60 % and flags right at every corner. The routed control logic meets setup and hold at
+the flow's slow and fast corners with no router or electrical violation, but the platform's
+DRC deck marks 57 places. Every row but flow_drc is met, and all four planted faults are
+caught. At doubled wire loads, which run outside CI (Hurdle: margins at both wire loads),
+every row is met but the duty sensor's reading at ss_hot. That CI run took 55.6 minutes and
+6.12 core-hours on eight cores, within CI's 120 minutes but over the project's budget of 45
+minutes on eight cores, and a machine of two cores would need about 150 to 165 minutes
+(Hurdle: simulation budget). Items the design review raised on the watchdog after reset, a
+reset that cuts a pulse, the model's tuning and the duty sensor's offset are not built yet
+and stand in `signoff/pending`.
 
 Plots (generated; each names its generator): tuning curves of every band at each corner
 (docs/plots/tuning_CORNER.png, `make tuning`), lock transients with the model overlaid
@@ -93,8 +97,8 @@ run one part: `make tuning`, `make jitter`, `make logic`, `make mux-plot`,
 `make divider-margin` (the divider's window at 5, 7.5, 10 and 15 %), `make duty` (the
 duty-cycle sensor at one corner), `make flow` (the control logic through the OpenROAD flow),
 `make wire2` (every row at doubled wire loads, outside CI), `make crossings`, `make review`
-(the design-review runs at tt) and `make times` (each bench's run time in the last signoff
-run).
+(the design-review runs at tt) and `make times` (each bench's run time and CPU in the last
+signoff run).
 
 ## Layout
 
@@ -108,7 +112,7 @@ The project's folders hold the following.
 | flow/ | the control logic's OpenROAD configuration, constraints and driver (Hurdle control logic through the asap7 flow) |
 | model/ | the loop model: parameters, linear loop, edge-by-edge loop, block runs, jitter |
 | behav/ | behavioural views of every leaf (stand-ins, not sign-off) |
-| benches/ | the signoff benches (loop, divider, divider_mm, model_bench, mux, vco, duty, logic, flow), unit/ (block benches), review runs |
+| benches/ | the signoff benches (loop, divider, divider_mm, model_bench, mux, vco, duty, logic, flow), the planted faults' own tests (pump_match, tspc_ends), unit/ (block benches), review runs |
 | hurdle/ | Python: ngspice runner (spice.py), measurement code (measure.py) |
 | tests/ | pytest cases of known answer, the logic's cocotb bench (tests/logic/), planted faults (tests/faults/) |
 | signoff/ | hurdle.toml (configuration), hurdle.limits.toml (locked copy), pending |

@@ -2,49 +2,107 @@
 
 ## 1. Scope
 
-Every bench under signoff runs at each corner it names, all of them side by side on the
-machine's eight cores, and the whole of CI must finish within 60 minutes of wall time and
-6 core-hours. This table gives each bench's measured cost, so that a change can be checked
-against the budget before it reaches CI. Each bench prints its own run time (runtime_s) and,
-where it counts them, its ngspice CPU time; `make times` lists the run times of the last
-signoff run.
+CI runs on the machine that submits the work, which has at least two cores, and stops at
+120 minutes. The sign-off is budgeted to finish within 45 minutes of wall time on eight cores
+and within 110 minutes, about 3 core-hours of CPU, on two. Every bench's time-out is at least
+twice its longest run under a full CI, so that a slower machine of the same kind still
+passes. This document gives each bench's measured cost, the run that measured it, and the
+cuts made to reach the budget with the figures they moved.
 
-## 2. Measured cost
+Each bench prints its whole CPU time (bench_cpu_s, the bench's process and every ngspice or
+flow process it waited for) and its wall time (runtime_s). `make times` lists both for every
+bench and corner of the last signoff run.
 
-The figures below come from the CI run of 2026-12-22 (.ci/run from a clean clone of commit
-2d02a93, started 23:53 UTC). Signoff ran up to eight bench runs at once. For its first 12
-minutes a flow run of the control logic, outside the CI run, held two further cores. CPU time
-is each bench's own count of its ngspice runs where it prints one.
+## 2. Scheduling
 
-| bench | corner | ngspice runs | CPU minutes | wall minutes | workers |
-|---|---|---|---|---|---|
-| vco | tt, ss_hot, ff_cold | 18, 17, 17 | not printed | 3.9, 2.7, 3.0 | 1 |
-| mux | tt, ss_hot, ff_cold | 4, 4, 5 | not printed | 6.4, 7.0, 8.7 | 1 |
-| divider | tt, ss_hot, ff_cold | about 76 each | not printed | 37.2, 38.4, 47.5 | 1 |
-| divider_mm | tt | 80 | not printed | 31.1 | 2 |
-| model | tt, ss_hot, ff_cold | not printed | not printed | 5.8, 8.5, 5.3 | 1 to 3 |
-| logic | none | 1 (45 cases under Icarus) | not printed | 1.0 | 1 |
-| loop | tt, ss_hot, ff_cold | 10, 12, 12 | 28.7, 27.8, 31.2 | 31.6, 29.8, 34.5 | 1 to 2 |
-| duty | tt, ss_hot, ff_cold | 15 each | 16.0, 17.1, 18.2 | 9.4, 9.2, 9.6 | 3 |
-| flow | none | the flow's own steps and its DRC deck | not printed | 18.8 | 2 threads |
-| planted faults | as each row names | reruns of logic, model, vco and duty | not printed | 14.0 | as above |
+signoff keeps one bench run a core going. Within a bench, ngspice runs go side by side in a
+quarter of the cores present (hurdle.spice.workers), at least one, so a bench takes two
+workers on eight cores and one on two, and the flow takes as many threads. The cores come
+from the process's affinity, which `taskset` narrows.
 
-The loop bench's loop run is now 75 reference cycles after the step, about 303 ns of the whole
-deck of about 700 devices at a 3.33 ps step ceiling. The duty bench runs seven readings of
-131 REF cycles each on three workers, and stops the readings not yet begun once one is more
-than 10 points off, so its planted fault costs about one round a corner.
+The whole-loop bench holds the run's longest chain: one ngspice run of 100 reference cycles
+a corner, which no worker can split. It runs at normal priority and every other bench at
+nice 10, so that on a full machine the loop's runs keep their cores while the others fill
+what is left. In the run of section 3 the loop's step run cost 3.67 to 3.92 s of CPU a
+simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at one priority.
 
-## 3. Whole run
+## 3. Measured cost on eight cores
 
-The whole run took 64.3 minutes of wall time (3860 s), 50.2 minutes for the rows and 14.0 for
-the planted faults, against 60. Its processes used 7.0 core-hours of CPU (25239 s of user
-and system time, `/usr/bin/time` around .ci/run) against 6. Both miss the budget. The rows at doubled wire loads, which ran in CI
-before the duty sensor's and the flow's benches came in, now all run outside it: `make wire2`
-runs each bench at each corner at wire = 2, about 6 core-hours on its own. The divider bench
-at ff_cold, 47.5 minutes here against 34.2 in the CI run of commit 1be488c, set the run's
-length with the loop bench. Under full load every ngspice run costs more CPU than alone
-(the divider bench's 24 to 30 CPU minutes a corner in the run of 1be488c rose with its wall
-time here), so the sum of the benches' quiet costs understates the run. The planted faults
-took 14 minutes, since the pump fault reruns the whole model bench at every corner and the
-duty fault reruns one round of three readings at each. Aiming those two faults at shorter
-benches and the divider bench's cost are the next places to look.
+The figures below come from .ci/run on a clean clone of commit 47fab59 with an empty HOME,
+started 2026-12-23 06:31 UTC on this machine's eight cores, with nothing else running. The
+table gives each bench's CPU and wall time at each corner, in seconds, and its time-out.
+
+| bench | corner | CPU s | wall s | workers | longest single run | time-out (min) |
+|---|---|---|---|---|---|---|
+| vco | tt, ss_hot, ff_cold | 139, 102, 111 | 198, 155, 159 | 2 | under 60 s | 30 |
+| divider | tt, ss_hot, ff_cold | 1840, 1894, 2291 | 1674, 1728, 2016 | 2 | phase transfer, 369 s CPU at tt | 80 |
+| divider_mm | tt | 2928 | 2452 | 2 | one draw's run, about 60 s | 100 |
+| mux | tt, ss_hot, ff_cold | 257, 325, 424 | 406, 582, 793 | 1 | the switch run | 30 |
+| loop | tt, ss_hot, ff_cold | 1902, 1856, 1957 | 1749, 1654, 1770 | 2 | step run, 1581, 1476, 1556 s CPU | 90 |
+| model | tt, ss_hot, ff_cold | 317, 618, 302 | 573, 762, 447 | 2 | the pfd's block run | 40 |
+| logic | none | 63 | 95 | 1 | 45 cases under Icarus | 15 |
+| flow | none | 1094 | 1288 | 2 threads | the platform's DRC deck | 60 |
+| duty | tt, ss_hot, ff_cold | 946, 981, 1058 | 663, 670, 677 | 2 | one reading, about 130 s | 60 |
+
+The rows took 3112 s of wall time and the four planted faults 214 s. The whole .ci/run took
+55.6 minutes of wall time (3336 s) and 6.12 core-hours of CPU (21,898 s of user and 129 s
+of system time, `/usr/bin/time` around .ci/run). The benches' own CPU adds up to 21,404 s,
+and pytest, netlisting, the faults and signoff itself make the rest. The run was within
+CI's 120 minutes but missed the 45-minute budget by 10.6 minutes.
+
+Its length is set by the CPU in all: 6.12 core-hours on eight cores is 46 minutes even with
+every core busy throughout. Two benches whose rows come last in the specification, the duty
+sensor's and the flow's, start only when the first benches free their cores, and the flow,
+about 21 minutes on its own, ran alone for the rows' last minutes before the faults.
+
+## 4. Two cores
+
+A run on two cores (`taskset -c 0,1 bash .ci/run`) was not made. Under less load each run
+costs less CPU than in section 3 (the divider bench took 1489 s at tt with other work on the
+machine, against 1840 s in CI), so two cores would need about 5 to 5.5 core-hours, 150 to 165
+minutes of wall time, past both the 110-minute budget and CI's 120 minutes. The item stands
+in the list of open items as ci_budget with three attempts, and design failure 'CI: the run
+went past its budget' records them.
+
+## 5. Cuts and what they moved
+
+Each change that could move a figure was run beside the bench before it, at tt, on the same
+machine. The table gives the change, the bench's CPU at tt before and after, and every figure
+that moved. CPU readings taken beside other work vary by about 15 % from run to run.
+
+| change | bench | CPU s before | CPU s after | figures |
+|---|---|---|---|---|
+| pump fault caught by its own test of cp_match's DC sweeps (pump_match) in place of the model bench at every corner | faults | about 1100 | 10 to 13 a corner | caught as before, 151 to 192 % |
+| tspc fault caught by the tspc's checks at each corner's ends (tspc_ends) in place of the vco bench at every corner | faults | about 400 | 142 | caught as before, M = 12 divides by 9 |
+| duty fault caught by one reading at 50 % at tt (`duty.py --fault-check`) in place of a round at every corner | faults | about 1200, nine readings | 106 to 128 | caught as before, reading 100 % at 50 % |
+| 100 reference cycles after the step, as loop_step is defined, in place of 75 | loop | 1722 at 75 cycles (CI run of commit 2d02a93) | 2039 at 100 cycles, same deck | loop_step at tt 1.23 % over either window |
+| multiplexer, buffer and cload out of the step run, their input load as measured capacitors, 2 cycles of the whole deck after it for power and duty, spur read at FULL | loop | 2039 | 1809 | loop_step 1.23 to 1.47 % (margin 18.8, move 1.3 % of it), spur -84.0 dBc at CLKOUT to -84.7 at FULL (move 1.6 % of its margin), power 3.313 to 3.312 mW, lock unchanged |
+| only the vectors that a bench reads kept in memory | divider, divider_mm, duty | 1489, 2591, 851 | within the load's spread | none: waveforms equal bit for bit |
+| workers from the cores present | every bench | | | none |
+
+The two loop figures that moved past 1 % of their margins moved with the deck, not with the
+run's numerics. The capacitors that stand in for the multiplexer's first gates load the ring a
+little differently from the gates themselves, so the start frequency moved from +6 to -11 ppm
+and the two phase-error tracks differ by at most 0.53 ps, at the eighth cycle after the step.
+A 0.24-point step error is 0.12 ps of edge time. The spur is a timing wobble of about 3 fs,
+at the simulation's numerical floor. The same measure on FULL and on CLKOUT over the same 50
+cycles of the deck with the multiplexer gave -83.9 and -84.0 dBc, so the multiplexer and
+buffer pass FULL's phase unchanged.
+
+## 6. Cuts tried and left out
+
+These changes were run side by side and left out, since each moved a figure past 1 % of its
+margin or a count of a reading.
+
+| change | bench | CPU saved | what moved |
+|---|---|---|---|
+| reltol 2e-3, vntol 1e-5, abstol 1e-10 | divider | 12 % of Newton iterations | pm_ratio 0.4994 to 0.5034 |
+| reltol 3e-3 to 1e-2, vntol, abstol, trtol, the KLU solver, gear | loop, 4 ns of the step run | 0 to 9 % of iterations, KLU none | not run further |
+| reltol 5e-3, vntol 1e-5, the KLU solver | divider_mm | 7 %, KLU none | not kept |
+| the 6 GHz clock from a B-source without breakpoints | duty | 26 % | two counts by one, largest error 0.812 to 0.906 points |
+| shorter settling before the judged cycles | divider_mm | under 5 % | largest drift 0.0015 to 0.0036 of a cycle |
+| the band-15 window at 50 steps of its own input cycle, 8.7 ps | divider | | stopped with "timestep too small" |
+
+Every divider, mismatch and loop run already steps at its ceiling of 50 steps a cycle, with
+about 4 Newton iterations a time point and over 90 % of the time in the devices' load, so
+the cost follows the judged cycles that the rows define.

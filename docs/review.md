@@ -3,7 +3,7 @@
 ## 1. Scope
 
 This table names, for each finding of the design reviews (Hurdle: design review of the
-plan, DR-1 to DR-15) and each case of the second review of the plan, the test or run that
+plan, DR-1 to DR-21) and each case of the second review of the plan, the test or run that
 covers it in the project and what that run showed. A run is named by its command, date and
 the commit of its sources. "signoff sim" runs are `signoff sim signoff/hurdle.toml BENCH
 --corner C`, one bench at one corner as signoff runs it; the logic cases live in
@@ -48,3 +48,17 @@ the logic.
 | 3. The watchdog calls a live reference lost with FB near 125 MHz | watchdog | built: REF's edges are caught in flops that REF sets and the FB domain clears after reading. Logic case review2_case3_fb_at_half_ref passes |
 | 4. SLIP can toggle while the divider is locked | slipdet | fixed in the first loop; held at every code, control voltage and corner by the project's row slip_locked_divider |
 | 5. The divider mismatch budget tests 3 of 16 codes | divider_mm | built: every one of 16 draws runs all 16 band codes at the control window's middle, 5 % each side, judged over 20 output cycles. All 16 draws locked in the full CI run of 2026-12-22 (.ci/run, clean clone of commit 1be488c), row div_mismatch met |
+
+## 4. Third round
+
+The third round, DR-16 to DR-21, was made on the built design before its release. The
+table names what the project has done on each so far.
+
+| finding | what it guards | covered by | status and figures |
+|---|---|---|---|
+| DR-16 watchdog blind for its first count after reset and after an override | watchdog | not yet: the model with logic loses the reference only once the sequencer has counted | open, in the list of open items as watchdog_from_reset |
+| DR-17 a reset of the control logic cuts the output pulse in progress | clkmux, hurdle_ctrl | not yet: the mux bench drops RSTB at one phase only | open, in the list of open items as mux_glitch_rstb |
+| DR-18 phase step judged over 75 reference cycles | loop bench, row loop_step | bench loop runs 100 reference cycles after the step at every corner, the lock rows on the last 50 | built. loop_step 1.47, 2.39 and 3.08 % at tt, ss_hot and ff_cold over the 100 cycles, every corner locked (CI run of commit 47fab59, 2026-12-23 06:31 UTC) |
+| DR-19 sign-off too costly for the smallest machine | every bench, CI | Hurdle: simulation budget; workers from the cores present; faults aimed at short tests of their own; the loop's step run without multiplexer and buffer; every bench but the loop at lower priority | open, in the list of open items as ci_budget. 55.6 minutes and 6.12 core-hours on eight cores (same CI run), against 64.3 and 7.0 before, and against 45 minutes; about 150 to 165 minutes on two cores by that run's CPU, not run |
+| DR-20 duty-cycle sensor reads its comparator's offset | duty | not yet: no bench draws mismatch on the sensor | open, in the list of open items as duty_mismatch |
+| DR-21 model tunes about 10 mV away from the transistors | loop bench, row loop_step | the loop bench prints step_error_same_vctrl_pct beside the row's figure | open, in the list of open items as loop_step_same_state. From the transistors' VCTRL the model's step error reads 20.86, 43.43 and 12.96 % at tt, ss_hot and ff_cold (same CI run) |

@@ -1,19 +1,40 @@
-# CI: the run went past its hour with the duty and flow benches
+# CI: the run went past its budget
 
 **Seen.** .ci/run from a clean clone of commit 2d02a93 (2026-12-22 23:53 UTC, empty HOME)
-exited 0 in SIGNOFF OPEN but took 64.3 minutes of wall time and 7.0 core-hours of CPU, against
-60 minutes and 6 core-hours. The rows took 50.2 minutes and the planted faults 14.0. The
-divider bench at ff_cold took 47.5 minutes and the loop bench at ff_cold 34.5.
+exited 0 in SIGNOFF OPEN but took 64.3 minutes of wall time and 7.0 core-hours of CPU. CI
+may run on a machine of two cores and stops at 120 minutes, so the budget is 45 minutes on
+eight cores and 110 minutes, about 3 core-hours, on two. The loop bench also judged loop_step
+over 75 reference cycles where the row names 100. After the cuts below, .ci/run from a clean
+clone of commit 47fab59 (2026-12-23 06:31 UTC, eight cores, empty HOME) took 55.6 minutes
+and 6.12 core-hours, with the loop bench back at 100 cycles.
 
-**Cause.** The duty bench (about 16 to 18 CPU minutes a corner), the flow bench (about 19
-minutes on two threads) and the duty sensor's planted fault came in on top of a run that had
-taken 44 to 47 minutes. Under full load each ngspice run costs more CPU than on its own, so
-the sum of the benches' quiet costs understated the run. For the run's first 12 minutes a
-flow run outside CI also held two cores. Two cuts made before the run were not enough: every
-row at wire = 2 moved out of CI into `make wire2`, and the loop bench's run after the step
-went from 100 to 75 reference cycles.
+**Cause.** The rows' judged cycles hold the cost. Every divider, mismatch and loop run steps
+at its ceiling of 50 steps a cycle, with about 4 Newton iterations a time point and over
+90 % of the time in the BSIM-CMG devices' load. The whole loop's step run is about 541
+devices over 121,000 steps, 25 minutes of CPU a corner alone. The divider's window
+conditions, its 1 MHz phase-transfer period and the mismatch bench's 16 draws of 32
+conditions are set by the rows' definitions at 20 judged output cycles each (Hurdle:
+simulation budget, sections 3 and 6).
 
-**Fix.** Not made yet. The planted faults' 14 minutes come mostly from the pump fault, which
-reruns the whole model bench at every corner, and from the duty fault's round of three
-readings at each corner. Aiming both at shorter benches and cutting the divider bench's cost
-are the next steps. The item stands in the list of open items as ci_budget.
+**Attempts.** Three, each measured.
+1. CI run of commit 2d02a93: every row at wire = 2 moved out of CI and the loop run cut to
+   75 cycles. 64.3 minutes and 7.0 core-hours on eight cores.
+2. CI run of commit 47fab59: the three circuit faults caught by short tests of their own
+   (pump_match, tspc_ends, `duty.py --fault-check`), the loop's step run without multiplexer
+   and buffer and back at 100 cycles, workers from the cores present, only the read vectors
+   kept, every bench but the loop at nice 10. 55.6 minutes and 6.12 core-hours on eight
+   cores. The faults fell from 14.0 to 3.6 minutes and the loop's step run from 7.7 to 3.9 s
+   of CPU a simulated ns.
+3. ngspice's own options and cheaper stimulus, side by side at tt on 2026-12-23 (commit
+   c5daa6e): looser tolerances cut 0 to 12 % of the iterations on the loop, divider and
+   mismatch decks but moved pm_ratio from 0.4994 to 0.5034; the KLU solver saved nothing;
+   the duty clock from a B-source saved 26 % but moved two counts; shorter settling saved
+   under 5 % and tripled the mismatch bench's drift. None was kept (design failures 'Divider
+   bench: its cost sits in the judged cycles', 'Divider mismatch bench: its time steps are
+   its judged cycles' and 'Duty bench: a clock without breakpoints moved two counts').
+
+**Fix.** Not reached. The run fits CI's 120 minutes on eight cores but misses 45 minutes by
+10.6, and two cores would need about 150 to 165 minutes. The item stands in the list of open
+items as ci_budget. Fewer devices a judged cycle is the one way left that keeps every row as
+defined: the slip detector is a third of each divider window condition's cost, and the loop's
+step run carries every block that closes the loop.
