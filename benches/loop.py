@@ -6,9 +6,7 @@ from __future__ import annotations
 
 import argparse
 import os
-import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -166,29 +164,6 @@ Vhi hi 0 {{vdd}}
 """
 
 
-def run_to_raw(deck: Path, workdir: Path, timeout_s: float) -> tuple[str, float]:
-    """A deck without a control section in batch mode, its vectors written to DECK.raw as
-    they are computed: the step run saves every node, more than a run's memory should hold.
-    Returns the log and the run's CPU seconds; raises on any error in the log."""
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir), OMP_NUM_THREADS="1")
-    path = workdir / (deck.stem + ".log")
-    with open(path, "w") as out:
-        p = subprocess.Popen(["ngspice", "-b", "-r", deck.stem + ".raw", deck.name], cwd=workdir,
-                             env=env, stdout=out, stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout_s, p.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(p.pid, 0)
-        finally:
-            timer.cancel()
-    code = os.waitstatus_to_exitcode(status)
-    log = path.read_text()
-    if code != 0:
-        raise spice.SpiceError(f"ngspice exit {code} on {deck}: {log[-2000:]}")
-    spice.check_log(log)
-    return log, usage.ru_utime + usage.ru_stime
-
-
 class Bench:
     def __init__(self, work: Path, corner: str, behav: list[str]):
         self.work = work
@@ -207,10 +182,8 @@ class Bench:
         deck.write_text(f"* loop bench: {name}\n.include {self.hdr}\n.include {self.cells}\n"
                         f".include {LOOP_LEVEL}\n{body}\n{control}.end\n")
         t0 = time.time()
-        if control:
-            log, self.cpu[name] = spice.run_cpu(deck, self.work, timeout_s=RUN_TIMEOUT)
-        else:
-            log, self.cpu[name] = run_to_raw(deck, self.work, timeout_s=RUN_TIMEOUT)
+        # a deck without a control section writes every node to its raw file as it runs
+        log, self.cpu[name] = spice.run_cpu(deck, self.work, RUN_TIMEOUT, raw=not control)
         self.seconds[name] = time.time() - t0
         self.runs += 1
         print(f"cpu_s_{name} = {self.cpu[name]:.1f}")

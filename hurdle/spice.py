@@ -193,14 +193,16 @@ def process_cpu_s() -> float:
 
 # ---- run with its own CPU time ----------------------------------------------------------------
 
-def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600) -> tuple[str, float]:
+def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600,
+            raw: bool = False) -> tuple[str, float]:
     """run, also returning the run's own CPU seconds (user and system, from wait4), which
-    stay exact while other runs of the same bench go on beside it."""
+    stay exact while other runs of the same bench go on beside it. With `raw`, ngspice writes
+    every vector to DECK.raw as it computes it, for a deck without a control section."""
     env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir), OMP_NUM_THREADS="1")
     path = workdir / (deck.stem + ".log")
+    argv = ["ngspice", "-b"] + (["-r", deck.stem + ".raw"] if raw else []) + [deck.name]
     with open(path, "w") as out:
-        p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, env=env, stdout=out,
-                             stderr=subprocess.STDOUT)
+        p = subprocess.Popen(argv, cwd=workdir, env=env, stdout=out, stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout_s, p.kill)
         timer.start()
         try:
