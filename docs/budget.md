@@ -32,17 +32,17 @@ The figures below come from .ci/run on a clean clone of commit 47fab59 with an e
 started 2026-12-23 06:31 UTC on this machine's eight cores, with nothing else running. The
 table gives each bench's CPU and wall time at each corner, in seconds, and its time-out.
 
-| bench | corner | CPU s | wall s | workers | longest single run | time-out (min) |
+| bench | corner | CPU s | wall s | workers | its largest runs | time-out (min) |
 |---|---|---|---|---|---|---|
-| vco | tt, ss_hot, ff_cold | 139, 102, 111 | 198, 155, 159 | 2 | under 60 s | 30 |
-| divider | tt, ss_hot, ff_cold | 1840, 1894, 2291 | 1674, 1728, 2016 | 2 | phase transfer, 369 s CPU at tt | 80 |
-| divider_mm | tt | 2928 | 2452 | 2 | one draw's run, about 60 s | 100 |
-| mux | tt, ss_hot, ff_cold | 257, 325, 424 | 406, 582, 793 | 1 | the switch run | 30 |
-| loop | tt, ss_hot, ff_cold | 1902, 1856, 1957 | 1749, 1654, 1770 | 2 | step run, 1581, 1476, 1556 s CPU | 90 |
-| model | tt, ss_hot, ff_cold | 317, 618, 302 | 573, 762, 447 | 2 | the pfd's block run | 40 |
-| logic | none | 63 | 95 | 1 | 45 cases under Icarus | 15 |
-| flow | none | 1094 | 1288 | 2 threads | the platform's DRC deck | 60 |
-| duty | tt, ss_hot, ff_cold | 946, 981, 1058 | 663, 670, 677 | 2 | one reading, about 130 s | 60 |
+| vco | tt, ss_hot, ff_cold | 139, 102, 111 | 198, 155, 159 | 2 | 18 band runs, 75 s of CPU in all at tt | 30 |
+| divider | tt, ss_hot, ff_cold | 1840, 1894, 2291 | 1674, 1728, 2016 | 2 | the phase-transfer run, 369 s of CPU at tt | 80 |
+| divider_mm | tt | 2928 | 2452 | 2 | 64 draw runs, 2898 s of CPU in all, 45 s each on average | 100 |
+| mux | tt, ss_hot, ff_cold | 257, 325, 424 | 406, 582, 793 | 1 | the switch run, 356 s of CPU at ff_cold | 30 |
+| loop | tt, ss_hot, ff_cold | 1902, 1856, 1957 | 1749, 1654, 1770 | 2 | the step run, 1581, 1476 and 1556 s of CPU | 90 |
+| model | tt, ss_hot, ff_cold | 317, 618, 302 | 573, 762, 447 | 2 | the pfd's block run, 124 s of CPU at ss_hot | 40 |
+| logic | none | 63 | 95 | 1 | one Icarus run of 45 cases | 15 |
+| flow | none | 1094 | 1288 | 2 threads | the flow's steps, then the platform's DRC deck | 60 |
+| duty | tt, ss_hot, ff_cold | 946, 981, 1058 | 663, 670, 677 | 2 | seven reading runs, about 135 s of CPU each at tt beside other work | 60 |
 
 The rows took 3112 s of wall time and the four planted faults 214 s. The whole .ci/run took
 55.6 minutes of wall time (3336 s) and 6.12 core-hours of CPU (21,898 s of user and 129 s
@@ -91,8 +91,8 @@ buffer pass FULL's phase unchanged.
 
 ## 6. Cuts tried and left out
 
-These changes were run side by side and left out, since each moved a figure past 1 % of its
-margin or a count of a reading.
+These changes were run side by side and left out. Each either moved a figure past 1 % of its
+margin or a count of a reading, or saved too little to carry on with.
 
 | change | bench | CPU saved | what moved |
 |---|---|---|---|
