@@ -50,7 +50,15 @@ of system time, `/usr/bin/time` around .ci/run). The benches' own CPU adds up to
 and pytest, netlisting, the faults and signoff itself make the rest. The run was within
 CI's 120 minutes but missed the 45-minute budget by 10.6 minutes.
 
-Its length is set by the CPU in all: 6.12 core-hours on eight cores is 46 minutes even with
+The release run of the same commit on the same machine (`signoff run signoff/hurdle.toml
+--release`, 2026-12-23 07:28 to 08:13 UTC, nothing else running) printed every figure equal
+to the CI run's, but its benches took about a fifth less CPU: the loop 1385, 1408 and 1590 s,
+the divider 1437, 1468 and 1888 s, divider_mm 2448 s, the duty bench 743 to 795 s and the
+flow 897 s. The sign-off alone took 44.7 minutes and 4.92 core-hours there, which with
+pytest and netlisting would put a CI run at about 46 minutes. The same machine's speed thus
+spreads by a fifth between two runs an hour apart, and the budget is judged on the slower.
+
+The CI run's length is set by the CPU in all: 6.12 core-hours on eight cores is 46 minutes even with
 every core busy throughout. Two benches whose rows come last in the specification, the duty
 sensor's and the flow's, start only when the first benches free their cores, and the flow,
 about 21 minutes on its own, ran alone for the rows' last minutes before the faults.

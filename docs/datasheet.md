@@ -78,8 +78,8 @@ in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification and each of the project's own rows at every corner it names,
 with its worst value, margin and status, stands in Hurdle: results by row and corner,
-generated from the CI run of 2026-12-22 (.ci/run from a clean clone of commit 2d02a93,
-started 23:53 UTC). The table below collects the main figures of that run.
+generated from the CI run of 2026-12-23 (.ci/run from a clean clone of commit 47fab59,
+started 06:31 UTC). The table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -94,9 +94,9 @@ started 23:53 UTC). The table below collects the main figures of that run.
 | div_mismatch: offset locked by all 16 draws | >= 5 % | 5 | - | - |
 | mux_glitch: shortest pulse at CLKOUT over every switch | >= 75 ps | 82.61 | 82.08 | 82.15 |
 | loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 |
-| loop_step: model against transistors after the 50 ps step | <= 20 % | 1.23 | 2.69 | 2.01 |
-| power: whole locked loop at 6 GHz | <= 18 mW | 3.313 | (2.714) | (4.420) |
-| spur: reference spur at CLKOUT (stretch) | <= -40 dBc | -71.8 | -80.1 | -71.9 |
+| loop_step: model against transistors over 100 cycles after the 50 ps step | <= 20 % | 1.47 | 2.39 | 3.08 |
+| power: whole locked loop at 6 GHz | <= 18 mW | 3.312 | (2.714) | (4.420) |
+| spur: reference spur at the full-rate output (stretch) | <= -40 dBc | -84.7 | -79.9 | -86.1 |
 | bandwidth, every N | 4 to 16 MHz | 11.79 to 12.10 | 10.32 to 10.91 | 12.72 to 13.11 |
 | phase_margin, every N | >= 50 deg | 59.94 to 60.05 | 60.26 to 60.58 | 59.13 to 59.17 |
 | jitter and jitter_stretch, every N (estimate) | <= 4 ps and <= 3 ps | - | 2.74 to 2.85 | - |
@@ -104,8 +104,8 @@ started 23:53 UTC). The table below collects the main figures of that run.
 | lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 |
 | watchdog, every state and N | <= 4 periods | 3.69 | 3.03 | 2.72 |
 | logic_tests | 0 | 0 of 45 cases failed | - | - |
-| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 39.63 and 19.88 | - | - |
-| flow_drc: markers of the platform's DRC deck | 0 | 125, missed | - | - |
+| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 39.36 and 16.45 | - | - |
+| flow_drc: markers of the platform's DRC deck | 0 | 57, missed | - | - |
 | flow_route, flow_electrical | 0 | 0 and 0 | - | - |
 | duty_reading: sensor's reading against the true duty cycle | <= 1.5 points | 0.812 | 0.779 | 0.937 |
 | duty_flag: wrong out-of-band flags | 0 | 0 | 0 | 0 |
@@ -113,7 +113,7 @@ started 23:53 UTC). The table below collects the main figures of that run.
 Power is a row at tt only; the other corners' figures stand in brackets. The rows of the
 project's own (SLIP steady in the locked loop and in every locked divider run, the tspc at
 the fastest and slowest HALF) are met at every corner they name. Every row is met except
-flow_drc, whose markers a later configuration of the flow brought to 57 (section 11).
+flow_drc (section 11).
 
 ## 6. Oscillator and divider
 
@@ -153,26 +153,37 @@ model carries, FB minus REF, from the model bench's block runs in the CI run of 
 | ff_cold | -0.03 ps | -0.41 ps | -2.59 ps | +0.32 ps | -2.70 ps | -2.61 ps |
 
 The phase detector's reset pulse is 39.0 ps at tt, 56.8 ps at ss_hot and 28.4 ps at ff_cold
-(model bench). In the whole loop the mean phase offset over cycles 25 to 75 after the step was
--1.88 ps at tt, -5.05 ps at ss_hot and -1.18 ps at ff_cold (loop bench, CI run of commit 2d02a93, 2026-12-22 23:53 UTC),
-with the loop still settling by tenths of a picosecond; over cycles 50 to 100 the CI run of
-commit 1be488c gave -3.23, -6.54 and -2.45 ps. The model's own tuning runs put its
+(model bench). In the whole loop the mean phase offset over cycles 50 to 100 after the step
+was -3.10 ps at tt, -6.39 ps at ss_hot and -2.32 ps at ff_cold (loop bench, CI run of commit 47fab59, 2026-12-23 06:31 UTC). The model's own tuning runs put its
 locked VCTRL about 10 mV below the whole deck's, since they load FULL with a 2 fF stand-in
 for the slip detector's gates; the loop bench starts both from the same frequency and phase.
+Started from the transistors' own VCTRL instead, the model's step error is 20.86, 43.43 and
+12.96 % at tt, ss_hot and ff_cold (step_error_same_vctrl_pct, same CI run), which stands in
+the open items (section 16).
 The lock transients at each corner, VCTRL and FB minus REF with the model overlaid, are
 docs/plots/lock_CORNER.png, drawn from a signoff run's loop folders by
 `benches/loop.py --replot` (`make lock CORNER=...` runs and draws one corner).
 
-The reference spur at CLKOUT is read from the locked loop's own edges. Over the last 50
-reference cycles the rising edges' time-interval error, once a straight line and a parabola
-are taken out, is read as phase at the output's period, and its component at 250 MHz
-through a Hann window gives the sideband. It is -71.8, -80.1 and -71.9 dBc at tt, ss_hot and
-ff_cold (loop bench, CI run of commit 2d02a93, 2026-12-22 23:53 UTC) against the stretch limit of -40 dBc. The worst, -71.8 dBc, is
-a peak phase deviation of 0.51 mrad, 14 fs at 6 GHz. These windows start 25 cycles after the
-step, while the loop still settles by tenths of a picosecond, and part of each figure may be
-that settling rather than ripple at the reference rate: the same measure on cycles 50 to 100
-of a longer loop run gave -84.0 dBc at tt (`python3 benches/loop.py --corner tt`, 2026-12-22
-20:24 UTC, commit 5941b42, read from its waveform).
+The loop bench runs the core without the output multiplexer and buffer for the 100
+reference cycles after the step, since neither is in the loop. The multiplexer's input load
+stands on REF, FULL and HALF as capacitors measured at the corner by a short run of the
+multiplexer and buffer into cload (0.43, 0.63 and 0.38 fF at tt, beside each net's 2 fF of
+wire). From the state that ends those cycles, 2 reference cycles of the whole deck, buffer
+and cload included, give the power and CLKOUT's duty cycle. Against the whole deck over the
+same 100 cycles at tt (the two benches side by side on 2026-12-23, commit ce9ae36 against
+the whole deck of commit c5daa6e at 100 cycles), the step error moved from 1.23 to 1.47 %
+and the power from 3.313 to 3.312 mW, since the capacitors load the ring a little differently from the multiplexer's
+gates (Hurdle: simulation budget, section 5).
+
+The reference spur at the full-rate output is read from FULL's own edges in the locked loop.
+Over the last 50 reference cycles the rising edges' time-interval error, once a straight line
+and a parabola are taken out, is read as phase at the output's period, and its component at
+250 MHz through a Hann window gives the sideband. It is -84.7, -79.9 and -86.1 dBc at tt,
+ss_hot and ff_cold (loop bench, CI run of commit 47fab59, 2026-12-23 06:31 UTC) against the stretch limit of
+-40 dBc. The worst, -79.9 dBc, is a peak phase deviation of about 0.2 mrad, 5 fs at 6 GHz,
+near the simulation's numerical floor. The multiplexer and buffer pass FULL's phase
+unchanged: on the whole deck over the same 50 cycles at tt, FULL read -83.9 dBc and CLKOUT
+-84.0 dBc.
 
 ## 8. Jitter
 
@@ -227,7 +238,7 @@ from the true duty cycle, measured at CLKOUT's VDD/2 crossings, by at most 1.5 p
 must be set at 40, 43, 57 and 60 % and clear at 47, 50 and 53 %. The duty bench drives the
 sensor through outbuf with its cload from 6 GHz sources of those seven duty cycles and counts
 Q over the logic's own window, as the logic takes it. The table gives its figures in the
-CI run of commit 2d02a93, 2026-12-22 23:53 UTC.
+CI run of commit 47fab59, 2026-12-23 06:31 UTC.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -254,18 +265,15 @@ FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps onl
 cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
-both corners. The table gives the flow bench's figures in the CI run of commit 2d02a93, 2026-12-22 23:53 UTC, and in
-the run of the configuration now committed, which leaves two cells out and spaces the pins
-(`python3 benches/flow.py` on 2026-12-22 from 23:34 UTC, the RTL of commit 747a05e with the
-flow configuration of commit ad5e78f). That configuration came after the CI run began.
+both corners. The table gives the flow bench's figures in the CI run of commit 47fab59, 2026-12-23 06:31 UTC.
 
-| figure | limit | CI run | committed configuration |
-|---|---|---|---|
-| setup_slack_ps, slow corner | >= 0 | 39.63 | 39.36 |
-| hold_slack_ps, fast corner | >= 0 | 19.88 | 16.45 |
-| drc_violations | 0 | 125 | 57 |
-| route_violations | 0 | 0 | 0 |
-| electrical_violations | 0 | 0 | 0 |
+| figure | limit | value |
+|---|---|---|
+| setup_slack_ps, slow corner | >= 0 | 39.36 |
+| hold_slack_ps, fast corner | >= 0 | 16.45 |
+| drc_violations | 0 | 57 |
+| route_violations | 0 | 0 |
+| electrical_violations | 0 | 0 |
 
 The tightest setup path is that FB half cycle, from the watchdog's first synchroniser flop
 on FB's rising edge to its second on the falling edge. The router reports no violation, but
@@ -282,15 +290,14 @@ flow.
 ## 12. Margins at both wire loads
 
 Every transistor and model row is also run with doubled wire loads (wire = 2), which stand in
-for extraction. With the duty sensor's and the flow's benches in CI, the rows at wire = 2 no
-longer fit CI's hour and six core-hours, so all of them run outside it: `make wire2` runs
+for extraction. The rows at wire = 2 would double CI's cost, which already misses its budget
+(Hurdle: simulation budget), so all of them run outside it: `make wire2` runs
 every bench at every corner through `signoff sim --at wire=2`, which judges each of its rows
 at doubled loads. No circuit, bench or model that these rows read has changed since the runs
 named below, except the duty sensor, which ran at wire = 2 after its last change, and the
-loop bench's run after the step, now 75 reference cycles instead of 100. The step settles
-within 12 cycles, and at tt the step error over the first 75 cycles equals that over 100,
-1.23 % (`python3 benches/loop.py --corner tt`, 2026-12-22 20:24 UTC, commit 5941b42). The
-spur row has no figure at wire = 2, since the loop bench printed none when run W was made.
+loop bench, whose step run now leaves the multiplexer and buffer out (section 7). Run W
+judged loop_step over 100 cycles of the whole deck. The spur row has no figure at wire = 2,
+since the loop bench printed none when run W was made.
 
 | label | run | rows at wire = 2 |
 |---|---|---|
@@ -373,53 +380,72 @@ specification sets. Both stand in the list of open items.
 ## 14. Planted faults
 
 Four slips that a designer could make are planted by `signoff run`, each as a patch applied
-to a copy of the project, and each must turn a passing row into a failing one. The table
-names them, the row that catches each and what the row read with the fault.
+to a copy of the project, and each must turn a passing check into a failing one. The table
+names them, the check that catches each and what it read with the fault.
 
 | fault | patch | caught by | with the fault |
 |---|---|---|---|
-| phase strobe moved back to FB's falling edge | tests/faults/logic_strobe_on_fb_fall.patch | logic_tests | 3 cases failed (tt) |
-| replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | cp_match | 150.9 to 191.5 % mismatch |
-| feedback divider's programming bits in reverse order | tests/faults/tspc_div_bits_reversed.patch | tspc_extremes | M = 12 divided by 9, row 0 |
-| duty sensor's feedback driver fed from the latch's other output | tests/faults/duty_feedback_inverted.patch | duty_reading | reading stuck at 0 %, 50.0 points off, at every corner |
+| phase strobe moved back to FB's falling edge | tests/faults/logic_strobe_on_fb_fall.patch | row logic_tests | 3 cases failed (tt) |
+| replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | benches/pump_match.py, cp_match's measurement | 151 to 192 % mismatch at every code and corner |
+| feedback divider's programming bits in reverse order | tests/faults/tspc_div_bits_reversed.patch | benches/tspc_ends.py, tspc_extremes' checks | M = 12 divided by 9 at all four ends |
+| duty sensor's feedback driver fed from the latch's other output | tests/faults/duty_feedback_inverted.patch | `benches/duty.py --fault-check`, one reading of duty_reading | reading 100 % at a true 50 %, 50 points off (tt) |
 
 The swapped amplifier drives the replica node to a rail, so the up current stays near its
 largest value while the down current follows its code. The reversed bits set the first
 div23 cell from DIV2, so M = 12 divides by 9. The duty sensor's feedback, fed from the
 wrong side of its latch, turns positive, so the integrating node runs to a rail and the
-reading sticks. Each fault is aimed at a short bench, since
-signoff reruns the row's bench at every corner after the main run.
+reading sticks.
+
+A fault planted against a row reruns that row's whole bench at every corner, so the three
+circuit faults are caught by short tests of their own, each through the bench's own code
+and against the row's own limit. pump_match runs the pump's DC sweeps at every ICP code and
+corner, as the model bench measures cp_match, and fails past 10 %. tspc_ends runs the tspc
+by 8 and by 12 at the fastest and slowest HALF of each corner that tspc_extremes names.
+`duty.py --fault-check` takes one reading at 50 % at tt over the logic's window and fails
+past 1.5 points. Each passes on the clean project and fails on the patched copy: the
+figures in the table come from those tests run on patched copies of commit 92f162e (pump
+and tspc) and 36718d7 (duty sensor), on 2026-12-23.
 
 ## 15. Sign-off
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
-run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean clone of commit 2d02a93,
-2026-12-22 23:53 UTC) exited 0 and ended in SIGNOFF OPEN. Of the 31 rows of the
-specification and the project's own, 30 were met at every corner they name and flow_drc
-failed, standing in the list of open items; all 4 planted faults were caught. The run took
-64.3 minutes of wall time and 7.0 core-hours of CPU, over the 60 minutes and 6 core-hours
-that CI allows (Hurdle: simulation budget, section 3).
+run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean
+clone of commit 47fab59, 2026-12-23 06:31 UTC, eight cores) exited 0 and ended in SIGNOFF
+OPEN. Of the 31 rows of the specification and the project's own, 30 were met at every corner
+they name and flow_drc failed, standing in the list of open items, and all 4 planted faults
+were caught. The run took 55.6 minutes of wall time and 6.12 core-hours of CPU, within CI's
+120 minutes but over the project's budget of 45 minutes on eight cores (Hurdle: simulation
+budget, section 3).
 
 A release run, `signoff run signoff/hurdle.toml --release`, checks the release bars as well,
-which allow no open item. It can end in SIGNOFF PASS only once the list of open items is
-empty or holds only rows marked out of reach with three recorded attempts each, which none
-of the present items is. It was started once, on 2026-12-22 at 23:13 UTC on a clean clone of
-commit bd109ce, and stopped after 40 minutes, before its end, so that the CI run above could
-have the machine's cores to itself within its hour. It gave no verdict.
+which allow no open item but rows marked out of reach with three recorded attempts each.
+It was run once, on a clean clone of commit 47fab59 from 2026-12-23 07:28 to 08:13 UTC, and
+ended in SIGNOFF FAIL with every row but flow_drc met and all 4 planted faults caught.
+flow_drc did not stand as out of reach: its three attempts are written in the row as text,
+which signoff reads as the paths of record files, so the row stopped with "there is no file
+attempt 1" and counted as a check that could not run. The items of section 16 are open as
+well, and none of them may stand at a release. The same run took 44.7 minutes of wall time
+and 4.92 core-hours of CPU for the sign-off alone, against 51.9 minutes for the rows and
+faults of the CI run above, with every figure equal to that run's: the same work on the same
+machine cost a fifth less CPU an hour later (Hurdle: simulation budget, section 3).
 
 ## 16. Open items
 
-Items not met stand in signoff/pending, which CI prints, each with its best figure. The table
-below groups them with the attempts made on each so far.
+Items not met or not built yet stand in signoff/pending, which CI prints, each with its best
+figure. The table below groups them with the attempts made on each so far.
 
 | item | best figure and its run | attempts |
 |---|---|---|
-| flow_drc | 57 markers, 29 of them inside the kit's own cells as drawn (the committed configuration's run, section 11); 125 in the CI run with the configuration before | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62 |
-| CI's time and CPU | 64.3 minutes and 7.0 core-hours against 60 and 6 (CI run of commit 2d02a93) | one: every row at wire = 2 moved out of CI and the loop run cut to 75 cycles, which was not enough |
+| flow_drc | 57 markers, 29 of them inside the kit's own cells as drawn (CI run of commit 47fab59, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62 |
+| CI's time and CPU | 55.6 minutes and 6.12 core-hours on eight cores against 45 minutes there and 110 minutes on two (CI run of commit 47fab59); about 150 to 165 minutes on two cores by that run's CPU | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
 | duty_reading at wire = 2 | 1.573 points at ss_hot against 1.5 (run D of section 12); met at tt and ff_cold | none: the cause, between the input stages' mean and the loop's leak, is not isolated |
 | spur at wire = 2 | not measured: the whole loop at wire = 2 ran before the loop bench printed the spur | none |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
+| the watchdog from the first reference cycle | not measured: the model with logic loses the reference only once the sequencer has counted | none |
+| RSTB stopping the output | not measured beyond one phase (148 ps at tt) | none |
+| the model's tuning against the transistors' | step error from the transistors' own VCTRL 20.86, 43.43 and 12.96 % at tt, ss_hot and ff_cold (CI run of commit 47fab59), against the row's 1.47, 2.39 and 3.08 % | none |
+| the duty sensor under mismatch | not measured | none |
 
 ## 17. Plots
 
@@ -428,7 +454,7 @@ Each plot is generated by the command beside it.
 | plot | what it shows | made by |
 |---|---|---|
 | docs/plots/tuning_tt.png, tuning_ss_hot.png, tuning_ff_cold.png | frequency of every band against VCTRL | `make tuning` |
-| docs/plots/lock_tt.png, lock_ss_hot.png, lock_ff_cold.png | VCTRL and FB minus REF after the 50 ps start, model overlaid | `benches/loop.py --replot` on a signoff run's loop folder |
+| docs/plots/lock_tt.png, lock_ss_hot.png, lock_ff_cold.png | VCTRL and FB minus REF after the 50 ps start, model overlaid | `benches/loop.py --replot` on a signoff run's loop folder, here the CI run of commit 47fab59 |
 | docs/plots/phase_noise_ss_hot.png | phase noise by source at N = 24 | `make jitter` |
 | docs/plots/divider_range_tt.png, divider_range_ss_hot.png, divider_range_ff_cold.png | the divider's locking range against injection amplitude and band code | `make divider-plots` |
 | docs/plots/mux_switch_tt.png | one switch of the output multiplexer | `make mux-plot` |
