@@ -425,7 +425,7 @@ flow_drc did not stand as out of reach: its three attempts are written in the ro
 which signoff reads as the paths of record files, so the row stopped with "there is no file
 attempt 1" and counted as a check that could not run. The items of section 16 are open as
 well, and none of them may stand at a release. The same run took 44.7 minutes of wall time
-and 4.92 core-hours of CPU for the sign-off alone, against 51.9 minutes for the rows and
+and 4.92 core-hours of CPU for the sign-off alone, against 55.4 minutes for the rows and
 faults of the CI run above, with every figure equal to that run's: the same work on the same
 machine cost a fifth less CPU an hour later (Hurdle: simulation budget, section 3).
 
