@@ -6,7 +6,9 @@ may run on a machine of two cores and stops at 120 minutes, so the budget is 45 
 eight cores and 110 minutes, about 3 core-hours, on two. The loop bench also judged loop_step
 over 75 reference cycles where the row names 100. After the cuts below, .ci/run from a clean
 clone of commit 47fab59 (2026-12-23 06:31 UTC, eight cores, empty HOME) took 55.6 minutes
-and 6.12 core-hours, with the loop bench back at 100 cycles.
+and 6.12 core-hours, with the loop bench back at 100 cycles. The release run of the same
+commit an hour later on the same machine took 44.7 minutes and 4.92 core-hours for the
+sign-off alone, every figure equal, so the machine's own speed spreads by a fifth.
 
 **Cause.** The rows' judged cycles hold the cost. Every divider, mismatch and loop run steps
 at its ceiling of 50 steps a cycle, with about 4 Newton iterations a time point and over
