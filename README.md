@@ -60,9 +60,10 @@ the flow's slow and fast corners with no router or electrical violation, but the
 DRC deck marks 57 places. Every row but flow_drc is met, and all four planted faults are
 caught. At doubled wire loads, which run outside CI (Hurdle: margins at both wire loads),
 every row is met but the duty sensor's reading at ss_hot. That CI run took 55.6 minutes and
-6.12 core-hours on eight cores, within CI's 120 minutes but over the project's budget of 45
-minutes on eight cores, and a machine of two cores would need about 150 to 165 minutes
-(Hurdle: simulation budget). Items the design review raised on the watchdog after reset, a
+6.12 core-hours on eight cores, and the CI run of the last commit (523d2b7, 08:32 UTC), with
+every value equal, 43.8 minutes and 4.64 core-hours, within the project's budget of 45
+minutes on eight cores. A machine of two cores would need about 125 to 165 minutes, over
+the budget of 110 and CI's 120 (Hurdle: simulation budget). Items the design review raised on the watchdog after reset, a
 reset that cuts a pulse, the model's tuning and the duty sensor's offset are not built yet
 and stand in `signoff/pending`.
 

@@ -58,7 +58,16 @@ flow 897 s. The sign-off alone took 44.7 minutes and 4.92 core-hours there, whic
 pytest and netlisting would put a CI run at about 46 minutes. The same machine's speed thus
 spreads by a fifth between two runs an hour apart, and the budget is judged on the slower.
 
-The CI run's length is set by the CPU in all: 6.12 core-hours on eight cores is 46 minutes even with
+The last commit's own CI run, from a clean clone of commit 523d2b7 (2026-12-23 08:32 UTC,
+eight cores, empty HOME, nothing else running), differs from 47fab59 only in documents, the
+divider bench's time-out and the loop bench's runner. It printed every value equal to the run
+above and took 43.8 minutes of wall time (2625 s) and 4.64 core-hours (16,604 s of user and
+82 s of system time), within the 45-minute budget: rows 2422 s, faults 195 s. Its benches'
+CPU was the loop 1245, 1239 and 1465 s, the divider 1329, 1368 and 1708 s, divider_mm 2285 s,
+the duty bench 784 to 862 s, the flow 960 s, the model 240 to 574 s and the mux 193 to 243 s.
+Every bench's time-out is at least twice its wall time in the slower run of 47fab59.
+
+The slower CI run's length is set by the CPU in all: 6.12 core-hours on eight cores is 46 minutes even with
 every core busy throughout. Two benches whose rows come last in the specification, the duty
 sensor's and the flow's, start only when the first benches free their cores, and the flow,
 about 21 minutes on its own, ran alone for the rows' last minutes before the faults.
@@ -67,7 +76,7 @@ about 21 minutes on its own, ran alone for the rows' last minutes before the fau
 
 A run on two cores (`taskset -c 0,1 bash .ci/run`) was not made. Under less load each run
 costs less CPU than in section 3 (the divider bench took 1489 s at tt with other work on the
-machine, against 1840 s in CI), so two cores would need about 5 to 5.5 core-hours, 150 to 165
+machine, against 1840 s in CI), so two cores would need about 4.2 to 5.5 core-hours by the runs of section 3, 125 to 165
 minutes of wall time, past both the 110-minute budget and CI's 120 minutes. The item stands
 in the list of open items as ci_budget with three attempts, and design failure 'CI: the run
 went past its budget' records them.

@@ -414,8 +414,9 @@ clone of commit 47fab59, 2026-12-23 06:31 UTC, eight cores) exited 0 and ended i
 OPEN. Of the 31 rows of the specification and the project's own, 30 were met at every corner
 they name and flow_drc failed, standing in the list of open items, and all 4 planted faults
 were caught. The run took 55.6 minutes of wall time and 6.12 core-hours of CPU, within CI's
-120 minutes but over the project's budget of 45 minutes on eight cores (Hurdle: simulation
-budget, section 3).
+120 minutes but over the project's budget of 45 minutes on eight cores. The CI run of the
+last commit (523d2b7, 2026-12-23 08:32 UTC, eight cores) printed every value equal and took
+43.8 minutes and 4.64 core-hours, within that budget (Hurdle: simulation budget, section 3).
 
 A release run, `signoff run signoff/hurdle.toml --release`, checks the release bars as well,
 which allow no open item but rows marked out of reach with three recorded attempts each.
@@ -437,7 +438,7 @@ figure. The table below groups them with the attempts made on each so far.
 | item | best figure and its run | attempts |
 |---|---|---|
 | flow_drc | 57 markers, 29 of them inside the kit's own cells as drawn (CI run of commit 47fab59, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62 |
-| CI's time and CPU | 55.6 minutes and 6.12 core-hours on eight cores against 45 minutes there and 110 minutes on two (CI run of commit 47fab59); about 150 to 165 minutes on two cores by that run's CPU | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
+| CI's time and CPU | on eight cores 43.8 minutes and 4.64 core-hours (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes; about 125 to 165 minutes on two cores by those runs' CPU, against 110 | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
 | duty_reading at wire = 2 | 1.573 points at ss_hot against 1.5 (run D of section 12); met at tt and ff_cold | none: the cause, between the input stages' mean and the loop's leak, is not isolated |
 | spur at wire = 2 | not measured: the whole loop at wire = 2 ran before the loop bench printed the spur | none |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |

@@ -59,6 +59,6 @@ table names what the project has done on each so far.
 | DR-16 watchdog blind for its first count after reset and after an override | watchdog | not yet: the model with logic loses the reference only once the sequencer has counted | open, in the list of open items as watchdog_from_reset |
 | DR-17 a reset of the control logic cuts the output pulse in progress | clkmux, hurdle_ctrl | not yet: the mux bench drops RSTB at one phase only | open, in the list of open items as mux_glitch_rstb |
 | DR-18 phase step judged over 75 reference cycles | loop bench, row loop_step | bench loop runs 100 reference cycles after the step at every corner, the lock rows on the last 50 | built. loop_step 1.47, 2.39 and 3.08 % at tt, ss_hot and ff_cold over the 100 cycles, every corner locked (CI run of commit 47fab59, 2026-12-23 06:31 UTC) |
-| DR-19 sign-off too costly for the smallest machine | every bench, CI | Hurdle: simulation budget; workers from the cores present; faults aimed at short tests of their own; the loop's step run without multiplexer and buffer; every bench but the loop at lower priority | open, in the list of open items as ci_budget. 55.6 minutes and 6.12 core-hours on eight cores (same CI run), against 64.3 and 7.0 before, and against 45 minutes; about 150 to 165 minutes on two cores by that run's CPU, not run |
+| DR-19 sign-off too costly for the smallest machine | every bench, CI | Hurdle: simulation budget; workers from the cores present; faults aimed at short tests of their own; the loop's step run without multiplexer and buffer; every bench but the loop at lower priority | open, in the list of open items as ci_budget. On eight cores 55.6 minutes and 6.12 core-hours (same CI run) and 43.8 and 4.64 (CI run of commit 523d2b7, every value equal), against 64.3 and 7.0 before and 45 minutes of budget; about 125 to 165 minutes on two cores by those runs' CPU, against 110, not run |
 | DR-20 duty-cycle sensor reads its comparator's offset | duty | not yet: no bench draws mismatch on the sensor | open, in the list of open items as duty_mismatch |
 | DR-21 model tunes about 10 mV away from the transistors | loop bench, row loop_step | the loop bench prints step_error_same_vctrl_pct beside the row's figure | open, in the list of open items as loop_step_same_state. From the transistors' VCTRL the model's step error reads 20.86, 43.43 and 12.96 % at tt, ss_hot and ff_cold (same CI run) |

@@ -8,7 +8,8 @@ over 75 reference cycles where the row names 100. After the cuts below, .ci/run 
 clone of commit 47fab59 (2026-12-23 06:31 UTC, eight cores, empty HOME) took 55.6 minutes
 and 6.12 core-hours, with the loop bench back at 100 cycles. The release run of the same
 commit an hour later on the same machine took 44.7 minutes and 4.92 core-hours for the
-sign-off alone, every figure equal, so the machine's own speed spreads by a fifth.
+sign-off alone, every figure equal, so the machine's own speed spreads by a fifth. The CI
+run of commit 523d2b7 (08:32 UTC) took 43.8 minutes and 4.64 core-hours, every value equal.
 
 **Cause.** The rows' judged cycles hold the cost. Every divider, mismatch and loop run steps
 at its ceiling of 50 steps a cycle, with about 4 Newton iterations a time point and over
@@ -35,8 +36,8 @@ simulation budget, sections 3 and 6).
    bench: its cost sits in the judged cycles', 'Divider mismatch bench: its time steps are
    its judged cycles' and 'Duty bench: a clock without breakpoints moved two counts').
 
-**Fix.** Not reached. The run fits CI's 120 minutes on eight cores but misses 45 minutes by
-10.6, and two cores would need about 150 to 165 minutes. The item stands in the list of open
+**Fix.** Reached on eight cores in one run of two: 43.8 minutes against 45, while the other
+took 55.6. Not reached on two cores, which would need about 125 to 165 minutes. The item stands in the list of open
 items as ci_budget. Fewer devices a judged cycle is the one way left that keeps every row as
 defined: the slip detector is a third of each divider window condition's cost, and the loop's
 step run carries every block that closes the loop.
