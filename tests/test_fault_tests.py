@@ -1,20 +1,7 @@
 # ------------------------------------------------------------------------------------------
 # test_fault_tests.py  Known answers for the pump and tspc faults' own tests
 # ------------------------------------------------------------------------------------------
-import importlib.util
-import sys
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-
-def load(name: str):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
+from benchfile import load
 
 pump_match = load("pump_match")
 tspc_ends = load("tspc_ends")

@@ -1,22 +1,11 @@
 # ------------------------------------------------------------------------------------------
 # test_vco.py  Known answers for the vco bench's measurements
 # ------------------------------------------------------------------------------------------
-import importlib.util
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-
-def load(name: str):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+from benchfile import load
 
 
 vco = load("vco")
