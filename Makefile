@@ -21,7 +21,7 @@ PORTS_outbuf := VDD VSS IN OUT
 PORTS_duty := VDD VSS CLK CK EN Q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty model-logic times wire2 margins crossings flow flow-plot clean
+.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty model-logic times results wire2 margins crossings flow flow-plot clean
 
 all: netlists
 
@@ -47,6 +47,13 @@ times:
 	  [ -f "$$f" ] || continue; b=$${f#build/signoff/hurdle/spec/}; \
 	  echo "$${b%/command.log}: $$(grep -h '^runtime_s\|^bench_cpu_s' $$f | tr '\n' ' ' | grep . || echo 'no runtime_s printed (the bench stopped)')"; \
 	done
+
+# The results by row and corner and the README's table, from a signoff run's values:
+# make results VALUES=build/signoff/hurdle/spec/values.csv RUN="the run's name, date and commit"
+VALUES ?= build/signoff/hurdle/spec/values.csv
+results:
+	@[ -n "$(RUN)" ] || { echo "results: name the run with RUN=..."; exit 1; }
+	$(PYTHON) benches/results_table.py $(VALUES) docs/results.md --run "$(RUN)" --readme README.md
 
 pytest: build/.deps
 	$(PYTHON) -m pytest -q tests

@@ -19,6 +19,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hurdle.limits.toml"
 SPICE_LEVELS = ["spice/tspc.spice", "spice/hurdle_core.spice", "spice/clkdrv.spice"]
@@ -191,16 +193,79 @@ def process_cpu_s() -> float:
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
+# ---- progress of a long run --------------------------------------------------------------------
+
+PROGRESS_S = 60.0          # a line about once a minute
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text: str) -> float:
+    """A SPICE number with an optional scale letter (1.7e-08, 17n)."""
+    m = re.match(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * UNITS.get(m.group(2)[:1].lower(), 1.0)
+
+
+def tran_stop(deck: Path) -> float:
+    """The stop time of a deck's .tran line, 0 if it has none."""
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".tran" and len(words) > 2:
+            return number(words[2])
+    return 0.0
+
+
+def raw_time(path: Path) -> float | None:
+    """The time of the last whole point that ngspice has written to a binary raw file as it
+    runs, or None before the first."""
+    try:
+        with open(path, "rb") as f:
+            head = f.read(1 << 20)
+            start = head.find(b"Binary:\n")
+            m = re.search(rb"No\. Variables:\s*(\d+)", head)
+            if start < 0 or not m:
+                return None
+            start += len(b"Binary:\n")
+            point = 8 * int(m.group(1))
+            count = (path.stat().st_size - start) // point
+            if count < 1:
+                return None
+            f.seek(start + (count - 1) * point)
+            return float(np.frombuffer(f.read(8), dtype="<f8")[0])
+    except OSError:
+        return None
+
+
+def report_progress(name: str, raw: Path, stop: float, t0: float, done: threading.Event) -> None:
+    """Prints how far a run has come, read from its raw file, until `done` is set."""
+    while not done.wait(PROGRESS_S):
+        t = raw_time(raw)
+        if t is None or t <= 0:
+            continue
+        gone = (time.time() - t0) / 60
+        print(f"{name} run: {t * 1e9:.1f} of {stop * 1e9:.1f} ns simulated, "
+              f"{gone:.1f} minutes gone, about {gone * (stop / t - 1):.0f} to go", flush=True)
+
+
 # ---- run with its own CPU time ----------------------------------------------------------------
 
 def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600,
             raw: bool = False) -> tuple[str, float]:
     """run, also returning the run's own CPU seconds (user and system, from wait4), which
     stay exact while other runs of the same bench go on beside it. With `raw`, ngspice writes
-    every vector to DECK.raw as it computes it, for a deck without a control section."""
+    every vector to DECK.raw as it computes it, for a deck without a control section, and a
+    line of progress read from that file is printed about once a minute."""
     env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir), OMP_NUM_THREADS="1")
     path = workdir / (deck.stem + ".log")
     argv = ["ngspice", "-b"] + (["-r", deck.stem + ".raw"] if raw else []) + [deck.name]
+    done = threading.Event()
+    stop = tran_stop(deck) if raw else 0.0
+    if raw and stop > 0:
+        (workdir / (deck.stem + ".raw")).unlink(missing_ok=True)
+        threading.Thread(target=report_progress, daemon=True,
+                         args=(deck.stem, workdir / (deck.stem + ".raw"), stop, time.time(),
+                               done)).start()
     with open(path, "w") as out:
         p = subprocess.Popen(argv, cwd=workdir, env=env, stdout=out, stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout_s, p.kill)
@@ -209,6 +274,7 @@ def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600,
             _, status, usage = os.wait4(p.pid, 0)
         finally:
             timer.cancel()
+            done.set()
     code = os.waitstatus_to_exitcode(status)
     log = path.read_text()
     cpu = usage.ru_utime + usage.ru_stime
