@@ -139,7 +139,10 @@ requirements.txt first.
     make lock    # the main job: the whole loop at tt (CORNER=ss_hot or ff_cold for the others)
     make test    # the tests: pytest, then signoff run signoff/hurdle.toml, then signoff/pending
 
-`make test` is CI's test command; `.ci/run` installs what it uses and runs it. Other targets
+`make lock` runs for about half an hour on one core. Its long runs print their progress about
+once a minute, read from the raw file that ngspice writes as it goes: simulated time against
+the run's end, minutes gone and minutes still to go. `make test` is CI's test command;
+`.ci/run` installs what it uses and runs it. Other targets
 run one part: `make tuning`, `make jitter`, `make logic`, `make mux-plot`,
 `make divider-margin` (the divider's window at 5, 7.5, 10 and 15 %), `make duty` (the
 duty-cycle sensor at one corner), `make flow` (the control logic through the OpenROAD flow),
