@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------
-# mux.py  Mux bench: output pulses around every input switch
+# mux.py  Mux bench: output pulses around every switch and stop
 # ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -69,6 +69,18 @@ ROUND = [(0.8, "full", "half"), (3.0, "half", "ref"), (11.7, "ref", "full"),
 ROUND_REFS = 9             # REF cycles of a round
 ROUND_NS   = 37.0          # rounded to whole HALF periods, plus 3/4 of FULL's
 
+# Stops by RSTB: on HALF at a quarter of its cycle (the run's first reset), then at 0, 1/2 and
+# 3/4 of it, the select moving to FULL during the last; then on FULL at every eighth of its
+# cycle. RSTB withdraws the request, so the enable falls on the input's own flip-flops and
+# latch within 2.5 of its cycles and gate delays.
+STOP_PHASES = [("half", 0.25), ("half", 0.0), ("half", 0.5), ("half", 0.75)] + \
+              [("full", k / 8) for k in range(8)]
+STOP_LOW    = 5            # input cycles of RSTB low
+STOP_WITHIN = 4            # input cycles from the drop within which CLKOUT must end low; it
+                           # must then stay low until RSTB rises
+STOP_RUN    = 5            # input cycles from RSTB's rise to the next drop: back within 2.5,
+                           # then whole cycles at the output
+
 INPUTS = ("ref", "full", "half")
 
 
@@ -84,19 +96,30 @@ class Event:
 
 
 @dataclass
+class Stop:
+    t: float               # RSTB's fall, s
+    t_back: float          # RSTB's rise, s
+    input: str             # the input selected when RSTB falls
+    period: float          # its period, s
+    phase: float           # RSTB's fall in the input's cycle from its rising crossing, 0..1
+
+
+@dataclass
 class Schedule:
     events: list[Event] = field(default_factory=list)
     ref_rise: list[float] = field(default_factory=list)
     ref_fall: list[float] = field(default_factory=list)
     clrref: list[tuple[float, int]] = field(default_factory=list)
     rstb: list[tuple[float, int]] = field(default_factory=list)
-    rstb_cut: float = float("nan")     # the RSTB assertion inside the run
+    stops: list[Stop] = field(default_factory=list)
+    moves: list[tuple[float, str, str]] = field(default_factory=list)   # select changes in reset
     tstop: float = 0.0
 
 
-def schedule(pf: float, half_rise: float) -> Schedule:
-    """Every switch, REF edge and clear of the switch run. pf: FULL's period; half_rise: a
-    rising crossing time of HALF in the replay, where the RSTB assertion is placed from."""
+def schedule(pf: float, half_rise: float, full_rise: float | None = None) -> Schedule:
+    """Every switch, REF edge, clear and stop of the switch run. pf: FULL's period; half_rise,
+    full_rise: rising crossing times of HALF and FULL in the replay, where the stops are
+    placed from."""
     s = Schedule()
     ns = 1e-9
     rp = (2 * round(ROUND_NS * ns / pf / 2) + 0.75) * pf
@@ -114,7 +137,7 @@ def schedule(pf: float, half_rise: float) -> Schedule:
             s.events.append(Event(s0 + t * ns, "switch", a, b, f"round {j}"))
 
     # leaving a stopped REF: one whole REF pulse at the output, then stuck high; back, one
-    # whole pulse, then stuck low; then a reset while on HALF
+    # whole pulse, then stuck low
     s0 = 1.0 * ns + ROUNDS * rp
     rise = [0.1, 4.1, 8.1, 12.1, 16.1, 24.1, 28.1, 32.1]
     fall = [2.1, 6.1, 10.1, 14.1, 22.0, 26.1, 30.1, 34.1]
@@ -127,15 +150,24 @@ def schedule(pf: float, half_rise: float) -> Schedule:
     s.events.append(Event(s0 + 37.1 * ns, "clrref", "ref", "half", "REF stopped low"))
     s.clrref.append((s0 + 37.1 * ns, 1))
 
-    # RSTB low for 1 ns from a quarter HALF period after a HALF rising crossing
-    ph = 2 * pf
-    t = s0 + 40.0 * ns
-    t = half_rise + np.ceil((t - half_rise) / ph) * ph + 0.25 * ph
-    s.rstb += [(t, 0), (t + 1.0 * ns, 1)]
-    s.rstb_cut = t
-    s.events.append(Event(t, "rstb_low", "half", "", "reset"))
-    s.events.append(Event(t + 1.0 * ns, "rstb_high", "", "half", "reset released"))
-    s.tstop = t + 3.0 * ns
+    # the stops from 40 ns after that block's start, each at the input's next rising crossing
+    # plus its phase
+    rise = {"half": half_rise, "full": half_rise if full_rise is None else full_rise}
+    period = {"half": 2 * pf, "full": pf}
+    t_free = s0 + 40.0 * ns
+    for k, (x, phase) in enumerate(STOP_PHASES):
+        p, r0 = period[x], rise[x]
+        t = r0 + (np.ceil((t_free - r0) / p) + phase) * p
+        t_back = t + STOP_LOW * p
+        after = STOP_PHASES[k + 1][0] if k + 1 < len(STOP_PHASES) else x
+        s.rstb += [(t, 0), (t_back, 1)]
+        s.stops.append(Stop(t, t_back, x, p, phase))
+        s.events.append(Event(t, "rstb_low", x, "", f"stop {k + 1}"))
+        s.events.append(Event(t_back, "rstb_high", "", after, f"stop {k + 1} released"))
+        if after != x:
+            s.moves.append(((t + t_back) / 2, x, after))
+        t_free = t_back + STOP_RUN * period[after]
+    s.tstop = t_free
     s.events.sort(key=lambda e: e.t)
     return s
 
@@ -143,10 +175,10 @@ def schedule(pf: float, half_rise: float) -> Schedule:
 def selects(s: Schedule) -> dict[str, list[tuple[float, int]]]:
     """Level changes of SELREF, SELFULL, SELHALF: one-hot, FULL from the start."""
     out = {x: [] for x in INPUTS}
-    for e in s.events:
-        if e.kind in ("switch", "clrref"):
-            out[e.old].append((e.t, 0))
-            out[e.new].append((e.t, 1))
+    moves = [(e.t, e.old, e.new) for e in s.events if e.kind in ("switch", "clrref")] + s.moves
+    for t, old, new in sorted(moves):
+        out[old].append((t, 0))
+        out[new].append((t, 1))
     return out
 
 
@@ -342,19 +374,18 @@ class Window:
 
 
 def windows(events: list[Event], tstop: float, start: np.ndarray, width: np.ndarray,
-            high: np.ndarray, half_period: dict[str, float], skip: float = float("nan")) -> list[Window]:
+            high: np.ndarray, half_period: dict[str, float]) -> list[Window]:
     """Assigns each pulse to the event window it starts in; for each window the shortest pulse,
     whether the new input reached the output, and the duty of its whole cycles once there.
     The new input is looked for until the window after next when the next event leaves it
     again: a switch away takes two of the input's own edges, so an input left before its
     first pulse (REF, whose first pulse comes two REF edges after the switch) still shows
-    it there. A pulse that contains the time `skip` is left out (RSTB's cut)."""
+    it there."""
     out = []
-    cut = (start < skip) & (start + width > skip)
     for k, e in enumerate(events):
         t1 = events[k + 1].t if k + 1 < len(events) else tstop
         w = Window(e, t1)
-        m = (start >= e.t) & (start < t1) & ~cut
+        m = (start >= e.t) & (start < t1)
         ww = width[m]
         w.n = int(m.sum())
         if w.n:
@@ -363,7 +394,7 @@ def windows(events: list[Event], tstop: float, start: np.ndarray, width: np.ndar
             t_reach = t1
             if k + 1 < len(events) and events[k + 1].old == e.new:
                 t_reach = events[k + 2].t if k + 2 < len(events) else tstop
-            m = (start >= e.t) & (start < t_reach) & ~cut
+            m = (start >= e.t) & (start < t_reach)
             ww, wh = width[m], high[m]
             hp = half_period[e.new]
             ok = np.abs(ww / hp - 1) <= TOL
@@ -378,10 +409,20 @@ def windows(events: list[Event], tstop: float, start: np.ndarray, width: np.ndar
     return out
 
 
-def cut_pulse(start: np.ndarray, width: np.ndarray, t: float) -> float:
-    """Width of the pulse that contains time t (nan if none)."""
-    m = (start < t) & (start + width > t)
-    return float(width[m][0]) if m.any() else float("nan")
+def stop_of(t: np.ndarray, v: np.ndarray, level: float, stop: Stop) -> tuple[float, bool]:
+    """CLKOUT after an RSTB drop: its last crossing before RSTB rises again, in cycles of the
+    input from the drop (0 when there is none), and whether the output stopped: that last
+    crossing falls, within STOP_WITHIN cycles, and CLKOUT is low from it until RSTB rises."""
+    r = measure.edges(t, v, level, True)
+    f = measure.edges(t, v, level, False)
+    c = np.sort(np.concatenate([r, f]))
+    c = c[(c > stop.t) & (c <= stop.t_back)]
+    low_at_back = bool(np.interp(stop.t_back, t, v) < level)
+    if not len(c):
+        return 0.0, low_at_back
+    cycles = float((c[-1] - stop.t) / stop.period)
+    falls = bool(np.isin(c[-1], f))
+    return cycles, falls and cycles <= STOP_WITHIN and low_at_back
 
 
 def phase_in(edges_: np.ndarray, t: float) -> float:
@@ -554,7 +595,7 @@ def find_setting(r, vm, vdd: float, corner: str) -> tuple[int, float, float, Sea
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="mux bench: output pulses around every input switch")
+    ap = argparse.ArgumentParser(description="mux bench: output pulses around every switch and stop")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--plot", default="", help="PNG of one switch's waveforms")
     args = ap.parse_args(argv)
@@ -600,8 +641,11 @@ def main(argv=None) -> int:
     print(f"duty_full_live_pct = {measure.duty(t, w['v(clkout)'], vdd / 2, ta - 2 * ph, ta + ph) * 100:.2f}")
 
     # switch run: the replayed sources, REF and every control through drivers
-    rise_rel = measure.edges(wave["t"], wave["half"], vdd / 2)
-    s = schedule(pf, float(rise_rel[0]) if len(rise_rel) else 0.0)
+    rise_half = measure.edges(wave["t"], wave["half"], vdd / 2)
+    rise_full = measure.edges(wave["t"], wave["full"], vdd / 2)
+    if not len(rise_half) or not len(rise_full):
+        raise RuntimeError("the replayed period has no rising crossing of HALF or FULL")
+    s = schedule(pf, float(rise_half[0]), float(rise_full[0]))
     wd = r.work / "switch"
     hdr, cells = spice.prepare(wd, args.corner)
     deck = wd / "switch.sp"
@@ -646,28 +690,27 @@ def main(argv=None) -> int:
         plot(x, s, vdd, args.plot, args.corner)
     if res["failures"]:
         print(f"mux bench: {res['failures']} switch(es) never reached the new input", file=sys.stderr)
-        return 1
-    return 0
+    if res["stop_failures"]:
+        print(f"mux bench: {res['stop_failures']} stop(s) by RSTB left CLKOUT running or high",
+              file=sys.stderr)
+    return 1 if res["failures"] or res["stop_failures"] else 0
 
 
 def judge(x: dict, s: Schedule, vdd: float, pf: float, ph: float) -> dict:
-    """Prints the row's figure and the rest; returns the count of switches not completed."""
+    """Prints the row's figure and the rest; returns the counts of switches not completed and
+    of stops that left CLKOUT running or high."""
     t = x["time"]
     hp = {"full": pf / 2, "half": ph / 2, "ref": PR / 2}
     t_first = s.events[0].t
     st, wi, hi = pulses(t, x["v(clkout)"], vdd / 2, t_first)
-    ws = windows(s.events, s.tstop, st, wi, hi, hp, skip=s.rstb_cut)
-    mst, mwi, _ = pulses(t, x["v(muxout)"], vdd / 2, t_first)
-    t_back = min(e.t for e in s.events if e.kind == "rstb_high" and e.t > s.rstb_cut)
-    keep = ~((mst < s.rstb_cut) & (mst + mwi > s.rstb_cut)) & ~((mst >= s.rstb_cut) & (mst < t_back))
+    ws = windows(s.events, s.tstop, st, wi, hi, hp)
+    _, mwi, _ = pulses(t, x["v(muxout)"], vdd / 2, t_first)
     ef = measure.edges(t, x["v(full)"], vdd / 2)
     eh = measure.edges(t, x["v(half)"], vdd / 2)
     er = measure.edges(t, x["v(ref)"], vdd / 2)
 
-    # the row: least over every window but RSTB's assertion, whose pulses are printed apart
-    mins = [w.min_ps for w in ws if w.n and w.event.kind != "rstb_low"]
-    print(f"min_pulse_ps = {min(mins):.2f}")
-    cut = [cut_pulse(st, wi, s.rstb_cut) * 1e12] + [w.min_ps for w in ws if w.n and w.event.kind == "rstb_low"]
+    # the row: least over every window, switches and stops alike
+    print(f"min_pulse_ps = {min(w.min_ps for w in ws if w.n):.2f}")
 
     # each switch, each pair, each path's duty
     pair_min: dict[str, float] = {}
@@ -681,8 +724,8 @@ def judge(x: dict, s: Schedule, vdd: float, pf: float, ph: float) -> dict:
             if not w.reached:
                 failures += 1
         if e.kind not in ("switch", "clrref"):
-            if e.kind == "rstb_high":
-                print(f"{'start' if e.label == 'start' else 'reset_release'}_min_pulse_ps = {w.min_ps:.2f}")
+            if e.label == "start":
+                print(f"start_min_pulse_ps = {w.min_ps:.2f}")
             continue
         n_sw += 1
         name = PAIR_NAME[(e.old, e.new)]
@@ -698,17 +741,43 @@ def judge(x: dict, s: Schedule, vdd: float, pf: float, ph: float) -> dict:
         pair_min[name] = min(pair_min.get(name, 1e9), w.min_ps)
     for name, v in pair_min.items():
         print(f"min_pulse_{name}_ps = {v:.2f}")
+
+    # each stop: the pulses from RSTB's fall to the next event, where CLKOUT ended, and
+    # whether it stayed low
+    at = {id(w.event): w for w in ws}
+    drop = {e.t: k for k, e in enumerate(s.events) if e.kind == "rstb_low"}
+    rstb_fall = measure.edges(t, x["v(rstb)"], vdd / 2, False)
+    stop_min = []
+    stop_failures = 0
+    for n, sp in enumerate(s.stops, 1):
+        k = drop[sp.t]
+        pair = [at[id(s.events[k])], at[id(s.events[k + 1])]]
+        low = min((w.min_ps for w in pair if w.n), default=float("nan"))
+        cycles, stopped = stop_of(t, x["v(clkout)"], vdd / 2, sp)
+        tag = f"stop_{n:02d}_{sp.input}"
+        fall = rstb_fall[rstb_fall > sp.t]
+        rise = ef if sp.input == "full" else eh
+        print(f"{tag}_phase = {phase_in(rise, fall[0]) if len(fall) else float('nan'):.3f}")
+        print(f"{tag}_ps = {low:.2f}")
+        print(f"{tag}_end_cycles = {cycles:.2f}")
+        print(f"{tag}_stopped = {int(stopped)}")
+        stop_min.append(low)
+        if not stopped:
+            stop_failures += 1
+    print(f"stop_min_pulse_ps = {np.nanmin(stop_min):.2f}")
+
     for k in INPUTS:
         if duty[k]:
             print(f"duty_{k}_pct = {np.mean(duty[k]) * 100:.2f}")
             print(f"duty_{k}_cycles = {len(duty[k])}")
-    print(f"muxout_min_pulse_ps = {mwi[keep].min() * 1e12:.2f}")
-    print(f"rstb_cut_pulse_ps = {np.nanmin(cut):.2f}")
+    print(f"muxout_min_pulse_ps = {mwi.min() * 1e12:.2f}")
     print(f"switches = {n_sw}")
     print(f"switch_failures = {failures}")
+    print(f"stops = {len(s.stops)}")
+    print(f"stop_failures = {stop_failures}")
     print(f"clkout_pulses = {len(wi)}")
     print(f"switch_run_ns = {s.tstop * 1e9:.1f}")
-    return {"failures": failures, "windows": ws}
+    return {"failures": failures, "stop_failures": stop_failures, "windows": ws}
 
 
 def plot(x: dict, s: Schedule, vdd: float, path: str, corner: str) -> None:

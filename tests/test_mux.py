@@ -68,13 +68,25 @@ def test_duty_of_an_unequal_clock():
     assert np.mean(ws[0].duty) == pytest.approx(0.45, abs=1e-4)
 
 
-def test_pulse_cut_by_reset_is_left_out_of_the_windows():
-    v = square(T, 200e-12, 100e-12, 0.0) * (T < 1.03e-9)          # high from 1.0, cut at 1.03
-    st, wi, hi = mux.pulses(T, v, VDD / 2, 0.0)
-    ev = [mux.Event(0.0, "rstb_high", "", "half"), mux.Event(1.01e-9, "rstb_low", "half", "")]
-    ws = mux.windows(ev, 4e-9, st, wi, hi, {"full": 50e-12, "half": 100e-12, "ref": 2e-9}, skip=1.01e-9)
-    assert ws[0].min_ps == pytest.approx(100.0, abs=0.1)
-    assert mux.cut_pulse(st, wi, 1.01e-9) == pytest.approx(30e-12, abs=1e-14)
+def test_stop_ends_low_after_a_whole_pulse():
+    # 200 ps clock whose last pulse ends at 1.1 ns; RSTB falls at 0.95 ns and rises at 2.0 ns
+    v = square(T, 200e-12, 100e-12, 0.0) * (T < 1.15e-9)
+    sp = mux.Stop(0.95e-9, 2.0e-9, "half", 200e-12, 0.75)
+    cycles, stopped = mux.stop_of(T, v, VDD / 2, sp)
+    assert stopped
+    assert cycles == pytest.approx(0.75, abs=1e-3)
+
+
+def test_stop_that_leaves_the_output_running_or_high_fails():
+    sp = mux.Stop(0.95e-9, 2.0e-9, "half", 200e-12, 0.75)
+    running = square(T, 200e-12, 100e-12, 0.0)
+    assert not mux.stop_of(T, running, VDD / 2, sp)[1]
+    high = np.maximum(running * (T < 1.15e-9), VDD * (T > 1.2e-9))
+    assert not mux.stop_of(T, high, VDD / 2, sp)[1]
+    # ends low, but only after STOP_WITHIN cycles
+    late = running * (T < 0.95e-9 + (mux.STOP_WITHIN + 0.5) * 200e-12)
+    cycles, stopped = mux.stop_of(T, late, VDD / 2, sp)
+    assert not stopped and cycles > mux.STOP_WITHIN
 
 
 def test_phase_in_a_cycle():
@@ -122,6 +134,24 @@ def test_selects_stay_one_hot():
         assert sum(state.values()) == 1
 
 
+@pytest.mark.parametrize("f_full", [5.992e9, 5.979e9])
+def test_stops_at_every_eighth_of_full_and_quarter_of_half(f_full):
+    pf = 1 / f_full
+    s = mux.schedule(pf, 10e-12, 40e-12)
+    rise = {"full": 40e-12, "half": 10e-12}
+    got = {"full": [], "half": []}
+    for sp in s.stops:
+        got[sp.input].append(((sp.t - rise[sp.input]) / sp.period) % 1)
+        assert sp.t_back - sp.t == pytest.approx(mux.STOP_LOW * sp.period)
+    assert sorted(got["half"]) == pytest.approx([0, 0.25, 0.5, 0.75], abs=1e-6)
+    assert sorted(got["full"]) == pytest.approx([k / 8 for k in range(8)], abs=1e-6)
+    # every drop is an rstb_low event; the select moves to FULL inside the last HALF stop
+    assert sum(e.kind == "rstb_low" for e in s.events) == len(s.stops) == 12
+    (t, old, new), = s.moves
+    last_half = [sp for sp in s.stops if sp.input == "half"][-1]
+    assert (old, new) == ("half", "full") and last_half.t < t < last_half.t_back
+
+
 def test_select_changes_wait_for_ref_edges():
     s = mux.schedule(1 / 6e9, 10e-12)
     rise = np.array(sorted(s.ref_rise))
@@ -165,7 +195,7 @@ def test_round_spacings_leave_each_switch_its_cycles():
     gaps = np.diff([e.t for e in sw[:7]]) * 1e9
     # FULL to HALF 2.2, to REF and back two REF periods less 0.4 or plus 0.7, HALF to FULL 1.8
     assert gaps == pytest.approx([2.2, 8.7, 7.3, 8.7, 8.3, 1.8 + 0.75 / 6], abs=0.01)
-    assert s.tstop < 200e-9
+    assert s.tstop < 220e-9
 
 
 def test_an_input_left_before_its_first_pulse_still_counts_as_reached():
