@@ -27,7 +27,7 @@ HALF left CLKOUT 0.3 ns before its select fell and REF followed 1.2 ns after its
 REF's first edge back after its stop high: REF's enable had risen beside HALF's when REF fell.
 REF now arrives through its flip-flops, two REF edges later.
 
-**Result.**The mux bench after the fix (build/h_mux/new_CORNER, 2026-12-23) reads 82.41 ps
+**Result.** The mux bench after the fix (build/h_mux/new_CORNER, 2026-12-23) reads 82.41 ps
 (tt), 82.10 ps (ss_hot) and 81.91 ps (ff_cold) over every switch and stop, with CLKOUT low
 from at most 3.4 input cycles after each RSTB drop until RSTB rises. clkmux_deadclock reads
 the dead-clock clear 17.2, 22.0 and 27.3 ns after RSTB falls at ff_cold, tt and ss_hot, and
