@@ -68,7 +68,8 @@ REVIEW_RUNS := \
   "DR-7 up and down currents across the window|$(PYTHON) -m hurdle.spice benches/unit/cp_static.sp --corner tt" \
   "DR-8 duty of each mux path through the buffer|$(PYTHON) -m hurdle.spice benches/unit/clkmux_steady.sp --corner tt" \
   "DR-9 SLIP in lock and outside the window|$(PYTHON) benches/review_dr9.py --corner tt --code 3" \
-  "DR-9 SLIP steady at 16 phases of HALF at 4, 6 and 12 GHz|$(PYTHON) -m hurdle.spice benches/unit/slipdet_lock.sp --corner tt"
+  "DR-9 SLIP steady at 16 phases of HALF at 4, 6 and 12 GHz|$(PYTHON) -m hurdle.spice benches/unit/slipdet_lock.sp --corner tt" \
+  "DR-17 a dead input cleared by RSTB|$(PYTHON) -m hurdle.spice benches/unit/clkmux_deadclock.sp --corner tt"
 
 review: build/.deps netlists
 	@for r in $(REVIEW_RUNS); do \
