@@ -66,6 +66,15 @@ def spice_time(x: float) -> str:
     return f"{x:.6e}"
 
 
+def window_mean(t, v, t0: float, t1: float) -> float:
+    """Time average of v over [t0, t1], v linear between its samples."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    inner = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inner], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inner], [np.interp(t1, t, v)]))
+    return float(np.trapezoid(vv, tt) / (t1 - t0))
+
+
 # ------------------------------------------------------------------------------------------
 # Start of the loop run
 # ------------------------------------------------------------------------------------------
@@ -540,6 +549,8 @@ def main(argv=None) -> int:
     print(f"fout_ghz = {lk.f_out / 1e9:.6f}")
     print(f"fout_error_ppm = {lk.f_error * 1e6:.1f}")
     print(f"phase_offset_ps = {lk.phase_offset * 1e12:.2f}")
+    vctrl_locked = window_mean(t, w["v(xcore.vctrl)"], w0, w1)
+    print(f"vctrl_locked_v = {vctrl_locked:.5f}")
 
     # slip and reset pulse on the same cycles, and the core's power without the output stage
     print(f"slip_toggles = {measure.toggles(t, w['v(slip)'], h, w0, w1)}")
@@ -580,6 +591,10 @@ def main(argv=None) -> int:
         step = abs(err[0])
         print(f"step_error_pct = {measure.step_error(err[:CYCLES], e_model[:CYCLES], step):.2f}")
         print(f"step_error_same_vctrl_pct = {measure.step_error(err[:CYCLES], e_same[:CYCLES], step):.2f}")
+        # both locked VCTRLs over the lock rows' window, for 6 GHz
+        vctrl_model_locked = window_mean(res.t, res.vctrl, w0, w1)
+        print(f"vctrl_model_locked_v = {vctrl_model_locked:.5f}")
+        print(f"vctrl_gap_mv = {(vctrl_locked - vctrl_model_locked) * 1e3:.2f}")
 
     # cost
     loop_ns = run["t_end"] * 1e9

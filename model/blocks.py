@@ -133,18 +133,115 @@ def div_lines(m: int) -> str:
 
 
 # ------------------------------------------------------------------------------------------
+# Loads of FULL and HALF as in the core
+# ------------------------------------------------------------------------------------------
+# The gates that FULL and HALF drive in hurdle_core, as devices: each input inverter with
+# the next stage's gates, the other gates with their channels at rest (the divider bench's
+# stand-in for HALF). The whole cells' flip-flops stop the decks' operating point from
+# converging (design failure 'Model bench: the oscillator deck's operating point'). The
+# charge a rising edge draws, over VDD, against the slip detector, tspc, clkmux and outbuf
+# themselves on ideal 6 and 3 GHz clocks: FULL 0.798 against 0.845 fF and HALF 1.318
+# against 1.335 fF at tt, 0.717 against 0.761 and 1.183 against 1.200 fF at ss_hot, 0.937
+# against 0.983 and 1.548 against 1.555 fF at ff_cold (design runs loadcap, 2026-12-23).
+def full_loads(supply: str) -> str:
+    """FULL's gates: the slip detector's input inverter and clkmux's FULL path, selected."""
+    return f"""* FULL: the slip detector's input inverter and the gates of its clock
+Nsk1 sck full 0 0 nmos_rvt l=20n nfin=2 m=1
+Nsk2 sck full {supply} {supply} pmos_rvt l=20n nfin=2 m=1
+Csck sck 0 {{cw_local*wire*cscale}}
+Nskp {supply} sck {supply} {supply} pmos_rvt l=20n nfin=7 m=1
+Nskn 0 sck 0 0 nmos_rvt l=20n nfin=5 m=1
+* FULL: clkmux's input inverter, its next stage, and its latch and gate devices' gates
+Nmf1 cbf full {supply} {supply} pmos_rvt l=20n nfin=1 m=1
+Nmf2 cbf full 0 0 nmos_rvt l=20n nfin=1 m=1
+Nmf3 cdf cbf {supply} {supply} pmos_rvt l=20n nfin=2 m=1
+Nmf4 cdf cbf 0 0 nmos_rvt l=20n nfin=2 m=1
+Cmf1 cbf 0 {{cw_local*wire*cscale}}
+Cmf2 cdf 0 {{cw_local*wire*cscale + 0.5f*cscale}}
+Nmfp {supply} full {supply} {supply} pmos_rvt l=20n nfin=7 m=1
+Nmfn 0 full 0 0 nmos_rvt l=20n nfin=4 m=1
+"""
+
+
+def half_loads(supply: str, tspc: bool) -> str:
+    """HALF's gates: clkmux's HALF path, deselected, and the slip detector's; with `tspc`,
+    also the tspc's first cell (its clock gates, 8 p and 9 n fins)."""
+    cell = (f"""* HALF: the tspc's first cell
+Nhtp {supply} half {supply} {supply} pmos_rvt l=20n nfin=8 m=1
+Nhtn 0 half 0 0 nmos_rvt l=20n nfin=9 m=1
+""" if tspc else "")
+    return cell + f"""* HALF: clkmux's input inverter, its next stage, and its latch and gate devices' gates
+Nmh1 cbh half {supply} {supply} pmos_rvt l=20n nfin=1 m=1
+Nmh2 cbh half 0 0 nmos_rvt l=20n nfin=1 m=1
+Nmh3 cdh cbh {supply} {supply} pmos_rvt l=20n nfin=2 m=1
+Nmh4 cdh cbh 0 0 nmos_rvt l=20n nfin=2 m=1
+Cmh1 cbh 0 {{cw_local*wire*cscale}}
+Cmh2 cdh 0 {{cw_local*wire*cscale + 0.5f*cscale}}
+Nmhp {supply} half {supply} {supply} pmos_rvt l=20n nfin=5 m=1
+Nmhn {supply} half {supply} 0 nmos_rvt l=20n nfin=4 m=1
+* HALF: the slip detector's gates
+Nshp {supply} half {supply} {supply} pmos_rvt l=20n nfin=2 m=1
+Nshn 0 half 0 0 nmos_rvt l=20n nfin=2 m=1
+"""
+
+
+# ------------------------------------------------------------------------------------------
+# Start of the band capacitors that are off
+# ------------------------------------------------------------------------------------------
+# A band capacitor whose switch is off floats on the switch's drain, and its level creeps
+# up over hundreds of ns, as the switch conducts a little at each swing's low end. From
+# the operating point it started near 0.1 V and FULL ran fast and slowed for 100 ns and
+# more: 6.0070, 6.0029 and 6.0013 GHz after 2, 10 and 96 ns at tt, band 3, VCTRL
+# 0.33172 V. Started at 0.20, 0.25 or 0.30 V, it stayed within 0.003 V and FULL within
+# 0.15 MHz of 6.0010 GHz for 40 ns (design runs of 2026-12-23). So every such node starts
+# at OFF_BAND_START of VDD, where it settles.
+OFF_BAND_START = 0.33
+
+
+def netlist_text(cell: str) -> str:
+    """A leaf cell's netlist: signoff's cells under signoff, else build/netlist."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+
+
+def off_band_nodes(cell: str, code: int) -> list[str]:
+    """Drains of the band switches that are off at a code, gates BT<code> and above."""
+    nodes = []
+    for el in subckt(netlist_text(cell), cell):
+        gate = el[2].upper() if len(el) > 2 else ""
+        if el[0][0].upper() == "N" and gate.startswith("BT") and int(gate[2:]) >= code:
+            nodes.append(el[1].lower())
+    if code < N_CODES - 1 and not nodes:
+        raise BlockError(f"{cell}: no band switch found off at code {code}")
+    return nodes
+
+
+def off_band_start(code: int, vdd: float, cells: dict[str, str]) -> str:
+    """.ic of the off band capacitors' nodes of each instance (name -> cell)."""
+    ics = [f"v({inst}.{n})={OFF_BAND_START * vdd:.4f}"
+           for inst, cell in cells.items() for n in off_band_nodes(cell, code)]
+    if not ics:
+        return ""
+    rows = [" ".join(ics[k:k + 8]) for k in range(0, len(ics), 8)]
+    return ".ic " + "\n+ ".join(rows) + "\n"
+
+
+# ------------------------------------------------------------------------------------------
 # Oscillator with its divider
 # ------------------------------------------------------------------------------------------
-def osc_body(code: int, vctrl: float | str) -> str:
-    """vco driving the ilfd as the core connects them, with the core's wire loads and 2 fF
-    on FULL and HALF for the gates of the slip detector, the mux and the tspc. Each cell
-    has sources of its own: with the slip detector in, or with shared sources, the
-    operating point did not converge (design failure 'Model bench: the oscillator deck's
-    operating point'). vctrl: a voltage, or a source's value (a PWL of VCTRL's steps)."""
+def osc_body(code: int, vctrl: float | str, vdd: float) -> str:
+    """vco driving the ilfd as the core connects them, with the core's wire loads and the
+    gates that FULL and HALF drive in the core, the off band capacitors started where they
+    settle. Each cell has sources of its own: with the slip detector in, or with shared
+    sources, the operating point did not converge (design failure 'Model bench: the
+    oscillator deck's operating point'). vctrl: a voltage, or a source's value (a PWL of
+    VCTRL's steps)."""
     bi = bt_lines(code).replace("Vbt", "Vbi").replace(" bt", " bi")
     value = f"{vctrl:.6f}" if isinstance(vctrl, float) else vctrl
     return f"""Vddo vddo 0 {{vdd}}
 Vddi vddi 0 {{vdd}}
+Vddl vddl 0 {{vdd}}
 Vctl vctrl 0 {value}
 Vctli vctrli 0 {value}
 {bt_lines(code)}
@@ -154,9 +251,9 @@ xilfd vddi 0 vctrli {' '.join(BT).replace('bt', 'bi')} p0 p2 p1 half ilfd
 Cp0 p0 0 {{cw_block*wire*cscale}}
 Cp1 p1 0 {{cw_block*wire*cscale}}
 Cp2 p2 0 {{cw_block*wire*cscale}}
-Cfull full 0 {{cw_block*wire*cscale + 2f}}
-Chalf half 0 {{cw_block*wire*cscale + 2f}}
-* start: a 10 ps kick into P0 from the operating point
+Cfull full 0 {{cw_block*wire*cscale}}
+Chalf half 0 {{cw_block*wire*cscale}}
+{full_loads("vddl")}{half_loads("vddl", tspc=True)}{off_band_start(code, vdd, {"xvco": "vco", "xilfd": "ilfd"})}* start: a 10 ps kick into P0 from the operating point
 Ikick 0 p0 PULSE(0 200u 5p 5p 5p 10p 1)
 """
 
@@ -200,7 +297,7 @@ def osc(r: Runner, code: int, vctrl: float, f_guess: float | None = None,
     f_top = f_top or f_guess / 0.6
     tstop = OSC_START + (OSC_SETTLE + OSC_CYCLES + 1.5) / f_guess
     name = f"osc_c{code:02d}_v{vctrl:.4f}".replace(".", "p")
-    w = r.tran(name, osc_body(code, vctrl), ["v(full)", "v(half)"], tstop, osc_step(f_top),
+    w = r.tran(name, osc_body(code, vctrl, r.vdd), ["v(full)", "v(half)"], tstop, osc_step(f_top),
                "method=trap")
     return count(name, w["time"], w["v(full)"], w["v(half)"], r.vdd / 2, OSC_START, tstop,
                  OSC_SETTLE)
@@ -219,7 +316,7 @@ def osc_chain(r: Runner, code: int, vctrls: list[float], f_guess: float,
         pwl += [f"{ends[k - 1]:.4e} {vctrls[k - 1]:.6f}",
                 f"{ends[k - 1] + OSC_RAMP:.4e} {vctrls[k]:.6f}"]
     name = f"osc_c{code:02d}_chain"
-    w = r.tran(name, osc_body(code, f"PWL({' '.join(pwl)})"), ["v(full)", "v(half)"],
+    w = r.tran(name, osc_body(code, f"PWL({' '.join(pwl)})", r.vdd), ["v(full)", "v(half)"],
                ends[-1], osc_step(f_top), "method=trap")
     out = []
     for k in range(len(vctrls)):
@@ -406,9 +503,9 @@ Vhalfs halfi 0 PULSE(0 {{vdd}} {HALF_DELAY:.6e} 10p 10p {th / 2 - 10e-12:.6e} {t
 {div_lines(m)}
 xdhalf vsup 0 halfi half clkdrv
 xt vdd 0 half div0 div1 div2 fb tspc
-CW_HALF half 0 {{cw_block*wire*cscale + 2f}}
+CW_HALF half 0 {{cw_block*wire*cscale}}
 CW_FB fb 0 {{cw_block*wire*cscale}}
-"""
+{half_loads("vsup", tspc=False)}"""
 
 
 def pump_side(vctrl: float, icp_code: int, ref_pwl: str, rst_pwl: str) -> str:

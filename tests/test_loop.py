@@ -105,3 +105,10 @@ def test_loop_level_follows_the_core():
     assert [l for l in loop_cards if not l.startswith("CMUX_")] == core
     assert sorted(l.split()[0] for l in loop_cards if l.startswith("CMUX_")) == [
         "CMUX_FULL", "CMUX_HALF", "CMUX_REF"]
+
+
+def test_mean_over_a_window():
+    # a ramp from 0 to 1 V over 1 ns, averaged between samples' instants
+    t = np.linspace(0, 1e-9, 5)
+    assert loop.window_mean(t, t * 1e9, 0.1e-9, 0.6e-9) == pytest.approx(0.35)
+    assert loop.window_mean(t, 0.3 + 0 * t, 0.0, 1e-9) == pytest.approx(0.3)

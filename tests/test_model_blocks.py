@@ -28,6 +28,18 @@ CW_FULL FULL VSS {cw_block*wire*cscale}
 """
 
 
+BANDS = """.subckt vco VDD VSS VCTRL BT0 BT1 BT2 P0 FULL
+NGN ngd VCTRL ngs VSS nmos_slvt l=40n nfin=8 m=40
+CB0_0 P0 x0_0 {5.8f*cscale} m=1
+NB0_0 x0_0 BT0 VSS VSS nmos_rvt l=20n nfin=16 m=1
+CB0_1 P0 x0_1 {6.22f*cscale} m=1
+NB0_1 x0_1 BT1 VSS VSS nmos_rvt l=20n nfin=17 m=1
+CB0_2 P0 x0_2 {6.7f*cscale} m=1
+NB0_2 x0_2 BT2 VSS VSS nmos_rvt l=20n nfin=19 m=1
+.ends
+"""
+
+
 def test_spice_values():
     assert blocks.spice_value("{10k*rscale}", PARAMS) == pytest.approx(11.5e3)
     assert blocks.spice_value("0.5p", {}) == pytest.approx(0.5e-12)
@@ -120,3 +132,35 @@ def test_final_state_leaves_out_sources_and_internal_nodes(tmp_path):
                              "v(xt.n1#d)": t, "i(vdd)": t, "v(fb)": 0.7 - t * 1e8})
     w = rawfile.read_raw(path)
     assert rawfile.final_state(w, {"vdd"}) == pytest.approx({"xt.q": 0.1, "fb": 0.6})
+
+
+# ------------------------------------------------------------------------------------------
+# Oscillator and divider decks
+# ------------------------------------------------------------------------------------------
+def test_off_band_nodes_of_a_code(monkeypatch):
+    monkeypatch.setattr(blocks, "netlist_text", lambda cell: BANDS)
+    assert blocks.off_band_nodes("vco", 1) == ["x0_1", "x0_2"]
+    assert blocks.off_band_nodes("vco", 0) == ["x0_0", "x0_1", "x0_2"]
+    assert blocks.off_band_start(15, 0.7, {"xvco": "vco"}) == ""
+    with pytest.raises(blocks.BlockError):
+        blocks.off_band_nodes("vco", 3)
+
+
+def test_oscillator_deck_loads_and_start(monkeypatch):
+    monkeypatch.setattr(blocks, "netlist_text", lambda cell: BANDS.replace("vco", cell))
+    body = blocks.osc_body(2, 0.33, 0.7)
+    # FULL and HALF carry the core's gates, no lumped stand-in
+    assert "2f" not in body
+    for dev in ("Nsk1 sck full", "Nmf1 cbf full", "Nhtp vddl half", "Nmh1 cbh half", "Nshp vddl half"):
+        assert dev in body
+    # only the switches that are off start at OFF_BAND_START of VDD
+    start = f"{blocks.OFF_BAND_START * 0.7:.4f}"
+    assert f"v(xvco.x0_2)={start}" in body and f"v(xilfd.x0_2)={start}" in body
+    assert "x0_1)" not in body
+
+
+def test_divider_deck_half_loads():
+    body = blocks.divider_body(8, 3e9)
+    assert "xt vdd 0 half" in body and "Nmh1 cbh half vsup" in body
+    # the tspc itself is in: no stand-in for its gates
+    assert "Nhtp" not in body and "2f" not in body
