@@ -12,6 +12,8 @@ import numpy as np
 
 from hurdle import measure, spice
 
+from .blocks import full_loads, half_loads, off_band_start
+
 BT = [f"bt{k}" for k in range(15)]
 N_NODES = 3
 
@@ -32,13 +34,14 @@ F_FLICKER       = 1e6         # Hz, where the flicker part is read
 # devices of the oscillator's bias and control path (VBN, VBP); every other device is the ring's
 VCO_BIAS_DEVICES = ("ngn", "rn", "npa", "npa2", "ngp", "rp", "nnc", "nnc2", "r0", "nnb", "nnd", "npd")
 
-# next stages' loads: wire on every net, 2 fF of gates on FULL and HALF
-LOADS = """Cp0 p0 0 {cw_block*wire*cscale}
+# next stages' loads: wire on every net, and the gates that FULL and HALF drive in the core
+LOADS = ("""Vddl vddl 0 {vdd}
+Cp0 p0 0 {cw_block*wire*cscale}
 Cp1 p1 0 {cw_block*wire*cscale}
 Cp2 p2 0 {cw_block*wire*cscale}
-Cfull full 0 {cw_block*wire*cscale + 2f}
-Chalf half 0 {cw_block*wire*cscale + 2f}
-"""
+Cfull full 0 {cw_block*wire*cscale}
+Chalf half 0 {cw_block*wire*cscale}
+""" + full_loads("vddl") + half_loads("vddl", tspc=True))
 
 
 class BlockError(RuntimeError):
@@ -92,7 +95,7 @@ def kick_times(f_guess: float, t_first: float) -> list[tuple[int, float, int]]:
     return out
 
 
-def kick_deck(hdr: Path, cells: Path, code: int, vctrl: float, f_guess: float,
+def kick_deck(hdr: Path, cells: Path, vdd: float, code: int, vctrl: float, f_guess: float,
               charge: float = KICK_CHARGE) -> tuple[str, list, float]:
     t_first = SETTLE_CYCLES / f_guess
     kicks = kick_times(f_guess, t_first)
@@ -117,7 +120,7 @@ Vctl vctrl 0 {vctrl:.6f}
 {_bt_lines(code)}
 xvco vddo 0 vctrl {' '.join(BT)} p0 p1 p2 full vco
 xilfd vddi 0 vctrl {' '.join(BT)} p0 p2 p1 half ilfd
-{LOADS}Istart 0 p0 PULSE(0 200u 5p 5p 5p 10p 1)
+{LOADS}{off_band_start(code, vdd, {'xvco': 'vco', 'xilfd': 'ilfd'})}Istart 0 p0 PULSE(0 200u 5p 5p 5p 10p 1)
 {chr(10).join(sources)}
 .tran {step:.4e} {tstop:.6e} 0 {step:.4e}
 .control
@@ -184,7 +187,7 @@ def run_kicks(work: Path, hdr: Path, cells: Path, vdd: float, code: int, vctrl: 
     def one(name: str, charge: float):
         wd = work / name
         _spiceinit(wd)
-        body, kicks, tstop = kick_deck(hdr, cells, code, vctrl, f_guess, charge)
+        body, kicks, tstop = kick_deck(hdr, cells, vdd, code, vctrl, f_guess, charge)
         (wd / "kicks.sp").write_text(body)
         t_run = time.time()
         spice.run(wd / "kicks.sp", wd, timeout_s=3600)
@@ -330,6 +333,8 @@ def ring_noise(work: Path, hdr: Path, cells: Path, code: int, vctrl: float,
     lines = [f"* ring noise at code {code}, vctrl {vctrl:.5f}", f".include {hdr}", f".include {cells}",
              "Vdd vdd 0 {vdd}", f"Vctl vctrl 0 {vctrl:.6f} AC 1", _bt_lines(code),
              f"xvco vdd 0 vctrl {' '.join(BT)} p0 p1 p2 full vco",
+             "* FULL's gates as 2 fF: the held ring nodes do not see them, and devices here",
+             "* would add noise sources of their own",
              "Cfull full 0 {cw_block*wire*cscale + 2f}"]
     for k in range(N_NODES):
         lines += [f"Vf{k} f{k} 0 {volts[k, 0]:.6f}", f"Vs{k} f{k} p{k} 0", f"Hs{k} s{k} 0 Vs{k} 1"]
