@@ -19,6 +19,11 @@ import logic  # noqa: E402
 MULTS  = [8, 9, 10, 11, 12]
 STATES = {1: "BYPASS", 2: "SEARCH", 3: "ACQUIRE", 4: "LOCKED"}
 
+# losses before the first count and across one FB period (tests/logic/scenarios.py)
+RESET_NS      = [8, 24]
+SPREAD_STATES = [1, 2]
+SPREAD        = 8
+
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="closed loop of the logic and the loop model")
@@ -54,11 +59,23 @@ def main(argv=None) -> int:
     locks = {f["m"]: f["lock_us"] for f in figures if f["kind"] == "lock"}
     dogs = {(f["m"], f["state"], f["stuck"]): f["periods"]
             for f in figures if f["kind"] == "watchdog"}
+    resets = {(f["m"], f["delay_ns"], f["stuck"]): f["periods"]
+              for f in figures if f["kind"] == "watchdog_reset"}
+    overrides = {(f["m"], f["at_load"], f["stuck"]): f["periods"]
+                 for f in figures if f["kind"] == "watchdog_override"}
+    spreads = {(f["m"], f["state"], f["eighth"], f["stuck"]): f["periods"]
+               for f in figures if f["kind"] == "watchdog_spread"}
 
     # every case must finish with its figure
     missing = [m for m in mults if m not in locks]
     missing += [k for k in ((m, s, v) for m in mults for s in STATES for v in (1, 0))
                 if k not in dogs]
+    missing += [k for k in ((m, d, v) for m in mults for d in RESET_NS for v in (1, 0))
+                if k not in resets]
+    missing += [k for k in ((m, a, v) for m in mults for a in (0, 1) for v in (1, 0))
+                if k not in overrides]
+    missing += [k for k in ((m, s, e, v) for m in mults for s in SPREAD_STATES
+                            for e in range(SPREAD) for v in (1, 0)) if k not in spreads]
     failed = [name for name, ok in got.items() if not ok]
 
     for m in mults:
@@ -73,6 +90,30 @@ def main(argv=None) -> int:
                     print(f"watchdog_state = {s}")
                     print(f"watchdog_stuck_high = {v}")
                     print(f"watchdog_periods = {dogs[(m, s, v)]:.3f}")
+
+    # before the first count: after reset's release and after an override
+    for (m, d, v), periods in sorted(resets.items()):
+        print(f"watchdog_m = {m}")
+        print(f"watchdog_after_reset_ns = {d}")
+        print(f"watchdog_stuck_high = {v}")
+        print(f"watchdog_periods = {periods:.3f}")
+    for (m, a, v), periods in sorted(overrides.items()):
+        print(f"watchdog_m = {m}")
+        print(f"watchdog_after_override_load = {a}")
+        print(f"watchdog_stuck_high = {v}")
+        print(f"watchdog_periods = {periods:.3f}")
+
+    # across one FB period of BYPASS and of SEARCH
+    for (m, s, e, v), periods in sorted(spreads.items()):
+        print(f"watchdog_m = {m}")
+        print(f"watchdog_state = {s}")
+        print(f"watchdog_eighth = {e}")
+        print(f"watchdog_stuck_high = {v}")
+        print(f"watchdog_periods = {periods:.3f}")
+    every = list(dogs.values()) + list(resets.values()) + list(overrides.values()) + \
+        list(spreads.values())
+    if every:
+        print(f"watchdog_worst_periods = {max(every):.3f}")
     print(f"model_logic_runtime_s = {time.time() - t0:.0f}")
     if missing or failed:
         print(f"model_logic: cases that did not finish: {failed or missing}")

@@ -7,7 +7,9 @@ module watchdog (
   input  logic       ref_clk,
   input  logic       ref_rst_n,
   input  logic [8:0] fb_count,        // REF domain: FB edges, read on REF's falling edge
-  input  logic       widen,           // REF domain: the band jumps, threshold at its widest
+  input  logic       widen,           // REF domain: BYPASS entered, band 0 to come
+  input  logic       to_search,       // REF domain: BYPASS left for the search's band 8
+  input  logic       to_override,     // REF domain: the override's band loaded in BYPASS
   input  logic       arm,             // REF domain: every state but HOLD
   input  logic       hold_ready,      // REF domain: HOLD with HALF selected and FREEZE on
   input  logic       ack_toggle,      // register clock: acknowledge of a lost reference
@@ -22,37 +24,78 @@ module watchdog (
   // between two REF edges (2 ns, 2.2 ns at 45 % duty). The threshold counts the empty
   // windows that a live reference can leave at 1.5 times the FB rate measured (the first
   // search step's jump), with one count of slack; as a thermometer each bit moves alone.
+  //
+  // BYPASS runs band 0 at M = 8, the fastest setting of every state, where the widest
+  // threshold still flags within 4 periods; its counts are kept. They set the threshold at
+  // once when the band changes, before any count of the new band: no band at any M runs
+  // faster than band 0 at M = 8 by more than the control window's 1.2 times, and band 8
+  // runs at 17/32 of band 0 or less (eight steps of x1.08 at least). The count that
+  // straddles a change is dropped, and the next starts with the new band.
+  function automatic logic [2:0] k_search(input logic [8:0] count);
+    if (count <= 9'd8)       return 3'b000;
+    else if (count <= 9'd18) return 3'b001;
+    else if (count <= 9'd28) return 3'b011;
+    else                     return 3'b111;
+  endfunction
+
+  function automatic logic [2:0] k_bound(input logic [8:0] count);
+    if (count <= 9'd11)      return 3'b000;
+    else if (count <= 9'd23) return 3'b001;
+    else if (count <= 9'd35) return 3'b011;
+    else                     return 3'b111;
+  endfunction
+
   logic [2:0] cycle8;
   logic [8:0] count_then;
   logic [8:0] count8;
+  logic [8:0] count_fast;             // last count on band 0, all ones before the first
+  logic [8:0] count_band8;            // count_fast times 17/32
+  logic       fast_band;              // band 0 since BYPASS was entered
+  logic       skip;                   // drop the next count
   logic [2:0] thermo;                 // K - 1 ones: K empty windows flag a lost reference
-  logic [1:0] widen_left;
 
-  assign count8 = fb_count - count_then;
+  assign count8      = fb_count - count_then;
+  assign count_band8 = 9'(({5'd0, count_fast} * 14'd17) >> 5);
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       cycle8     <= '0;
       count_then <= '0;
+      count_fast <= '1;
+      fast_band  <= 1'b1;
+      skip       <= 1'b1;
       thermo     <= 3'b111;           // widest until the first count
-      widen_left <= '0;
     end else begin
       cycle8 <= cycle8 + 3'd1;
-      if (widen) begin
-        thermo     <= 3'b111;
-        widen_left <= 2'd2;
-      end else if (cycle8 == 3'd7) begin
+
+      // each count
+      if (cycle8 == 3'd7) begin
         count_then <= fb_count;
-        if (widen_left != 0)
-          widen_left <= widen_left - 2'd1;
-        else if (count8 <= 9'd8)
-          thermo <= 3'b000;
-        else if (count8 <= 9'd18)
-          thermo <= 3'b001;
-        else if (count8 <= 9'd28)
-          thermo <= 3'b011;
-        else
-          thermo <= 3'b111;
+        skip       <= 1'b0;
+        if (!skip) begin
+          thermo <= k_search(count8);
+          if (fast_band)
+            count_fast <= count8;
+        end
+      end
+
+      // changes of band. The count is read 1.5 cycles late, so the first count on the new
+      // band ends 10 cycles after it, or 13 after BYPASS's entry, whose band 0 comes 3 later.
+      if (widen) begin
+        thermo    <= k_bound(count_fast);
+        fast_band <= 1'b1;
+        cycle8    <= 3'd3;
+        skip      <= 1'b1;
+      end else if (to_search) begin
+        thermo    <= k_search(count_band8);
+        fast_band <= 1'b0;
+        cycle8    <= 3'd6;
+        skip      <= 1'b1;
+      end else if (to_override) begin
+        thermo    <= k_bound(count_fast);
+        fast_band <= 1'b0;
+        cycle8    <= 3'd6;
+        skip      <= 1'b1;
       end
     end
 

@@ -12,7 +12,8 @@ from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FL
                      MODE, MULT, PUMP, SEARCH, STATUS, T_REF, Apb, DutyStream, Plant, Synthetic,
                      level, now, until)
 from model.params import Params
-from scenarios import LOCK_LIMIT, WATCHDOG_LIMIT, check, cold_start, lose_reference, start
+from scenarios import (LOCK_LIMIT, RESET_LOSSES, SPREAD, WATCHDOG_LIMIT, check, cold_start,
+                       lose_after_override, lose_after_reset, lose_reference, start)
 
 
 def nominal() -> Params:
@@ -204,6 +205,62 @@ async def ref_stuck_high_locked(dut):
 @cocotb.test()
 async def ref_stuck_low_locked(dut):
     await lost(dut, LOCKED, 0)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-16: lost before the first count, and across one FB period, at every N
+# ------------------------------------------------------------------------------------------
+MULTS = (8, 9, 10, 11, 12)
+
+
+async def each_loss(dut, runs) -> None:
+    """Runs each loss from its own reset; every one is flagged within 4 periods."""
+    late = []
+    for label, run in runs:
+        plant, periods = await run()
+        check(plant)
+        plant.close()
+        if periods is None or periods > WATCHDOG_LIMIT:
+            late.append(f"{label}: {periods}")
+    assert not late, "LOSTREF late: " + "; ".join(late)
+
+
+@cocotb.test()
+async def dr16_ref_lost_after_reset(dut):
+    """REF sticks 8 and 24 ns after reset's release, while M is written."""
+    await each_loss(dut, [
+        (f"N = {2 * m}, {t * 1e9:.0f} ns, stuck {v}",
+         lambda m=m, t=t, v=v: lose_after_reset(dut, nominal(), m, t, v, seed=30 + m + v))
+        for m in MULTS for t in RESET_LOSSES for v in (1, 0)])
+
+
+@cocotb.test()
+async def dr16_ref_lost_after_override(dut):
+    """REF sticks 10 ns after an override's BYPASS entry and after its band's load."""
+    await each_loss(dut, [
+        (f"N = {2 * m}, {'band load' if a else 'BYPASS entry'}, stuck {v}",
+         lambda m=m, a=a, v=v: lose_after_override(dut, nominal(), m, a, v, seed=40 + m + v))
+        for m in MULTS for a in (False, True) for v in (1, 0)])
+
+
+@cocotb.test()
+async def dr16_ref_lost_across_bypass(dut):
+    """REF sticks at eight instants across one FB period of BYPASS."""
+    await each_loss(dut, [
+        (f"N = {2 * m}, eighth {e}, stuck {v}",
+         lambda m=m, e=e, v=v: lose_reference(dut, nominal(), m, BYPASS, v, seed=50 + e,
+                                              ret=False, eighth=e))
+        for m in MULTS for e in range(SPREAD) for v in (1, 0)])
+
+
+@cocotb.test()
+async def dr16_ref_lost_across_search(dut):
+    """REF sticks at eight instants across one FB period of SEARCH."""
+    await each_loss(dut, [
+        (f"N = {2 * m}, eighth {e}, stuck {v}",
+         lambda m=m, e=e, v=v: lose_reference(dut, nominal(), m, SEARCH, v, seed=60 + e,
+                                              ret=False, eighth=e))
+        for m in MULTS for e in range(SPREAD) for v in (1, 0)])
 
 
 # ------------------------------------------------------------------------------------------

@@ -201,6 +201,7 @@ class Plant:
         self._fb_last_delay = fb_delay[0]
         self.stop = False
         self.t_release = 0.0
+        self.clock = None
 
     # -- start -----------------------------------------------------------------------------
     async def reset(self, hold: float = 20e-9) -> None:
@@ -213,7 +214,7 @@ class Plant:
         d.ref_clk.value = 0
         d.fb.value = d.upmon.value = d.dnmon.value = d.slip.value = 0
         d.duty_q.value = 0
-        cocotb.start_soon(Clock(d.pclk, int(round(T_PCLK / FS)), unit="fs").start())
+        self.clock = cocotb.start_soon(Clock(d.pclk, int(round(T_PCLK / FS)), unit="fs").start())
         await Timer(1, unit="ns")
         c = self.read_controls()
         if self.synthetic is None:
@@ -228,6 +229,13 @@ class Plant:
         await until(now() + hold)
         d.presetn.value = 1
         self.t_release = now()
+
+    def close(self) -> None:
+        """Stops the model and pclk, so that a new plant can reset the logic again."""
+        self.stop = True
+        for task in (self.task, self.clock):
+            if task is not None and not task.done():
+                task.cancel()
 
     def read_controls(self) -> dict[str, int]:
         d = self.dut

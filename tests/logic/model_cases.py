@@ -10,7 +10,8 @@ import cocotb
 
 from harness import ACQUIRE, BYPASS, LOCKED, SEARCH, STATE_NAMES
 from model.params import Params
-from scenarios import LOCK_LIMIT, cold_start, lose_reference
+from scenarios import (LOCK_LIMIT, RESET_LOSSES, SPREAD, cold_start, lose_after_override,
+                       lose_after_reset, lose_reference)
 
 PARAMS  = os.environ.get("HURDLE_PARAMS", "")
 RESULTS = os.environ.get("HURDLE_RESULTS", "")
@@ -42,3 +43,32 @@ async def lost(dut, m, state, stuck):
                                           seed=200 + 10 * m + 2 * state + stuck, ret=False)
     record(kind="watchdog", m=m, state=state, stuck=stuck, periods=periods,
            state_name=STATE_NAMES[state])
+
+
+@cocotb.test()
+@cocotb.parametrize(m=MULTS, delay_ns=[round(t * 1e9) for t in RESET_LOSSES], stuck=[1, 0])
+async def lost_after_reset(dut, m, delay_ns, stuck):
+    """REF sticks before the first count after reset's release."""
+    plant, periods = await lose_after_reset(dut, params(), m, delay_ns * 1e-9, stuck,
+                                            seed=300 + 10 * m + delay_ns + stuck)
+    record(kind="watchdog_reset", m=m, delay_ns=delay_ns, stuck=stuck, periods=periods)
+
+
+@cocotb.test()
+@cocotb.parametrize(m=MULTS, at_load=[0, 1], stuck=[1, 0])
+async def lost_after_override(dut, m, at_load, stuck):
+    """REF sticks 10 ns after an override's BYPASS entry or its band's load."""
+    plant, periods = await lose_after_override(dut, params(), m, bool(at_load), stuck,
+                                               seed=400 + 10 * m + 2 * at_load + stuck)
+    record(kind="watchdog_override", m=m, at_load=at_load, stuck=stuck, periods=periods)
+
+
+@cocotb.test()
+@cocotb.parametrize(m=MULTS, state=[BYPASS, SEARCH], eighth=list(range(SPREAD)), stuck=[1, 0])
+async def lost_spread(dut, m, state, eighth, stuck):
+    """REF sticks at eight instants across one FB period of BYPASS and of SEARCH."""
+    plant, periods = await lose_reference(dut, params(), m, state, stuck, ret=False,
+                                          eighth=eighth,
+                                          seed=500 + 100 * m + 20 * state + 2 * eighth + stuck)
+    record(kind="watchdog_spread", m=m, state=state, eighth=eighth, stuck=stuck,
+           periods=periods)

@@ -3,14 +3,26 @@
 # ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
-from harness import (ACQUIRE, BYPASS, CMD, HOLD, LOCKED, MODE, MULT, SEARCH, STATE_NAMES,
-                     STATUS, T_REF, Apb, Plant, now, until)
+import cocotb
+
+from harness import (ACQUIRE, BAND, BYPASS, CMD, HOLD, LOCKED, MODE, MULT, SEARCH,
+                     STATE_NAMES, STATUS, T_REF, Apb, Plant, now, until)
 
 LOCK_LIMIT     = 4e-6        # cold start to the lock flag
 WATCHDOG_LIMIT = 4.0         # reference periods, first missing edge to LOSTREF
 
 # when in each state the reference is lost, after the state is entered
 LOSS_DELAY = {BYPASS: 60e-9, SEARCH: 250e-9, ACQUIRE: 200e-9, LOCKED: 100e-9}
+
+# losses before the first count: after reset's release, and after an override's band change
+RESET_LOSSES  = (8e-9, 24e-9)
+OVERRIDE_LOSS = 10e-9
+SPREAD        = 8            # loss instants across one FB period, in BYPASS and SEARCH
+
+
+def fb_period(params, code: int, m: int = 8) -> float:
+    """FB period at VREF, as in BYPASS and SEARCH (M = 8)."""
+    return 2 * m / params.f_vco(code, params.vref)
 
 
 def check(plant: Plant) -> None:
@@ -42,10 +54,63 @@ async def cold_start(dut, params, m: int, seed: int = 1) -> tuple[Plant, Apb, fl
     return plant, apb, lock_us
 
 
+async def flagged(plant: Plant, stuck: int) -> float:
+    """REF sticks now; reference periods from its first missing edge to LOSTREF."""
+    plant.ref.stick(now(), stuck)
+    t = await plant.wait_for(lambda: plant.lost_times, 200e-9, step=0.1e-9)
+    assert t is not None, f"no LOSTREF in 200 ns (REF stuck {'high' if stuck else 'low'})"
+    return plant.watchdog_periods()
+
+
+async def lose_after_reset(dut, params, m: int, delay: float, stuck: int,
+                           seed: int = 1) -> tuple[Plant, float]:
+    """REF sticks delay after reset's release, while M is being written."""
+    plant = Plant(dut, params, seed=seed)
+    apb = Apb(dut)
+    await plant.reset()
+    if m != 12:
+        cocotb.start_soon(apb.setting(MULT, m))
+    await until(plant.t_release + delay)
+    periods = await flagged(plant, stuck)
+    dut._log.info(f"N = {2 * m}, {delay * 1e9:.0f} ns after reset, stuck {stuck}: LOSTREF "
+                  f"{periods:.2f} periods after the first missing edge")
+    return plant, periods
+
+
+async def lose_after_override(dut, params, m: int, at_load: bool, stuck: int,
+                              seed: int = 1) -> tuple[Plant, float]:
+    """A band override of the locked band is written during the search and served through
+    BYPASS; REF sticks 10 ns after BYPASS is entered, or after the override's band is
+    loaded there."""
+    plant, apb = await start(dut, params, m, seed)
+    t = await plant.wait_for(lambda: plant.state() == SEARCH, 3e-6)
+    assert t is not None, "SEARCH never reached"
+    code = params.locked_point(2 * m)[0]
+    t_write = now()
+    assert await apb.setting(BAND, 0x10 | code) == 0, "BAND write refused"
+    t = await plant.wait_for(lambda: any(ts >= t_write and s == BYPASS
+                                         for ts, s in plant.states), 1e-6, step=0.1e-9)
+    assert t is not None, "the override was not served through BYPASS"
+    t_event = min(ts for ts, s in plant.states if ts >= t_write and s == BYPASS)
+    if at_load:
+        t = await plant.wait_for(lambda: int(dut.u_seq.to_override.value) == 1, 200e-9,
+                                 step=0.1e-9)
+        assert t is not None, f"band {code} not loaded"
+        t_event = t
+    await until(max(now(), t_event + OVERRIDE_LOSS))
+    periods = await flagged(plant, stuck)
+    where = "band load" if at_load else "BYPASS entry"
+    dut._log.info(f"N = {2 * m}, override of band {code}, 10 ns after its {where}, stuck "
+                  f"{stuck}: LOSTREF {periods:.2f} periods after the first missing edge")
+    return plant, periods
+
+
 async def lose_reference(dut, params, m: int, state: int, stuck: int, seed: int = 1,
-                         ret: bool = True, autoack: bool = False) -> tuple[Plant, float]:
+                         ret: bool = True, autoack: bool = False,
+                         eighth: int | None = None) -> tuple[Plant, float]:
     """REF sticks high or low in a state; returns the plant and the watchdog's delay in
-    reference periods. With ret, REF comes back, the lost reference is acknowledged (by
+    reference periods. With eighth, the loss comes that many eighths of an FB period after
+    the state's own instant. With ret, REF comes back, the lost reference is acknowledged (by
     pll_seq with autoack, else through the registers) and the loop relocks."""
     plant, apb = await start(dut, params, m, seed, autoack=autoack or not ret)
     t_served = now()
@@ -68,12 +133,11 @@ async def lose_reference(dut, params, m: int, state: int, stuck: int, seed: int 
             t_entry = max(t_entry, t_served)
     assert t is not None, f"{STATE_NAMES[state]} never reached"
     await until(max(now(), t_entry + LOSS_DELAY[state]))
+    if eighth is not None:
+        await until(now() + eighth / SPREAD * fb_period(params, plant.controls["code"]))
     assert plant.state() == state, f"left {STATE_NAMES[state]} before the loss"
 
-    plant.ref.stick(now(), stuck)
-    t = await plant.wait_for(lambda: plant.lost_times, 200e-9, step=0.1e-9)
-    assert t is not None, f"no LOSTREF in 200 ns (REF stuck {'high' if stuck else 'low'})"
-    periods = plant.watchdog_periods()
+    periods = await flagged(plant, stuck)
     dut._log.info(f"N = {2 * m}, {STATE_NAMES[state]}, stuck {stuck}: LOSTREF "
                   f"{periods:.2f} periods after the first missing edge")
     if not ret:
