@@ -71,7 +71,7 @@ module band_search (
       bit_mask    <= 4'b1000;
       kept        <= '0;
       trial       <= 4'd8;
-      code        <= 4'd0;                // the fastest band, as in BYPASS
+      code        <= 4'd0;                // the fastest band, for BYPASS after reset
       start_count <= '0;
       slipped     <= 1'b0;
       tries       <= '0;

@@ -114,7 +114,7 @@ module hurdle_ctrl (
   logic        detect_enable, detect_locked, detect_lock, detect_loss, lead, lag;
   logic [1:0]  detect_windows;
   logic        seq_pfdrst, seq_preset, seq_freeze, seq_ref, seq_full, seq_half;
-  logic        arm, widen, to_override, hold_ready, seq_ack, seq_locked;
+  logic        arm, to_override, hold_ready, seq_ack, seq_locked;
   logic [2:0]  state;
   logic [3:0]  mult;
   logic        loss_toggle, fail_toggle, timeout_toggle;
@@ -151,7 +151,7 @@ module hurdle_ctrl (
     .lead(lead), .lag(lag),
     .mult(mult), .div(div), .icp(icp), .pfdrst(seq_pfdrst), .preset(seq_preset), .freeze(seq_freeze),
     .sel_ref(seq_ref), .sel_full(seq_full), .sel_half(seq_half),
-    .arm(arm), .widen(widen), .to_override(to_override), .hold_ready(hold_ready),
+    .arm(arm), .to_override(to_override), .hold_ready(hold_ready),
     .ack_lost(seq_ack),
     .state(state), .locked(seq_locked),
     .loss_toggle(loss_toggle), .fail_toggle(fail_toggle), .timeout_toggle(timeout_toggle)
@@ -173,7 +173,7 @@ module hurdle_ctrl (
 
   watchdog u_watchdog (
     .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
-    .fb_count(fb_counted), .widen(widen), .to_search(search_start),
+    .fb_count(fb_counted), .to_search(search_start),
     .to_override(to_override), .arm(arm), .hold_ready(hold_ready),
     .ack_toggle(lost_ack_toggle), .seq_ack_toggle(seq_ack), .lost(lostref)
   );

@@ -50,7 +50,6 @@ module pll_seq (
 
   // watchdog and status
   output logic        arm,            // every state but HOLD
-  output logic        widen,          // pulse: BYPASS entered, FB about to run its fastest
   output logic        to_override,    // pulse: the override's band loaded in BYPASS
   output logic        hold_ready,     // HOLD with HALF selected and FREEZE on
   output logic        ack_lost,       // toggle: acknowledge of a lost reference, from HOLD
@@ -68,7 +67,6 @@ module pll_seq (
                          LOCKED = 3'd4, HOLD = 3'd5;
 
   localparam int T_BYPASS  = 25;      // bias start and VCTRL to VREF, 0.1 us
-  localparam int T_FAST    = 3;       // BYPASS entry to the fastest band's load
   localparam int T_SETTLE  = 4;       // override's band before ACQUIRE, 16 ns as in the search
   localparam int T_PRESET  = 25;      // VCTRL back to VREF before a retry, 0.1 us
   localparam int T_ACQUIRE = 375;     // acquisition time-out, 1.5 us
@@ -222,7 +220,6 @@ module pll_seq (
       search_start   <= 1'b0;
       band_load      <= 1'b0;
       band_code      <= 4'd0;
-      widen          <= 1'b0;
       to_override    <= 1'b0;
       loss_toggle    <= 1'b0;
       fail_toggle    <= 1'b0;
@@ -234,7 +231,6 @@ module pll_seq (
       on_half      <= on_half_n;
       search_start <= 1'b0;
       band_load    <= 1'b0;
-      widen        <= 1'b0;
       to_override  <= 1'b0;
 
       // configuration snapshot; M or band changes wait for BYPASS
@@ -257,20 +253,13 @@ module pll_seq (
         pending <= 1'b0;
       end
 
-      // entering BYPASS: the watchdog widens first
+      // entering BYPASS: the band in use stays, whose rate the watchdog has counted. From
+      // reset it is band 0, the fastest, where the watchdog's widest threshold still flags
+      // a lost reference within 4 periods.
       if (state_n == BYPASS && (state != BYPASS || pending)) begin
-        widen   <= 1'b1;
         band_ok <= 1'b0;
         if (state != BYPASS) timer <= '0;
         else if (pending)    timer <= '0;
-      end
-
-      // BYPASS runs the fastest band, so that the watchdog's widest threshold still flags
-      // a lost reference within 4 periods. The load waits until the widened threshold has
-      // crossed into the FB domain (two FB periods, under 12 ns at any rate of a state).
-      if (state == BYPASS && state_n == BYPASS && timer == 9'(T_FAST - 1)) begin
-        band_load <= 1'b1;
-        band_code <= 4'd0;
       end
 
       // the override's band, loaded to settle before BYPASS is left for ACQUIRE

@@ -7,7 +7,6 @@ module watchdog (
   input  logic       ref_clk,
   input  logic       ref_rst_n,
   input  logic [8:0] fb_count,        // REF domain: FB edges, read on REF's falling edge
-  input  logic       widen,           // REF domain: BYPASS entered, band 0 to come
   input  logic       to_search,       // REF domain: BYPASS left for the search's band 8
   input  logic       to_override,     // REF domain: the override's band loaded in BYPASS
   input  logic       arm,             // REF domain: every state but HOLD
@@ -25,12 +24,13 @@ module watchdog (
   // windows that a live reference can leave at 1.5 times the FB rate measured (the first
   // search step's jump), with one count of slack; as a thermometer each bit moves alone.
   //
-  // BYPASS runs band 0 at M = 8, the fastest setting of every state, where the widest
-  // threshold still flags within 4 periods; its counts are kept. They set the threshold at
-  // once when the band changes, before any count of the new band: no band at any M runs
-  // faster than band 0 at M = 8 by more than the control window's 1.2 times, and band 8
-  // runs at 17/32 of band 0 or less (eight steps of x1.08 at least). The count that
-  // straddles a change is dropped, and the next starts with the new band.
+  // BYPASS after reset runs band 0 at M = 8, the fastest setting of every state, where the
+  // widest threshold still flags within 4 periods; its counts are kept. They set the
+  // threshold at once when the band leaves BYPASS's, before any count of the new band: no
+  // band at any M runs faster than band 0 at M = 8 by more than the control window's 1.2
+  // times, and band 8 runs at 17/32 of band 0 or less (eight steps of x1.08 at least). The
+  // count that straddles a change is dropped, and the next starts with the new band.
+  // Entering BYPASS again keeps the band, and M = 8 there is within the 1.5 times.
   function automatic logic [2:0] k_search(input logic [8:0] count);
     if (count <= 9'd8)       return 3'b000;
     else if (count <= 9'd18) return 3'b001;
@@ -50,7 +50,7 @@ module watchdog (
   logic [8:0] count8;
   logic [8:0] count_fast;             // last count on band 0, all ones before the first
   logic [8:0] count_band8;            // count_fast times 17/32
-  logic       fast_band;              // band 0 since BYPASS was entered
+  logic       fast_band;              // band 0 since reset
   logic       skip;                   // drop the next count
   logic [2:0] thermo;                 // K - 1 ones: K empty windows flag a lost reference
 
@@ -80,13 +80,8 @@ module watchdog (
       end
 
       // changes of band. The count is read 1.5 cycles late, so the first count on the new
-      // band ends 10 cycles after it, or 13 after BYPASS's entry, whose band 0 comes 3 later.
-      if (widen) begin
-        thermo    <= k_bound(count_fast);
-        fast_band <= 1'b1;
-        cycle8    <= 3'd3;
-        skip      <= 1'b1;
-      end else if (to_search) begin
+      // band ends 10 cycles after it.
+      if (to_search) begin
         thermo    <= k_search(count_band8);
         fast_band <= 1'b0;
         cycle8    <= 3'd6;

@@ -89,3 +89,23 @@ def test_watchdog_periods():
     edges(plant.ref, 20e-9)
     plant.lost_times = [3e-9, 10e-9 + 2.5 * T_REF]
     assert plant.watchdog_periods() == pytest.approx(2.5)
+
+
+# ------------------------------------------------------------------------------------------
+# Losses before the first count and across one FB period (DR-16)
+# ------------------------------------------------------------------------------------------
+def test_model_logic_expects_every_loss():
+    import model_logic
+    import scenarios
+    assert model_logic.RESET_NS == [round(t * 1e9) for t in scenarios.RESET_LOSSES]
+    assert model_logic.SPREAD == scenarios.SPREAD
+    assert model_logic.SPREAD_STATES == [1, 2]
+
+
+def test_fb_period_in_bypass():
+    from model.params import Params
+    p = Params.nominal("tt")
+    import scenarios
+    # band 0 at VREF over 16, about twice the rate of band 8
+    assert scenarios.fb_period(p, 0) == pytest.approx(16 / p.f_vco(0, p.vref))
+    assert 1 / scenarios.fb_period(p, 0) > 1.9 / scenarios.fb_period(p, 8)
