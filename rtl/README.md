@@ -75,6 +75,11 @@ of the stay bit, and a restart, are served through BYPASS. The search runs the d
 M = 8, so that FB runs 1.5 times faster at N = 24 than in lock, which shortens the watchdog's
 time.
 
+The band after reset is band 0, the fastest, so that in the first BYPASS the watchdog's
+threshold, unknown before a count, still flags a lost reference in time (section 7). A later
+BYPASS keeps the band in use. An override's band is loaded 4 cycles before ACQUIRE, to
+settle under PRESET as the search's bands do.
+
 ## 5. Band search
 
 The search counts FB over windows cut on REF's falling edge. It starts at code 8 and keeps a
@@ -107,7 +112,22 @@ periods even after the search's largest step (x1.4).
 | 0 to 8 | 1 |
 | 9 to 18 | 2 |
 | 19 to 28 | 3 |
-| over 28, at reset, for two counts after an override | 4 |
+| over 28, and from reset to the first count | 4 |
+
+When the band leaves that of BYPASS, K is set at once, before any count of the new band,
+from the last count on band 0 after reset (C0), since no setting runs FB faster than band 0
+at M = 8 but for the control window (up to 1.2 times). When an override's band is loaded,
+K follows the second table. When the search starts on band 8, K follows the first table for
+17/32 of C0, since eight band steps are x1.88 at least. The count that straddles a change
+is dropped; the next starts on the new band. Entering BYPASS keeps the band, and its M = 8
+stays within the first table's 1.5 times.
+
+| C0 | K |
+|---|---|
+| 0 to 11 | 1 |
+| 12 to 23 | 2 |
+| 24 to 35 | 3 |
+| over 35, and before the first count on band 0 | 4 |
 
 LOSTREF drives FREEZE, CLRREF and the HALF select itself. It clears on an acknowledge, from
 the registers or from pll_seq (every 32 cycles in HOLD when MODE allows), only while pll_seq,
@@ -115,10 +135,13 @@ clocked by the returned reference, reports HOLD with HALF selected and FREEZE on
 acknowledge while the reference is dead is dropped.
 
 From the last REF edge, LOSTREF comes within K + 2 FB periods. From the first missing edge of
-either kind this bounds the delay at 3.7 reference periods, set by the slowest FB of the search
-(M = 8, a band four codes slower than the target, 180 MHz). The longest delay measured is 3.64
-periods, in that very case (benches/model_logic.py on the tt block parameters, 2026-12-21,
-commit 0e7a10f).
+either kind this comes to about 3.8 reference periods at the slowest FB of the search
+(M = 8, a band four codes slower than the target, 180 MHz). From reset, four windows on band 0
+(407 MHz at ss_hot) take 3.2 periods at most. The longest delays measured are 3.77 periods at
+tt and 3.32 at ss_hot over every state, N and stuck level, the losses 8 and 24 ns after
+reset's release, 10 ns after an override's BYPASS entry and its band's load, and eight
+instants across one FB period of BYPASS and of SEARCH (benches/model_logic.py on the tt and
+ss_hot block parameters, 2026-12-23, commit 183ee3f).
 
 ## 8. Registers
 

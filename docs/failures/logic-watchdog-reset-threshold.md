@@ -15,4 +15,5 @@ FB-side synchroniser of the threshold also reset to the smallest value.
 **Fix:** both the REF-side register and the FB-side synchroniser reset to the widest threshold
 (four windows, safe to FB of 1.3 GHz); the first count, 8 reference cycles after reset, sets
 the threshold from the measured FB rate. Both cases pass (same bench, commit 4b55af6). A
-reference lost in the first 40 ns after reset is flagged later, after up to 6 FB periods.
+reference lost in the first 40 ns after reset is flagged later, after up to 6 FB periods; the
+design failure "Logic: the watchdog flagged late before its first count" mends it.
