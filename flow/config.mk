@@ -26,7 +26,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 1200
 export CORE_UTILIZATION       = 50
 export CORE_ASPECT_RATIO      = 1
 export CORE_MARGIN            = 2
-export PLACE_DENSITY          = 0.60
+# Density 0.50 spreads the larger watchdog logic: at 0.60 the deck marked 86 places, at 0.50 55.
+export PLACE_DENSITY          = 0.50
 
 # Pins
 # Pins ten M5 tracks apart: at the default two, the bottom edge's M5 pins met short M4 stubs.

@@ -80,3 +80,11 @@ electrical at 0. Its flow steps took 424 s to the final report and 377 s for the
 in all at the lowest priority on a loaded machine, against 749 s on an idle one before, well
 under 15 minutes. Attempt 3's cell list is not adopted. The rest of the 57 markers are the
 kit cells' 29 as drawn, the grid's 5 via masters, and 23 router shapes, 14 of them M4.S.5.
+
+**Later, with the watchdog's band 0 after reset.** The control logic grew by the watchdog's
+thresholds from band 0's counts, and the same configuration gave 86 markers (flow bench on
+commit fd44625, 2026-12-23), with 31.58 ps setup and 19.61 ps hold. Its new markers lay in
+the logic's own routing (M1.S.6 8 to 16, M4.S.3 to S.5 10 to 16, V1.S.4 5 to 8, and 11 of
+GATE.S.1). Two placements were run side by side on commit 8901d45 (2026-12-23 13:00 UTC):
+CORE_UTILIZATION 40 gave 59 markers (33.33 and 19.95 ps), and PLACE_DENSITY 0.50 gave 55
+(35.96 and 16.22 ps), router and electrical at 0 in both. PLACE_DENSITY 0.50 is adopted.
