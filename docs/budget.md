@@ -28,6 +28,28 @@ simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at on
 
 ## 3. Measured cost on eight cores
 
+The last CI run, .ci/run on a clean clone of commit e2346ab with an empty HOME (2026-12-23
+13:35 UTC, eight cores, nothing else running), holds the watchdog's new cases, the twelve
+stops by RSTB, the model's tuning runs with the core's gates and the fifth planted fault. It
+exited 0 with SIGNOFF OPEN and took 45.7 minutes of wall time (2740 s) and 5.06 core-hours
+(18,117 s of user and 94 s of system time), 0.7 minutes over the budget. The table gives each
+bench's CPU and wall time in seconds at tt, ss_hot and ff_cold in that run.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 140, 107, 116 | 211, 147, 171 |
+| divider | 1550, 1574, 1928 | 1408, 1440, 1682 |
+| divider_mm | 2405 | 2045 |
+| mux | 295, 302, 420 | 474, 525, 768 |
+| loop | 1569, 1425, 1587 | 1415, 1286, 1366 |
+| model | 283, 595, 320 | 499, 676, 457 |
+| duty | 681, 689, 738 | 516, 503, 512 |
+| logic | 75 | 112 |
+| flow | 810 | 991 |
+
+The five planted faults took 185 s. Every time-out stays at least twice the longest wall
+time of its bench in this run and in the two-core run of section 4.
+
 The figures below come from .ci/run on a clean clone of commit 47fab59 with an empty HOME,
 started 2026-12-23 06:31 UTC on this machine's eight cores, with nothing else running. The
 table gives each bench's CPU and wall time at each corner, in seconds, and its time-out.
@@ -74,12 +96,40 @@ about 21 minutes on its own, ran alone for the rows' last minutes before the fau
 
 ## 4. Two cores
 
-A run on two cores (`taskset -c 0,1 bash .ci/run`) was not made. Under less load each run
-costs less CPU than in section 3 (the divider bench took 1489 s at tt with other work on the
-machine, against 1840 s in CI), so two cores would need about 4.2 to 5.5 core-hours by the runs of section 3, 125 to 165
-minutes of wall time, past both the 110-minute budget and CI's 120 minutes. The item stands
-in the list of open items as ci_budget with three attempts, and design failure 'CI: the run
-went past its budget' records them.
+The two-core run is .ci/run on a clean clone of commit 5db0a62 with an empty HOME under
+`taskset -c 0,1` (so that `nproc` gives 2), started 2026-12-23 10:31 UTC on this machine. Other
+work ran on the six other cores throughout, none on those two. It exited 0 with SIGNOFF OPEN,
+the same rows met as in section 3, all four planted faults caught, and values.csv equal
+line for line to the CI run of commit 523d2b7. The table gives each bench's CPU at each
+corner in seconds; each bench ran one ngspice run at a time there, so its wall time equals
+its CPU.
+
+| bench | tt | ss_hot | ff_cold | time-out (min) |
+|---|---|---|---|---|
+| vco | 117 | 89 | 94 | 30 |
+| divider | 1233 | 1266 | 1589 | 80 |
+| divider_mm | 2107 | | | 100 |
+| mux | 213 | 208 | 268 | 30 |
+| loop | 1431 | 1389 | 1787 | 90 |
+| model | 280 | 694 | 315 | 40 |
+| duty | 735 | 736 | 734 | 60 |
+| logic | 42 | | | 15 |
+| flow | 833 | | | 60 |
+
+The planted faults took 259 s. The whole .ci/run took 142.0 minutes of wall time (8519 s)
+and 4.63 core-hours of CPU (16,604 s of user and 74 s of system time, `/usr/bin/time` around
+.ci/run). That is past the 110-minute budget and past CI's 120 minutes, so a machine of two
+cores would stop this CI before its end. Every bench's time-out is at least twice its run
+here: the longest, divider_mm at 35.1 minutes, has 100. The item stands in the list of open
+items as ci_budget with three attempts, recorded in design failure 'CI: the run went past its
+budget'.
+
+The benches that came after this run add cost. The watchdog's new cases add about 35 s of
+CPU a corner to the model bench and 38 s to the logic bench, and the twelve stops by RSTB
+about 30 to 47 s a corner to the mux bench (side-by-side runs of each change at tt and
+ss_hot). The model's tuning runs with the core's gates on FULL and HALF add about 24 s at tt
+and 66 s at ss_hot to the model bench and about 55 s at tt to the loop bench. The fifth
+planted fault runs the logic bench once. Section 3's run of commit e2346ab holds them all.
 
 ## 5. Cuts and what they moved
 

@@ -50,7 +50,7 @@ The analog core's pins are listed below; the control logic drives its inputs.
 | FREEZE | in | high: both pump currents steered to the dump node, VCTRL holds |
 | SELREF, SELFULL, SELHALF | in | one-hot output select |
 | CLRREF | in | high: clears the reference path's enable at once, so a dead reference can be left |
-| RSTB | in | low: clears every enable, CLKOUT low |
+| RSTB | in | low: withdraws every request, CLKOUT ends low after a whole pulse; an input whose clock has stopped is cleared 17 to 27 ns later |
 | CLKOUT | out | core clock into the 50 fF clock-tree input |
 | FB | out | divided clock, one rising edge per N output cycles, high for one HALF cycle |
 | UPMON, DNMON | out | buffered copies of the pump's UP and DN |
@@ -59,7 +59,7 @@ The analog core's pins are listed below; the control logic drives its inputs.
 ## 4. Operation
 
 After reset the control logic holds the core on the reference (BYPASS) for 100 ns while the
-bias starts. It then searches the band with the pump frozen, the filter preset to VDD/2 and
+bias starts, with the oscillator on band 0, the fastest. It then searches the band with the pump frozen, the filter preset to VDD/2 and
 the phase detector in reset: a binary search from code 8 counts FB against the reference over
 32 reference cycles, and over 64 for its last step and a final comparison, and keeps the
 bracketing code whose count is nearer the target. The search runs the dividers at M = 8. The
@@ -68,7 +68,11 @@ low at every phase strobe and SLIP steady, the logic declares lock and moves the
 full-rate clock through the glitch-free multiplexer.
 
 Loss of lock sends the core back to the reference and the search starts again. A lost
-reference is flagged within four reference periods in every state; the flag freezes the pump,
+reference is flagged within four reference periods in every state, from the first reference
+cycle after reset. Band 0's fast FB lets the watchdog's widest threshold of four empty FB
+windows flag a loss before its first count, and each change of band out of band 0 sets the
+threshold at once from band 0's counts. A later BYPASS keeps the band in use, and an
+override's band is loaded 16 ns before ACQUIRE, with the filter preset; the flag freezes the pump,
 clears the reference path and hands the core the half-rate clock, and it clears only once the
 reference has returned and the sequencer, clocked by it, reports the hold state. The logic's
 pins, timing exceptions, sequence, search, lock detection, watchdog and registers are given
@@ -78,8 +82,8 @@ in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification and each of the project's own rows at every corner it names,
 with its worst value, margin and status, stands in Hurdle: results by row and corner,
-generated from the CI run of 2026-12-23 (.ci/run from a clean clone of commit 47fab59,
-started 06:31 UTC). The table below collects the main figures of that run.
+generated from the CI run of 2026-12-23 (.ci/run from a clean clone of commit e2346ab,
+started 13:35 UTC). The table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -92,20 +96,20 @@ started 06:31 UTC). The table below collects the main figures of that run.
 | div_band_width: widest over narrowest range | <= 1.5 | 1.043 | 1.045 | 1.054 |
 | div_phase_transfer: output over input phase at 1 MHz | 0.45 to 0.55 | 0.499 | 0.500 | 0.500 |
 | div_mismatch: offset locked by all 16 draws | >= 5 % | 5 | - | - |
-| mux_glitch: shortest pulse at CLKOUT over every switch | >= 75 ps | 82.61 | 82.08 | 82.15 |
+| mux_glitch: shortest pulse at CLKOUT over every switch and stop by RSTB | >= 75 ps | 82.41 | 82.10 | 81.91 |
 | loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 |
-| loop_step: model against transistors over 100 cycles after the 50 ps step | <= 20 % | 1.47 | 2.39 | 3.08 |
+| loop_step: model against transistors over 100 cycles after the 50 ps step | <= 20 % | 1.89 | 2.37 | 1.51 |
 | power: whole locked loop at 6 GHz | <= 18 mW | 3.312 | (2.714) | (4.420) |
-| spur: reference spur at the full-rate output (stretch) | <= -40 dBc | -84.7 | -79.9 | -86.1 |
-| bandwidth, every N | 4 to 16 MHz | 11.79 to 12.10 | 10.32 to 10.91 | 12.72 to 13.11 |
-| phase_margin, every N | >= 50 deg | 59.94 to 60.05 | 60.26 to 60.58 | 59.13 to 59.17 |
-| jitter and jitter_stretch, every N (estimate) | <= 4 ps and <= 3 ps | - | 2.74 to 2.85 | - |
+| spur: reference spur at the full-rate output (stretch) | <= -40 dBc | -85.3 | -79.8 | -86.3 |
+| bandwidth, every N | 4 to 16 MHz | 11.77 to 12.12 | 10.38 to 10.96 | 12.72 to 13.12 |
+| phase_margin, every N | >= 50 deg | 59.94 to 60.06 | 60.23 to 60.55 | 59.13 to 59.17 |
+| jitter and jitter_stretch, every N (estimate) | <= 4 ps and <= 3 ps | - | 2.77 to 2.85 | - |
 | cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 |
 | lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 |
-| watchdog, every state and N | <= 4 periods | 3.69 | 3.03 | 2.72 |
-| logic_tests | 0 | 0 of 45 cases failed | - | - |
-| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 39.36 and 16.45 | - | - |
-| flow_drc: markers of the platform's DRC deck | 0 | 57, missed | - | - |
+| watchdog, every state, loss instant and N, from reset | <= 4 periods | 3.17 | 3.24 | 3.37 |
+| logic_tests | 0 | 0 of 49 cases failed | - | - |
+| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 35.96 and 16.22 | - | - |
+| flow_drc: markers of the platform's DRC deck | 0 | 55, missed | - | - |
 | flow_route, flow_electrical | 0 | 0 and 0 | - | - |
 | duty_reading: sensor's reading against the true duty cycle | <= 1.5 points | 0.812 | 0.779 | 0.937 |
 | duty_flag: wrong out-of-band flags | 0 | 0 | 0 | 0 |
@@ -154,12 +158,12 @@ model carries, FB minus REF, from the model bench's block runs in the CI run of 
 
 The phase detector's reset pulse is 39.0 ps at tt, 56.8 ps at ss_hot and 28.4 ps at ff_cold
 (model bench). In the whole loop the mean phase offset over cycles 50 to 100 after the step
-was -3.10 ps at tt, -6.39 ps at ss_hot and -2.32 ps at ff_cold (loop bench, CI run of commit 47fab59, 2026-12-23 06:31 UTC). The model's own tuning runs put its
-locked VCTRL about 10 mV below the whole deck's, since they load FULL with a 2 fF stand-in
-for the slip detector's gates; the loop bench starts both from the same frequency and phase.
-Started from the transistors' own VCTRL instead, the model's step error is 20.86, 43.43 and
-12.96 % at tt, ss_hot and ff_cold (step_error_same_vctrl_pct, same CI run), which stands in
-the open items (section 16).
+was -3.13 ps at tt, -6.41 ps at ss_hot and -2.33 ps at ff_cold (loop bench, CI run of commit e2346ab, 2026-12-23 13:35 UTC). The model's tuning runs start the band
+capacitors that are switched off at the level where they settle in the core, and load FULL
+and HALF with the core's own gates. The model then locks 0.57, 0.40 and 0.80 mV below the transistors at
+tt, ss_hot and ff_cold (vctrl_gap_mv, loop bench, CI run of commit e2346ab, 2026-12-23 13:35 UTC). Started from the transistors'
+own VCTRL, the model's step error is 9.08, 12.69 and 10.42 % (step_error_same_vctrl_pct, same run), beside
+the row's 1.89, 2.37 and 1.51 %.
 The lock transients at each corner, VCTRL and FB minus REF with the model overlaid, are
 docs/plots/lock_CORNER.png, drawn from a signoff run's loop folders by
 `benches/loop.py --replot` (`make lock CORNER=...` runs and draws one corner).
@@ -178,9 +182,9 @@ gates (Hurdle: simulation budget, section 5).
 The reference spur at the full-rate output is read from FULL's own edges in the locked loop.
 Over the last 50 reference cycles the rising edges' time-interval error, once a straight line
 and a parabola are taken out, is read as phase at the output's period, and its component at
-250 MHz through a Hann window gives the sideband. It is -84.7, -79.9 and -86.1 dBc at tt,
-ss_hot and ff_cold (loop bench, CI run of commit 47fab59, 2026-12-23 06:31 UTC) against the stretch limit of
--40 dBc. The worst, -79.9 dBc, is a peak phase deviation of about 0.2 mrad, 5 fs at 6 GHz,
+250 MHz through a Hann window gives the sideband. It is -85.3, -79.8 and -86.3 dBc at tt,
+ss_hot and ff_cold (loop bench, CI run of commit e2346ab, 2026-12-23 13:35 UTC) against the stretch limit of
+-40 dBc. The worst, -79.8 dBc, is a peak phase deviation of about 0.2 mrad, 5 fs at 6 GHz,
 near the simulation's numerical floor. The multiplexer and buffer pass FULL's phase
 unchanged: on the whole deck over the same 50 cycles at tt, FULL read -83.9 dBc and CLKOUT
 -84.0 dBc.
@@ -204,14 +208,19 @@ The phase noise by source at N = 24 is docs/plots/phase_noise_ss_hot.png (`make 
 
 ## 9. Output multiplexer and power
 
-Each input has an enable synchronised on its own rising edges and gated through a latch, so a
-switch never cuts a pulse. With FULL and HALF taken from the ring and divider themselves, the
-shortest pulse at CLKOUT over every ordered switch at four instants of a cycle, leaving a
-stopped reference and releasing reset, is 82.1 to 82.6 ps over the corners (mux bench, CI run
-of commit 1be488c). The duty cycle at CLKOUT on FULL is 50.06 % (tt), 50.45 % (ss_hot) and
-49.52 % (ff_cold). A reset asserted while the output runs can shorten the pulse in progress
-(148 ps at tt in the one phase tried). RSTB follows the control logic's own reset, so it falls
-only when the whole logic is reset.
+Each input has an enable synchronised on its own rising edges and gated through a latch, so
+neither a switch nor a reset cuts a pulse. RSTB low withdraws every request, so each enable
+falls on its own input's flip-flops and latch as at a select change, and CLKOUT ends low after
+a whole pulse within 3.4 cycles of the running input and stays low until RSTB rises. A clear
+delayed by 17 to 27 ns after RSTB falls (ff_cold to ss_hot) empties the path of an input whose
+clock has stopped, and releasing it leaves both flip-flops at no request, so a stuck-high
+input cannot bring its old request back.
+
+With FULL and HALF taken from the ring and divider themselves, the shortest pulse at CLKOUT
+over every ordered switch at four instants of a cycle, leaving a stopped reference, and twelve
+stops by RSTB (four across a HALF cycle, eight across a FULL cycle) is 82.41, 82.10 and 81.91 ps at tt, ss_hot and ff_cold (mux bench, CI run of commit e2346ab, 2026-12-23 13:35 UTC).
+The duty cycle at CLKOUT on FULL is 50.07 % (tt), 50.47 % (ss_hot) and 49.52 % (ff_cold) in
+the same run.
 
 The whole locked loop draws 3.31 mW at 6 GHz at tt with CLKOUT on FULL into 50 fF (loop
 bench, same run).
@@ -238,7 +247,7 @@ from the true duty cycle, measured at CLKOUT's VDD/2 crossings, by at most 1.5 p
 must be set at 40, 43, 57 and 60 % and clear at 47, 50 and 53 %. The duty bench drives the
 sensor through outbuf with its cload from 6 GHz sources of those seven duty cycles and counts
 Q over the logic's own window, as the logic takes it. The table gives its figures in the
-CI run of commit 47fab59, 2026-12-23 06:31 UTC.
+CI run of commit e2346ab, 2026-12-23 13:35 UTC.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -265,13 +274,13 @@ FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps onl
 cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
-both corners. The table gives the flow bench's figures in the CI run of commit 47fab59, 2026-12-23 06:31 UTC.
+both corners. The table gives the flow bench's figures in the CI run of commit e2346ab, 2026-12-23 13:35 UTC.
 
 | figure | limit | value |
 |---|---|---|
-| setup_slack_ps, slow corner | >= 0 | 39.36 |
-| hold_slack_ps, fast corner | >= 0 | 16.45 |
-| drc_violations | 0 | 57 |
+| setup_slack_ps, slow corner | >= 0 | 35.96 |
+| hold_slack_ps, fast corner | >= 0 | 16.22 |
+| drc_violations | 0 | 55 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
 
@@ -295,7 +304,11 @@ for extraction. The rows at wire = 2 would double CI's cost, which already misse
 every bench at every corner through `signoff sim --at wire=2`, which judges each of its rows
 at doubled loads. No circuit, bench or model that these rows read has changed since the runs
 named below, except the duty sensor, which ran at wire = 2 after its last change, and the
-loop bench, whose step run now leaves the multiplexer and buffer out (section 7). Run W
+loop bench, whose step run now leaves the multiplexer and buffer out (section 7). Since
+these runs, the multiplexer's reset (section 9), the watchdog after reset (section 4) and the
+model's tuning runs (section 7) have changed, so the mux_glitch, watchdog, bandwidth, phase
+margin, jitter, lock time and loop_step figures at wire = 2 are those of the design before
+them; no run at wire = 2 has been made of the design as it stands. Run W
 judged loop_step over 100 cycles of the whole deck. The spur row has no figure at wire = 2,
 since the loop bench printed none when run W was made.
 
@@ -379,7 +392,7 @@ specification sets. Both stand in the list of open items.
 
 ## 14. Planted faults
 
-Four slips that a designer could make are planted by `signoff run`, each as a patch applied
+Five slips that a designer could make are planted by `signoff run`, each as a patch applied
 to a copy of the project, and each must turn a passing check into a failing one. The table
 names them, the check that catches each and what it read with the fault.
 
@@ -389,12 +402,14 @@ names them, the check that catches each and what it read with the fault.
 | replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | benches/pump_match.py, cp_match's measurement | 151 to 192 % mismatch at every code and corner |
 | feedback divider's programming bits in reverse order | tests/faults/tspc_div_bits_reversed.patch | benches/tspc_ends.py, tspc_extremes' checks | M = 12 divided by 9 at all four ends |
 | duty sensor's feedback driver fed from the latch's other output | tests/faults/duty_feedback_inverted.patch | `benches/duty.py --fault-check`, one reading of duty_reading | reading 100 % at a true 50 %, 50 points off (tt) |
+| band 8 after reset in place of band 0 | tests/faults/logic_reset_band8.patch | row logic_tests | a reference lost 8 or 24 ns after reset flagged 4.85 to 5.37 periods late (tt) |
 
 The swapped amplifier drives the replica node to a rail, so the up current stays near its
 largest value while the down current follows its code. The reversed bits set the first
 div23 cell from DIV2, so M = 12 divides by 9. The duty sensor's feedback, fed from the
 wrong side of its latch, turns positive, so the integrating node runs to a rail and the
-reading sticks.
+reading sticks. With band 8 after reset, FB runs at about half of band 0's rate, and the
+watchdog's widest threshold before its first count waits too long.
 
 A fault planted against a row reruns that row's whole bench at every corner, so the three
 circuit faults are caught by short tests of their own, each through the bench's own code
@@ -410,13 +425,15 @@ and tspc) and 36718d7 (duty sensor), on 2026-12-23.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
 run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean
-clone of commit 47fab59, 2026-12-23 06:31 UTC, eight cores) exited 0 and ended in SIGNOFF
-OPEN. Of the 31 rows of the specification and the project's own, 30 were met at every corner
-they name and flow_drc failed, standing in the list of open items, and all 4 planted faults
-were caught. The run took 55.6 minutes of wall time and 6.12 core-hours of CPU, within CI's
-120 minutes but over the project's budget of 45 minutes on eight cores. The CI run of the
-last commit (523d2b7, 2026-12-23 08:32 UTC, eight cores) printed every value equal and took
-43.8 minutes and 4.64 core-hours, within that budget (Hurdle: simulation budget, section 3).
+clone of commit e2346ab, 2026-12-23 13:35 UTC, eight cores, empty HOME) exited 0 and ended in
+SIGNOFF OPEN. Of the 31 rows of the specification and the project's own, 30 were met at every
+corner they name and flow_drc failed, standing in the list of open items, and all 5 planted
+faults were caught. The run took 45.7 minutes of wall time and 5.06 core-hours of CPU, within
+CI's 120 minutes and 0.7 minutes over the project's budget of 45 minutes on eight cores. The
+same CI of commit 5db0a62 on two cores (`taskset -c 0,1`, 2026-12-23 10:31 UTC) took 142.0
+minutes and 4.63 core-hours, past the two-core budget of 110 minutes and past CI's 120, with
+every value equal to the eight-core run of commit 523d2b7 (Hurdle: simulation budget,
+sections 3 and 4).
 
 A release run, `signoff run signoff/hurdle.toml --release`, checks the release bars as well,
 which allow no open item but rows marked out of reach with three recorded attempts each.
@@ -427,7 +444,7 @@ which signoff reads as the paths of record files, so the row stopped with "there
 attempt 1" and counted as a check that could not run. The items of section 16 are open as
 well, and none of them may stand at a release. The same run took 44.7 minutes of wall time
 and 4.92 core-hours of CPU for the sign-off alone, against 55.4 minutes for the rows and
-faults of the CI run above, with every figure equal to that run's: the same work on the same
+faults of that commit's CI run at 06:31 UTC, with every figure equal to that run's: the same work on the same
 machine cost a fifth less CPU an hour later (Hurdle: simulation budget, section 3).
 
 ## 16. Open items
@@ -437,15 +454,12 @@ figure. The table below groups them with the attempts made on each so far.
 
 | item | best figure and its run | attempts |
 |---|---|---|
-| flow_drc | 57 markers, 29 of them inside the kit's own cells as drawn (CI run of commit 47fab59, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62 |
-| CI's time and CPU | on eight cores 43.8 minutes and 4.64 core-hours (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes; about 125 to 165 minutes on two cores by those runs' CPU, against 110 | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
+| flow_drc | 55 markers (CI run of commit e2346ab, section 11), with the larger watchdog logic at placement density 0.50 | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
+| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
 | duty_reading at wire = 2 | 1.573 points at ss_hot against 1.5 (run D of section 12); met at tt and ff_cold | none: the cause, between the input stages' mean and the loop's leak, is not isolated |
 | spur at wire = 2 | not measured: the whole loop at wire = 2 ran before the loop bench printed the spur | none |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
-| the watchdog from the first reference cycle | not measured: the model with logic loses the reference only once the sequencer has counted | none |
-| RSTB stopping the output | not measured beyond one phase (148 ps at tt) | none |
-| the model's tuning against the transistors' | step error from the transistors' own VCTRL 20.86, 43.43 and 12.96 % at tt, ss_hot and ff_cold (CI run of commit 47fab59), against the row's 1.47, 2.39 and 3.08 % | none |
 | the duty sensor under mismatch | not measured | none |
 
 ## 17. Plots

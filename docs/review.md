@@ -56,9 +56,9 @@ table names what the project has done on each so far.
 
 | finding | what it guards | covered by | status and figures |
 |---|---|---|---|
-| DR-16 watchdog blind for its first count after reset and after an override | watchdog | not yet: the model with logic loses the reference only once the sequencer has counted | open, in the list of open items as watchdog_from_reset |
-| DR-17 a reset of the control logic cuts the output pulse in progress | clkmux, hurdle_ctrl | not yet: the mux bench drops RSTB at one phase only | open, in the list of open items as mux_glitch_rstb |
+| DR-16 watchdog blind for its first count after reset and after an override | watchdog, pll_seq, band_search | model bench (model with logic) at every corner and N, and the logic bench at tt: the reference lost 8 and 24 ns after reset's release, 10 ns after an override's BYPASS entry and after its band load, at 8 instants across one FB period in BYPASS and in SEARCH, stuck high and low; planted fault logic_reset_band8 | built. Band 0 after reset, thresholds from its counts at each change of band. watchdog 3.17, 3.24 and 3.37 periods at tt, ss_hot and ff_cold, worst over every case (CI run of commit e2346ab, 2026-12-23 13:35 UTC) |
+| DR-17 a reset of the control logic cuts the output pulse in progress | clkmux | mux bench at every corner: RSTB dropped at 8 instants across a FULL cycle and 4 across a HALF cycle, every pulse in the row, CLKOUT checked low after each stop; review run clkmux_deadclock for a dead input | built. RSTB withdraws each request, a delayed clear empties a dead input. mux_glitch 82.41, 82.10 and 81.91 ps at tt, ss_hot and ff_cold (CI run of commit e2346ab, 2026-12-23 13:35 UTC); the old schematic read 16.63 ps at tt in the same bench |
 | DR-18 phase step judged over 75 reference cycles | loop bench, row loop_step | bench loop runs 100 reference cycles after the step at every corner, the lock rows on the last 50 | built. loop_step 1.47, 2.39 and 3.08 % at tt, ss_hot and ff_cold over the 100 cycles, every corner locked (CI run of commit 47fab59, 2026-12-23 06:31 UTC) |
-| DR-19 sign-off too costly for the smallest machine | every bench, CI | Hurdle: simulation budget; workers from the cores present; faults aimed at short tests of their own; the loop's step run without multiplexer and buffer; every bench but the loop at lower priority | open, in the list of open items as ci_budget. On eight cores 55.6 minutes and 6.12 core-hours (same CI run) and 43.8 and 4.64 (CI run of commit 523d2b7, every value equal), against 64.3 and 7.0 before and 45 minutes of budget; about 125 to 165 minutes on two cores by those runs' CPU, against 110, not run |
+| DR-19 sign-off too costly for the smallest machine | every bench, CI | Hurdle: simulation budget; workers from the cores present; faults aimed at short tests of their own; the loop's step run without multiplexer and buffer; every bench but the loop at lower priority | open, in the list of open items as ci_budget. On eight cores 55.6 minutes and 6.12 core-hours (same CI run) and 43.8 and 4.64 (CI run of commit 523d2b7, every value equal), against 64.3 and 7.0 before and 45 minutes of budget; on two cores (taskset, .ci/run of commit 5db0a62, every value equal) 142.0 minutes and 4.63 core-hours, against 110 |
 | DR-20 duty-cycle sensor reads its comparator's offset | duty | not yet: no bench draws mismatch on the sensor | open, in the list of open items as duty_mismatch |
-| DR-21 model tunes about 10 mV away from the transistors | loop bench, row loop_step | the loop bench prints step_error_same_vctrl_pct beside the row's figure | open, in the list of open items as loop_step_same_state. From the transistors' VCTRL the model's step error reads 20.86, 43.43 and 12.96 % at tt, ss_hot and ff_cold (same CI run) |
+| DR-21 model tunes about 10 mV away from the transistors | model's block runs, loop bench, row loop_step | the loop bench prints both locked VCTRLs, their gap and step_error_same_vctrl_pct beside the row's figure at every corner | built. The off band capacitors start where they settle and FULL and HALF carry the core's gates: gap 0.57, 0.40 and 0.80 mV, same-VCTRL error 9.08, 12.69 and 10.42 % beside the row's 1.89, 2.37 and 1.51 % at tt, ss_hot and ff_cold (CI run of commit e2346ab, 2026-12-23 13:35 UTC) |

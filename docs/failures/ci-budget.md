@@ -37,7 +37,9 @@ simulation budget, sections 3 and 6).
    its judged cycles' and 'Duty bench: a clock without breakpoints moved two counts').
 
 **Fix.** Reached on eight cores in one run of two: 43.8 minutes against 45, while the other
-took 55.6. Not reached on two cores, which would need about 125 to 165 minutes. The item stands in the list of open
+took 55.6. Not reached on two cores: .ci/run of commit 5db0a62 under `taskset -c 0,1`
+took 142.0 minutes and 4.63 core-hours, against 110, with every value equal to the eight-core
+run's. The item stands in the list of open
 items as ci_budget. Fewer devices a judged cycle is the one way left that keeps every row as
 defined: the slip detector is a third of each divider window condition's cost, and the loop's
 step run carries every block that closes the loop.
