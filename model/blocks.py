@@ -143,21 +143,32 @@ def div_lines(m: int) -> str:
 # themselves on ideal 6 and 3 GHz clocks: FULL 0.798 against 0.845 fF and HALF 1.318
 # against 1.335 fF at tt, 0.717 against 0.761 and 1.183 against 1.200 fF at ss_hot, 0.937
 # against 0.983 and 1.548 against 1.555 fF at ff_cold (design runs loadcap, 2026-12-23).
+def mux_input(net: str, tag: str, supply: str) -> str:
+    """clkmux's input inverter on one clock and the next stage's gates, as in the cell."""
+    return f"""* {net.upper()}: clkmux's input inverter and its next stage
+* input inverter, 1 fin each, as in the cell
+Nm{tag}1 cb{tag} {net} {supply} {supply} pmos_rvt l=20n nfin=1 m=1
+Nm{tag}2 cb{tag} {net} 0 0 nmos_rvt l=20n nfin=1 m=1
+* next stage, 2 fins each, as the cell's
+Nm{tag}3 cd{tag} cb{tag} {supply} {supply} pmos_rvt l=20n nfin=2 m=1
+Nm{tag}4 cd{tag} cb{tag} 0 0 nmos_rvt l=20n nfin=2 m=1
+Cm{tag}1 cb{tag} 0 {{cw_local*wire*cscale}}
+* the next stage's fan-out stands as 0.5 fF
+Cm{tag}2 cd{tag} 0 {{cw_local*wire*cscale + 0.5f*cscale}}
+"""
+
+
 def full_loads(supply: str) -> str:
     """FULL's gates: the slip detector's input inverter and clkmux's FULL path, selected."""
     return f"""* FULL: the slip detector's input inverter and the gates of its clock
+* input inverter, 2 fins each, as in slipdet
 Nsk1 sck full 0 0 nmos_rvt l=20n nfin=2 m=1
 Nsk2 sck full {supply} {supply} pmos_rvt l=20n nfin=2 m=1
 Csck sck 0 {{cw_local*wire*cscale}}
+* the gates that sck drives, 7 p and 5 n fins in all
 Nskp {supply} sck {supply} {supply} pmos_rvt l=20n nfin=7 m=1
 Nskn 0 sck 0 0 nmos_rvt l=20n nfin=5 m=1
-* FULL: clkmux's input inverter, its next stage, and its latch and gate devices' gates
-Nmf1 cbf full {supply} {supply} pmos_rvt l=20n nfin=1 m=1
-Nmf2 cbf full 0 0 nmos_rvt l=20n nfin=1 m=1
-Nmf3 cdf cbf {supply} {supply} pmos_rvt l=20n nfin=2 m=1
-Nmf4 cdf cbf 0 0 nmos_rvt l=20n nfin=2 m=1
-Cmf1 cbf 0 {{cw_local*wire*cscale}}
-Cmf2 cdf 0 {{cw_local*wire*cscale + 0.5f*cscale}}
+""" + mux_input("full", "f", supply) + f"""* FULL: clkmux's latch and gate devices on FULL, 7 p and 4 n fins in all, channels at rest
 Nmfp {supply} full {supply} {supply} pmos_rvt l=20n nfin=7 m=1
 Nmfn 0 full 0 0 nmos_rvt l=20n nfin=4 m=1
 """
@@ -166,20 +177,16 @@ Nmfn 0 full 0 0 nmos_rvt l=20n nfin=4 m=1
 def half_loads(supply: str, tspc: bool) -> str:
     """HALF's gates: clkmux's HALF path, deselected, and the slip detector's; with `tspc`,
     also the tspc's first cell (its clock gates, 8 p and 9 n fins)."""
-    cell = (f"""* HALF: the tspc's first cell
+    cell = (f"""* HALF: the tspc's first cell, its clock gates, 8 p and 9 n fins
 Nhtp {supply} half {supply} {supply} pmos_rvt l=20n nfin=8 m=1
 Nhtn 0 half 0 0 nmos_rvt l=20n nfin=9 m=1
 """ if tspc else "")
-    return cell + f"""* HALF: clkmux's input inverter, its next stage, and its latch and gate devices' gates
-Nmh1 cbh half {supply} {supply} pmos_rvt l=20n nfin=1 m=1
-Nmh2 cbh half 0 0 nmos_rvt l=20n nfin=1 m=1
-Nmh3 cdh cbh {supply} {supply} pmos_rvt l=20n nfin=2 m=1
-Nmh4 cdh cbh 0 0 nmos_rvt l=20n nfin=2 m=1
-Cmh1 cbh 0 {{cw_local*wire*cscale}}
-Cmh2 cdh 0 {{cw_local*wire*cscale + 0.5f*cscale}}
+    return cell + mux_input("half", "h", supply) + f"""* HALF: clkmux's latch and gate devices on HALF, 5 p and 4 n fins in all
+* The deselected gate's nmos (the cell's N137) sits between its high output and a stack
+* node held high by the off enable, so its drain and source stand at the supply.
 Nmhp {supply} half {supply} {supply} pmos_rvt l=20n nfin=5 m=1
 Nmhn {supply} half {supply} 0 nmos_rvt l=20n nfin=4 m=1
-* HALF: the slip detector's gates
+* HALF: the slip detector's gates, 2 fins each
 Nshp {supply} half {supply} {supply} pmos_rvt l=20n nfin=2 m=1
 Nshn 0 half 0 0 nmos_rvt l=20n nfin=2 m=1
 """
