@@ -243,24 +243,25 @@ async def dr16_ref_lost_after_override(dut):
         for m in MULTS for a in (False, True) for v in (1, 0)])
 
 
+async def lose_across(dut, state, seed):
+    """REF sticks at eight instants across one FB period of a state, at every M."""
+    await each_loss(dut, [
+        (f"N = {2 * m}, eighth {e}, stuck {v}",
+         lambda m=m, e=e, v=v: lose_reference(dut, nominal(), m, state, v, seed=seed + e,
+                                              ret=False, eighth=e))
+        for m in MULTS for e in range(SPREAD) for v in (1, 0)])
+
+
 @cocotb.test()
 async def dr16_ref_lost_across_bypass(dut):
     """REF sticks at eight instants across one FB period of BYPASS."""
-    await each_loss(dut, [
-        (f"N = {2 * m}, eighth {e}, stuck {v}",
-         lambda m=m, e=e, v=v: lose_reference(dut, nominal(), m, BYPASS, v, seed=50 + e,
-                                              ret=False, eighth=e))
-        for m in MULTS for e in range(SPREAD) for v in (1, 0)])
+    await lose_across(dut, BYPASS, 50)
 
 
 @cocotb.test()
 async def dr16_ref_lost_across_search(dut):
     """REF sticks at eight instants across one FB period of SEARCH."""
-    await each_loss(dut, [
-        (f"N = {2 * m}, eighth {e}, stuck {v}",
-         lambda m=m, e=e, v=v: lose_reference(dut, nominal(), m, SEARCH, v, seed=60 + e,
-                                              ret=False, eighth=e))
-        for m in MULTS for e in range(SPREAD) for v in (1, 0)])
+    await lose_across(dut, SEARCH, 60)
 
 
 # ------------------------------------------------------------------------------------------
