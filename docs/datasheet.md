@@ -214,7 +214,9 @@ falls on its own input's flip-flops and latch as at a select change, and CLKOUT 
 a whole pulse within 3.4 cycles of the running input and stays low until RSTB rises. A clear
 delayed by 17 to 27 ns after RSTB falls (ff_cold to ss_hot) empties the path of an input whose
 clock has stopped, and releasing it leaves both flip-flops at no request, so a stuck-high
-input cannot bring its old request back.
+input cannot bring its old request back. The stop within 3.4 cycles comes from the mux
+bench's stops (its CI run named below), and the delayed clear's 17 to 27 ns from the review
+run clkmux_deadclock at each corner on commit 8082127 (2026-12-23).
 
 With FULL and HALF taken from the ring and divider themselves, the shortest pulse at CLKOUT
 over every ordered switch at four instants of a cycle, leaving a stopped reference, and twelve
