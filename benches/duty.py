@@ -142,8 +142,13 @@ Cwclk clk 0 {cw_block*wire*cscale}
 Cwck ck 0 {cw_block*wire*cscale}
 Cwen en 0 {cw_block*wire*cscale}
 Cwq q 0 {cw_block*wire*cscale}
-xs vdds 0 clk ck en q duty
+xs vdds 0 clk ck en q {sensor}
 """
+
+
+def core(sensor: str = "duty") -> str:
+    """The bench's blocks with the sensor subcircuit named `sensor`."""
+    return CORE.replace("{sensor}", sensor)
 
 
 def true_deck(hdr: Path, cells: Path, high: float) -> str:
@@ -155,7 +160,7 @@ def true_deck(hdr: Path, cells: Path, high: float) -> str:
 .option method=gear abstol=1e-10
 .save v(clk)
 {clk_source(high)}
-{CORE}Ven en 0 {{vdd}}
+{core()}Ven en 0 {{vdd}}
 Vck ck 0 0
 .tran 1p {TRUE_NS}n 0 {TRUE_STEP:.2e}
 .control
@@ -170,15 +175,17 @@ wrdata true.txt v(clk)
 
 
 def reading_deck(hdr: Path, cells: Path, high: float, tstop: float, method: str,
-                 maxstep: float) -> str:
+                 maxstep: float, sensor: str = "duty", extra: str = "") -> str:
+    """The reading run; `extra` holds subcircuits of the deck's own, such as a sensor under
+    threshold mismatch named `sensor`."""
     return f"""* duty bench: the sensor's reading
 .include {hdr}
 .include {cells}
-* abstol 100 pA: EN's and CK's sources drive gates alone
+{extra}* abstol 100 pA: EN's and CK's sources drive gates alone
 .option method={method} abstol=1e-10
 .save v(q) i(vdds)
 {clk_source(high)}
-{CORE}Ven en 0 {{vdd}}
+{core(sensor)}Ven en 0 {{vdd}}
 Vck ck 0 pulse(0 {{vdd}} {REF_FIRST - REF_EDGE / 2:.4e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.4e} {T_REF:.4e})
 * the loop near its pattern: X just above M, both near VDD/2
 .ic v(xs.x)={{vdd/2+{X_START}}} v(xs.m)={{vdd/2}}
@@ -233,13 +240,15 @@ class Runs:
         w = measure.read_wrdata(wd / "true.txt")
         return measure.duty(w["time"], w["v(clk)"], self.vdd / 2, 1.5e-9, TRUE_NS * 1e-9)
 
-    def reading(self, label: int, high: float, window: int) -> dict:
+    def reading(self, label: int, high: float, window: int, tag: str = "", sensor: str = "duty",
+                extra: str = "") -> dict:
         times = sample_times(window)
         tstop = times[-1] + T_REF / 4
         for k, (method, step) in enumerate(STEPS):
-            name = f"reading_{label}" + (f"_step{k}" if k else "")
+            name = f"reading_{tag}{label}" + (f"_step{k}" if k else "")
             try:
-                wd = self._one(name, lambda h, c: reading_deck(h, c, high, tstop, method, step))
+                wd = self._one(name, lambda h, c: reading_deck(h, c, high, tstop, method, step,
+                                                               sensor, extra))
                 break
             except spice.SpiceError as err:
                 if "timestep too small" not in str(err).lower() or k + 1 == len(STEPS):
