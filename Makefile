@@ -18,10 +18,10 @@ PORTS_slipdet := VDD VSS FULL HALF SLIP
 PORTS_div23 := VDD VSS CKIN MODIN P CKOUT MODOUT
 PORTS_clkmux := VDD VSS REF FULL HALF SELREF SELFULL SELHALF CLRREF RSTB OUT
 PORTS_outbuf := VDD VSS IN OUT
-PORTS_duty := VDD VSS CLK CK EN Q
+PORTS_duty := VDD VSS CLK CK EN CH Q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty model-logic times results wire2 margins crossings flow flow-plot clean
+.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty duty-mismatch model-logic times results wire2 margins crossings flow flow-plot clean
 
 all: netlists
 
@@ -116,6 +116,13 @@ logic: build/.deps
 # The duty-cycle sensor's bench at one corner: make duty CORNER=ss_hot
 duty: build/.deps netlists
 	$(PYTHON) benches/duty.py --corner $(CORNER)
+
+# The duty-cycle sensor under 16 seeded threshold draws, readings at 45 and 55 %, outside CI
+# (about 60 CPU minutes at tt), one ngspice run a core present: make duty-mismatch CORNER=tt
+JOBS ?= $(shell nproc)
+duty-mismatch: build/.deps netlists
+	@mkdir -p build
+	set -o pipefail; $(PYTHON) benches/duty_mm.py --corner $(CORNER) --jobs $(JOBS) | tee build/duty_mm_$(CORNER).log
 
 # The model with logic at one corner's parameters: make model-logic PARAMS=FILE (a Params JSON)
 model-logic: build/.deps

@@ -30,8 +30,10 @@ IN_BAND     = (47, 50, 53)         # the duties whose reading must raise no flag
 CLK_EDGE    = 10e-12               # ideal source's edges into outbuf
 REF_EDGE    = 20e-12
 REF_FIRST   = 1.0e-9               # REF's first rising edge
-SETTLE      = 3                    # REF cycles before the window: the loop starts from X 2 mV
-                                   # above M and takes its pattern within two decisions
+SETTLE      = 16                   # REF cycles before the window, chopped (CH high): X moves
+                                   # 3 mV or more a cycle, so from 2 mV above M it reaches
+                                   # its chopped balance point within 16 cycles for any offset
+                                   # under 45 mV (3.6 sigma at tt)
 X_START     = 2e-3                 # X above M at the start, so the first decision is clear
 # reading runs: gear at 4 ps reads B's mean within 0.2 points of gear at 1 ps (tt and ss_hot,
 # 43 %); again at 3 ps after "timestep too small". Trap at 6 ps, a third cheaper, stopped in
@@ -127,6 +129,24 @@ def leak_error(rc: float, cycles: int = 4096, duties=None) -> float:
 
 # ---- decks -----------------------------------------------------------------------------------
 
+def chop_edges(window: int, first: float = REF_FIRST, settle: int = SETTLE,
+               period: float = T_REF) -> tuple[float, float]:
+    """CH's fall and rise: at the falling edges of REF before the window's first decision and
+    before its middle one, as the readout logic drives it. The window holds half its
+    decisions unchopped, then half chopped, and starts where a chopped half ends."""
+    fall = first + (settle - 1) * period + period / 2
+    rise = first + (settle + window // 2 - 1) * period + period / 2
+    return fall, rise
+
+
+def chop_source(window: int = 128) -> str:
+    """CH high before and after the unchopped half of the window, 20 ps edges."""
+    fall, rise = chop_edges(window)
+    e = REF_EDGE / 2
+    return (f"Vch ch 0 pwl(0 {{vdd}} {fall - e:.5e} {{vdd}} {fall + e:.5e} 0 "
+            f"{rise - e:.5e} 0 {rise + e:.5e} {{vdd}})")
+
+
 def clk_source(high: float) -> str:
     """6 GHz pulse: high for `high` between its 50 % points, first edge at 0.1 ns."""
     return (f"Vin in 0 pulse(0 {{vdd}} 0.1n {CLK_EDGE:.3e} {CLK_EDGE:.3e} "
@@ -142,7 +162,8 @@ Cwclk clk 0 {cw_block*wire*cscale}
 Cwck ck 0 {cw_block*wire*cscale}
 Cwen en 0 {cw_block*wire*cscale}
 Cwq q 0 {cw_block*wire*cscale}
-xs vdds 0 clk ck en q {sensor}
+Cwch ch 0 {cw_block*wire*cscale}
+xs vdds 0 clk ck en ch q {sensor}
 """
 
 
@@ -161,6 +182,7 @@ def true_deck(hdr: Path, cells: Path, high: float) -> str:
 .save v(clk)
 {clk_source(high)}
 {core()}Ven en 0 {{vdd}}
+Vch ch 0 0
 Vck ck 0 0
 .tran 1p {TRUE_NS}n 0 {TRUE_STEP:.2e}
 .control
@@ -175,7 +197,7 @@ wrdata true.txt v(clk)
 
 
 def reading_deck(hdr: Path, cells: Path, high: float, tstop: float, method: str,
-                 maxstep: float, sensor: str = "duty", extra: str = "") -> str:
+                 maxstep: float, sensor: str = "duty", extra: str = "", window: int = 128) -> str:
     """The reading run; `extra` holds subcircuits of the deck's own, such as a sensor under
     threshold mismatch named `sensor`."""
     return f"""* duty bench: the sensor's reading
@@ -186,6 +208,7 @@ def reading_deck(hdr: Path, cells: Path, high: float, tstop: float, method: str,
 .save v(q) i(vdds)
 {clk_source(high)}
 {core(sensor)}Ven en 0 {{vdd}}
+{chop_source(window)}
 Vck ck 0 pulse(0 {{vdd}} {REF_FIRST - REF_EDGE / 2:.4e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.4e} {T_REF:.4e})
 * the loop near its pattern: X just above M, both near VDD/2
 .ic v(xs.x)={{vdd/2+{X_START}}} v(xs.m)={{vdd/2}}
@@ -248,7 +271,7 @@ class Runs:
             name = f"reading_{tag}{label}" + (f"_step{k}" if k else "")
             try:
                 wd = self._one(name, lambda h, c: reading_deck(h, c, high, tstop, method, step,
-                                                               sensor, extra))
+                                                               sensor, extra, window))
                 break
             except spice.SpiceError as err:
                 if "timestep too small" not in str(err).lower() or k + 1 == len(STEPS):

@@ -46,7 +46,7 @@ set apb_inputs  [get_ports {presetn psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr rstb}]
 set monitors    [get_ports {upmon dnmon slip}]
 set ref_inputs  [get_ports {duty_q}]
-set ref_outputs [get_ports {bt[*] div[*] icp[*] pfdrst preset freeze selref selfull selhalf lock duty_en}]
+set ref_outputs [get_ports {bt[*] div[*] icp[*] pfdrst preset freeze selref selfull selhalf lock duty_en duty_chop}]
 set fb_outputs  [get_ports {lostref clrref}]
 
 set pclk_outside [at_mean_arrival PCLK]

@@ -7,6 +7,7 @@ module duty_count (
   input  logic       enable,         // register clock
   input  logic       q,              // the sensor's one-bit density, REF domain
   output logic       sensor_en,      // the sensor's EN
+  output logic       chop,           // the sensor's CH: comparator swapped
   output logic [7:0] count,          // ones in the last whole window
   output logic       valid,          // count is from a window of the settled sensor
   output logic       out_of_band     // count outside 45 to 55 % of the window
@@ -88,5 +89,18 @@ module duty_count (
         end
       end
     end
+
+  // ----------------------------------------------------------------------------------------
+  // Chop
+  // ----------------------------------------------------------------------------------------
+  // The sensor swaps its comparator's inputs and outputs while chop is high, which moves the
+  // comparator's offset to the other side of X's balance point. chop is high for half of
+  // every window, so a whole window's count holds as many decisions of either sense and the
+  // offset cancels. It changes on the falling edge, while the comparator is reset; a change
+  // on the rising edge would reach the switches during a decision.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)          chop <= 1'b0;
+    else if (!sensor_en) chop <= 1'b0;
+    else                 chop <= cycle[6];
 
 endmodule

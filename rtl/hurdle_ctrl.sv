@@ -35,6 +35,7 @@ module hurdle_ctrl (
   output logic        clrref,
   output logic        rstb,
   output logic        duty_en,        // the duty-cycle sensor's enable
+  output logic        duty_chop,      // the duty-cycle sensor's chop
 
   // status
   output logic        lock,
@@ -180,7 +181,7 @@ module hurdle_ctrl (
 
   duty_count u_duty (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .enable(cfg_duty), .q(duty_q), .sensor_en(duty_en),
+    .enable(cfg_duty), .q(duty_q), .sensor_en(duty_en), .chop(duty_chop),
     .count(duty_count_q), .valid(duty_valid), .out_of_band(duty_oob)
   );
 

@@ -163,3 +163,16 @@ def test_fault_check_fails_past_the_limit(ones, code, capsys):
     assert duty.fault_check(FakeRuns(ones, 0.5), 128, 1) == code
     out = capsys.readouterr().out
     assert ("duty check failed" in out) == bool(code)
+
+
+def test_chop_edges_split_the_window():
+    """CH is high before the window, low for its first 64 decisions and high for its last 64:
+    each decision takes the level CH has at its rising edge of REF."""
+    period, first, settle = 4e-9, 1e-9, 16
+    fall, rise = duty.chop_edges(128, first=first, settle=settle, period=period)
+    decisions = duty.sample_times(128, first=first, settle=settle, period=period) - period / 2
+    before = first + np.arange(settle) * period
+    assert np.all(before < fall)
+    low = (decisions > fall) & (decisions < rise)
+    assert low.sum() == 64 and np.all(low[:64])
+    assert np.all(decisions[64:] > rise)

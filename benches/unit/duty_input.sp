@@ -17,7 +17,9 @@ Cwclk clk 0 {cw_block*wire*cscale}
 VEN en 0 {vdd}
 VCK ck 0 0
 Cwq q 0 {cw_block*wire*cscale}
-xs vdds 0 clk ck en q duty
+* CH low: the comparator unchopped
+VCH ch 0 0
+xs vdds 0 clk ck en ch q duty
 * VDD's value for the control block
 VSUP vsup 0 {vdd}
 * abstol 100 pA: EN's and CK's sources drive gates alone

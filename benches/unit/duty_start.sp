@@ -20,7 +20,9 @@ Cwen en 0 {cw_block*wire*cscale}
 VCK ck 0 pulse(0 {vdd} 0.99n 20p 20p 1.98n 4n)
 Cwck ck 0 {cw_block*wire*cscale}
 Cwq q 0 {cw_block*wire*cscale}
-xs vdds 0 clk ck en q duty
+* CH low: the comparator unchopped
+VCH ch 0 0
+xs vdds 0 clk ck en ch q duty
 * VDD's value for the control block
 VSUP vsup 0 {vdd}
 * abstol 100 pA: EN's and CK's sources drive gates alone

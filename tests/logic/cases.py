@@ -6,6 +6,7 @@ from __future__ import annotations
 import dataclasses
 
 import cocotb
+from cocotb.triggers import Edge
 
 from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FLAGS, F_ADDR,
                      F_BUSY, F_DUTY, F_FAIL, F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED,
@@ -730,4 +731,63 @@ async def duty_readout(dut):
     assert await apb.write(FLAGS, F_DUTY) == 0
     await until(now() + 1.1 * window)
     assert not (await apb.read(FLAGS))[0] & F_DUTY, "flag set while parked"
+    check(plant)
+
+
+# densities of the chopped readout: (ones, comparator offset in counts a window); each half
+# window of the stream holds half of its pattern's ones, so ones and offset are even
+DUTY_CHOPPED = [(64, 64), (58, 12), (70, 20), (50, 0)]
+
+
+@cocotb.test()
+async def duty_chop(dut):
+    """The sensor's chop: low while parked, changed only on REF's falling edge, high for 64
+    of every 128 REF cycles, so a sensor whose comparator errs one way unchopped and the
+    other way chopped is read at its mean."""
+    window = DUTY_WINDOW * T_REF
+    plant, apb, syn = await synthetic_loop(dut, phase=0.2e-9)
+    ones, offset = DUTY_CHOPPED[0]
+    stream = DutyStream(dut, ones, offset)
+    assert level(dut.duty_chop) == 0, "chop high while parked"
+
+    # chop's changes: the edge of REF just before each, and the time between them
+    changes = []
+
+    async def watch():
+        last = level(dut.duty_chop)
+        while True:
+            await Edge(dut.duty_chop)
+            if dut.duty_chop.value.is_resolvable and level(dut.duty_chop) != last:
+                last = level(dut.duty_chop)
+                changes.append((now(), level(dut.ref_clk)))
+
+    watcher = cocotb.start_soon(watch())
+    assert await apb.setting(MODE, 0x12 | MODE_DUTY) == 0
+    t = await plant.wait_for(lambda: level(dut.duty_en) == 1, 50e-9)
+    assert t is not None, "duty_en did not rise"
+
+    # every offset: the mean count, a whole window after the change
+    await until(now() + 2.2 * window)
+    for ones, offset in DUTY_CHOPPED:
+        stream.offset = offset
+        stream.set(ones)
+        await until(now() + 2.1 * window)
+        count, valid, oob = await duty_reading(apb)
+        dut._log.info(f"{ones} ones, offset {offset}: count {count}, valid {valid}")
+        assert valid == 1, f"{ones} ones, offset {offset}: not valid"
+        assert count == ones, f"{ones} ones, offset {offset}: count {count}"
+
+    # changes on falling edges, 64 REF cycles apart
+    assert len(changes) >= 8, f"chop changed {len(changes)} times"
+    assert all(ref == 0 for _, ref in changes), "chop changed while REF was high"
+    gaps = [b - a for (a, _), (b, _) in zip(changes, changes[1:])]
+    assert all(abs(g - 64 * T_REF) < 1e-12 for g in gaps), f"chop's half periods {gaps}"
+
+    # parked again: chop low
+    assert await apb.setting(MODE, 0x12) == 0
+    t = await plant.wait_for(lambda: level(dut.duty_en) == 0, 50e-9)
+    assert t is not None, "duty_en did not fall"
+    await until(now() + 20e-9)
+    assert level(dut.duty_chop) == 0, "chop high while parked"
+    watcher.cancel()
     check(plant)

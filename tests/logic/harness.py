@@ -33,7 +33,8 @@ RESET, BYPASS, SEARCH, ACQUIRE, LOCKED, HOLD = range(6)
 STATE_NAMES = ["RESET", "BYPASS", "SEARCH", "ACQUIRE", "LOCKED", "HOLD"]
 
 CONTROLS = ["bt", "div", "icp", "pfdrst", "preset", "freeze", "selref", "selfull", "selhalf",
-            "clrref", "rstb", "lock", "lostref", "duty_en", "prdata", "pready", "pslverr"]
+            "clrref", "rstb", "lock", "lostref", "duty_en", "duty_chop", "prdata", "pready",
+            "pslverr"]
 
 
 def now() -> float:
@@ -495,16 +496,23 @@ def spread(ones: int, length: int = DUTY_WINDOW) -> list[int]:
 
 class DutyStream:
     """Drives duty_q one bit a REF cycle, DUTY_Q_DELAY after each rising edge, from a
-    repeated pattern; low while duty_en is low, as the parked sensor holds it."""
+    repeated pattern; low while duty_en is low, as the parked sensor holds it. With an
+    offset, it stands for a sensor whose comparator errs by `offset` counts a window: while
+    duty_chop is low the pattern holds ones + offset a window, while it is high ones - offset,
+    each pattern from its start at every change of duty_chop."""
 
-    def __init__(self, dut, ones: int = 0):
+    def __init__(self, dut, ones: int = 0, offset: int | None = None):
         self.dut = dut
-        self.pattern = spread(ones)
+        self.offset = offset
+        self.set(ones)
         self.k = 0
+        self.chop = 0
         self.task = cocotb.start_soon(self._run())
 
     def set(self, ones: int) -> None:
         self.pattern = spread(ones)
+        if self.offset is not None:
+            self.chopped = (spread(ones + self.offset), spread(ones - self.offset))
 
     async def _run(self) -> None:
         d = self.dut
@@ -512,7 +520,13 @@ class DutyStream:
             await RisingEdge(d.ref_clk)
             await Timer(int(round(DUTY_Q_DELAY / FS)), unit="fs")
             if d.duty_en.value.is_resolvable and int(d.duty_en.value):
-                d.duty_q.value = self.pattern[self.k % len(self.pattern)]
+                if self.offset is None:
+                    d.duty_q.value = self.pattern[self.k % len(self.pattern)]
+                else:
+                    chop = level(d.duty_chop)
+                    if chop != self.chop:
+                        self.chop, self.k = chop, 0
+                    d.duty_q.value = self.chopped[chop][self.k % DUTY_WINDOW]
                 self.k += 1
             else:
                 d.duty_q.value = 0

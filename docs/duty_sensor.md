@@ -13,6 +13,7 @@ monitor's logic flags a reading outside 45 to 55 %. The sensor is the leaf `duty
 | CLK | in | CLKOUT, 4 to 6 GHz; its only load in the sensor is a 2-fin inverter |
 | CK | in | REF, 250 MHz |
 | EN | in | high: the sensor runs; low: parked, no static current |
+| CH | in | chop: high swaps the comparator's inputs and outputs; changed on CK's falling edge |
 | Q | out | one bit a REF cycle, changed about 0.1 ns after CK's rising edge; low while parked |
 
 ## 2. Circuit
@@ -44,6 +45,28 @@ collects them.
 | CM | 400 fF, equal to CX | the comparator's kick moves M as it moves X |
 | comparator | input pair 8 fins each, tail 8 fins, tail enable 16 fins | decides within 0.1 ns at a few millivolts |
 | latch, F, Q | NAND latch; F = NAND(QI, EN); Q = NOT F | F and Q held high and low while parked |
+| input chopper | four transmission gates of 2 + 2 fins | X and M reach the pair's gates through a few kilo-ohms, so the kick settles within picoseconds; each gate sees one equal switch in either position |
+| output chopper | four transmission gates of 1 + 1 fins | OP and OM each load two equal switches; the latch's 3 fins of gate follow within picoseconds |
+| chop delay | 100 k times rscale, 4 fF times cscale, two 1-fin inverters | CH reaches the switches about 0.3 ns after CK's falling edge, once OP and OM have reset, and long before the next decision |
+
+The comparator's threshold offset shifts X's balance point, and the reading with it, by
+2 Voff / VDD, 0.29 points a millivolt. At the specification's sigvt1 of 25 mV the 8-fin pair
+alone spreads the offset by about 12.5 mV, 3.6 points, one sigma. The sensor therefore chops
+the comparator. While CH is high, switches give the pair M where it had X and X where it had
+M, and give the latch OM where it had OP and OP where it had OM. The decision keeps its sense,
+but the offset now moves the balance point the other way. The logic holds CH high for half of
+every window, so X sits at M - Voff for 64 decisions and at M + Voff for 64, and the window's
+count holds the two equally. Over any whole window of the periodic pattern X starts and ends
+in the same state, so the charge balance above gives the reading with the offset cancelled.
+What is left grows as the offset squared. X crosses from one balance point to the other at
+slopes set by D and by 1 - D, unequal away from 50 %, so the two crossings take unequal times
+and shift mean(X) by about 0.04 points at 12.5 mV and 45 %, and 0.36 points at 37.5 mV.
+
+CH changes on CK's falling edge and reaches the switches through an RC delay of about 0.3 ns.
+Had the output switches moved while one of OP and OM was still low, the latch would have taken
+the other decision; by 0.3 ns both have reset high, so the switches only exchange two high
+levels and the latch holds. The input switches move during the reset phase too, 1.7 ns before
+the next decision.
 
 Besides the window's one count, the input stages set most of the reading's error. R1 takes
 B's area, while CLKOUT's duty

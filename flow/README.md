@@ -101,7 +101,7 @@ loaded with 4 fF.
 | prdata, pready, pslverr, rstb | PCLK | 800 out | rstb follows presetn |
 | upmon, dnmon, slip | REF | 800 in | asynchronous, no hold check |
 | duty_q | REF | 800 in | launched by REF's rising edge in the sensor, taken on the falling edge |
-| bt, div, icp, pfdrst, preset, freeze, selref, selfull, selhalf, lock, duty_en | REF | 800 out | |
+| bt, div, icp, pfdrst, preset, freeze, selref, selfull, selhalf, lock, duty_en, duty_chop | REF | 800 out | duty_chop launched by REF's falling edge |
 | lostref, clrref | FB | 240 out | straight from the watchdog's lost flop |
 
 ## 5. What the bench reads

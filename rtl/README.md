@@ -13,7 +13,7 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 | lock_detect | REF | lock, loss of lock, side of the phase error |
 | watchdog | FB, REF | lost reference in every state but HOLD |
 | regs | pclk | settings, commands, status, sticky flags |
-| duty_count | REF | the duty-cycle sensor's enable and its count of ones over a window |
+| duty_count | REF | the duty-cycle sensor's enable and chop, and its count of ones over a window |
 | fb_count | FB, REF | FB edges in Gray code, read on REF's falling edge |
 | sync2, reset_sync | any | two-flop synchroniser; reset held at once and released on a clock |
 
@@ -34,6 +34,7 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 | clrref, rstb | out | the mux's REF enable clear and reset |
 | lock, lostref | out | status |
 | duty_en | out | the duty-cycle sensor's enable (EN of its leaf) |
+| duty_chop | out | the duty-cycle sensor's chop (CH of its leaf), changed on REF's falling edge |
 
 ## 3. Clocks, resets and timing exceptions
 
@@ -48,6 +49,7 @@ The flow's constraints need these exceptions.
 |---|---|
 | watchdog caught_meta (FB rising) to caught (FB falling) | second synchroniser flop on FB's falling edge; it has FB's real high time, 156 ps at the fastest band |
 | fb_count g_fall, up_strobe, dn_strobe, duty_count q_fall (REF falling) to REF rising flops | half-period paths, 2 ns |
+| duty_count chop (REF falling) to duty_chop | an output launched half a period late: 1.2 ns before its 800 ps output delay |
 | duty_q to duty_count q_fall (REF falling) | an input launched by REF's rising edge inside the sensor, about 0.1 ns after it: 2 ns of setup and of hold |
 | watchdog rise_a, fall_a, rise_b, fall_b | set by REF's edges, cleared asynchronously by the FB-domain turn flop; read through caught_meta |
 | every crossing below | false paths (or a maximum delay of one destination period) |
@@ -171,6 +173,12 @@ duty_q on REF's falling edge, half a period after the sensor's decision, and cou
 over windows of 128 REF cycles. One count is 0.78 points of duty cycle. The first window after
 the enable is dropped, since the sensor's integrating node starts at VDD and its midpoint
 settles within about 420 ns at the slow corner.
+
+duty_chop is high for the second half of every window and low while the sensor is parked.
+While it is high the sensor swaps its comparator's inputs and outputs, so the comparator's
+offset shifts the balance point the other way and a whole window's count holds it on either
+side equally. duty_chop changes on REF's falling edge, while the comparator is reset, because
+a change on the rising edge would reach the sensor's switches during a decision.
 
 At the end of each later window the count is held, with valid set, and the out-of-band bit is
 set when the count lies outside 58 to 70 (45.3 to 54.7 %, the counts inside 45 and 55 % of
