@@ -21,7 +21,7 @@ PORTS_outbuf := VDD VSS IN OUT
 PORTS_duty := VDD VSS CLK CK EN Q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty model-logic times results wire2 margins crossings flow flow-plot clean
+.PHONY: all netlists lock lock-all-n pushing test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty model-logic times results wire2 margins crossings flow flow-plot clean
 
 all: netlists
 
@@ -35,6 +35,22 @@ build/.deps: requirements.txt
 CORNER ?= tt
 lock: build/.deps netlists
 	$(PYTHON) benches/loop.py --corner $(CORNER) --work build/loop/$(CORNER) --plot docs/plots/lock_$(CORNER).png
+
+# The whole loop at the other divide ratios at tt, outside CI: one run folder each under
+# build/lock_n, as many runs at a time as the cores allow with each run's own workers
+# (spice.workers), then each run's figures. LOCK_NS="16" runs a part.
+LOCK_NS ?= 16 18 20 22
+lock-all-n: build/.deps netlists
+	@mkdir -p build/lock_n
+	@cores=$$(nproc); per=$$(( cores >= 8 ? 2 : 1 )); jobs=$$(( cores / per )); \
+	echo "lock-all-n: $$cores cores, $$jobs runs at a time"; \
+	printf '%s\n' $(LOCK_NS) | xargs -P $$jobs -I{} sh -c \
+	  '$(PYTHON) benches/loop.py --corner tt --n {} --work build/lock_n/n{} > build/lock_n/n{}.log 2>&1'; \
+	rc=0; for n in $(LOCK_NS); do \
+	  echo "== loop at N = $$n, tt (build/lock_n/n$$n.log)"; \
+	  grep -E "^[a-z_0-9]+ = " build/lock_n/n$$n.log | grep -v "^cpu_s_" || rc=1; \
+	  grep -q "^runtime_s = " build/lock_n/n$$n.log || { echo "the run at N = $$n stopped: see its log"; rc=1; }; \
+	done; exit $$rc
 
 # CI's test command: measurement tests, then the sign-off, then the open items.
 test: pytest

@@ -28,6 +28,7 @@ F_REF        = 250e6
 M            = 12                   # tspc ratio: DIV = 4 (DIV2 high)
 N            = 2 * M                # the ilfd divides by two
 F_TARGET     = N * F_REF            # 6.0 GHz
+DIV          = M - 8                # DIV2 DIV1 DIV0, binary
 ICP_CODE     = 3                    # the plan's nominal pump current
 BT           = [f"BT{i}" for i in range(15)]
 STEP         = 50e-12               # REF's first edge after FB's
@@ -36,7 +37,7 @@ LOCK_CYCLES  = 50                   # the lock rows read the last 50
 OUT_SETTLE   = 2.0e-9               # the output run's multiplexer leaves reset and settles
 OUT_CYCLES   = 2                    # reference cycles of the output run's power and duty
 MUX_END      = 8.2e-9               # the multiplexer's load run: reset, then two REF cycles
-MAXSTEP      = 1 / (50 * F_TARGET)  # trap, 50 steps a 6 GHz cycle
+MAXSTEP      = 1 / (50 * F_TARGET)  # trap, 50 steps a FULL cycle
 START_WINDOW = 3 * M * 2 / F_TARGET # tspc from uic: FB counts M only after 3 M HALF cycles
 PRE_END      = START_WINDOW + 1.25 / F_REF
 PRE_KEEP     = 2.2 / F_REF          # the preparation run keeps its last two FB periods
@@ -54,6 +55,22 @@ STEP_SAVE    = ["v(ref)", "v(fb)", "v(slip)", "v(upmon)", "v(dnmon)", "v(xcore.v
 # nodes held by the deck's sources, never given an initial condition
 SOURCE_NODES = {"vdd", "vdrv", "refs", "rel", "rstb", "lo", "hi", "div0", "div1", "div2",
                 "icp0", "icp1", "icp2"} | {b.lower() for b in BT}
+
+
+def set_ratio(n: int) -> None:
+    """The loop's divide ratio N = 2 M and every setting that follows from it. The bench's
+    functions read these at call time, so that one run at another N needs no other change."""
+    global M, N, F_TARGET, DIV, MAXSTEP, START_WINDOW, PRE_END, REF_PULSE
+    if n % 2 or not 16 <= n <= 24:
+        raise ValueError(f"N = {n}: an even ratio from 16 to 24")
+    M = n // 2
+    N = n
+    F_TARGET = N * F_REF
+    DIV = M - 8
+    MAXSTEP = 1 / (50 * F_TARGET)
+    START_WINDOW = 3 * M * 2 / F_TARGET
+    PRE_END = START_WINDOW + 1.25 / F_REF
+    REF_PULSE = PRE_END - 1.6 / F_REF
 
 
 def cpu_children() -> float:
@@ -124,8 +141,9 @@ def bt_nodes() -> str:
 
 
 def high_nodes(code: int) -> list[str]:
-    """Nodes of the control sources that sit at VDD (band, DIV = 4, ICP code)."""
-    nodes = [b.lower() for k, b in enumerate(BT) if k < code] + ["div2"]
+    """Nodes of the control sources that sit at VDD (band, DIV bits, ICP code)."""
+    nodes = [b.lower() for k, b in enumerate(BT) if k < code]
+    nodes += [f"div{k}" for k in range(3) if (DIV >> k) & 1]
     return nodes + [f"icp{k}" for k in range(3) if (ICP_CODE >> k) & 1]
 
 
@@ -133,7 +151,7 @@ def core_body(code: int, rel: str, ref: str, start: str, tran: str, rstb: str,
               mux: dict[str, float] | None = None) -> str:
     """The deck around the core: the whole hurdle_core into cload, or with `mux` (the
     multiplexer's input capacitances) hurdle_loop, the core without multiplexer and buffer."""
-    div = {0: 0, 1: 0, 2: 1}                      # DIV = 4: M = 12
+    div = {k: (DIV >> k) & 1 for k in range(3)}   # M = 8 + DIV
     icp = {k: (ICP_CODE >> k) & 1 for k in range(3)}
     if mux is None:
         core = (f"xcore vdd 0 ref {bt_nodes()} div0 div1 div2 icp0 icp1 icp2 rel lo lo lo hi lo lo "
@@ -422,7 +440,7 @@ def block_model(work: Path, corner: str):
 
 
 def block_tuning(work: Path, corner: str) -> tuple[int, float, float]:
-    """Band code, VCTRL for 6 GHz and Kvco from the model's oscillator runs alone, for a
+    """Band code, VCTRL for N f_ref and Kvco from the model's oscillator runs alone, for a
     loop run whose model could not be measured."""
     r = blocks.Runner(corner, work / "tuning")
     code, runs = blocks.find_code(r, F_TARGET, 3)
@@ -445,12 +463,14 @@ def model_errors(p, code: int, vctrl: float, ref: np.ndarray, fb_first: float,
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Whole transistor loop: acquisition, lock, power, step")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--n", type=int, default=24, help="divide ratio N = 2 M, even, 16 to 24")
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", ""))
     ap.add_argument("--plot", default="", help="PNG of the lock transient")
     ap.add_argument("--replot", default="", help="work folder of an earlier run: plot it, run nothing")
     ap.add_argument("--prepare-only", action="store_true",
                     help="stop after the block runs and the preparation run (design runs)")
     args = ap.parse_args(argv)
+    set_ratio(args.n)
     if args.replot:
         plot(Path(args.replot) / "step.npz", args.plot, args.corner)
         return 0
@@ -467,7 +487,7 @@ def main(argv=None) -> int:
     beside = spice.workers(2) >= 2
     model_job = pool.submit(block_model, work, args.corner) if beside else None
 
-    # band code, VCTRL for 6 GHz and Kvco from the band's own tuning run
+    # band code, VCTRL for N f_ref and Kvco from the band's own tuning run
     code, v_start, kvco = block_tuning(work, args.corner)
     t_tuning = time.time() - t_start
     print(f"band_code = {code}")
@@ -481,7 +501,7 @@ def main(argv=None) -> int:
     for k in ("ref", "full", "half"):
         print(f"cmux_{k}_ff = {mux[k] * 1e15:.3f}")
 
-    # preparation run from the tuned 6 GHz point, then VCTRL moved by the measured error
+    # preparation run from the tuned point, then VCTRL moved by the measured error
     pre = b.prepare_run(code, v_start, mux)
     vctl = pre["vctrl"] + (F_TARGET - pre["f"]) / kvco
     print(f"prepare_f_ghz = {pre['f'] / 1e9:.6f}")
@@ -591,7 +611,7 @@ def main(argv=None) -> int:
         step = abs(err[0])
         print(f"step_error_pct = {measure.step_error(err[:CYCLES], e_model[:CYCLES], step):.2f}")
         print(f"step_error_same_vctrl_pct = {measure.step_error(err[:CYCLES], e_same[:CYCLES], step):.2f}")
-        # both locked VCTRLs over the lock rows' window, for 6 GHz
+        # both locked VCTRLs over the lock rows' window, for N f_ref
         vctrl_model_locked = window_mean(res.t, res.vctrl, w0, w1)
         print(f"vctrl_model_locked_v = {vctrl_model_locked:.5f}")
         print(f"vctrl_gap_mv = {(vctrl_locked - vctrl_model_locked) * 1e3:.2f}")
@@ -635,7 +655,8 @@ def plot(data, path, corner):
     if has_model:
         ax[0].plot((d["model_t"] - t0) * 1e9, d["model_vctrl"], lw=0.8, ls="--", label="model")
     ax[0].set_ylabel("VCTRL (V)")
-    ax[0].set_title(f"Hurdle loop at {corner}, N = {N}, 6 GHz, 50 ps start (benches/loop.py)")
+    ax[0].set_title(f"Hurdle loop at {corner}, N = {N}, {F_TARGET / 1e9:g} GHz, 50 ps start "
+                    "(benches/loop.py)")
     ax[0].legend(loc="upper right", fontsize=8)
     ax[1].plot((ref - t0) * 1e9, err * 1e12, ".", ms=3, label="transistors")
     if has_model:
