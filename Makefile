@@ -52,6 +52,21 @@ lock-all-n: build/.deps netlists
 	  grep -q "^runtime_s = " build/lock_n/n$$n.log || { echo "the run at N = $$n stopped: see its log"; rc=1; }; \
 	done; exit $$rc
 
+# The ring's supply pushing at the locked point of every N and the jitter that supply noise
+# adds through the loop, outside CI: one run folder a corner under build/pushing, as many
+# corners at a time as the cores allow. PUSHING_CORNERS=tt runs one.
+PUSHING_CORNERS ?= tt ss_hot ff_cold
+pushing: build/.deps netlists
+	@mkdir -p build/pushing
+	@cores=$$(nproc); per=$$(( cores >= 8 ? 2 : 1 )); jobs=$$(( cores / per )); \
+	printf '%s\n' $(PUSHING_CORNERS) | xargs -P $$jobs -I{} sh -c \
+	  '$(PYTHON) benches/pushing.py --corner {} --work build/pushing/{} > build/pushing/{}.log 2>&1'; \
+	rc=0; for c in $(PUSHING_CORNERS); do \
+	  echo "== pushing at $$c (build/pushing/$$c.log)"; \
+	  grep -E "^[a-z_0-9]+ = " build/pushing/$$c.log || rc=1; \
+	  grep -q "^runtime_s = " build/pushing/$$c.log || { echo "the run at $$c stopped: see its log"; rc=1; }; \
+	done; exit $$rc
+
 # CI's test command: measurement tests, then the sign-off, then the open items.
 test: pytest
 	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory times pending; exit $$rc
