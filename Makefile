@@ -21,7 +21,7 @@ PORTS_outbuf := VDD VSS IN OUT
 PORTS_duty := VDD VSS CLK CK EN CH Q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock lock-all-n pushing test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty duty-mismatch model-logic times results wire2 margins crossings flow flow-plot clean
+.PHONY: all netlists lock lock-all-n pushing test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty duty-mismatch duty-wire model-logic times results wire2 margins crossings flow flow-plot clean
 
 all: netlists
 
@@ -86,7 +86,7 @@ results:
 	@[ -n "$(RUN)" ] || { echo "results: name the run with RUN=..."; exit 1; }
 	$(PYTHON) benches/results_table.py $(VALUES) docs/results.md --run "$(RUN)" --readme README.md
 
-pytest: build/.deps
+pytest: build/.deps netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: build/.deps netlists
@@ -149,11 +149,20 @@ duty: build/.deps netlists
 	$(PYTHON) benches/duty.py --corner $(CORNER)
 
 # The duty-cycle sensor under 16 seeded threshold draws, readings at 45 and 55 %, outside CI
-# (about 60 CPU minutes at tt), one ngspice run a core present: make duty-mismatch CORNER=tt
+# (about 90 CPU minutes at tt), one ngspice run a core present: make duty-mismatch CORNER=tt.
+# PART=input (or divider, comparator, chopper, latch) keeps the draws on one part's devices.
 JOBS ?= $(shell nproc)
+PART ?=
 duty-mismatch: build/.deps netlists
 	@mkdir -p build
-	set -o pipefail; $(PYTHON) benches/duty_mm.py --corner $(CORNER) --jobs $(JOBS) | tee build/duty_mm_$(CORNER).log
+	set -o pipefail; $(PYTHON) benches/duty_mm.py --corner $(CORNER) --jobs $(JOBS) \
+	  $(if $(PART),--part $(PART)) | tee build/duty_mm_$(CORNER)$(if $(PART),_$(PART)).log
+
+# The sensor at wire = 2 with each group of its wire capacitors back at wire = 1 in turn,
+# outside CI (about 40 CPU minutes at ss_hot): make duty-wire CORNER=ss_hot
+duty-wire: build/.deps netlists
+	@mkdir -p build
+	set -o pipefail; $(PYTHON) benches/duty_wire.py --corner $(CORNER) --jobs $(JOBS) | tee build/duty_wire_$(CORNER).log
 
 # The model with logic at one corner's parameters: make model-logic PARAMS=FILE (a Params JSON)
 model-logic: build/.deps

@@ -30,6 +30,19 @@ CELL      = "duty"                  # the cell whose devices get the offsets
 LIMIT     = 1.5                     # points: duty_reading's limit, which duty_mismatch keeps
 MOST_JOBS = 8                       # ngspice runs at a time at most, one thread each
 
+# the sensor's devices by part, for draws confined to one part (--part)
+PARTS = {
+    "input":      ("NenP", "NenN", "Ni1p", "Ni1n", "Ni2p", "Ni2n", "NtP", "NtN"),
+    "divider":    ("NdP", "NdN"),
+    "comparator": ("Nten", "Ntail", "NinX", "NinM", "NlnP", "NlnM", "NlpP", "NlpM",
+                   "NrOP", "NrOM", "NrDP", "NrDM"),
+    "chopper":    ("Nc1p", "Nc1n", "Nc2p", "Nc2n", "NgXn", "NgXp", "NgMn", "NgMp", "NsXn",
+                   "NsXp", "NsMn", "NsMp", "NoPn", "NoPp", "NoMn", "NoMp", "NxPn", "NxPp",
+                   "NxMn", "NxMp"),
+    "latch":      ("Nq1p", "Nq2p", "Nq1n", "Nq2n", "Nr1p", "Nr2p", "Nr1n", "Nr2n", "Nf1p",
+                   "Nf2p", "Nf1n", "Nf2n", "NoP", "NoN"),
+}
+
 
 # ---- the bench ----------------------------------------------------------------------------
 
@@ -46,6 +59,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="duty-cycle sensor under threshold mismatch")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--draws", default="", help="draw names (default all)")
+    ap.add_argument("--part", default="", choices=("",) + tuple(PARTS),
+                    help="keep each draw's offsets on this part's devices alone")
     ap.add_argument("--jobs", type=int, default=0,
                     help="ngspice runs at a time (default a quarter of the cores present)")
     args = ap.parse_args(argv)
@@ -54,7 +69,7 @@ def main(argv=None) -> int:
     sigvt1 = float(os.environ.get("SIGNOFF_SIGVT1") or spice.corner(args.corner)["params"]["sigvt1"])
     window = duty.logic_constants()["WINDOW"]
     jobs = min(args.jobs, MOST_JOBS) if args.jobs > 0 else spice.workers(MOST_JOBS)
-    r = duty.Runs(args.corner, "mm")
+    r = duty.Runs(args.corner, f"mm_{args.part}" if args.part else "mm")
 
     # the instance parameter moves a device
     plus, minus = mm.delvtrand_check(r)
@@ -69,9 +84,16 @@ def main(argv=None) -> int:
     sizes = mm.device_sizes(lines)
     print(f"devices_with_offsets = {len(sizes)}")
     print(f"sigvt1_mv = {sigvt1 * 1e3:g}")
+    parted = sorted(d for ds in PARTS.values() for d in ds)
+    if parted != sorted(n for n, _, _ in sizes):
+        raise duty.BenchError("the parts do not name each of the sensor's devices once")
+    if args.part:
+        print(f"part = {args.part}")
     extras = {}
     for name in names:
         offsets = mm.draw(SEEDS[name], sizes, sigvt1)
+        if args.part:
+            offsets = {n: v if n in PARTS[args.part] else 0.0 for n, v in offsets.items()}
         (r.work / f"{name}_delvtrand.txt").write_text("".join(f"{n} {v:.6e}\n" for n, v in offsets.items()))
         extras[name] = mm.mismatched(lines, f"{CELL}_{name}", offsets)
 

@@ -137,7 +137,10 @@ the run's end, minutes gone and minutes still to go. `make test` is CI's test co
 `.ci/run` installs what it uses and runs it. Other targets
 run one part: `make tuning`, `make jitter`, `make logic`, `make mux-plot`,
 `make divider-margin` (the divider's window at 5, 7.5, 10 and 15 %), `make duty` (the
-duty-cycle sensor at one corner), `make flow` (the control logic through the OpenROAD flow),
+duty-cycle sensor at one corner), `make duty-mismatch` (the sensor under 16 seeded threshold
+draws at tt, outside CI), `make duty-wire` (the sensor at doubled wire loads with each group
+of its wire capacitors back at the stated load in turn), `make lock-all-n` (the whole loop at
+N = 16 to 22 at tt), `make pushing` (the ring's supply pushing), `make flow` (the control logic through the OpenROAD flow),
 `make wire2` (every row at doubled wire loads, outside CI), `make crossings`, `make review`
 (the design-review runs at tt) and `make times` (each bench's run time and CPU in the last
 signoff run).
@@ -154,7 +157,7 @@ The project's folders hold the following.
 | flow/ | the control logic's OpenROAD configuration, constraints and driver (Hurdle control logic through the asap7 flow) |
 | model/ | the loop model: parameters, linear loop, edge-by-edge loop, block runs, jitter |
 | behav/ | behavioural views of every leaf (stand-ins, not sign-off) |
-| benches/ | the signoff benches (loop, divider, divider_mm, model_bench, mux, vco, duty, logic, flow), the planted faults' own tests (pump_match, tspc_ends), unit/ (block benches), review runs |
+| benches/ | the signoff benches (loop, divider, divider_mm, model_bench, mux, vco, duty, logic, flow), the planted faults' own tests (pump_match, tspc_ends), benches outside CI (duty_mm, duty_wire, pushing, crossings), unit/ (block benches), review runs |
 | hurdle/ | Python: ngspice runner (spice.py), measurement code (measure.py) |
 | tests/ | pytest cases of known answer, the logic's cocotb bench (tests/logic/), planted faults (tests/faults/) |
 | signoff/ | hurdle.toml (configuration), hurdle.limits.toml (locked copy), pending |

@@ -236,7 +236,7 @@ resistor onto an integrating node of 400 fF, the inverse of the last decision dr
 resistor onto the same node, and a StrongARM comparator compares the node with a VDD/2 made
 inside the leaf at each REF rising edge. The density of ones then equals the duty cycle, in
 a ratio that does not depend on the supply. The sensor loads CLKOUT with one 2-fin inverter,
-draws 4.8 to 6.7 uW while running and no static current while parked.
+draws 5.0 to 6.8 uW while running and no static current while parked.
 
 The control logic counts the decisions over windows of 128 REF cycles (0.78 points a count)
 and raises an out-of-band flag for a count outside 58 to 70, that is outside 45.3 to 54.7 %.
@@ -257,10 +257,32 @@ CI run of commit e2346ab, 2026-12-23 13:35 UTC.
 | flag_errors | 0 | 0 | 0 |
 | power_uw: running sensor at 50 % | 5.50 | 4.84 | 6.73 |
 
-Circuit, sizes, readout and the bench's method are in Hurdle: duty-cycle sensor. The
-comparator's offset under mismatch enters the reading as 0.29 points a millivolt and no row
-covers it yet, and no whole-core deck includes the sensor: the loop bench carries CLKOUT's
-cload alone, to which the sensor's input adds about 0.1 fF.
+The comparator's offset enters the reading as 0.29 points a millivolt, so the sensor chops
+it. For half of every window switches give the comparator's pair its two inputs swapped and
+the latch its two inputs swapped, and the offset then moves the balance point the other
+way. The logic drives the chop signal from the window's own count, changed on REF's falling
+edge, so the count holds both halves equally and the offset cancels.
+
+The mismatch bench draws a threshold offset on every device of the sensor (16 seeded draws,
+sigvt1 = 25 mV) and reads 45 and 55 % at tt, outside CI since it costs about 90 CPU minutes.
+The table gives its figures for the sensor before and after chopping, from `make
+duty-mismatch` runs of commits 72e65d0 and 93a8664 on 2026-12-23 from 16:19 UTC.
+
+| figure | unchopped | chopped |
+|---|---|---|
+| worst error over the 16 draws (points) | 12.97 | 2.031 |
+| spread at 45 and 55 %, one sigma (points) | 4.05, 3.96 | 0.99, 1.08 |
+| draws more than 1.5 points off | 10 | 3 |
+| CPU of the bench (s) | 3424 | 5433 |
+
+The chopped sensor still misses the 1.5 points in three draws, and duty_mismatch stands
+open with three attempts (section 16). At doubled wire loads the unchopped sensor read 1.573
+points off at ss_hot, from a systematic offset of its comparator and latch, and the chopped
+sensor reads within 0.757 points there (section 12).
+
+Circuit, sizes, readout and the bench's method are in Hurdle: duty-cycle sensor. No
+whole-core deck includes the sensor: the loop bench carries CLKOUT's cload alone, to which the
+sensor's input adds about 0.1 fF.
 
 ## 11. Control logic on ASAP7
 
@@ -458,11 +480,11 @@ figure. The table below groups them with the attempts made on each so far.
 |---|---|---|
 | flow_drc | 55 markers (CI run of commit e2346ab, section 11), with the larger watchdog logic at placement density 0.50 | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
 | CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
-| duty_reading at wire = 2 | 1.573 points at ss_hot against 1.5 (run D of section 12); met at tt and ff_cold | none: the cause, between the input stages' mean and the loop's leak, is not isolated |
+| duty_reading at wire = 2 | 0.757 points at ss_hot with the chopped sensor (section 10), from 1.573 unchopped | one: the cause, a systematic offset of the comparator and latch at doubled loads, found by putting each group of the sensor's wire capacitors back at the stated load in turn (design failure 'Duty sensor: a comparator offset at doubled wire loads and ss_hot'), and cancelled by chopping |
 | spur at wire = 2 | not measured: the whole loop at wire = 2 ran before the loop bench printed the spur | none |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
-| the duty sensor under mismatch | not measured | none |
+| duty_mismatch | 2.031 points worst over 16 threshold draws at tt with the chopped sensor, against 1.5; 12.97 unchopped (section 10) | three, recorded in design failure 'Duty sensor: threshold mismatch moves the reading by several points': chopping, 2.03, kept; fingers doubled, 2.03; four times the fingers, 1.25, not kept since its duty bench stopped at ff_cold on ngspice's time step |
 
 ## 17. Plots
 

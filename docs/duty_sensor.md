@@ -140,8 +140,11 @@ cycle lands on 40, 43, 47, 50, 53, 57 and 60 %: a first run measures outbuf's wi
 50 % pulse, and each duty cycle's own run measures CLK's duty cycle at VDD/2 crossings at
 0.5 ps steps over 9 cycles, which is the true duty cycle.
 
-Each reading runs 131 REF cycles (524 ns) from X 2 mV above M. The first three decisions let
-the loop take its pattern; the next 128, the logic's window, are counted. Q is read at REF's
+Each reading runs 144 REF cycles (576 ns) from X 2 mV above M, with CH as the readout drives
+it. The first 16 decisions, chopped, let the loop take its pattern at the chopped balance
+point, as the end of the window before would leave it; the next 128, the logic's window, are
+counted, the first 64 unchopped and the last 64 chopped. X moves 3 mV or more a cycle, so 16
+cycles reach the balance point from 2 mV above M for any offset under 45 mV, 3.6 sigma at tt. Q is read at REF's
 falling edges, as the logic takes it. The reading runs use gear at 4 ps, and run again at 3 ps
 if ngspice stops. Against a 1 ps run, B's mean moves by -0.05 points at tt and +0.18 points
 at ss_hot (the reading deck run for 101 ns at 43 %, 2026-12-22 about 22:00 UTC, leaf of commit
@@ -156,31 +159,68 @@ one count of it is 1.56 points, beyond the reading row's limit.
 
 ## 6. Results
 
-The three corners ran as `python3 benches/duty.py --corner C`, one corner after the other, at
-commit 91411de on 2026-12-22 from 22:36:50 to 22:55:12 UTC, three ngspice runs at a time. The
-table gives the true duty cycle at CLK and the reading in percent, with the count in brackets.
+The three corners ran as `python3 benches/duty.py --corner C`, side by side, on the chopped
+sensor of commit 93a8664 on 2026-12-23 from 18:03 to 18:16 UTC, three ngspice runs at a time
+each. The table gives the true duty cycle at CLK and the reading in percent, with the count
+in brackets.
 
 | duty cycle | tt true | tt reading | ss_hot true | ss_hot reading | ff_cold true | ff_cold reading |
 |---|---|---|---|---|---|---|
-| 40 % | 40.00 | 39.84 (51) | 39.93 | 39.84 (51) | 40.00 | 39.06 (50) |
-| 43 % | 43.00 | 42.97 (55) | 42.96 | 42.97 (55) | 43.00 | 42.97 (55) |
-| 47 % | 47.00 | 46.88 (60) | 46.99 | 46.88 (60) | 47.00 | 46.88 (60) |
+| 40 % | 40.00 | 39.84 (51) | 39.93 | 39.84 (51) | 40.00 | 40.63 (52) |
+| 43 % | 43.00 | 42.19 (54) | 42.96 | 42.97 (55) | 43.00 | 42.19 (54) |
+| 47 % | 47.00 | 47.66 (61) | 46.99 | 47.66 (61) | 47.00 | 46.88 (60) |
 | 50 % | 50.00 | 50.00 (64) | 50.00 | 50.00 (64) | 50.00 | 50.00 (64) |
-| 53 % | 53.00 | 53.12 (68) | 53.01 | 53.12 (68) | 53.00 | 52.34 (67) |
-| 57 % | 57.00 | 57.81 (74) | 57.03 | 56.25 (72) | 57.00 | 57.81 (74) |
-| 60 % | 60.00 | 60.16 (77) | 60.05 | 59.38 (76) | 60.00 | 60.16 (77) |
+| 53 % | 53.00 | 52.34 (67) | 53.01 | 53.13 (68) | 53.00 | 52.34 (67) |
+| 57 % | 57.00 | 56.25 (72) | 57.03 | 56.25 (72) | 57.00 | 56.25 (72) |
+| 60 % | 60.00 | 59.38 (76) | 60.05 | 60.16 (77) | 60.00 | 59.38 (76) |
 
-Every reading lies within 0.94 points of the true duty cycle, about one count of the window,
+Every reading lies within 0.82 points of the true duty cycle, about one count of the window,
 and every flag is right. The next table collects each corner's figures and the bench's cost.
+The chopper's switches and the 16 cycles before the window nearly doubled the bench's CPU,
+against 681 to 738 s before chopping.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| error_pct: largest of the seven (points) | 0.812 | 0.779 | 0.937 |
+| error_pct: largest of the seven (points) | 0.812 | 0.779 | 0.812 |
 | flag_errors | 0 | 0 | 0 |
-| power_uw: the running sensor at 50 % | 5.50 | 4.84 | 6.72 |
-| outbuf's widening of a 50 % pulse (ps) | 0.16 | 0.69 | -0.13 |
-| CPU of the bench's ngspice runs (s) | 887 | 856 | 917 |
-| wall time (s) | 367 | 353 | 381 |
+| power_uw: the running sensor at 50 % | 5.59 | 4.95 | 6.82 |
+| outbuf's widening of a 50 % pulse (ps) | 0.16 | 0.70 | -0.13 |
+| CPU of the bench's ngspice runs (s) | 1252 | 1286 | 1381 |
+| wall time (s) | 692 | 700 | 764 |
+
+### Under threshold mismatch
+
+benches/duty_mm.py (`make duty-mismatch`) gives every device of the leaf a DELVTRAND drawn
+from a normal distribution of sigma sigvt1 / sqrt(fins), one seeded generator a draw (seeds
+7300 to 7315, draws dm00 to dm15), and reads 45 and 55 % at tt through the duty bench's own
+decks against the true duty cycle of the sensor without mismatch. It first checks that
+DELVTRAND moves a device: +25 mV and -25 mV scale a 1-fin device's drain current by 1.64 and
+0.55. The table gives both sensors' figures, from runs of commit 72e65d0 (unchopped, three
+ngspice runs at a time) and commit 93a8664 (chopped, four at a time), both on 2026-12-23 from
+16:19 UTC.
+
+| figure | unchopped | chopped |
+|---|---|---|
+| worst error (points) and its draw | 12.97, dm08 | 2.031, dm14 |
+| mean error at 45 and 55 % (points) | -0.42, -0.41 | -0.13, -0.17 |
+| spread at 45 and 55 %, one sigma (points) | 4.05, 3.96 | 0.99, 1.08 |
+| draws more than 1.5 points off | 10 of 16 | 3 of 16 |
+| CPU (s) and wall time (s) | 3424, 1181 | 5433, 1373 |
+
+Chopping cut the spread by four, and what is left comes from parts that it cannot reach.
+The draws that fail, run again with their offsets on one part of the leaf at a time
+(`--part`), move the count by about one each through the input inverters, the chopper's
+switches and the comparator, on top of the window's rounding (design failure 'Duty sensor:
+threshold mismatch moves the reading by several points', with the sizings tried since).
+
+### At doubled wire loads
+
+benches/duty_wire.py (`make duty-wire`) runs the readings at 43, 47, 53 and 57 % at wire = 2
+with each group of the leaf's wire capacitors back at wire = 1 in turn. On the unchopped
+sensor at ss_hot it traced the 1.573 points of its wire = 2 run to the comparator and the
+latch: with either group back at wire = 1 the readings at 53 and 57 % came within 0.11
+points. The chopped sensor reads within 0.757 points at wire = 2 and ss_hot, with every flag
+right (design failure 'Duty sensor: a comparator offset at doubled wire loads and ss_hot').
 
 ## 7. Planted fault
 
@@ -193,19 +233,16 @@ error_pct = 49.998 and flag_errors = 5 (two wrong flags and three readings left)
 
 ## 8. Limits of this design
 
-- The comparator's threshold offset enters the reading as 2 Voff / VDD, 0.29 points a
-  millivolt, and no row or run here covers it. By hand, sigvt1 = 25 mV gives the 8-fin input
-  devices an offset of about 12.5 mV sigma, 3.6 points. A mismatch bench (DELVTRAND drawn
-  with fixed seeds, as the divider's mismatch bench does) and a chopped comparator (inputs
-  and decision swapped every other cycle) or a trim are needed before the sensor is trusted
-  on silicon.
+- Under threshold mismatch the chopped sensor reads up to 2.03 points off at tt over 16
+  draws, past duty_reading's 1.5 points in three of them (section 6). Chopping removed the
+  pair's offset, and what is left comes about equally from the input inverters' pulse skew,
+  the chopper's switches and the comparator's residue, a count each on top of the window's
+  rounding. Four times the fingers on those devices met the limit over the same draws, but
+  ngspice then found no time step at ff_cold in outbuf's first node, and that sizing was not
+  kept (design failure 'Duty sensor: threshold mismatch moves the reading by several
+  points'). The mismatch bench costs about 90 CPU minutes and runs outside CI.
 - The sensor is not yet placed in hurdle_core, so no whole-core run includes it. The loop
   bench loads CLKOUT with cload alone, to which the sensor's first inverter adds about 0.1 fF.
 - At doubled wire loads the bench runs outside CI, its cost being beyond CI's budget beside
-  the rest. Its run (`make wire2 WIRE2_RUNS="duty:tt duty:ss_hot duty:ff_cold"`, 2026-12-22
-  from 22:54 UTC, commit f874a39) met duty_flag at every corner and duty_reading at tt (0.811
-  points) and ff_cold (0.937), but missed duty_reading at ss_hot with 1.573 points against
-  1.5. There the readings at 53 and 57 % came 1.45 and 1.57 points low (counts 66 and 71),
-  while the four duty cycles at and below 50 % read within 0.11 points. Readings above 50 %
-  read low at ss_hot at the stated loads too (0.78 points at 57 %). The cause has not been
-  isolated between B's mean and the loop's leak; no mend has been tried.
+  the rest. The unchopped sensor missed duty_reading there at ss_hot by a systematic offset
+  of its comparator and latch, which chopping cancels (section 6).
