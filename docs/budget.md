@@ -28,12 +28,39 @@ simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at on
 
 ## 3. Measured cost on eight cores
 
-The last CI run, .ci/run on a clean clone of commit e2346ab with an empty HOME (2026-12-23
-13:35 UTC, eight cores, nothing else running), holds the watchdog's new cases, the twelve
-stops by RSTB, the model's tuning runs with the core's gates and the fifth planted fault. It
-exited 0 with SIGNOFF OPEN and took 45.7 minutes of wall time (2740 s) and 5.06 core-hours
-(18,117 s of user and 94 s of system time), 0.7 minutes over the budget. The table gives each
-bench's CPU and wall time in seconds at tt, ss_hot and ff_cold in that run.
+The last CI run, .ci/run on a clean clone of commit 854da91 with an empty HOME (2026-12-23
+18:18 UTC, eight cores, nothing else running), holds the chopped duty-cycle sensor and the
+logic case of its chopped readout. It exited 0 with SIGNOFF OPEN and took 49.2 minutes of
+wall time (2953 s) and 5.59 core-hours (19,999 s of user and 141 s of system time), 4.2
+minutes over the budget. The table gives each bench's CPU and wall time in seconds at tt,
+ss_hot and ff_cold in that run.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 153, 113, 122 | 226, 170, 166 |
+| divider | 1571, 1596, 1969 | 1428, 1443, 1743 |
+| divider_mm | 2535 | 2125 |
+| mux | 285, 289, 365 | 458, 501, 677 |
+| loop | 1451, 1403, 1498 | 1306, 1236, 1340 |
+| model | 309, 609, 325 | 564, 694, 481 |
+| duty | 1219, 1223, 1311 | 858, 811, 851 |
+| logic | 77 | 109 |
+| flow | 861 | 1046 |
+
+The rows took 2595 s and the five planted faults 348 s. Against the run of commit e2346ab
+below, the duty bench's CPU grew by 538 to 573 s a corner and the duty fault's own check with
+it: the chopper's switches and the 16 chopped cycles before each window lengthen every
+reading run, the fault check's reading too. The other benches moved by a few per cent either way, as this machine does from run to
+run. Every time-out stays at least twice the longest wall time of its bench in this run and
+in the two-core run of section 4; the duty bench's two-core figure there predates the
+chopper, and its 60 minutes are more than four times its longest wall time here.
+
+The CI run of commit e2346ab (2026-12-23 13:35 UTC, eight cores, empty HOME, nothing else
+running) held the watchdog's new cases, the twelve stops by RSTB, the model's tuning runs
+with the core's gates and the fifth planted fault. It exited 0 with SIGNOFF OPEN and took
+45.7 minutes of wall time (2740 s) and 5.06 core-hours (18,117 s of user and 94 s of system
+time), 0.7 minutes over the budget. The table gives each bench's CPU and wall time in seconds
+at tt, ss_hot and ff_cold in that run.
 
 | bench | CPU s | wall s |
 |---|---|---|
@@ -47,8 +74,7 @@ bench's CPU and wall time in seconds at tt, ss_hot and ff_cold in that run.
 | logic | 75 | 112 |
 | flow | 810 | 991 |
 
-The five planted faults took 185 s. Every time-out stays at least twice the longest wall
-time of its bench in this run and in the two-core run of section 4.
+The five planted faults took 185 s there.
 
 The figures below come from .ci/run on a clean clone of commit 47fab59 with an empty HOME,
 started 2026-12-23 06:31 UTC on this machine's eight cores, with nothing else running. The
@@ -131,7 +157,30 @@ ss_hot). The model's tuning runs with the core's gates on FULL and HALF add abou
 and 66 s at ss_hot to the model bench and about 55 s at tt to the loop bench. The fifth
 planted fault runs the logic bench once. Section 3's run of commit e2346ab holds them all.
 
-## 5. Cuts and what they moved
+## 5. The rows at doubled wire loads
+
+`make wire2` at commit 854da91 (2026-12-23 from 19:08 to 20:45 UTC) ran every bench at every
+corner at wire = 2, outside CI. Its benches' own CPU, from the runs whose figures stand in
+Hurdle: margins at both wire loads, adds up to 19,280 s, 5.36 core-hours. The table gives it
+in seconds at tt, ss_hot and ff_cold.
+
+| bench | CPU s |
+|---|---|
+| vco | 147, 110, 117 |
+| divider | 1757, 1796, 1828 |
+| divider_mm | 2803 |
+| mux | 311, 291, 307 |
+| loop | 1421, 1289, 1561 |
+| model | 356, 681, 357 |
+| duty | 1343, 1329, 1476 |
+
+It ran all 19 bench runs at once, beside a release run until 20:18 UTC, on more than three
+times as many processes as cores. Seven of them passed their time-outs under that load (the
+model bench at ss_hot and ff_cold, the duty bench and the multiplexer's bench at every
+corner) and ran again on their own, which their CPU above counts; the CPU of the stopped
+first runs is not counted.
+
+## 6. Cuts and what they moved
 
 Each change that could move a figure was run beside the bench before it, at tt, on the same
 machine. The table gives the change, the bench's CPU at tt before and after, and every figure
@@ -156,7 +205,7 @@ at the simulation's numerical floor. The same measure on FULL and on CLKOUT over
 cycles of the deck with the multiplexer gave -83.9 and -84.0 dBc, so the multiplexer and
 buffer pass FULL's phase unchanged.
 
-## 6. Cuts tried and left out
+## 7. Cuts tried and left out
 
 These changes were run side by side and left out. Each either moved a figure past 1 % of its
 margin or a count of a reading, or saved too little to carry on with.

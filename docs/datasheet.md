@@ -82,8 +82,8 @@ in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification and each of the project's own rows at every corner it names,
 with its worst value, margin and status, stands in Hurdle: results by row and corner,
-generated from the CI run of 2026-12-23 (.ci/run from a clean clone of commit e2346ab,
-started 13:35 UTC). The table below collects the main figures of that run.
+generated from the CI run of 2026-12-23 (.ci/run from a clean clone of commit 854da91,
+started 18:18 UTC). The table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -107,11 +107,11 @@ started 13:35 UTC). The table below collects the main figures of that run.
 | cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 |
 | lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 |
 | watchdog, every state, loss instant and N, from reset | <= 4 periods | 3.17 | 3.24 | 3.37 |
-| logic_tests | 0 | 0 of 49 cases failed | - | - |
-| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 35.96 and 16.22 | - | - |
-| flow_drc: markers of the platform's DRC deck | 0 | 55, missed | - | - |
+| logic_tests | 0 | 0 of 50 cases failed | - | - |
+| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 39.36 and 20.54 | - | - |
+| flow_drc: markers of the platform's DRC deck | 0 | 67, missed | - | - |
 | flow_route, flow_electrical | 0 | 0 and 0 | - | - |
-| duty_reading: sensor's reading against the true duty cycle | <= 1.5 points | 0.812 | 0.779 | 0.937 |
+| duty_reading: sensor's reading against the true duty cycle | <= 1.5 points | 0.812 | 0.779 | 0.812 |
 | duty_flag: wrong out-of-band flags | 0 | 0 | 0 | 0 |
 
 Power is a row at tt only; the other corners' figures stand in brackets. The rows of the
@@ -177,7 +177,7 @@ and cload included, give the power and CLKOUT's duty cycle. Against the whole de
 same 100 cycles at tt (the two benches side by side on 2026-12-23, commit ce9ae36 against
 the whole deck of commit c5daa6e at 100 cycles), the step error moved from 1.23 to 1.47 %
 and the power from 3.313 to 3.312 mW, since the capacitors load the ring a little differently from the multiplexer's
-gates (Hurdle: simulation budget, section 5).
+gates (Hurdle: simulation budget, section 6).
 
 The reference spur at the full-rate output is read from FULL's own edges in the locked loop.
 Over the last 50 reference cycles the rising edges' time-interval error, once a straight line
@@ -249,13 +249,13 @@ from the true duty cycle, measured at CLKOUT's VDD/2 crossings, by at most 1.5 p
 must be set at 40, 43, 57 and 60 % and clear at 47, 50 and 53 %. The duty bench drives the
 sensor through outbuf with its cload from 6 GHz sources of those seven duty cycles and counts
 Q over the logic's own window, as the logic takes it. The table gives its figures in the
-CI run of commit e2346ab, 2026-12-23 13:35 UTC.
+CI run of commit 854da91, 2026-12-23 18:18 UTC.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| error_pct: largest of the seven readings (points) | 0.812 | 0.779 | 0.937 |
+| error_pct: largest of the seven readings (points) | 0.812 | 0.779 | 0.812 |
 | flag_errors | 0 | 0 | 0 |
-| power_uw: running sensor at 50 % | 5.50 | 4.84 | 6.73 |
+| power_uw: running sensor at 50 % | 5.59 | 4.95 | 6.82 |
 
 The comparator's offset enters the reading as 0.29 points a millivolt, so the sensor chops
 it. For half of every window switches give the comparator's pair its two inputs swapped and
@@ -278,7 +278,7 @@ duty-mismatch` runs of commits 72e65d0 and 93a8664 on 2026-12-23 from 16:19 UTC.
 The chopped sensor still misses the 1.5 points in three draws, and duty_mismatch stands
 open with three attempts (section 16). At doubled wire loads the unchopped sensor read 1.573
 points off at ss_hot, from a systematic offset of its comparator and latch, and the chopped
-sensor reads within 0.757 points there (section 12).
+sensor reads within 0.812 points at every corner (section 12).
 
 Circuit, sizes, readout and the bench's method are in Hurdle: duty-cycle sensor. No
 whole-core deck includes the sensor: the loop bench carries CLKOUT's cload alone, to which the
@@ -298,13 +298,13 @@ FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps onl
 cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
-both corners. The table gives the flow bench's figures in the CI run of commit e2346ab, 2026-12-23 13:35 UTC.
+both corners. The table gives the flow bench's figures in the CI run of commit 854da91, 2026-12-23 18:18 UTC.
 
 | figure | limit | value |
 |---|---|---|
-| setup_slack_ps, slow corner | >= 0 | 35.96 |
-| hold_slack_ps, fast corner | >= 0 | 16.22 |
-| drc_violations | 0 | 55 |
+| setup_slack_ps, slow corner | >= 0 | 39.36 |
+| hold_slack_ps, fast corner | >= 0 | 20.54 |
+| drc_violations | 0 | 67 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
 
@@ -324,35 +324,34 @@ flow.
 
 Every transistor and model row is also run with doubled wire loads (wire = 2), which stand in
 for extraction. The rows at wire = 2 would double CI's cost, which already misses its budget
-(Hurdle: simulation budget), so all of them run outside it: `make wire2` runs
-every bench at every corner through `signoff sim --at wire=2`, which judges each of its rows
-at doubled loads. No circuit, bench or model that these rows read has changed since the runs
-named below, except the duty sensor, which ran at wire = 2 after its last change, and the
-loop bench, whose step run now leaves the multiplexer and buffer out (section 7). Since
-these runs, the multiplexer's reset (section 9), the watchdog after reset (section 4) and the
-model's tuning runs (section 7) have changed, so the mux_glitch, watchdog, bandwidth, phase
-margin, jitter, lock time and loop_step figures at wire = 2 are those of the design before
-them; no run at wire = 2 has been made of the design as it stands. Run W
-judged loop_step over 100 cycles of the whole deck. The spur row has no figure at wire = 2,
-since the loop bench printed none when run W was made.
+(Hurdle: simulation budget), so all of them run outside it: `make wire2` runs every bench at
+every corner through `signoff sim --at wire=2`, which judges each of its rows at doubled
+loads. Both columns come from one commit, 854da91. The table names the two runs.
 
-| label | run | rows at wire = 2 |
+| label | run | rows |
 |---|---|---|
-| S | .ci/run from a clean clone of commit 1be488c, 2026-12-22 06:51 UTC | oscillator, multiplexer, model and tspc rows |
-| W | `make wire2` at commit c3abb84, 2026-12-22 14:36 to 15:02 UTC | the whole loop, the divider and its mismatch draws |
-| D | `make wire2 WIRE2_RUNS="duty:tt duty:ss_hot duty:ff_cold"` at commit f874a39, 2026-12-22 from 22:54 UTC | the duty sensor |
+| S | .ci/run from a clean clone of commit 854da91, 2026-12-23 18:18 UTC | every row at wire = 1 |
+| W | `make wire2` at commit 854da91, 2026-12-23 from 19:08 to 20:45 UTC | every row at wire = 2 |
+
+Run W ran beside a release run until 20:18 UTC, on more than three times as many processes
+as cores. Under that load the model bench at ss_hot and ff_cold, the duty bench at every
+corner and the multiplexer's bench at every corner passed their time-outs, and each ran
+again by the same `signoff sim` command of the same commit once the machine was quieter
+(from 19:56, 20:12 and 20:36 UTC); the figures of W at those benches come from the second
+runs. Run W judged loop_step over 100
+cycles of the whole deck.
 
 The table of every row at both wire loads and every corner, each figure with its run, is
 Hurdle: margins at both wire loads, generated by benches/margin_table.py. Every row is met at
-wire = 2 at every corner it names except duty_reading at ss_hot, 1.573 points against 1.5,
-which stands in the list of open items. The whole loop's and the divider's figures at
-wire = 2 follow.
+wire = 2 at every corner it names. The whole loop's, the divider's and the duty sensor's
+figures at wire = 2 follow.
 
 | row | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | loop_lock, loop_lock_corners | 1 | 1 | 1 |
 | power | 3.303 mW | (2.738 mW) | (4.350 mW) |
-| loop_step | 0.64 % | 1.63 % | 1.47 % |
+| loop_step | 0.84 % | 1.66 % | 2.32 % |
+| spur | -80.4 dBc | -79.3 dBc | -90.9 dBc |
 | slip_steady | 0 | 0 | 0 |
 | div_window | 5 % | 5 % | 5 % |
 | div_amplitude, div_band_shift | 0 | 0 | 0 |
@@ -360,13 +359,15 @@ wire = 2 follow.
 | div_phase_transfer | 0.500 | 0.500 | 0.500 |
 | slip_locked_divider | 0 | 0 | 0 |
 | div_mismatch | 5 % | - | - |
+| duty_reading | 0.812 points | 0.757 points | 0.750 points |
+| duty_flag | 0 | 0 | 0 |
 
 The doubled loads slow the ring, so the loop locks one band lower at each corner (band 2 at
-tt, 0 at ss_hot, 5 at ff_cold) with 1 to 4 ps more static phase offset. Among the rows above
-the most margin lost is 0.003 in div_band_width at ff_cold. Over all rows the largest losses
-are the fastest band's, 0.52 to 0.63 GHz lower (vco_high still reads 6.42 GHz at ss_hot), the
-multiplexer's 1.24 ps at ss_hot (80.84 ps) and the watchdog's 0.20 periods at ss_hot (3.23
-periods).
+tt, 0 at ss_hot, 5 at ff_cold) with 1.2 to 3.7 ps more static phase offset. Over all rows the
+largest losses are the fastest band's, 0.52 to 0.63 GHz lower (vco_high still reads 6.42 GHz
+at ss_hot), the spur's 4.9 dB at tt (-80.4 dBc against -40), loop_step's 0.81 points at
+ff_cold, the watchdog's 0.21 periods at ss_hot (3.44 periods) and the multiplexer's 1.25 ps
+at ss_hot (80.85 ps).
 
 ## 13. Corner crossings
 
@@ -449,11 +450,12 @@ and tspc) and 36718d7 (duty sensor), on 2026-12-23.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
 run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean
-clone of commit e2346ab, 2026-12-23 13:35 UTC, eight cores, empty HOME) exited 0 and ended in
+clone of commit 854da91, 2026-12-23 18:18 UTC, eight cores, empty HOME) exited 0 and ended in
 SIGNOFF OPEN. Of the 31 rows of the specification and the project's own, 30 were met at every
 corner they name and flow_drc failed, standing in the list of open items, and all 5 planted
-faults were caught. The run took 45.7 minutes of wall time and 5.06 core-hours of CPU, within
-CI's 120 minutes and 0.7 minutes over the project's budget of 45 minutes on eight cores. The
+faults were caught. The run took 49.2 minutes of wall time and 5.59 core-hours of CPU, within
+CI's 120 minutes and 4.2 minutes over the project's budget of 45 minutes on eight cores; the
+chopped duty sensor's bench costs about 550 s of CPU a corner more than before. The
 same CI of commit 5db0a62 on two cores (`taskset -c 0,1`, 2026-12-23 10:31 UTC) took 142.0
 minutes and 4.63 core-hours, past the two-core budget of 110 minutes and past CI's 120, with
 every value equal to the eight-core run of commit 523d2b7 (Hurdle: simulation budget,
@@ -461,15 +463,19 @@ sections 3 and 4).
 
 A release run, `signoff run signoff/hurdle.toml --release`, checks the release bars as well,
 which allow no open item but rows marked out of reach with three recorded attempts each.
-It was run once, on a clean clone of commit 47fab59 from 2026-12-23 07:28 to 08:13 UTC, and
-ended in SIGNOFF FAIL with every row but flow_drc met and all 4 planted faults caught.
-flow_drc did not stand as out of reach: its three attempts are written in the row as text,
-which signoff reads as the paths of record files, so the row stopped with "there is no file
-attempt 1" and counted as a check that could not run. The items of section 16 are open as
-well, and none of them may stand at a release. The same run took 44.7 minutes of wall time
-and 4.92 core-hours of CPU for the sign-off alone, against 55.4 minutes for the rows and
-faults of that commit's CI run at 06:31 UTC, with every figure equal to that run's: the same work on the same
-machine cost a fifth less CPU an hour later (Hurdle: simulation budget, section 3).
+It ran once to its end, on a clean clone of commit 47fab59 from 2026-12-23 07:28 to 08:13
+UTC, and ended in SIGNOFF FAIL with every row but flow_drc met and all 4 planted faults
+caught. flow_drc did not stand as out of reach: its three attempts are written in the row as
+text, which signoff reads as the paths of record files, so the row stopped with "there is no
+file attempt 1" and counted as a check that could not run. The items of section 16 are open
+as well, and none of them may stand at a release. The same run took 44.7 minutes of wall
+time and 4.92 core-hours of CPU for the sign-off alone, with every figure equal to that
+commit's CI run (Hurdle: simulation budget, section 3).
+
+A release run of commit 854da91 was started on a clean clone at 19:08 UTC on 2026-12-23,
+beside the make wire2 run of the same commit, and stopped unfinished at 20:18 UTC, with its
+transistor benches still running, so that the wire = 2 runs could end. It gave no result,
+and the release of the design as it stands has not been run.
 
 ## 16. Open items
 
@@ -478,10 +484,8 @@ figure. The table below groups them with the attempts made on each so far.
 
 | item | best figure and its run | attempts |
 |---|---|---|
-| flow_drc | 55 markers (CI run of commit e2346ab, section 11), with the larger watchdog logic at placement density 0.50 | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
-| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
-| duty_reading at wire = 2 | 0.757 points at ss_hot with the chopped sensor (section 10), from 1.573 unchopped | one: the cause, a systematic offset of the comparator and latch at doubled loads, found by putting each group of the sensor's wire capacitors back at the stated load in turn (design failure 'Duty sensor: a comparator offset at doubled wire loads and ss_hot'), and cancelled by chopping |
-| spur at wire = 2 | not measured: the whole loop at wire = 2 ran before the loop bench printed the spur | none |
+| flow_drc | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
+| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
 | duty_mismatch | 2.031 points worst over 16 threshold draws at tt with the chopped sensor, against 1.5; 12.97 unchopped (section 10) | three, recorded in design failure 'Duty sensor: threshold mismatch moves the reading by several points': chopping, 2.03, kept; fingers doubled, 2.03; four times the fingers, 1.25, not kept since its duty bench stopped at ff_cold on ngspice's time step |

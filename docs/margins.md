@@ -5,10 +5,8 @@ below; do not edit by hand.
 
 | run | what ran |
 |---|---|
-| C | .ci/run from a clean clone of commit 2d02a93, 2026-12-22 23:53 UTC |
-| D | make wire2 WIRE2_RUNS="duty:tt duty:ss_hot duty:ff_cold" at commit f874a39, 2026-12-22 from 22:54 UTC |
-| S | .ci/run from a clean clone of commit 1be488c, 2026-12-22 06:51 UTC (figures carried from the earlier table) |
-| W | make wire2 at commit c3abb84, 2026-12-22 14:36 to 15:02 UTC (figures carried from the earlier table) |
+| S | .ci/run from a clean clone of commit 854da91, 2026-12-23 18:18 UTC |
+| W | make wire2 at commit 854da91, 2026-12-23 from 19:08 UTC, beside a release run until 20:18; the model bench at ss_hot and ff_cold, the duty bench and the multiplexer's bench at every corner passed their time-outs under that load and ran again by the same signoff sim command of the same commit from 19:56, 20:12 and 20:36 UTC, until 20:45 |
 
 Each row at every corner it names, with its worst value at the stated wire loads
 (wire = 1) and at doubled wire loads (wire = 2), the run that made each in brackets, and
@@ -17,74 +15,74 @@ negative figure is margin lost). A dash is a value that no listed run measured.
 
 | row | limit | corner | wire = 1 | wire = 2 | margin moved |
 |---|---|---|---|---|---|
-| vco_low | <= 4 GHz | tt | 1.994 (C) | 1.974 (S) | +0.0205 |
-| vco_low | <= 4 GHz | ss_hot | 1.568 (C) | 1.552 (S) | +0.0162 |
-| vco_low | <= 4 GHz | ff_cold | 2.612 (C) | 2.586 (S) | +0.0257 |
-| vco_high | >= 6 GHz | tt | 8.458 (C) | 7.878 (S) | -0.58 |
-| vco_high | >= 6 GHz | ss_hot | 6.939 (C) | 6.424 (S) | -0.515 |
-| vco_high | >= 6 GHz | ff_cold | 10.24 (C) | 9.613 (S) | -0.626 |
-| vco_overlap | >= 10 % | tt | 47.11 (C) | 51.62 (S) | +4.51 |
-| vco_overlap | >= 10 % | ss_hot | 37.73 (C) | 43.33 (S) | +5.6 |
-| vco_overlap | >= 10 % | ff_cold | 55.17 (C) | 56.3 (S) | +1.13 |
-| div_window | >= 5 % | tt | 5 (C) | 5 (W) | +0 |
-| div_window | >= 5 % | ss_hot | 5 (C) | 5 (W) | +0 |
-| div_window | >= 5 % | ff_cold | 5 (C) | 5 (W) | +0 |
-| div_amplitude | <= 0 steps | tt | 0 (C) | 0 (W) | +0 |
-| div_amplitude | <= 0 steps | ss_hot | 0 (C) | 0 (W) | +0 |
-| div_amplitude | <= 0 steps | ff_cold | 0 (C) | 0 (W) | +0 |
-| div_band_shift | <= 0 steps | tt | 0 (C) | 0 (W) | +0 |
-| div_band_shift | <= 0 steps | ss_hot | 0 (C) | 0 (W) | +0 |
-| div_band_shift | <= 0 steps | ff_cold | 0 (C) | 0 (W) | +0 |
-| div_band_width | <= 1.5 | tt | 1.043 (C) | 1.043 (W) | +0 |
-| div_band_width | <= 1.5 | ss_hot | 1.045 (C) | 1.045 (W) | +0.0003 |
-| div_band_width | <= 1.5 | ff_cold | 1.054 (C) | 1.057 (W) | -0.003 |
-| div_phase_transfer | 0.45 to 0.55 | tt | 0.4994 (C) | 0.5 (W) | +0.0006 |
-| div_phase_transfer | 0.45 to 0.55 | ss_hot | 0.5002 (C) | 0.5002 (W) | +0 |
-| div_phase_transfer | 0.45 to 0.55 | ff_cold | 0.5001 (C) | 0.4998 (W) | -0.0001 |
-| div_mismatch | >= 5 % | tt | 5 (C) | 5 (W) | +0 |
-| mux_glitch | >= 75 ps | tt | 82.61 (C) | 82.59 (S) | -0.02 |
-| mux_glitch | >= 75 ps | ss_hot | 82.08 (C) | 80.84 (S) | -1.24 |
-| mux_glitch | >= 75 ps | ff_cold | 82.15 (C) | 82.68 (S) | +0.53 |
-| loop_lock | >= 1 | tt | 1 (C) | 1 (W) | +0 |
-| loop_lock_corners | >= 1 | tt | 1 (C) | 1 (W) | +0 |
-| loop_lock_corners | >= 1 | ss_hot | 1 (C) | 1 (W) | +0 |
-| loop_lock_corners | >= 1 | ff_cold | 1 (C) | 1 (W) | +0 |
-| power | <= 18 mW | tt | 3.313 (C) | 3.303 (W) | +0.01 |
-| loop_step | <= 20 % | tt | 1.23 (C) | 0.64 (W) | +0.59 |
-| loop_step | <= 20 % | ss_hot | 2.69 (C) | 1.63 (W) | +1.06 |
-| loop_step | <= 20 % | ff_cold | 2.01 (C) | 1.47 (W) | +0.54 |
-| spur | <= -40 dBc | tt | -71.8 (C) | - | - |
-| spur | <= -40 dBc | ss_hot | -80.1 (C) | - | - |
-| spur | <= -40 dBc | ff_cold | -71.9 (C) | - | - |
-| bandwidth | 4 to 16 MHz | tt | 12.1 (C) | 11.76 (S) | +0.341 |
-| bandwidth | 4 to 16 MHz | ss_hot | 10.91 (C) | 10.83 (S) | +0.077 |
-| bandwidth | 4 to 16 MHz | ff_cold | 13.11 (C) | 13 (S) | +0.112 |
-| phase_margin | >= 50 deg | tt | 59.94 (C) | 59.97 (S) | +0.03 |
-| phase_margin | >= 50 deg | ss_hot | 60.26 (C) | 60.19 (S) | -0.07 |
-| phase_margin | >= 50 deg | ff_cold | 59.13 (C) | 59.08 (S) | -0.05 |
-| jitter | <= 4 ps | ss_hot | 2.847 (C) | 2.919 (S) | -0.072 |
-| jitter_stretch | <= 3 ps | ss_hot | 2.847 (C) | 2.919 (S) | -0.072 |
-| lock_time | <= 4 us | tt | 1.769 (C) | 1.769 (S) | +0 |
-| lock_time | <= 4 us | ss_hot | 1.769 (C) | 1.769 (S) | +0 |
-| lock_time | <= 4 us | ff_cold | 1.769 (C) | 1.769 (S) | +0 |
-| watchdog | <= 4 periods | tt | 3.686 (C) | 2.691 (S) | +0.995 |
-| watchdog | <= 4 periods | ss_hot | 3.029 (C) | 3.233 (S) | -0.204 |
-| watchdog | <= 4 periods | ff_cold | 2.715 (C) | 2.735 (S) | -0.02 |
-| cp_match | <= 10 % | tt | 0.603 (C) | 0.603 (S) | +0 |
-| cp_match | <= 10 % | ss_hot | 1.129 (C) | 1.129 (S) | +0 |
-| cp_match | <= 10 % | ff_cold | 0.329 (C) | 0.329 (S) | +0 |
-| slip_steady | <= 0 | tt | 0 (C) | 0 (W) | +0 |
-| slip_steady | <= 0 | ss_hot | 0 (C) | 0 (W) | +0 |
-| slip_steady | <= 0 | ff_cold | 0 (C) | 0 (W) | +0 |
-| slip_locked_divider | <= 0 | tt | 0 (C) | 0 (W) | +0 |
-| slip_locked_divider | <= 0 | ss_hot | 0 (C) | 0 (W) | +0 |
-| slip_locked_divider | <= 0 | ff_cold | 0 (C) | 0 (W) | +0 |
-| tspc_extremes | >= 1 | tt | 1 (C) | 1 (S) | +0 |
-| tspc_extremes | >= 1 | ss_hot | 1 (C) | 1 (S) | +0 |
-| tspc_extremes | >= 1 | ff_cold | 1 (C) | 1 (S) | +0 |
-| duty_reading | <= 1.5 points | tt | 0.812 (C) | 0.811 (D) | +0.001 |
-| duty_reading | <= 1.5 points | ss_hot | 0.779 (C) | 1.573 (D) | -0.794 |
-| duty_reading | <= 1.5 points | ff_cold | 0.937 (C) | 0.937 (D) | +0 |
-| duty_flag | <= 0 | tt | 0 (C) | 0 (D) | +0 |
-| duty_flag | <= 0 | ss_hot | 0 (C) | 0 (D) | +0 |
-| duty_flag | <= 0 | ff_cold | 0 (C) | 0 (D) | +0 |
+| vco_low | <= 4 GHz | tt | 1.994 (S) | 1.974 (W) | +0.0203 |
+| vco_low | <= 4 GHz | ss_hot | 1.568 (S) | 1.552 (W) | +0.0166 |
+| vco_low | <= 4 GHz | ff_cold | 2.612 (S) | 2.586 (W) | +0.0253 |
+| vco_high | >= 6 GHz | tt | 8.458 (S) | 7.878 (W) | -0.58 |
+| vco_high | >= 6 GHz | ss_hot | 6.939 (S) | 6.424 (W) | -0.515 |
+| vco_high | >= 6 GHz | ff_cold | 10.24 (S) | 9.613 (W) | -0.626 |
+| vco_overlap | >= 10 % | tt | 47.11 (S) | 51.62 (W) | +4.51 |
+| vco_overlap | >= 10 % | ss_hot | 37.73 (S) | 43.33 (W) | +5.6 |
+| vco_overlap | >= 10 % | ff_cold | 55.17 (S) | 56.3 (W) | +1.13 |
+| div_window | >= 5 % | tt | 5 (S) | 5 (W) | +0 |
+| div_window | >= 5 % | ss_hot | 5 (S) | 5 (W) | +0 |
+| div_window | >= 5 % | ff_cold | 5 (S) | 5 (W) | +0 |
+| div_amplitude | <= 0 steps | tt | 0 (S) | 0 (W) | +0 |
+| div_amplitude | <= 0 steps | ss_hot | 0 (S) | 0 (W) | +0 |
+| div_amplitude | <= 0 steps | ff_cold | 0 (S) | 0 (W) | +0 |
+| div_band_shift | <= 0 steps | tt | 0 (S) | 0 (W) | +0 |
+| div_band_shift | <= 0 steps | ss_hot | 0 (S) | 0 (W) | +0 |
+| div_band_shift | <= 0 steps | ff_cold | 0 (S) | 0 (W) | +0 |
+| div_band_width | <= 1.5 | tt | 1.043 (S) | 1.043 (W) | -0.0001 |
+| div_band_width | <= 1.5 | ss_hot | 1.045 (S) | 1.045 (W) | -0.0001 |
+| div_band_width | <= 1.5 | ff_cold | 1.054 (S) | 1.057 (W) | -0.0028 |
+| div_phase_transfer | 0.45 to 0.55 | tt | 0.4994 (S) | 0.5 (W) | +0.0006 |
+| div_phase_transfer | 0.45 to 0.55 | ss_hot | 0.5002 (S) | 0.5002 (W) | +0 |
+| div_phase_transfer | 0.45 to 0.55 | ff_cold | 0.5001 (S) | 0.4998 (W) | -0.0001 |
+| div_mismatch | >= 5 % | tt | 5 (S) | 5 (W) | +0 |
+| mux_glitch | >= 75 ps | tt | 82.41 (S) | 82.61 (W) | +0.2 |
+| mux_glitch | >= 75 ps | ss_hot | 82.1 (S) | 80.85 (W) | -1.25 |
+| mux_glitch | >= 75 ps | ff_cold | 81.91 (S) | 82.36 (W) | +0.45 |
+| loop_lock | >= 1 | tt | 1 (S) | 1 (W) | +0 |
+| loop_lock_corners | >= 1 | tt | 1 (S) | 1 (W) | +0 |
+| loop_lock_corners | >= 1 | ss_hot | 1 (S) | 1 (W) | +0 |
+| loop_lock_corners | >= 1 | ff_cold | 1 (S) | 1 (W) | +0 |
+| power | <= 18 mW | tt | 3.312 (S) | 3.303 (W) | +0.009 |
+| loop_step | <= 20 % | tt | 1.89 (S) | 0.84 (W) | +1.05 |
+| loop_step | <= 20 % | ss_hot | 2.37 (S) | 1.66 (W) | +0.71 |
+| loop_step | <= 20 % | ff_cold | 1.51 (S) | 2.32 (W) | -0.81 |
+| spur | <= -40 dBc | tt | -85.3 (S) | -80.4 (W) | -4.9 |
+| spur | <= -40 dBc | ss_hot | -79.8 (S) | -79.3 (W) | -0.5 |
+| spur | <= -40 dBc | ff_cold | -86.3 (S) | -90.9 (W) | +4.6 |
+| bandwidth | 4 to 16 MHz | tt | 12.12 (S) | 11.8 (W) | +0.321 |
+| bandwidth | 4 to 16 MHz | ss_hot | 10.96 (S) | 10.89 (W) | +0.067 |
+| bandwidth | 4 to 16 MHz | ff_cold | 13.12 (S) | 13.04 (W) | +0.084 |
+| phase_margin | >= 50 deg | tt | 59.94 (S) | 59.96 (W) | +0.02 |
+| phase_margin | >= 50 deg | ss_hot | 60.23 (S) | 60.16 (W) | -0.07 |
+| phase_margin | >= 50 deg | ff_cold | 59.13 (S) | 59.07 (W) | -0.06 |
+| jitter | <= 4 ps | ss_hot | 2.851 (S) | 2.922 (W) | -0.071 |
+| jitter_stretch | <= 3 ps | ss_hot | 2.851 (S) | 2.922 (W) | -0.071 |
+| lock_time | <= 4 us | tt | 1.769 (S) | 1.769 (W) | +0 |
+| lock_time | <= 4 us | ss_hot | 1.769 (S) | 1.769 (W) | +0 |
+| lock_time | <= 4 us | ff_cold | 1.769 (S) | 1.769 (W) | +0 |
+| watchdog | <= 4 periods | tt | 3.169 (S) | 3.069 (W) | +0.1 |
+| watchdog | <= 4 periods | ss_hot | 3.238 (S) | 3.443 (W) | -0.205 |
+| watchdog | <= 4 periods | ff_cold | 3.369 (S) | 3.176 (W) | +0.193 |
+| cp_match | <= 10 % | tt | 0.603 (S) | 0.603 (W) | +0 |
+| cp_match | <= 10 % | ss_hot | 1.129 (S) | 1.129 (W) | +0 |
+| cp_match | <= 10 % | ff_cold | 0.329 (S) | 0.329 (W) | +0 |
+| slip_steady | <= 0 | tt | 0 (S) | 0 (W) | +0 |
+| slip_steady | <= 0 | ss_hot | 0 (S) | 0 (W) | +0 |
+| slip_steady | <= 0 | ff_cold | 0 (S) | 0 (W) | +0 |
+| slip_locked_divider | <= 0 | tt | 0 (S) | 0 (W) | +0 |
+| slip_locked_divider | <= 0 | ss_hot | 0 (S) | 0 (W) | +0 |
+| slip_locked_divider | <= 0 | ff_cold | 0 (S) | 0 (W) | +0 |
+| tspc_extremes | >= 1 | tt | 1 (S) | 1 (W) | +0 |
+| tspc_extremes | >= 1 | ss_hot | 1 (S) | 1 (W) | +0 |
+| tspc_extremes | >= 1 | ff_cold | 1 (S) | 1 (W) | +0 |
+| duty_reading | <= 1.5 points | tt | 0.812 (S) | 0.812 (W) | +0 |
+| duty_reading | <= 1.5 points | ss_hot | 0.779 (S) | 0.757 (W) | +0.022 |
+| duty_reading | <= 1.5 points | ff_cold | 0.812 (S) | 0.75 (W) | +0.062 |
+| duty_flag | <= 0 | tt | 0 (S) | 0 (W) | +0 |
+| duty_flag | <= 0 | ss_hot | 0 (S) | 0 (W) | +0 |
+| duty_flag | <= 0 | ff_cold | 0 (S) | 0 (W) | +0 |

@@ -17,7 +17,7 @@ at its ceiling of 50 steps a cycle, with about 4 Newton iterations a time point 
 devices over 121,000 steps, 25 minutes of CPU a corner alone. The divider's window
 conditions, its 1 MHz phase-transfer period and the mismatch bench's 16 draws of 32
 conditions are set by the rows' definitions at 20 judged output cycles each (Hurdle:
-simulation budget, sections 3 and 6).
+simulation budget, sections 3 and 7).
 
 **Attempts.** Three, each measured.
 1. CI run of commit 2d02a93: every row at wire = 2 moved out of CI and the loop run cut to
