@@ -99,10 +99,7 @@ def main(argv=None) -> int:
 
     # the buffer's widening and the true duty cycles, without mismatch: the draws are the
     # sensor's alone, and its 2-fin input barely loads CLKOUT
-    d50 = r.true_duty("buffer_shift", 0.5 * duty.T_CLK)
-    shift = (d50 - 0.5) * duty.T_CLK
-    highs = {d: duty.source_high(d, shift) for d in DUTIES}
-    print(f"buffer_shift_ps = {shift * 1e12:.3f}")
+    highs = source_highs(r, DUTIES)
 
     # every draw at both duty cycles
     with ThreadPoolExecutor(jobs) as ex:
@@ -129,13 +126,27 @@ def main(argv=None) -> int:
     worst = max(abs(e) for es in errors.values() for e in es.values())
     print(f"error_pct = {worst:.3f}")
     print(f"draws_failed = {sum(1 for es in errors.values() if max(map(abs, es.values())) > LIMIT)}")
+    print_cost(r, jobs, t_start)
+    return 0
+
+
+def source_highs(r: duty.Runs, duties) -> dict[int, float]:
+    """The ideal source's high time for each duty cycle at CLK, from this run's own measure
+    of the buffer's widening of a 50 % pulse."""
+    d50 = r.true_duty("buffer_shift", 0.5 * duty.T_CLK)
+    shift = (d50 - 0.5) * duty.T_CLK
+    print(f"buffer_shift_ps = {shift * 1e12:.3f}")
+    return {d: duty.source_high(d, shift) for d in duties}
+
+
+def print_cost(r: duty.Runs, jobs: int, t_start: float) -> None:
+    """The runs' retries, count, CPU and wall time, as the sensor's benches outside CI end."""
     print(f"step_retries = {r.retries}")
     print(f"spice_runs = {r.runs}")
     print(f"cpu_s = {r.cpu_s:.0f}")
     print(f"workers = {jobs}")
     print(f"bench_cpu_s = {spice.process_cpu_s():.0f}")
     print(f"runtime_s = {time.time() - t_start:.0f}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import divider_mm as mm  # noqa: E402
 import duty  # noqa: E402
+import duty_mm as mm_duty  # noqa: E402
 from hurdle import spice  # noqa: E402
 
 # ---- settings -----------------------------------------------------------------------------
@@ -92,10 +93,7 @@ def main(argv=None) -> int:
         print(f"caps_moved_{group} = {moved}")
 
     # true duty at wire = 2 and the readings
-    d50 = r.true_duty("buffer_shift", 0.5 * duty.T_CLK)
-    shift = (d50 - 0.5) * duty.T_CLK
-    highs = {d: duty.source_high(d, shift) for d in DUTIES}
-    print(f"buffer_shift_ps = {shift * 1e12:.3f}")
+    highs = mm_duty.source_highs(r, DUTIES)
     with ThreadPoolExecutor(jobs) as ex:
         trues = {d: ex.submit(r.true_duty, f"true_{d}", highs[d]) for d in DUTIES}
         reads = {(v, d): ex.submit(r.reading, d, highs[d], window, f"{v}_", name, extra)
@@ -112,9 +110,7 @@ def main(argv=None) -> int:
             errors.append(error)
             print(f"error_pct_{v}_{d} = {error:.3f}")
         print(f"error_worst_pct_{v} = {max(map(abs, errors)):.3f}")
-    print(f"spice_runs = {r.runs}")
-    print(f"cpu_s = {r.cpu_s:.0f}")
-    print(f"runtime_s = {time.time() - t_start:.0f}")
+    mm_duty.print_cost(r, jobs, t_start)
     return 0
 
 

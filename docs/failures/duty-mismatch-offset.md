@@ -50,11 +50,13 @@ netlist so scaled, 2026-12-23 from 17:01 UTC, 5702 s of CPU) read up to 2.03 poi
 
 **Attempt 3: four times the fingers.** The same 32 devices at four times their fingers
 (same run setup and time, 5729 s of CPU) read within 1.25 points at every draw, a spread of
-0.73 and 0.64 points, no draw failing. Built into the schematic, this sensor read within
-0.751 points at tt and 0.681 at ss_hot in the duty bench with every flag right, at 11.7 uW
-against 5.5. At ff_cold the bench stopped: ngspice found no time step at outbuf's first node
+0.73 and 0.64 points, no draw failing. Built into the schematic on top of commit 93a8664 and
+run as `python3 benches/duty.py --corner C` at the three corners side by side (2026-12-23
+from about 17:41 UTC), this sensor read within 0.751 points at tt and 0.681 at ss_hot with
+every flag right, at 11.7 uW against 5.5. At ff_cold the bench stopped: ngspice found no time step at outbuf's first node
 in the reading at 40 %, at 4 ps and again at 3 ps, and the unit deck duty_start stopped there
-at 30 ns at 2, 3 and 4 ps. With the input inverters at their first size and the rest at four
+at 30 ns at 2, 3 and 4 ps (`python3 -m hurdle.spice benches/unit/duty_start.sp --corner
+ff_cold`, about 17:50 UTC). With the input inverters at their first size and the rest at four
 times, duty_start stopped at ff_cold in its operating point, at the same node; with the input
 inverters at twice their size and the rest at four times, it ran. The stops come from the
 solver rather than from the circuit, but a sensor whose bench cannot run at a corner is not
