@@ -4,7 +4,7 @@
 module hurdle_ctrl (
   // register bus
   input  logic        pclk,
-  input  logic        presetn,        // also the reset of the whole logic
+  input  logic        presetn,        // RSTB at once, the logic at the third pclk edge
   input  logic        psel,
   input  logic        penable,
   input  logic        pwrite,
@@ -45,14 +45,24 @@ module hurdle_ctrl (
   // ----------------------------------------------------------------------------------------
   // Resets, one for each clock
   // ----------------------------------------------------------------------------------------
-  logic ref_rst_n, fb_rst_n, p_rst_n;
+  // RSTB stops the output at once, each enable falling on its own input's synchroniser. The
+  // logic, and with it the core's band, PRESET and DIV, takes the reset only at the third
+  // pclk edge after presetn falls, 8 to 12 ns later, once CLKOUT has stopped: band 0 at once
+  // would speed the ring while the mux still passes FULL. pclk runs whether REF does or not.
+  logic [2:0] low_seen;                 // presetn low at the last pclk edges
+  logic       logic_rst_n;
+  logic       ref_rst_n, fb_rst_n, p_rst_n;
 
-  reset_sync u_ref_rst (.clk(ref_clk), .rst_n_in(presetn), .rst_n(ref_rst_n));
-  reset_sync u_fb_rst  (.clk(fb),      .rst_n_in(presetn), .rst_n(fb_rst_n));
-  reset_sync u_p_rst   (.clk(pclk),    .rst_n_in(presetn), .rst_n(p_rst_n));
+  always_ff @(posedge pclk or posedge presetn)
+    if (presetn) low_seen <= '0;
+    else         low_seen <= {low_seen[1:0], 1'b1};
 
-  // the mux's own enables are synchronised on each input, so it takes the reset as it comes
-  assign rstb = presetn;
+  assign logic_rst_n = ~low_seen[2];
+  assign rstb        = presetn;
+
+  reset_sync u_ref_rst (.clk(ref_clk), .rst_n_in(logic_rst_n), .rst_n(ref_rst_n));
+  reset_sync u_fb_rst  (.clk(fb),      .rst_n_in(logic_rst_n), .rst_n(fb_rst_n));
+  reset_sync u_p_rst   (.clk(pclk),    .rst_n_in(logic_rst_n), .rst_n(p_rst_n));
 
   // ----------------------------------------------------------------------------------------
   // Core monitors into the REF domain

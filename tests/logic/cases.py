@@ -54,7 +54,7 @@ async def synthetic_loop(dut, phase: float, m: int = 12, code: int = 3, period_o
 async def reset_known(dut):
     """Every output is 0 or 1 in reset and after it, with the clocks running."""
     plant = Plant(dut, nominal(), seed=1)
-    await plant.reset(hold=30e-9)
+    await plant.reset()
     for name in CONTROLS:
         level(getattr(dut, name))
     await until(now() + 300e-9)

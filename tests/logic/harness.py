@@ -19,10 +19,12 @@ sys.path[:] = [str(ROOT)] + [p for p in sys.path if Path(p or ".").resolve() != 
 
 from model.pll import Loop  # noqa: E402
 
-T_REF    = 4e-9          # reference period, s
-T_PCLK   = 4.1e-9        # register clock, not a harmonic of REF
-CHUNK    = 1e-9          # longest model step between looks at the logic, s
-FS       = 1e-15
+T_REF       = 4e-9       # reference period, s
+T_PCLK      = 4.1e-9     # register clock, not a harmonic of REF
+CHUNK       = 1e-9       # longest model step between looks at the logic, s
+RESET_EDGES = 3          # pclk edges from presetn's fall to the logic's reset
+RESET_HOLD  = 40e-9      # presetn low, the stated minimum, s
+FS          = 1e-15
 
 # registers
 MULT, BAND, PUMP, MODE, CMD, STATUS, FLAGS, DUTY = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C
@@ -205,10 +207,11 @@ class Plant:
         self.clock = None
 
     # -- start -----------------------------------------------------------------------------
-    async def reset(self, hold: float = 20e-9) -> None:
-        """Reset with REF, FB and pclk running, then release; the model starts from the
-        logic's reset controls."""
+    async def reset(self, hold: float = RESET_HOLD) -> None:
+        """Reset with REF, FB and pclk running, then release after hold; the model starts from
+        the logic's reset controls."""
         d = self.dut
+        t_fall = now()
         d.presetn.value = 0
         d.psel.value = d.penable.value = d.pwrite.value = 0
         d.paddr.value = d.pwdata.value = 0
@@ -216,6 +219,10 @@ class Plant:
         d.fb.value = d.upmon.value = d.dnmon.value = d.slip.value = 0
         d.duty_q.value = 0
         self.clock = cocotb.start_soon(Clock(d.pclk, int(round(T_PCLK / FS)), unit="fs").start())
+
+        # the logic takes the reset at the third pclk edge
+        for _ in range(RESET_EDGES):
+            await RisingEdge(d.pclk)
         await Timer(1, unit="ns")
         c = self.read_controls()
         if self.synthetic is None:
@@ -227,7 +234,7 @@ class Plant:
         self.controls = c
         self.ref = Reference(self.rng, now() + 1e-9, 8e-12 if self.synthetic is None else 0.0)
         self.task = cocotb.start_soon(self._run())
-        await until(now() + hold)
+        await until(max(now(), t_fall + hold))
         d.presetn.value = 1
         self.t_release = now()
 
