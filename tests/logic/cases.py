@@ -4,14 +4,15 @@
 from __future__ import annotations
 
 import dataclasses
+import random
 
 import cocotb
-from cocotb.triggers import Edge
+from cocotb.triggers import Edge, First, ReadOnly, RisingEdge, Timer
 
 from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FLAGS, F_ADDR,
                      F_BUSY, F_DUTY, F_FAIL, F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED,
-                     MODE, MULT, PUMP, SEARCH, STATUS, T_REF, Apb, DutyStream, Plant, Synthetic,
-                     level, now, until)
+                     MODE, MULT, PUMP, RESET_EDGES, RESET_HOLD, SEARCH, STATUS, T_PCLK, T_REF,
+                     Apb, DutyStream, Plant, Synthetic, level, now, until)
 from model.params import Params
 from scenarios import (LOCK_LIMIT, RESET_LOSSES, SPREAD, WATCHDOG_LIMIT, check, cold_start,
                        lose_after_override, lose_after_reset, lose_reference, start)
@@ -60,6 +61,65 @@ async def reset_known(dut):
     await until(now() + 300e-9)
     for name in CONTROLS:
         level(getattr(dut, name))
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-25: the core takes a reset only once the output has stopped
+# ------------------------------------------------------------------------------------------
+CORE = ("bt", "div", "pfdrst", "preset", "freeze", "selref", "selfull", "selhalf")
+
+
+async def reset_delay(dut, offset: float) -> float:
+    """presetn falls offset after a pclk rising edge and stays low for the stated minimum.
+    RSTB falls at once, the core's controls hold for two pclk periods and take the reset
+    within four, and band 0, PRESET and M = 8 are in place at the release. Returns the
+    delay from presetn's fall to the first change of a core control."""
+    await RisingEdge(dut.pclk)
+    await Timer(max(round(offset * 1e15), 1), unit="fs")
+    t_fall = now()
+    dut.presetn.value = 0
+    await ReadOnly()
+    assert level(dut.rstb) == 0, "RSTB did not follow presetn at once"
+
+    changes = [Edge(getattr(dut, name)) for name in CORE]
+    await First(*changes, Timer(round(5 * T_PCLK * 1e15), unit="fs"))
+    delay = now() - t_fall
+    assert 2 * T_PCLK - 1e-12 <= delay <= (RESET_EDGES + 1) * T_PCLK, \
+        f"core controls changed {delay * 1e9:.2f} ns after presetn fell"
+
+    await until(t_fall + RESET_HOLD)
+    assert (level(dut.bt), level(dut.div), level(dut.preset)) == (0, 0, 1), \
+        "band 0, M = 8 and PRESET not in place at the release"
+    dut.presetn.value = 1
+    return delay
+
+
+@cocotb.test()
+async def dr25_reset_waits_for_stop(dut):
+    """presetn falls while the core runs on FULL, at eight instants across a pclk period and
+    four drawn from a fixed seed, each from a new lock; then once in HOLD with REF dead."""
+    plant, apb = await locked_loop(dut)
+    rng = random.Random(2025)
+    offsets = [k / 8 * T_PCLK for k in range(8)] + [rng.uniform(0, T_PCLK) for _ in range(4)]
+    for k, offset in enumerate(offsets):
+        if k:
+            n = len(plant.lock_times)
+            t = await plant.wait_for(lambda: len(plant.lock_times) > n, LOCK_LIMIT + 1e-6)
+            assert t is not None, f"no lock after reset {k}"
+        assert plant.controls["selfull"] == 1
+        delay = await reset_delay(dut, offset)
+        dut._log.info(f"reset {k}, {offset * 1e9:.2f} ns after pclk: core controls "
+                      f"{delay * 1e9:.2f} ns after presetn")
+
+    # REF dead: the reset still reaches the core through pclk
+    n = len(plant.lock_times)
+    t = await plant.wait_for(lambda: len(plant.lock_times) > n, LOCK_LIMIT + 1e-6)
+    assert t is not None, "no lock before the dead reference"
+    plant.ref.stick(now(), 0)
+    t = await plant.wait_for(lambda: plant.controls["selhalf"] == 1, 100e-9)
+    assert t is not None, "the core never moved to HALF"
+    await reset_delay(dut, 0.3 * T_PCLK)
     check(plant)
 
 
