@@ -95,14 +95,14 @@ set_false_path -hold                             -from [get_clocks FB]   -to [ge
 set_max_delay -ignore_clock_latency $fb_period   -from [get_clocks REF]  -to [get_clocks FB]
 set_false_path -hold                             -from [get_clocks REF]  -to [get_clocks FB]
 
-# PCLK to FB: the registers' acknowledge toggle into u_levels, PRESETN into u_fb_rst; one FB
-# period
+# PCLK to FB: the registers' acknowledge toggle into u_levels, the logic's reset into
+# u_fb_rst; one FB period
 set_max_delay -ignore_clock_latency $fb_period   -from [get_clocks PCLK] -to [get_clocks FB]
 set_false_path -hold                             -from [get_clocks PCLK] -to [get_clocks FB]
 
 # PCLK to REF: the request toggle into u_req and the settings, held while the request is
-# open, the duty-cycle sensor's enable into its synchroniser, PRESETN into u_ref_rst; one REF
-# period
+# open, the duty-cycle sensor's enable into its synchroniser, the logic's reset into
+# u_ref_rst; one REF period
 set_max_delay -ignore_clock_latency $ref_period  -from [get_clocks PCLK] -to [get_clocks REF]
 set_false_path -hold                             -from [get_clocks PCLK] -to [get_clocks REF]
 

@@ -84,8 +84,8 @@ between unrelated clocks.
 |---|---|---|---|
 | FB | REF | 1200 | Gray count into g_fall, LOSTREF into u_lost and the core controls it forces, turn clearing the REF catches |
 | REF | FB | 1200 | threshold thermometer, arm, hold_ready and pll_seq's acknowledge into u_levels, catches into caught_meta |
-| PCLK | FB | 1200 | acknowledge toggle into u_levels, PRESETN into u_fb_rst |
-| PCLK | REF | 4000 | request toggle and the settings it holds, the duty-cycle sensor's enable, PRESETN into u_ref_rst |
+| PCLK | FB | 1200 | acknowledge toggle into u_levels, the logic's reset (low_seen, three pclk edges after presetn falls) into u_fb_rst |
+| PCLK | REF | 4000 | request toggle and the settings it holds, the duty-cycle sensor's enable, the logic's reset into u_ref_rst |
 | REF | PCLK | 4000 | status and the duty reading, taken once two samples agree, and event toggles |
 | FB | PCLK | 4000 | LOSTREF into u_status and u_events |
 

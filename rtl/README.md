@@ -21,7 +21,7 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 
 | pin | dir | function |
 |---|---|---|
-| pclk, presetn | in | register clock (4 ns); presetn low resets the whole logic |
+| pclk, presetn | in | register clock (4 ns); presetn low stops the output at once and resets the whole logic three pclk edges later |
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB |
 | prdata[31:0], pready, pslverr | out | APB; pready is always high |
 | ref_clk | in | REF, 250 MHz |
@@ -31,7 +31,7 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 | bt[14:0], div[2:0], icp[2:0] | out | band (thermometer), M - 8, pump current code |
 | pfdrst, preset, freeze | out | core controls |
 | selref, selfull, selhalf | out | one-hot output select |
-| clrref, rstb | out | the mux's REF enable clear and reset |
+| clrref, rstb | out | the mux's REF enable clear and reset; rstb follows presetn |
 | lock, lostref | out | status |
 | duty_en | out | the duty-cycle sensor's enable (EN of its leaf) |
 | duty_chop | out | the duty-cycle sensor's chop (CH of its leaf), changed on REF's falling edge |
@@ -41,7 +41,21 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 REF runs at 4.0 ns and pclk at 4.0 ns. FB is timed at 1.2 ns: during the search it runs up to
 0.8 GHz (fastest band at the fast corner) and down to 180 MHz. FB is high for one HALF cycle
 only, 156 ps at the fastest band and 333 ps at N = 24. Each clock has its own reset
-synchroniser; rstb follows presetn, since the mux synchronises each enable on its own input.
+synchroniser, which holds its domain in reset at once and releases it on the clock.
+
+rstb follows presetn, so the multiplexer withdraws its requests at once and stops CLKOUT
+within about three cycles of the input in use, each enable falling on its own input's
+synchroniser. The logic itself takes the reset only at the third pclk edge after presetn
+falls, 8 to 12 ns later (16 ns if the first flop resolves late), and with it the band, BT,
+PRESET, PFDRST, FREEZE and DIV. A reset at once would put band 0 under a core still on FULL:
+band 0 at VREF runs at 6.4 to 9.5 GHz over the corners, so the last cycles through the
+multiplexer would be shorter than the core's 6 GHz. The delay is counted on pclk, which runs
+whether REF is there or not.
+
+presetn must stay low for at least ten pclk cycles (40 ns), with pclk running. The logic's
+reset has then acted and band 0 and VREF have settled before the release, which the
+watchdog's first threshold relies on (section 7). A shorter pulse stops and restarts the
+output but may leave the logic unreset.
 
 The flow's constraints need these exceptions.
 
