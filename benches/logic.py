@@ -79,6 +79,8 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, default=None, help="run folder")
     ap.add_argument("--case", action="append", help="run only these cases")
     ap.add_argument("--rtl", type=Path, default=None, help="RTL folder (default rtl/)")
+    ap.add_argument("--fault-check", action="store_true",
+                    help="exit 1 when a case misses: a planted fault's own test")
     args = ap.parse_args(argv)
 
     t0 = time.time()
@@ -110,6 +112,9 @@ def main(argv=None) -> int:
     print(f"runtime_s = {time.time() - t0:.0f}")
     if missing:
         print(f"logic bench: no result for {', '.join(missing)}")
+        return 1
+    if args.fault_check and failures:
+        print(f"logic check failed: {failures} of {len(names)} cases missed")
         return 1
     return 0
 
