@@ -21,7 +21,7 @@ PORTS_outbuf := VDD VSS IN OUT
 PORTS_duty := VDD VSS CLK CK EN CH Q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock lock-all-n pushing test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty duty-mismatch duty-wire model-logic times results wire2 margins crossings flow flow-plot clean
+.PHONY: all netlists lock lock-all-n pushing test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty duty-mismatch duty-wire model-logic reset-today times results wire2 margins crossings flow flow-plot clean
 
 all: netlists
 
@@ -120,6 +120,12 @@ tuning: build/.deps netlists
 # Phase noise by source at ss_hot, N = 24 (docs/plots/phase_noise_ss_hot.png), and the jitter at every N
 jitter: build/.deps netlists
 	$(PYTHON) -m model.jitter --corner ss_hot --jobs 2 --plot docs/plots/phase_noise_ss_hot.png
+
+# A reset while the core runs on FULL with today's logic, every control 0.2 ns after RSTB
+# falls, outside CI (about 5 CPU minutes at tt): make reset-today CORNER=tt
+reset-today: build/.deps netlists
+	@mkdir -p build
+	set -o pipefail; $(PYTHON) benches/mux_reset.py --corner $(CORNER) --today | tee build/reset_today_$(CORNER).log
 
 # The mux switch plot at tt (docs/plots/mux_switch_tt.png) from the mux bench
 mux-plot: build/.deps netlists
