@@ -122,7 +122,7 @@ jitter: build/.deps netlists
 	$(PYTHON) -m model.jitter --corner ss_hot --jobs 2 --plot docs/plots/phase_noise_ss_hot.png
 
 # A reset while the core runs on FULL with today's logic, every control 0.2 ns after RSTB
-# falls, outside CI (about 5 CPU minutes at tt): make reset-today CORNER=tt
+# falls, outside CI (about 2.5 CPU minutes at tt): make reset-today CORNER=tt
 reset-today: build/.deps netlists
 	@mkdir -p build
 	set -o pipefail; $(PYTHON) benches/mux_reset.py --corner $(CORNER) --today | tee build/reset_today_$(CORNER).log

@@ -53,7 +53,9 @@ STOP_WITHIN = mux.STOP_WITHIN   # FULL cycles from the drop within which CLKOUT 
 # must only stay low, and the run steps at twice that ceiling, 40 % cheaper; at 8 and 10 ps
 # the pump's steering nodes stopped trap with "timestep too small" (tt). A stretch that
 # stops so runs again at the next ceiling down (design failure 'mux bench: the switch run
-# stopped at ff_cold').
+# stopped at ff_cold'). At ff_cold every coarse stretch stopped so within its first 0.16 ns,
+# on the pump's static logic nodes, and ran again at the fine ceiling; trap damped by xmu
+# (0.2, 0.4), gear, a 5 ps ceiling, a larger gmin and rshunt stopped there too (2026-12-24).
 MAXSTEP    = 1 / (50 * mux.F_TARGET)
 COARSE     = 2 * MAXSTEP
 RETRY_MAXSTEPS = mux.RETRY_MAXSTEPS
