@@ -81,6 +81,25 @@ STOP_WITHIN = 4            # input cycles from the drop within which CLKOUT must
 STOP_RUN    = 5            # input cycles from RSTB's rise to the next drop: back within 2.5,
                            # then whole cycles at the output
 
+# Stops by RSTB on REF, a run of their own (the REF run): one during a switch from FULL to
+# REF, then at 0, 1/4, 1/2 and 3/4 of a REF cycle and at seeded instants. RSTB stays low
+# past the delayed clears, which act 17 to 27 ns after it falls, and each stop is released
+# onto REF. FULL and HALF run into the mux throughout, as in the product.
+REF_STOP_PHASES = [0.0, 0.25, 0.5, 0.75]
+REF_STOP_SEED   = 2023     # seed of the drawn instants
+REF_STOP_DRAWS  = 2        # drawn instants, uniform across a REF cycle
+REF_STOP_LOW    = 41e-9    # RSTB low: 40 ns and a quarter REF cycle, so that the releases also
+                           # fall at four phases
+REF_RUN         = 4        # REF cycles from a release to the next drop: REF back within 3,
+                           # then a whole cycle at the output
+REF_SWITCH_AT   = 3.0e-9   # FULL to REF, 1.1 ns before a REF edge, as in the rounds
+REF_SWITCH_DROP = 4.6e-9   # then RSTB falls 0.5 ns before REF's second edge: FULL's enable
+                           # has fallen and REF's request has passed its first flip-flop, so
+                           # REF's enable rises after the drop and falls again
+REF_MAXSTEP     = 6e-12    # REF run's step ceiling, 667 steps a REF cycle: it reads only REF
+                           # at CLKOUT (design failure 'Mux bench: the REF run's step ceiling')
+REF_VECTORS     = "v(clkout) v(muxout) v(full) v(half) v(ref) v(rstb) v(xm.en_r) v(xm.en_f) v(xm.clrd)"
+
 INPUTS = ("ref", "full", "half")
 
 
@@ -168,6 +187,47 @@ def schedule(pf: float, half_rise: float, full_rise: float | None = None) -> Sch
             s.moves.append(((t + t_back) / 2, x, after))
         t_free = t_back + STOP_RUN * period[after]
     s.tstop = t_free
+    s.events.sort(key=lambda e: e.t)
+    return s
+
+
+def ref_phases(seed: int = REF_STOP_SEED) -> list[float]:
+    """Drop phases of the REF stops after the one during a switch: the named ones, then the
+    drawn ones."""
+    rng = np.random.default_rng(seed)
+    return REF_STOP_PHASES + [float(x) for x in rng.random(REF_STOP_DRAWS)]
+
+
+def ref_schedule(seed: int = REF_STOP_SEED) -> Schedule:
+    """The REF run: FULL from the start, the switch to REF with its stop, then the stops on
+    REF, each drop at the first instant of its phase in REF's cycle REF_RUN cycles or more
+    after the last release. REF rises at 0.1 + 4 k ns from 4.1 ns on, its first edge 1.1 ns
+    after the switch to it."""
+    s = Schedule()
+    ns = 1e-9
+    r0 = 0.1 * ns + REF_EDGE / 2
+    s.rstb.append((0.3 * ns, 1))
+    s.events.append(Event(0.3 * ns, "rstb_high", "", "full", "start"))
+    s.events.append(Event(REF_SWITCH_AT, "switch", "full", "ref", "switch to REF"))
+
+    def stop(t: float, label: str) -> float:
+        t_back = t + REF_STOP_LOW
+        s.rstb += [(t, 0), (t_back, 1)]
+        s.stops.append(Stop(t, t_back, "ref", PR, float(((t - r0) / PR) % 1)))
+        s.events.append(Event(t, "rstb_low", "ref", "", label))
+        s.events.append(Event(t_back, "rstb_high", "", "ref", f"{label} released"))
+        return t_back + REF_RUN * PR
+
+    t_free = stop(REF_SWITCH_AT + REF_SWITCH_DROP, "stop in the switch to REF")
+    for k, phase in enumerate(ref_phases(seed)):
+        t = r0 + (np.ceil((t_free - r0) / PR - phase - 1e-6) + phase) * PR
+        t_free = stop(float(t), f"REF stop {k + 1}")
+
+    # half a cycle more at the end, so that the last whole cycle closes
+    s.tstop = t_free + PR / 2
+    n = int(np.ceil(s.tstop / PR))
+    s.ref_rise = [(0.1 + 4 * k) * ns for k in range(1, n)]
+    s.ref_fall = [(2.1 + 4 * k) * ns for k in range(1, n)]
     s.events.sort(key=lambda e: e.t)
     return s
 
@@ -314,9 +374,14 @@ Vrst rstbi 0 pwl(0 0 0.3n 0 0.32n {{vdd}})
 """
 
 
-def switch_deck(hdr: Path, cells: Path, wave: dict, s: Schedule, maxstep: float = MAXSTEP) -> str:
+SWITCH_VECTORS = ("v(clkout) v(muxout) v(full) v(half) v(ref) v(selref) v(selfull) v(selhalf) v(clrref) "
+                  "v(rstb)")
+
+
+def switch_deck(hdr: Path, cells: Path, wave: dict, s: Schedule, maxstep: float = MAXSTEP,
+                name: str = "switch", vectors: str = SWITCH_VECTORS) -> str:
     sel = selects(s)
-    return f"""* mux bench: switch run
+    return f"""* mux bench: {name} run
 .include {hdr}
 .include {cells}
 * abstol 100 pA: at the default 1 pA, runs stopped with "timestep too small" on the branch
@@ -342,7 +407,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata switch.txt v(clkout) v(muxout) v(full) v(half) v(ref) v(selref) v(selfull) v(selhalf) v(clrref) v(rstb)
+wrdata {name}.txt {vectors}
 .endc
 .end
 """
@@ -423,6 +488,19 @@ def stop_of(t: np.ndarray, v: np.ndarray, level: float, stop: Stop) -> tuple[flo
     cycles = float((c[-1] - stop.t) / stop.period)
     falls = bool(np.isin(c[-1], f))
     return cycles, falls and cycles <= STOP_WITHIN and low_at_back
+
+
+def back_of(start: np.ndarray, width: np.ndarray, high: np.ndarray, t_back: float, t1: float,
+            half_period: float) -> tuple[bool, float]:
+    """After a release at t_back: whether every pulse starting before t1 is a whole half
+    period of the input (within TOL), the first of them high, with at least one whole cycle;
+    and the first pulse's start from t_back in the input's cycles (nan when there is none)."""
+    m = (start >= t_back) & (start < t1)
+    st, ww, hh = start[m], width[m], high[m]
+    if not len(st):
+        return False, float("nan")
+    whole = bool(np.all(np.abs(ww / half_period - 1) <= TOL))
+    return whole and bool(hh[0]) and len(st) >= 2, float((st[0] - t_back) / (2 * half_period))
 
 
 def phase_in(edges_: np.ndarray, t: float) -> float:
@@ -674,6 +752,7 @@ def main(argv=None) -> int:
     print(f"switch_retries = {retries}")
     x = measure.read_wrdata(wd / "switch.txt")
     res = judge(x, s, vdd, pf, ph)
+    ref_failures = ref_run(r, wave, vdd, args.corner)
     print(f"search_runs = {srch.runs}")
     print(f"search_cpu_s = {srch.cpu_s:.1f}")
     print(f"search_sim_ns = {srch.sim_ns:.1f}")
@@ -693,7 +772,10 @@ def main(argv=None) -> int:
     if res["stop_failures"]:
         print(f"mux bench: {res['stop_failures']} stop(s) by RSTB left CLKOUT running or high",
               file=sys.stderr)
-    return 1 if res["failures"] or res["stop_failures"] else 0
+    if ref_failures:
+        print(f"mux bench: {ref_failures} stop(s) on REF left CLKOUT running or high, missed "
+              "their enables or did not restart on REF", file=sys.stderr)
+    return 1 if res["failures"] or res["stop_failures"] or ref_failures else 0
 
 
 def judge(x: dict, s: Schedule, vdd: float, pf: float, ph: float) -> dict:
@@ -778,6 +860,122 @@ def judge(x: dict, s: Schedule, vdd: float, pf: float, ph: float) -> dict:
     print(f"clkout_pulses = {len(wi)}")
     print(f"switch_run_ns = {s.tstop * 1e9:.1f}")
     return {"failures": failures, "stop_failures": stop_failures, "windows": ws}
+
+
+# ---- stops on REF ----------------------------------------------------------------------------
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t0: float, t1: float,
+             last: bool = False) -> float:
+    """First (or last) crossing of level in (t0, t1], nan when there is none."""
+    e = measure.edges(t, v, level, rising)
+    e = e[(e > t0) & (e <= t1)]
+    if not len(e):
+        return float("nan")
+    return float(e[-1] if last else e[0])
+
+
+def judge_ref(x: dict, s: Schedule, vdd: float, first: int) -> dict:
+    """Prints each REF stop's figures, numbered on from first, and the REF run's share of the
+    row: the shortest pulse from each drop to the next (through the restart). The start on
+    FULL and the switch to REF that come before the first drop are judged in the switch run,
+    at its step; here they only set up the stop in the switch."""
+    t = x["time"]
+    level = vdd / 2
+    st, wi, hi = pulses(t, x["v(clkout)"], level, s.events[0].t)
+    er = measure.edges(t, x["v(ref)"], level)
+    rstb_fall = measure.edges(t, x["v(rstb)"], level, False)
+    switch = next(e for e in s.events if e.kind == "switch")
+    ends = [sp.t for sp in s.stops[1:]] + [s.tstop]
+    lows, enables, margins, backs = [], [], [], []
+    failures = 0
+    for k, (sp, t1) in enumerate(zip(s.stops, ends)):
+        tag = f"stop_{first + k:02d}_ref"
+        fall = rstb_fall[rstb_fall > sp.t - SEL_EDGE]
+        t_drop = float(fall[0]) if len(fall) else float("nan")
+        m = (st >= sp.t) & (st < t1)
+        low = float(wi[m].min() * 1e12) if m.any() else float("nan")
+        cycles, stopped = stop_of(t, x["v(clkout)"], level, sp)
+        back, back_cycles = back_of(st, wi, hi, sp.t_back, t1, PR / 2)
+        enable = crossing(t, x["v(xm.en_r)"], level, False, sp.t, sp.t_back, last=True)
+        clear = crossing(t, x["v(xm.clrd)"], level, True, sp.t, sp.t_back)
+        print(f"{tag}_phase = {phase_in(er, t_drop):.3f}")
+        if k == 0:
+            # the stop in the switch: FULL's enable fell before the drop, REF's rose after it
+            full_off = crossing(t, x["v(xm.en_f)"], level, False, switch.t, sp.t_back)
+            ref_on = crossing(t, x["v(xm.en_r)"], level, True, sp.t, sp.t_back)
+            moving = full_off < t_drop < ref_on
+            print(f"{tag}_after_switch_ns = {(t_drop - switch.t) * 1e9:.3f}")
+            print(f"{tag}_full_enable_ns = {(full_off - switch.t) * 1e9:.3f}")
+            print(f"{tag}_enable_rise_ns = {(ref_on - t_drop) * 1e9:.3f}")
+            print(f"{tag}_enables_moving = {int(moving)}")
+            if not moving:
+                failures += 1
+        print(f"{tag}_ps = {low:.2f}")
+        print(f"{tag}_end_cycles = {cycles:.2f}")
+        print(f"{tag}_stopped = {int(stopped)}")
+        print(f"{tag}_enable_ns = {(enable - t_drop) * 1e9:.3f}")
+        print(f"{tag}_clear_ns = {(clear - t_drop) * 1e9:.3f}")
+        print(f"{tag}_back_cycles = {back_cycles:.2f}")
+        print(f"{tag}_back = {int(back)}")
+        lows.append(low)
+        enables.append((enable - t_drop) * 1e9)
+        margins.append((clear - enable) * 1e9)
+        backs.append(back_cycles)
+        if not (stopped and back and low == low):
+            failures += 1
+
+    # the row over the REF run's stops, then their summary
+    print(f"min_pulse_ps = {np.nanmin(lows):.2f}")
+    print(f"ref_stop_min_pulse_ps = {np.nanmin(lows):.2f}")
+    print(f"ref_enable_max_ns = {np.nanmax(enables):.3f}")
+    print(f"ref_clear_margin_min_ns = {np.nanmin(margins):.3f}")
+    print(f"ref_back_max_cycles = {np.nanmax(backs):.2f}")
+    print(f"ref_stops = {len(s.stops)}")
+    print(f"ref_stop_failures = {failures}")
+    print(f"ref_seed = {REF_STOP_SEED}")
+    print(f"ref_run_ns = {s.tstop * 1e9:.1f}")
+    return {"failures": failures, "min_ps": float(np.nanmin(lows))}
+
+
+def run_stepped(deck: Path, wd: Path, write, steps: list[float]) -> int:
+    """Runs the deck that write(step) gives at the first step ceiling, and once more at each
+    next one after "timestep too small"; returns the count of stopped runs, whose logs stay
+    in wd."""
+    retries = 0
+    deck.write_text(write(steps[0]))
+    while True:
+        try:
+            spice.run(deck, wd, timeout_s=3600)
+            return retries
+        except spice.SpiceError as err:
+            if "timestep too small" not in str(err).lower() or retries == len(steps) - 1:
+                raise
+            print(f"{deck.stem} run stopped at {steps[retries] * 1e12:.2f} ps; once more at "
+                  f"{steps[retries + 1] * 1e12:.2f} ps", file=sys.stderr)
+            (wd / f"{deck.stem}_stopped_{retries}.log").write_text((wd / f"{deck.stem}.log").read_text())
+            retries += 1
+            deck.write_text(write(steps[retries]))
+
+
+def ref_run(r, wave: dict, vdd: float, corner: str, maxstep: float = REF_MAXSTEP) -> int:
+    """The REF run from the replayed sources; prints its figures and cost, returns its failed
+    stops. A stopped run goes again at 3/4 and 3/5 of the ceiling, as the switch run does."""
+    s = ref_schedule()
+    wd = r.work / "ref"
+    hdr, cells = spice.prepare(wd, corner)
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    retries = run_stepped(wd / "ref.sp", wd,
+                          lambda step: switch_deck(hdr, cells, wave, s, step, "ref", REF_VECTORS),
+                          [maxstep, 0.75 * maxstep, 0.6 * maxstep])
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime
+    r.runs += 1 + retries
+    res = judge_ref(measure.read_wrdata(wd / "ref.txt"), s, vdd, len(STOP_PHASES) + 1)
+    print(f"ref_retries = {retries}")
+    print(f"ref_maxstep_ps = {maxstep * 1e12:.2f}")
+    print(f"ref_cpu_s = {cpu:.1f}")
+    print(f"ref_s_per_ns = {cpu / (s.tstop * 1e9):.2f}")
+    return res["failures"]
 
 
 def plot(x: dict, s: Schedule, vdd: float, path: str, corner: str) -> None:

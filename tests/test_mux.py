@@ -216,3 +216,172 @@ def test_an_input_left_before_its_first_pulse_still_counts_as_reached():
     st, wi, hi = mux.pulses(T, v2, VDD / 2, 0.0)
     ws = mux.windows(ev, 4e-9, st, wi, hi, {"full": 50e-12, "half": 150e-12, "ref": 2e-9})
     assert not ws[0].reached and ws[1].reached
+
+
+# ---- stops on REF ----------------------------------------------------------------------------
+
+REF_R0 = 0.1e-9 + mux.REF_EDGE / 2      # REF's first rising crossing in the REF run
+
+
+def test_ref_schedule_stops_on_ref_at_named_and_drawn_phases():
+    s = mux.ref_schedule()
+    phases = mux.ref_phases()
+    assert len(phases) == 4 + mux.REF_STOP_DRAWS and mux.REF_STOP_DRAWS >= 2
+    assert phases[:4] == [0.0, 0.25, 0.5, 0.75]
+    assert all(0 <= p < 1 for p in phases)
+    assert len(s.stops) == 1 + len(phases)
+    got = [((sp.t - REF_R0) / mux.PR) % 1 for sp in s.stops[1:]]
+    assert got == pytest.approx(phases, abs=1e-6)
+    for sp in s.stops:
+        assert sp.input == "ref" and sp.period == mux.PR
+        # low past the latest delayed clear (27 ns) with room, released a quarter cycle on
+        assert sp.t_back - sp.t >= 40e-9
+        assert (((sp.t_back - REF_R0) / mux.PR) % 1 - sp.phase) % 1 == pytest.approx(0.25, abs=1e-6)
+    # each release leaves REF_RUN cycles before the next drop, and half a cycle at the end
+    for a, b in zip(s.stops, s.stops[1:]):
+        assert mux.REF_RUN * mux.PR - 1e-15 <= b.t - a.t_back < (mux.REF_RUN + 1) * mux.PR
+    assert s.tstop == pytest.approx(s.stops[-1].t_back + (mux.REF_RUN + 0.5) * mux.PR)
+    assert s.ref_rise[-1] > s.tstop - mux.PR
+
+
+def test_ref_phases_come_from_the_seed():
+    assert mux.ref_phases() == mux.ref_phases(mux.REF_STOP_SEED)
+    assert mux.ref_phases(mux.REF_STOP_SEED + 1)[4:] != mux.ref_phases()[4:]
+
+
+def test_ref_run_stays_on_ref_after_the_switch():
+    s = mux.ref_schedule()
+    sel = mux.selects(s)
+    assert sel["full"] == [(mux.REF_SWITCH_AT, 0)]
+    assert sel["ref"] == [(mux.REF_SWITCH_AT, 1)]
+    assert sel["half"] == []
+    assert not s.clrref and not s.moves
+    kinds = [e.kind for e in s.events]
+    assert kinds[:3] == ["rstb_high", "switch", "rstb_low"]
+    assert kinds[3:] == ["rstb_high", "rstb_low"] * (len(s.stops) - 1) + ["rstb_high"]
+
+
+def test_stop_in_the_switch_falls_before_refs_second_edge():
+    s = mux.ref_schedule()
+    rise = np.array(s.ref_rise) + mux.REF_EDGE / 2
+    after = rise[rise > mux.REF_SWITCH_AT]
+    # the switch 1.1 ns before a REF edge, the drop 0.5 ns before the next
+    assert after[0] - mux.REF_SWITCH_AT == pytest.approx(1.1e-9, abs=0.02e-9)
+    assert after[1] - s.stops[0].t == pytest.approx(0.5e-9, abs=0.02e-9)
+
+
+def test_back_of_a_restart():
+    # REF-like 4 ns clock at the output from 12 ns, released at 1 ns, next drop at 20 ns
+    t = np.linspace(0, 30e-9, 300001)
+    v = square(t, 4e-9, 2e-9, 12e-9) * (t > 11.9e-9)
+    st, wi, hi = mux.pulses(t, v, VDD / 2, 0.0)
+    back, cycles = mux.back_of(st, wi, hi, 1e-9, 20e-9, 2e-9)
+    assert back and cycles == pytest.approx(11 / 4, abs=1e-3)
+    # a runt before the first whole pulse
+    runt = np.maximum(v, VDD * ((t > 10e-9) & (t < 10.05e-9)))
+    st, wi, hi = mux.pulses(t, runt, VDD / 2, 0.0)
+    assert not mux.back_of(st, wi, hi, 1e-9, 20e-9, 2e-9)[0]
+    # one high pulse only before the next drop
+    assert not mux.back_of(*mux.pulses(t, v, VDD / 2, 0.0), 1e-9, 13.9e-9, 2e-9)[0]
+    # nothing at all
+    back, cycles = mux.back_of(*mux.pulses(t, 0 * v, VDD / 2, 0.0), 1e-9, 20e-9, 2e-9)
+    assert not back and np.isnan(cycles)
+
+
+def ref_run_waves(s, cut=None, stuck_high=None, no_return=None, no_rise=False):
+    """The REF run as the mux should answer it, on a 2 ps grid: REF's request (REF selected,
+    RSTB high) sampled on REF's rising edges by two flip-flops, the enable passed at REF's
+    falls (0.2 ns into REF low), CLKOUT = REF and the enable; FULL at the output from 0.5 ns to the switch. The
+    delayed clear rises 20 ns after each drop. Faults: cut (a stop whose enable stays until
+    50 ps into a REF pulse 3 cycles on), stuck_high (CLKOUT high from 30 ns into a stop),
+    no_return (a stop after which the enable never rises), no_rise (REF's enable never rises
+    in the stop in the switch)."""
+    t = np.arange(0, s.tstop, 2e-12)
+    ns = 1e-9
+    rise = np.array(s.ref_rise) + mux.REF_EDGE / 2
+    ref = square(t, mux.PR, mux.PR / 2, rise[0]) * (t > rise[0] - mux.PR / 4)
+
+    def rstb_at(x):
+        return not any(sp.t <= x < sp.t_back for sp in s.stops) and x >= 0.3 * ns
+
+    en = np.zeros_like(t)
+    q1 = q2 = 0
+    blocked = set()
+    if no_return is not None:
+        blocked = {k for k, r in enumerate(rise) if r > s.stops[no_return].t}
+    for k, r in enumerate(rise):
+        req = int(rstb_at(r) and r > mux.REF_SWITCH_AT + 0.6 * ns and k not in blocked)
+        q1, q2 = req, q1
+        if no_rise and s.stops[0].t < r < s.stops[0].t_back:
+            q2 = 0
+        en[t >= r + mux.PR / 2 + 0.2 * ns] = q2
+    if cut is not None:
+        sp = s.stops[cut]
+        r3 = rise[rise > sp.t][2]
+        en[(t >= sp.t) & (t < r3 + 50e-12)] = 1
+        en[(t >= r3 + 50e-12) & (t < sp.t_back)] = 0
+    full = square(t, 1 / 6e9, 0.5 / 6e9, 0.0)
+    on_full = (t > 0.5 * ns) & (t < mux.REF_SWITCH_AT + 0.4 * ns)
+    clk = np.where(on_full, full, ref * en)
+    if stuck_high is not None:
+        sp = s.stops[stuck_high]
+        clk[(t > sp.t + 30 * ns) & (t < sp.t_back)] = VDD
+    rstb = VDD * np.array([rstb_at(x) for x in t])
+    clrd = np.zeros_like(t)
+    for sp in s.stops:
+        clrd[(t > sp.t + 20 * ns) & (t < sp.t_back)] = VDD
+    en_f = VDD * on_full
+    return {"time": t, "v(clkout)": clk, "v(ref)": ref, "v(rstb)": rstb, "v(xm.en_r)": VDD * en,
+            "v(xm.en_f)": en_f, "v(xm.clrd)": clrd}
+
+
+def figures(out):
+    return {a.strip(): float(b) for a, b in (line.split("=") for line in out.splitlines() if "=" in line)}
+
+
+def test_judge_ref_passes_a_clean_run(capsys):
+    s = mux.ref_schedule()
+    res = mux.judge_ref(ref_run_waves(s), s, VDD, 13)
+    got = figures(capsys.readouterr().out)
+    assert res["failures"] == 0 and got["ref_stop_failures"] == 0
+    assert got["min_pulse_ps"] == pytest.approx(2000, abs=1)
+    assert got["ref_stops"] == 1 + 4 + mux.REF_STOP_DRAWS
+    assert got["stop_13_ref_enables_moving"] == 1
+    # the drop 4.6 ns after the switch; REF's enable up at the next fall, down one cycle on
+    assert got["stop_13_ref_after_switch_ns"] == pytest.approx(4.6, abs=0.01)
+    assert got["stop_13_ref_enable_rise_ns"] == pytest.approx(2.71, abs=0.01)
+    assert got["stop_13_ref_enable_ns"] == pytest.approx(6.71, abs=0.01)
+    assert got["stop_14_ref_phase"] == pytest.approx(0.0, abs=0.01)
+    assert got["stop_15_ref_phase"] == pytest.approx(0.25, abs=0.01)
+    for n in range(13, 13 + len(s.stops)):
+        assert got[f"stop_{n}_ref_stopped"] == 1 and got[f"stop_{n}_ref_back"] == 1
+        assert got[f"stop_{n}_ref_clear_ns"] == pytest.approx(20.0, abs=0.01)
+        assert 2 <= got[f"stop_{n}_ref_back_cycles"] <= 3
+        assert got[f"stop_{n}_ref_end_cycles"] <= 2.5
+    assert got["ref_clear_margin_min_ns"] == pytest.approx(20 - got["ref_enable_max_ns"], abs=0.01)
+
+
+def test_judge_ref_reads_a_pulse_cut_by_the_clear(capsys):
+    s = mux.ref_schedule()
+    mux.judge_ref(ref_run_waves(s, cut=2), s, VDD, 13)
+    got = figures(capsys.readouterr().out)
+    assert got["stop_15_ref_ps"] == pytest.approx(50.0, abs=1.5)
+    assert got["min_pulse_ps"] == pytest.approx(50.0, abs=1.5)
+    assert got["stop_14_ref_ps"] == pytest.approx(2000, abs=1)
+
+
+@pytest.mark.parametrize("fault, stop", [("stuck_high", 3), ("no_return", 4)])
+def test_judge_ref_fails_a_stop_left_high_or_not_restarted(capsys, fault, stop):
+    s = mux.ref_schedule()
+    res = mux.judge_ref(ref_run_waves(s, **{fault: stop}), s, VDD, 13)
+    got = figures(capsys.readouterr().out)
+    assert res["failures"] >= 1 and got["ref_stop_failures"] == res["failures"]
+    key = "stopped" if fault == "stuck_high" else "back"
+    assert got[f"stop_{13 + stop}_ref_{key}"] == 0
+
+
+def test_judge_ref_fails_a_stop_in_the_switch_that_misses_the_enables(capsys):
+    s = mux.ref_schedule()
+    res = mux.judge_ref(ref_run_waves(s, no_rise=True), s, VDD, 13)
+    got = figures(capsys.readouterr().out)
+    assert got["stop_13_ref_enables_moving"] == 0 and res["failures"] >= 1
