@@ -959,14 +959,14 @@ def run_stepped(deck: Path, wd: Path, write, steps: list[float]) -> int:
 
 def ref_run(r, wave: dict, vdd: float, corner: str, maxstep: float = REF_MAXSTEP) -> int:
     """The REF run from the replayed sources; prints its figures and cost, returns its failed
-    stops. A stopped run goes again at 3/4 and 3/5 of the ceiling, as the switch run does."""
+    stops. A stopped run goes again at the switch run's retry ceilings."""
     s = ref_schedule()
     wd = r.work / "ref"
     hdr, cells = spice.prepare(wd, corner)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     retries = run_stepped(wd / "ref.sp", wd,
                           lambda step: switch_deck(hdr, cells, wave, s, step, "ref", REF_VECTORS),
-                          [maxstep, 0.75 * maxstep, 0.6 * maxstep])
+                          [maxstep, *RETRY_MAXSTEPS])
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime
     r.runs += 1 + retries
