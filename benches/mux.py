@@ -753,6 +753,10 @@ def main(argv=None) -> int:
     x = measure.read_wrdata(wd / "switch.txt")
     res = judge(x, s, vdd, pf, ph)
     ref_failures = ref_run(r, wave, vdd, args.corner)
+
+    # a reset of the logic while on FULL, the ring and divider live
+    import mux_reset
+    reset_failures = mux_reset.run(r, code, vctl)
     print(f"search_runs = {srch.runs}")
     print(f"search_cpu_s = {srch.cpu_s:.1f}")
     print(f"search_sim_ns = {srch.sim_ns:.1f}")
@@ -775,7 +779,10 @@ def main(argv=None) -> int:
     if ref_failures:
         print(f"mux bench: {ref_failures} stop(s) on REF left CLKOUT running or high, missed "
               "their enables or did not restart on REF", file=sys.stderr)
-    return 1 if res["failures"] or res["stop_failures"] or ref_failures else 0
+    if reset_failures:
+        print(f"mux bench: {reset_failures} reset(s) on FULL left CLKOUT running or high",
+              file=sys.stderr)
+    return 1 if res["failures"] or res["stop_failures"] or ref_failures or reset_failures else 0
 
 
 def judge(x: dict, s: Schedule, vdd: float, pf: float, ph: float) -> dict:
