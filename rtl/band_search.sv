@@ -11,6 +11,7 @@ module band_search (
   input  logic [8:0]  fb_count,       // FB edges, read on REF's falling edge
   input  logic        slip_change,    // SLIP moved this cycle
   output logic [3:0]  code,
+  output logic [3:0]  code_next,      // the code that the next edge sets
   output logic [14:0] bt,             // thermometer: code segments on
   output logic        done,           // pulse: code holds the result
   output logic        fail            // pulse: no band reaches the target, or SLIP never settles
@@ -61,6 +62,28 @@ module band_search (
   assign err_pick  = pick_slow ? err_slow : err_fast;
 
   // ----------------------------------------------------------------------------------------
+  // Next code: a load, the start, each step and the decision
+  // ----------------------------------------------------------------------------------------
+  // The watchdog sets its threshold from it at the edge that the band changes.
+  logic counted;                      // the window closed with a count that SLIP left alone
+
+  assign counted = (phase == COUNT) && (timer == 0) && !slipped && !slip_change;
+
+  always_comb begin
+    code_next = code;
+    if (load)
+      code_next = load_code;
+    else if (start)
+      code_next = 4'd8;
+    else if (counted && step < 3'd3)
+      code_next = ((window >= target) ? trial : kept) | (bit_mask >> 1);
+    else if (counted && step == 3'd3)
+      code_next = (window < target) ? trial - 4'd1 : (trial != 4'd15) ? trial + 4'd1 : code;
+    else if (phase == DECIDE)
+      code_next = pick_slow ? kept + 4'd1 : kept;
+  end
+
+  // ----------------------------------------------------------------------------------------
   // Search
   // ----------------------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n)
@@ -83,10 +106,10 @@ module band_search (
     end else begin
       done <= 1'b0;
       fail <= 1'b0;
+      code <= code_next;
 
       if (load) begin
         phase <= IDLE;
-        code  <= load_code;
       end else if (start) begin
         phase    <= WAIT;
         timer    <= 7'(SETTLE - 1);
@@ -94,7 +117,6 @@ module band_search (
         bit_mask <= 4'b1000;
         kept     <= '0;
         trial    <= 4'd8;
-        code     <= 4'd8;
         tries    <= '0;
       end else begin
         case (phase)
@@ -133,11 +155,8 @@ module band_search (
                 if (window >= target) begin
                   kept  <= trial;
                   trial <= trial | (bit_mask >> 1);
-                  code  <= trial | (bit_mask >> 1);
-                end else begin
+                end else
                   trial <= kept | (bit_mask >> 1);
-                  code  <= kept | (bit_mask >> 1);
-                end
                 bit_mask <= bit_mask >> 1;
                 step     <= step + 3'd1;
                 phase    <= WAIT;
@@ -153,7 +172,6 @@ module band_search (
                     phase <= DECIDE;
                   end else begin
                     trial <= trial + 4'd1;
-                    code  <= trial + 4'd1;
                     step  <= 3'd4;
                     phase <= WAIT;
                     timer <= 7'(SETTLE - 1);
@@ -163,7 +181,6 @@ module band_search (
                   count_slow <= window;
                   have_slow  <= 1'b1;
                   trial      <= trial - 4'd1;
-                  code       <= trial - 4'd1;
                   step       <= 3'd4;
                   phase      <= WAIT;
                   timer      <= 7'(SETTLE - 1);
@@ -182,7 +199,6 @@ module band_search (
           DECIDE: begin
             phase <= IDLE;
             step  <= '0;
-            code  <= pick_slow ? kept + 4'd1 : kept;
             if (13'(err_pick) * 13'd12 > 13'(target))
               fail <= 1'b1;
             else

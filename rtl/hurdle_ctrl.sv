@@ -121,13 +121,14 @@ module hurdle_ctrl (
   logic [1:0]  cfg_windows;
 
   logic        search_start, band_load, search_done, search_fail;
-  logic [3:0]  band_code, code;
+  logic [3:0]  band_code, code, code_next;
   logic        detect_enable, detect_locked, detect_lock, detect_loss, lead, lag;
   logic [1:0]  detect_windows;
   logic        seq_pfdrst, seq_preset, seq_freeze, seq_ref, seq_full, seq_half;
-  logic        arm, to_override, hold_ready, seq_ack, seq_locked;
+  logic        arm, hold_ready, seq_ack, seq_locked;
   logic [2:0]  state;
   logic [3:0]  mult;
+  logic [2:0]  div_next;
   logic        loss_toggle, fail_toggle, timeout_toggle;
   logic        cfg_duty, duty_valid, duty_oob;
   logic [7:0]  duty_count_q;
@@ -160,9 +161,10 @@ module hurdle_ctrl (
     .detect_enable(detect_enable), .detect_locked(detect_locked),
     .detect_windows(detect_windows), .lock(detect_lock), .loss(detect_loss),
     .lead(lead), .lag(lag),
-    .mult(mult), .div(div), .icp(icp), .pfdrst(seq_pfdrst), .preset(seq_preset), .freeze(seq_freeze),
+    .mult(mult), .div(div), .div_next(div_next), .icp(icp),
+    .pfdrst(seq_pfdrst), .preset(seq_preset), .freeze(seq_freeze),
     .sel_ref(seq_ref), .sel_full(seq_full), .sel_half(seq_half),
-    .arm(arm), .to_override(to_override), .hold_ready(hold_ready),
+    .arm(arm), .hold_ready(hold_ready),
     .ack_lost(seq_ack),
     .state(state), .locked(seq_locked),
     .loss_toggle(loss_toggle), .fail_toggle(fail_toggle), .timeout_toggle(timeout_toggle)
@@ -172,7 +174,7 @@ module hurdle_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .start(search_start), .load(band_load), .load_code(band_code),
     .mult(mult), .fb_count(fb_counted), .slip_change(slip_change),
-    .code(code), .bt(bt), .done(search_done), .fail(search_fail)
+    .code(code), .code_next(code_next), .bt(bt), .done(search_done), .fail(search_fail)
   );
 
   lock_detect u_detect (
@@ -184,8 +186,8 @@ module hurdle_ctrl (
 
   watchdog u_watchdog (
     .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
-    .fb_count(fb_counted), .to_search(search_start),
-    .to_override(to_override), .arm(arm), .hold_ready(hold_ready),
+    .fb_count(fb_counted), .code(code), .code_next(code_next), .div(div),
+    .div_next(div_next), .arm(arm), .hold_ready(hold_ready),
     .ack_toggle(lost_ack_toggle), .seq_ack_toggle(seq_ack), .lost(lostref)
   );
 

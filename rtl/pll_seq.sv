@@ -40,6 +40,7 @@ module pll_seq (
   // core controls
   output logic [3:0]  mult,           // M in use
   output logic [2:0]  div,
+  output logic [2:0]  div_next,       // the DIV that the next edge sets
   output logic [2:0]  icp,
   output logic        pfdrst,
   output logic        preset,
@@ -50,7 +51,6 @@ module pll_seq (
 
   // watchdog and status
   output logic        arm,            // every state but HOLD
-  output logic        to_override,    // pulse: the override's band loaded in BYPASS
   output logic        hold_ready,     // HOLD with HALF selected and FREEZE on
   output logic        ack_lost,       // toggle: acknowledge of a lost reference, from HOLD
   output logic [2:0]  state,
@@ -220,7 +220,6 @@ module pll_seq (
       search_start   <= 1'b0;
       band_load      <= 1'b0;
       band_code      <= 4'd0;
-      to_override    <= 1'b0;
       loss_toggle    <= 1'b0;
       fail_toggle    <= 1'b0;
       timeout_toggle <= 1'b0;
@@ -231,7 +230,6 @@ module pll_seq (
       on_half      <= on_half_n;
       search_start <= 1'b0;
       band_load    <= 1'b0;
-      to_override  <= 1'b0;
 
       // configuration snapshot; M or band changes wait for BYPASS
       if (req) begin
@@ -265,9 +263,8 @@ module pll_seq (
       // the override's band, loaded to settle before BYPASS is left for ACQUIRE
       if (state == BYPASS && state_n == BYPASS && override && !stay && !parked && !pending &&
           timer == 9'(T_BYPASS - 1 - T_SETTLE)) begin
-        band_load   <= 1'b1;
-        band_code   <= ovr_code;
-        to_override <= 1'b1;
+        band_load <= 1'b1;
+        band_code <= ovr_code;
       end
 
       // leaving BYPASS: search from band 8, or acquire on the override's band
@@ -324,6 +321,10 @@ module pll_seq (
   assign quiet_n = (state_n == RESET) || (state_n == BYPASS) || (state_n == SEARCH) ||
                    (state_n == ACQUIRE && settling_n);
 
+  // the search counts at M = 8, so that FB runs fastest for the watchdog
+  assign div_next = (state_n == ACQUIRE || state_n == LOCKED || state_n == HOLD) ?
+                    3'(mult - 4'd8) : 3'd0;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       div           <= 3'd0;
@@ -339,9 +340,7 @@ module pll_seq (
       detect_enable <= 1'b0;
       detect_locked <= 1'b0;
     end else begin
-      // the search counts at M = 8, so that FB runs fastest for the watchdog
-      div           <= (state_n == ACQUIRE || state_n == LOCKED || state_n == HOLD) ?
-                       3'(mult - 4'd8) : 3'd0;
+      div           <= div_next;
       pfdrst        <= quiet_n || hold_n;
       preset        <= quiet_n;
       freeze        <= quiet_n || hold_n;

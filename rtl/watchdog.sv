@@ -7,8 +7,10 @@ module watchdog (
   input  logic       ref_clk,
   input  logic       ref_rst_n,
   input  logic [8:0] fb_count,        // REF domain: FB edges, read on REF's falling edge
-  input  logic       to_search,       // REF domain: BYPASS left for the search's band 8
-  input  logic       to_override,     // REF domain: the override's band loaded in BYPASS
+  input  logic [3:0] code,            // REF domain: band in use
+  input  logic [3:0] code_next,       // REF domain: the band that the next edge sets
+  input  logic [2:0] div,             // REF domain: M - 8 in use
+  input  logic [2:0] div_next,        // REF domain: the M - 8 that the next edge sets
   input  logic       arm,             // REF domain: every state but HOLD
   input  logic       hold_ready,      // REF domain: HOLD with HALF selected and FREEZE on
   input  logic       ack_toggle,      // register clock: acknowledge of a lost reference
@@ -17,52 +19,128 @@ module watchdog (
 );
 
   // ----------------------------------------------------------------------------------------
-  // REF domain: threshold from the FB count over 8 reference cycles
+  // REF domain: threshold from the rate of HALF, counted and scaled at each change
   // ----------------------------------------------------------------------------------------
   // A window of FB is empty of REF edges only while it is shorter than the longest gap
   // between two REF edges (2 ns, 2.2 ns at 45 % duty). The threshold counts the empty
-  // windows that a live reference can leave at 1.5 times the FB rate measured (the first
-  // search step's jump), with one count of slack; as a thermometer each bit moves alone.
+  // windows that a live reference can leave at 1.5 times the FB rate known, with one count of
+  // slack; as a thermometer each bit moves alone.
   //
-  // BYPASS after reset runs band 0 at M = 8, the fastest setting of every state, where the
-  // widest threshold still flags within 4 periods; its counts are kept. They set the
-  // threshold at once when the band leaves BYPASS's, before any count of the new band: no
-  // band at any M runs faster than band 0 at M = 8 by more than the control window's 1.2
-  // times, and band 8 runs at 17/32 of band 0 or less (eight steps of x1.08 at least). The
-  // count that straddles a change is dropped, and the next starts with the new band.
-  // Entering BYPASS again keeps the band, and M = 8 there is within the 1.5 times.
-  function automatic logic [2:0] k_search(input logic [8:0] count);
-    if (count <= 9'd8)       return 3'b000;
-    else if (count <= 9'd18) return 3'b001;
-    else if (count <= 9'd28) return 3'b011;
-    else                     return 3'b111;
+  // The rate is HALF's, the FB count over 8 reference cycles times M, which a change of M
+  // leaves as it is. It is kept as a logarithm, so that a change of band scales it by an
+  // addition of the band step's bound on the side of a faster FB: x1.081 a code slower,
+  // x1.097 a code faster. No setting so runs under another's threshold. The count that
+  // straddles a change is dropped, and the next starts on the new setting. From reset the
+  // band is 0 at M = 8, the fastest setting, where the widest threshold, in force until the
+  // first count, still flags within 4 periods.
+
+  // Base-2 logarithms in 32nds of an octave, each rounded towards a faster FB. A count of C
+  // stands for an FB count of C + 1 at most, since its ends are sampled on REF's edges.
+  function automatic logic [7:0] log_count(input logic [5:0] count);
+    case (count)
+      6'd0:  return 8'd0;     6'd1:  return 8'd32;    6'd2:  return 8'd51;    6'd3:  return 8'd64;
+      6'd4:  return 8'd75;    6'd5:  return 8'd83;    6'd6:  return 8'd90;    6'd7:  return 8'd96;
+      6'd8:  return 8'd102;   6'd9:  return 8'd107;   6'd10: return 8'd111;   6'd11: return 8'd115;
+      6'd12: return 8'd119;   6'd13: return 8'd122;   6'd14: return 8'd126;   6'd15: return 8'd128;
+      6'd16: return 8'd131;   6'd17: return 8'd134;   6'd18: return 8'd136;   6'd19: return 8'd139;
+      6'd20: return 8'd141;   6'd21: return 8'd143;   6'd22: return 8'd145;   6'd23: return 8'd147;
+      6'd24: return 8'd149;   6'd25: return 8'd151;   6'd26: return 8'd153;   6'd27: return 8'd154;
+      6'd28: return 8'd156;   6'd29: return 8'd158;   6'd30: return 8'd159;   6'd31: return 8'd160;
+      6'd32: return 8'd162;   6'd33: return 8'd163;   6'd34: return 8'd165;   6'd35: return 8'd166;
+      6'd36: return 8'd167;   6'd37: return 8'd168;   6'd38: return 8'd170;   6'd39: return 8'd171;
+      6'd40: return 8'd172;   6'd41: return 8'd173;   6'd42: return 8'd174;   6'd43: return 8'd175;
+      6'd44: return 8'd176;   6'd45: return 8'd177;   6'd46: return 8'd178;   6'd47: return 8'd179;
+      6'd48: return 8'd180;   6'd49: return 8'd181;   6'd50: return 8'd182;   6'd51: return 8'd183;
+      6'd52: return 8'd184;   6'd53: return 8'd185;   6'd54: return 8'd186;   6'd55: return 8'd186;
+      6'd56: return 8'd187;   6'd57: return 8'd188;   6'd58: return 8'd189;   6'd59: return 8'd190;
+      6'd60: return 8'd190;   6'd61: return 8'd191;   6'd62: return 8'd192;   6'd63: return 8'd192;
+    endcase
   endfunction
 
-  function automatic logic [2:0] k_bound(input logic [8:0] count);
-    if (count <= 9'd11)      return 3'b000;
-    else if (count <= 9'd23) return 3'b001;
-    else if (count <= 9'd35) return 3'b011;
-    else                     return 3'b111;
+  function automatic logic [6:0] log_mult(input logic [2:0] div_in);
+    case (div_in)
+      3'd0:    return 7'd96;
+      3'd1:    return 7'd102;
+      3'd2:    return 7'd107;
+      3'd3:    return 7'd111;
+      default: return 7'd115;
+    endcase
   endfunction
 
-  logic [2:0] cycle8;
-  logic [8:0] count_then;
-  logic [8:0] count8;
-  logic [8:0] count_fast;             // last count on band 0, all ones before the first
-  logic [8:0] count_band8;            // count_fast times 17/32
-  logic       fast_band;              // band 0 since reset
-  logic       skip;                   // drop the next count
-  logic [2:0] thermo;                 // K - 1 ones: K empty windows flag a lost reference
+  // a change of band code: 1.097 ** steps faster, 1.081 ** steps slower
+  function automatic logic signed [7:0] log_step(input logic signed [4:0] steps);
+    case (steps)
+      -5'sd15: return  8'sd65;    -5'sd14: return  8'sd60;    -5'sd13: return  8'sd56;
+      -5'sd12: return  8'sd52;    -5'sd11: return  8'sd48;    -5'sd10: return  8'sd43;
+      -5'sd9:  return  8'sd39;    -5'sd8:  return  8'sd35;    -5'sd7:  return  8'sd30;
+      -5'sd6:  return  8'sd26;    -5'sd5:  return  8'sd22;    -5'sd4:  return  8'sd18;
+      -5'sd3:  return  8'sd13;    -5'sd2:  return  8'sd9;     -5'sd1:  return  8'sd5;
+      5'sd0:   return  8'sd0;     5'sd1:   return -8'sd3;     5'sd2:   return -8'sd7;
+      5'sd3:   return -8'sd10;    5'sd4:   return -8'sd14;    5'sd5:   return -8'sd17;
+      5'sd6:   return -8'sd21;    5'sd7:   return -8'sd25;    5'sd8:   return -8'sd28;
+      5'sd9:   return -8'sd32;    5'sd10:  return -8'sd35;    5'sd11:  return -8'sd39;
+      5'sd12:  return -8'sd43;    5'sd13:  return -8'sd46;    5'sd14:  return -8'sd50;
+      5'sd15:  return -8'sd53;
+      default: return 8'sd0;
+    endcase
+  endfunction
 
-  assign count8      = fb_count - count_then;
-  assign count_band8 = 9'(({5'd0, count_fast} * 14'd17) >> 5);
+  // HALF's rates above which one more empty window is needed, at M. A count of C8 sets K
+  // from C8 over 8, 18 and 28 (C8 + 1 over 9, 19 and 29: 102, 136 and 156 above M's
+  // logarithm), with slack for 1.5 times the FB counted. A scaled rate, a bound, sets it from
+  // 12, 24 and 36 (114, 146 and 165, rounded down), with slack for the control window's 1.2.
+  function automatic logic [26:0] k_bounds(input logic scaled, input logic [2:0] div_in);
+    case ({scaled, div_in})
+      {1'b0, 3'd0}:  return {9'd252, 9'd232, 9'd198};
+      {1'b0, 3'd1}:  return {9'd258, 9'd238, 9'd204};
+      {1'b0, 3'd2}:  return {9'd263, 9'd243, 9'd209};
+      {1'b0, 3'd3}:  return {9'd267, 9'd247, 9'd213};
+      {1'b0, 3'd4}:  return {9'd271, 9'd251, 9'd217};
+      {1'b1, 3'd0}:  return {9'd261, 9'd242, 9'd210};
+      {1'b1, 3'd1}:  return {9'd267, 9'd248, 9'd216};
+      {1'b1, 3'd2}:  return {9'd272, 9'd253, 9'd221};
+      {1'b1, 3'd3}:  return {9'd276, 9'd257, 9'd225};
+      {1'b1, 3'd4}:  return {9'd280, 9'd261, 9'd229};
+      default:       return '0;
+    endcase
+  endfunction
+
+  logic [2:0]  cycle8;
+  logic [8:0]  count_then;
+  logic [8:0]  count8;
+  logic [5:0]  count_held;            // at most 63, FB at 2 GHz
+  logic [8:0]  rate;                  // log of HALF's rate, counted or scaled
+  logic [8:0]  rate_count;            // log of the count just closed, plus one, times M
+  logic [4:0]  steps;                 // band codes slower
+  logic [9:0]  rate_scaled;
+  logic [8:0]  rate_next;             // rate on the next band
+  logic        change;
+  logic [8:0]  rate_new;              // the rate and DIV that the threshold follows
+  logic [2:0]  div_new;
+  logic [26:0] bounds;
+  logic        skip;                  // drop the next count
+  logic [2:0]  thermo;                // K - 1 ones: K empty windows flag a lost reference
+
+  assign count8     = fb_count - count_then;
+  assign count_held = (count8 > 9'd63) ? 6'd63 : count8[5:0];
+  assign rate_count = 9'(log_count(count_held)) + 9'(log_mult(div));
+
+  // The threshold changes at the edge that sets the new band or DIV, which may be the last
+  // before the reference stops.
+  assign change      = (code_next != code) || (div_next != div);
+  assign steps       = {1'b0, code_next} - {1'b0, code};
+  assign rate_scaled = {1'b0, rate} + 10'(log_step(steps));
+  assign rate_next   = !rate_scaled[9] ? rate_scaled[8:0] : steps[4] ? 9'd511 : 9'd0;
+
+  assign rate_new = change ? rate_next : rate_count;
+  assign div_new  = change ? div_next : div;
+  assign bounds   = k_bounds(change, div_new);
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       cycle8     <= '0;
       count_then <= '0;
-      count_fast <= '1;
-      fast_band  <= 1'b1;
+      rate       <= '1;
       skip       <= 1'b1;
       thermo     <= 3'b111;           // widest until the first count
     end else begin
@@ -72,25 +150,18 @@ module watchdog (
       if (cycle8 == 3'd7) begin
         count_then <= fb_count;
         skip       <= 1'b0;
-        if (!skip) begin
-          thermo <= k_search(count8);
-          if (fast_band)
-            count_fast <= count8;
-        end
       end
 
-      // changes of band. The count is read 1.5 cycles late, so the first count on the new
-      // band ends 10 cycles after it.
-      if (to_search) begin
-        thermo    <= k_search(count_band8);
-        fast_band <= 1'b0;
-        cycle8    <= 3'd6;
-        skip      <= 1'b1;
-      end else if (to_override) begin
-        thermo    <= k_bound(count_fast);
-        fast_band <= 1'b0;
-        cycle8    <= 3'd6;
-        skip      <= 1'b1;
+      // changes of band and M. The count is read 1.5 cycles late, so the count that ends at
+      // the next edge is dropped and the first on the new setting ends 9 cycles after it.
+      if (change) begin
+        cycle8 <= 3'd7;
+        skip   <= 1'b1;
+      end
+
+      if (change || (cycle8 == 3'd7 && !skip)) begin
+        rate   <= rate_new;
+        thermo <= {rate_new > bounds[26:18], rate_new > bounds[17:9], rate_new > bounds[8:0]};
       end
     end
 
