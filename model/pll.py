@@ -45,6 +45,13 @@ class Filter:
         self._inv = np.linalg.inv(self._vec)
         self._ainv = np.linalg.inv(a)
 
+        # the same as plain floats: a step under PRESET is taken thousands of times a case, where
+        # numpy's call on two-element arrays costs more than the arithmetic
+        self._l0, self._l1 = (float(x) for x in self._lam)
+        (self._v00, self._v01), (self._v10, self._v11) = self._vec.tolist()
+        (self._i00, self._i01), (self._i10, self._i11) = self._inv.tolist()
+        self._a0, self._a1 = float(self._ainv[0, 0]), float(self._ainv[1, 0])
+
     def state(self, v2: float, v1: float, i: float, preset: bool, t: float) -> tuple[float, float]:
         """VCTRL and C1's voltage after t."""
         if not preset:
@@ -53,10 +60,12 @@ class Filter:
             d_inf = i * self.r1 * self.c1 / self.ct
             d = d_inf + (v2 - v1 - d_inf) * math.exp(-t / self.tau)
             return (q + self.c1 * d) / self.ct, (q - self.c2 * d) / self.ct
-        b = np.array([(i + self.g_preset * self.vref) / self.c2, 0.0])
-        x_inf = -self._ainv @ b
-        x = self._vec @ (np.exp(self._lam * t) * (self._inv @ (np.array([v2, v1]) - x_inf))) + x_inf
-        return float(x[0]), float(x[1])
+        b = (i + self.g_preset * self.vref) / self.c2
+        inf2, inf1 = -self._a0 * b, -self._a1 * b
+        d2, d1 = v2 - inf2, v1 - inf1
+        y0 = (self._i00 * d2 + self._i01 * d1) * math.exp(self._l0 * t)
+        y1 = (self._i10 * d2 + self._i11 * d1) * math.exp(self._l1 * t)
+        return self._v00 * y0 + self._v01 * y1 + inf2, self._v10 * y0 + self._v11 * y1 + inf1
 
 
 # ------------------------------------------------------------------------------------------
