@@ -28,6 +28,9 @@ M_LOOP       = 12                  # the loop's setting: 6 GHz
 ICP_CODE     = 3                   # the pump setting in use
 SPO_CYCLES   = 400                 # reference cycles of the locked model run
 LOGIC_SCRIPT = ROOT / "benches" / "model_logic.py"
+LOGIC_FIGURES = ("lock_us", "watchdog_periods", "watchdog_worst_periods", "watchdog_random_seed",
+                 "model_logic_cases", "model_logic_workers", "model_logic_cpu_s",
+                 "model_logic_runtime_s")
 JITTER_FILE  = ROOT / "model" / "jitter.py"
 JITTER_CORNER = "ss_hot"
 
@@ -107,9 +110,11 @@ def logic(params_json: Path) -> None:
     proc = subprocess.run([sys.executable, str(LOGIC_SCRIPT), "--params", str(params_json)],
                           cwd=ROOT, capture_output=True, text=True)
     for line in proc.stdout.splitlines():
-        mt = re.match(r"^\s*(lock_us|watchdog_periods)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        mt = re.match(rf"^\s*({'|'.join(LOGIC_FIGURES)})\s*=\s*([-+0-9.eE]+)\s*$", line)
         if mt:
             print(f"{mt.group(1)} = {mt.group(2)}")
+        elif line.startswith(("# watchdog worst", "# random losses")):
+            print(line)
     if proc.returncode != 0:
         sys.stderr.write(proc.stdout[-3000:] + proc.stderr[-3000:])
         raise RuntimeError(f"benches/model_logic.py exited {proc.returncode}")

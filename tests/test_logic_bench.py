@@ -102,6 +102,27 @@ def test_model_logic_expects_every_loss():
     assert model_logic.SPREAD_STATES == [1, 2]
 
 
+def test_model_logic_expects_every_change():
+    import model_logic
+    import scenarios
+    assert model_logic.CHANGES == list(range(scenarios.ENTRY + 1))
+    assert model_logic.CHANGE_NS == [round(t * 1e9) for t in scenarios.CHANGE_LOSSES]
+    assert model_logic.CHANGE_NS[-1] == 60 and model_logic.CHANGE_NS[1] == 5
+
+
+def test_random_losses_span_reset_to_after_lock():
+    import model_logic
+    locks = {8: 2.0, 9: 1.5, 10: 1.0, 11: 2.5, 12: 3.0}
+    cases = model_logic.random_losses(locks, sorted(locks))
+    assert len(cases) == model_logic.RANDOM_CASES == 100
+    assert cases == model_logic.random_losses(locks, sorted(locks))
+    for k, m, stuck, delay_ns in cases:
+        assert 0 <= delay_ns <= locks[m] * 1e3 + model_logic.AFTER_LOCK_NS
+    # every M at both levels, ten each
+    pairs = [(m, s) for _, m, s, _ in cases]
+    assert {p: pairs.count(p) for p in set(pairs)} == {(m, s): 10 for m in locks for s in (0, 1)}
+
+
 def test_fb_period_in_bypass():
     from model.params import Params
     p = Params.nominal("tt")

@@ -34,6 +34,10 @@ F_LOSS, F_LOST, F_MULT, F_FAIL, F_TIMEOUT, F_BUSY, F_ADDR, F_DUTY = (1 << k for 
 RESET, BYPASS, SEARCH, ACQUIRE, LOCKED, HOLD = range(6)
 STATE_NAMES = ["RESET", "BYPASS", "SEARCH", "ACQUIRE", "LOCKED", "HOLD"]
 
+# outputs read at every step of the loop
+WATCHED = ["bt", "div", "icp", "pfdrst", "preset", "freeze", "selref", "selfull", "selhalf",
+           "clrref", "lock", "lostref"]
+
 CONTROLS = ["bt", "div", "icp", "pfdrst", "preset", "freeze", "selref", "selfull", "selhalf",
             "clrref", "rstb", "lock", "lostref", "duty_en", "duty_chop", "prdata", "pready",
             "pslverr"]
@@ -199,12 +203,14 @@ class Plant:
         self.lost_clear_times: list[float] = []
         self.bt_changes_on_full = 0
         self.states: list[tuple[float, int]] = []
+        self.settings: list[tuple[float, int, int, int]] = []   # t, code, M, state at a change
         self.selects: list[tuple[float, str]] = []
         self.task = None
         self._fb_last_delay = fb_delay[0]
         self.stop = False
         self.t_release = 0.0
         self.clock = None
+        self._handles = None
 
     # -- start -----------------------------------------------------------------------------
     async def reset(self, hold: float = RESET_HOLD) -> None:
@@ -246,15 +252,17 @@ class Plant:
                 task.cancel()
 
     def read_controls(self) -> dict[str, int]:
-        d = self.dut
-        bt = level(d.bt)
+        # the handles are looked up once: the loop reads them at every step
+        if self._handles is None:
+            self._handles = {name: getattr(self.dut, name) for name in WATCHED}
+        h = self._handles
+        bt = level(h["bt"])
         code = bin(bt).count("1")
         if bt != (1 << code) - 1:
             raise AssertionError(f"BT {bt:015b} is not a thermometer")
-        c = {"bt": bt, "code": code, "div": level(d.div), "icp": level(d.icp)}
-        for name in ("pfdrst", "preset", "freeze", "selref", "selfull", "selhalf", "clrref",
-                     "lock", "lostref"):
-            c[name] = level(getattr(d, name))
+        c = {"bt": bt, "code": code}
+        for name in WATCHED[1:]:
+            c[name] = level(h[name])
         return c
 
     # -- the loop --------------------------------------------------------------------------
@@ -314,6 +322,8 @@ class Plant:
         if change:
             source = self.synthetic or self.loop
             source.set(max(t, source.t), **change)
+        if c["code"] != old.get("code") or c["div"] != old.get("div"):
+            self.settings.append((t, c["code"], 8 + c["div"], int(self.dut.u_seq.state.value)))
 
         if self.dut.presetn.value == 1:
             if c["selref"] + c["selfull"] + c["selhalf"] != 1:

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import cocotb
+from cocotb.triggers import Edge, First, Timer
 
 from harness import (ACQUIRE, BAND, BYPASS, CMD, HOLD, LOCKED, MODE, MULT, SEARCH,
                      STATE_NAMES, STATUS, T_REF, Apb, Plant, now, until)
@@ -18,6 +19,12 @@ LOSS_DELAY = {BYPASS: 60e-9, SEARCH: 250e-9, ACQUIRE: 200e-9, LOCKED: 100e-9}
 RESET_LOSSES  = (8e-9, 24e-9)
 OVERRIDE_LOSS = 10e-9
 SPREAD        = 8            # loss instants across one FB period, in BYPASS and SEARCH
+
+# losses after a change of band or ratio: each band load of the search (band 8 at its start,
+# the three short steps, the pair's second code) and the entry to acquisition
+SEARCH_LOADS  = 5
+ENTRY         = SEARCH_LOADS                         # the entry's index among the changes
+CHANGE_LOSSES = tuple(k * 5e-9 for k in range(13))   # 0 to 60 ns after the change
 
 
 def fb_period(params, code: int, m: int = 8) -> float:
@@ -77,6 +84,39 @@ async def lose_after_reset(dut, params, m: int, delay: float, stuck: int,
     return plant, periods
 
 
+async def next_change(dut, change: int, timeout: float = 3e-6) -> float:
+    """Waits for a change of setting: the search's band load number `change` (from 0), or
+    with change == ENTRY the entry to acquisition. Returns its time."""
+    loads = []                       # times of the search's band loads so far
+    t_end = now() + timeout
+    while now() < t_end:
+        watched = dut.u_seq.state if change == ENTRY else dut.bt
+        await First(Edge(watched), Timer(round((t_end - now()) * 1e15) + 1, unit="fs"))
+        state = int(dut.u_seq.state.value)
+        if change == ENTRY and state == ACQUIRE:
+            return now()
+        # the thermometer may settle over several steps of one instant: one load an instant
+        if change < ENTRY and state == SEARCH and (not loads or now() > loads[-1]):
+            loads.append(now())
+            if len(loads) > change:
+                return now()
+    what = "the entry to acquisition" if change == ENTRY else f"band load {change} of the search"
+    raise AssertionError(f"{what} not seen in {timeout * 1e6:.1f} us")
+
+
+async def lose_after_change(dut, params, m: int, change: int, delay: float, stuck: int,
+                            seed: int = 1) -> tuple[Plant, float]:
+    """REF sticks delay after a change of band or ratio (next_change)."""
+    plant, apb = await start(dut, params, m, seed)
+    t_change = await next_change(dut, change)
+    await until(t_change + delay)
+    periods = await flagged(plant, stuck)
+    what = "acquisition" if change == ENTRY else f"band load {change}"
+    dut._log.info(f"N = {2 * m}, {delay * 1e9:.0f} ns after {what}, stuck {stuck}: LOSTREF "
+                  f"{periods:.2f} periods after the first missing edge")
+    return plant, periods
+
+
 async def lose_after_override(dut, params, m: int, at_load: bool, stuck: int,
                               seed: int = 1) -> tuple[Plant, float]:
     """A band override of the locked band is written during the search and served through
@@ -93,7 +133,7 @@ async def lose_after_override(dut, params, m: int, at_load: bool, stuck: int,
     assert t is not None, "the override was not served through BYPASS"
     t_event = min(ts for ts, s in plant.states if ts >= t_write and s == BYPASS)
     if at_load:
-        t = await plant.wait_for(lambda: int(dut.u_seq.to_override.value) == 1, 200e-9,
+        t = await plant.wait_for(lambda: int(dut.u_seq.band_load.value) == 1, 200e-9,
                                  step=0.1e-9)
         assert t is not None, f"band {code} not loaded"
         t_event = t
