@@ -13,8 +13,9 @@ from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FL
                      MODE, MULT, PUMP, SEARCH, STATUS, T_REF, Apb, DutyStream, Plant, Synthetic,
                      level, now, until)
 from model.params import Params
-from scenarios import (LOCK_LIMIT, RESET_LOSSES, SPREAD, WATCHDOG_LIMIT, check, cold_start,
-                       lose_after_override, lose_after_reset, lose_reference, start)
+from scenarios import (ENTRY, LOCK_LIMIT, RESET_LOSSES, SEARCH_LOADS, SPREAD, WATCHDOG_LIMIT,
+                       check, cold_start, flagged, lose_after_change, lose_after_override,
+                       lose_after_reset, lose_reference, next_change, start)
 
 
 def nominal() -> Params:
@@ -263,6 +264,64 @@ async def dr16_ref_lost_across_bypass(dut):
 async def dr16_ref_lost_across_search(dut):
     """REF sticks at eight instants across one FB period of SEARCH."""
     await lose_across(dut, SEARCH, 60)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-22: lost in the first tens of ns after a change of band or M
+# ------------------------------------------------------------------------------------------
+CHANGE_MULTS  = (12, 10)
+CHANGE_LOSSES = (0.0, 15e-9, 30e-9, 45e-9)
+
+
+@cocotb.test()
+async def dr22_ref_lost_after_search_loads(dut):
+    """REF sticks 0 to 45 ns after each band load of the search, at N = 24 and 20."""
+    await each_loss(dut, [
+        (f"N = {2 * m}, band load {c}, {t * 1e9:.0f} ns, stuck {v}",
+         lambda m=m, c=c, t=t, v=v: lose_after_change(dut, nominal(), m, c, t, v,
+                                                      seed=70 + m + v))
+        for m in CHANGE_MULTS for c in range(SEARCH_LOADS) for t in CHANGE_LOSSES
+        for v in (1, 0)])
+
+
+@cocotb.test()
+async def dr22_ref_lost_after_acquire_entry(dut):
+    """REF sticks 0 to 45 ns after the entry to acquisition, at N = 24 and 20."""
+    await each_loss(dut, [
+        (f"N = {2 * m}, {t * 1e9:.0f} ns, stuck {v}",
+         lambda m=m, t=t, v=v: lose_after_change(dut, nominal(), m, ENTRY, t, v,
+                                                 seed=80 + m + v))
+        for m in CHANGE_MULTS for t in CHANGE_LOSSES for v in (1, 0)])
+
+
+# FB from a HALF of 2.4 GHz on band 3 and 1.089 a band step: on the override's band 3, 300 MHz
+# at M = 8 (a threshold of two windows) and 200 MHz at M = 12 (one window). The entry to
+# acquisition must take the slower FB's threshold at once; the faster one's flags up to 4.5
+# periods late.
+def half_at_2g4(div: int, code: int) -> float:
+    return (8 + div) / (2.4e9 * 1.089 ** (3 - code))
+
+
+async def lose_after_ratio(dut, delay: float, stuck: int):
+    syn = Synthetic(half_at_2g4, phase=0.77e-9)
+    plant = Plant(dut, nominal(), seed=90 + stuck, synthetic=syn)
+    apb = Apb(dut)
+    await plant.reset()
+    assert await apb.write(BAND, 0x10 | 3) == 0
+    await until(await next_change(dut, ENTRY) + delay)
+    periods = await flagged(plant, stuck)
+    dut._log.info(f"FB 300 to 200 MHz, {delay * 1e9:.0f} ns after acquisition, stuck {stuck}: "
+                  f"LOSTREF {periods:.2f} periods after the first missing edge")
+    return plant, periods
+
+
+@cocotb.test()
+async def dr22_ref_lost_after_ratio_step(dut):
+    """M steps from 8 to 12 at the entry to acquisition and FB slows 1.5 times: REF sticks
+    every 5 ns from 0 to 60 ns after it."""
+    await each_loss(dut, [
+        (f"{k * 5} ns, stuck {v}", lambda k=k, v=v: lose_after_ratio(dut, k * 5e-9, v))
+        for k in range(13) for v in (1, 0)])
 
 
 # ------------------------------------------------------------------------------------------
