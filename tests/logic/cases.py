@@ -294,12 +294,12 @@ async def dr22_ref_lost_after_acquire_entry(dut):
         for m in CHANGE_MULTS for t in CHANGE_LOSSES for v in (1, 0)])
 
 
-# FB from a HALF of 2.4 GHz on band 3 and 1.089 a band step: on the override's band 3, 300 MHz
-# at M = 8 (a threshold of two windows) and 200 MHz at M = 12 (one window). The entry to
-# acquisition must take the slower FB's threshold at once; the faster one's flags up to 4.5
-# periods late.
+# FB from a HALF of 2.4 GHz on band 0 and 1.089 a band step, the override's band 0 kept from
+# reset: 300 MHz at M = 8 (counts of 9 and 10, a threshold of two windows) and 200 MHz at
+# M = 12 (one window). The entry to acquisition must take the slower FB's threshold at once;
+# the faster one's flags up to 4.5 periods late.
 def half_at_2g4(div: int, code: int) -> float:
-    return (8 + div) / (2.4e9 * 1.089 ** (3 - code))
+    return (8 + div) / (2.4e9 / 1.089 ** code)
 
 
 async def lose_after_ratio(dut, delay: float, stuck: int):
@@ -307,7 +307,7 @@ async def lose_after_ratio(dut, delay: float, stuck: int):
     plant = Plant(dut, nominal(), seed=90 + stuck, synthetic=syn)
     apb = Apb(dut)
     await plant.reset()
-    assert await apb.write(BAND, 0x10 | 3) == 0
+    assert await apb.write(BAND, 0x10) == 0
     await until(await next_change(dut, ENTRY) + delay)
     periods = await flagged(plant, stuck)
     dut._log.info(f"FB 300 to 200 MHz, {delay * 1e9:.0f} ns after acquisition, stuck {stuck}: "
