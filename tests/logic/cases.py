@@ -6,7 +6,7 @@ from __future__ import annotations
 import dataclasses
 
 import cocotb
-from cocotb.triggers import Edge
+from cocotb.triggers import Edge, First, Timer
 
 from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FLAGS, F_ADDR,
                      F_BUSY, F_DUTY, F_FAIL, F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED,
@@ -352,6 +352,27 @@ async def dr3_acquire_timeout_steps(dut):
     assert t is not None, "no lock after the time-out's step"
     assert (await apb.read(FLAGS))[0] & F_TIMEOUT
     check(plant)
+
+
+async def lose_after_timeout(dut, delay: float, stuck: int):
+    """REF sticks delay after the time-out's step from band 5 to band 4 (DR-22)."""
+    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=5, period_of=band_rate)
+    assert await plant.wait_for(lambda: plant.state() == ACQUIRE, 1e-6) is not None
+    await First(Edge(dut.bt), Timer(2, unit="us"))
+    assert plant.state() == ACQUIRE and level(dut.bt) == 0b1111, "no time-out step to band 4"
+    await until(now() + delay)
+    periods = await flagged(plant, stuck)
+    dut._log.info(f"{delay * 1e9:.0f} ns after the time-out's step, stuck {stuck}: LOSTREF "
+                  f"{periods:.2f} periods after the first missing edge")
+    return plant, periods
+
+
+@cocotb.test()
+async def dr22_ref_lost_after_timeout_step(dut):
+    """REF sticks 0, 20 and 40 ns after an acquisition time-out's band step."""
+    await each_loss(dut, [
+        (f"{k * 20} ns, stuck {v}", lambda k=k, v=v: lose_after_timeout(dut, k * 20e-9, v))
+        for k in range(3) for v in (1, 0)])
 
 
 @cocotb.test()
