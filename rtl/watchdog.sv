@@ -152,10 +152,11 @@ module watchdog (
         skip       <= 1'b0;
       end
 
-      // changes of band and M. The count is read 1.5 cycles late, so the count that ends at
-      // the next edge is dropped and the first on the new setting ends 9 cycles after it.
+      // changes of band and M. The count is read 1.5 cycles late, and FB's first period after
+      // a change is a mix of both settings, up to 7.3 ns long. The count that ends 3 cycles
+      // after the change is dropped, and the first on the new setting ends 11 cycles after it.
       if (change) begin
-        cycle8 <= 3'd7;
+        cycle8 <= 3'd5;
         skip   <= 1'b1;
       end
 
