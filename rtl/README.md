@@ -61,6 +61,10 @@ acknowledge (pclk to REF and back), stable while the request is open; status int
 two flops, the state, band and duty-reading buses taken once two samples agree; events as
 toggles. The enable of the duty-cycle sensor enters REF through two flops.
 
+The watchdog's threshold is set in the cycle of a change of band: the path runs from
+band_search's window count through its next band, the watchdog's band scaling and three
+comparisons to the threshold's flops. It is a REF path of one period and needs no exception.
+
 ## 4. Sequence
 
 | state | select | PRESET | FREEZE | PFDRST | DIV | leaves when |
@@ -105,9 +109,14 @@ the side for the time-out's band step.
 
 REF's rising and falling edges are caught in flops that REF sets and the FB domain clears
 after reading. Two sets take turns, one watching a whole FB period while the other is held
-clear. FB periods in a row without a catch are counted; K of them raise LOSTREF. K follows
-the FB count over 8 reference cycles (C8), so that a live reference never leaves K empty
-periods even after the search's largest step (x1.4).
+clear. FB periods in a row without a catch are counted; K of them raise LOSTREF.
+
+K follows HALF's rate, the FB count over 8 reference cycles (C8) times M, so that a change of
+M leaves the rate as it is and a change of band scales it by the band step. The rate is kept
+as a base-2 logarithm in 32nds of an octave, so that the scaling is an addition, and each
+rounding is towards a faster FB. A count C8 stands for C8 + 1 at most, since its ends are
+sampled on REF's edges. Each count sets K from the first table, which leaves no K periods
+empty on a live reference even if FB runs 1.5 times faster than counted.
 
 | C8 | K |
 |---|---|
@@ -116,20 +125,27 @@ periods even after the search's largest step (x1.4).
 | 19 to 28 | 3 |
 | over 28, and from reset to the first count | 4 |
 
-When the band leaves that of BYPASS, K is set at once, before any count of the new band,
-from the last count on band 0 after reset (C0), since no setting runs FB faster than band 0
-at M = 8 but for the control window (up to 1.2 times). When an override's band is loaded,
-K follows the second table. When the search starts on band 8, K follows the first table for
-17/32 of C0, since eight band steps are x1.88 at least. The count that straddles a change
-is dropped; the next starts on the new band. Entering BYPASS keeps the band, and its M = 8
-stays within the first table's 1.5 times.
+Every change of band or M sets K at the edge that makes it, before any count of the new
+setting. band_search and pll_seq hand the watchdog the band and DIV that the next edge sets,
+so the threshold moves with the setting even when that edge is the reference's last. The
+rate is scaled by the band step's bound on the side of a faster FB, x1.081 a code slower and
+x1.097 a code faster, beyond the blocks' steps at VREF (1.082 to 1.096 over the three
+corners), and not at all for M. The scaled rate bounds FB from above, so K follows the second
+table, whose slack covers the control window's 1.2 times. Its bounds are taken about 2 % low
+(the logarithm rounded down). The count that straddles the change is dropped. FB's first
+period after a change mixes both settings, so the first count on the new setting starts 10 ns
+after it and ends 11 cycles after it.
 
-| C0 | K |
+| C8 + 1, scaled to the new band and M | K |
 |---|---|
-| 0 to 11 | 1 |
-| 12 to 23 | 2 |
-| 24 to 35 | 3 |
-| over 35, and before the first count on band 0 | 4 |
+| up to 12 | 1 |
+| up to 24 | 2 |
+| up to 36 | 3 |
+| over 36 | 4 |
+
+The band after reset is 0 at M = 8, the fastest setting of every state, where K = 4 until
+the first count still flags a lost reference in time. No count of band 0 is kept beyond the
+next change.
 
 LOSTREF drives FREEZE, CLRREF and the HALF select itself. It clears on an acknowledge, from
 the registers or from pll_seq (every 32 cycles in HOLD when MODE allows), only while pll_seq,
@@ -139,11 +155,14 @@ acknowledge while the reference is dead is dropped.
 From the last REF edge, LOSTREF comes within K + 2 FB periods. From the first missing edge of
 either kind this comes to about 3.8 reference periods at the slowest FB of the search
 (M = 8, a band four codes slower than the target, 180 MHz). From reset, four windows on band 0
-(407 MHz at ss_hot) take 3.2 periods at most. The longest delays measured are 3.77 periods at
-tt and 3.32 at ss_hot over every state, N and stuck level, the losses 8 and 24 ns after
-reset's release, 10 ns after an override's BYPASS entry and its band's load, and eight
-instants across one FB period of BYPASS and of SEARCH (benches/model_logic.py on the tt and
-ss_hot block parameters, 2026-12-23, commit 183ee3f).
+(407 MHz at ss_hot) take 3.2 periods at most. The longest delays measured are 3.20 periods
+at tt, 3.32 at ss_hot and 3.21 at ff_cold, each over 1120 losses at N = 16 to 24 and both
+stuck levels: every 5 ns from 0 to 60 ns after each of the search's five band loads and after
+the entry to acquisition, 100 seeded instants from reset's release to 0.5 us after lock, in
+every state, 8 and 24 ns after reset's release, 10 ns after an override's BYPASS entry and its
+band's load, and eight instants across one FB period of BYPASS and of SEARCH. Each comes
+after a band load of the search on a slow band at M = 8 (`signoff sim signoff/hurdle.toml
+model --corner C`, 2026-12-24, commit 667712b).
 
 ## 8. Registers
 
