@@ -187,7 +187,7 @@ module hurdle_ctrl (
   watchdog u_watchdog (
     .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
     .fb_count(fb_counted), .code(code), .code_next(code_next), .div(div),
-    .div_next(div_next), .arm(arm), .hold_ready(hold_ready),
+    .div_next(div_next), .arm(arm), .lost_ref(lost_ref), .hold_ready(hold_ready),
     .ack_toggle(lost_ack_toggle), .seq_ack_toggle(seq_ack), .lost(lostref)
   );
 

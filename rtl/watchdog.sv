@@ -12,6 +12,7 @@ module watchdog (
   input  logic [2:0] div,             // REF domain: M - 8 in use
   input  logic [2:0] div_next,        // REF domain: the M - 8 that the next edge sets
   input  logic       arm,             // REF domain: every state but HOLD
+  input  logic       lost_ref,        // REF domain: LOSTREF through two flops
   input  logic       hold_ready,      // REF domain: HOLD with HALF selected and FREEZE on
   input  logic       ack_toggle,      // register clock: acknowledge of a lost reference
   input  logic       seq_ack_toggle,  // REF domain: pll_seq's own acknowledge from HOLD
@@ -119,6 +120,7 @@ module watchdog (
   logic [2:0]  div_new;
   logic [26:0] bounds;
   logic        skip;                  // drop the next count
+  logic        outage;                // a count that spans a lost reference
   logic [2:0]  thermo;                // K - 1 ones: K empty windows flag a lost reference
 
   assign count8     = fb_count - count_then;
@@ -131,6 +133,13 @@ module watchdog (
   assign steps       = {1'b0, code_next} - {1'b0, code};
   assign rate_scaled = {1'b0, rate} + 10'(log_step(steps));
   assign rate_next   = !rate_scaled[9] ? rate_scaled[8:0] : steps[4] ? 9'd511 : 9'd0;
+
+  // A count that spans a lost reference holds the FB edges of the whole outage, and one that
+  // closes at REF's first edges back would widen the threshold for the acquisition after it.
+  // LOSTREF rose while this domain stood still, so its own flop is steady at REF's return and
+  // bars the count from the first edge; the synchronised copy keeps it barred until the
+  // clear has passed two REF edges, so the clear's own instant is never sampled.
+  assign outage = lost | lost_ref;
 
   assign rate_new = change ? rate_next : rate_count;
   assign div_new  = change ? div_next : div;
@@ -160,7 +169,7 @@ module watchdog (
         skip   <= 1'b1;
       end
 
-      if (change || (cycle8 == 3'd7 && !skip)) begin
+      if (change || (cycle8 == 3'd7 && !skip && !outage)) begin
         rate   <= rate_new;
         thermo <= {rate_new > bounds[26:18], rate_new > bounds[17:9], rate_new > bounds[8:0]};
       end

@@ -16,7 +16,7 @@ from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FL
 from model.params import Params
 from scenarios import (ENTRY, LOCK_LIMIT, RESET_LOSSES, SEARCH_LOADS, SPREAD, WATCHDOG_LIMIT,
                        check, cold_start, flagged, lose_after_change, lose_after_override,
-                       lose_after_reset, lose_reference, next_change, start)
+                       lose_after_reset, lose_after_return, lose_reference, next_change, start)
 
 
 def nominal() -> Params:
@@ -352,6 +352,28 @@ async def dr22_ref_lost_after_acquire_entry(dut):
          lambda m=m, t=t, v=v: lose_after_change(dut, nominal(), m, ENTRY, t, v,
                                                  seed=80 + m + v))
         for m in CHANGE_MULTS for t in CHANGE_LOSSES for v in (1, 0)])
+
+
+# A reference lost again in the first tens of ns after its return's acquisition: the count
+# that spans the outage must never set the threshold. Outages of 200 ns, losses at 0 to 60 ns
+# and at two instants drawn from a fixed seed; outages of 3 us, past the FB count's wrap, at
+# the first two instants.
+RETURN_LOSSES = (0.0, 10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9)
+RETURN_SEED   = 2212
+
+
+@cocotb.test()
+async def dr22_ref_lost_after_return(dut):
+    """REF sticks, returns, is acknowledged at once and sticks again 0 to 60 ns after the
+    entry to acquisition on HALF, at N = 24, both levels."""
+    rng = random.Random(RETURN_SEED)
+    delays = list(RETURN_LOSSES) + [rng.uniform(0, 60e-9) for _ in range(2)]
+    runs = [(200e-9, t) for t in delays] + [(3e-6, t) for t in RETURN_LOSSES[:2]]
+    await each_loss(dut, [
+        (f"outage {o * 1e9:.0f} ns, {t * 1e9:.1f} ns after the return's acquisition, "
+         f"stuck {v}",
+         lambda t=t, v=v, o=o: lose_after_return(dut, nominal(), 12, t, v, o, seed=95 + v))
+        for o, t in runs for v in (1, 0)])
 
 
 # FB from a HALF of 2.4 GHz on band 0 and 1.089 a band step, the override's band 0 kept from

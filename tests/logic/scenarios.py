@@ -117,6 +117,34 @@ async def lose_after_change(dut, params, m: int, change: int, delay: float, stuc
     return plant, periods
 
 
+async def lose_after_return(dut, params, m: int, delay: float, stuck: int, outage: float,
+                            seed: int = 1) -> tuple[Plant, float]:
+    """Locked, REF sticks and comes back after outage; the lost reference is acknowledged
+    through the registers as soon as HOLD is reported, and REF sticks again delay after the
+    entry to acquisition that follows."""
+    plant, apb = await start(dut, params, m, seed, autoack=False)
+    t = await plant.wait_for(lambda: plant.lock_times, LOCK_LIMIT + 1e-6)
+    assert t is not None, f"no lock at N = {2 * m}"
+    await flagged(plant, stuck)
+    plant.ref.resume(now() + outage)
+    ready = False
+    t_end = now() + outage + 400e-9
+    while now() < t_end and not ready:
+        ready = bool((await apb.read(STATUS))[0] & 4)
+    assert ready, "HOLD with HALF and FREEZE never reported"
+    assert await apb.write(CMD, 2) == 0
+    t_entry = await next_change(dut, ENTRY, 400e-9)
+    await until(t_entry + delay)
+    n = len(plant.lost_times)
+    plant.ref.stick(now(), stuck)
+    t = await plant.wait_for(lambda: len(plant.lost_times) > n, 200e-9, step=0.1e-9)
+    assert t is not None, f"no LOSTREF in 200 ns after the return (REF stuck {stuck})"
+    periods = plant.watchdog_periods()
+    dut._log.info(f"N = {2 * m}, {delay * 1e9:.0f} ns after the return's acquisition, stuck "
+                  f"{stuck}: LOSTREF {periods:.2f} periods after the first missing edge")
+    return plant, periods
+
+
 async def lose_after_override(dut, params, m: int, at_load: bool, stuck: int,
                               seed: int = 1) -> tuple[Plant, float]:
     """A band override of the locked band is written during the search and served through

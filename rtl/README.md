@@ -161,6 +161,12 @@ The band after reset is 0 at M = 8, the fastest setting of every state, where K 
 the first count still flags a lost reference in time. No count of band 0 is kept beyond the
 next change.
 
+No count is taken while LOSTREF is set. A count that spans an outage holds the FB edges of
+the whole of it and would widen K for the acquisition after the return. LOSTREF rose while
+the REF domain stood still, so its own flop bars the count from REF's first edge back, and
+its copy through two REF flops keeps the bar until the clear has passed two edges. The band
+and M are those of before the outage, and so is the rate.
+
 LOSTREF drives FREEZE, CLRREF and the HALF select itself. It clears on an acknowledge, from
 the registers or from pll_seq (every 32 cycles in HOLD when MODE allows), only while pll_seq,
 clocked by the returned reference, reports HOLD with HALF selected and FREEZE on. An

@@ -41,3 +41,13 @@ periods at tt, 3.32 at ss_hot and 3.21 at ff_cold, none over 4. At ss_hot the en
 acquisition now gives at most 2.87; the worst cases follow the search's band loads on a slow
 band at M = 8, as before the fix. The logic bench's planted fault, K no longer following M,
 flags the ratio step's losses up to 4.45 periods late.
+
+**Later: a count across an outage.** A count that closed at REF's first edges after a lost
+reference held the FB edges of the whole outage and set K to its widest for the acquisition
+after the return. The logic case dr22_ref_lost_after_return (N = 24, REF stuck 200 ns or 3 us,
+acknowledged through the registers as soon as HOLD is reported, then stuck again 0 to 60 ns
+after the entry to acquisition and at two seeded instants, both levels) flagged 4 of 36
+losses late, at most 6.46 periods, all with REF stuck low within 12 ns of the entry (logic
+bench, 2026-12-24, on the watchdog of commit 667712b). No count is now taken while LOSTREF is
+set, in the watchdog's own flop or its copy in the REF domain, and the same case's worst is
+2.82 periods (logic bench, 2026-12-24, the commit that holds this paragraph).
