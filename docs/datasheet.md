@@ -69,14 +69,23 @@ full-rate clock through the glitch-free multiplexer.
 
 Loss of lock sends the core back to the reference and the search starts again. A lost
 reference is flagged within four reference periods in every state, from the first reference
-cycle after reset. Band 0's fast FB lets the watchdog's widest threshold of four empty FB
-windows flag a loss before its first count, and each change of band out of band 0 sets the
-threshold at once from band 0's counts. A later BYPASS keeps the band in use, and an
-override's band is loaded 16 ns before ACQUIRE, with the filter preset; the flag freezes the pump,
-clears the reference path and hands the core the half-rate clock, and it clears only once the
-reference has returned and the sequencer, clocked by it, reports the hold state. The logic's
-pins, timing exceptions, sequence, search, lock detection, watchdog and registers are given
-in Hurdle control logic, sections 2 to 8.
+cycle after reset. The watchdog counts FB periods that hold no reference edge, and its
+threshold follows HALF's rate, counted over 8 reference cycles and scaled at the very edge
+of each change of band or M, so a change never leaves it on the faster setting's value. A
+count that spans a change or a lost reference is dropped. Band 0, the fastest setting, lets
+the widest threshold flag a loss before the first count after reset. The flag freezes the
+pump, clears the reference path and hands the core the half-rate clock, and it clears only
+once the reference has returned and the sequencer, clocked by it, reports the hold state.
+
+presetn stops the output at once. The multiplexer withdraws its request and CLKOUT ends low
+within about three cycles of the input in use, while the logic, and with it the band, PRESET
+and DIV, takes the reset only at the third pclk edge after presetn falls, 8 to 12 ns later.
+So a reset never speeds the ring while the core still sees it. presetn must stay low for at
+least 40 ns (ten pclk cycles) with pclk running, so that band 0 and VREF are in place at the
+release.
+
+The logic's pins, timing exceptions, sequence, search, lock detection, watchdog and registers
+are given in Hurdle control logic, sections 2 to 8.
 
 ## 5. Results by row
 
@@ -220,9 +229,28 @@ run clkmux_deadclock at each corner on commit 8082127 (2026-12-23).
 
 With FULL and HALF taken from the ring and divider themselves, the shortest pulse at CLKOUT
 over every ordered switch at four instants of a cycle, leaving a stopped reference, and twelve
-stops by RSTB (four across a HALF cycle, eight across a FULL cycle) is 82.41, 82.10 and 81.91 ps at tt, ss_hot and ff_cold (mux bench, CI run of commit e2346ab, 2026-12-23 13:35 UTC).
-The duty cycle at CLKOUT on FULL is 50.07 % (tt), 50.47 % (ss_hot) and 49.52 % (ff_cold) in
-the same run.
+stops by RSTB (four across a HALF cycle, eight across a FULL cycle) is 82.41, 82.10 and 81.91
+ps at tt, ss_hot and ff_cold (mux bench, signoff sim at each corner, 2026-12-24, commit
+4e9cc8e). The duty cycle at CLKOUT on FULL is 50.06 % (tt), 50.46 % (ss_hot) and 49.52 %
+(ff_cold) in the same runs.
+
+A second run of the same bench stops the output on REF seven times, with RSTB low for 41 ns,
+past every delayed clear: once during a switch from FULL to REF, while the enables move, at
+four instants of a REF cycle and at two seeded ones, each released onto REF with FULL and
+HALF running. Every stop ended CLKOUT low after a whole pulse within 2.53 REF cycles, REF's
+enable fell at most 10.03 ns after RSTB, and CLKOUT ran on REF again within 3.03 cycles of
+the release, its shortest pulse 1995.5 ps (same runs).
+
+A reset of the logic while the core runs on FULL is run with the ring, divider, pump, bias
+and filter live at the 6 GHz setting, RSTB dropped at eight instants of a FULL cycle and two
+seeded ones, and the core's controls following at the logic's own lag. CLKOUT ends low within
+1.9 to 3.2 FULL cycles, before the band moves, and its shortest pulse is 82.90, 82.36 and
+82.10 ps at tt, ss_hot and ff_cold. The highest CLKOUT frequency over any ten cycles that end
+after a drop is 5.995 to 5.996 GHz, against the project's row reset_race of 6.12 GHz
+(benches/mux_reset.py at each corner, 2026-12-24, commit e869249). With the controls changed
+at once, as the logic did before, the same drops left pulses of 62.13, 74.68 and 48.82 ps and
+up to 6.20 GHz, since FULL reaches 7.85, 6.46 and 9.49 GHz on band 0 (design failure 'Reset:
+the ring sped up before the output stopped').
 
 The whole locked loop draws 3.31 mW at 6 GHz at tt with CLKOUT on FULL into 50 fF (loop
 bench, same run).
@@ -417,34 +445,41 @@ specification sets. Both stand in the list of open items.
 
 ## 14. Planted faults
 
-Five slips that a designer could make are planted by `signoff run`, each as a patch applied
+Seven slips that a designer could make are planted by `signoff run`, each as a patch applied
 to a copy of the project, and each must turn a passing check into a failing one. The table
 names them, the check that catches each and what it read with the fault.
 
 | fault | patch | caught by | with the fault |
 |---|---|---|---|
-| phase strobe moved back to FB's falling edge | tests/faults/logic_strobe_on_fb_fall.patch | row logic_tests | 3 cases failed (tt) |
+| phase strobe moved back to FB's falling edge | tests/faults/logic_strobe_on_fb_fall.patch | logic cases dr12_* and review2_case1_slow_output | 3 of 5 cases failed |
+| band 8 after reset in place of band 0 | tests/faults/logic_reset_band8.patch | logic case dr16_ref_lost_after_reset | a reference lost 8 or 24 ns after reset flagged 4.85 to 5.37 periods late |
+| the logic's reset straight from presetn | tests/faults/logic_reset_at_once.patch | logic case dr25_reset_waits_for_stop | the core's controls moved within a gate delay of presetn's fall |
+| the watchdog's threshold no longer following M | tests/faults/logic_watchdog_ratio_stale.patch | logic cases dr22_ref_lost_after_acquire_entry and dr22_ref_lost_after_ratio_step | losses after the ratio step flagged up to 4.45 periods late |
 | replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | benches/pump_match.py, cp_match's measurement | 151 to 192 % mismatch at every code and corner |
 | feedback divider's programming bits in reverse order | tests/faults/tspc_div_bits_reversed.patch | benches/tspc_ends.py, tspc_extremes' checks | M = 12 divided by 9 at all four ends |
 | duty sensor's feedback driver fed from the latch's other output | tests/faults/duty_feedback_inverted.patch | `benches/duty.py --fault-check`, one reading of duty_reading | reading 100 % at a true 50 %, 50 points off (tt) |
-| band 8 after reset in place of band 0 | tests/faults/logic_reset_band8.patch | row logic_tests | a reference lost 8 or 24 ns after reset flagged 4.85 to 5.37 periods late (tt) |
 
-The swapped amplifier drives the replica node to a rail, so the up current stays near its
-largest value while the down current follows its code. The reversed bits set the first
-div23 cell from DIV2, so M = 12 divides by 9. The duty sensor's feedback, fed from the
-wrong side of its latch, turns positive, so the integrating node runs to a rail and the
-reading sticks. With band 8 after reset, FB runs at about half of band 0's rate, and the
-watchdog's widest threshold before its first count waits too long.
+With the strobe on FB's falling edge the UP side of the phase checks goes blind. With band 8
+after reset, FB runs at about half of band 0's rate, and the watchdog's widest threshold
+before its first count waits too long. A reset taken at once moves the band while the
+multiplexer still passes FULL. A threshold that keeps M = 8's value after the entry to
+acquisition waits too long where FB has slowed 1.5 times. The swapped amplifier drives the
+replica node to a rail, so the up current stays near its largest value while the down
+current follows its code. The reversed bits set the first div23 cell from DIV2, so M = 12
+divides by 9. The duty sensor's feedback, fed from the wrong side of its latch, turns
+positive, so the integrating node runs to a rail and the reading sticks.
 
-A fault planted against a row reruns that row's whole bench at every corner, so the three
-circuit faults are caught by short tests of their own, each through the bench's own code
-and against the row's own limit. pump_match runs the pump's DC sweeps at every ICP code and
-corner, as the model bench measures cp_match, and fails past 10 %. tspc_ends runs the tspc
-by 8 and by 12 at the fastest and slowest HALF of each corner that tspc_extremes names.
-`duty.py --fault-check` takes one reading at 50 % at tt over the logic's window and fails
-past 1.5 points. Each passes on the clean project and fails on the patched copy: the
-figures in the table come from those tests run on patched copies of commit 92f162e (pump
-and tspc) and 36718d7 (duty sensor), on 2026-12-23.
+A fault planted against a row reruns that row's whole bench at every corner, so every fault
+is caught by a short test of its own, through the bench's own code and against the row's own
+limit. The four logic faults run only the logic cases that guard each repair
+(`benches/logic.py --fault-check`), about 5 s each in place of the whole logic bench.
+pump_match runs the pump's DC sweeps at every ICP code and corner, as the model bench
+measures cp_match, and fails past 10 %. tspc_ends runs the tspc by 8 and by 12 at the fastest
+and slowest HALF of each corner that tspc_extremes names. `duty.py --fault-check` takes one
+reading at 50 % at tt over the logic's window and fails past 1.5 points. Each passes on the
+clean project and fails on the patched copy. The circuit faults' figures come from those
+tests run on patched copies of commit 92f162e (pump and tspc) and 36718d7 (duty sensor), on
+2026-12-23, and the logic faults' from patched copies of commit 0c4b392 on 2026-12-24.
 
 ## 15. Sign-off
 

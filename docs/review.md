@@ -3,7 +3,7 @@
 ## 1. Scope
 
 This table names, for each finding of the design reviews (Hurdle: design review of the
-plan, DR-1 to DR-21) and each case of the second review of the plan, the test or run that
+plan, DR-1 to DR-25) and each case of the second review of the plan, the test or run that
 covers it in the project and what that run showed. A run is named by its command, date and
 the commit of its sources. "signoff sim" runs are `signoff sim signoff/hurdle.toml BENCH
 --corner C`, one bench at one corner as signoff runs it; the logic cases live in
@@ -62,3 +62,16 @@ table names what the project has done on each so far.
 | DR-19 sign-off too costly for the smallest machine | every bench, CI | Hurdle: simulation budget; workers from the cores present; faults aimed at short tests of their own; the loop's step run without multiplexer and buffer; every bench but the loop at lower priority | open, in the list of open items as ci_budget. On eight cores 55.6 minutes and 6.12 core-hours (same CI run) and 43.8 and 4.64 (CI run of commit 523d2b7, every value equal), against 64.3 and 7.0 before and 45 minutes of budget; on two cores (taskset, .ci/run of commit 5db0a62, every value equal) 142.0 minutes and 4.63 core-hours, against 110 |
 | DR-20 duty-cycle sensor reads its comparator's offset | duty | not yet: no bench draws mismatch on the sensor | open, in the list of open items as duty_mismatch |
 | DR-21 model tunes about 10 mV away from the transistors | model's block runs, loop bench, row loop_step | the loop bench prints both locked VCTRLs, their gap and step_error_same_vctrl_pct beside the row's figure at every corner | built. The off band capacitors start where they settle and FULL and HALF carry the core's gates: gap 0.57, 0.40 and 0.80 mV, same-VCTRL error 9.08, 12.69 and 10.42 % beside the row's 1.89, 2.37 and 1.51 % at tt, ss_hot and ff_cold (CI run of commit e2346ab, 2026-12-23 13:35 UTC) |
+
+## 5. Fourth round
+
+The fourth round, DR-22 to DR-25, read the repairs of the third and the plan of relock on
+HALF. The table names what the project has done on each. Relock on HALF is not built, so
+DR-24 waits for it.
+
+| finding | what it guards | covered by | status and figures |
+|---|---|---|---|
+| DR-22 watchdog threshold stale after a change of band or ratio | watchdog, band_search, pll_seq | model bench (model with logic) at every corner and N, both stuck levels: REF lost every 5 ns over the first 60 ns after each of the search's five band loads and after the entry to acquisition, and at 100 instants a corner drawn from a fixed seed between reset's release and 0.5 us after lock, beside the earlier cases, 1120 losses a corner; logic bench cases dr22_ref_lost_after_search_loads, dr22_ref_lost_after_acquire_entry, dr22_ref_lost_after_ratio_step, dr22_ref_lost_after_timeout_step and dr22_ref_lost_after_return; planted fault logic_watchdog_ratio_stale | built. The threshold follows HALF's rate, scaled at the edge of each change, and no count is taken while LOSTREF is set. On the old logic the same losses gave 4.04, 4.02 and 4.26 periods at tt, ss_hot and ff_cold; on the mended one 3.20, 3.32 and 3.21 (signoff sim model at each corner, 2026-12-24, commit 667712b). A second loss in the first 60 ns after the return's acquisition gave up to 6.46 periods before the outage rule and 2.82 after it (logic bench, 2026-12-24, commit 0c4b392) |
+| DR-23 no bench stops or restarts the output on REF | clkmux | mux bench at every corner: a run of its own with seven stops by RSTB on REF, each 41 ns low and released onto REF, one during a switch from FULL to REF, four across a REF cycle and two at seeded phases, FULL and HALF running | built, no change to the circuit. Every stop ended CLKOUT low within 2.53 REF cycles and came back on REF within 3.03; the shortest pulse of the run was 1995.5 ps. REF's enable fell at most 10.03 ns after RSTB and the delayed clear rose 17.2 to 27.4 ns after it (signoff sim mux at each corner, 2026-12-24, commit 4e9cc8e) |
+| DR-25 a reset speeds the ring before the output stops | hurdle_ctrl, clkmux | mux bench at every corner (benches/mux_reset.py): ring, divider, pump, bias and filter live at the 6 GHz setting, RSTB dropped at eight instants of a FULL cycle and two seeded ones, the core's controls at the logic's lag; project row reset_race; logic case dr25_reset_waits_for_stop; planted fault logic_reset_at_once | built. RSTB follows presetn at once and the logic's reset comes at the third pclk edge after it, 8.7 to 12.3 ns later in the logic case; presetn must stay low 40 ns. With the controls at once, as before, the drops left 62.13, 74.68 and 48.82 ps at tt, ss_hot and ff_cold and up to 6.20 GHz over ten cycles (make reset-today, 2026-12-24, commit e869249); with the logic's lag 82.90, 82.36 and 82.10 ps and at most 5.996 GHz (benches/mux_reset.py, same date and commit) |
+
