@@ -452,7 +452,7 @@ names them, the check that catches each and what it read with the fault.
 | fault | patch | caught by | with the fault |
 |---|---|---|---|
 | phase strobe moved back to FB's falling edge | tests/faults/logic_strobe_on_fb_fall.patch | logic cases dr12_* and review2_case1_slow_output | 3 of 5 cases failed |
-| band 8 after reset in place of band 0 | tests/faults/logic_reset_band8.patch | logic case dr16_ref_lost_after_reset | a reference lost 8 or 24 ns after reset flagged 4.85 to 5.37 periods late |
+| band 8 after reset in place of band 0 | tests/faults/logic_reset_band8.patch | logic case dr16_ref_lost_after_reset | a reference lost 8 or 24 ns after reset flagged 4.86 to 5.38 periods late |
 | the logic's reset straight from presetn | tests/faults/logic_reset_at_once.patch | logic case dr25_reset_waits_for_stop | the core's controls moved within a gate delay of presetn's fall |
 | the watchdog's threshold no longer following M | tests/faults/logic_watchdog_ratio_stale.patch | logic cases dr22_ref_lost_after_acquire_entry and dr22_ref_lost_after_ratio_step | losses after the ratio step flagged up to 4.45 periods late |
 | replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | benches/pump_match.py, cp_match's measurement | 151 to 192 % mismatch at every code and corner |
