@@ -195,6 +195,7 @@ that moved. CPU readings taken beside other work vary by about 15 % from run to 
 | multiplexer, buffer and cload out of the step run, their input load as measured capacitors, 2 cycles of the whole deck after it for power and duty, spur read at FULL | loop | 2039 | 1809 | loop_step 1.23 to 1.47 % (margin 18.8, move 1.3 % of it), spur -84.0 dBc at CLKOUT to -84.7 at FULL (move 1.6 % of its margin), power 3.313 to 3.312 mW, lock unchanged |
 | only the vectors that a bench reads kept in memory | divider, divider_mm, duty | 1489, 2591, 851 | within the load's spread | none: waveforms equal bit for bit |
 | workers from the cores present | every bench | | | none |
+| the logic faults caught by the cases that guard each repair (`logic.py --fault-check`) in place of the whole logic bench | faults | about 90 a logic fault | 4 to 6 | caught as before: 3 of 5, 1 of 1, 1 of 1 and 1 of 2 cases missed |
 
 The two loop figures that moved past 1 % of their margins moved with the deck, not with the
 run's numerics. The capacitors that stand in for the multiplexer's first gates load the ring a
@@ -222,3 +223,30 @@ margin or a count of a reading, or saved too little to carry on with.
 Every divider, mismatch and loop run already steps at its ceiling of 50 steps a cycle, with
 about 4 Newton iterations a time point and over 90 % of the time in the devices' load, so
 the cost follows the judged cycles that the rows define.
+
+## 8. What the fourth round's repairs added
+
+The repairs of DR-22, DR-23 and DR-25 add cases to three benches and two planted faults.
+Each bench ran at every corner before and after, on two cores of this machine beside other
+work, so its wall time equals its CPU within a few per cent. The table gives each bench's
+CPU in seconds at tt, ss_hot and ff_cold.
+
+| bench | what was added | before | after |
+|---|---|---|---|
+| mux | the REF run, seven stops of 41 ns (DR-23) | 281, 277, 371 | 576, 637, 955 |
+| mux | then the reset runs, ten drops with the ring live (DR-25) | 576, 637, 955 | 887, 874, 1361 |
+| model | 880 more losses a corner in the model with logic (DR-22) | 361, 709, 371 | 533, 819, 545 |
+| logic | the DR-22 and DR-25 cases, 55 cases in all | 84 | 102 |
+
+The mux bench's runs before came from `python3 benches/mux.py` on commit 6e8dde8, the REF
+run's from `signoff sim` on commit 4e9cc8e and the reset runs' from `signoff sim` on commit
+2dd5390, which calls them (2026-12-24, from 02:51 UTC). The model bench's came from
+`signoff sim` on commits db4bbbf and 667712b, the logic bench's from commits 9f367bd and
+0c4b392, all on 2026-12-24. Together they add about 2,400 s of CPU to the rows, two thirds of
+it in the mux bench. The REF run at ff_cold steps at 2.5 ps where the other corners step at
+6 ps, since its stand-in for the pfd's gates stops ngspice's time step there (design failure
+'Mux bench: the REF run's step ceiling'), and every coarse stretch of the reset runs at
+ff_cold runs again at the fine ceiling (design failure 'Reset: the ring sped up before the
+output stopped'). The logic faults' own tests take back about 340 s. The mux bench's time-out
+is 75 minutes, more than twice its longest run here once the load of a full CI is allowed for.
+
