@@ -71,5 +71,5 @@ again at the fine one, which costs it about 90 s more than the other corners.
 lag, and the logic bench owns its timing. The pfd is left out with UP and DN idle, the
 selects stay on FULL, and DIV's change reaches only the tspc's later cells, which are left
 out. presetn's rise and its 40 ns minimum are not run, and no run reaches the multiplexer's
-dead-clock clear, 17 to 27 ns after RSTB falls. Lags past 12 ns are not run. No row judges
-reset_max_ghz yet, and until the mux bench calls `run`, the mended runs stand outside CI.
+dead-clock clear, 17 to 27 ns after RSTB falls. Lags past 12 ns are not run. The mux bench calls `run` after its REF run at every corner,
+and the project's row reset_race holds reset_max_ghz to 6.12 GHz.
