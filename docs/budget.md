@@ -28,7 +28,37 @@ simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at on
 
 ## 3. Measured cost on eight cores
 
-The last CI run, .ci/run on a clean clone of commit 854da91 with an empty HOME (2026-12-23
+The last CI run, .ci/run on a clean clone of commit e5d9320 with an empty HOME (2026-12-24
+03:29 UTC, eight cores, nothing else running), holds the fourth round's repairs: the mux
+bench's REF run and reset runs, the watchdog's 1120 losses a corner in the model bench, the
+logic bench's 56 cases and seven planted faults, four of them the logic's own tests. It
+exited 0 with SIGNOFF OPEN and took 72.9 minutes of wall time (4374 s) and 8.17 core-hours
+(29,220 s of user and 200 s of system time), 27.9 minutes over the budget. The table gives
+each bench's CPU and wall time in seconds at tt, ss_hot and ff_cold in that run.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 156, 121, 125 | 245, 171, 182 |
+| divider | 1868, 1869, 2352 | 1603, 1586, 1963 |
+| divider_mm | 3072 | 2583 |
+| mux | 1058, 1051, 1609 | 1359, 1491, 2232 |
+| loop | 1847, 1832, 2022 | 1643, 1664, 1836 |
+| model | 536, 980, 570 | 649, 1061, 684 |
+| duty | 1775, 1862, 2059 | 1209, 1194, 1238 |
+| logic | 115 | 161 |
+| flow | 1491 | 1758 |
+
+The rows took 3882 s and the seven planted faults 480 s. Against the run of commit 854da91
+below, the repairs account for about 2,400 s (section 8), yet the benches that did not change
+took 300 to 850 s more a corner as well: the divider 1868 against 1571 at tt, the loop 1847
+against 1451, the duty bench 1775 against 1219 and the flow 1491 against 861. The load
+average stood near 12 on eight cores through the rows, since the reset runs and the model
+with logic add workers of their own, and each run's CPU grows when more runs share the cores
+and their caches (section 2). The mux bench at ff_cold ran 2232 s and the flow 1758 s, so after this run
+their time-outs were raised from 75 to 90 minutes and from 60 to 75, each now more than twice
+its run; every other time-out is more than twice its bench's wall time here.
+
+The CI run before it, .ci/run on a clean clone of commit 854da91 with an empty HOME (2026-12-23
 18:18 UTC, eight cores, nothing else running), holds the chopped duty-cycle sensor and the
 logic case of its chopped readout. It exited 0 with SIGNOFF OPEN and took 49.2 minutes of
 wall time (2953 s) and 5.59 core-hours (19,999 s of user and 141 s of system time), 4.2
@@ -248,5 +278,5 @@ it in the mux bench. The REF run at ff_cold steps at 2.5 ps where the other corn
 'Mux bench: the REF run's step ceiling'), and every coarse stretch of the reset runs at
 ff_cold runs again at the fine ceiling (design failure 'Reset: the ring sped up before the
 output stopped'). The logic faults' own tests take back about 340 s. The mux bench's time-out
-is 75 minutes, more than twice its longest run here once the load of a full CI is allowed for.
+is 90 minutes, twice its longest run under the full CI of section 3 and a little more.
 

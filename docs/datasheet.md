@@ -91,8 +91,8 @@ are given in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification and each of the project's own rows at every corner it names,
 with its worst value, margin and status, stands in Hurdle: results by row and corner,
-generated from the CI run of 2026-12-23 (.ci/run from a clean clone of commit 854da91,
-started 18:18 UTC). The table below collects the main figures of that run.
+generated from the CI run of 2026-12-24 (.ci/run from a clean clone of commit e5d9320,
+started 03:29 UTC). The table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ started 18:18 UTC). The table below collects the main figures of that run.
 | div_band_width: widest over narrowest range | <= 1.5 | 1.043 | 1.045 | 1.054 |
 | div_phase_transfer: output over input phase at 1 MHz | 0.45 to 0.55 | 0.499 | 0.500 | 0.500 |
 | div_mismatch: offset locked by all 16 draws | >= 5 % | 5 | - | - |
-| mux_glitch: shortest pulse at CLKOUT over every switch and stop by RSTB | >= 75 ps | 82.41 | 82.10 | 81.91 |
+| mux_glitch: shortest pulse at CLKOUT over every switch, stop by RSTB on each input and reset of the logic on FULL | >= 75 ps | 82.41 | 82.10 | 81.91 |
 | loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 |
 | loop_step: model against transistors over 100 cycles after the 50 ps step | <= 20 % | 1.89 | 2.37 | 1.51 |
 | power: whole locked loop at 6 GHz | <= 18 mW | 3.312 | (2.714) | (4.420) |
@@ -115,18 +115,19 @@ started 18:18 UTC). The table below collects the main figures of that run.
 | jitter and jitter_stretch, every N (estimate) | <= 4 ps and <= 3 ps | - | 2.77 to 2.85 | - |
 | cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 |
 | lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 |
-| watchdog, every state, loss instant and N, from reset | <= 4 periods | 3.17 | 3.24 | 3.37 |
-| logic_tests | 0 | 0 of 50 cases failed | - | - |
-| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 39.36 and 20.54 | - | - |
-| flow_drc: markers of the platform's DRC deck | 0 | 67, missed | - | - |
+| watchdog, every state, loss instant and N, from reset and after every change of band and M | <= 4 periods | 3.20 | 3.32 | 3.24 |
+| logic_tests | 0 | 0 of 56 cases failed | - | - |
+| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 31.56 and 15.99 | - | - |
+| flow_drc: markers of the platform's DRC deck | 0 | 67, missed, out of reach | - | - |
 | flow_route, flow_electrical | 0 | 0 and 0 | - | - |
 | duty_reading: sensor's reading against the true duty cycle | <= 1.5 points | 0.812 | 0.779 | 0.812 |
 | duty_flag: wrong out-of-band flags | 0 | 0 | 0 | 0 |
 
 Power is a row at tt only; the other corners' figures stand in brackets. The rows of the
 project's own (SLIP steady in the locked loop and in every locked divider run, the tspc at
-the fastest and slowest HALF) are met at every corner they name. Every row is met except
-flow_drc (section 11).
+the fastest and slowest HALF, and reset_race, at most 5.995, 5.994 and 5.996 GHz over ten
+CLKOUT cycles after a reset on FULL against 6.12) are met at every corner they name. Every row is met except
+flow_drc, which stands as out of reach with three recorded attempts (section 11).
 
 ## 6. Oscillator and divider
 
@@ -230,24 +231,24 @@ run clkmux_deadclock at each corner on commit 8082127 (2026-12-23).
 With FULL and HALF taken from the ring and divider themselves, the shortest pulse at CLKOUT
 over every ordered switch at four instants of a cycle, leaving a stopped reference, and twelve
 stops by RSTB (four across a HALF cycle, eight across a FULL cycle) is 82.41, 82.10 and 81.91
-ps at tt, ss_hot and ff_cold (mux bench, signoff sim at each corner, 2026-12-24, commit
-4e9cc8e). The duty cycle at CLKOUT on FULL is 50.06 % (tt), 50.46 % (ss_hot) and 49.52 %
-(ff_cold) in the same runs.
+ps at tt, ss_hot and ff_cold (mux bench, the CI run of 2026-12-24 (.ci/run from a clean clone of commit e5d9320, started 03:29 UTC)). The duty cycle at CLKOUT on FULL is
+50.07 % (tt), 50.47 % (ss_hot) and 49.52 % (ff_cold) in the same run.
 
 A second run of the same bench stops the output on REF seven times, with RSTB low for 41 ns,
 past every delayed clear: once during a switch from FULL to REF, while the enables move, at
 four instants of a REF cycle and at two seeded ones, each released onto REF with FULL and
 HALF running. Every stop ended CLKOUT low after a whole pulse within 2.53 REF cycles, REF's
 enable fell at most 10.03 ns after RSTB, and CLKOUT ran on REF again within 3.03 cycles of
-the release, its shortest pulse 1995.5 ps (same runs).
+the release, its shortest pulse 1995.5 ps (signoff sim mux at each corner, 2026-12-24,
+commit 4e9cc8e; 1995.5 to 1997.6 ps in the CI run).
 
 A reset of the logic while the core runs on FULL is run with the ring, divider, pump, bias
 and filter live at the 6 GHz setting, RSTB dropped at eight instants of a FULL cycle and two
 seeded ones, and the core's controls following at the logic's own lag. CLKOUT ends low within
 1.9 to 3.2 FULL cycles, before the band moves, and its shortest pulse is 82.90, 82.36 and
 82.10 ps at tt, ss_hot and ff_cold. The highest CLKOUT frequency over any ten cycles that end
-after a drop is 5.995 to 5.996 GHz, against the project's row reset_race of 6.12 GHz
-(benches/mux_reset.py at each corner, 2026-12-24, commit e869249). With the controls changed
+after a drop is 5.994 to 5.996 GHz, against the project's row reset_race of 6.12 GHz
+(mux bench, same CI run). With the controls changed
 at once, as the logic did before, the same drops left pulses of 62.13, 74.68 and 48.82 ps and
 up to 6.20 GHz, since FULL reaches 7.85, 6.46 and 9.49 GHz on band 0 (design failure 'Reset:
 the ring sped up before the output stopped').
@@ -326,12 +327,12 @@ FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps onl
 cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
-both corners. The table gives the flow bench's figures in the CI run of commit 854da91, 2026-12-23 18:18 UTC.
+both corners. The table gives the flow bench's figures in the CI run of 2026-12-24 (.ci/run from a clean clone of commit e5d9320, started 03:29 UTC).
 
 | figure | limit | value |
 |---|---|---|
-| setup_slack_ps, slow corner | >= 0 | 39.36 |
-| hold_slack_ps, fast corner | >= 0 | 20.54 |
+| setup_slack_ps, slow corner | >= 0 | 31.56 |
+| hold_slack_ps, fast corner | >= 0 | 15.99 |
 | drc_violations | 0 | 67 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
@@ -342,7 +343,8 @@ the platform's deck marks places on the routed GDS: most lie in the routing, who
 parallel-run, corner and via-width rules the router's technology file does not carry, and
 the rest inside the kit's own tie cells and its one flip-flop with an asynchronous reset, as
 drawn. The platform's example design gcd shows 41 markers of the same kinds through the same
-flow and deck. The flow's `make lvs` fails as installed, so the routed logic has no LVS and
+flow and deck. The row stands as out of reach, each of its three attempts a record of its
+own (Flow DRC, attempts 1 to 3), and signoff reports it so. The flow's `make lvs` fails as installed, so the routed logic has no LVS and
 nothing here depends on it. The routed logic is drawn in docs/plots/logic_layout.png
 (`make flow-plot`, from the GDS of the last flow run, which is not kept). Configuration,
 clocks, exceptions and the markers by rule are in Hurdle control logic through the asap7
@@ -354,7 +356,10 @@ Every transistor and model row is also run with doubled wire loads (wire = 2), w
 for extraction. The rows at wire = 2 would double CI's cost, which already misses its budget
 (Hurdle: simulation budget), so all of them run outside it: `make wire2` runs every bench at
 every corner through `signoff sim --at wire=2`, which judges each of its rows at doubled
-loads. Both columns come from one commit, 854da91. The table names the two runs.
+loads. Both columns come from one commit, 854da91, before the fourth round's repairs: the
+mux bench's stops on REF and resets on FULL, the row reset_race and the watchdog's cases
+after every change have not run at wire = 2 yet, an item on the list of open items. The
+table names the two runs.
 
 | label | run | rows |
 |---|---|---|
@@ -485,16 +490,15 @@ tests run on patched copies of commit 92f162e (pump and tspc) and 36718d7 (duty 
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
 run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean
-clone of commit 854da91, 2026-12-23 18:18 UTC, eight cores, empty HOME) exited 0 and ended in
-SIGNOFF OPEN. Of the 31 rows of the specification and the project's own, 30 were met at every
-corner they name and flow_drc failed, standing in the list of open items, and all 5 planted
-faults were caught. The run took 49.2 minutes of wall time and 5.59 core-hours of CPU, within
-CI's 120 minutes and 4.2 minutes over the project's budget of 45 minutes on eight cores; the
-chopped duty sensor's bench costs about 550 s of CPU a corner more than before. The
-same CI of commit 5db0a62 on two cores (`taskset -c 0,1`, 2026-12-23 10:31 UTC) took 142.0
-minutes and 4.63 core-hours, past the two-core budget of 110 minutes and past CI's 120, with
-every value equal to the eight-core run of commit 523d2b7 (Hurdle: simulation budget,
-sections 3 and 4).
+clone of commit e5d9320, 2026-12-24 03:29 UTC, eight cores, empty HOME) exited 0 and ended in
+SIGNOFF OPEN. Of the 32 rows of the specification and the project's own, 31 were met at every
+corner they name and flow_drc, out of reach with its three records, stood in the list of open
+items, and all 7 planted faults were caught. The run took 72.9 minutes of wall time and 8.17
+core-hours of CPU, within CI's 120 minutes but past the project's budget of 45 minutes on
+eight cores. The repairs of the fourth round add about 2,400 s of CPU, and every bench ran
+slower under the heavier load (Hurdle: simulation budget, sections 3 and 8). The same CI of
+commit 5db0a62 on two cores (`taskset -c 0,1`, 2026-12-23 10:31 UTC) took 142.0 minutes and
+4.63 core-hours, past the two-core budget of 110 minutes and past CI's 120.
 
 A release run, `signoff run signoff/hurdle.toml --release`, checks the release bars as well,
 which allow no open item but rows marked out of reach with three recorded attempts each.
@@ -505,7 +509,9 @@ text, which signoff reads as the paths of record files, so the row stopped with 
 file attempt 1" and counted as a check that could not run. The items of section 16 are open
 as well, and none of them may stand at a release. The same run took 44.7 minutes of wall
 time and 4.92 core-hours of CPU for the sign-off alone, with every figure equal to that
-commit's CI run (Hurdle: simulation budget, section 3).
+commit's CI run (Hurdle: simulation budget, section 3). The lock now names three record files for
+flow_drc, and the CI run of commit e5d9320 reports the row as unmet and recorded as out of
+reach.
 
 A release run of commit 854da91 was started on a clean clone at 19:08 UTC on 2026-12-23,
 beside the make wire2 run of the same commit, and stopped unfinished at 20:18 UTC, with its
@@ -519,8 +525,8 @@ figure. The table below groups them with the attempts made on each so far.
 
 | item | best figure and its run | attempts |
 |---|---|---|
-| flow_drc | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
-| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
+| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI run of commit e5d9320, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
+| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
 | duty_mismatch | 2.031 points worst over 16 threshold draws at tt with the chopped sensor, against 1.5; 12.97 unchopped (section 10) | three, recorded in design failure 'Duty sensor: threshold mismatch moves the reading by several points': chopping, 2.03, kept; fingers doubled, 2.03; four times the fingers, 1.25, not kept since its duty bench stopped at ff_cold on ngspice's time step |
@@ -532,7 +538,7 @@ Each plot is generated by the command beside it.
 | plot | what it shows | made by |
 |---|---|---|
 | docs/plots/tuning_tt.png, tuning_ss_hot.png, tuning_ff_cold.png | frequency of every band against VCTRL | `make tuning` |
-| docs/plots/lock_tt.png, lock_ss_hot.png, lock_ff_cold.png | VCTRL and FB minus REF after the 50 ps start, model overlaid | `benches/loop.py --replot` on a signoff run's loop folder, here the CI run of commit 47fab59 |
+| docs/plots/lock_tt.png, lock_ss_hot.png, lock_ff_cold.png | VCTRL and FB minus REF after the 50 ps start, model overlaid | `benches/loop.py --replot` on a signoff run's loop folder, here the CI run of commit e5d9320 |
 | docs/plots/phase_noise_ss_hot.png | phase noise by source at N = 24 | `make jitter` |
 | docs/plots/divider_range_tt.png, divider_range_ss_hot.png, divider_range_ff_cold.png | the divider's locking range against injection amplitude and band code | `make divider-plots` |
 | docs/plots/mux_switch_tt.png | one switch of the output multiplexer | `make mux-plot` |
