@@ -231,8 +231,9 @@ run clkmux_deadclock at each corner on commit 8082127 (2026-12-23).
 With FULL and HALF taken from the ring and divider themselves, the shortest pulse at CLKOUT
 over every ordered switch at four instants of a cycle, leaving a stopped reference, and twelve
 stops by RSTB (four across a HALF cycle, eight across a FULL cycle) is 82.41, 82.10 and 81.91
-ps at tt, ss_hot and ff_cold (mux bench, the CI run of 2026-12-24 (.ci/run from a clean clone of commit e5d9320, started 03:29 UTC)). The duty cycle at CLKOUT on FULL is
-50.07 % (tt), 50.47 % (ss_hot) and 49.52 % (ff_cold) in the same run.
+ps at tt, ss_hot and ff_cold (mux bench in the CI run of commit e5d9320, 2026-12-24 03:29
+UTC). The duty cycle at CLKOUT on FULL is 50.07 % (tt), 50.47 % (ss_hot) and 49.52 %
+(ff_cold) in the same run.
 
 A second run of the same bench stops the output on REF seven times, with RSTB low for 41 ns,
 past every delayed clear: once during a switch from FULL to REF, while the enables move, at
@@ -327,7 +328,8 @@ FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps onl
 cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
-both corners. The table gives the flow bench's figures in the CI run of 2026-12-24 (.ci/run from a clean clone of commit e5d9320, started 03:29 UTC).
+both corners. The table gives the flow bench's figures in the CI run of commit e5d9320
+(2026-12-24 03:29 UTC).
 
 | figure | limit | value |
 |---|---|---|

@@ -71,7 +71,7 @@ DR-24 waits for it.
 
 | finding | what it guards | covered by | status and figures |
 |---|---|---|---|
-| DR-22 watchdog threshold stale after a change of band or ratio | watchdog, band_search, pll_seq | model bench (model with logic) at every corner and N, both stuck levels: REF lost every 5 ns over the first 60 ns after each of the search's five band loads and after the entry to acquisition, and at 100 instants a corner drawn from a fixed seed between reset's release and 0.5 us after lock, beside the earlier cases, 1120 losses a corner; logic bench cases dr22_ref_lost_after_search_loads, dr22_ref_lost_after_acquire_entry, dr22_ref_lost_after_ratio_step, dr22_ref_lost_after_timeout_step and dr22_ref_lost_after_return; planted fault logic_watchdog_ratio_stale | built. The threshold follows HALF's rate, scaled at the edge of each change, and no count is taken while LOSTREF is set. On the old logic the same losses gave 4.04, 4.02 and 4.26 periods at tt, ss_hot and ff_cold; on the mended one 3.20, 3.32 and 3.21 (signoff sim model at each corner, 2026-12-24, commit 667712b). A second loss in the first 60 ns after the return's acquisition gave up to 6.46 periods before the outage rule and 2.82 after it (logic bench, 2026-12-24, commit 0c4b392) |
+| DR-22 watchdog threshold stale after a change of band or ratio | watchdog, band_search, pll_seq | model bench (model with logic) at every corner and N, both stuck levels: REF lost every 5 ns over the first 60 ns after each of the search's five band loads and after the entry to acquisition, and at 100 instants a corner drawn from a fixed seed between reset's release and 0.5 us after lock, beside the earlier cases, 1120 losses a corner; logic bench cases dr22_ref_lost_after_search_loads, dr22_ref_lost_after_acquire_entry, dr22_ref_lost_after_ratio_step, dr22_ref_lost_after_timeout_step and dr22_ref_lost_after_return; planted fault logic_watchdog_ratio_stale | built. The threshold follows HALF's rate, scaled at the edge of each change, and no count is taken while LOSTREF is set. On the old logic the same losses gave 4.04, 4.02 and 4.26 periods at tt, ss_hot and ff_cold; on the mended one 3.20, 3.32 and 3.24 (model bench in the CI run of commit e5d9320, 2026-12-24 03:29 UTC), the worst in the search at M = 8. A second loss in the first 60 ns after the return's acquisition gave up to 6.46 periods before the outage rule and 2.82 after it (logic bench, 2026-12-24, commit 0c4b392) |
 | DR-23 no bench stops or restarts the output on REF | clkmux | mux bench at every corner: a run of its own with seven stops by RSTB on REF, each 41 ns low and released onto REF, one during a switch from FULL to REF, four across a REF cycle and two at seeded phases, FULL and HALF running | built, no change to the circuit. Every stop ended CLKOUT low within 2.53 REF cycles and came back on REF within 3.03; the shortest pulse of the run was 1995.5 ps. REF's enable fell at most 10.03 ns after RSTB and the delayed clear rose 17.2 to 27.4 ns after it (signoff sim mux at each corner, 2026-12-24, commit 4e9cc8e) |
 | DR-25 a reset speeds the ring before the output stops | hurdle_ctrl, clkmux | mux bench at every corner (benches/mux_reset.py): ring, divider, pump, bias and filter live at the 6 GHz setting, RSTB dropped at eight instants of a FULL cycle and two seeded ones, the core's controls at the logic's lag; project row reset_race; logic case dr25_reset_waits_for_stop; planted fault logic_reset_at_once | built. RSTB follows presetn at once and the logic's reset comes at the third pclk edge after it, 8.7 to 12.3 ns later in the logic case; presetn must stay low 40 ns. With the controls at once, as before, the drops left 62.13, 74.68 and 48.82 ps at tt, ss_hot and ff_cold and up to 6.20 GHz over ten cycles (make reset-today, 2026-12-24, commit e869249); with the logic's lag 82.90, 82.36 and 82.10 ps and at most 5.996 GHz (benches/mux_reset.py, same date and commit) |
 

@@ -176,13 +176,15 @@ From the last REF edge, LOSTREF comes within K + 2 FB periods. From the first mi
 either kind this comes to about 3.8 reference periods at the slowest FB of the search
 (M = 8, a band four codes slower than the target, 180 MHz). From reset, four windows on band 0
 (407 MHz at ss_hot) take 3.2 periods at most. The longest delays measured are 3.20 periods
-at tt, 3.32 at ss_hot and 3.21 at ff_cold, each over 1120 losses at N = 16 to 24 and both
+at tt, 3.32 at ss_hot and 3.24 at ff_cold, each over 1120 losses at N = 16 to 24 and both
 stuck levels: every 5 ns from 0 to 60 ns after each of the search's five band loads and after
 the entry to acquisition, 100 seeded instants from reset's release to 0.5 us after lock, in
 every state, 8 and 24 ns after reset's release, 10 ns after an override's BYPASS entry and its
-band's load, and eight instants across one FB period of BYPASS and of SEARCH. Each comes
-after a band load of the search on a slow band at M = 8 (`signoff sim signoff/hurdle.toml
-model --corner C`, 2026-12-24, commit 667712b).
+band's load, and eight instants across one FB period of BYPASS and of SEARCH. The worst
+come in the search at M = 8, after a band load on a slow band at tt and ss_hot and at a
+seeded instant at ff_cold (model bench in the CI run of commit e5d9320, 2026-12-24 03:29
+UTC). A second loss in the first 60 ns after the return's acquisition
+is flagged within 2.82 periods at tt (logic case dr22_ref_lost_after_return, commit 0c4b392).
 
 ## 8. Registers
 

@@ -50,4 +50,6 @@ after the entry to acquisition and at two seeded instants, both levels) flagged 
 losses late, at most 6.46 periods, all with REF stuck low within 12 ns of the entry (logic
 bench, 2026-12-24, on the watchdog of commit 667712b). No count is now taken while LOSTREF is
 set, in the watchdog's own flop or its copy in the REF domain, and the same case's worst is
-2.82 periods (logic bench, 2026-12-24, the commit that holds this paragraph).
+2.82 periods (logic bench, 2026-12-24, commit 0c4b392). The model bench in the CI run of
+commit e5d9320 (2026-12-24 03:29 UTC) gave 3.20, 3.32 and 3.24 periods at the three corners
+with this rule, the worst at ff_cold at a seeded instant in the search at M = 8.
