@@ -557,9 +557,12 @@ def run(r, code: int, vctl: float, today: bool = False) -> int:
         print(f"{d.name}_full_after_ghz = {x.full_after_ghz:.4f}")
         failures += not x.stopped
 
-    # every drop
-    print(f"min_pulse_ps = {np.nanmin([x.min_ps for x in res]):.2f}")
-    print(f"reset_max_ghz = {np.nanmax([x.max_ghz for x in res]):.4f}")
+    # every drop; a drop without a reading fails the bench rather than dropping out
+    unread = [d.name for d, x in zip(drops, res) if np.isnan(x.min_ps) or np.isnan(x.max_ghz)]
+    if unread:
+        raise ValueError(f"no CLKOUT pulse or frequency read after {', '.join(unread)}")
+    print(f"min_pulse_ps = {min(x.min_ps for x in res):.2f}")
+    print(f"reset_max_ghz = {max(x.max_ghz for x in res):.4f}")
     print(f"reset_full_before_ghz = {np.mean([x.full_before_ghz for x in res]):.4f}")
     print(f"reset_full_after_ghz = {np.mean([x.full_after_ghz for x in res]):.4f}")
     print(f"reset_vctrl_end_v = {np.mean([x.vctrl_end for x in res]):.4f}")
