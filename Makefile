@@ -89,8 +89,10 @@ results:
 pytest: build/.deps netlists
 	$(PYTHON) -m pytest -q tests
 
+# Every ngspice run and the flow hold one of this run's shared cores (hurdle.spice.shared_cores).
 signoff: build/.deps netlists
-	signoff run signoff/hurdle.toml
+	@cores=$$(mktemp -d /tmp/hurdle-cores.XXXXXX); \
+	HURDLE_CORES=$$cores signoff run signoff/hurdle.toml; rc=$$?; rm -rf $$cores; exit $$rc
 
 # Design-review runs at tt (Hurdle: review table): each prints its figures and its run time (DR-10).
 REVIEW_RUNS := \

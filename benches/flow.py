@@ -17,6 +17,10 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hurdle import spice  # noqa: E402
+
 STAGE = Path("asap7") / "hurdle_ctrl" / "base"
 
 
@@ -182,7 +186,9 @@ def run_flow(work: Path) -> int:
     """The flow from synthesis to DRC into work; its output goes to work/flow.log."""
     work.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, FLOW_WORK=str(work))
-    with open(work / "flow.log", "w") as log:
+
+    # The flow holds as many of the sign-off's shared cores as flow/run.sh gives it threads.
+    with spice.shared_cores(spice.workers(2)), open(work / "flow.log", "w") as log:
         proc = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, env=env,
                               stdout=log, stderr=subprocess.STDOUT)
     return proc.returncode

@@ -9,6 +9,8 @@
 from __future__ import annotations
 
 import argparse
+import contextlib
+import fcntl
 import os
 import re
 import shutil
@@ -103,12 +105,57 @@ def check_log(log: str) -> None:
                 raise SpiceError(f"ngspice: {line.strip()}")
 
 
+# ---- the sign-off's shared cores ---------------------------------------------------------------
+
+# `make signoff` names an empty folder in HURDLE_CORES. Every ngspice run of every bench holds
+# one of its core files (an exclusive flock) while it runs, so that signoff's bench runs and
+# their own workers together never keep more runs going than the machine has cores: past
+# that, each run's CPU grew by a quarter and more (Hurdle: simulation budget, section 2).
+# Without the folder a run starts at once. The kernel drops a lock when its holder dies.
+CORES_ENV  = "HURDLE_CORES"
+CORES_POLL = 0.25          # seconds between tries while every core is held
+
+
+@contextlib.contextmanager
+def shared_cores(count: int = 1):
+    """Holds `count` of the shared cores (at most all of them) for the block's length."""
+    folder = os.environ.get(CORES_ENV)
+    if not folder:
+        yield
+        return
+    total = len(os.sched_getaffinity(0))
+    files = [Path(folder) / f"core{k}" for k in range(total)]
+    for f in files:
+        f.touch(exist_ok=True)
+    start = os.getpid() % total
+    held: list = []
+    try:
+        while len(held) < min(count, total):
+            for k in range(total):
+                f = open(files[(start + k) % total], "a")
+                try:
+                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    f.close()
+                    continue
+                held.append(f)
+                if len(held) == count:
+                    break
+            else:
+                time.sleep(CORES_POLL)
+        yield
+    finally:
+        for f in held:
+            f.close()
+
+
 def run(deck: Path, workdir: Path, timeout_s: float = 3600) -> str:
     """Runs one deck in workdir (where .spiceinit lies); returns the log, raises on error."""
     env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir), OMP_NUM_THREADS="1")
-    t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                       capture_output=True, text=True, timeout=timeout_s)
+    with shared_cores():
+        t0 = time.time()
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                           capture_output=True, text=True, timeout=timeout_s)
     log = p.stdout + p.stderr
     (workdir / (deck.stem + ".log")).write_text(log)
     if p.returncode != 0:
@@ -261,12 +308,12 @@ def run_cpu(deck: Path, workdir: Path, timeout_s: float = 3600,
     argv = ["ngspice", "-b"] + (["-r", deck.stem + ".raw"] if raw else []) + [deck.name]
     done = threading.Event()
     stop = tran_stop(deck) if raw else 0.0
-    if raw and stop > 0:
-        (workdir / (deck.stem + ".raw")).unlink(missing_ok=True)
-        threading.Thread(target=report_progress, daemon=True,
-                         args=(deck.stem, workdir / (deck.stem + ".raw"), stop, time.time(),
-                               done)).start()
-    with open(path, "w") as out:
+    with shared_cores(), open(path, "w") as out:
+        if raw and stop > 0:
+            (workdir / (deck.stem + ".raw")).unlink(missing_ok=True)
+            threading.Thread(target=report_progress, daemon=True,
+                             args=(deck.stem, workdir / (deck.stem + ".raw"), stop, time.time(),
+                                   done)).start()
         p = subprocess.Popen(argv, cwd=workdir, env=env, stdout=out, stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout_s, p.kill)
         timer.start()
