@@ -20,6 +20,16 @@ quarter of the cores present (hurdle.spice.workers), at least one, so a bench ta
 workers on eight cores and one on two, and the flow takes as many threads. The cores come
 from the process's affinity, which `taskset` narrows.
 
+Eight bench runs with two workers each kept up to sixteen ngspice runs going on eight cores,
+and the load average stood near 12 through the rows of the CI run of commit e5d9320. Each
+run's CPU grows when more runs than cores share them. The same 5.2 ns stretch of the reset
+bench (tt) cost 11.3 s of CPU alone, 12.1 s as one of eight copies side by side, 14.4 s as one
+of twelve and 14.9 s as one of sixteen (2026-12-24, 06:20 UTC, nothing else running). So
+`make signoff` now gives the run a folder of shared cores, one file a core, and every ngspice
+run of every bench, and the flow, holds one of them (an exclusive lock) while it runs. Runs
+never outnumber the cores, and a bench's own workers still fill cores that the others leave
+idle.
+
 The whole-loop bench holds the run's longest chain: one ngspice run of 100 reference cycles
 a corner, which no worker can split. It runs at normal priority and every other bench at
 nice 10, so that on a full machine the loop's runs keep their cores while the others fill
