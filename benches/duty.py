@@ -40,7 +40,12 @@ X_START     = 2e-3                 # X above M at the start, so the first decisi
 # six of seven runs at ff_cold (failure note 'duty bench: cost of the logic's window').
 STEPS       = (("gear", 4e-12), ("gear", 3e-12))
 TRUE_STEP   = 0.5e-12              # true-duty runs: fine steps, so edges are read to 0.01 ps
-TRUE_NS     = 3.0                  # true-duty runs: length, the cycles after 1.5 ns measured
+TRUE_NS     = 2.0                  # true-duty runs: length, the cycles after TRUE_FROM measured
+TRUE_FROM   = 0.5                  # ns. CLK settles within its first cycle: measured from 0.17 ns
+                                   # it gave the duty of 1.5 to 3 ns within 1e-6 points at tt
+INPUT_NETS  = ("VDD", "VSS", "CLK", "EN", "ENB", "C1", "C2", "B", "X")
+                                   # true-duty runs: the sensor's input path, all of CLK's load
+TAIL        = 20e-12               # reading runs: end this long after the last sample
 MOST_JOBS   = 3                    # ngspice runs at a time at most, one thread each
 GROSS       = 10.0                 # points: a reading this far off stops the runs not begun
 RTL         = ROOT / "rtl" / "duty_count.sv"
@@ -172,18 +177,52 @@ def core(sensor: str = "duty") -> str:
     return CORE.replace("{sensor}", sensor)
 
 
+def input_path(cells: Path) -> str:
+    """The sensor's elements whose nodes all lie on its input path (INPUT_NETS), as the
+    subcircuit duty_input: the EN inverter, both input inverters, the gate on B, R1, CX and
+    their wires. The rest hangs on X behind R1's 1 M, or on EN's ideal source, and leaves
+    CLK alone."""
+    lines = cells.read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(r"\.subckt\s+duty\s", line, re.I)]
+    if len(starts) != 1:
+        raise BenchError(f"{cells.name}: {len(starts)} subcircuits named duty")
+    head = lines[starts[0]]
+    keep, seen = [], set()
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        kind = words[0][0].upper()
+        if kind not in "NRC" or line.lstrip().startswith("+"):
+            raise BenchError(f"{cells.name}: unexpected line in duty: {line.strip()}")
+        nodes = words[1:5] if kind == "N" else words[1:3]
+        if all(n in INPUT_NETS for n in nodes):
+            keep.append(line)
+            seen.update(nodes)
+    else:
+        raise BenchError(f"{cells.name}: duty has no .ends")
+    if seen != set(INPUT_NETS):
+        raise BenchError(f"{cells.name}: the input path of duty lacks {sorted(set(INPUT_NETS) - seen)}")
+    words = head.split()
+    return "\n".join([" ".join(words[:1] + ["duty_input"] + words[2:])] + keep + [".ends"]) + "\n"
+
+
 def true_deck(hdr: Path, cells: Path, high: float) -> str:
-    """The buffer and the sensor's input, CK held low: CLK's duty at fine steps."""
+    """The buffer and the sensor's input path: CLK's duty at fine steps."""
     return f"""* duty bench: CLK's duty cycle
 .include {hdr}
 .include {cells}
-* abstol 100 pA: EN's and CK's sources drive gates alone
+{input_path(cells)}* abstol 100 pA: EN's and CK's sources drive gates alone
 .option method=gear abstol=1e-10
 .save v(clk)
 {clk_source(high)}
-{core()}Ven en 0 {{vdd}}
+{core("duty_input")}Ven en 0 {{vdd}}
 Vch ch 0 0
 Vck ck 0 0
+* Q held low: the input path leaves it undriven
+Vq q 0 0
 .tran 1p {TRUE_NS}n 0 {TRUE_STEP:.2e}
 .control
 set wr_singlescale
@@ -261,12 +300,12 @@ class Runs:
     def true_duty(self, name: str, high: float) -> float:
         wd = self._one(name, lambda h, c: true_deck(h, c, high))
         w = measure.read_wrdata(wd / "true.txt")
-        return measure.duty(w["time"], w["v(clk)"], self.vdd / 2, 1.5e-9, TRUE_NS * 1e-9)
+        return measure.duty(w["time"], w["v(clk)"], self.vdd / 2, TRUE_FROM * 1e-9, TRUE_NS * 1e-9)
 
     def reading(self, label: int, high: float, window: int, tag: str = "", sensor: str = "duty",
                 extra: str = "") -> dict:
         times = sample_times(window)
-        tstop = times[-1] + T_REF / 4
+        tstop = times[-1] + TAIL
         for k, (method, step) in enumerate(STEPS):
             name = f"reading_{tag}{label}" + (f"_step{k}" if k else "")
             try:

@@ -176,3 +176,72 @@ def test_chop_edges_split_the_window():
     low = (decisions > fall) & (decisions < rise)
     assert low.sum() == 64 and np.all(low[:64])
     assert np.all(decisions[64:] > rise)
+
+
+# ---- the true-duty runs' input path ----------------------------------------------------------
+
+SENSOR = """** sch_path: duty.sch
+.subckt duty VDD VSS CLK CK EN CH Q
+*.PININFO VDD:B VSS:B CLK:I CK:I EN:I CH:I Q:O
+NenP ENB EN VDD VDD pmos_rvt l=20n nfin=1 m=1
+NenN ENB EN VSS VSS nmos_rvt l=20n nfin=1 m=1
+Ni1p C1 CLK VDD VDD pmos_rvt l=20n nfin=2 m=1
+Ni1n C1 CLK VSS VSS nmos_rvt l=20n nfin=2 m=1
+Ni2p C2 C1 VDD VDD pmos_rvt l=20n nfin=4 m=1
+Ni2n C2 C1 VSS VSS nmos_rvt l=20n nfin=4 m=1
+NtP B ENB C2 VDD pmos_rvt l=20n nfin=2 m=1
+NtN B EN C2 VSS nmos_rvt l=20n nfin=2 m=1
+R1 B X {1meg*rscale} m=1
+R2 F X {1meg*rscale} m=1
+CX X VSS {400f*cscale} m=1
+NgXn GP CHB X VSS nmos_rvt l=20n nfin=2 m=1
+Nf1p F QI VDD VDD pmos_rvt l=20n nfin=2 m=1
+CW5 X VSS {cw_local*wire*cscale}
+CW6 F VSS {cw_local*wire*cscale}
+.ends
+.subckt outbuf VDD VSS IN OUT
+N1 o1 IN VDD VDD pmos_rvt l=20n nfin=2 m=1
+.ends
+"""
+
+
+def test_input_path_keeps_only_clk_to_x(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(SENSOR)
+    text = duty.input_path(p)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt duty_input VDD VSS CLK CK EN CH Q"
+    assert lines[-1] == ".ends"
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert names == ["NenP", "NenN", "Ni1p", "Ni1n", "Ni2p", "Ni2n", "NtP", "NtN", "R1", "CX", "CW5"]
+
+
+def test_input_path_missing_net_fails(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(SENSOR.replace("NtP B ENB", "NtP BX ENB").replace("NtN B EN", "NtN BX EN")
+                 .replace("R1 B X", "R1 BX X"))
+    with pytest.raises(duty.BenchError):
+        duty.input_path(p)
+
+
+def test_input_path_without_sensor_fails(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(SENSOR.replace(".subckt duty ", ".subckt sensor "))
+    with pytest.raises(duty.BenchError):
+        duty.input_path(p)
+
+
+def test_input_path_unknown_line_fails(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(SENSOR.replace("R2 F X {1meg*rscale} m=1", "R2 F X\n+ {1meg*rscale} m=1"))
+    with pytest.raises(duty.BenchError):
+        duty.input_path(p)
+
+
+def test_input_path_of_the_built_sensor():
+    cells = Path(__file__).resolve().parent.parent / "build" / "netlist" / "duty.spice"
+    if not cells.exists():
+        pytest.fail("build/netlist/duty.spice missing: run make netlists first")
+    names = [line.split()[0] for line in duty.input_path(cells).splitlines()[1:-1]]
+    assert {"Ni1p", "Ni1n", "Ni2p", "Ni2n", "NtP", "NtN", "R1", "CX"} <= set(names)
+    assert not {"R2", "NinX", "NinM", "NoP", "NoN"} & set(names)
