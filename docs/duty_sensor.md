@@ -138,19 +138,26 @@ edges into outbuf, which drives cload, its wire and the sensor's CLK. REF comes 
 250 MHz source with 20 ps edges, EN is high. The source's high time is set so that CLK's duty
 cycle lands on 40, 43, 47, 50, 53, 57 and 60 %: a first run measures outbuf's widening of a
 50 % pulse, and each duty cycle's own run measures CLK's duty cycle at VDD/2 crossings at
-0.5 ps steps over 9 cycles, which is the true duty cycle.
+0.5 ps steps over 9 cycles, which is the true duty cycle. These true-duty runs hold outbuf
+and only the sensor's input path (the EN inverter, both input inverters, the gate on B, R1
+and CX), which carries all of CLK's load, and measure the cycles after 0.5 ns of a 2 ns run.
+Side by side with the whole sensor measured after 1.5 ns of 3 ns (`python3 benches/duty.py
+--corner C` at tt and ff_cold, 2026-12-24 from 06:22 UTC, commits 9ad85a0 and 5c17061), they
+printed every figure the same and wrote the same reading decks. The reading runs themselves
+keep their cost (design failure 'Duty bench: the reading runs keep their cost').
 
-Each reading runs 144 REF cycles (576 ns) from X 2 mV above M, with CH as the readout drives
-it. The first 16 decisions, chopped, let the loop take its pattern at the chopped balance
-point, as the end of the window before would leave it; the next 128, the logic's window, are
-counted, the first 64 unchopped and the last 64 chopped. X moves 3 mV or more a cycle, so 16
-cycles reach the balance point from 2 mV above M for any offset under 45 mV, 3.6 sigma at tt. Q is read at REF's
-falling edges, as the logic takes it. The reading runs use gear at 4 ps, and run again at 3 ps
-if ngspice stops. Against a 1 ps run, B's mean moves by -0.05 points at tt and +0.18 points
-at ss_hot (the reading deck run for 101 ns at 43 %, 2026-12-22 about 22:00 UTC, leaf of commit
-0a94d2a), so the bench's own error is about 0.2 points. A reading more than 10
-points from its duty cycle stops the runs not yet begun, each of which then counts as a wrong
-flag: a broken loop fails both rows without the full cost.
+Each reading runs 575 ns, to 20 ps after the window's last sample, from X 2 mV above M, with
+CH as the readout drives it. The first 16 decisions, chopped, let the loop take its pattern
+at the chopped balance point, as the end of the window before would leave it; the next 128,
+the logic's window, are counted, the first 64 unchopped and the last 64 chopped. X moves 3
+mV or more a cycle, so 16 cycles reach the balance point from 2 mV above M for any offset
+under 45 mV, 3.6 sigma at tt. Q is read at REF's falling edges, as the logic takes it. The
+reading runs use gear at 4 ps, and run again at 3 ps if ngspice stops. Against a 1 ps run,
+B's mean moves by -0.05 points at tt and +0.18 points at ss_hot (the reading deck run for
+101 ns at 43 %, 2026-12-22 about 22:00 UTC, leaf of commit 0a94d2a), so the bench's own
+error is about 0.2 points. A reading more than 10 points from its duty cycle stops the runs
+not yet begun, each of which then counts as a wrong flag: a broken loop fails both rows
+without the full cost.
 
 The logic's window makes each run long. The bench takes 14 to 19 CPU minutes and 6 to 8
 minutes of wall time a corner, more than the 10 CPU minutes and 4 minutes it was planned at
