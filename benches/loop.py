@@ -434,21 +434,22 @@ Cload clkout 0 {{cload*cscale}}
 # ------------------------------------------------------------------------------------------
 # Model of the same corner
 # ------------------------------------------------------------------------------------------
-def block_model(work: Path, corner: str):
-    """Loop model parameters and band code from block runs of this corner."""
-    return blocks.measure_blocks(corner, work / "blocks", scope="loop", m=M, icp_code=ICP_CODE)
+def block_model(work: Path, corner: str, tuned: tuple[int, dict]):
+    """Loop model parameters from block runs of this corner, on the band's tuning runs."""
+    return blocks.measure_blocks(corner, work / "blocks", scope="loop", m=M, icp_code=ICP_CODE,
+                                 tuned=tuned)
 
 
-def block_tuning(work: Path, corner: str) -> tuple[int, float, float]:
-    """Band code, VCTRL for N f_ref and Kvco from the model's oscillator runs alone, for a
-    loop run whose model could not be measured."""
+def block_tuning(work: Path, corner: str) -> tuple[int, float, float, tuple[int, dict], blocks.Runner]:
+    """Band code, VCTRL for N f_ref and Kvco from the model's oscillator runs, which the
+    model's block runs then take over; the runs by band and point, and their runner."""
     r = blocks.Runner(corner, work / "tuning")
     code, runs = blocks.find_code(r, F_TARGET, 3)
     runs.update(blocks.tuning(r, [code], [], {c: o.f for (c, _), o in runs.items()}))
     vco_vctrl, vco_f = blocks.fill_table(r.vdd, runs)
     p = Params(corner=corner, vdd=r.vdd, vco_vctrl=vco_vctrl, vco_f=vco_f)
     v = p.vctrl_for(code, F_TARGET)
-    return code, v, p.kvco(code, v)
+    return code, v, p.kvco(code, v), (code, runs), r
 
 
 def model_errors(p, code: int, vctrl: float, ref: np.ndarray, fb_first: float,
@@ -480,16 +481,16 @@ def main(argv=None) -> int:
 
     c_start = cpu_children()
 
-    # the model's block runs in a worker of their own when the cores allow a second ngspice
-    # run, else after the loop: the start needs only the band and its tuning, and the model
-    # is wanted only for the comparison after the loop run
+    # band code, VCTRL for N f_ref and Kvco from the band's own tuning run
+    code, v_start, kvco, tuned, tuning_runs = block_tuning(work, args.corner)
+    t_tuning = time.time() - t_start
+
+    # the model's other block runs in a worker of their own when the cores allow a second
+    # ngspice run, else after the loop: the model is wanted only for the comparison after
+    # the loop run
     pool = ThreadPoolExecutor(1)
     beside = spice.workers(2) >= 2
-    model_job = pool.submit(block_model, work, args.corner) if beside else None
-
-    # band code, VCTRL for N f_ref and Kvco from the band's own tuning run
-    code, v_start, kvco = block_tuning(work, args.corner)
-    t_tuning = time.time() - t_start
+    model_job = pool.submit(block_model, work, args.corner, tuned) if beside else None
     print(f"band_code = {code}")
     print(f"vctrl_start_v = {v_start:.5f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
@@ -526,14 +527,12 @@ def main(argv=None) -> int:
     # fails at the end with their error
     model_failure = ""
     try:
-        p, rep = model_job.result() if beside else block_model(work, args.corner)
-        if rep.codes_full[0] != code:
-            raise RuntimeError(f"the model's runs chose band {rep.codes_full[0]}, the tuning run band {code}")
+        p, rep = model_job.result() if beside else block_model(work, args.corner, tuned)
         v_model = p.vctrl_for(code, F_TARGET)
         model_runs = rep.runs
         print(f"vctrl_model_v = {v_model:.5f}")
         print(f"model_reset_ps = {p.t_reset * 1e12:.2f}")
-        for kind, (runs, cpu) in sorted(rep.by_kind.items()):
+        for kind, (runs, cpu) in sorted({**tuning_runs.by_kind, **rep.by_kind}.items()):
             print(f"block_runs_{kind} = {runs}")
             print(f"block_cpu_s_{kind} = {cpu:.1f}")
     except (spice.SpiceError, RuntimeError, ValueError) as e:
@@ -618,7 +617,7 @@ def main(argv=None) -> int:
 
     # cost
     loop_ns = run["t_end"] * 1e9
-    print(f"spice_runs = {b.runs + model_runs}")
+    print(f"spice_runs = {b.runs + tuning_runs.runs + model_runs}")
     print(f"loop_s = {b.seconds['loop']:.0f}")
     print(f"loop_sim_ns = {loop_ns:.1f}")
     print(f"loop_s_per_ns = {b.seconds['loop'] / loop_ns:.2f}")

@@ -6,7 +6,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import resource
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -49,7 +48,8 @@ PFD_LAGS     = (0.0, 20e-12, -20e-12, 50e-12, -50e-12)
 # FB is the first cell's output, clocked by HALF, at every M (spice/tspc.spice): the divider
 # and pfd runs count by the shortest M with HALF at the loop's rate, for the shortest start
 M_PFD        = 8
-HALF_DELAY   = 100e-12             # HALF's first edge in the divider and pfd runs
+HALF_DELAY   = 100e-12             # HALF's first edge in the divider run
+FB_DRIVE_TOL = 1e-3                # V, the replayed MB's straight pieces from its samples
 
 # chgtol: the default charge tolerance (1e-14 C) is about a hundred times a 7-nm node's
 # charge, and the pump's charge a cycle is read to 0.01 fC in the pfd run. At 1e-17 C the
@@ -64,12 +64,6 @@ BT = [f"bt{k}" for k in range(15)]
 
 class BlockError(RuntimeError):
     pass
-
-
-def child_cpu() -> float:
-    """CPU seconds of the finished child processes (the ngspice runs) so far."""
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return use.ru_utime + use.ru_stime
 
 
 # ------------------------------------------------------------------------------------------
@@ -97,13 +91,14 @@ class Runner:
         deck = wd / f"{name}.sp"
         deck.write_text(f"* {name}\n.include {hdr}\n.include {cells}\n{body}\n"
                         f".control\n{control}\n.endc\n.end\n")
-        t0, c0 = time.time(), child_cpu()
-        log = spice.run(deck, wd)
+        # the run's own CPU from wait4: a bench may run a second Runner in another thread
+        t0 = time.time()
+        log, own = spice.run_cpu(deck, wd)
         self.cpu_s += time.time() - t0
         self.runs += 1
         kind = name.split("_")[0] + ("_chain" if name.endswith("_chain") else "")
         runs, cpu = self.by_kind.get(kind, (0, 0.0))
-        self.by_kind[kind] = (runs + 1, cpu + child_cpu() - c0)
+        self.by_kind[kind] = (runs + 1, cpu + own)
         return log
 
     def tran(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: str,
@@ -499,9 +494,13 @@ def mismatch_pct(vdd: float, up: list[float], dn: list[float]) -> float:
 # Feedback divider, phase detector and pump
 # ------------------------------------------------------------------------------------------
 # HALF comes through a clock driver into the tspc; FB from the tspc drives the pfd, as in the
-# core. The first run finds the divider's delay and FB's edges; the second places REF (through
-# a clock driver) on later FB edges, FB late by each of PFD_LAGS in turn, with the pfd driving
-# the pump (VCTRL held by a source) and released from reset just before.
+# core. The first run finds the divider's delay and FB's edges and records a period of MB, the
+# input of FB's inverter; the second replays MB into that inverter and places REF (through a
+# clock driver) on FB's edges, FB late by each of PFD_LAGS in turn, with the pfd driving the
+# pump (VCTRL held by a source) and released from reset just before. Against the tspc in the
+# second run the delays moved by 0.08 ps and the pump's switching charge by 0.004 fC at most
+# (tt, ss_hot, 2026-12-24), at less than half the cost; at ss_hot the run with the tspc read
+# that charge 0.003 fC off its value at chgtol 1e-18, the replay 0.0005 fC.
 def divider_body(m: int, f_half: float) -> str:
     th = 1.0 / f_half
     return f"""Vdd vdd 0 PWL(0 0 50p {{vdd}})
@@ -557,17 +556,39 @@ class Pfd:
     ends: list              # (UP fall, DN fall) after the later rise, each cycle, s
 
 
-def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
-    """The divider alone, FB loaded by the pfd held in reset: HALF to FB delay, and the
-    first FB rising edge after the start window."""
+@dataclass
+class Divider:
+    t_tspc: float           # HALF rising edge to FB rising edge
+    fb0: float              # the last FB rising edge of the divider run
+    mb: list                # MB's straight pieces over one period: (s from its start, V)
+    mb_lead: float          # the record's start before the FB edge one period before fb0
+
+
+def straight_pieces(t: np.ndarray, v: np.ndarray, tol: float) -> list[int]:
+    """Indices of the samples that a piecewise straight line through them keeps within tol
+    of every sample."""
+    keep, i = [0], 0
+    while i < len(t) - 1:
+        j = i + 2
+        while j < len(t) and np.max(np.abs(np.interp(t[i + 1:j], [t[i], t[j]], [v[i], v[j]])
+                                           - v[i + 1:j])) <= tol:
+            j += 1
+        keep.append(j - 1)
+        i = j - 1
+    return keep
+
+
+def divider_edges(r: Runner, m: int, f_half: float) -> Divider:
+    """The divider alone, FB loaded by the pfd held in reset: HALF to FB delay, the last FB
+    rising edge after the start window, and MB over the period before that edge."""
     th = 1.0 / f_half
     start = HALF_DELAY + 3 * m * th
     load = (f"Vlo lo 0 0\nVrst rst 0 {{vdd}}\nxpfd vsup 0 lo fb rst up upb dn dnb pfd\n"
             "CW_UP up 0 {cw_block*wire*cscale}\nCW_DN dn 0 {cw_block*wire*cscale}\n")
     tstop = start + (m + 0.5) * th
     start_ic = ".ic v(vsup)={vdd} v(rst)={vdd}\n"
-    w = r.tran(f"tspc_m{m}", divider_body(m, f_half) + load + start_ic, ["v(half)", "v(fb)"],
-               tstop, TSPC_MAXSTEP, "method=gear", uic=True)
+    w = r.tran(f"tspc_m{m}", divider_body(m, f_half) + load + start_ic,
+               ["v(half)", "v(fb)", "v(xt.xd1.mb)"], tstop, TSPC_MAXSTEP, "method=gear", uic=True)
     t, h = w["time"], r.vdd / 2
     eh = waves.edges(t, w["v(half)"], h)
     efb = waves.edges(t, w["v(fb)"], h)
@@ -577,19 +598,46 @@ def divider_edges(r: Runner, m: int, f_half: float) -> tuple[float, float]:
     if abs((efb[1] - efb[0]) * f_half - m) > 0.01:
         raise BlockError(f"tspc, M = {m}: divides by {(efb[1] - efb[0]) * f_half:.4f}")
     t_tspc = float(np.mean(efb - eh[np.searchsorted(eh, efb) - 1]))
-    return t_tspc, float(efb[1])
+
+    # MB from about half a HALF cycle before the first of the two FB edges, for one period
+    sel = (t >= efb[0] - th / 2) & (t <= efb[0] - th / 2 + m * th)
+    tm, vm = t[sel] - t[sel][0], w["v(xt.xd1.mb)"][sel]
+    keep = straight_pieces(tm, vm, FB_DRIVE_TOL)
+    return Divider(t_tspc=t_tspc, fb0=float(efb[1]), mb_lead=float(efb[0] - t[sel][0]),
+                   mb=[(float(tm[k]), float(vm[k])) for k in keep])
 
 
-def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: float,
-            icp_code: int, state: str) -> Pfd:
+def fb_drive(div: Divider, period: float, first: float) -> str:
+    """FB's inverter as in div23 (2 fins each), its input MB replayed period by period so
+    that FB rises about `first` and every period after. MB is a B-source's straight pieces
+    over its phase in the period, which set no breakpoints: as a PWL source its corners
+    took 36 % more time points."""
+    start = first - div.mb_lead
+    pts = [(x / period, y) for x, y in div.mb if x < period] + [(1.0, div.mb[0][1])]
+    pairs = [f"{x:.7f}, {y:.5f}" for x, y in pts]
+    rows = [", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    phase = f"((time-{start:.9e})/{period:.9e})"
+    return (f"Bmb mb 0 V = time < {start:.9e} ? {div.mb[0][1]:.5f} : "
+            f"pwl({phase}-floor({phase}),\n+ " + ",\n+ ".join(rows) + ")\n"
+            "* FB's inverter, 2 fins each, as in div23\n"
+            "Nfbn fb mb 0 0 nmos_rvt l=20n nfin=2 m=1\n"
+            "Nfbp fb mb vsup vsup pmos_rvt l=20n nfin=2 m=1\n"
+            "CW_FB fb 0 {cw_block*wire*cscale}\n")
+
+
+def pfd_run(r: Runner, m: int, f_half: float, div: Divider, vctrl: float, icp_code: int,
+            state: str) -> Pfd:
     """REF placed on FB edges from fb0 on, one lag a cycle; the pfd released half a count
-    before. The run starts from 0 V again, not from the divider run's state: the devices'
-    self-heating nodes take no initial condition, and restarted cold they moved the pump's
-    charge a cycle by up to 0.02 fC for about 6 ns."""
+    before. FB comes from its inverter, driven by the divider run's MB, replayed from the
+    FB edge ahead of the release on. The run keeps the divider run's start, from 0 V, and
+    releases the pfd at the same instant: the devices' self-heating nodes start cold, and
+    the pump's charge needs that long to settle (released 5.5 ns sooner, its charge beyond
+    the pulses moved by 0.011 fC at tt)."""
     th = 1.0 / f_half
     vd, h = r.vdd, r.vdd / 2
     period = m * th
     lags = PFD_LAGS
+    fb0 = div.fb0
     ref_t = [fb0 + k * period - lag for k, lag in enumerate(lags)]
     pwl = ["0 0"]
     for x in ref_t:
@@ -599,7 +647,8 @@ def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: 
     t_rel = fb0 - period / 2
     rst = f"0 {vd} {t_rel:.6e} {vd} {t_rel + 20e-12:.6e} 0"
     tstop = fb0 + (len(lags) - 0.4) * period
-    body = divider_body(m, f_half) + pump_side(vctrl, icp_code, " ".join(pwl), rst)
+    body = (f"Vsup vsup 0 {{vdd}}\n{fb_drive(div, period, fb0 - period)}"
+            + pump_side(vctrl, icp_code, " ".join(pwl), rst))
     high = " ".join(f"v(icp{k})={{vdd}}" for k in range(3) if (icp_code >> k) & 1)
     body += f".ic v(vsup)={{vdd}} v(rst)={{vdd}} v(vctrl)={vctrl:.6f} {high}\n{state}\n"
     w = r.tran(f"pfd_m{m}", body, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vctl)"], tstop,
@@ -630,7 +679,7 @@ def pfd_run(r: Runner, m: int, f_half: float, fb0: float, t_tspc: float, vctrl: 
         res["ends"].append((uf - max(ur, dr), df - max(ur, dr)))
     near = int(np.argmin(np.abs(res["lags"])))
     _, _, t_reset, skew = res["delays"][near]
-    return Pfd(t_tspc=t_tspc, t_reset=t_reset, t_reset_skew=skew,
+    return Pfd(t_tspc=div.t_tspc, t_reset=t_reset, t_reset_skew=skew,
                t_up=float(np.mean([d[0] for d in res["delays"]])),
                t_dn=float(np.mean([d[1] for d in res["delays"]])),
                lags=res["lags"], charge=res["charge"], widths=res["widths"], ends=res["ends"])
@@ -747,12 +796,14 @@ def find_code(r: Runner, target: float, start: int) -> tuple[int, dict]:
 
 
 def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code: int = 3,
-                   code: int | None = None) -> tuple[Params, Report]:
+                   code: int | None = None,
+                   tuned: tuple[int, dict] | None = None) -> tuple[Params, Report]:
     """Parameters of the loop at a corner from runs of its blocks, and what else was found.
     scope "loop": the tuning curve of one band code, the pump at icp_code, the pfd and the
-    divider at N = 2 m. scope "full": the tuning of every band code (the codes of the locked
-    points for N = 16..24 across VCTRL, every second other code at VREF and the rest by the
-    band step), the pump at every ICP code."""
+    divider at N = 2 m; `tuned`, the band code and oscillator runs of find_code and tuning
+    for N = 2 m when the caller has made them. scope "full": the tuning of every band code
+    (the codes of the locked points for N = 16..24 across VCTRL, every second other code at
+    VREF and the rest by the band step), the pump at every ICP code."""
     if scope not in ("loop", "full"):
         raise ValueError(f"scope {scope!r}: loop or full")
     r = Runner(corner, Path(work))
@@ -760,8 +811,11 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
     f_ref = 250e6
 
     # divider, then tuning: one ngspice run at a time
-    t_tspc, fb0 = divider_edges(r, M_PFD, m * f_ref)
-    if scope == "loop":
+    div = divider_edges(r, M_PFD, m * f_ref)
+    if scope == "loop" and tuned is not None:
+        code, runs = tuned[0], dict(tuned[1])
+        codes_full = [code]
+    elif scope == "loop":
         if code is None:
             code, runs = find_code(r, 2 * m * f_ref, 3)
         else:
@@ -808,8 +862,7 @@ def measure_blocks(corner: str, work, scope: str = "full", m: int = 12, icp_code
     rep.spo_vctrl = v_lock
 
     # divider, phase detector and pump: delays, reset pulse, charge beyond the pulses
-    pd = pfd_run(r, M_PFD, m * f_ref, fb0, t_tspc, v_lock, icp_code,
-                 pump_state(r, v_lock, icp_code))
+    pd = pfd_run(r, M_PFD, m * f_ref, div, v_lock, icp_code, pump_state(r, v_lock, icp_code))
     rep.pfd = pd
     up, dn = p.pump(v_lock)
     static = [up * wu - dn * wd for wu, wd in pd.widths]

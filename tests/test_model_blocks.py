@@ -164,3 +164,26 @@ def test_divider_deck_half_loads():
     assert "xt vdd 0 half" in body and "Nmh1 cbh half vsup" in body
     # the tspc itself is in: no stand-in for its gates
     assert "Nhtp" not in body and "2f" not in body
+
+
+def test_straight_pieces_stay_within_the_tolerance():
+    t = np.linspace(0, 100e-12, 401)
+    v = 0.7 / (1 + np.exp(-(t - 50e-12) / 5e-12))
+    keep = blocks.straight_pieces(t, v, 1e-3)
+    assert keep[0] == 0 and keep[-1] == len(t) - 1
+    assert len(keep) < len(t) / 4
+    assert np.max(np.abs(np.interp(t, t[keep], v[keep]) - v)) <= 1e-3
+
+
+def test_fb_drive_replays_mb_period_by_period():
+    div = blocks.Divider(t_tspc=30e-12, fb0=10e-9, mb_lead=0.1e-9,
+                         mb=[(0.0, 0.6), (0.1e-9, 0.7), (0.12e-9, 0.0), (0.5e-9, 0.7), (1e-9, 0.6)])
+    body = blocks.fb_drive(div, 1e-9, 5e-9)
+    # MB holds its first sample until the record's start, a lead before FB's first rise
+    assert body.startswith("Bmb mb 0 V = time < 4.900000000e-09 ? 0.60000 : pwl(")
+    pwl = body[body.index("\n+"):body.index(")\n* FB")].replace("+", " ").replace(",", " ").split()
+    phases = [float(x) for x in pwl[0::2]]
+    # one period's phases, closed at 1 on the first sample, and no breakpoint by time
+    assert phases == [0.0, 0.1, 0.12, 0.5, 1.0] and pwl[-1] == "0.60000"
+    assert "PWL(" not in body
+    assert "Nfbn fb mb 0 0 nmos_rvt l=20n nfin=2" in body and "Nfbp fb mb vsup vsup pmos_rvt" in body
