@@ -7,6 +7,7 @@ from __future__ import annotations
 import argparse
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -55,7 +56,10 @@ STOP_WITHIN = mux.STOP_WITHIN   # FULL cycles from the drop within which CLKOUT 
 # stops so runs again at the next ceiling down (design failure 'mux bench: the switch run
 # stopped at ff_cold'). At ff_cold every coarse stretch stopped so within its first 0.16 ns,
 # on the pump's static logic nodes, and ran again at the fine ceiling; trap damped by xmu
-# (0.2, 0.4), gear, a 5 ps ceiling, a larger gmin and rshunt stopped there too (2026-12-24).
+# (0.2, 0.4), gear, a 5 ps ceiling, a larger gmin and rshunt stopped there too (2026-12-24),
+# and so did the stretch with the idle pump and bias left out, on VCTRL. Once a coarse
+# stretch has stopped, the drops after it run theirs at the fine ceiling at once: the stopped
+# run would only be replaced by that same run.
 MAXSTEP    = 1 / (50 * mux.F_TARGET)
 COARSE     = 2 * MAXSTEP
 RETRY_MAXSTEPS = mux.RETRY_MAXSTEPS
@@ -71,6 +75,14 @@ MIN_COARSE = 1.0e-9        # a shorter gap stays at the fine ceiling
 SETTLE     = 3.0e-9
 TAIL       = 2.2e-9        # the start run's end kept for the window before each drop
 LEAD       = 0.05e-9       # from the start run's end to the earliest drop
+
+# Loads: the slip detector and the tspc's first cell load FULL and HALF, and no drop reads
+# them. The start run and each drop's first stretch carry them as transistors, and that
+# stretch reads the charge that FULL and HALF put on them a cycle; the stretches after it
+# carry that charge as a capacitor on each net. The swap moves FULL's edges by about 0.5 ps
+# once, so it waits until CLKOUT has stopped, after every pulse and window that the rows read.
+LOAD_NODES = {"lfull", "lhalf", "slip", "c1", "fb"}
+LOAD_CELLS = ("xslip.", "xdiv.")
 
 BT_NODES   = " ".join(f"bt{k}" for k in range(15))
 
@@ -125,10 +137,34 @@ def ref_source(vdd: float, t_origin: float) -> str:
             f"{PR:.4e})")
 
 
-def core_body(code: int, vdd: float, t_change: float | None, ref: str, rstb: str) -> str:
-    """The core's blocks on FULL's path and VCTRL's, as transistors: pump, bias and filter,
-    ring, divider, slip detector, the tspc's first cell, multiplexer on FULL and buffer into
-    cload; REF and RSTB through the bench's clock drivers."""
+def load_lines(loads: dict[str, float] | None) -> str:
+    """The slip detector and the tspc's first cell as transistors behind probes of the
+    charge they draw (loads None), or as the capacitors that the probes measured (F)."""
+    if loads is None:
+        return """* slip detector and the tspc's first cell. HALF drives only the tspc's first cell, whose
+* P (DIV0) is low in lock (M = 12) and after reset (M = 8), so that it divides by two
+* whatever its MODIN: the cell stands alone with MODIN low, and the later cells, which reach
+* only its FB flip-flop, are left out. Beside the whole tspc every figure of the ten drops
+* with today's logic at tt matched within 0.01 ps and 0.1 MHz (side by side, 2026-12-24).
+* The probes read the charge that FULL and HALF put on them.
+Vlfull lfull full 0
+Vlhalf lhalf half 0
+xslip vdd 0 lfull lhalf slip slipdet
+xdiv vdd 0 lhalf lo div0 c1 fb div23
+Cwfb fb 0 {cw_block*wire*cscale}
+Cwc1 c1 0 {cw_local*wire*cscale}
+Cwslip slip 0 {cw_block*wire*cscale}"""
+    return f"""* slip detector and the tspc's first cell as the charge that they drew in the first stretch
+Clfull full 0 {loads['full']:.6e}
+Clhalf half 0 {loads['half']:.6e}"""
+
+
+def core_body(code: int, vdd: float, t_change: float | None, ref: str, rstb: str,
+              loads: dict[str, float] | None = None) -> str:
+    """The core's blocks on FULL's path and VCTRL's: pump, bias and filter, ring, divider,
+    multiplexer on FULL and buffer into cload as transistors, the slip detector and the
+    tspc's first cell as load_lines gives them; REF and RSTB through the bench's clock
+    drivers."""
     return f"""* abstol 100 pA: the control sources' branch currents are gate leakage alone
 .option method=trap abstol=1e-10
 
@@ -149,15 +185,10 @@ xcp vdd 0 lo hi lo hi freeze preset icp0 icp1 icp2 ibias vref vctrl cp
 xbias vdd 0 vdd ibias vref bias
 xlpf vctrl 0 lpf
 
-* ring, divider and the blocks they drive. Of the tspc, HALF drives only the first cell,
-* whose P (DIV0) is low in lock (M = 12) and after reset (M = 8), so that it divides by two
-* whatever its MODIN: the cell stands alone with MODIN low, and the later cells, which reach
-* only its FB flip-flop, are left out. Beside the whole tspc every figure of the ten drops
-* with today's logic at tt matched within 0.01 ps and 0.1 MHz (side by side, 2026-12-24).
+* ring and divider
 xvco vdd 0 vctrl {BT_NODES} p0 p1 p2 full vco
 xilfd vdd 0 vctrl {BT_NODES} p0 p2 p1 half ilfd
-xslip vdd 0 full half slip slipdet
-xdiv vdd 0 half lo div0 c1 fb div23
+{load_lines(loads)}
 
 * REF and RSTB through the bench's clock drivers
 Vrefi refi 0 {ref}
@@ -180,9 +211,6 @@ Cwp1 p1 0 {{cw_block*wire*cscale}}
 Cwp2 p2 0 {{cw_block*wire*cscale}}
 Cwfull full 0 {{cw_block*wire*cscale}}
 Cwhalf half 0 {{cw_block*wire*cscale}}
-Cwfb fb 0 {{cw_block*wire*cscale}}
-Cwc1 c1 0 {{cw_local*wire*cscale}}
-Cwslip slip 0 {{cw_block*wire*cscale}}
 Cwref ref 0 {{cw_block*wire*cscale}}
 Cwrst rstb 0 {{cw_block*wire*cscale}}
 Cwmux muxout 0 {{cw_block*wire*cscale}}
@@ -247,16 +275,17 @@ Vhold vctrl 0 {vctl:.6f}
 
 def stretch_deck(hdr: Path, cells: Path, code: int, vdd: float, state: dict[str, float],
                  t0: float, t1: float, t_drop: float, t_change: float, maxstep: float,
-                 save_all: bool) -> str:
+                 save_all: bool, loads: dict[str, float]) -> str:
     """One stretch [t0, t1] of a drop's run, times from the start run's 0, from the state
-    at t0: RSTB's source falls at t_drop, the controls' at t_change (their edges' middles)."""
+    at t0: RSTB's source falls at t_drop, the controls' at t_change (their edges' middles);
+    the slip detector and the tspc's first cell as their loads (F on FULL and HALF)."""
     ics = "\n".join(f"+ v({n})={v:.9g}" for n, v in sorted(state.items()))
     rstb = level_step(vdd, 0.0, t_drop - EDGE / 2 - t0)
     return f"""* mux reset: {t0 * 1e9:.4f} to {t1 * 1e9:.4f} ns of a drop
 * RSTB's source falls at {t_drop * 1e9:.4f} ns, the controls' at {t_change * 1e9:.4f} ns
 .include {hdr}
 .include {cells}
-{core_body(code, vdd, t_change - EDGE / 2 - t0, ref_source(vdd, t0), rstb)}
+{core_body(code, vdd, t_change - EDGE / 2 - t0, ref_source(vdd, t0), rstb, loads)}
 * every node from the state at the stretch's start. The run starts from the operating point
 * that these hold, not with uic: uic would start the devices' inner nodes, which .ic cannot
 * name, at 0 V and kick VCTRL by about 10 mV (tt).
@@ -498,30 +527,62 @@ def start_run(r, wd: Path, code: int, vctl: float) -> tuple[dict, dict, float, i
     return state, tail, cpu + c, retries
 
 
-def drop_run(r, wd: Path, code: int, d: Drop, state: dict, tail: dict) -> tuple[dict, float, int]:
-    """One drop's stretches in turn, each from the state that ends the last; returns the saved
-    vectors joined to the start run's tail, and the CPU seconds and retries."""
+def load_caps(w: dict, vdd: float) -> dict[str, float]:
+    """Capacitance of the slip detector and the tspc's cell on FULL and HALF: the charge that
+    each net's rising edges put through its probe, a cycle of that net, over VDD. It is read
+    over an even count of a run's whole HALF cycles, whole cycles of the tspc's cell."""
+    t, h = w["time"], vdd / 2
+    e = measure.edges(t, w["v(half)"], h)
+    e = e[:1 + (len(e) - 1) // 2 * 2]
+    if len(e) < 3:
+        raise RuntimeError(f"{len(e)} rising crossings of HALF where the loads are read")
+    t0, t1 = float(e[0]), float(e[-1])
+    ef = measure.edges(t, w["v(full)"], h)
+    cycles = {"full": int(np.sum((ef >= t0) & (ef < t1))), "half": len(e) - 1}
+    loads = {k: measure.charge_drawn(t, w[f"i(vl{k})"], t0, t1) / n / vdd
+             for k, n in cycles.items()}
+    if min(loads.values()) <= 0:
+        raise RuntimeError(f"loads of the slip detector and tspc cell not positive: {loads}")
+    return loads
+
+
+def drop_run(r, wd: Path, code: int, d: Drop, state: dict, tail: dict,
+             coarse_stopped: threading.Event) -> tuple[dict, dict | None, float, int]:
+    """One drop's stretches in turn, each from the state that ends the last, the first with
+    the slip detector and the tspc's cell as transistors and the later ones with the loads
+    that it read; returns the saved vectors joined to the start run's tail, those loads (F,
+    None for a single stretch), and the CPU seconds and retries. A coarse stretch runs at the
+    fine ceiling at once when one has stopped before (coarse_stopped)."""
     hdr, cells = spice.prepare(wd, r.corner)
     joined = {k: [v] for k, v in tail.items()}
     cpu, retries = 0.0, 0
+    loads = None
     for j, (t0, t1, steps) in enumerate(d.stretches):
         last = j == len(d.stretches) - 1
         name = f"stretch_{j}"
+        coarse = steps[0] == COARSE
+        if coarse and coarse_stopped.is_set():
+            steps = steps[1:]
         c, n = run_deck(wd / f"{name}.sp", wd,
                         lambda ms: stretch_deck(hdr, cells, code, r.vdd, state, t0, t1, d.t_drop,
-                                                d.t_change, ms, save_all=not last),
+                                                d.t_change, ms, save_all=not last, loads=loads),
                         steps)
+        if coarse and n:
+            coarse_stopped.set()
         cpu += c
         retries += n
         w = read_raw(wd / f"{name}.raw")
         if not last:
-            state = final_state(w, SOURCE_NODES)
+            if loads is None:
+                loads = load_caps(w, r.vdd)
+            state = {k: v for k, v in final_state(w, SOURCE_NODES).items()
+                     if k not in LOAD_NODES and not k.startswith(LOAD_CELLS)}
         joined["time"].append(t0 + np.array(w["time"][1:]))
         for k in SAVE:
             joined[k].append(np.array(w[k][1:]))
         del w
         (wd / f"{name}.raw").unlink()
-    return {k: np.concatenate(v) for k, v in joined.items()}, cpu, retries
+    return {k: np.concatenate(v) for k, v in joined.items()}, loads, cpu, retries
 
 
 def run(r, code: int, vctl: float, today: bool = False) -> int:
@@ -531,18 +592,20 @@ def run(r, code: int, vctl: float, today: bool = False) -> int:
     base = r.work / ("reset_today" if today else "reset")
     state, tail, cpu_start, retries = start_run(r, base / "start", code, vctl)
     r.runs += 2 + retries
+    coarse_stopped = threading.Event()
     e_full = measure.edges(tail["time"], tail["v(full)"], r.vdd / 2)
     e_half = measure.edges(tail["time"], tail["v(half)"], r.vdd / 2)
     drops, period = schedule(e_full, e_half, SETTLE, today)
 
     def one(d: Drop):
-        return drop_run(r, base / d.name, code, d, state, tail)
+        return drop_run(r, base / d.name, code, d, state, tail, coarse_stopped)
 
     with ThreadPoolExecutor(spice.workers(2)) as ex:
         got = list(ex.map(one, drops))
-    res = [judge(w, r.vdd, period) for w, _, _ in got]
-    r.runs += sum(len(d.stretches) + n for d, (_, _, n) in zip(drops, got))
-    retries += sum(n for _, _, n in got)
+    res = [judge(w, r.vdd, period) for w, _, _, _ in got]
+    r.runs += sum(len(d.stretches) + n for d, (_, _, _, n) in zip(drops, got))
+    retries += sum(n for _, _, _, n in got)
+    loads = [x for _, x, _, _ in got if x is not None]
 
     # each drop
     failures = 0
@@ -569,9 +632,12 @@ def run(r, code: int, vctl: float, today: bool = False) -> int:
     print(f"reset_drops = {len(drops)}")
     print(f"reset_stop_failures = {failures}")
     print(f"reset_retries = {retries}")
+    if loads:
+        print(f"reset_load_full_ff = {np.mean([x['full'] for x in loads]) * 1e15:.3f}")
+        print(f"reset_load_half_ff = {np.mean([x['half'] for x in loads]) * 1e15:.3f}")
     print(f"reset_start_cpu_s = {cpu_start:.1f}")
-    print(f"reset_named_cpu_s = {sum(c for _, c, _ in got[:DROPS]):.1f}")
-    print(f"reset_seeded_cpu_s = {sum(c for _, c, _ in got[DROPS:]):.1f}")
+    print(f"reset_named_cpu_s = {sum(c for _, _, c, _ in got[:DROPS]):.1f}")
+    print(f"reset_seeded_cpu_s = {sum(c for _, _, c, _ in got[DROPS:]):.1f}")
     print(f"reset_sim_ns = {(SETTLE + sum(d.t_end - SETTLE for d in drops)) * 1e9:.1f}")
     return failures
 
