@@ -98,6 +98,11 @@ REF_SWITCH_DROP = 4.6e-9   # then RSTB falls 0.5 ns before REF's second edge: FU
                            # REF's enable rises after the drop and falls again
 REF_MAXSTEP     = 6e-12    # REF run's step ceiling, 667 steps a REF cycle: it reads only REF
                            # at CLKOUT (design failure 'Mux bench: the REF run's step ceiling')
+REF_RETRY_MAXSTEPS = (3e-12, 2.5e-12, 2e-12)   # again at these after "timestep too small". At
+                           # ff_cold the run stops at 6 ps within its first ns and runs whole
+                           # at 3 ps, a sixth cheaper than at 2.5 ps, its pulses 0.12 ps shorter
+                           # and its other figures equal (design failure 'Mux bench: where its
+                           # cost sits')
 REF_VECTORS     = "v(clkout) v(muxout) v(full) v(half) v(ref) v(rstb) v(xm.en_r) v(xm.en_f) v(xm.clrd)"
 
 INPUTS = ("ref", "full", "half")
@@ -966,14 +971,14 @@ def run_stepped(deck: Path, wd: Path, write, steps: list[float]) -> int:
 
 def ref_run(r, wave: dict, vdd: float, corner: str, maxstep: float = REF_MAXSTEP) -> int:
     """The REF run from the replayed sources; prints its figures and cost, returns its failed
-    stops. A stopped run goes again at the switch run's retry ceilings."""
+    stops. A stopped run goes again at each of REF_RETRY_MAXSTEPS in turn."""
     s = ref_schedule()
     wd = r.work / "ref"
     hdr, cells = spice.prepare(wd, corner)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     retries = run_stepped(wd / "ref.sp", wd,
                           lambda step: switch_deck(hdr, cells, wave, s, step, "ref", REF_VECTORS),
-                          [maxstep, *RETRY_MAXSTEPS])
+                          [maxstep, *REF_RETRY_MAXSTEPS])
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = r1.ru_utime - r0.ru_utime + r1.ru_stime - r0.ru_stime
     r.runs += 1 + retries

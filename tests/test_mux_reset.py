@@ -182,6 +182,34 @@ def test_stretch_ends_leave_refs_edges():
     assert mr.off_ref_edges(6.2e-9) == 6.2e-9
 
 
+# ---- loads ---------------------------------------------------------------------------------------
+
+def test_loads_read_over_whole_cycles_of_the_tspc_cell():
+    # FULL at 6 GHz into 0.5 fF, HALF at 3 GHz into 2 fF on odd cycles and 3 fF on even ones;
+    # the probes' branch currents are negative while they charge the loads. Of 3.5 HALF
+    # cycles, two are read.
+    t = np.linspace(0, 1.2e-9, 120001)
+    full = clock_from(20e-12 + np.arange(8) / 6e9, 1 / 12e9, t)
+    rises = 40e-12 + np.arange(4) / 3e9
+    half = clock_from(rises, 1 / 6e9, t)
+    c_half = np.where(np.floor((t - 30e-12) * 3e9) % 2 == 0, 3e-15, 2e-15)
+    w = {"time": t, "v(full)": full, "v(half)": half,
+         "i(vlfull)": -0.5e-15 * np.gradient(full, t), "i(vlhalf)": -c_half * np.gradient(half, t)}
+    loads = mr.load_caps(w, VDD)
+    assert loads["full"] == pytest.approx(0.5e-15, rel=1e-3)
+    assert loads["half"] == pytest.approx(2.5e-15, rel=1e-3)
+    with pytest.raises(RuntimeError):
+        mr.load_caps({k: v[t < 0.6e-9] for k, v in w.items()}, VDD)
+
+
+def test_loads_as_transistors_or_capacitors():
+    live = mr.core_body(3, VDD, None, "0", "0")
+    assert "xslip vdd 0 lfull lhalf slip slipdet" in live and "Clfull" not in live
+    swapped = mr.core_body(3, VDD, None, "0", "0", {"full": 0.5e-15, "half": 2e-15})
+    assert "xslip" not in swapped and "xdiv" not in swapped and "Cwfb" not in swapped
+    assert "Clfull full 0 5.000000e-16" in swapped and "Clhalf half 0 2.000000e-15" in swapped
+
+
 # ---- sources -------------------------------------------------------------------------------------
 
 def test_ref_goes_on_from_its_level():
