@@ -82,3 +82,8 @@ REF run's pulses at ff_cold came 0.08 to 0.12 ps shorter, its shortest 1997.43 p
 other figure of the switch and REF runs read the same. Of the drops, the ends moved by 0.01
 cycle, the phases by 0.001 and FULL's frequencies before the change and on band 0 by 0.4 MHz
 at most.
+
+At ss_hot, side by side (2026-12-24 07:51 to 08:04 UTC, commits 9ad85a0 and f7c9958), the
+bench took 710 CPU s against 773 and the reset 237 against 299. Its REF run does not stop
+there. min_pulse_ps and reset_max_ghz read as before (82.36 ps, 5.9939 GHz), and 20 of 350
+figures moved, by 0.01 ps and 0.2 MHz at most.
