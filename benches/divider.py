@@ -89,6 +89,15 @@ class Bench:
         self.cpu_s = 0.0
         self.wall_s = 0.0
         self.kinds: dict[str, list] = {}
+        self.caps: dict[str, float] | None = None
+        self.caps_lock = threading.Lock()
+
+    def half_caps(self) -> dict[str, float]:
+        """HALF's load capacitances at this corner, measured by the first deck that needs them."""
+        with self.caps_lock:
+            if self.caps is None:
+                self.caps = half_load(self)
+            return self.caps
 
     def run(self, name: str, body: str, vectors: list[str], tstop: float, maxstep: float) -> dict:
         """One run; one that stops with "timestep too small" runs again at half the step
@@ -161,9 +170,10 @@ class Bench:
 
 def kind_of(name: str) -> str:
     """Kind of a run for the cost print: recordings, driver, windows, band ramps,
-    amplitude ramps, half-rate ramps, phase transfer, mismatch draws."""
+    amplitude ramps, half-rate ramps, phase transfer, mismatch draws, HALF's load."""
     kind = {"rec": "recordings", "win": "windows", "pm": "phase_transfer",
-            "driver": "driver", "mm": "draws"}.get(name.split("_")[0], "ramps")
+            "driver": "driver", "mm": "draws",
+            "load": "load"}.get(name.split("_")[0], "ramps")
     if kind == "ramps" and "_a100_" not in name:
         kind = "amplitude"
     elif kind == "ramps" and "_r10_" not in name:
@@ -264,32 +274,73 @@ Nslipp vddl half vddl vddl pmos_rvt l=20n nfin=2 m=1
 Nslipn 0 half 0 0 nmos_rvt l=20n nfin=2 m=1
 """
 
+# The window and ramp decks carry these gates as the capacitance that they present to HALF,
+# measured once a run. The ilfd's output buffer keeps its core from HALF, so the load moves
+# only HALF's edges, by under 0.1 ps at tt. As devices they were 10 of a light deck's 96 and
+# added 8 % to its Newton iterations. The phase-transfer deck keeps them as devices: its
+# pm_ratio moves by 0.002 with the shape of HALF's edges between time points.
+LOAD_EDGE   = 19e-12                  # HALF's edge in the load run (15 ps 10-90 %, as at tt)
+LOAD_HALF_F = 2.27e9                  # HALF's rate in the load run, the middle band's
+LOAD_CYCLES = 3                       # charge read over the last of these cycles
 
-def divider_body(b: Bench, code: int, vctl: str, inj: str, slip: bool, cell: str = "ilfd") -> str:
+
+def half_load(b: Bench) -> dict[str, float]:
+    """Input capacitance on HALF of its loads in the core (tspc and mux stand-ins) and of
+    the slip detector's HALF gates: the charge that a rising edge of an ideal HALF draws from
+    each source over one cycle, over VDD. From 0 V with the supply ramped, as the divider
+    decks start."""
+    vdd = b.vdd
+    period = 1 / LOAD_HALF_F
+    t_on = 0.3e-9
+    pulse = (f"PULSE(0 {vdd:.6f} {t_on:.4e} {LOAD_EDGE:.4e} {LOAD_EDGE:.4e} "
+             f"{period / 2 - LOAD_EDGE:.6e} {period:.6e})")
+    gates = "".join(x for x in LOADS_HALF.splitlines(True) if not x.startswith("Chalf"))
+    body = (f"Vddl vddl 0 PWL(0 0 100p {{vdd}})\nVcore hcore 0 {pulse}\nVgates hgates 0 {pulse}\n"
+            + gates.replace(" half ", " hcore ") + LOADS_SLIP_GATES.replace(" half ", " hgates "))
+    tstop = t_on + LOAD_CYCLES * period
+    w = b._run("load_half", body, ["i(vcore)", "i(vgates)"], tstop, 0.5e-12, uic=True)
+    t0 = tstop - period
+    caps = {k: measure.charge_drawn(w["time"], w[f"i(v{k})"], t0, tstop) / vdd
+            for k in ("core", "gates")}
+    if not all(0 < c < 1e-13 for c in caps.values()):
+        raise BenchError(f"HALF's load run: capacitances {caps} out of reach")
+    return caps
+
+
+def divider_body(b: Bench, code: int, vctl: str, inj: str, slip: bool, cell: str = "ilfd",
+                 gates: bool = False) -> str:
     """The ilfd alone on its band, its control `vctl` (a source's value), injected by the
-    B-sources `inj`, HALF loaded as in the core; with `slip`, the slip detector fed by the
-    FULL source in `inj`."""
+    B-sources `inj`, HALF loaded by its wire and by its loads in the core; with `slip`, the
+    slip detector itself fed by the FULL source in `inj`, elsewhere its HALF gates. The
+    loads are their measured capacitance, or with `gates` the gate devices themselves."""
+    if gates:
+        loads = LOADS_HALF + (LOADS_SLIP if slip else LOADS_SLIP_GATES)
+    else:
+        c = b.half_caps()
+        loads = (f"* HALF's wire and loads\nChalf half 0 {{cw_block*wire*cscale}}\n"
+                 f"Cloads half 0 {c['core'] if slip else c['core'] + c['gates']:.5e}\n"
+                 + (LOADS_SLIP if slip else ""))
+    vddl = "Vddl vddl 0 PWL(0 0 100p {vdd})\n" if gates or slip else ""
     return f"""Vdd vdd 0 {{vdd}}
-Vddl vddl 0 PWL(0 0 100p {{vdd}})
-Vctl vctrl 0 {vctl}
+{vddl}Vctl vctrl 0 {vctl}
 {vm.bt_lines(code, 'bi')}
 xilfd vdd 0 vctrl {vm.bt_nodes('bi')} inj0 inj1 inj2 half {cell}
 Ikick 0 xilfd.n0 PULSE(0 200u 5p 5p 5p 10p 1)
-{inj}{LOADS_HALF}{LOADS_SLIP if slip else LOADS_SLIP_GATES}"""
+{inj}{loads}"""
 
 
 INJ_PHASES = (("inj0", "inj0", "v(p0)"), ("inj1", "inj1", "v(p2)"), ("inj2", "inj2", "v(p1)"))
 
 
 def single_body(b: Bench, code: int, frac: float, tpl: dict, drive, amplitude: float = 1.0,
-                slip: bool = False, delay: float = 0.0) -> str:
+                slip: bool = False, delay: float = 0.0, gates: bool = False) -> str:
     """The divider on one setting, injected from the ring's cycle at the drive's phase
     (INJ0 <- P0, INJ1 <- P2, INJ2 <- P1), its gates held at VDD before t_on."""
     inj = "".join(dm.bsource(n, node, dm.scaled(tpl[src], amplitude), drive, b.vdd)
                   for n, node, src in INJ_PHASES)
     if slip:
         inj += dm.bsource("full", "fullin", tpl["v(full)"], drive, 0.0, delay * drive.f0)
-    return divider_body(b, code, f"{frac * b.vdd:.6f}", inj, slip)
+    return divider_body(b, code, f"{frac * b.vdd:.6f}", inj, slip, gates=gates)
 
 
 DIV_VECTORS = ["v(half)", "v(slip)"]
@@ -470,7 +521,7 @@ def phase_transfer(b: Bench, code: int, frac: float, rec: dict) -> dict:
     t0 = t_on + SETTLE_OUT * 2 / f_in
     t1 = t0 + 1 / PM_FM
     drive = dm.Drive(f_in, t_on, pm_rad=PM_RAD, fm=PM_FM)
-    w = b.run(f"pm_{tag(code, frac)}", single_body(b, code, frac, rec["tpl"], drive),
+    w = b.run(f"pm_{tag(code, frac)}", single_body(b, code, frac, rec["tpl"], drive, gates=True),
               ["v(half)"], t1 + 0.2e-9, 1 / f_in / STEPS)
     return dm.pm_ratio(half_edges(b, w), drive, t0, t1)
 
@@ -540,6 +591,11 @@ def main(argv=None) -> int:
         amp_runs = amp_future.result()
 
     report(b, codes, offsets, recs, delay, results, amp_runs)
+    # HALF's load capacitances at this corner
+    if b.caps:
+        print(f"c_half_loads_ff = {b.caps['core'] * 1e15:.4f}")
+        print(f"c_half_slip_gates_ff = {b.caps['gates'] * 1e15:.4f}")
+
     # cost: each ngspice run's own CPU time (failed runs too), by kind of run
     cpu = b.cpu_s
     print(f"runs = {b.runs}")

@@ -198,6 +198,11 @@ def main(argv=None) -> int:
     print(f"window_pct_worst = {min(worst):g}")
     print(f"draws_failed = {sum(1 for x in worst if x < OFFSET * 100)}")
 
+    # HALF's load capacitances at this corner
+    if b.caps:
+        print(f"c_half_loads_ff = {b.caps['core'] * 1e15:.4f}")
+        print(f"c_half_slip_gates_ff = {b.caps['gates'] * 1e15:.4f}")
+
     cpu = b.cpu_s
     print(f"runs = {b.runs}")
     for kind, (n, c, ns) in sorted(b.kinds.items()):
