@@ -38,7 +38,44 @@ simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at on
 
 ## 3. Measured cost on eight cores
 
-The last CI run, .ci/run on a clean clone of commit e5d9320 with an empty HOME (2026-12-24
+The last CI run, .ci/run on a clean clone of commit 8ae1cc7 with an empty HOME (2026-12-24
+08:31 UTC, eight cores, nothing else running), holds every row, corner, condition, instant
+and planted fault of the run of commit e5d9320 below, with the shared cores of section 2 and
+the cheaper decks of section 6. It exited 0 with SIGNOFF OPEN, the same 31 of 32 rows met and
+7 of 7 planted faults caught, and took 56.4 minutes of wall time (3384 s) and 6.24
+core-hours (22,322 s of user and 159 s of system time), 11.4 minutes over the budget. The
+load average stayed near 8 through the rows. The table gives each bench's CPU and wall time
+in seconds at tt, ss_hot and ff_cold in that run.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 149, 114, 115 | 149, 195, 115 |
+| divider | 1473, 1547, 1867 | 1010, 1150, 966 |
+| divider_mm | 2290 | 1785 |
+| mux | 840, 816, 1179 | 1297, 1146, 1597 |
+| loop | 1413, 1301, 1479 | 2142, 1466, 1604 |
+| model | 404, 773, 416 | 408, 1122, 430 |
+| duty | 1308, 1383, 1475 | 1181, 1066, 1069 |
+| logic | 105 | 163 |
+| flow | 1194 | 1248 |
+
+The rows took 2973 s and the seven planted faults 398 s. Against the run of commit e5d9320
+the benches' CPU fell from 28,370 s to 21,641 s, by 6,729 s. The cheaper decks account for
+about 2,200 s of it at the rates of section 6. The rest came from runs no longer
+outnumbering the cores and from the machine's own speed, which spreads by a fifth between
+runs an hour apart. Every value printed equal to that run but those that section 6 names: loop_step at
+ss_hot 2.37 to 2.55 % and at ff_cold 1.51 to 1.48 %, the reset's shortest pulses and
+reset_max_ghz at ff_cold, and bandwidth in its fourth digit.
+
+The loop bench now waits for cores that it used to share. At tt its preparation run, 55 s of
+CPU, took 327 s of wall time, and its step run took 1496 s of wall time for 1193 s of CPU,
+since the benches' own Python processes hold no shared core. The loop at tt thus ended
+2142 s after its start against 1643 s before, and its three corners, which signoff starts
+only as the first benches end, hold the run's end. Every time-out is more than twice its
+bench's wall time in this run: the loop's 90 minutes against 35.7, the mux's 90 against 26.6,
+divider_mm's 100 against 29.8, the model's 40 against 18.7 and the flow's 75 against 20.8.
+
+The CI run before it, .ci/run on a clean clone of commit e5d9320 with an empty HOME (2026-12-24
 03:29 UTC, eight cores, nothing else running), holds the fourth round's repairs: the mux
 bench's REF run and reset runs, the watchdog's 1120 losses a corner in the model bench, the
 logic bench's 56 cases and seven planted faults, four of them the logic's own tests. It
@@ -236,9 +273,33 @@ that moved. CPU readings taken beside other work vary by about 15 % from run to 
 | only the vectors that a bench reads kept in memory | divider, divider_mm, duty | 1489, 2591, 851 | within the load's spread | none: waveforms equal bit for bit |
 | workers from the cores present | every bench | | | none |
 | the logic faults caught by the cases that guard each repair (`logic.py --fault-check`) in place of the whole logic bench | faults | about 90 a logic fault | 4 to 6 | caught as before: 3 of 5, 1 of 1, 1 of 1 and 1 of 2 cases missed |
+| every ngspice run and the flow hold one of the run's shared cores (section 2) | every bench | | | none: a run's deck and numerics are unchanged |
+| the pfd's block run with MB replayed into FB's inverter in place of the tspc | model, loop | pfd run 99 at tt, 112 at ss_hot | 35, 45 | pfd_fb_to_dn_ps 47.18 to 47.21 (tt), switching charge -0.0165 to -0.0157 fC (tt) and -0.0001 to -0.0039 fC (ss_hot); bw_mhz, pm_deg, jitter_ps, lock_us, watchdog_periods and cp_mismatch_pct within 0.45 % of their margins; loop_step 1.89 to 1.87 % at tt |
+| the loop bench's model on its own tuning runs, not a second band search and chain | loop | block runs 241 at tt, 245 at ss_hot | 104, 123 | none: the same decks |
+| the true-duty runs on outbuf and the sensor's input path alone, from 0.5 ns of 2 ns; each reading ends 20 ps after its last sample | duty | true-duty runs 39.8 at tt, 38.2 at ff_cold | 6.8, 6.0 | none: every count, figure and flag equal at tt and ff_cold |
+| the reset drops' slip detector and tspc cell as their measured capacitance once CLKOUT has stopped; a coarse stretch that stopped once is not tried again | mux | reset 431 at tt, 451 at ff_cold, 299 at ss_hot | 340, 361, 237 | reset's min_pulse_ps 82.10 to 82.14 at ff_cold (0.56 % of margin), reset_max_ghz 5.9963 to 5.9958 at ff_cold (0.40 %), the rest equal or within 0.01 ps |
+| a stopped REF run tried again at 3 ps before 2.5 ps (ff_cold) | mux | REF run 504 at ff_cold | 428 | REF run's shortest pulse 1997.55 to 1997.43 ps, every other figure equal |
+| HALF's loads in the core as their measured capacitance in the divider's window, ramp and mismatch decks (the phase-transfer deck keeps the gates) | divider, divider_mm | 2047 at ff_cold, one draw 154 at tt | 1745, 134 | every row figure equal at tt and ff_cold; drift_max 0.00061 to 0.00066 at ff_cold; divider_mm's drift_max_mm15 0.00118 to 0.00109 |
 
-The two loop figures that moved past 1 % of their margins moved with the deck, not with the
-run's numerics. The capacitors that stand in for the multiplexer's first gates load the ring a
+The runs of the last seven rows were made on 2026-12-24 between 06:13 and 08:20 UTC, each
+before and after side by side on two cores of this machine, the old sources at commit 9ad85a0
+(`python3 benches/BENCH.py --corner C`, and block runs alone where the row says so). The
+loop bench ran whole with the new model at tt afterwards (`signoff sim signoff/hurdle.toml
+loop --corner tt`, commit c20cbd8, 07:50 to 08:10 UTC): every figure equal to the CI run of
+e5d9320 but the model's reset pulse (39.03 to 38.98 ps) and the step errors (loop_step 1.89
+to 1.87 %, same VCTRL 9.08 to 9.11 %), 1217 s of wall time and 1270 s of CPU.
+
+Two figures moved by about 1 % of their margins. At ss_hot the pfd's switching charge moves
+loop_step from 2.37 to 2.55 % when recomputed from the transistor phase errors of the CI run
+of e5d9320, 1.0 % of its margin. The run with the tspc read its charge 0.0032 fC off the
+value that a charge tolerance ten times tighter gives, and the replay 0.0005 fC off, so the
+new figure is the nearer one (design failure 'Model bench: FB replayed from an ideal source
+moved the pfd's delays'). The divider_mm drift of draw 15 moved by 1.02 % of its margin
+toward the margin, about 0.07 ps of HALF's edge in the slow bands, the size of the edges'
+numerical scatter at a 5.1 ps step.
+
+When the multiplexer and buffer left the step run, the two loop figures that moved past 1 %
+of their margins moved with the deck, not with the run's numerics. The capacitors that stand in for the multiplexer's first gates load the ring a
 little differently from the gates themselves, so the start frequency moved from +6 to -11 ppm
 and the two phase-error tracks differ by at most 0.53 ps, at the eighth cycle after the step.
 A 0.24-point step error is 0.12 ps of edge time. The spur is a timing wobble of about 3 fs,

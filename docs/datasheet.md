@@ -91,8 +91,8 @@ are given in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification and each of the project's own rows at every corner it names,
 with its worst value, margin and status, stands in Hurdle: results by row and corner,
-generated from the CI run of 2026-12-24 (.ci/run from a clean clone of commit e5d9320,
-started 03:29 UTC). The table below collects the main figures of that run.
+generated from the CI run of 2026-12-24 (.ci/run from a clean clone of commit 8ae1cc7,
+started 08:31 UTC). The table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -107,7 +107,7 @@ started 03:29 UTC). The table below collects the main figures of that run.
 | div_mismatch: offset locked by all 16 draws | >= 5 % | 5 | - | - |
 | mux_glitch: shortest pulse at CLKOUT over every switch, stop by RSTB on each input and reset of the logic on FULL | >= 75 ps | 82.41 | 82.10 | 81.91 |
 | loop_lock, loop_lock_corners: locked from a 50 ps start | 1 | 1 | 1 | 1 |
-| loop_step: model against transistors over 100 cycles after the 50 ps step | <= 20 % | 1.89 | 2.37 | 1.51 |
+| loop_step: model against transistors over 100 cycles after the 50 ps step | <= 20 % | 1.87 | 2.55 | 1.48 |
 | power: whole locked loop at 6 GHz | <= 18 mW | 3.312 | (2.714) | (4.420) |
 | spur: reference spur at the full-rate output (stretch) | <= -40 dBc | -85.3 | -79.8 | -86.3 |
 | bandwidth, every N | 4 to 16 MHz | 11.77 to 12.12 | 10.38 to 10.96 | 12.72 to 13.12 |
@@ -166,14 +166,14 @@ model carries, FB minus REF, from the model bench's block runs in the CI run of 
 | ss_hot | -0.20 ps | -0.15 ps | -6.08 ps | +0.05 ps | -6.38 ps | -6.53 ps |
 | ff_cold | -0.03 ps | -0.41 ps | -2.59 ps | +0.32 ps | -2.70 ps | -2.61 ps |
 
-The phase detector's reset pulse is 39.0 ps at tt, 56.8 ps at ss_hot and 28.4 ps at ff_cold
-(model bench). In the whole loop the mean phase offset over cycles 50 to 100 after the step
+The phase detector's reset pulse is 39.0 ps at tt, 56.9 ps at ss_hot and 28.4 ps at ff_cold
+(model bench in the CI run of commit 8ae1cc7, 2026-12-24 08:31 UTC). In the whole loop the mean phase offset over cycles 50 to 100 after the step
 was -3.13 ps at tt, -6.41 ps at ss_hot and -2.33 ps at ff_cold (loop bench, CI run of commit e2346ab, 2026-12-23 13:35 UTC). The model's tuning runs start the band
 capacitors that are switched off at the level where they settle in the core, and load FULL
 and HALF with the core's own gates. The model then locks 0.57, 0.40 and 0.80 mV below the transistors at
 tt, ss_hot and ff_cold (vctrl_gap_mv, loop bench, CI run of commit e2346ab, 2026-12-23 13:35 UTC). Started from the transistors'
-own VCTRL, the model's step error is 9.08, 12.69 and 10.42 % (step_error_same_vctrl_pct, same run), beside
-the row's 1.89, 2.37 and 1.51 %.
+own VCTRL, the model's step error is 9.11, 12.49 and 10.39 % (step_error_same_vctrl_pct, loop bench in
+the CI run of commit 8ae1cc7, 2026-12-24 08:31 UTC), beside the row's 1.87, 2.55 and 1.48 %.
 The lock transients at each corner, VCTRL and FB minus REF with the model overlaid, are
 docs/plots/lock_CORNER.png, drawn from a signoff run's loop folders by
 `benches/loop.py --replot` (`make lock CORNER=...` runs and draws one corner).
@@ -231,7 +231,7 @@ run clkmux_deadclock at each corner on commit 8082127 (2026-12-23).
 With FULL and HALF taken from the ring and divider themselves, the shortest pulse at CLKOUT
 over every ordered switch at four instants of a cycle, leaving a stopped reference, and twelve
 stops by RSTB (four across a HALF cycle, eight across a FULL cycle) is 82.41, 82.10 and 81.91
-ps at tt, ss_hot and ff_cold (mux bench in the CI run of commit e5d9320, 2026-12-24 03:29
+ps at tt, ss_hot and ff_cold (mux bench in the CI run of commit 8ae1cc7, 2026-12-24 08:31
 UTC). The duty cycle at CLKOUT on FULL is 50.07 % (tt), 50.47 % (ss_hot) and 49.52 %
 (ff_cold) in the same run.
 
@@ -241,13 +241,13 @@ four instants of a REF cycle and at two seeded ones, each released onto REF with
 HALF running. Every stop ended CLKOUT low after a whole pulse within 2.53 REF cycles, REF's
 enable fell at most 10.03 ns after RSTB, and CLKOUT ran on REF again within 3.03 cycles of
 the release, its shortest pulse 1995.5 ps (signoff sim mux at each corner, 2026-12-24,
-commit 4e9cc8e; 1995.5 to 1997.6 ps in the CI run).
+commit 4e9cc8e; 1995.5 to 1997.4 ps in the CI run).
 
 A reset of the logic while the core runs on FULL is run with the ring, divider, pump, bias
 and filter live at the 6 GHz setting, RSTB dropped at eight instants of a FULL cycle and two
 seeded ones, and the core's controls following at the logic's own lag. CLKOUT ends low within
-1.9 to 3.2 FULL cycles, before the band moves, and its shortest pulse is 82.90, 82.36 and
-82.10 ps at tt, ss_hot and ff_cold. The highest CLKOUT frequency over any ten cycles that end
+1.9 to 3.2 FULL cycles, before the band moves, and its shortest pulse is 82.91, 82.36 and
+82.14 ps at tt, ss_hot and ff_cold. The highest CLKOUT frequency over any ten cycles that end
 after a drop is 5.994 to 5.996 GHz, against the project's row reset_race of 6.12 GHz
 (mux bench, same CI run). With the controls changed
 at once, as the logic did before, the same drops left pulses of 62.13, 74.68 and 48.82 ps and
@@ -328,8 +328,8 @@ FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps onl
 cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
-both corners. The table gives the flow bench's figures in the CI run of commit e5d9320
-(2026-12-24 03:29 UTC).
+both corners. The table gives the flow bench's figures in the CI run of commit 8ae1cc7
+(2026-12-24 08:31 UTC), equal to those of the run of commit e5d9320 before it.
 
 | figure | limit | value |
 |---|---|---|
@@ -492,13 +492,15 @@ tests run on patched copies of commit 92f162e (pump and tspc) and 36718d7 (duty 
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
 run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean
-clone of commit e5d9320, 2026-12-24 03:29 UTC, eight cores, empty HOME) exited 0 and ended in
+clone of commit 8ae1cc7, 2026-12-24 08:31 UTC, eight cores, empty HOME) exited 0 and ended in
 SIGNOFF OPEN. Of the 32 rows of the specification and the project's own, 31 were met at every
 corner they name and flow_drc, out of reach with its three records, stood in the list of open
-items, and all 7 planted faults were caught. The run took 72.9 minutes of wall time and 8.17
+items, and all 7 planted faults were caught. The run took 56.4 minutes of wall time and 6.24
 core-hours of CPU, within CI's 120 minutes but past the project's budget of 45 minutes on
-eight cores. The repairs of the fourth round add about 2,400 s of CPU, and every bench ran
-slower under the heavier load (Hurdle: simulation budget, sections 3 and 8). The same CI of
+eight cores. The run before it, of commit e5d9320, took 72.9 minutes and 8.17 core-hours.
+Since then every ngspice run holds one of the run's shared cores, so runs never outnumber the
+cores, and the divider, mux, duty and model benches run cheaper decks with every row's
+figure kept (Hurdle: simulation budget, sections 2, 3 and 6). The same CI of
 commit 5db0a62 on two cores (`taskset -c 0,1`, 2026-12-23 10:31 UTC) took 142.0 minutes and
 4.63 core-hours, past the two-core budget of 110 minutes and past CI's 120.
 
@@ -512,7 +514,7 @@ file attempt 1" and counted as a check that could not run. The items of section 
 as well, and none of them may stand at a release. The same run took 44.7 minutes of wall
 time and 4.92 core-hours of CPU for the sign-off alone, with every figure equal to that
 commit's CI run (Hurdle: simulation budget, section 3). The lock now names three record files for
-flow_drc, and the CI run of commit e5d9320 reports the row as unmet and recorded as out of
+flow_drc, and the CI run of commit 8ae1cc7 reports the row as unmet and recorded as out of
 reach.
 
 A release run of commit 854da91 was started on a clean clone at 19:08 UTC on 2026-12-23,
@@ -527,8 +529,8 @@ figure. The table below groups them with the attempts made on each so far.
 
 | item | best figure and its run | attempts |
 |---|---|---|
-| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI run of commit e5d9320, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
-| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept |
+| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
+| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; a fourth, shared cores and cheaper decks, 56.4 minutes |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
 | duty_mismatch | 2.031 points worst over 16 threshold draws at tt with the chopped sensor, against 1.5; 12.97 unchopped (section 10) | three, recorded in design failure 'Duty sensor: threshold mismatch moves the reading by several points': chopping, 2.03, kept; fingers doubled, 2.03; four times the fingers, 1.25, not kept since its duty bench stopped at ff_cold on ngspice's time step |
@@ -540,7 +542,7 @@ Each plot is generated by the command beside it.
 | plot | what it shows | made by |
 |---|---|---|
 | docs/plots/tuning_tt.png, tuning_ss_hot.png, tuning_ff_cold.png | frequency of every band against VCTRL | `make tuning` |
-| docs/plots/lock_tt.png, lock_ss_hot.png, lock_ff_cold.png | VCTRL and FB minus REF after the 50 ps start, model overlaid | `benches/loop.py --replot` on a signoff run's loop folder, here the CI run of commit e5d9320 |
+| docs/plots/lock_tt.png, lock_ss_hot.png, lock_ff_cold.png | VCTRL and FB minus REF after the 50 ps start, model overlaid | `benches/loop.py --replot` on a signoff run's loop folder, here the CI run of commit 8ae1cc7 |
 | docs/plots/phase_noise_ss_hot.png | phase noise by source at N = 24 | `make jitter` |
 | docs/plots/divider_range_tt.png, divider_range_ss_hot.png, divider_range_ff_cold.png | the divider's locking range against injection amplitude and band code | `make divider-plots` |
 | docs/plots/mux_switch_tt.png | one switch of the output multiplexer | `make mux-plot` |

@@ -19,7 +19,7 @@ conditions, its 1 MHz phase-transfer period and the mismatch bench's 16 draws of
 conditions are set by the rows' definitions at 20 judged output cycles each (Hurdle:
 simulation budget, sections 3 and 7).
 
-**Attempts.** Three, each measured.
+**Attempts.** Four, each measured.
 1. CI run of commit 2d02a93: every row at wire = 2 moved out of CI and the loop run cut to
    75 cycles. 64.3 minutes and 7.0 core-hours on eight cores.
 2. CI run of commit 47fab59: the three circuit faults caught by short tests of their own
@@ -36,10 +36,23 @@ simulation budget, sections 3 and 7).
    bench: its cost sits in the judged cycles', 'Divider mismatch bench: its time steps are
    its judged cycles' and 'Duty bench: a clock without breakpoints moved two counts').
 
-**Fix.** Reached on eight cores in one run of two: 43.8 minutes against 45, while the other
-took 55.6. Not reached on two cores: .ci/run of commit 5db0a62 under `taskset -c 0,1`
+4. CI run of commit 8ae1cc7 (2026-12-24 08:31 UTC, eight cores, empty HOME), after the
+   fourth round's repairs had taken the run of commit e5d9320 to 72.9 minutes and 8.17
+   core-hours: every ngspice run and the flow hold one of the run's shared cores, so that
+   runs never outnumber the cores; the pfd's block run replays FB's inverter input in place
+   of the tspc, and the loop bench's model reuses its tuning runs; the divider's window, ramp
+   and mismatch decks carry HALF's loads as their measured capacitance; the reset drops carry
+   the slip detector and tspc cell as capacitance once CLKOUT has stopped; the duty bench's
+   true-duty runs hold the sensor's input path alone. 56.4 minutes and 6.24 core-hours, every
+   row and fault as before (Hurdle: simulation budget, sections 3 and 6).
+
+**Fix.** Reached on eight cores once, before the fourth round's repairs: 43.8 minutes against
+45, while another run of the same benches took 55.6. With the repairs the run took 72.9
+minutes, and after the fourth attempt 56.4. Not reached on two cores: .ci/run of commit 5db0a62 under `taskset -c 0,1`
 took 142.0 minutes and 4.63 core-hours, against 110, with every value equal to the eight-core
 run's. The item stands in the list of open
 items as ci_budget. Fewer devices a judged cycle is the one way left that keeps every row as
 defined: the slip detector is a third of each divider window condition's cost, and the loop's
-step run carries every block that closes the loop.
+step run carries every block that closes the loop. After the fourth attempt the loop's three
+corners hold the run's end: signoff starts them only as the first benches end, and at tt the
+loop's preparation run took 327 s of wall time for 55 s of CPU, waiting for a core.
