@@ -7,7 +7,6 @@ from __future__ import annotations
 import argparse
 import os
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -57,9 +56,10 @@ STOP_WITHIN = mux.STOP_WITHIN   # FULL cycles from the drop within which CLKOUT 
 # stopped at ff_cold'). At ff_cold every coarse stretch stopped so within its first 0.16 ns,
 # on the pump's static logic nodes, and ran again at the fine ceiling; trap damped by xmu
 # (0.2, 0.4), gear, a 5 ps ceiling, a larger gmin and rshunt stopped there too (2026-12-24),
-# and so did the stretch with the idle pump and bias left out, on VCTRL. Once a coarse
-# stretch has stopped, the drops after it run theirs at the fine ceiling at once: the stopped
-# run would only be replaced by that same run.
+# and so did the stretch with the idle pump and bias left out, on VCTRL. The first drop runs
+# alone; if its coarse stretch stopped, every other drop runs its own at the fine ceiling at
+# once, since the stopped run would only be replaced by that same run. The choice rests on the
+# first drop alone, so that no figure depends on which drops happened to end first.
 MAXSTEP    = 1 / (50 * mux.F_TARGET)
 COARSE     = 2 * MAXSTEP
 RETRY_MAXSTEPS = mux.RETRY_MAXSTEPS
@@ -549,28 +549,28 @@ def load_caps(w: dict, vdd: float) -> dict[str, float]:
 
 
 def drop_run(r, wd: Path, code: int, d: Drop, state: dict, tail: dict,
-             coarse_stopped: threading.Event) -> tuple[dict, dict | None, float, int]:
+             fine_at_once: bool) -> tuple[dict, dict | None, float, int, bool]:
     """One drop's stretches in turn, each from the state that ends the last, the first with
     the slip detector and the tspc's cell as transistors and the later ones with the loads
     that it read; returns the saved vectors joined to the start run's tail, those loads (F,
-    None for a single stretch), and the CPU seconds and retries. A coarse stretch runs at the
-    fine ceiling at once when one has stopped before (coarse_stopped)."""
+    None for a single stretch), the CPU seconds and retries, and whether a coarse stretch
+    stopped. With fine_at_once a coarse stretch runs at the fine ceiling at once."""
     hdr, cells = spice.prepare(wd, r.corner)
     joined = {k: [v] for k, v in tail.items()}
     cpu, retries = 0.0, 0
     loads = None
+    coarse_stopped = False
     for j, (t0, t1, steps) in enumerate(d.stretches):
         last = j == len(d.stretches) - 1
         name = f"stretch_{j}"
         coarse = steps[0] == COARSE
-        if coarse and coarse_stopped.is_set():
+        if coarse and fine_at_once:
             steps = steps[1:]
         c, n = run_deck(wd / f"{name}.sp", wd,
                         lambda ms: stretch_deck(hdr, cells, code, r.vdd, state, t0, t1, d.t_drop,
                                                 d.t_change, ms, save_all=not last, loads=loads),
                         steps)
-        if coarse and n:
-            coarse_stopped.set()
+        coarse_stopped |= coarse and n > 0
         cpu += c
         retries += n
         w = read_raw(wd / f"{name}.raw")
@@ -584,7 +584,7 @@ def drop_run(r, wd: Path, code: int, d: Drop, state: dict, tail: dict,
             joined[k].append(np.array(w[k][1:]))
         del w
         (wd / f"{name}.raw").unlink()
-    return {k: np.concatenate(v) for k, v in joined.items()}, loads, cpu, retries
+    return {k: np.concatenate(v) for k, v in joined.items()}, loads, cpu, retries, coarse_stopped
 
 
 def run(r, code: int, vctl: float, today: bool = False) -> int:
@@ -594,20 +594,22 @@ def run(r, code: int, vctl: float, today: bool = False) -> int:
     base = r.work / ("reset_today" if today else "reset")
     state, tail, cpu_start, retries = start_run(r, base / "start", code, vctl)
     r.runs += 2 + retries
-    coarse_stopped = threading.Event()
     e_full = measure.edges(tail["time"], tail["v(full)"], r.vdd / 2)
     e_half = measure.edges(tail["time"], tail["v(half)"], r.vdd / 2)
     drops, period = schedule(e_full, e_half, SETTLE, today)
 
+    # the first drop alone, then the others side by side
+    first = drop_run(r, base / drops[0].name, code, drops[0], state, tail, False)
+
     def one(d: Drop):
-        return drop_run(r, base / d.name, code, d, state, tail, coarse_stopped)
+        return drop_run(r, base / d.name, code, d, state, tail, first[4])
 
     with ThreadPoolExecutor(spice.workers(2)) as ex:
-        got = list(ex.map(one, drops))
-    res = [judge(w, r.vdd, period) for w, _, _, _ in got]
-    r.runs += sum(len(d.stretches) + n for d, (_, _, _, n) in zip(drops, got))
-    retries += sum(n for _, _, _, n in got)
-    loads = [x for _, x, _, _ in got if x is not None]
+        got = [first] + list(ex.map(one, drops[1:]))
+    res = [judge(w, r.vdd, period) for w, _, _, _, _ in got]
+    r.runs += sum(len(d.stretches) + n for d, (_, _, _, n, _) in zip(drops, got))
+    retries += sum(n for _, _, _, n, _ in got)
+    loads = [x for _, x, _, _, _ in got if x is not None]
 
     # each drop
     failures = 0
@@ -638,8 +640,8 @@ def run(r, code: int, vctl: float, today: bool = False) -> int:
         print(f"reset_load_full_ff = {np.mean([x['full'] for x in loads]) * 1e15:.3f}")
         print(f"reset_load_half_ff = {np.mean([x['half'] for x in loads]) * 1e15:.3f}")
     print(f"reset_start_cpu_s = {cpu_start:.1f}")
-    print(f"reset_named_cpu_s = {sum(c for _, _, c, _ in got[:DROPS]):.1f}")
-    print(f"reset_seeded_cpu_s = {sum(c for _, _, c, _ in got[DROPS:]):.1f}")
+    print(f"reset_named_cpu_s = {sum(c for _, _, c, _, _ in got[:DROPS]):.1f}")
+    print(f"reset_seeded_cpu_s = {sum(c for _, _, c, _, _ in got[DROPS:]):.1f}")
     print(f"reset_sim_ns = {(SETTLE + sum(d.t_end - SETTLE for d in drops)) * 1e9:.1f}")
     return failures
 
