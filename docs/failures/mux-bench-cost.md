@@ -57,7 +57,8 @@ and the multiplexer, which every drop reads to its end.
 **Fix.** Each drop's first stretch keeps the slip detector and the tspc's first cell as
 transistors behind probes, and reads the charge that FULL and HALF put on them. The stretches
 after it, which start once CLKOUT has stopped, carry that charge as a capacitor on each net.
-Once a coarse stretch has stopped, the drops after it run theirs at the fine ceiling at once.
+The first drop runs alone, and if its coarse stretch stopped, every other drop runs its own at
+the fine ceiling at once, so that no figure depends on which drops end first.
 
 **Result.** The REF run now goes again at 3 ps before 2.5 and 2 ps, where at ff_cold it runs
 whole. The bench ran before and after side by side at ff_cold (`taskset -c 2,3 python3
