@@ -532,7 +532,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="divider bench: locking window, range and phase transfer")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_JOBS", "0")) or None,
-                    help="ngspice runs at a time (default the cores that spice.workers gives, at most 3, or DIVIDER_JOBS)")
+                    help="ngspice runs at a time (default a quarter of the cores, at most 3, or DIVIDER_JOBS)")
     ap.add_argument("--offsets", default="5", help="window offsets in %% of f_vco, each side")
     ap.add_argument("--codes", default="", help="band codes (default all; partial runs judge nothing)")
     ap.add_argument("--reuse", action="store_true",

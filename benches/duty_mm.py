@@ -62,7 +62,7 @@ def main(argv=None) -> int:
     ap.add_argument("--part", default="", choices=("",) + tuple(PARTS),
                     help="keep each draw's offsets on this part's devices alone")
     ap.add_argument("--jobs", type=int, default=0,
-                    help="ngspice runs at a time (default the cores that spice.workers gives)")
+                    help="ngspice runs at a time (default a quarter of the cores present)")
     args = ap.parse_args(argv)
     t_start = time.time()
     names = args.draws.split(",") if args.draws else list(SEEDS)

@@ -185,13 +185,10 @@ def figures(work: Path) -> tuple[dict[str, float], list[str], list[str]]:
 def run_flow(work: Path) -> int:
     """The flow from synthesis to DRC into work; its output goes to work/flow.log."""
     work.mkdir(parents=True, exist_ok=True)
-    threads = spice.workers(2)
-    env = dict(os.environ, FLOW_WORK=str(work), FLOW_THREADS=str(threads))
+    env = dict(os.environ, FLOW_WORK=str(work))
 
-    # The flow holds one of the sign-off's shared cores whatever its threads. Its steps use a
-    # second thread only in short stretches: in the CI run of commit 8ae1cc7 it took 1194 s
-    # of CPU in 1248 s of wall time with two threads, so a second core held would sit idle.
-    with spice.shared_cores(1), open(work / "flow.log", "w") as log:
+    # The flow holds as many of the sign-off's shared cores as flow/run.sh gives it threads.
+    with spice.shared_cores(spice.workers(2)), open(work / "flow.log", "w") as log:
         proc = subprocess.run([str(ROOT / "flow" / "run.sh")], cwd=ROOT, env=env,
                               stdout=log, stderr=subprocess.STDOUT)
     return proc.returncode

@@ -471,10 +471,6 @@ def main(argv=None) -> int:
     ap.add_argument("--prepare-only", action="store_true",
                     help="stop after the block runs and the preparation run (design runs)")
     args = ap.parse_args(argv)
-
-    # the sign-off's longest chain: its runs take the next free shared core
-    spice.claim_first()
-
     set_ratio(args.n)
     if args.replot:
         plot(Path(args.replot) / "step.npz", args.plot, args.corner)

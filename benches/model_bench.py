@@ -129,7 +129,7 @@ def main(argv=None) -> int:
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", ""))
     ap.add_argument("--jobs", type=int, default=spice.workers(3),
                     help="ngspice runs at a time in the jitter estimate, one N each "
-                         "(default: the cores that spice.workers gives, at most 3)")
+                         "(default: a quarter of the cores, at most 3)")
     ap.add_argument("--params-out", default="", help="copy of the measured Params JSON")
     ap.add_argument("--blocks-only", action="store_true",
                     help="stop before the jitter estimate and the model with logic (design runs)")

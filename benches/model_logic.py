@@ -52,8 +52,7 @@ def run_share(workdir: Path, env: dict[str, str],
     results = workdir / "figures.jsonl"
     results.unlink(missing_ok=True)
     env = dict(env, HURDLE_RESULTS=str(results))
-    with spice.shared_cores(1):
-        xml = logic.run_cases(workdir, "model_cases", env=env, rtl_dir=rtl)
+    xml = logic.run_cases(workdir, "model_cases", env=env, rtl_dir=rtl)
     got = logic.outcomes(xml)
     figures = [json.loads(line) for line in results.read_text().splitlines()] \
         if results.exists() else []
@@ -98,7 +97,7 @@ def main(argv=None) -> int:
     ap.add_argument("--groups", default="", help="only these case groups (model_cases.py)")
     ap.add_argument("--rtl", type=Path, default=None, help="RTL folder (default rtl/)")
     ap.add_argument("--jobs", type=int, default=spice.workers(WORKERS_MOST),
-                    help="worker processes (default: the cores that spice.workers gives, at most 4)")
+                    help="worker processes (default: a quarter of the cores, at most 4)")
     args = ap.parse_args(argv)
 
     t0 = time.time()

@@ -9,15 +9,11 @@ WORK="${FLOW_WORK:-$ROOT/build/flow}"
 : "${FLOW_HOME:?FLOW_HOME names the OpenROAD-flow-scripts flow folder}"
 
 # threads
-# benches/flow.py gives the count in FLOW_THREADS. Run alone, a quarter of the cores that this
-# run may use, one or two: signoff keeps a bench run a core going beside the flow.
-if [ -n "${FLOW_THREADS:-}" ]; then
-  THREADS="$FLOW_THREADS"
-else
-  THREADS=$(( $(nproc) / 4 ))
-  [ "$THREADS" -ge 1 ] || THREADS=1
-  [ "$THREADS" -le 2 ] || THREADS=2
-fi
+# A quarter of the cores that this run may use, one or two: signoff keeps a bench run a core
+# going beside the flow, so more threads would only crowd the others on a small machine.
+THREADS=$(( $(nproc) / 4 ))
+[ "$THREADS" -ge 1 ] || THREADS=1
+[ "$THREADS" -le 2 ] || THREADS=2
 
 # Run from the work folder: some steps write into the current folder, never into FLOW_HOME.
 mkdir -p "$WORK"

@@ -115,34 +115,6 @@ def check_log(log: str) -> None:
 CORES_ENV  = "HURDLE_CORES"
 CORES_POLL = 0.25          # seconds between tries while every core is held
 
-# The whole-loop bench's runs go first: while one of them waits, a file first.PID.THREAD
-# stands in the folder and no other run takes a core. Its step run is the sign-off's longest
-# chain, and with every bench asking for as many runs as cores it would otherwise wait behind
-# short runs for minutes.
-FIRST = False
-
-
-def claim_first() -> None:
-    """This process's runs take the next free core before any other bench's."""
-    global FIRST
-    FIRST = True
-
-
-def first_waiting(folder: Path) -> bool:
-    """A live process of the whole-loop bench waits for a core."""
-    for f in folder.glob("first.*"):
-        try:
-            os.kill(int(f.name.split(".")[1]), 0)
-        except (ValueError, IndexError):
-            continue
-        except ProcessLookupError:
-            f.unlink(missing_ok=True)
-            continue
-        except PermissionError:
-            pass
-        return True
-    return False
-
 
 @contextlib.contextmanager
 def shared_cores(count: int = 1):
@@ -151,21 +123,14 @@ def shared_cores(count: int = 1):
     if not folder:
         yield
         return
-    folder = Path(folder)
     total = len(os.sched_getaffinity(0))
-    files = [folder / f"core{k}" for k in range(total)]
+    files = [Path(folder) / f"core{k}" for k in range(total)]
     for f in files:
         f.touch(exist_ok=True)
     start = os.getpid() % total
     held: list = []
-    mark = folder / f"first.{os.getpid()}.{threading.get_ident()}"
     try:
-        if FIRST:
-            mark.touch()
         while len(held) < min(count, total):
-            if not FIRST and first_waiting(folder):
-                time.sleep(CORES_POLL)
-                continue
             for k in range(total):
                 f = open(files[(start + k) % total], "a")
                 try:
@@ -178,10 +143,8 @@ def shared_cores(count: int = 1):
                     break
             else:
                 time.sleep(CORES_POLL)
-        mark.unlink(missing_ok=True)
         yield
     finally:
-        mark.unlink(missing_ok=True)
         for f in held:
             f.close()
 
@@ -261,14 +224,11 @@ def header_at(name: str, changes: dict | None = None) -> str:
 # ---- workers ----------------------------------------------------------------------------------
 
 def workers(most: int) -> int:
-    """ngspice runs at a time within one bench run, at least one and at most `most`. Under the
-    sign-off's shared cores a bench may ask for as many runs as cores, since no run starts
-    without a free one, and so fills the cores that other benches leave idle. Elsewhere a
-    quarter of the cores, since signoff already keeps one bench run a core going. The cores
+    """ngspice runs at a time within one bench run: a quarter of the cores this process may
+    use, at least one and at most `most`. signoff already keeps one bench run a core going, so
+    a bench's own workers only fill the cores that the last long runs leave idle; the cores
     come from the affinity, which taskset narrows, never from os.cpu_count()."""
-    cores = len(os.sched_getaffinity(0))
-    share = cores if os.environ.get(CORES_ENV) else cores // 4
-    return max(1, min(most, share))
+    return max(1, min(most, len(os.sched_getaffinity(0)) // 4))
 
 
 def process_cpu_s() -> float:

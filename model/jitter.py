@@ -263,7 +263,7 @@ def estimate(work: Path, hdr: Path, cells: Path, params: Params, ms=(8, 9, 10, 1
     """Jitter of the full-rate output at each M, in ps, with each source's share (the rms
     jitter it alone would give; shares add in squares). Measures the ring's sensitivity and
     the blocks' noise at the corner of the header; jobs: ngspice runs at a time, each M in a
-    worker of its own when jobs is over 1 (by default the cores that spice.workers gives, at most 3)."""
+    worker of its own when jobs is over 1 (by default a quarter of the cores, at most 3)."""
     work = Path(work)
     jobs = jobs or spice.workers(3)
     p = params
