@@ -320,10 +320,38 @@ margin or a count of a reading, or saved too little to carry on with.
 | the 6 GHz clock from a B-source without breakpoints | duty | 26 % | two counts by one, largest error 0.812 to 0.906 points |
 | shorter settling before the judged cycles | divider_mm | under 5 % | largest drift 0.0015 to 0.0036 of a cycle |
 | the band-15 window at 50 steps of its own input cycle, 8.7 ps | divider | | stopped with "timestep too small" |
+| every bench's workers up to its cap under the shared cores, the loop's runs first, the flow on one core | every bench | none: 6.66 core-hours against 6.24 | the run took 57.5 minutes against 56.4; watchdog at tt 3.204 to 3.139 and at ff_cold 3.243 to 3.216 periods |
 
 Every divider, mismatch and loop run already steps at its ceiling of 50 steps a cycle, with
 about 4 Newton iterations a time point and over 90 % of the time in the devices' load, so
 the cost follows the judged cycles that the rows define.
+
+The scheduling change ran as .ci/run on a clean clone of commit f5ac8ae with an empty HOME
+(2026-12-24 14:44 UTC, eight cores, nothing else running). It exited 0 with SIGNOFF OPEN, the
+same 31 of 32 rows met and 7 of 7 planted faults caught, and took 57.5 minutes (3448 s) and
+6.66 core-hours (23,805 s of user and 176 s of system time). The rows took 3039 s and the
+faults 390 s. The table gives each bench's CPU and wall time in seconds at tt, ss_hot and
+ff_cold in that run.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 157, 124, 136 | 928, 606, 385 |
+| divider | 1596, 1633, 1988 | 621, 1075, 1559 |
+| divider_mm | 2358 | 1421 |
+| mux | 927, 833, 1214 | 1683, 1282, 1219 |
+| loop | 1533, 1510, 1650 | 1483, 1495, 1620 |
+| model | 451, 824, 475 | 745, 1276, 873 |
+| duty | 1449, 1410, 1518 | 783, 818, 870 |
+| logic | 115 | 141 |
+| flow | 1254 | 1012 |
+
+The loop's runs no longer waited for cores, but the divider's three workers a corner and
+divider_mm's two took the cores from the run's start. The vco bench's short runs then
+waited, and signoff, which starts one bench run a core in its own order, started the loop's
+bench at tt 10.4 minutes into the rows, against 3.4 in the run of commit 8ae1cc7. The change
+was reverted. The model with logic ran four workers in place of two, and two watchdog figures
+moved, though every case has its own seed (design failure 'Model with logic: watchdog
+figures follow the worker count').
 
 ## 8. What the fourth round's repairs added
 

@@ -502,7 +502,10 @@ Since then every ngspice run holds one of the run's shared cores, so runs never 
 cores, and the divider, mux, duty and model benches run cheaper decks with every row's
 figure kept (Hurdle: simulation budget, sections 2, 3 and 6). The same CI of
 commit 5db0a62 on two cores (`taskset -c 0,1`, 2026-12-23 10:31 UTC) took 142.0 minutes and
-4.63 core-hours, past the two-core budget of 110 minutes and past CI's 120.
+4.63 core-hours, past the two-core budget of 110 minutes and past CI's 120. A CI run of
+commit f5ac8ae (2026-12-24 14:44 UTC, eight cores) let every bench fill the free cores and
+gave the loop's runs the next free core first. It took 57.5 minutes and 6.66 core-hours, with
+the same rows met and faults caught, and was reverted.
 
 A release run, `signoff run signoff/hurdle.toml --release`, checks the release bars as well,
 which allow no open item but rows marked out of reach with three recorded attempts each.
@@ -530,10 +533,11 @@ figure. The table below groups them with the attempts made on each so far.
 | item | best figure and its run | attempts |
 |---|---|---|
 | flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
-| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; a fourth, shared cores and cheaper decks, 56.4 minutes |
+| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | three, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; a fourth, shared cores and cheaper decks, 56.4 minutes; a fifth, every bench's workers up to its cap with the loop's runs first, 57.5 minutes, reverted |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
 | duty_mismatch | 2.031 points worst over 16 threshold draws at tt with the chopped sensor, against 1.5; 12.97 unchopped (section 10) | three, recorded in design failure 'Duty sensor: threshold mismatch moves the reading by several points': chopping, 2.03, kept; fingers doubled, 2.03; four times the fingers, 1.25, not kept since its duty bench stopped at ff_cold on ngspice's time step |
+| the model with logic's watchdog figures | 3.139 for 3.204 periods at tt and 3.216 for 3.243 at ff_cold with four workers in place of two (CI run of commit f5ac8ae), within the limit of 4 | none yet: recorded in design failure 'Model with logic: watchdog figures follow the worker count' |
 
 ## 17. Plots
 

@@ -19,7 +19,7 @@ conditions, its 1 MHz phase-transfer period and the mismatch bench's 16 draws of
 conditions are set by the rows' definitions at 20 judged output cycles each (Hurdle:
 simulation budget, sections 3 and 7).
 
-**Attempts.** Four, each measured.
+**Attempts.** Five, each measured.
 1. CI run of commit 2d02a93: every row at wire = 2 moved out of CI and the loop run cut to
    75 cycles. 64.3 minutes and 7.0 core-hours on eight cores.
 2. CI run of commit 47fab59: the three circuit faults caught by short tests of their own
@@ -46,6 +46,16 @@ simulation budget, sections 3 and 7).
    true-duty runs hold the sensor's input path alone. 56.4 minutes and 6.24 core-hours, every
    row and fault as before (Hurdle: simulation budget, sections 3 and 6).
 
+5. CI run of commit f5ac8ae (2026-12-24 14:44 UTC, eight cores, empty HOME): every bench
+   asked for as many runs as its cap and the cores allowed, the whole-loop bench's runs took
+   the next free core before any other's, and the flow held one core. It took 57.5 minutes
+   and 6.66 core-hours, SIGNOFF OPEN with the same rows met and faults caught. The loop's
+   runs no longer waited (its tt bench 1483 s of wall time against 2142), but the divider's
+   nine workers and divider_mm's two held the cores from the start, so the vco bench at tt
+   took 928 s of wall time for 157 s of CPU and signoff started the loop's bench 10.4 minutes
+   in, against 3.4 before. The rows took 3039 s against 2973. Reverted (Hurdle: simulation
+   budget, section 7).
+
 **Fix.** Reached on eight cores once, before the fourth round's repairs: 43.8 minutes against
 45, while another run of the same benches took 55.6. With the repairs the run took 72.9
 minutes, and after the fourth attempt 56.4. Not reached on two cores: .ci/run of commit 5db0a62 under `taskset -c 0,1`
@@ -55,4 +65,13 @@ items as ci_budget. Fewer devices a judged cycle is the one way left that keeps 
 defined: the slip detector is a third of each divider window condition's cost, and the loop's
 step run carries every block that closes the loop. After the fourth attempt the loop's three
 corners hold the run's end: signoff starts them only as the first benches end, and at tt the
-loop's preparation run took 327 s of wall time for 55 s of CPU, waiting for a core.
+loop's preparation run took 327 s of wall time for 55 s of CPU, waiting for a core. The fifth attempt shows that the
+order in which signoff starts its bench runs, one a core, sets the schedule, and that a bench
+which takes more cores than its share only delays the runs that signoff starts after it.
+
+The whole loop's step run at tt in the CI run of commit 8ae1cc7 wrote 122,134 time points
+for 403 ns, 50.5 a 6 GHz cycle at its 3.333 ps ceiling, in 1193 s of CPU: 9.8 ms a point for
+624 devices, about 16 us a device a point over about four Newton iterations. The run's CPU
+is thus set by its devices, its judged cycles and the 50 steps a cycle that a read phase
+needs. At today's 6.2 core-hours the eight-core run cannot end before 46.5 minutes even with
+every core busy throughout, so the budget needs fewer device-steps, not a better schedule.
