@@ -348,7 +348,7 @@ ff_cold in that run.
 The loop's runs no longer waited for cores, but the divider's three workers a corner and
 divider_mm's two took the cores from the run's start. The vco bench's short runs then
 waited, and signoff, which starts one bench run a core in its own order, started the loop's
-bench at tt 10.4 minutes into the rows, against 3.4 in the run of commit 8ae1cc7. The change
+bench at tt 10.4 minutes into the rows, against 3.3 in the run of commit 8ae1cc7. The change
 was reverted. The model with logic ran four workers in place of two, and two watchdog figures
 moved, though every case has its own seed (design failure 'Model with logic: watchdog
 figures follow the worker count').

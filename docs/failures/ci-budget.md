@@ -53,7 +53,7 @@ simulation budget, sections 3 and 7).
    runs no longer waited (its tt bench 1483 s of wall time against 2142), but the divider's
    nine workers and divider_mm's two held the cores from the start, so the vco bench at tt
    took 928 s of wall time for 157 s of CPU and signoff started the loop's bench 10.4 minutes
-   in, against 3.4 before. The rows took 3039 s against 2973. Reverted (Hurdle: simulation
+   in, against 3.3 before. The rows took 3039 s against 2973. Reverted (Hurdle: simulation
    budget, section 7).
 
 **Fix.** Reached on eight cores once, before the fourth round's repairs: 43.8 minutes against
@@ -65,9 +65,10 @@ items as ci_budget. Fewer devices a judged cycle is the one way left that keeps 
 defined: the slip detector is a third of each divider window condition's cost, and the loop's
 step run carries every block that closes the loop. After the fourth attempt the loop's three
 corners hold the run's end: signoff starts them only as the first benches end, and at tt the
-loop's preparation run took 327 s of wall time for 55 s of CPU, waiting for a core. The fifth attempt shows that the
-order in which signoff starts its bench runs, one a core, sets the schedule, and that a bench
-which takes more cores than its share only delays the runs that signoff starts after it.
+loop's preparation run took 327 s of wall time for 55 s of CPU, waiting for a core. The
+fifth attempt shows that the order in which signoff starts its bench runs, one a core, sets
+the schedule, and that a bench which takes more cores than its share only delays the runs
+that signoff starts after it.
 
 The whole loop's step run at tt in the CI run of commit 8ae1cc7 wrote 122,134 time points
 for 403 ns, 50.5 a 6 GHz cycle at its 3.333 ps ceiling, in 1193 s of CPU: 9.8 ms a point for
