@@ -61,6 +61,23 @@ def level(handle) -> int:
     return int(v)
 
 
+def reader(handle):
+    """A reader of one signal's value, as level gives it.
+
+    It parses the simulator's bit string through cocotb's private _handle, since the public
+    value builds a LogicArray at every read, which took about a third of the plant's CPU. A
+    cocotb without that handle stops the bench with an error."""
+    raw, name = handle._handle.get_signal_val_binstr, handle._name
+
+    def read() -> int:
+        bits = raw()
+        try:
+            return int(bits, 2)
+        except ValueError:
+            raise AssertionError(f"{name} is {bits} (unknown or floating)") from None
+    return read
+
+
 # ------------------------------------------------------------------------------------------
 # Bus
 # ------------------------------------------------------------------------------------------
@@ -252,17 +269,19 @@ class Plant:
                 task.cancel()
 
     def read_controls(self) -> dict[str, int]:
-        # the handles are looked up once: the loop reads them at every step
+        # the readers are made once: the loop reads them at every step
         if self._handles is None:
-            self._handles = {name: getattr(self.dut, name) for name in WATCHED}
+            self._handles = {name: reader(getattr(self.dut, name))
+                             for name in WATCHED + ["presetn"]}
+            self._handles["state"] = reader(self.dut.u_seq.state)
         h = self._handles
-        bt = level(h["bt"])
+        bt = h["bt"]()
         code = bin(bt).count("1")
         if bt != (1 << code) - 1:
             raise AssertionError(f"BT {bt:015b} is not a thermometer")
         c = {"bt": bt, "code": code}
         for name in WATCHED[1:]:
-            c[name] = level(h[name])
+            c[name] = h[name]()
         return c
 
     # -- the loop --------------------------------------------------------------------------
@@ -323,9 +342,9 @@ class Plant:
             source = self.synthetic or self.loop
             source.set(max(t, source.t), **change)
         if c["code"] != old.get("code") or c["div"] != old.get("div"):
-            self.settings.append((t, c["code"], 8 + c["div"], int(self.dut.u_seq.state.value)))
+            self.settings.append((t, c["code"], 8 + c["div"], self._handles["state"]()))
 
-        if self.dut.presetn.value == 1:
+        if self._handles["presetn"]() == 1:
             if c["selref"] + c["selfull"] + c["selhalf"] != 1:
                 self.violations.append(f"{t * 1e9:.3f} ns: selects not one-hot "
                                        f"({c['selref']}{c['selfull']}{c['selhalf']})")
@@ -344,7 +363,7 @@ class Plant:
         sel = "ref" if c["selref"] else "full" if c["selfull"] else "half" if c["selhalf"] else "-"
         if not self.selects or self.selects[-1][1] != sel:
             self.selects.append((t, sel))
-        state = int(self.dut.u_seq.state.value)
+        state = self._handles["state"]()
         if not self.states or self.states[-1][1] != state:
             self.states.append((t, state))
             self.dut._log.info(f"{STATE_NAMES[state]:8s} code {c['code']:2d} div {c['div']} "
