@@ -11,8 +11,8 @@ from cocotb.triggers import Edge, First, ReadOnly, RisingEdge, Timer
 
 from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FLAGS, F_ADDR,
                      F_BUSY, F_DUTY, F_FAIL, F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED,
-                     MODE, MULT, PUMP, RESET_EDGES, RESET_HOLD, SEARCH, STATUS, T_PCLK, T_REF,
-                     Apb, DutyStream, Plant, Synthetic, level, now, until)
+                     MODE, MULT, PUMP, RESET_EDGES, RESET_HOLD, SEARCH, STATE_NAMES, STATUS,
+                     T_PCLK, T_REF, Apb, DutyStream, Plant, Synthetic, level, now, until)
 from model.params import Params
 from scenarios import (ENTRY, LOCK_LIMIT, RESET_LOSSES, SEARCH_LOADS, SPREAD, WATCHDOG_LIMIT,
                        check, cold_start, flagged, lose_after_change, lose_after_override,
@@ -519,6 +519,154 @@ async def dr5_mult_change_while_locked(dut):
     assert any(s == BYPASS for ts, s in plant.states if ts > t0)
     assert plant.bt_changes_on_full == 0
     check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-27: a change of M or a lost reference in the search's last cycles
+# ------------------------------------------------------------------------------------------
+SEARCH_CYCLES = 246          # REF edges from SEARCH's entry to its result, no SLIP
+LATE_CYCLES   = 40           # the search's last cycles, one write landing in each
+TAKE_EDGES    = 4            # REF edges from the write's pclk edge to SEARCH's exit
+EDGE_CLEAR    = 50e-12       # the write's pclk edge this far from REF's (REF jitters 8 ps)
+LATE_OUTAGE   = 1e-6         # a reference lost in the search comes back after this
+LATE_SEED     = 2727
+
+
+async def write_in_search(dut, m: int, new: int, cycle: int, phase: float):
+    """Cold start at M = m with REF's grid moved by phase, then MULT = new written so that
+    pll_seq leaves SEARCH for BYPASS `cycle` REF edges after entering it. Returns the plant
+    and a miss (or None), or no plant when no pclk edge lies clear of REF's for that cycle
+    at this phase."""
+    plant, apb = await start(dut, nominal(), m, seed=LATE_SEED + cycle, ref_phase=phase)
+    assert await plant.wait_for(lambda: plant.state() == SEARCH, 2e-6) is not None, \
+        "SEARCH never reached"
+    t_entry = next(ts for ts, s in plant.states if s == SEARCH)
+
+    # the pclk edge that takes the write, between the REF edges TAKE_EDGES and
+    # TAKE_EDGES - 1 before the exit
+    await RisingEdge(dut.pclk)
+    t_pclk = now()
+    early = t_entry + (cycle - TAKE_EDGES) * T_REF + EDGE_CLEAR
+    late = t_entry + (cycle - TAKE_EDGES + 1) * T_REF - EDGE_CLEAR
+    n = -(-(early - t_pclk) // T_PCLK)
+    t_take = t_pclk + n * T_PCLK
+    if t_take > late:
+        plant.close()
+        return None, None
+
+    # the transfer's setup edge comes two pclk edges before the one that takes it
+    await until(t_take - 2.5 * T_PCLK)
+    assert await apb.write(MULT, new) == 0, "MULT write refused"
+    t = await plant.wait_for(lambda: plant.state() != SEARCH, 6 * T_REF, step=0.1e-9)
+    assert t is not None, "the write did not end the search"
+    t_exit, state = next((ts, s) for ts, s in plant.states if ts > t_entry and s != SEARCH)
+    seen = round((t_exit - t_entry) / T_REF)
+    assert (seen, state) == (cycle, BYPASS), \
+        f"aimed at leaving SEARCH for BYPASS at cycle {cycle}, left for " \
+        f"{STATE_NAMES[state]} at {seen}"
+
+    # a new search at the new M, and lock there with no park
+    t = await plant.wait_for(lambda: plant.lock_times, LOCK_LIMIT)
+    flags = (await apb.read(FLAGS))[0]
+    miss = None
+    if t is None:
+        miss = f"cycle {cycle}: no lock in {LOCK_LIMIT * 1e6:.0f} us, " \
+               f"{STATE_NAMES[plant.state()]}, FLAGS {flags:#04x}"
+    elif plant.controls["div"] != new - 8 or flags & (F_FAIL | F_TIMEOUT):
+        miss = f"cycle {cycle}: locked with DIV {plant.controls['div']}, FLAGS {flags:#04x}"
+    dut._log.info(f"N = {2 * m} to {2 * new}, MULT taken at search cycle {cycle}: "
+                  f"{miss or 'locked'}")
+    return plant, miss
+
+
+async def write_late_in_search(dut, m: int, new: int) -> None:
+    """A MULT write lands at each of the search's last cycles, each from its own reset with
+    REF's phase drawn from that cycle's seed, moved half a period where no pclk edge lies
+    clear of REF's."""
+    misses = []
+    for cycle in range(SEARCH_CYCLES - LATE_CYCLES + 1, SEARCH_CYCLES + 1):
+        phase = random.Random(LATE_SEED + 1000 * m + cycle).uniform(0, T_REF)
+        plant, miss = await write_in_search(dut, m, new, cycle, phase)
+        if plant is None:
+            plant, miss = await write_in_search(dut, m, new, cycle, (phase + T_REF / 2) % T_REF)
+        assert plant is not None, f"no pclk edge clear of REF's for cycle {cycle}"
+        check(plant)
+        plant.close()
+        if miss:
+            misses.append(miss)
+    assert not misses, "; ".join(misses)
+
+
+async def lose_in_search(dut, m: int, cycle: int, stuck: int, phase: float):
+    """Cold start at M = m with REF's grid moved by phase; REF's last rising edge comes
+    `cycle` edges after SEARCH's entry, stuck high or low, and returns 1 us later. Returns
+    the plant and a miss (or None)."""
+    plant, apb = await start(dut, nominal(), m, seed=LATE_SEED + 500 + cycle, ref_phase=phase)
+    assert await plant.wait_for(lambda: plant.state() == SEARCH, 2e-6) is not None, \
+        "SEARCH never reached"
+    t_entry = next(ts for ts, s in plant.states if s == SEARCH)
+    await until(t_entry + cycle * T_REF + T_REF / 4)
+    assert plant.state() == SEARCH, "the search ended before the loss"
+    plant.ref.stick(now(), stuck)
+    plant.ref.resume(now() + LATE_OUTAGE)
+
+    # flagged in time, then the return, a new search and lock with no park
+    t = await plant.wait_for(lambda: plant.lost_times, 200e-9, step=0.1e-9)
+    assert t is not None, "no LOSTREF in 200 ns"
+    periods = plant.watchdog_periods()
+    t_back = now() + LATE_OUTAGE
+    t = await plant.wait_for(lambda: plant.lock_times, LATE_OUTAGE + LOCK_LIMIT)
+    flags = (await apb.read(FLAGS))[0]
+    miss = None
+    if periods > WATCHDOG_LIMIT:
+        miss = f"cycle {cycle}: LOSTREF after {periods:.2f} periods"
+    elif t is None:
+        miss = f"cycle {cycle}: no lock in {LOCK_LIMIT * 1e6:.0f} us after the return, " \
+               f"{STATE_NAMES[plant.state()]}, FLAGS {flags:#04x}"
+    elif plant.controls["div"] != m - 8 or flags & (F_FAIL | F_TIMEOUT):
+        miss = f"cycle {cycle}: locked with DIV {plant.controls['div']}, FLAGS {flags:#04x}"
+    dut._log.info(f"N = {2 * m}, REF stuck {'high' if stuck else 'low'} after search cycle "
+                  f"{cycle}: LOSTREF after {periods:.2f} periods, "
+                  f"{miss or f'locked {(t - t_back) * 1e6:.2f} us after the return'}")
+    return plant, miss
+
+
+async def lose_late_in_search(dut, m: int) -> None:
+    """REF lost after each of the search's last rising edges, high and low in turn, each
+    from its own reset with REF's phase drawn from that cycle's seed."""
+    misses = []
+    for cycle in range(SEARCH_CYCLES - LATE_CYCLES, SEARCH_CYCLES):
+        phase = random.Random(LATE_SEED + 2000 * m + cycle).uniform(0, T_REF)
+        plant, miss = await lose_in_search(dut, m, cycle, cycle % 2, phase)
+        check(plant)
+        plant.close()
+        if miss:
+            misses.append(miss)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def dr27_mult_write_late_search_n24(dut):
+    """Cold start at N = 24; MULT = 8 taken at each of the search's last 40 cycles."""
+    await write_late_in_search(dut, 12, 8)
+
+
+@cocotb.test()
+async def dr27_mult_write_late_search_n16(dut):
+    """Cold start at N = 16; MULT = 12 taken at each of the search's last 40 cycles."""
+    await write_late_in_search(dut, 8, 12)
+
+
+@cocotb.test()
+async def dr27_ref_lost_late_search_n24(dut):
+    """N = 24; REF lost after each of the search's last 40 rising edges, back 1 us later."""
+    await lose_late_in_search(dut, 12)
+
+
+@cocotb.test()
+async def dr27_ref_lost_late_search_n16(dut):
+    """N = 16; REF lost after each of the search's last 40 rising edges, back 1 us later."""
+    await lose_late_in_search(dut, 8)
 
 
 # ------------------------------------------------------------------------------------------

@@ -202,8 +202,10 @@ class Plant:
 
     def __init__(self, dut, params, seed: int = 1, jitter: float = 8e-12,
                  fb_delay: tuple[float, float] = (5e-12, 13e-12), mon_delay: float = 10e-12,
-                 vctrl: float | None = None, synthetic: "Synthetic | None" = None):
+                 vctrl: float | None = None, synthetic: "Synthetic | None" = None,
+                 ref_phase: float = 0.0):
         self.dut, self.p = dut, params
+        self.ref_phase = ref_phase        # REF's grid moved later by this, s
         self.rng = random.Random(seed)
         self.fb_delay, self.mon_delay = fb_delay, mon_delay
         self.vctrl0 = vctrl
@@ -255,7 +257,8 @@ class Plant:
         else:
             self.synthetic.attach(self, c)
         self.controls = c
-        self.ref = Reference(self.rng, now() + 1e-9, 8e-12 if self.synthetic is None else 0.0)
+        self.ref = Reference(self.rng, now() + 1e-9 + self.ref_phase,
+                             8e-12 if self.synthetic is None else 0.0)
         self.task = cocotb.start_soon(self._run())
         await until(max(now(), t_fall + hold))
         d.presetn.value = 1
