@@ -5,6 +5,7 @@ module band_search (
   input  logic        clk,            // REF
   input  logic        rst_n,
   input  logic        start,          // search from code 8
+  input  logic        abort,          // stop, keeping the code in use
   input  logic        load,           // take load_code (override, acquisition step)
   input  logic [3:0]  load_code,
   input  logic [3:0]  mult,           // target M, 8..12
@@ -73,6 +74,8 @@ module band_search (
     code_next = code;
     if (load)
       code_next = load_code;
+    else if (abort)
+      code_next = code;
     else if (start)
       code_next = 4'd8;
     else if (counted && step < 3'd3)
@@ -108,7 +111,7 @@ module band_search (
       fail <= 1'b0;
       code <= code_next;
 
-      if (load) begin
+      if (load || abort) begin
         phase <= IDLE;
       end else if (start) begin
         phase    <= WAIT;

@@ -120,7 +120,7 @@ module hurdle_ctrl (
   logic [2:0]  cfg_icp;
   logic [1:0]  cfg_windows;
 
-  logic        search_start, band_load, search_done, search_fail;
+  logic        search_start, search_abort, band_load, search_done, search_fail;
   logic [3:0]  band_code, code, code_next;
   logic        detect_enable, detect_locked, detect_lock, detect_loss, lead, lag;
   logic [1:0]  detect_windows;
@@ -156,7 +156,8 @@ module hurdle_ctrl (
     .cfg_icp(cfg_icp), .cfg_stay(cfg_stay), .cfg_windows(cfg_windows),
     .cfg_autoack(cfg_autoack), .cfg_restart(cfg_restart),
     .lost(lost_ref),
-    .search_start(search_start), .band_load(band_load), .band_code(band_code),
+    .search_start(search_start), .search_abort(search_abort), .band_load(band_load),
+    .band_code(band_code),
     .code(code), .search_done(search_done), .search_fail(search_fail),
     .detect_enable(detect_enable), .detect_locked(detect_locked),
     .detect_windows(detect_windows), .lock(detect_lock), .loss(detect_loss),
@@ -172,7 +173,7 @@ module hurdle_ctrl (
 
   band_search u_search (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .start(search_start), .load(band_load), .load_code(band_code),
+    .start(search_start), .abort(search_abort), .load(band_load), .load_code(band_code),
     .mult(mult), .fb_count(fb_counted), .slip_change(slip_change),
     .code(code), .code_next(code_next), .bt(bt), .done(search_done), .fail(search_fail)
   );

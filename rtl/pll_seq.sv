@@ -22,6 +22,7 @@ module pll_seq (
 
   // band search
   output logic        search_start,
+  output logic        search_abort,   // SEARCH left without the search's result
   output logic        band_load,
   output logic [3:0]  band_code,
   input  logic [3:0]  code,
@@ -110,6 +111,15 @@ module pll_seq (
   logic [8:0] timer_n;
   logic       settling_n, on_half_n;
 
+  // The search's result is taken only in SEARCH, never in the cycle of its start, and not
+  // when a request or a lost reference leaves SEARCH in the same cycle: a count may then
+  // span an outage, or the target may have changed.
+  logic leave, found, failed;
+
+  assign leave  = pending || lost;
+  assign found  = (state == SEARCH) && !search_start && !leave && search_done;
+  assign failed = (state == SEARCH) && !search_start && !leave && search_fail;
+
   always_comb begin
     state_n    = state;
     timer_n    = timer + 9'd1;
@@ -134,10 +144,10 @@ module pll_seq (
         end
 
       SEARCH:
-        if (search_done) begin
+        if (found) begin
           state_n = ACQUIRE;
           timer_n = '0;
-        end else if (search_fail) begin
+        end else if (failed) begin
           state_n = BYPASS;
           timer_n = '0;
         end
@@ -194,6 +204,10 @@ module pll_seq (
       timer_n = '0;
     end
   end
+
+  // The search stops at the edge that leaves SEARCH, so that its band holds in the states
+  // that follow and no later done or fail reaches a new search.
+  assign search_abort = (state == SEARCH) && (state_n != SEARCH) && !found && !failed;
 
   // ----------------------------------------------------------------------------------------
   // Registers
@@ -275,13 +289,13 @@ module pll_seq (
         retries <= '0;
       end
 
-      if (state == SEARCH && search_done) begin
+      if (found) begin
         band_ok <= 1'b1;
         retries <= '0;
       end
 
       // a search that cannot succeed, or too many time-outs: flag and park in BYPASS
-      if ((state == SEARCH && search_fail) ||
+      if (failed ||
           (state == ACQUIRE && !settling && !lock && timer == 9'(T_ACQUIRE - 1) &&
            retries == 2'(RETRIES - 1))) begin
         fail_toggle <= ~fail_toggle;

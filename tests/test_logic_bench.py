@@ -82,6 +82,31 @@ def test_stuck_high_misses_both_edges():
     assert ref.level == 1
 
 
+class Simulated:
+    """A handle's stand-in: the simulator's bit string."""
+
+    def __init__(self, bits):
+        self._name, self.bits = "sig", bits
+        self._handle = self
+
+    def get_signal_val_binstr(self):
+        return self.bits
+
+
+def test_reader_levels():
+    from harness import reader
+    assert reader(Simulated("0"))() == 0
+    assert reader(Simulated("101"))() == 5
+    assert reader(Simulated("000000000001111"))() == 15
+
+
+@pytest.mark.parametrize("bits", ["x", "1z0", "01X", "Z"])
+def test_reader_refuses_unknown_bits(bits):
+    from harness import reader
+    with pytest.raises(AssertionError, match="unknown or floating"):
+        reader(Simulated(bits))()
+
+
 def test_watchdog_periods():
     plant = Plant(None, None)
     plant.ref = Reference(NoJitter(), 0.0, 0.0)
@@ -130,3 +155,23 @@ def test_fb_period_in_bypass():
     # band 0 at VREF over 16, about twice the rate of band 8
     assert scenarios.fb_period(p, 0) == pytest.approx(16 / p.f_vco(0, p.vref))
     assert 1 / scenarios.fb_period(p, 0) > 1.9 / scenarios.fb_period(p, 8)
+
+
+# ------------------------------------------------------------------------------------------
+# A write aimed at one cycle of the search (DR-27)
+# ------------------------------------------------------------------------------------------
+def test_take_edge_between_the_ref_edges():
+    import cases
+    # entry at 0, exit at cycle 10: the edge must fall between REF edges 6 and 7 (24, 28 ns)
+    t = cases.take_edge(1e-9, 0.0, 10)
+    assert t == pytest.approx(1e-9 + 6 * cases.T_PCLK)
+    assert 24e-9 < t < 28e-9
+
+
+def test_take_edge_none_when_every_edge_meets_ref():
+    import cases
+    # pclk edges at 23.97 and 28.07 ns: the first is too near REF edge 6, the second past 7
+    t_pclk = 23.97e-9 - 5 * cases.T_PCLK
+    assert cases.take_edge(t_pclk, 0.0, 10) is None
+    # moved half a REF period, an edge lies clear between them
+    assert cases.take_edge(t_pclk + 2e-9, 0.0, 10) == pytest.approx(25.97e-9)

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import dataclasses
+import math
 import random
 
 import cocotb
@@ -532,6 +533,16 @@ LATE_OUTAGE   = 1e-6         # a reference lost in the search comes back after t
 LATE_SEED     = 2727
 
 
+def take_edge(t_pclk: float, t_entry: float, cycle: int) -> float | None:
+    """The pclk edge, on the grid through t_pclk, that makes pll_seq leave SEARCH `cycle` REF
+    edges after its entry at t_entry: the first one clear of the REF edge TAKE_EDGES before
+    the exit, if it comes clear of the next. None when no edge lies between them."""
+    early = t_entry + (cycle - TAKE_EDGES) * T_REF + EDGE_CLEAR
+    late = t_entry + (cycle - TAKE_EDGES + 1) * T_REF - EDGE_CLEAR
+    t_take = t_pclk + math.ceil((early - t_pclk) / T_PCLK) * T_PCLK
+    return t_take if t_take <= late else None
+
+
 async def write_in_search(dut, m: int, new: int, cycle: int, phase: float):
     """Cold start at M = m with REF's grid moved by phase, then MULT = new written so that
     pll_seq leaves SEARCH for BYPASS `cycle` REF edges after entering it. Returns the plant
@@ -542,15 +553,10 @@ async def write_in_search(dut, m: int, new: int, cycle: int, phase: float):
         "SEARCH never reached"
     t_entry = next(ts for ts, s in plant.states if s == SEARCH)
 
-    # the pclk edge that takes the write, between the REF edges TAKE_EDGES and
-    # TAKE_EDGES - 1 before the exit
+    # the pclk edge that takes the write
     await RisingEdge(dut.pclk)
-    t_pclk = now()
-    early = t_entry + (cycle - TAKE_EDGES) * T_REF + EDGE_CLEAR
-    late = t_entry + (cycle - TAKE_EDGES + 1) * T_REF - EDGE_CLEAR
-    n = -(-(early - t_pclk) // T_PCLK)
-    t_take = t_pclk + n * T_PCLK
-    if t_take > late:
+    t_take = take_edge(now(), t_entry, cycle)
+    if t_take is None:
         plant.close()
         return None, None
 

@@ -224,6 +224,7 @@ class Plant:
         self.states: list[tuple[float, int]] = []
         self.settings: list[tuple[float, int, int, int]] = []   # t, code, M, state at a change
         self.selects: list[tuple[float, str]] = []
+        self.state_before, self.load_before = RESET, 0     # at the last look
         self.task = None
         self._fb_last_delay = fb_delay[0]
         self.stop = False
@@ -277,6 +278,7 @@ class Plant:
             self._handles = {name: reader(getattr(self.dut, name))
                              for name in WATCHED + ["presetn"]}
             self._handles["state"] = reader(self.dut.u_seq.state)
+            self._handles["band_load"] = reader(self.dut.u_seq.band_load)
         h = self._handles
         bt = h["bt"]()
         code = bin(bt).count("1")
@@ -367,6 +369,15 @@ class Plant:
         if not self.selects or self.selects[-1][1] != sel:
             self.selects.append((t, sel))
         state = self._handles["state"]()
+
+        # the band moves only in SEARCH, at a band load (an override, a time-out's step) or
+        # in reset, judged on the levels before this instant's edge
+        if c["code"] != old.get("code") and self._handles["presetn"]() == 1 and \
+                self.state_before not in (RESET, SEARCH) and not self.load_before:
+            self.violations.append(f"{t * 1e9:.3f} ns: band {old.get('code')} to {c['code']} "
+                                   f"in {STATE_NAMES[self.state_before]} with no load")
+        self.state_before, self.load_before = state, self._handles["band_load"]()
+
         if not self.states or self.states[-1][1] != state:
             self.states.append((t, state))
             self.dut._log.info(f"{STATE_NAMES[state]:8s} code {c['code']:2d} div {c['div']} "
