@@ -379,3 +379,27 @@ ff_cold runs again at the fine ceiling (design failure 'Reset: the ring sped up 
 output stopped'). The logic faults' own tests take back about 340 s. The mux bench's time-out
 is 90 minutes, twice its longest run under the full CI of section 3 and a little more.
 
+
+## 9. The search's abort: its cases and the harness cut that pays for them
+
+The repair of DR-27 adds four cases to the logic bench, 160 runs from reset of about 3 to
+4 us each, and one planted fault that runs one of them. Before they were added, the logic
+bench's harness was made cheaper: it reads the logic's outputs through the simulator's bit
+string instead of cocotb's value objects, which had taken about a third of its CPU. The
+model with logic runs on the same harness. Each pair below ran side by side on this
+machine's eight cores on 2026-12-25, and the table gives its CPU in seconds.
+
+| bench | what changed | before | after | figures |
+|---|---|---|---|---|
+| logic | the harness's reads, its 56 cases (commits bf6f310 and 711cc4a) | 113 | 84 | every case passed in both |
+| logic | the four late-search cases on the mended logic, 60 cases (commit 9d3adeb) | 84 | 210 | every case passed |
+| model with logic, tt, nominal parameters | the harness's reads and the mend (commits bf6f310 and 9d3adeb) | 227 | 163 | all 1125 cases equal |
+| model with logic, ss_hot, the model bench's parameters | the same | 216 | 169 | all 1125 cases equal |
+
+The model-with-logic runs were `python3 benches/model_logic.py --params P --jobs 2`, with P
+the nominal parameters at tt and, at ss_hot, those of `signoff sim signoff/hurdle.toml model
+--corner ss_hot` on commit 9d3adeb. That run printed watchdog 3.323 periods, equal to the CI
+run of commit 8ae1cc7, and took 800 s of CPU in all, 172 s of it in the model with logic. The
+model with logic at ff_cold was not run side by side. The new cases add 126 s, and the
+planted fault about 5 s. The cuts measured take back 140 s: 29 s in the logic bench and 64
+and 47 s in the model bench at tt and ss_hot.

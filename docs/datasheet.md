@@ -65,7 +65,10 @@ the phase detector in reset: a binary search from code 8 counts FB against the r
 bracketing code whose count is nearer the target. The search runs the dividers at M = 8. The
 loop then acquires at the chosen M; after four windows of exact counts with UPMON and DNMON
 low at every phase strobe and SLIP steady, the logic declares lock and moves the core to the
-full-rate clock through the glitch-free multiplexer.
+full-rate clock through the glitch-free multiplexer. A change of M or of the band override,
+and a restart, are served through BYPASS and a new search. A request or a lost reference that
+comes during a search ends it at once with the band held, and a result that the search gives
+in that same cycle is set aside.
 
 Loss of lock sends the core back to the reference and the search starts again. A lost
 reference is flagged within four reference periods in every state, from the first reference
@@ -328,14 +331,14 @@ FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps onl
 cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
-both corners. The table gives the flow bench's figures in the CI run of commit 8ae1cc7
-(2026-12-24 08:31 UTC), equal to those of the run of commit e5d9320 before it.
+both corners. The table gives the flow bench's figures on the logic with the search's abort
+(`python3 benches/flow.py`, commit 9d3adeb, 2026-12-25 05:13 UTC).
 
 | figure | limit | value |
 |---|---|---|
-| setup_slack_ps, slow corner | >= 0 | 31.56 |
-| hold_slack_ps, fast corner | >= 0 | 15.99 |
-| drc_violations | 0 | 67 |
+| setup_slack_ps, slow corner | >= 0 | 38.42 |
+| hold_slack_ps, fast corner | >= 0 | 16.80 |
+| drc_violations | 0 | 91 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
 
@@ -344,9 +347,11 @@ on FB's rising edge to its second on the falling edge. The router reports no vio
 the platform's deck marks places on the routed GDS: most lie in the routing, whose
 parallel-run, corner and via-width rules the router's technology file does not carry, and
 the rest inside the kit's own tie cells and its one flip-flop with an asynchronous reset, as
-drawn. The platform's example design gcd shows 41 markers of the same kinds through the same
-flow and deck. The row stands as out of reach, each of its three attempts a record of its
-own (Flow DRC, attempts 1 to 3), and signoff reports it so. The flow's `make lvs` fails as installed, so the routed logic has no LVS and
+drawn. The routing's share follows the placement: the logic before the abort gave 67 markers
+in the CI runs of commits e5d9320 and 8ae1cc7. The platform's example design gcd shows 41
+markers of the same kinds through the same flow and deck. The row stands as out of reach,
+each of its three attempts a record of its own (Flow DRC, attempts 1 to 3), and signoff
+reports it so. The flow's `make lvs` fails as installed, so the routed logic has no LVS and
 nothing here depends on it. The routed logic is drawn in docs/plots/logic_layout.png
 (`make flow-plot`, from the GDS of the last flow run, which is not kept). Configuration,
 clocks, exceptions and the markers by rule are in Hurdle control logic through the asap7
@@ -452,7 +457,7 @@ specification sets. Both stand in the list of open items.
 
 ## 14. Planted faults
 
-Seven slips that a designer could make are planted by `signoff run`, each as a patch applied
+Eight slips that a designer could make are planted by `signoff run`, each as a patch applied
 to a copy of the project, and each must turn a passing check into a failing one. The table
 names them, the check that catches each and what it read with the fault.
 
@@ -462,6 +467,7 @@ names them, the check that catches each and what it read with the fault.
 | band 8 after reset in place of band 0 | tests/faults/logic_reset_band8.patch | logic case dr16_ref_lost_after_reset | a reference lost 8 or 24 ns after reset flagged 4.86 to 5.38 periods late |
 | the logic's reset straight from presetn | tests/faults/logic_reset_at_once.patch | logic case dr25_reset_waits_for_stop | the core's controls moved within a gate delay of presetn's fall |
 | the watchdog's threshold no longer following M | tests/faults/logic_watchdog_ratio_stale.patch | logic cases dr22_ref_lost_after_acquire_entry and dr22_ref_lost_after_ratio_step | losses after the ratio step flagged up to 4.45 periods late |
+| the band search never told that the sequencer left SEARCH | tests/faults/logic_search_no_abort.patch | logic case dr27_ref_lost_late_search_n24 | the band moved from 4 to 3 in HOLD after the first loss |
 | replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | benches/pump_match.py, cp_match's measurement | 151 to 192 % mismatch at every code and corner |
 | feedback divider's programming bits in reverse order | tests/faults/tspc_div_bits_reversed.patch | benches/tspc_ends.py, tspc_extremes' checks | M = 12 divided by 9 at all four ends |
 | duty sensor's feedback driver fed from the latch's other output | tests/faults/duty_feedback_inverted.patch | `benches/duty.py --fault-check`, one reading of duty_reading | reading 100 % at a true 50 %, 50 points off (tt) |
@@ -470,7 +476,8 @@ With the strobe on FB's falling edge the UP side of the phase checks goes blind.
 after reset, FB runs at about half of band 0's rate, and the watchdog's widest threshold
 before its first count waits too long. A reset taken at once moves the band while the
 multiplexer still passes FULL. A threshold that keeps M = 8's value after the entry to
-acquisition waits too long where FB has slowed 1.5 times. The swapped amplifier drives the
+acquisition waits too long where FB has slowed 1.5 times. A search that is never told to
+stop runs on after a lost reference and moves the band under the core on HALF. The swapped amplifier drives the
 replica node to a rail, so the up current stays near its largest value while the down
 current follows its code. The reversed bits set the first div23 cell from DIV2, so M = 12
 divides by 9. The duty sensor's feedback, fed from the wrong side of its latch, turns
@@ -478,7 +485,7 @@ positive, so the integrating node runs to a rail and the reading sticks.
 
 A fault planted against a row reruns that row's whole bench at every corner, so every fault
 is caught by a short test of its own, through the bench's own code and against the row's own
-limit. The four logic faults run only the logic cases that guard each repair
+limit. The five logic faults run only the logic cases that guard each repair
 (`benches/logic.py --fault-check`), about 5 s each in place of the whole logic bench.
 pump_match runs the pump's DC sweeps at every ICP code and corner, as the model bench
 measures cp_match, and fails past 10 %. tspc_ends runs the tspc by 8 and by 12 at the fastest
@@ -486,7 +493,9 @@ and slowest HALF of each corner that tspc_extremes names. `duty.py --fault-check
 reading at 50 % at tt over the logic's window and fails past 1.5 points. Each passes on the
 clean project and fails on the patched copy. The circuit faults' figures come from those
 tests run on patched copies of commit 92f162e (pump and tspc) and 36718d7 (duty sensor), on
-2026-12-23, and the logic faults' from patched copies of commit 0c4b392 on 2026-12-24.
+2026-12-23, and the logic faults' from patched copies of commit 0c4b392 on 2026-12-24, but
+the search's, which comes from a patched copy of the logic of 2026-12-25 with the abort (design
+failure 'Logic: the band search ran on after the sequencer left it').
 
 ## 15. Sign-off
 
@@ -532,7 +541,7 @@ figure. The table below groups them with the attempts made on each so far.
 
 | item | best figure and its run | attempts |
 |---|---|---|
-| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
+| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7); 91 with the search's abort (flow bench, commit 9d3adeb, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
 | CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | five, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; shared cores and cheaper decks, 56.4 minutes; every bench's workers up to its cap with the loop's runs first, 57.5 minutes, reverted |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |

@@ -3,11 +3,11 @@
 ## 1. Scope
 
 This table names, for each finding of the design reviews (Hurdle: design review of the
-plan, DR-1 to DR-25) and each case of the second review of the plan, the test or run that
-covers it in the project and what that run showed. A run is named by its command, date and
-the commit of its sources. "signoff sim" runs are `signoff sim signoff/hurdle.toml BENCH
---corner C`, one bench at one corner as signoff runs it; the logic cases live in
-tests/logic/cases.py and run as bench logic.
+plan, DR-1 to DR-25 and the fifth round's DR-27) and each case of the second review of the
+plan, the test or run that covers it in the project and what that run showed. A run is
+named by its command, date and the commit of its sources. "signoff sim" runs are `signoff
+sim signoff/hurdle.toml BENCH --corner C`, one bench at one corner as signoff runs it; the
+logic cases live in tests/logic/cases.py and run as bench logic.
 
 ## 2. Design review of the plan
 
@@ -75,3 +75,12 @@ DR-24 waits for it.
 | DR-23 no bench stops or restarts the output on REF | clkmux | mux bench at every corner: a run of its own with seven stops by RSTB on REF, each 41 ns low and released onto REF, one during a switch from FULL to REF, four across a REF cycle and two at seeded phases, FULL and HALF running | built, no change to the circuit. Every stop ended CLKOUT low within 2.53 REF cycles and came back on REF within 3.03; the shortest pulse of the run was 1995.5 ps. REF's enable fell at most 10.03 ns after RSTB and the delayed clear rose 17.2 to 27.4 ns after it (signoff sim mux at each corner, 2026-12-24, commit 4e9cc8e) |
 | DR-25 a reset speeds the ring before the output stops | hurdle_ctrl, clkmux | mux bench at every corner (benches/mux_reset.py): ring, divider, pump, bias and filter live at the 6 GHz setting, RSTB dropped at eight instants of a FULL cycle and two seeded ones, the core's controls at the logic's lag; project row reset_race; logic case dr25_reset_waits_for_stop; planted fault logic_reset_at_once | built. RSTB follows presetn at once and the logic's reset comes at the third pclk edge after it, 8.7 to 12.3 ns later in the logic case; presetn must stay low 40 ns. With the controls at once, as before, the drops left 62.13, 74.68 and 48.82 ps at tt, ss_hot and ff_cold and up to 6.20 GHz over ten cycles (make reset-today, 2026-12-24, commit e869249); with the logic's lag 82.90, 82.36 and 82.10 ps and at most 5.996 GHz (benches/mux_reset.py, same date and commit) |
 
+
+## 6. Fifth round
+
+The fifth round, DR-26 to DR-30, read the control logic and its harness. The table holds the
+one finding built so far. DR-26, DR-28, DR-29 and DR-30 are not built yet.
+
+| finding | what it guards | covered by | status and figures |
+|---|---|---|---|
+| DR-27 band search runs on after the sequencer leaves it | band_search, pll_seq | logic cases dr27_mult_write_late_search_n24, _n16, dr27_ref_lost_late_search_n24, _n16; fault logic_search_no_abort | built. Cycle 221 parked before; all 160 cases relock (logic bench, commit 9d3adeb) |

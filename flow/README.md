@@ -123,56 +123,58 @@ inside a kit cell stands once for every placement of that cell in the same surro
 
 ## 6. Results
 
-These figures come from `nice -n 19 python3 benches/flow.py --work
-/work/flowtry/2/build/flow`, run from 2026-12-22 23:34 UTC in an export of commit 747a05e
-(the RTL of 4152fe3, with the duty-cycle readout) with the pin spacing and cell list of
-section 3.
+These figures come from `nice -n 5 python3 benches/flow.py --work /tmp/flow_run`, run from
+2026-12-25 05:13 UTC on the RTL of commit 9d3adeb, with the search's abort, and the pin
+spacing and cell list of section 3.
 
 | figure | value | bound |
 |---|---|---|
-| setup_slack_ps | 39.36 | 0 or more |
-| hold_slack_ps | 16.45 | 0 or more |
-| drc_violations | 57 | 0 |
+| setup_slack_ps | 38.42 | 0 or more |
+| hold_slack_ps | 16.80 | 0 or more |
+| drc_violations | 91 | 0 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
 
-The run took 826 s of wall time and 1107 s of CPU at the lowest priority, beside a sign-off
-run that held the other cores: 424 s for synthesis to the final report (254 s of it detailed
-routing) and 377 s for the DRC deck. The same RTL without the pin spacing and the cell list,
-from commit 4152fe3 on an idle machine, took 769 s, 382 s to the final report and 367 s for
-the deck. At 40 % utilisation, from commit a11c068, it took 1055 s. The routed logic holds
-2844 cells, 399 of them flip-flops, on 351 um2 in a die of 28.9 um square. The picture
+The run took 1056 s of wall time and 1370 s of CPU beside model and logic runs that held
+other cores, 580 s of it for the DRC deck. The routed logic holds 3160 cells besides fill
+and taps, 410 of them flip-flops, on 409 um2 at 57 % utilisation. The picture
 docs/plots/logic_layout.png is drawn from this run's GDS by flow/plot_layout.py, with the
 cell rows' outlines, M1 to M7 and their vias.
 
 The worst setup path is the watchdog's FB half cycle: caught_meta, on FB's rising edge,
-through its output inverter to caught, on the falling edge 156 ps later, with 39.4 ps to
+through its output inverter to caught, on the falling edge 156 ps later, with 38.4 ps to
 spare at the slow corner. The recovery of caught from FB's reset synchroniser over the same
-half cycle follows with 43.3 ps. Both hold, so the RTL needs no change, but a quarter of the
-half cycle is all the margin there is. The worst hold check, 16.5 ps at the fast corner, is
-the data input of the register bus's flag_loss register.
+half cycle follows with 46.2 ps. Both hold, so the RTL needs no change, but a quarter of the
+half cycle is all the margin there is. The worst REF path, from the FB count's synchroniser
+through the band's scaling to the watchdog's threshold, has 815 ps to spare. The worst hold
+check, 16.8 ps at the fast corner, is the register bus's data input to cfg_code.
 
 ## 7. DRC
 
-The router's report is clean, while the platform's deck marks 57 places. They fall into
+The router's report is clean, while the platform's deck marks 91 places. They fall into
 three kinds.
 
 | where | rules | markers |
 |---|---|---|
-| the routing and placement of hurdle_ctrl | M4.S.5 14, M1.S.6 4, V1.S.4 4, M1.S.2 1 | 23 |
-| kit cells as drawn (TIEHIx1, TIELOx1, DFFASRHQNx1, AO211x2) | LIG.LISD.S.7 16, V0.S.1 6, V1.S.4 4, LIG.SDT.S.8 2, GATE.ACTIVE.S.4 1 | 29 |
+| the routing and placement of hurdle_ctrl | M4.S.5 18, GATE.S.1 11, M1.S.6 11, V1.S.4 10, M4.S.3 2, M4.S.4 2, M1.S.2 1, M1.S.4-5 1 | 56 |
+| kit cells as drawn (TIEHIx1, TIELOx1, DFFASRHQNx1, AO211x2) | LIG.LISD.S.7 16, V0.S.1 6, V1.S.4 4, LIG.SDT.S.8 2, GATE.ACTIVE.S.4 2 | 30 |
 | via masters of the power grid | V2.M3.AUX.2 1, V4.M5.AUX.2 2, V5.M6.AUX.2 2 | 5 |
+
+The same flow on the RTL before the abort gave 67 markers (flow bench in the CI runs of
+commits e5d9320 and 8ae1cc7), and the RTL of commit 747a05e 57, of which 23 in the routing.
+The kit cells' and the via masters' markers stay nearly the same from one RTL to the next,
+while the routing's follow the placement.
 
 The router's technology LEF carries none of the deck's parallel-run, corner-to-corner and
 via-width rules, so it neither avoids nor reports these. Two settings keep the largest groups
 away. With the placer's default of two M5 tracks between pins, the pins on the bottom edge
 stood side by side and the router dropped each to a short M4 stub, on adjacent tracks. Ten
-tracks apart, 6 of the 14 M4.S.5 markers are left at the pins. AND3x1 and OR3x1 take the
+tracks apart, 6 of the 14 M4.S.5 markers of the run of commit 747a05e were left at the pins. AND3x1 and OR3x1 take the
 router's V1 on a short output stub with an M1 pad that leaves a notch under the pin's own leg.
 Left out of synthesis, they give way to AND3x2 and OR3x2, and the 29 M1.S.2 markers they
 carried are gone.
 
-The kit offers one flip-flop with an asynchronous reset, DFFASRHQNx1, and each of the 399
+The kit offers one flip-flop with an asynchronous reset, DFFASRHQNx1, and each of the 410
 takes a tie cell on its unused set or reset input, so the tie cells' markers come with every
 register. The one-site filler stays in the filler list: without it each one-site gap breaks
 the deck's exact gate pitch.

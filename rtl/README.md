@@ -95,6 +95,11 @@ of the stay bit, and a restart, are served through BYPASS. The search runs the d
 M = 8, so that FB runs 1.5 times faster at N = 24 than in lock, which shortens the watchdog's
 time.
 
+pll_seq takes the search's result only in SEARCH, never in the cycle of the search's start,
+and not when a request or a lost reference leaves SEARCH in the same cycle. In that case the
+target may have changed or the last count may span an outage, so the result is set aside and
+the next search starts afresh.
+
 The band after reset is band 0, the fastest, so that in the first BYPASS the watchdog's
 threshold, unknown before a count, still flags a lost reference in time (section 7). A later
 BYPASS keeps the band in use. An override's band is loaded 4 cycles before ACQUIRE, to
@@ -109,6 +114,11 @@ each. Of the two codes that bracket the target it keeps the one whose count is n
 faster on a tie), and fails when that count is more than 1/12 from the target. A count during
 which SLIP moved is taken again, three times at most before the search fails. The whole search
 takes 244 reference cycles (976 ns).
+
+The search runs only while pll_seq is in SEARCH. When pll_seq leaves SEARCH without the
+result, search_abort stops it at that same edge with the code in use held, so it never moves
+the band or pulses done or fail in a later state. The band therefore changes only in SEARCH,
+at an override's load, at an acquisition time-out's step and in reset.
 
 ## 6. Lock detect
 
