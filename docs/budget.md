@@ -38,7 +38,35 @@ simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at on
 
 ## 3. Measured cost on eight cores
 
-The last CI run, .ci/run on a clean clone of commit 8ae1cc7 with an empty HOME (2026-12-24
+The last CI run, .ci/run on a clean clone of commit e57cd86 with an empty HOME (2026-12-25
+05:32 UTC, eight cores, nothing else running), adds the search's abort with its four logic
+cases and eighth planted fault, and the logic harness's cheaper reads (section 9), to the run
+of commit 8ae1cc7 below. It exited 0 with SIGNOFF OPEN, the same 31 of 32 rows met and 8 of
+8 planted faults caught, and took 62.4 minutes of wall time (3744 s) and 6.84 core-hours
+(24,462 s of user and 170 s of system time). Every printed figure equals the run of commit
+8ae1cc7 but the routed logic's. The table gives each bench's CPU and wall time in seconds at
+tt, ss_hot and ff_cold in that run.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 182, 149, 146 | 183, 327, 759 |
+| divider | 1657, 1850, 2167 | 1658, 965, 1205 |
+| divider_mm | 2642 | 1447 |
+| mux | 936, 918, 1244 | 1453, 1431, 1655 |
+| loop | 1639, 1541, 1680 | 2008, 1728, 1825 |
+| model | 348, 738, 381 | 356, 1104, 372 |
+| duty | 1346, 1425, 1442 | 1059, 1091, 1392 |
+| logic | 200 | 248 |
+| flow | 1239 | 1336 |
+
+The rows took 3381 s and the eight planted faults 346 s. The benches' CPU rose from 21,641 s
+to 23,870 s. The logic bench took 95 s more and the model bench 126 s less, as section 9
+measured side by side. Every bench that the change left alone took more CPU than in the run
+of commit 8ae1cc7, by 2,260 s in all, the loop 667 s and the divider 787 s of it, which is
+the machine's own speed between runs. Every time-out is more than twice its bench's wall
+time in this run.
+
+The CI run before it, .ci/run on a clean clone of commit 8ae1cc7 with an empty HOME (2026-12-24
 08:31 UTC, eight cores, nothing else running), holds every row, corner, condition, instant
 and planted fault of the run of commit e5d9320 below, with the shared cores of section 2 and
 the cheaper decks of section 6. It exited 0 with SIGNOFF OPEN, the same 31 of 32 rows met and
