@@ -10,10 +10,11 @@ edges, high and low in turn, back 1 us later.
 
 **Seen:** the write taken at cycle 221 left the loop parked in BYPASS with FLAGS 0x08
 (calibration failed) and no lock 4 us after the write, at both N. The 39 other writes locked
-at the new N. Every loss relocked. With the harness's rule on where the band may move, run on
-the same logic with `--rtl`, the first write case showed the search changing the band four
-times in BYPASS, and the first loss case at each N changed it in HOLD (band 4 to 3 at N = 24,
-8 to 7 at N = 16).
+at the new N. Every loss relocked. With the harness's rule on where the band may move (the
+harness of commit 9d3adeb, run on the same logic with `--rtl`), the writes at cycles 207 to
+220 passed, and the write at cycle 221 showed the restarted search changing the band four
+times in the parked BYPASS. The first loss case at each N changed the band in HOLD (4 to 3 at
+N = 24, 8 to 7 at N = 16).
 
 **Cause:** band_search stopped only on its own start or on a band load. When pll_seq left
 SEARCH for BYPASS on a request, or for HOLD on a lost reference, the search ran on and kept
