@@ -526,7 +526,7 @@ async def dr5_mult_change_while_locked(dut):
 # DR-27: a change of M or a lost reference in the search's last cycles
 # ------------------------------------------------------------------------------------------
 SEARCH_CYCLES = 246          # REF edges from SEARCH's entry to its result, no SLIP
-LATE_CYCLES   = 40           # the search's last cycles, one write landing in each
+LATE_CYCLES   = 40           # the search's last cycles, one write or loss in each
 TAKE_EDGES    = 4            # REF edges from the write's pclk edge to SEARCH's exit
 EDGE_CLEAR    = 50e-12       # the write's pclk edge this far from REF's (REF jitters 8 ps)
 LATE_OUTAGE   = 1e-6         # a reference lost in the search comes back after this
@@ -585,24 +585,6 @@ async def write_in_search(dut, m: int, new: int, cycle: int, phase: float):
     return plant, miss
 
 
-async def write_late_in_search(dut, m: int, new: int) -> None:
-    """A MULT write lands at each of the search's last cycles, each from its own reset with
-    REF's phase drawn from that cycle's seed, moved half a period where no pclk edge lies
-    clear of REF's."""
-    misses = []
-    for cycle in range(SEARCH_CYCLES - LATE_CYCLES + 1, SEARCH_CYCLES + 1):
-        phase = random.Random(LATE_SEED + 1000 * m + cycle).uniform(0, T_REF)
-        plant, miss = await write_in_search(dut, m, new, cycle, phase)
-        if plant is None:
-            plant, miss = await write_in_search(dut, m, new, cycle, (phase + T_REF / 2) % T_REF)
-        assert plant is not None, f"no pclk edge clear of REF's for cycle {cycle}"
-        check(plant)
-        plant.close()
-        if miss:
-            misses.append(miss)
-    assert not misses, "; ".join(misses)
-
-
 async def lose_in_search(dut, m: int, cycle: int, stuck: int, phase: float):
     """Cold start at M = m with REF's grid moved by phase; REF's last rising edge comes
     `cycle` edges after SEARCH's entry, stuck high or low, and returns 1 us later. Returns
@@ -637,13 +619,17 @@ async def lose_in_search(dut, m: int, cycle: int, stuck: int, phase: float):
     return plant, miss
 
 
-async def lose_late_in_search(dut, m: int) -> None:
-    """REF lost after each of the search's last rising edges, high and low in turn, each
-    from its own reset with REF's phase drawn from that cycle's seed."""
+async def each_late_cycle(cycles, seed: int, run) -> None:
+    """Runs run(cycle, phase) at each cycle, each from its own reset with REF's phase drawn
+    from the cycle's seed, moved half a period where run finds no pclk edge clear of REF's.
+    No run may miss."""
     misses = []
-    for cycle in range(SEARCH_CYCLES - LATE_CYCLES, SEARCH_CYCLES):
-        phase = random.Random(LATE_SEED + 2000 * m + cycle).uniform(0, T_REF)
-        plant, miss = await lose_in_search(dut, m, cycle, cycle % 2, phase)
+    for cycle in cycles:
+        phase = random.Random(seed + cycle).uniform(0, T_REF)
+        plant, miss = await run(cycle, phase)
+        if plant is None:
+            plant, miss = await run(cycle, (phase + T_REF / 2) % T_REF)
+        assert plant is not None, f"no pclk edge clear of REF's for cycle {cycle}"
         check(plant)
         plant.close()
         if miss:
@@ -651,28 +637,39 @@ async def lose_late_in_search(dut, m: int) -> None:
     assert not misses, "; ".join(misses)
 
 
+# writes taken at the exits 207 to 246, losses after the rising edges 206 to 245
+WRITE_CYCLES = range(SEARCH_CYCLES - LATE_CYCLES + 1, SEARCH_CYCLES + 1)
+LOSS_CYCLES  = range(SEARCH_CYCLES - LATE_CYCLES, SEARCH_CYCLES)
+
+
 @cocotb.test()
 async def dr27_mult_write_late_search_n24(dut):
     """Cold start at N = 24; MULT = 8 taken at each of the search's last 40 cycles."""
-    await write_late_in_search(dut, 12, 8)
+    await each_late_cycle(WRITE_CYCLES, LATE_SEED + 12000,
+                          lambda c, ph: write_in_search(dut, 12, 8, c, ph))
 
 
 @cocotb.test()
 async def dr27_mult_write_late_search_n16(dut):
     """Cold start at N = 16; MULT = 12 taken at each of the search's last 40 cycles."""
-    await write_late_in_search(dut, 8, 12)
+    await each_late_cycle(WRITE_CYCLES, LATE_SEED + 8000,
+                          lambda c, ph: write_in_search(dut, 8, 12, c, ph))
 
 
 @cocotb.test()
 async def dr27_ref_lost_late_search_n24(dut):
-    """N = 24; REF lost after each of the search's last 40 rising edges, back 1 us later."""
-    await lose_late_in_search(dut, 12)
+    """N = 24; REF lost after each of the search's last 40 rising edges, high and low in
+    turn, back 1 us later."""
+    await each_late_cycle(LOSS_CYCLES, LATE_SEED + 24000,
+                          lambda c, ph: lose_in_search(dut, 12, c, c % 2, ph))
 
 
 @cocotb.test()
 async def dr27_ref_lost_late_search_n16(dut):
-    """N = 16; REF lost after each of the search's last 40 rising edges, back 1 us later."""
-    await lose_late_in_search(dut, 8)
+    """N = 16; REF lost after each of the search's last 40 rising edges, high and low in
+    turn, back 1 us later."""
+    await each_late_cycle(LOSS_CYCLES, LATE_SEED + 16000,
+                          lambda c, ph: lose_in_search(dut, 8, c, c % 2, ph))
 
 
 # ------------------------------------------------------------------------------------------
