@@ -38,7 +38,32 @@ simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at on
 
 ## 3. Measured cost on eight cores
 
-The last CI run, .ci/run on a clean clone of commit e57cd86 with an empty HOME (2026-12-25
+The last CI run, .ci/run on a clean clone of commit 8e4390f with an empty HOME beside the
+project's shared lock (2026-12-25 06:42 UTC, eight cores, nothing else running), holds the
+same logic, cases and faults as the run of commit e57cd86 below, whose three later commits
+change documents and share one loop among the late-search cases. It exited 0 with SIGNOFF
+OPEN, the lock equal, the same 31 of 32 rows met and 8 of 8 planted faults caught, and took
+51.8 minutes of wall time (3109 s) and 5.88 core-hours (21,023 s of user and 139 s of system
+time). Every printed figure equals the run of commit e57cd86. The table gives each bench's
+CPU and wall time in seconds at tt, ss_hot and ff_cold in that run.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 132, 97, 105 | 132, 174, 173 |
+| divider | 1451, 1458, 1834 | 1225, 1093, 1096 |
+| divider_mm | 2138 | 1385 |
+| mux | 805, 761, 1108 | 1299, 1244, 2463 |
+| loop | 1363, 1210, 1411 | 1540, 1287, 1482 |
+| model | 320, 618, 324 | 318, 593, 284 |
+| duty | 1234, 1291, 1462 | 1008, 1092, 964 |
+| logic | 178 | 196 |
+| flow | 1093 | 1152 |
+
+The rows took 2753 s and the eight planted faults 343 s. The benches' CPU came to 20,393 s,
+against 23,870 s an hour before and 21,641 s in the run of commit 8ae1cc7. Every time-out is
+more than twice its bench's wall time, the mux bench's at ff_cold by about 10 %.
+
+The CI run before it, .ci/run on a clean clone of commit e57cd86 with an empty HOME (2026-12-25
 05:32 UTC, eight cores, nothing else running), adds the search's abort with its four logic
 cases and eighth planted fault, and the logic harness's cheaper reads (section 9), to the run
 of commit 8ae1cc7 below. It exited 0 with SIGNOFF OPEN, the same 31 of 32 rows met and 8 of
@@ -66,7 +91,7 @@ of commit 8ae1cc7, by 2,260 s in all, the loop 667 s and the divider 787 s of it
 the machine's own speed between runs. Every time-out is more than twice its bench's wall
 time in this run.
 
-The CI run before it, .ci/run on a clean clone of commit 8ae1cc7 with an empty HOME (2026-12-24
+The CI run before those, .ci/run on a clean clone of commit 8ae1cc7 with an empty HOME (2026-12-24
 08:31 UTC, eight cores, nothing else running), holds every row, corner, condition, instant
 and planted fault of the run of commit e5d9320 below, with the shared cores of section 2 and
 the cheaper decks of section 6. It exited 0 with SIGNOFF OPEN, the same 31 of 32 rows met and

@@ -94,8 +94,8 @@ are given in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification and each of the project's own rows at every corner it names,
 with its worst value, margin and status, stands in Hurdle: results by row and corner,
-generated from the CI run of 2026-12-25 (.ci/run from a clean clone of commit e57cd86,
-started 05:32 UTC). The table below collects the main figures of that run.
+generated from the CI run of 2026-12-25 (.ci/run from a clean clone of commit 8e4390f,
+started 06:42 UTC). The table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -332,7 +332,7 @@ cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed 
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
 both corners. The table gives the flow bench's figures on the logic with the search's abort
-in the CI run of commit e57cd86 (2026-12-25 05:32 UTC), equal to those of `python3
+in the CI run of commit 8e4390f (2026-12-25 06:42 UTC), equal to those of `python3
 benches/flow.py` on commit 9d3adeb, the same RTL, from 05:13 UTC.
 
 | figure | limit | value |
@@ -502,15 +502,16 @@ the search's, which comes from a patched copy of commit 9d3adeb on 2026-12-25 (d
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
 run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean
-clone of commit e57cd86, 2026-12-25 05:32 UTC, eight cores, empty HOME) exited 0 and ended in
-SIGNOFF OPEN. Of the 32 rows of the specification and the project's own, 31 were met at every
-corner they name and flow_drc, out of reach with its three records, stood in the list of open
-items, and all 8 planted faults were caught. The run took 62.4 minutes of wall time and 6.84
-core-hours of CPU, within CI's 120 minutes but past the project's budget of 45 minutes on
-eight cores. Every figure but the routed logic's equals the run of commit 8ae1cc7, which took
-56.4 minutes and 6.24 core-hours. The logic bench took 95 s more CPU and the model bench
-126 s less, while every bench that this change left alone took more on the same machine
-(Hurdle: simulation budget, sections 3 and 9). The run of commit e5d9320 took 72.9 minutes and 8.17
+clone of commit 8e4390f, 2026-12-25 06:42 UTC, eight cores, empty HOME, beside the project's
+shared lock) exited 0 and ended in SIGNOFF OPEN. The lock compared equal. Of the 32 rows of
+the specification and the project's own, 31 were met at every corner they name and flow_drc,
+out of reach with its three records, stood in the list of open items, and all 8 planted
+faults were caught. The run took 51.8 minutes of wall time and 5.88 core-hours of CPU, within
+CI's 120 minutes but past the project's budget of 45 minutes on eight cores. Every figure but
+the routed logic's equals the run of commit 8ae1cc7, which took 56.4 minutes and 6.24
+core-hours. The run of commit e57cd86, the same logic and cases an hour before, printed the
+same figures in 62.4 minutes and 6.84 core-hours, with every bench slower (Hurdle: simulation
+budget, sections 3 and 9). The run of commit e5d9320 took 72.9 minutes and 8.17
 core-hours. Since then every ngspice run holds one of the run's shared cores, so runs never outnumber the
 cores, and the divider, mux, duty and model benches run cheaper decks with every row's
 figure kept (Hurdle: simulation budget, sections 2, 3 and 6). The same CI of
@@ -545,8 +546,8 @@ figure. The table below groups them with the attempts made on each so far.
 
 | item | best figure and its run | attempts |
 |---|---|---|
-| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7); 91 with the search's abort (CI run of commit e57cd86, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
-| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 62.4 minutes and 6.84 core-hours (CI run of commit e57cd86, with the search's abort), 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | five, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; shared cores and cheaper decks, 56.4 minutes; every bench's workers up to its cap with the loop's runs first, 57.5 minutes, reverted |
+| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7); 91 with the search's abort (CI run of commit 8e4390f, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
+| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 51.8 minutes and 5.88 core-hours (CI run of commit 8e4390f, with the search's abort) and 62.4 and 6.84 for the same code an hour before (commit e57cd86), 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | five, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; shared cores and cheaper decks, 56.4 minutes; every bench's workers up to its cap with the loop's runs first, 57.5 minutes, reverted |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
 | duty_mismatch | 2.031 points worst over 16 threshold draws at tt with the chopped sensor, against 1.5; 12.97 unchopped (section 10) | three, recorded in design failure 'Duty sensor: threshold mismatch moves the reading by several points': chopping, 2.03, kept; fingers doubled, 2.03; four times the fingers, 1.25, not kept since its duty bench stopped at ff_cold on ngspice's time step |
