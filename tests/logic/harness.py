@@ -21,7 +21,8 @@ from model.pll import Loop  # noqa: E402
 
 T_REF       = 4e-9       # reference period, s
 T_PCLK      = 4.1e-9     # register clock, not a harmonic of REF
-CHUNK       = 1e-9       # longest model step between looks at the logic, s
+CHUNK       = 4e-9       # longest step of the loop model between looks at the logic, s
+IDEAL_CHUNK = 1e-9       # the synthetic plant's, whose ideal pfd must not run ahead
 RESET_EDGES = 3          # pclk edges from presetn's fall to the logic's reset
 RESET_HOLD  = 40e-9      # presetn low, the stated minimum, s
 FS          = 1e-15
@@ -198,7 +199,9 @@ class Plant:
 
     The model runs ahead of the logic by at most one step (to the next REF edge, a pending
     output or CHUNK); a control that the logic changes at an FB edge (LOSTREF's FREEZE)
-    reaches the model at the end of that step, under 1 ns late."""
+    reaches the model at the end of that step, under 2 ns late while REF runs and under 4 ns
+    once it has stopped. The synthetic plant steps at most IDEAL_CHUNK, since its pfd takes
+    PFDRST as it stands when it makes an FB edge."""
 
     def __init__(self, dut, params, seed: int = 1, jitter: float = 8e-12,
                  fb_delay: tuple[float, float] = (5e-12, 13e-12), mon_delay: float = 10e-12,
@@ -298,7 +301,8 @@ class Plant:
         d = self.dut
         while not self.stop:
             t = now()
-            t_next = min(self.ref.t_next, self.pend[0][0] if self.pend else math.inf, t + CHUNK)
+            chunk = CHUNK if self.synthetic is None else IDEAL_CHUNK
+            t_next = min(self.ref.t_next, self.pend[0][0] if self.pend else math.inf, t + chunk)
 
             # the model to t_next; its outputs reach the logic after their delays
             source = self.synthetic or self.loop
