@@ -40,7 +40,10 @@ AFTER_LOCK_NS = 500
 
 WORKERS_MOST  = 4
 GROUPS_AFTER_LOCK = "lost lost_after_reset lost_after_override lost_spread lost_after_change " \
-                    "lost_at_random"
+                    "lost_at_random lost_after_far_override lost_after_slowest_override"
+
+# overrides: far codes at M = 12 right after reset, and the slowest taken (model_cases.py)
+FAR_CODES     = [15, 12, 9]
 
 
 # ------------------------------------------------------------------------------------------
@@ -142,6 +145,10 @@ def main(argv=None) -> int:
     changes = {(f["m"], f["change"], f["delay_ns"], f["stuck"]): f
                for f in figures if f["kind"] == "watchdog_change"}
     drawn = {f["index"]: f for f in figures if f["kind"] == "watchdog_random"}
+    fars = {(f["m"], f["code"], f["stuck"]): f
+            for f in figures if f["kind"] == "watchdog_far_override"}
+    slowest = {(f["m"], f["locked"], f["stuck"]): f
+               for f in figures if f["kind"] == "watchdog_slowest_override"}
 
     # every case must finish with its figure
     missing = [m for m in mults if m not in locks]
@@ -162,6 +169,12 @@ def main(argv=None) -> int:
                                 for d in CHANGE_NS for v in (1, 0)) if k not in changes]
     if wanted("lost_at_random"):
         missing += [("random", k) for k in range(RANDOM_CASES) if k not in drawn]
+    if wanted("lost_after_far_override"):
+        missing += [k for k in ((12, c, v) for c in FAR_CODES for v in (1, 0) if 12 in mults)
+                    if k not in fars]
+    if wanted("lost_after_slowest_override"):
+        missing += [k for k in ((m, w, v) for m in (8, 12) if m in mults for w in (0, 1)
+                                for v in (1, 0)) if k not in slowest]
     failed = [name for name, ok in got.items() if not ok]
 
     for m in mults:
@@ -218,6 +231,22 @@ def main(argv=None) -> int:
         print(f"watchdog_stuck_high = {f['stuck']}")
         print(f"watchdog_periods = {f['periods']:.3f}")
 
+    # overrides: far codes right after reset (refused, or flagged), and the slowest taken
+    for (m, c, v), f in sorted(fars.items()):
+        print(f"watchdog_m = {m}")
+        print(f"watchdog_far_override_code = {c}")
+        print(f"watchdog_stuck_high = {v}")
+        if f["refused"]:
+            print("watchdog_override_refused = 1")
+        else:
+            print(f"watchdog_periods = {f['periods']:.3f}")
+    for (m, w, v), f in sorted(slowest.items()):
+        print(f"watchdog_m = {m}")
+        print(f"watchdog_slowest_override_locked = {w}")
+        print(f"watchdog_slowest_override_code = {f['code']}")
+        print(f"watchdog_stuck_high = {v}")
+        print(f"watchdog_periods = {f['periods']:.3f}")
+
     # the worst case, and where it came from
     every = [(p, f"N = {2 * m}, state {STATES[s]}, stuck {v}") for (m, s, v), p in dogs.items()]
     every += [(p, f"N = {2 * m}, {d} ns after reset, stuck {v}")
@@ -233,6 +262,11 @@ def main(argv=None) -> int:
     every += [(f["periods"], f"N = {2 * f['m']}, random {k} at {f['delay_ns']:.1f} ns "
                f"({STATES.get(f['state'], f['state'])}), stuck {f['stuck']}")
               for k, f in drawn.items()]
+    every += [(f["periods"], f"N = {2 * m}, far override of band {c}, stuck {v}")
+              for (m, c, v), f in fars.items() if not f["refused"]]
+    every += [(f["periods"], f"N = {2 * m}, slowest override taken, band {f['code']} "
+               f"{'once locked' if w else 'after reset'}, stuck {v}")
+              for (m, w, v), f in slowest.items()]
     if every:
         worst = max(every)
         over = sum(1 for p, _ in every if p > 4.0)

@@ -11,13 +11,15 @@ import cocotb
 from cocotb.triggers import Edge, First, ReadOnly, RisingEdge, Timer
 
 from harness import (ACQUIRE, BAND, BYPASS, CMD, CONTROLS, DUTY, DUTY_WINDOW, FLAGS, F_ADDR,
-                     F_BUSY, F_DUTY, F_FAIL, F_LOSS, F_LOST, F_MULT, F_TIMEOUT, HOLD, LOCKED,
-                     MODE, MULT, PUMP, RESET_EDGES, RESET_HOLD, SEARCH, STATE_NAMES, STATUS,
-                     T_PCLK, T_REF, Apb, DutyStream, Plant, Synthetic, level, now, until)
+                     F_BUSY, F_DUTY, F_FAIL, F_LOSS, F_LOST, F_MULT, F_OVERRIDE, F_TIMEOUT,
+                     HOLD, LOCKED, MODE, MULT, PUMP, RESET_EDGES, RESET_HOLD, SEARCH,
+                     STATE_NAMES, STATUS, T_PCLK, T_REF, Apb, DutyStream, Plant, Synthetic,
+                     level, now, until)
 from model.params import Params
-from scenarios import (ENTRY, LOCK_LIMIT, RESET_LOSSES, SEARCH_LOADS, SPREAD, WATCHDOG_LIMIT,
-                       check, cold_start, flagged, lose_after_change, lose_after_override,
-                       lose_after_reset, lose_after_return, lose_reference, next_change, start)
+from scenarios import (ENTRY, FB_NEED, LOCK_LIMIT, RESET_LOSSES, SEARCH_LOADS, SPREAD,
+                       WATCHDOG_LIMIT, check, cold_start, fb_at_vref, flagged, lose_after_change,
+                       lose_after_override, lose_after_reset, lose_after_return, lose_reference,
+                       next_change, slowest_override, start)
 
 
 def nominal() -> Params:
@@ -519,6 +521,52 @@ async def dr5_mult_change_while_locked(dut):
     assert plant.controls["code"] == p.locked_point(20)[0]
     assert any(s == BYPASS for ts, s in plant.states if ts > t0)
     assert plant.bt_changes_on_full == 0
+    check(plant)
+
+
+# ------------------------------------------------------------------------------------------
+# DR-29: an override on which FB could run too slow for the watchdog is refused
+# ------------------------------------------------------------------------------------------
+@cocotb.test()
+async def dr29_override_bound(dut):
+    """Right after reset, and locked at N = 16: an override whose FB at VREF would fall under
+    the watchdog's need is refused with PSLVERR and its flag, and BAND keeps its value; the
+    slowest code taken still meets the need, and the lock band is taken. With the override
+    on, a MULT write that would slow FB under the need is refused in the same way."""
+    p = nominal()
+    plant, apb = await start(dut, p, 12, seed=29)
+
+    # the far codes, before the watchdog's first count
+    for code in (15, 12, 9):
+        assert fb_at_vref(p, code, 12) < FB_NEED
+        assert await apb.write(BAND, 0x10 | code) == 1, f"override on code {code} taken"
+    flags = (await apb.read(FLAGS))[0]
+    assert flags & F_OVERRIDE and not flags & (F_BUSY | F_MULT), f"flags {flags:#x}"
+    assert (await apb.read(BAND))[0] == 0, "a refused override changed BAND"
+    assert await apb.write(FLAGS, F_OVERRIDE) == 0
+    assert not (await apb.read(FLAGS))[0] & F_OVERRIDE
+
+    # no override was taken, so the search runs and locks
+    assert await plant.wait_for(lambda: plant.lock_times, LOCK_LIMIT) is not None, "no lock"
+    assert await apb.setting(MULT, 8) == 0
+    t_write = now()
+    assert await plant.wait_for(lambda: plant.lock_times[-1] > t_write, LOCK_LIMIT) \
+        is not None, "no relock at N = 16"
+
+    # the slowest code taken at M = 8, from the search's floor
+    code = await slowest_override(apb, range(15, -1, -1))
+    assert code is not None, "no override taken"
+    assert fb_at_vref(p, code, 8) >= FB_NEED, \
+        f"code {code} taken with FB {fb_at_vref(p, code, 8) / 1e6:.1f} MHz at VREF"
+    assert code >= p.locked_point(16)[0], f"lock band refused, code {code} taken"
+    dut._log.info(f"N = 16: slowest override taken code {code}, FB "
+                  f"{fb_at_vref(p, code, 8) / 1e6:.1f} MHz at VREF")
+
+    # M = 12 on that override would run FB under the need
+    assert fb_at_vref(p, code, 12) < FB_NEED
+    assert await apb.setting(MULT, 12) == 1, "MULT 12 taken with the override on"
+    assert (await apb.read(MULT))[0] == 8
+    assert (await apb.read(FLAGS))[0] & F_OVERRIDE
     check(plant)
 
 

@@ -29,7 +29,8 @@ FS          = 1e-15
 
 # registers
 MULT, BAND, PUMP, MODE, CMD, STATUS, FLAGS, DUTY = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C
-F_LOSS, F_LOST, F_MULT, F_FAIL, F_TIMEOUT, F_BUSY, F_ADDR, F_DUTY = (1 << k for k in range(8))
+F_LOSS, F_LOST, F_MULT, F_FAIL, F_TIMEOUT, F_BUSY, F_ADDR, F_DUTY, F_OVERRIDE = \
+    (1 << k for k in range(9))
 
 # pll_seq states
 RESET, BYPASS, SEARCH, ACQUIRE, LOCKED, HOLD = range(6)

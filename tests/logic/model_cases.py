@@ -12,13 +12,19 @@ import cocotb
 from harness import ACQUIRE, BYPASS, LOCKED, SEARCH, STATE_NAMES
 from model.params import Params
 from scenarios import (CHANGE_LOSSES, ENTRY, LOCK_LIMIT, RESET_LOSSES, SPREAD, cold_start,
-                       lose_after_change, lose_after_override, lose_after_reset, lose_reference)
+                       lose_after_change, lose_after_override, lose_after_reset, lose_on_override,
+                       lose_reference)
 
 PARAMS  = os.environ.get("HURDLE_PARAMS", "")
 RESULTS = os.environ.get("HURDLE_RESULTS", "")
 MULTS   = [int(x) for x in os.environ.get("HURDLE_MULTS", "8 9 10 11 12").split()]
 GROUPS  = os.environ.get("HURDLE_GROUPS", "").split()
 RANDOM  = json.loads(os.environ.get("HURDLE_RANDOM", "[]"))   # [index, m, stuck, delay_ns]
+
+# overrides far below the target at M = 12, and the M of the slowest override taken
+FAR_CODES      = [15, 12, 9]
+FAR_MULTS      = [m for m in MULTS if m == 12]
+SLOWEST_MULTS  = [m for m in MULTS if m in (8, 12)]
 
 # this worker's share of the cases: every n-th from k, counted over the whole file
 SHARD   = [int(x) for x in os.environ.get("HURDLE_SHARD", "0 1").split()]
@@ -127,3 +133,29 @@ async def lost_at_random(dut, index, m, stuck, delay_ns):
     state = max([(t, s) for t, s in plant.states if t <= t_loss] or [(0.0, 0)])[1]
     record(kind="watchdog_random", index=index, m=m, stuck=stuck, delay_ns=delay_ns,
            state=state, periods=periods)
+
+
+@cocotb.test()
+@cocotb.parametrize(packed("lost_after_far_override", m=FAR_MULTS, code=FAR_CODES,
+                           stuck=[1, 0]))
+async def lost_after_far_override(dut, m, code, stuck):
+    """BAND written with the override on a far code right after reset's release: refused, or
+    REF sticks 200 ns into the acquisition on it."""
+    plant, taken, periods = await lose_on_override(dut, params(), m, [code], False, stuck,
+                                                   seed=700 + code + stuck)
+    record(kind="watchdog_far_override", m=m, code=code, stuck=stuck, refused=taken is None,
+           periods=periods)
+
+
+@cocotb.test()
+@cocotb.parametrize(packed("lost_after_slowest_override", m=SLOWEST_MULTS, locked=[0, 1],
+                           stuck=[1, 0]))
+async def lost_after_slowest_override(dut, m, locked, stuck):
+    """The slowest override taken, codes written from 15 down right after reset's release or
+    once locked: REF sticks 200 ns into the acquisition on it."""
+    plant, code, periods = await lose_on_override(dut, params(), m, range(15, -1, -1),
+                                                  bool(locked), stuck,
+                                                  seed=800 + 10 * m + 2 * locked + stuck)
+    assert code is not None, "every override refused"
+    record(kind="watchdog_slowest_override", m=m, locked=locked, stuck=stuck, code=code,
+           periods=periods)

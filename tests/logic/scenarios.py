@@ -6,8 +6,8 @@ from __future__ import annotations
 import cocotb
 from cocotb.triggers import Edge, First, Timer
 
-from harness import (ACQUIRE, BAND, BYPASS, CMD, HOLD, LOCKED, MODE, MULT, SEARCH,
-                     STATE_NAMES, STATUS, T_REF, Apb, Plant, now, until)
+from harness import (ACQUIRE, BAND, BYPASS, CMD, FLAGS, F_OVERRIDE, HOLD, LOCKED, MODE, MULT,
+                     SEARCH, STATE_NAMES, STATUS, T_REF, Apb, Plant, now, until)
 
 LOCK_LIMIT     = 4e-6        # cold start to the lock flag
 WATCHDOG_LIMIT = 4.0         # reference periods, first missing edge to LOSTREF
@@ -26,10 +26,18 @@ SEARCH_LOADS  = 5
 ENTRY         = SEARCH_LOADS                         # the entry's index among the changes
 CHANGE_LOSSES = tuple(k * 5e-9 for k in range(13))   # 0 to 60 ns after the change
 
+# the registers' need of FB at VREF on an override, 2 ** (80 / 32) edges in 8 REF cycles
+FB_NEED       = 2 ** (80 / 32) / (8 * T_REF)
+
 
 def fb_period(params, code: int, m: int = 8) -> float:
     """FB period at VREF, as in BYPASS and SEARCH (M = 8)."""
     return 2 * m / params.f_vco(code, params.vref)
+
+
+def fb_at_vref(params, code: int, m: int) -> float:
+    """FB at VREF on a band at M, as an override's acquisition starts."""
+    return params.f_vco(code, params.vref) / (2 * m)
 
 
 def check(plant: Plant) -> None:
@@ -171,6 +179,44 @@ async def lose_after_override(dut, params, m: int, at_load: bool, stuck: int,
     dut._log.info(f"N = {2 * m}, override of band {code}, 10 ns after its {where}, stuck "
                   f"{stuck}: LOSTREF {periods:.2f} periods after the first missing edge")
     return plant, periods
+
+
+async def slowest_override(apb: Apb, codes) -> int | None:
+    """BAND written with the override on each code in turn until one is taken; a refusal
+    must set FLAGS bit 8 and leave BAND as it was. The code taken, or None."""
+    before = (await apb.read(BAND))[0]
+    for code in codes:
+        if await apb.setting(BAND, 0x10 | code) == 0:
+            return code
+        assert (await apb.read(FLAGS))[0] & F_OVERRIDE, f"code {code} refused with no flag"
+        assert (await apb.read(BAND))[0] == before, f"refused code {code} changed BAND"
+    return None
+
+
+async def lose_on_override(dut, params, m: int, codes, locked: bool, stuck: int,
+                           seed: int = 1) -> tuple[Plant, int | None, float | None]:
+    """Right after reset's release, or once locked, BAND is written with the override on each
+    of codes in turn until one is taken (slowest_override); REF sticks 200 ns into the
+    acquisition on that code. The code taken and the watchdog's delay, or None for both."""
+    plant, apb = await start(dut, params, m, seed)
+    if locked:
+        assert await plant.wait_for(lambda: plant.lock_times, LOCK_LIMIT + 1e-6) is not None, \
+            f"no lock at N = {2 * m}"
+    code = await slowest_override(apb, codes)
+    if code is None:
+        dut._log.info(f"N = {2 * m}, every override of {list(codes)} refused")
+        return plant, None, None
+    t_write = now()
+    t = await plant.wait_for(lambda: any(ts > t_write and s == ACQUIRE for ts, s in plant.states),
+                             1.5e-6)
+    assert t is not None, f"no acquisition on the override of band {code}"
+    t_entry = min(ts for ts, s in plant.states if ts > t_write and s == ACQUIRE)
+    await until(max(now(), t_entry + LOSS_DELAY[ACQUIRE]))
+    assert plant.state() == ACQUIRE, "left ACQUIRE before the loss"
+    periods = await flagged(plant, stuck)
+    dut._log.info(f"N = {2 * m}, override of band {code}, 200 ns into ACQUIRE, stuck {stuck}: "
+                  f"LOSTREF {periods:.2f} periods after the first missing edge")
+    return plant, code, periods
 
 
 async def lose_reference(dut, params, m: int, state: int, stuck: int, seed: int = 1,
