@@ -14,8 +14,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["sync2.sv", "reset_sync.sv", "fb_count.sv", "band_search.sv", "lock_detect.sv",
-       "duty_count.sv", "watchdog.sv", "pll_seq.sv", "regs.sv", "hurdle_ctrl.sv"]
+RTL = ["rate_log.sv", "sync2.sv", "reset_sync.sv", "fb_count.sv", "band_search.sv",
+       "lock_detect.sv", "duty_count.sv", "watchdog.sv", "pll_seq.sv", "regs.sv",
+       "hurdle_ctrl.sv"]
 TOP = "hurdle_ctrl"
 SEED = 20261221
 

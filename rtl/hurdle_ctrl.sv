@@ -132,6 +132,7 @@ module hurdle_ctrl (
   logic        loss_toggle, fail_toggle, timeout_toggle;
   logic        cfg_duty, duty_valid, duty_oob;
   logic [7:0]  duty_count_q;
+  logic [8:0]  floor;
 
   regs u_regs (
     .pclk(pclk), .rst_n(p_rst_n),
@@ -143,7 +144,7 @@ module hurdle_ctrl (
     .cfg_autoack(cfg_autoack), .cfg_restart(cfg_restart), .lost_ack_toggle(lost_ack_toggle),
     .cfg_duty(cfg_duty),
     .st_locked(seq_locked), .st_lost(lostref), .st_hold_ready(hold_ready),
-    .st_state(state), .st_code(code),
+    .st_state(state), .st_code(code), .st_floor(floor),
     .ev_loss_toggle(loss_toggle), .ev_fail_toggle(fail_toggle),
     .ev_timeout_toggle(timeout_toggle),
     .st_duty_count(duty_count_q), .st_duty_valid(duty_valid), .st_duty_oob(duty_oob)
@@ -188,8 +189,9 @@ module hurdle_ctrl (
   watchdog u_watchdog (
     .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
     .fb_count(fb_counted), .code(code), .code_next(code_next), .div(div),
-    .div_next(div_next), .arm(arm), .lost_ref(lost_ref), .hold_ready(hold_ready),
-    .ack_toggle(lost_ack_toggle), .seq_ack_toggle(seq_ack), .lost(lostref)
+    .div_next(div_next), .arm(arm), .preset(seq_preset), .lost_ref(lost_ref),
+    .hold_ready(hold_ready), .ack_toggle(lost_ack_toggle), .seq_ack_toggle(seq_ack),
+    .lost(lostref), .floor(floor)
   );
 
   duty_count u_duty (

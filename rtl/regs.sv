@@ -1,7 +1,9 @@
 // ------------------------------------------------------------------------------------------
 // regs.sv  APB registers: settings, commands, status and sticky flags
 // ------------------------------------------------------------------------------------------
-module regs (
+module regs
+  import rate_log::*;
+(
   input  logic        pclk,
   input  logic        rst_n,          // synchronised to pclk
   input  logic        psel,
@@ -33,6 +35,7 @@ module regs (
   input  logic        st_hold_ready,
   input  logic [2:0]  st_state,
   input  logic [3:0]  st_code,
+  input  logic [8:0]  st_floor,       // log of HALF's rate on st_code at VREF, a lower bound
   input  logic        ev_loss_toggle,
   input  logic        ev_fail_toggle,
   input  logic        ev_timeout_toggle,
@@ -58,14 +61,14 @@ module regs (
   // ----------------------------------------------------------------------------------------
   // Status from the other domains
   // ----------------------------------------------------------------------------------------
-  logic [9:0]  st_sync;
-  logic [6:0]  st_last, st_held;
+  logic [18:0] st_sync;
+  logic [15:0] st_last, st_held;      // floor, state and code
   logic [3:0]  ev_sync, ev_seen;
   logic        ack_sync;
 
-  sync2 #(.WIDTH(10)) u_status (
+  sync2 #(.WIDTH(19), .INIT({FLOOR_RESET, 10'd0})) u_status (
     .clk(pclk), .rst_n(rst_n),
-    .d({st_locked, st_lost, st_hold_ready, st_state, st_code}),
+    .d({st_floor, st_locked, st_lost, st_hold_ready, st_state, st_code}),
     .q(st_sync)
   );
 
@@ -83,18 +86,19 @@ module regs (
     .q(duty_sync)
   );
 
-  // state, code and the duty reading are buses from one domain: taken once two samples agree
+  // floor, state, code and the duty reading are buses from one domain: taken once two
+  // samples agree
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
-      st_last   <= '0;
-      st_held   <= '0;
+      st_last   <= {FLOOR_RESET, 7'd0};
+      st_held   <= {FLOOR_RESET, 7'd0};
       ev_seen   <= '0;
       duty_last <= '0;
       duty_held <= '0;
     end else begin
-      st_last <= st_sync[6:0];
-      if (st_sync[6:0] == st_last)
-        st_held <= st_sync[6:0];
+      st_last <= {st_sync[18:10], st_sync[6:0]};
+      if ({st_sync[18:10], st_sync[6:0]} == st_last)
+        st_held <= st_last;
       ev_seen   <= ev_sync;
       duty_last <= duty_sync;
       if (duty_sync == duty_last)
@@ -123,10 +127,23 @@ module regs (
                                           pwdata[31:4] != '0);
 
   logic       flag_loss, flag_lost, flag_mult, flag_fail, flag_timeout, flag_busy, flag_addr;
-  logic       flag_duty;
+  logic       flag_duty, flag_override;
   logic       read_only;
 
   assign read_only = (paddr == A_STATUS) || (paddr == A_DUTY);
+
+  // An override is refused when FB at VREF on its code, at the M it would run at, could fall
+  // under the watchdog's need, judged from the floor of the band in use. A MULT write with
+  // the override on moves that M.
+  logic       slow_override;
+  logic [3:0] check_code, check_mult;
+
+  assign check_code    = (paddr == A_BAND) ? pwdata[3:0] : cfg_code;
+  assign check_mult    = (paddr == A_MULT) ? pwdata[3:0] : cfg_mult;
+  assign slow_override = ((paddr == A_BAND && pwdata[4]) ||
+                          (paddr == A_MULT && cfg_override)) &&
+                         !served(st_held[15:7], {1'b0, check_code} - {1'b0, st_held[3:0]},
+                                 3'(check_mult - 4'd8));
 
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
@@ -149,6 +166,7 @@ module regs (
       flag_busy       <= 1'b0;
       flag_addr       <= 1'b0;
       flag_duty       <= 1'b0;
+      flag_override   <= 1'b0;
     end else begin
       // sticky events
       if (ev_sync[3] != ev_seen[3]) flag_loss    <= 1'b1;
@@ -165,6 +183,8 @@ module regs (
           flag_mult <= 1'b1;
         else if (setting && busy)
           flag_busy <= 1'b1;
+        else if (slow_override)
+          flag_override <= 1'b1;
         else begin
           case (paddr)
             A_MULT: cfg_mult <= pwdata[3:0];
@@ -189,6 +209,7 @@ module regs (
               if (pwdata[5]) flag_busy    <= 1'b0;
               if (pwdata[6]) flag_addr    <= 1'b0;
               if (pwdata[7]) flag_duty    <= 1'b0;
+              if (pwdata[8]) flag_override <= 1'b0;
             end
             default: ;
           endcase
@@ -202,7 +223,8 @@ module regs (
 
   // rejected writes and unknown addresses answer with an error
   assign pslverr = psel && penable &&
-                   (!known || (pwrite && (read_only || bad_mult || (setting && busy))));
+                   (!known || (pwrite && (read_only || bad_mult || (setting && busy) ||
+                                          slow_override)));
 
   // ----------------------------------------------------------------------------------------
   // Reads
@@ -211,8 +233,8 @@ module regs (
 
   assign status_word = {20'd0, st_held[3:0], 1'b0, st_held[6:4], busy, st_sync[7],
                         st_sync[8], st_sync[9]};
-  assign flags_word  = {24'd0, flag_duty, flag_addr, flag_busy, flag_timeout, flag_fail,
-                        flag_mult, flag_lost, flag_loss};
+  assign flags_word  = {23'd0, flag_override, flag_duty, flag_addr, flag_busy, flag_timeout,
+                        flag_fail, flag_mult, flag_lost, flag_loss};
   assign duty_word   = {22'd0, duty_held};
 
   always_comb begin

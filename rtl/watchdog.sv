@@ -1,7 +1,9 @@
 // ------------------------------------------------------------------------------------------
 // watchdog.sv  Lost-reference watchdog, clocked by FB
 // ------------------------------------------------------------------------------------------
-module watchdog (
+module watchdog
+  import rate_log::*;
+(
   input  logic       fb,
   input  logic       fb_rst_n,
   input  logic       ref_clk,
@@ -12,11 +14,13 @@ module watchdog (
   input  logic [2:0] div,             // REF domain: M - 8 in use
   input  logic [2:0] div_next,        // REF domain: the M - 8 that the next edge sets
   input  logic       arm,             // REF domain: every state but HOLD
+  input  logic       preset,          // REF domain: PRESET, VCTRL held at VREF
   input  logic       lost_ref,        // REF domain: LOSTREF through two flops
   input  logic       hold_ready,      // REF domain: HOLD with HALF selected and FREEZE on
   input  logic       ack_toggle,      // register clock: acknowledge of a lost reference
   input  logic       seq_ack_toggle,  // REF domain: pll_seq's own acknowledge from HOLD
-  output logic       lost             // FB domain: LOSTREF
+  output logic       lost,            // FB domain: LOSTREF
+  output logic [8:0] floor            // REF domain: log of HALF's rate at VREF, a lower bound
 );
 
   // ----------------------------------------------------------------------------------------
@@ -34,57 +38,11 @@ module watchdog (
   // straddles a change is dropped, and the next starts on the new setting. From reset the
   // band is 0 at M = 8, the fastest setting, where the widest threshold, in force until the
   // first count, still flags within 4 periods.
-
-  // Base-2 logarithms in 32nds of an octave, each rounded towards a faster FB. A count of C
-  // stands for an FB count of C + 1 at most, since its ends are sampled on REF's edges.
-  function automatic logic [7:0] log_count(input logic [5:0] count);
-    case (count)
-      6'd0:  return 8'd0;     6'd1:  return 8'd32;    6'd2:  return 8'd51;    6'd3:  return 8'd64;
-      6'd4:  return 8'd75;    6'd5:  return 8'd83;    6'd6:  return 8'd90;    6'd7:  return 8'd96;
-      6'd8:  return 8'd102;   6'd9:  return 8'd107;   6'd10: return 8'd111;   6'd11: return 8'd115;
-      6'd12: return 8'd119;   6'd13: return 8'd122;   6'd14: return 8'd126;   6'd15: return 8'd128;
-      6'd16: return 8'd131;   6'd17: return 8'd134;   6'd18: return 8'd136;   6'd19: return 8'd139;
-      6'd20: return 8'd141;   6'd21: return 8'd143;   6'd22: return 8'd145;   6'd23: return 8'd147;
-      6'd24: return 8'd149;   6'd25: return 8'd151;   6'd26: return 8'd153;   6'd27: return 8'd154;
-      6'd28: return 8'd156;   6'd29: return 8'd158;   6'd30: return 8'd159;   6'd31: return 8'd160;
-      6'd32: return 8'd162;   6'd33: return 8'd163;   6'd34: return 8'd165;   6'd35: return 8'd166;
-      6'd36: return 8'd167;   6'd37: return 8'd168;   6'd38: return 8'd170;   6'd39: return 8'd171;
-      6'd40: return 8'd172;   6'd41: return 8'd173;   6'd42: return 8'd174;   6'd43: return 8'd175;
-      6'd44: return 8'd176;   6'd45: return 8'd177;   6'd46: return 8'd178;   6'd47: return 8'd179;
-      6'd48: return 8'd180;   6'd49: return 8'd181;   6'd50: return 8'd182;   6'd51: return 8'd183;
-      6'd52: return 8'd184;   6'd53: return 8'd185;   6'd54: return 8'd186;   6'd55: return 8'd186;
-      6'd56: return 8'd187;   6'd57: return 8'd188;   6'd58: return 8'd189;   6'd59: return 8'd190;
-      6'd60: return 8'd190;   6'd61: return 8'd191;   6'd62: return 8'd192;   6'd63: return 8'd192;
-    endcase
-  endfunction
-
-  function automatic logic [6:0] log_mult(input logic [2:0] div_in);
-    case (div_in)
-      3'd0:    return 7'd96;
-      3'd1:    return 7'd102;
-      3'd2:    return 7'd107;
-      3'd3:    return 7'd111;
-      default: return 7'd115;
-    endcase
-  endfunction
-
-  // a change of band code: 1.097 ** steps faster, 1.081 ** steps slower
-  function automatic logic signed [7:0] log_step(input logic signed [4:0] steps);
-    case (steps)
-      -5'sd15: return  8'sd65;    -5'sd14: return  8'sd60;    -5'sd13: return  8'sd56;
-      -5'sd12: return  8'sd52;    -5'sd11: return  8'sd48;    -5'sd10: return  8'sd43;
-      -5'sd9:  return  8'sd39;    -5'sd8:  return  8'sd35;    -5'sd7:  return  8'sd30;
-      -5'sd6:  return  8'sd26;    -5'sd5:  return  8'sd22;    -5'sd4:  return  8'sd18;
-      -5'sd3:  return  8'sd13;    -5'sd2:  return  8'sd9;     -5'sd1:  return  8'sd5;
-      5'sd0:   return  8'sd0;     5'sd1:   return -8'sd3;     5'sd2:   return -8'sd7;
-      5'sd3:   return -8'sd10;    5'sd4:   return -8'sd14;    5'sd5:   return -8'sd17;
-      5'sd6:   return -8'sd21;    5'sd7:   return -8'sd25;    5'sd8:   return -8'sd28;
-      5'sd9:   return -8'sd32;    5'sd10:  return -8'sd35;    5'sd11:  return -8'sd39;
-      5'sd12:  return -8'sd43;    5'sd13:  return -8'sd46;    5'sd14:  return -8'sd50;
-      5'sd15:  return -8'sd53;
-      default: return 8'sd0;
-    endcase
-  endfunction
+  //
+  // The floor is a lower bound of the same rate at VREF, for the registers' check of a band
+  // override. It comes from C8 - 1 of a count under PRESET and is scaled at each change of
+  // band by the step's bound on the side of a slower FB. Until the first such count it is
+  // band 0's rate at the slow corner, taken low (FLOOR_RESET).
 
   // HALF's rates above which one more empty window is needed, at M. A count of C8 sets K
   // from C8 over 8, 18 and 28 (C8 + 1 over 9, 19 and 29: 102, 136 and 156 above M's
@@ -122,6 +80,9 @@ module watchdog (
   logic        skip;                  // drop the next count
   logic        outage;                // a count that spans a lost reference
   logic [2:0]  thermo;                // K - 1 ones: K empty windows flag a lost reference
+  logic [8:0]  floor_count;           // log of the count just closed, less one, times M
+  logic [3:0]  calm;                  // cycles of PRESET, up to 15
+  logic        fresh;                 // no count kept since reset, a change or PRESET's rise
 
   assign count8     = fb_count - count_then;
   assign count_held = (count8 > 9'd63) ? 6'd63 : count8[5:0];
@@ -141,6 +102,13 @@ module watchdog (
   // clear has passed two REF edges, so the clear's own instant is never sampled.
   assign outage = lost | lost_ref;
 
+  // A count is kept for the floor only when PRESET was high over its whole window and a
+  // cycle before it. In ACQUIRE and LOCKED VCTRL has moved from VREF, where an override's
+  // acquisition starts. The first count kept on a setting replaces the floor, and later ones
+  // raise it only: a count of C8 stands for C8 - 1 at least, so the largest is the closest.
+  // Each spell of PRESET starts afresh, so that no bound outlives a drift of the part.
+  assign floor_count = 9'(log_count_low(count_held)) + 9'(log_mult_low(div));
+
   assign rate_new = change ? rate_next : rate_count;
   assign div_new  = change ? div_next : div;
   assign bounds   = k_bounds(change, div_new);
@@ -150,6 +118,9 @@ module watchdog (
       cycle8     <= '0;
       count_then <= '0;
       rate       <= '1;
+      floor      <= FLOOR_RESET;
+      fresh      <= 1'b1;
+      calm       <= '0;
       skip       <= 1'b1;
       thermo     <= 3'b111;           // widest until the first count
     end else begin
@@ -172,6 +143,19 @@ module watchdog (
       if (change || (cycle8 == 3'd7 && !skip && !outage)) begin
         rate   <= rate_new;
         thermo <= {rate_new > bounds[26:18], rate_new > bounds[17:9], rate_new > bounds[8:0]};
+      end
+
+      // the floor, scaled at a change of band and kept at a change of M
+      calm <= !preset ? 4'd0 : (calm == 4'd15) ? calm : calm + 4'd1;
+      if (change) begin
+        floor <= floor_at(floor, steps);
+        fresh <= 1'b1;
+      end else if (!preset) begin
+        fresh <= 1'b1;
+      end else if (cycle8 == 3'd7 && !skip && !outage && calm >= 4'd10) begin
+        if (fresh || floor_count > floor)
+          floor <= floor_count;
+        fresh <= 1'b0;
       end
     end
 

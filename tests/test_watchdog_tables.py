@@ -6,11 +6,11 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = (ROOT / "rtl" / "watchdog.sv").read_text()
+SOURCE = "".join((ROOT / "rtl" / name).read_text() for name in ("watchdog.sv", "rate_log.sv"))
 
 
 def table(function: str) -> dict:
-    """Entries of a case table in watchdog.sv: selector to value(s)."""
+    """Entries of a case table in watchdog.sv or rate_log.sv: selector to value(s)."""
     body = re.search(rf"function automatic [^;]*\b{function}\(.*?endfunction", SOURCE, re.S)
     assert body, f"no function {function}"
     text = body.group(0)
@@ -55,6 +55,34 @@ def test_band_steps_are_the_bounds_towards_a_faster_fb():
         else:
             # faster: at most 1.097 a code, so add no less than that
             assert v == math.ceil(-steps * log32(1.097) - 1e-9)
+
+
+# ---- logarithms rounded towards a slower FB, for the floor ----------------------------------
+
+def test_log_count_low_is_of_one_count_less_rounded_down():
+    got = {number(k): number(v) for k, v in table("log_count_low").items()}
+    assert sorted(got) == list(range(64))
+    for c in range(64):
+        want = 0 if c <= 2 else math.floor(log32(c - 1) + 1e-9)
+        assert got[c] == want, c
+
+
+def test_log_mult_low_rounds_down():
+    got = table("log_mult_low")
+    values = [number(got[f"3'd{div}"]) for div in range(4)] + [number(got["default"])]
+    assert values == [math.floor(log32(m) + 1e-9) for m in range(8, 13)]
+
+
+def test_floor_scaling_bounds_a_slower_fb():
+    # the floor at a change takes log_step of the opposite move: 1.097 a code slower, 1.081 a
+    # code faster, each rounded towards a slower FB
+    steps = {number(k): number(v) for k, v in table("log_step").items() if k != "default"}
+    for move in range(-15, 16):
+        drop = steps[-move]
+        if move >= 0:
+            assert drop >= move * log32(1.097) - 1e-9, move
+        else:
+            assert -drop <= -move * log32(1.081) + 1e-9, move
 
 
 # ---- thresholds ----------------------------------------------------------------------------

@@ -413,22 +413,23 @@ async def dr22_ref_lost_after_ratio_step(dut):
 # DR-3: SEARCH holds PRESET, FREEZE, PFDRST (monitored in every case); ACQUIRE times out
 # ------------------------------------------------------------------------------------------
 # The model's VCTRL is not bounded by the rails, so its loop reaches every band: the time-out
-# is driven by a synthetic FB 2 % slow on band 5 and at REF's rate on band 4.
+# is driven by a synthetic FB 2 % slow on band 3 and at REF's rate on band 2. Band 3 is the
+# slowest override that the registers accept at M = 12 before the watchdog's first count.
 def band_rate(div: int, code: int) -> float:
-    return T_REF * (1.02 if code >= 5 else 0.98 if code <= 3 else 1.0)
+    return T_REF * (1.02 if code >= 3 else 0.98 if code <= 1 else 1.0)
 
 
 @cocotb.test()
 async def dr3_acquire_timeout_steps(dut):
     """A band that cannot lock: ACQUIRE times out after 1.5 us, steps one band faster (the
     strobe sees UPMON) and locks there."""
-    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=5, period_of=band_rate)
+    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=3, period_of=band_rate)
     t = await plant.wait_for(lambda: plant.state() == ACQUIRE, 1e-6)
     assert t is not None
     t_acq = now()
-    t = await plant.wait_for(lambda: plant.controls["code"] != 5, 2e-6)
+    t = await plant.wait_for(lambda: plant.controls["code"] != 3, 2e-6)
     assert t is not None, "no time-out"
-    assert plant.controls["code"] == 4, f"stepped to code {plant.controls['code']}"
+    assert plant.controls["code"] == 2, f"stepped to code {plant.controls['code']}"
     assert t - t_acq >= 1.5e-6, "stepped before the time-out"
     # FB on the new band takes a phase 0.5 ns behind REF, as the loop would pull it
     nxt = plant.ref.ideal if plant.ref.rising else plant.ref.ideal + T_REF / 2
@@ -440,11 +441,11 @@ async def dr3_acquire_timeout_steps(dut):
 
 
 async def lose_after_timeout(dut, delay: float, stuck: int):
-    """REF sticks delay after the time-out's step from band 5 to band 4 (DR-22)."""
-    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=5, period_of=band_rate)
+    """REF sticks delay after the time-out's step from band 3 to band 2 (DR-22)."""
+    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=3, period_of=band_rate)
     assert await plant.wait_for(lambda: plant.state() == ACQUIRE, 1e-6) is not None
     await First(Edge(dut.bt), Timer(2, unit="us"))
-    assert plant.state() == ACQUIRE and level(dut.bt) == 0b1111, "no time-out step to band 4"
+    assert plant.state() == ACQUIRE and level(dut.bt) == 0b11, "no time-out step to band 2"
     await until(now() + delay)
     periods = await flagged(plant, stuck)
     dut._log.info(f"{delay * 1e9:.0f} ns after the time-out's step, stuck {stuck}: LOSTREF "
@@ -463,7 +464,7 @@ async def dr22_ref_lost_after_timeout_step(dut):
 @cocotb.test()
 async def dr3_acquire_gives_up(dut):
     """No band locks: three time-outs, then a flag and BYPASS, never a hang."""
-    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=5,
+    plant, apb, syn = await synthetic_loop(dut, phase=0.5e-9, code=3,
                                            period_of=lambda div, code: T_REF * 1.03)
     t = await plant.wait_for(lambda: int(dut.u_seq.parked.value) == 1, 7e-6)
     assert t is not None, "never gave up"

@@ -68,7 +68,10 @@ low at every phase strobe and SLIP steady, the logic declares lock and moves the
 full-rate clock through the glitch-free multiplexer. A change of M or of the band override,
 and a restart, are served through BYPASS and a new search. A request or a lost reference that
 comes during a search ends it at once with the band held, and a result that the search gives
-in that same cycle is set aside.
+in that same cycle is set aside. The registers refuse, with PSLVERR and FLAGS bit 8, a band
+override on which FB at VREF would run too slow at the M in use for the watchdog to flag a
+lost reference in time. They judge it from the watchdog's own lower bound of the oscillator's
+rate (Hurdle control logic, section 8).
 
 Loss of lock sends the core back to the reference and the search starts again. A lost
 reference is flagged within four reference periods in every state, from the first reference
@@ -458,7 +461,7 @@ specification sets. Both stand in the list of open items.
 
 ## 14. Planted faults
 
-Eight slips that a designer could make are planted by `signoff run`, each as a patch applied
+Nine slips that a designer could make are planted by `signoff run`, each as a patch applied
 to a copy of the project, and each must turn a passing check into a failing one. The table
 names them, the check that catches each and what it read with the fault.
 
@@ -469,6 +472,7 @@ names them, the check that catches each and what it read with the fault.
 | the logic's reset straight from presetn | tests/faults/logic_reset_at_once.patch | logic case dr25_reset_waits_for_stop | the core's controls moved within a gate delay of presetn's fall |
 | the watchdog's threshold no longer following M | tests/faults/logic_watchdog_ratio_stale.patch | logic cases dr22_ref_lost_after_acquire_entry and dr22_ref_lost_after_ratio_step | losses after the ratio step flagged up to 4.45 periods late |
 | the band search never told that the sequencer left SEARCH | tests/faults/logic_search_no_abort.patch | logic case dr27_ref_lost_late_search_n24 | the band moved from 4 to 3 in HOLD after the first loss |
+| every band override taken | tests/faults/logic_override_unbounded.patch | logic case dr29_override_bound | the override on code 15 taken at M = 12 right after reset |
 | replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | benches/pump_match.py, cp_match's measurement | 151 to 192 % mismatch at every code and corner |
 | feedback divider's programming bits in reverse order | tests/faults/tspc_div_bits_reversed.patch | benches/tspc_ends.py, tspc_extremes' checks | M = 12 divided by 9 at all four ends |
 | duty sensor's feedback driver fed from the latch's other output | tests/faults/duty_feedback_inverted.patch | `benches/duty.py --fault-check`, one reading of duty_reading | reading 100 % at a true 50 %, 50 points off (tt) |
@@ -478,7 +482,9 @@ after reset, FB runs at about half of band 0's rate, and the watchdog's widest t
 before its first count waits too long. A reset taken at once moves the band while the
 multiplexer still passes FULL. A threshold that keeps M = 8's value after the entry to
 acquisition waits too long where FB has slowed 1.5 times. A search that is never told to
-stop runs on after a lost reference and moves the band under the core on HALF. The swapped amplifier drives the
+stop runs on after a lost reference and moves the band under the core on HALF. Registers
+that take every override let the loop acquire on a band where FB runs too slow for the
+watchdog. The swapped amplifier drives the
 replica node to a rail, so the up current stays near its largest value while the down
 current follows its code. The reversed bits set the first div23 cell from DIV2, so M = 12
 divides by 9. The duty sensor's feedback, fed from the wrong side of its latch, turns
@@ -486,7 +492,7 @@ positive, so the integrating node runs to a rail and the reading sticks.
 
 A fault planted against a row reruns that row's whole bench at every corner, so every fault
 is caught by a short test of its own, through the bench's own code and against the row's own
-limit. The five logic faults run only the logic cases that guard each repair
+limit. The six logic faults run only the logic cases that guard each repair
 (`benches/logic.py --fault-check`), about 5 s each in place of the whole logic bench.
 pump_match runs the pump's DC sweeps at every ICP code and corner, as the model bench
 measures cp_match, and fails past 10 %. tspc_ends runs the tspc by 8 and by 12 at the fastest

@@ -16,6 +16,7 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 | duty_count | REF | the duty-cycle sensor's enable and chop, and its count of ones over a window |
 | fb_count | FB, REF | FB edges in Gray code, read on REF's falling edge |
 | sync2, reset_sync | any | two-flop synchroniser; reset held at once and released on a clock |
+| rate_log | - | package: logarithms of FB's rate, the floor's scaling and the override's need |
 
 ## 2. Pins
 
@@ -72,12 +73,14 @@ Crossings: FB count in Gray code (FB to REF); UPMON, DNMON, SLIP, LOSTREF into R
 flops; the watchdog's threshold (a thermometer, each bit moving alone), arm, hold_ready and the
 two acknowledge toggles into FB through two flops; settings by a request toggle with its
 acknowledge (pclk to REF and back), stable while the request is open; status into pclk through
-two flops, the state, band and duty-reading buses taken once two samples agree; events as
-toggles. The enable of the duty-cycle sensor enters REF through two flops.
+two flops, the state, band, floor and duty-reading buses taken once two samples agree; events
+as toggles. The enable of the duty-cycle sensor enters REF through two flops.
 
 The watchdog's threshold is set in the cycle of a change of band: the path runs from
 band_search's window count through its next band, the watchdog's band scaling and three
 comparisons to the threshold's flops. It is a REF path of one period and needs no exception.
+The override's check runs from paddr and pwdata through the band scaling and one comparison
+to pslverr and the flags within the access phase, a pclk path of one period.
 
 ## 4. Sequence
 
@@ -177,6 +180,15 @@ the REF domain stood still, so its own flop bars the count from REF's first edge
 its copy through two REF flops keeps the bar until the clear has passed two edges. The band
 and M are those of before the outage, and so is the rate.
 
+The watchdog also keeps a floor, a lower bound of HALF's rate at VREF on the band in use,
+for the override's check (section 8). It takes C8 - 1 from counts made while PRESET held
+VCTRL at VREF over the whole window, since in ACQUIRE and LOCKED VCTRL has moved from where an
+acquisition starts. The first such count on a setting replaces the floor and later ones only
+raise it, and each spell of PRESET starts afresh. At a change of band the floor is scaled by
+the step's bound on the side of a slower FB, x1.097 a code slower and x1.081 a code faster,
+and a change of M leaves it. Until the first count after reset it holds band 0's rate at the
+slow corner taken 5 % low, HALF at 3.08 GHz.
+
 LOSTREF drives FREEZE, CLRREF and the HALF select itself. It clears on an acknowledge, from
 the registers or from pll_seq (every 32 cycles in HOLD when MODE allows), only while pll_seq,
 clocked by the returned reference, reports HOLD with HALF selected and FREEZE on. An
@@ -199,8 +211,9 @@ is flagged within 2.82 periods at tt (logic case dr22_ref_lost_after_return, com
 ## 8. Registers
 
 Each register is 32 bits; unused bits read 0. An access to an unknown address, a write to
-STATUS or DUTY, a value of M outside 8 to 12, or a setting written while a request is open
-answers with PSLVERR, changes nothing and sets its flag (a read sets none).
+STATUS or DUTY, a value of M outside 8 to 12, a setting written while a request is open, or a
+band override that FB could run too slow for the watchdog answers with PSLVERR, changes
+nothing and sets its flag (a read sets none).
 
 | address | name | access | fields (reset) |
 |---|---|---|---|
@@ -210,10 +223,26 @@ answers with PSLVERR, changes nothing and sets its flag (a read sets none).
 | 0x0C | MODE | RW | [0] stay in BYPASS (0), [1] pll_seq acknowledges a lost reference (1), [2] duty-cycle sensor on (0), [5:4] lock windows 2 (n + 1) (1) |
 | 0x10 | CMD | WO | [0] restart through BYPASS, [1] acknowledge a lost reference |
 | 0x14 | STATUS | RO | [0] lock, [1] LOSTREF, [2] HOLD ready, [3] request open, [6:4] state, [11:8] band code |
-| 0x18 | FLAGS | W1C | [0] loss of lock, [1] lost reference, [2] M refused, [3] calibration failed, [4] acquisition time-out, [5] write while busy, [6] bad address, [7] duty cycle out of band |
+| 0x18 | FLAGS | W1C | [0] loss of lock, [1] lost reference, [2] M refused, [3] calibration failed, [4] acquisition time-out, [5] write while busy, [6] bad address, [7] duty cycle out of band, [8] override refused |
 | 0x1C | DUTY | RO | [7:0] ones in the last window of 128 REF cycles (0), [8] valid (0), [9] out of band (0) |
 
 States read as RESET 0, BYPASS 1, SEARCH 2, ACQUIRE 3, LOCKED 4, HOLD 5.
+
+A band override is taken only when FB at VREF on its code, at the M it would run at, reaches
+2 ** (80 / 32) edges in 8 reference cycles (177 MHz). At K = 1 the watchdog then flags a lost
+reference within 3.74 periods of the first missing edge, since an acquisition starts from
+VREF and FB only speeds up towards the target from a slow band. A BAND write with the
+override on is judged at the M set, and a MULT write while the override is on at the new M.
+The registers judge it from the watchdog's floor and the band in use (section 7), crossed
+into pclk as one bus: the floor is scaled to the written code and compared with the need
+plus the logarithm of M, each rounded towards refusal. Before the first count after reset
+the floor is the slow corner's, and these codes are the slowest taken.
+
+| M | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|
+| slowest code taken before the first count | 8 | 7 | 5 | 4 | 3 |
+
+Later the floor follows the counts, so on a faster part slower codes are taken.
 
 ## 9. Duty-cycle readout
 
