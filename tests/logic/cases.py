@@ -526,6 +526,107 @@ async def dr5_mult_change_while_locked(dut):
 
 
 # ------------------------------------------------------------------------------------------
+# DR-26: an acknowledge while the returned reference dies again
+# ------------------------------------------------------------------------------------------
+ACK_CYCLES = 32              # REF edges from HOLD's entry to pll_seq's own acknowledge
+ACK_SEED   = 2626
+ACK_TAIL   = 100e-9          # LOSTREF watched this long after the second stop
+
+
+async def hold_after_loss(dut, seed: int, autoack: bool):
+    """Locked at N = 24 on the override of the lock band, so that no search runs, with REF's
+    grid drawn from the seed; REF stuck high 20 ns after lock and back 50 ns after LOSTREF.
+    The plant, the bus and the instant pll_seq entered HOLD."""
+    p = nominal()
+    phase = random.Random(seed).uniform(0, T_REF)
+    plant, apb = await start(dut, p, 12, seed=seed, autoack=autoack, ref_phase=phase)
+    assert await apb.setting(BAND, 0x10 | p.locked_point(24)[0]) == 0, "override refused"
+    assert await plant.wait_for(lambda: plant.lock_times, LOCK_LIMIT) is not None, "no lock"
+    await until(now() + 20e-9)
+    await flagged(plant, 1)
+    plant.ref.resume(now() + 50e-9)
+    t = await plant.wait_for(lambda: plant.state() == HOLD, 300e-9)
+    assert t is not None, "HOLD not reached after the return"
+    return plant, apb, max(ts for ts, s in plant.states if s == HOLD)
+
+
+def held_after(plant: Plant, t_from: float, label: str) -> str | None:
+    """A miss unless LOSTREF is high at t_from and stays high to now."""
+    events = sorted([(t, 1) for t in plant.lost_times] +
+                    [(t, 0) for t in plant.lost_clear_times])
+    before = [lvl for t, lvl in events if t <= t_from]
+    if not before or not before[-1]:
+        return f"{label}: LOSTREF low at {(t_from - plant.t_release) * 1e9:.1f} ns"
+    clears = [t for t, lvl in events if not lvl and t > t_from]
+    if clears:
+        return f"{label}: LOSTREF cleared at {(clears[0] - plant.t_release) * 1e9:.1f} ns"
+    return None
+
+
+async def each_run(runs) -> None:
+    """Runs each from its own reset; no run may miss."""
+    misses = []
+    for run in runs:
+        plant, miss = await run()
+        check(plant)
+        plant.close()
+        if miss:
+            misses.append(miss)
+    assert not misses, "; ".join(misses)
+
+
+async def stop_near_own_ack(dut, delay: float, stuck: int, seed: int):
+    """REF stops again delay after pll_seq's own acknowledge from HOLD (negative: before
+    it). LOSTREF must be high 4 periods after the first missing edge and stay high."""
+    plant, apb, t_hold = await hold_after_loss(dut, seed, autoack=True)
+    await until(t_hold + ACK_CYCLES * T_REF + delay)
+    plant.ref.stick(now(), stuck)
+    await until(now() + ACK_TAIL)
+    label = f"{delay * 1e9:.0f} ns, stuck {stuck}"
+    if plant.ref.first_missing is None:
+        return plant, f"{label}: no REF edge went missing"
+    periods = plant.watchdog_periods()
+    dut._log.info(f"{label}: LOSTREF high from {periods} periods after the first missing edge")
+    return plant, held_after(plant, plant.ref.first_missing + WATCHDOG_LIMIT * T_REF, label)
+
+
+@cocotb.test()
+async def dr26_ref_dies_near_own_ack(dut):
+    """REF stops again every 1 ns from 5 ns before to 30 ns after pll_seq's own acknowledge
+    of the first loss, high and low."""
+    await each_run(
+        lambda d=d, v=v: stop_near_own_ack(dut, d * 1e-9, v, ACK_SEED + 2 * (d + 5) + v)
+        for d in range(-5, 31) for v in (1, 0))
+
+
+async def ack_on_dead_ref(dut, delay: float, stuck: int, seed: int):
+    """MODE[1] clear: HOLD ready is read, REF stops at its next edge to the stuck level and
+    CMD[1] is written delay later. LOSTREF must stay high."""
+    plant, apb, t_hold = await hold_after_loss(dut, seed, autoack=False)
+    ready = False
+    t_end = now() + 300e-9
+    while now() < t_end and not ready:
+        ready = bool((await apb.read(STATUS))[0] & 4)
+    assert ready, "HOLD with HALF and FREEZE never reported"
+    plant.ref.stick(now(), stuck)
+    await until(now() + delay)
+    t_write = now()
+    assert await apb.write(CMD, 2) == 0
+    await until(now() + ACK_TAIL)
+    label = f"CMD[1] {delay * 1e9:.0f} ns after the stop, stuck {stuck}"
+    return plant, held_after(plant, t_write, label)
+
+
+@cocotb.test()
+async def dr26_ack_written_on_dead_ref(dut):
+    """With MODE[1] clear, REF stops in HOLD and CMD[1] is written 20, 100 and 400 ns later,
+    high and low."""
+    await each_run(
+        lambda d=d, v=v: ack_on_dead_ref(dut, d * 1e-9, v, ACK_SEED + 100 + d + v)
+        for d in (20, 100, 400) for v in (1, 0))
+
+
+# ------------------------------------------------------------------------------------------
 # DR-29: an override on which FB could run too slow for the watchdog is refused
 # ------------------------------------------------------------------------------------------
 @cocotb.test()
