@@ -73,7 +73,11 @@ override on which FB at VREF would run too slow at the M in use for the watchdog
 lost reference in time. They judge it from the watchdog's own lower bound of the oscillator's
 rate (Hurdle control logic, section 8).
 
-Loss of lock sends the core back to the reference and the search starts again. A lost
+Loss of lock sends the core back to the reference and the search starts again. The band is
+chosen only by a search and is not re-centred while locked. A band found at one end of the
+supply and temperature ranges can fall out of reach of its target when both move together to
+the other end (0.665 V and -40 C to 0.735 V and 125 C, or back). Such a move then loses lock
+and starts a new search with the core on the reference. A lost
 reference is flagged within four reference periods in every state, from the first reference
 cycle after reset. The watchdog counts FB periods that hold no reference edge, and its
 threshold follows HALF's rate, counted over 8 reference cycles and scaled at the very edge

@@ -121,7 +121,9 @@ takes 244 reference cycles (976 ns).
 The search runs only while pll_seq is in SEARCH. When pll_seq leaves SEARCH without the
 result, search_abort stops it at that same edge with the code in use held, so it never moves
 the band or pulses done or fail in a later state. The band therefore changes only in SEARCH,
-at an override's load, at an acquisition time-out's step and in reset.
+at an override's load, at an acquisition time-out's step and in reset. The band is held until
+the next search, so a lock lost to a change of supply and temperature is recovered through
+BYPASS and a new search.
 
 ## 6. Lock detect
 
