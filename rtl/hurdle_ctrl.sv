@@ -125,7 +125,7 @@ module hurdle_ctrl (
   logic        detect_enable, detect_locked, detect_lock, detect_loss, lead, lag;
   logic [1:0]  detect_windows;
   logic        seq_pfdrst, seq_preset, seq_freeze, seq_ref, seq_full, seq_half;
-  logic        arm, hold_ready, seq_ack, seq_locked;
+  logic        hold_ready, seq_ack, seq_locked;
   logic [2:0]  state;
   logic [3:0]  mult;
   logic [2:0]  div_next;
@@ -166,7 +166,7 @@ module hurdle_ctrl (
     .mult(mult), .div(div), .div_next(div_next), .icp(icp),
     .pfdrst(seq_pfdrst), .preset(seq_preset), .freeze(seq_freeze),
     .sel_ref(seq_ref), .sel_full(seq_full), .sel_half(seq_half),
-    .arm(arm), .hold_ready(hold_ready),
+    .hold_ready(hold_ready),
     .ack_lost(seq_ack),
     .state(state), .locked(seq_locked),
     .loss_toggle(loss_toggle), .fail_toggle(fail_toggle), .timeout_toggle(timeout_toggle)
@@ -189,7 +189,7 @@ module hurdle_ctrl (
   watchdog u_watchdog (
     .fb(fb), .fb_rst_n(fb_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
     .fb_count(fb_counted), .code(code), .code_next(code_next), .div(div),
-    .div_next(div_next), .arm(arm), .preset(seq_preset), .lost_ref(lost_ref),
+    .div_next(div_next), .preset(seq_preset), .lost_ref(lost_ref),
     .hold_ready(hold_ready), .ack_toggle(lost_ack_toggle), .seq_ack_toggle(seq_ack),
     .lost(lostref), .floor(floor)
   );

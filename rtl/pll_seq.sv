@@ -51,7 +51,6 @@ module pll_seq (
   output logic        sel_half,
 
   // watchdog and status
-  output logic        arm,            // every state but HOLD
   output logic        hold_ready,     // HOLD with HALF selected and FREEZE on
   output logic        ack_lost,       // toggle: acknowledge of a lost reference, from HOLD
   output logic [2:0]  state,
@@ -349,7 +348,6 @@ module pll_seq (
       sel_full      <= 1'b0;
       sel_half      <= 1'b0;
       hold_ready    <= 1'b0;
-      arm           <= 1'b1;
       locked        <= 1'b0;
       detect_enable <= 1'b0;
       detect_locked <= 1'b0;
@@ -362,7 +360,6 @@ module pll_seq (
       sel_half      <= hold_n || (state_n == ACQUIRE && on_half_n);
       sel_ref       <= !(state_n == LOCKED) && !hold_n && !(state_n == ACQUIRE && on_half_n);
       hold_ready    <= hold_n;
-      arm           <= !hold_n;
       locked        <= (state_n == LOCKED);
       detect_enable <= (state_n == ACQUIRE && !settling_n) || (state_n == LOCKED);
       detect_locked <= (state_n == LOCKED);

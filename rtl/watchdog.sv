@@ -13,7 +13,6 @@ module watchdog
   input  logic [3:0] code_next,       // REF domain: the band that the next edge sets
   input  logic [2:0] div,             // REF domain: M - 8 in use
   input  logic [2:0] div_next,        // REF domain: the M - 8 that the next edge sets
-  input  logic       arm,             // REF domain: every state but HOLD
   input  logic       preset,          // REF domain: PRESET, VCTRL held at VREF
   input  logic       lost_ref,        // REF domain: LOSTREF through two flops
   input  logic       hold_ready,      // REF domain: HOLD with HALF selected and FREEZE on
@@ -163,13 +162,13 @@ module watchdog
   // FB domain: levels and the acknowledge
   // ----------------------------------------------------------------------------------------
   logic [2:0] thermo_fb;
-  logic       arm_fb, hold_fb;
+  logic       hold_fb;
   logic [1:0] ack_fb, ack_seen;
 
-  sync2 #(.WIDTH(7), .INIT(7'b1111000)) u_levels (
+  sync2 #(.WIDTH(6), .INIT(6'b111000)) u_levels (
     .clk(fb), .rst_n(fb_rst_n),
-    .d({thermo, arm, hold_ready, ack_toggle, seq_ack_toggle}),
-    .q({thermo_fb, arm_fb, hold_fb, ack_fb})
+    .d({thermo, hold_ready, ack_toggle, seq_ack_toggle}),
+    .q({thermo_fb, hold_fb, ack_fb})
   );
 
   always_ff @(posedge fb or negedge fb_rst_n)
@@ -226,28 +225,38 @@ module watchdog
   // ----------------------------------------------------------------------------------------
   // FB windows without a catch, and LOSTREF
   // ----------------------------------------------------------------------------------------
-  logic [1:0] empty;                  // consecutive empty windows before this one
+  // Empty windows are counted in every state, HOLD included, so that a reference that dies
+  // again after LOSTREF has cleared is flagged as any other loss. An acknowledge counts only
+  // once pll_seq, on the returned reference, holds the core safe, and it clears LOSTREF only
+  // at a window with a catch: HOLD ready says that REF came back once, not that it still
+  // runs. It waits for that window while pll_seq reports HOLD, and K empty windows in a row
+  // drop it.
+  logic [1:0] empty;                  // consecutive empty windows before this one, up to 3
   logic [2:0] limit;                  // K - 1
+  logic       dead;                   // this window makes K empty windows in a row
+  logic       ack, ack_wait;
 
   assign limit = {2'b00, thermo_fb[0]} + {2'b00, thermo_fb[1]} + {2'b00, thermo_fb[2]};
+  assign dead  = !caught && ({1'b0, empty} >= limit);
+  assign ack   = (ack_fb != ack_seen) || ack_wait;
 
   always_ff @(posedge fb or negedge fb_rst_n)
     if (!fb_rst_n) begin
-      empty <= '0;
-      lost  <= 1'b0;
+      empty    <= '0;
+      lost     <= 1'b0;
+      ack_wait <= 1'b0;
     end else begin
-      if (lost) begin
-        empty <= '0;
-        // an acknowledge counts only once pll_seq, on a live reference, holds the core safe
-        if ((ack_fb != ack_seen) && hold_fb)
-          lost <= 1'b0;
-      end else if (!arm_fb || caught) begin
-        empty <= '0;
-      end else if ({1'b0, empty} >= limit) begin
-        lost  <= 1'b1;
-        empty <= '0;
+      empty <= caught ? 2'd0 : (empty == 2'd3) ? empty : empty + 2'd1;
+
+      if (!lost) begin
+        ack_wait <= 1'b0;
+        if (dead)
+          lost <= 1'b1;
+      end else if (ack && hold_fb && caught) begin
+        lost     <= 1'b0;
+        ack_wait <= 1'b0;
       end else
-        empty <= empty + 2'd1;
+        ack_wait <= ack && hold_fb && !dead;
     end
 
 endmodule

@@ -84,8 +84,10 @@ threshold follows HALF's rate, counted over 8 reference cycles and scaled at the
 of each change of band or M, so a change never leaves it on the faster setting's value. A
 count that spans a change or a lost reference is dropped. Band 0, the fastest setting, lets
 the widest threshold flag a loss before the first count after reset. The flag freezes the
-pump, clears the reference path and hands the core the half-rate clock, and it clears only
-once the reference has returned and the sequencer, clocked by it, reports the hold state.
+pump, clears the reference path and hands the core the half-rate clock. It clears on an
+acknowledge only once the reference has returned, the sequencer, clocked by it, reports the
+hold state and the last FB window caught a reference edge. A reference that dies again in
+the hold state is flagged as any other loss.
 
 presetn stops the output at once. The multiplexer withdraws its request and CLKOUT ends low
 within about three cycles of the input in use, while the logic, and with it the band, PRESET
@@ -465,7 +467,7 @@ specification sets. Both stand in the list of open items.
 
 ## 14. Planted faults
 
-Nine slips that a designer could make are planted by `signoff run`, each as a patch applied
+Ten slips that a designer could make are planted by `signoff run`, each as a patch applied
 to a copy of the project, and each must turn a passing check into a failing one. The table
 names them, the check that catches each and what it read with the fault.
 
@@ -477,6 +479,7 @@ names them, the check that catches each and what it read with the fault.
 | the watchdog's threshold no longer following M | tests/faults/logic_watchdog_ratio_stale.patch | logic cases dr22_ref_lost_after_acquire_entry and dr22_ref_lost_after_ratio_step | losses after the ratio step flagged up to 4.45 periods late |
 | the band search never told that the sequencer left SEARCH | tests/faults/logic_search_no_abort.patch | logic case dr27_ref_lost_late_search_n24 | the band moved from 4 to 3 in HOLD after the first loss |
 | every band override taken | tests/faults/logic_override_unbounded.patch | logic case dr29_override_bound | the override on code 15 taken at M = 12 right after reset |
+| an acknowledge taken with no REF edge in the last FB window | tests/faults/logic_ack_on_dead_ref.patch | logic case dr26_ack_written_on_dead_ref | every written acknowledge cleared LOSTREF on a dead reference |
 | replica amplifier's inputs swapped in both input pairs | tests/faults/cp_replica_inputs_swapped.patch | benches/pump_match.py, cp_match's measurement | 151 to 192 % mismatch at every code and corner |
 | feedback divider's programming bits in reverse order | tests/faults/tspc_div_bits_reversed.patch | benches/tspc_ends.py, tspc_extremes' checks | M = 12 divided by 9 at all four ends |
 | duty sensor's feedback driver fed from the latch's other output | tests/faults/duty_feedback_inverted.patch | `benches/duty.py --fault-check`, one reading of duty_reading | reading 100 % at a true 50 %, 50 points off (tt) |
@@ -488,7 +491,8 @@ multiplexer still passes FULL. A threshold that keeps M = 8's value after the en
 acquisition waits too long where FB has slowed 1.5 times. A search that is never told to
 stop runs on after a lost reference and moves the band under the core on HALF. Registers
 that take every override let the loop acquire on a band where FB runs too slow for the
-watchdog. The swapped amplifier drives the
+watchdog. An acknowledge taken with no REF edge in the last window clears LOSTREF on a
+reference that died again. The swapped amplifier drives the
 replica node to a rail, so the up current stays near its largest value while the down
 current follows its code. The reversed bits set the first div23 cell from DIV2, so M = 12
 divides by 9. The duty sensor's feedback, fed from the wrong side of its latch, turns
@@ -496,7 +500,7 @@ positive, so the integrating node runs to a rail and the reading sticks.
 
 A fault planted against a row reruns that row's whole bench at every corner, so every fault
 is caught by a short test of its own, through the bench's own code and against the row's own
-limit. The six logic faults run only the logic cases that guard each repair
+limit. The seven logic faults run only the logic cases that guard each repair
 (`benches/logic.py --fault-check`), about 5 s each in place of the whole logic bench.
 pump_match runs the pump's DC sweeps at every ICP code and corner, as the model bench
 measures cp_match, and fails past 10 %. tspc_ends runs the tspc by 8 and by 12 at the fastest

@@ -11,7 +11,7 @@ the reference and holds the register bus. It is synthesisable SystemVerilog, one
 | pll_seq | REF | sequencer: RESET, BYPASS, SEARCH, ACQUIRE, LOCKED, HOLD |
 | band_search | REF | binary search of the 4-bit band code, override and steps, thermometer BT |
 | lock_detect | REF | lock, loss of lock, side of the phase error |
-| watchdog | FB, REF | lost reference in every state but HOLD |
+| watchdog | FB, REF | lost reference in every state |
 | regs | pclk | settings, commands, status, sticky flags |
 | duty_count | REF | the duty-cycle sensor's enable and chop, and its count of ones over a window |
 | fb_count | FB, REF | FB edges in Gray code, read on REF's falling edge |
@@ -70,8 +70,8 @@ The flow's constraints need these exceptions.
 | every crossing below | false paths (or a maximum delay of one destination period) |
 
 Crossings: FB count in Gray code (FB to REF); UPMON, DNMON, SLIP, LOSTREF into REF through two
-flops; the watchdog's threshold (a thermometer, each bit moving alone), arm, hold_ready and the
-two acknowledge toggles into FB through two flops; settings by a request toggle with its
+flops; the watchdog's threshold (a thermometer, each bit moving alone), hold_ready and the two
+acknowledge toggles into FB through two flops; settings by a request toggle with its
 acknowledge (pclk to REF and back), stable while the request is open; status into pclk through
 two flops, the state, band, floor and duty-reading buses taken once two samples agree; events
 as toggles. The enable of the duty-cycle sensor enters REF through two flops.
@@ -138,7 +138,8 @@ the side for the time-out's band step.
 
 REF's rising and falling edges are caught in flops that REF sets and the FB domain clears
 after reading. Two sets take turns, one watching a whole FB period while the other is held
-clear. FB periods in a row without a catch are counted; K of them raise LOSTREF.
+clear. FB periods in a row without a catch are counted in every state, and K of them raise
+LOSTREF.
 
 K follows HALF's rate, the FB count over 8 reference cycles (C8) times M, so that a change of
 M leaves the rate as it is and a change of band scales it by the band step. The rate is kept
@@ -193,8 +194,12 @@ slow corner taken 5 % low, HALF at 3.08 GHz.
 
 LOSTREF drives FREEZE, CLRREF and the HALF select itself. It clears on an acknowledge, from
 the registers or from pll_seq (every 32 cycles in HOLD when MODE allows), only while pll_seq,
-clocked by the returned reference, reports HOLD with HALF selected and FREEZE on. An
-acknowledge while the reference is dead is dropped.
+clocked by the returned reference, reports HOLD with HALF selected and FREEZE on, and only at
+an FB window that caught a REF edge. HOLD ready says that the reference came back once, not
+that it still runs. An acknowledge waits for such a window while pll_seq reports HOLD, and K
+empty windows in a row drop it, so an acknowledge while the reference is dead is dropped.
+Empty windows are counted in HOLD as in every other state, so a reference that dies again
+after the clear, before pll_seq has left HOLD, is flagged as any other loss.
 
 From the last REF edge, LOSTREF comes within K + 2 FB periods. From the first missing edge of
 either kind this comes to about 3.8 reference periods at the slowest FB of the search
