@@ -38,7 +38,38 @@ simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at on
 
 ## 3. Measured cost on eight cores
 
-The last CI run, .ci/run on a clean clone of commit 8e4390f with an empty HOME beside the
+The last CI run, .ci/run on a clean clone of commit c98ca3a with an empty HOME beside the
+project's shared lock (2026-12-25 09:48 UTC, eight cores, nothing else running), adds the
+override's bound and the live acknowledge with their cases and two planted faults, and the
+harness's longer step of section 10, to the run of commit 8e4390f below. It exited 0 with
+SIGNOFF OPEN, the lock equal, the same 31 of 32 rows met and 10 of 10 planted faults caught,
+and took 67.1 minutes of wall time (4026 s) and 7.09 core-hours (25,332 s of user and 178 s
+of system time). Every printed figure equals the run of commit 8e4390f but the watchdog's at
+tt and ff_cold and the routed logic's. The table gives each bench's CPU and wall time in
+seconds at tt, ss_hot and ff_cold in that run.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 156, 109, 128 | 1056, 114, 796 |
+| divider | 1577, 1663, 2038 | 1129, 1154, 1145 |
+| divider_mm | 2472 | 1348 |
+| mux | 927, 894, 1342 | 1414, 1385, 2295 |
+| loop | 1713, 1520, 1821 | 1787, 1689, 1927 |
+| model | 384, 766, 401 | 512, 984, 399 |
+| duty | 1514, 1527, 1679 | 1262, 1229, 1199 |
+| logic | 229 | 283 |
+| flow | 1598 | 1656 |
+
+The rows took 3534 s and the ten planted faults 476 s. The benches' CPU came to 24,458 s
+against 20,393 s in the run of commit 8e4390f. The benches that the change left alone, vco,
+divider, divider_mm, mux, loop and duty, took 3,220 s of it, 11 to 27 % each, which is the
+machine's own speed between runs. The flow took 505 s more on a logic of 3650 cells against
+3160, the model bench 289 s and the logic bench 51 s more, against the side-by-side
+measures of section 10. The vco bench's runs waited for shared cores, 1056 s of wall time for
+156 s of CPU at tt, past half its time-out of 30 minutes, which is now 40. Every other
+time-out is more than twice its bench's wall time.
+
+The CI run before it, .ci/run on a clean clone of commit 8e4390f with an empty HOME beside the
 project's shared lock (2026-12-25 06:42 UTC, eight cores, nothing else running), holds the
 same logic, cases and faults as the run of commit e57cd86 below, whose three later commits
 change documents and share one loop among the late-search cases. It exited 0 with SIGNOFF
@@ -456,3 +487,28 @@ run of commit 8ae1cc7, and took 800 s of CPU in all, 172 s of it in the model wi
 model with logic at ff_cold was not run side by side. The new cases add 126 s, and the
 planted fault about 5 s. The cuts measured take back 140 s: 29 s in the logic bench and 64
 and 47 s in the model bench at tt and ss_hot.
+
+## 10. The override's bound and the live acknowledge: their cases and the harness cut
+
+The repairs of DR-29 and DR-26 add 14 cases a corner to the model with logic, three cases
+to the logic bench (79 runs from reset) and two planted faults that run one logic case
+each. Before they were added, the harness's loop model was let run up to 4 ns ahead of the
+logic in place of 1 ns. While REF runs, each of its steps already ends at the next REF edge
+or a pending output, so the shorter bound only added looks at the logic. The synthetic
+plant keeps 1 ns, since its ideal pfd takes PFDRST as it stands when it makes an FB edge.
+Each pair below ran side by side on this machine's eight cores on 2026-12-25, the model
+with logic as `python3 benches/model_logic.py --params P` with two workers and P the model
+bench's parameters at tt from the CI run of commit e57cd86. The table gives the CPU in
+seconds.
+
+| bench | what changed | before | after | figures |
+|---|---|---|---|---|
+| logic | the harness's step, 60 cases (commits a5b1c3d and 85d90ac) | 208 | 178 | every case passed in both |
+| model with logic, tt | the harness's step, 1125 cases (the same commits) | 179 | 168 | every figure equal |
+| logic | the step, both repairs and their cases, 60 and 63 cases (commits a5b1c3d and c98ca3a) | 199 | 211 | every case passed in both |
+| model with logic, tt | the same, 1125 and 1139 cases | 154 | 145 | the 1125 earlier cases' figures equal |
+
+The two DR-26 cases take 37 s of the logic bench and the DR-29 case about 5 s. The 14
+override cases take about 12 s a corner, and each new planted fault 6 to 8 s. The model
+with logic at ss_hot and ff_cold was not run side by side. Against the parent the whole
+change measured 12 s more in the logic bench and 9 s less in the model with logic at tt.

@@ -103,8 +103,8 @@ are given in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification and each of the project's own rows at every corner it names,
 with its worst value, margin and status, stands in Hurdle: results by row and corner,
-generated from the CI run of 2026-12-25 (.ci/run from a clean clone of commit 8e4390f,
-started 06:42 UTC). The table below collects the main figures of that run.
+generated from the CI run of 2026-12-25 (.ci/run from a clean clone of commit c98ca3a,
+started 09:48 UTC). The table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -127,10 +127,10 @@ started 06:42 UTC). The table below collects the main figures of that run.
 | jitter and jitter_stretch, every N (estimate) | <= 4 ps and <= 3 ps | - | 2.77 to 2.85 | - |
 | cp_match, every ICP code | <= 10 % | 0.60 | 1.13 | 0.33 |
 | lock_time, every N | <= 4 us | 1.77 | 1.77 | 1.77 |
-| watchdog, every state, loss instant and N, from reset and after every change of band and M | <= 4 periods | 3.20 | 3.32 | 3.24 |
-| logic_tests | 0 | 0 of 60 cases failed | - | - |
-| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 38.42 and 16.80 | - | - |
-| flow_drc: markers of the platform's DRC deck | 0 | 91, missed, out of reach | - | - |
+| watchdog, every state, loss instant and N, from reset, after every change of band and M and on the slowest override taken | <= 4 periods | 3.70 | 3.32 | 3.35 |
+| logic_tests | 0 | 0 of 63 cases failed | - | - |
+| flow_setup, flow_hold: routed logic, slow and fast corner | >= 0 ps | 38.38 and 15.59 | - | - |
+| flow_drc: markers of the platform's DRC deck | 0 | 76, missed, out of reach | - | - |
 | flow_route, flow_electrical | 0 | 0 and 0 | - | - |
 | duty_reading: sensor's reading against the true duty cycle | <= 1.5 points | 0.812 | 0.779 | 0.812 |
 | duty_flag: wrong out-of-band flags | 0 | 0 | 0 | 0 |
@@ -340,15 +340,14 @@ FB is timed at 1.2 ns, its fastest during the search, and is high for 156 ps onl
 cycle at the fastest band, so the watchdog's flop on FB's falling edge is timed over that
 half cycle. The watchdog runs on FB itself and has no faster clock. Every crossing is bounded
 by a maximum delay on its data path and has no hold check, and a derate of 5 % applies at
-both corners. The table gives the flow bench's figures on the logic with the search's abort
-in the CI run of commit 8e4390f (2026-12-25 06:42 UTC), equal to those of `python3
-benches/flow.py` on commit 9d3adeb, the same RTL, from 05:13 UTC.
+both corners. The table gives the flow bench's figures on the logic with the override's
+bound and the live acknowledge in the CI run of commit c98ca3a (2026-12-25 09:48 UTC).
 
 | figure | limit | value |
 |---|---|---|
-| setup_slack_ps, slow corner | >= 0 | 38.42 |
-| hold_slack_ps, fast corner | >= 0 | 16.80 |
-| drc_violations | 0 | 91 |
+| setup_slack_ps, slow corner | >= 0 | 38.38 |
+| hold_slack_ps, fast corner | >= 0 | 15.59 |
+| drc_violations | 0 | 76 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
 
@@ -358,7 +357,8 @@ the platform's deck marks places on the routed GDS: most lie in the routing, who
 parallel-run, corner and via-width rules the router's technology file does not carry, and
 the rest inside the kit's own tie cells and its one flip-flop with an asynchronous reset, as
 drawn. The routing's share follows the placement: the logic before the abort gave 67 markers
-in the CI runs of commits e5d9320 and 8ae1cc7. The platform's example design gcd shows 41
+in the CI runs of commits e5d9320 and 8ae1cc7, and the logic with the abort 91 in that of
+commit 8e4390f. The platform's example design gcd shows 41
 markers of the same kinds through the same flow and deck. The row stands as out of reach,
 each of its three attempts a record of its own (Flow DRC, attempts 1 to 3), and signoff
 reports it so. The flow's `make lvs` fails as installed, so the routed logic has no LVS and
@@ -510,22 +510,25 @@ clean project and fails on the patched copy. The circuit faults' figures come fr
 tests run on patched copies of commit 92f162e (pump and tspc) and 36718d7 (duty sensor), on
 2026-12-23, and the logic faults' from patched copies of commit 0c4b392 on 2026-12-24, but
 the search's, which comes from a patched copy of commit 9d3adeb on 2026-12-25 (design failure
-'Logic: the band search ran on after the sequencer left it').
+'Logic: the band search ran on after the sequencer left it'). The override's and the
+acknowledge's come from patched copies of the code of commits 50715d3 and c98ca3a on
+2026-12-25.
 
 ## 15. Sign-off
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
 run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean
-clone of commit 8e4390f, 2026-12-25 06:42 UTC, eight cores, empty HOME, beside the project's
+clone of commit c98ca3a, 2026-12-25 09:48 UTC, eight cores, empty HOME, beside the project's
 shared lock) exited 0 and ended in SIGNOFF OPEN. The lock compared equal. Of the 32 rows of
 the specification and the project's own, 31 were met at every corner they name and flow_drc,
-out of reach with its three records, stood in the list of open items, and all 8 planted
-faults were caught. The run took 51.8 minutes of wall time and 5.88 core-hours of CPU, within
+out of reach with its three records, stood in the list of open items, and all 10 planted
+faults were caught. The run took 67.1 minutes of wall time and 7.09 core-hours of CPU, within
 CI's 120 minutes but past the project's budget of 45 minutes on eight cores. Every figure but
-the routed logic's equals the run of commit 8ae1cc7, which took 56.4 minutes and 6.24
-core-hours. The run of commit e57cd86, the same logic and cases an hour before, printed the
-same figures in 62.4 minutes and 6.84 core-hours, with every bench slower (Hurdle: simulation
-budget, sections 3 and 9). The run of commit e5d9320 took 72.9 minutes and 8.17
+the watchdog's at tt and ff_cold and the routed logic's equals the run of commit 8e4390f,
+which took 51.8 minutes and 5.88 core-hours. Every bench that the change left alone took 11
+to 27 % more CPU in all than in that run (Hurdle: simulation budget, sections 3 and 10). The run of
+commit e57cd86 printed the same figures as that of 8e4390f in 62.4 minutes and 6.84
+core-hours, with every bench slower. The run of commit e5d9320 took 72.9 minutes and 8.17
 core-hours. Since then every ngspice run holds one of the run's shared cores, so runs never outnumber the
 cores, and the divider, mux, duty and model benches run cheaper decks with every row's
 figure kept (Hurdle: simulation budget, sections 2, 3 and 6). The same CI of
@@ -560,8 +563,8 @@ figure. The table below groups them with the attempts made on each so far.
 
 | item | best figure and its run | attempts |
 |---|---|---|
-| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7); 91 with the search's abort (CI run of commit 8e4390f, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
-| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 51.8 minutes and 5.88 core-hours (CI run of commit 8e4390f, with the search's abort) and 62.4 and 6.84 for the same code an hour before (commit e57cd86), 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | five, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; shared cores and cheaper decks, 56.4 minutes; every bench's workers up to its cap with the loop's runs first, 57.5 minutes, reverted |
+| flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7); 91 with the search's abort (CI run of commit 8e4390f); 76 with the override's bound and the live acknowledge (CI run of commit c98ca3a, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
+| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 67.1 minutes and 7.09 core-hours (CI run of commit c98ca3a, with the override's bound and the live acknowledge, every untouched bench 11 to 27 % slower than in the run before), 51.8 minutes and 5.88 core-hours (CI run of commit 8e4390f, with the search's abort) and 62.4 and 6.84 for the same code an hour before (commit e57cd86), 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | five, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; shared cores and cheaper decks, 56.4 minutes; every bench's workers up to its cap with the loop's runs first, 57.5 minutes, reverted |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
 | duty_mismatch | 2.031 points worst over 16 threshold draws at tt with the chopped sensor, against 1.5; 12.97 unchopped (section 10) | three, recorded in design failure 'Duty sensor: threshold mismatch moves the reading by several points': chopping, 2.03, kept; fingers doubled, 2.03; four times the fingers, 1.25, not kept since its duty bench stopped at ff_cold on ngspice's time step |

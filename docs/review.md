@@ -83,6 +83,6 @@ three findings built so far. DR-28 and DR-30 are not built yet.
 
 | finding | what it guards | covered by | status and figures |
 |---|---|---|---|
-| DR-26 acknowledge clears LOSTREF on a dead reference | watchdog, pll_seq | logic cases dr26_ref_dies_near_own_ack, dr26_ack_written_on_dead_ref; fault logic_ack_on_dead_ref | built. 42 of 72 stops and 6 of 6 writes cleared it before; none after, flagged within 2.84 periods (logic bench, commit COMMIT26) |
+| DR-26 acknowledge clears LOSTREF on a dead reference | watchdog, pll_seq | logic cases dr26_ref_dies_near_own_ack, dr26_ack_written_on_dead_ref; fault logic_ack_on_dead_ref | built. 42 of 72 stops and 6 of 6 writes cleared it before; none after, flagged within 2.84 periods (logic bench, commit c98ca3a) |
 | DR-27 band search runs on after the sequencer leaves it | band_search, pll_seq | logic cases dr27_mult_write_late_search_n24, _n16, dr27_ref_lost_late_search_n24, _n16; fault logic_search_no_abort | built. Cycle 221 parked before; all 160 cases relock (logic bench, commit 9d3adeb) |
 | DR-29 accepted override too slow for the watchdog | regs, watchdog | model cases lost_after_far_override, lost_after_slowest_override; logic case dr29_override_bound; fault logic_override_unbounded | built. Up to 7.34 periods before; 3.70 at worst after (model with logic, commit 50715d3) |

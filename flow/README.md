@@ -123,45 +123,48 @@ inside a kit cell stands once for every placement of that cell in the same surro
 
 ## 6. Results
 
-These figures come from `nice -n 5 python3 benches/flow.py --work /tmp/flow_run`, run from
-2026-12-25 05:13 UTC on the RTL of commit 9d3adeb, with the search's abort, and the pin
-spacing and cell list of section 3.
+These figures come from the flow bench in the CI run of commit c98ca3a (2026-12-25 09:48 UTC),
+on the RTL with the override's bound and the live acknowledge, and the pin spacing and cell
+list of section 3.
 
 | figure | value | bound |
 |---|---|---|
-| setup_slack_ps | 38.42 | 0 or more |
-| hold_slack_ps | 16.80 | 0 or more |
-| drc_violations | 91 | 0 |
+| setup_slack_ps | 38.38 | 0 or more |
+| hold_slack_ps | 15.59 | 0 or more |
+| drc_violations | 76 | 0 |
 | route_violations | 0 | 0 |
 | electrical_violations | 0 | 0 |
 
-The run took 1056 s of wall time and 1370 s of CPU beside model and logic runs that held
-other cores, 580 s of it for the DRC deck. The routed logic holds 3160 cells besides fill
-and taps, 410 of them flip-flops, on 409 um2 at 57 % utilisation. The picture
+The run took 1656 s of wall time and 1598 s of CPU beside the other benches of the sign-off,
+720 s of it for the DRC deck. The routed logic holds 3650 cells besides fill and taps, 459 of
+them flip-flops, on 469 um2 at 56 % utilisation. The picture
 docs/plots/logic_layout.png is drawn from this run's GDS by flow/plot_layout.py, with the
 cell rows' outlines, M1 to M7 and their vias.
 
 The worst setup path is the watchdog's FB half cycle: caught_meta, on FB's rising edge,
 through its output inverter to caught, on the falling edge 156 ps later, with 38.4 ps to
 spare at the slow corner. The recovery of caught from FB's reset synchroniser over the same
-half cycle follows with 46.2 ps. Both hold, so the RTL needs no change, but a quarter of the
+half cycle follows with 47.6 ps. Both hold, so the RTL needs no change, but a quarter of the
 half cycle is all the margin there is. The worst REF path, from the FB count's synchroniser
-through the band's scaling to the watchdog's threshold, has 815 ps to spare. The worst hold
-check, 16.8 ps at the fast corner, is the register bus's data input to cfg_code.
+through the band's scaling to the watchdog's threshold, has 575 ps to spare, and the
+override's check from paddr to pslverr 720 ps. The worst hold check, 15.6 ps at the fast
+corner, is the register bus's data input to the flag of a loss of lock.
 
 ## 7. DRC
 
-The router's report is clean, while the platform's deck marks 91 places. They fall into
+The router's report is clean, while the platform's deck marks 76 places. They fall into
 three kinds.
 
 | where | rules | markers |
 |---|---|---|
-| the routing and placement of hurdle_ctrl | M4.S.5 18, GATE.S.1 11, M1.S.6 11, V1.S.4 10, M4.S.3 2, M4.S.4 2, M1.S.2 1, M1.S.4-5 1 | 56 |
+| the routing and placement of hurdle_ctrl | M4.S.5 16, M1.S.6 11, V1.S.4 10, M1.S.2 2, M1.S.4-5 1 | 40 |
 | kit cells as drawn (TIEHIx1, TIELOx1, DFFASRHQNx1, AO211x2) | LIG.LISD.S.7 16, V0.S.1 6, V1.S.4 4, LIG.SDT.S.8 2, GATE.ACTIVE.S.4 2 | 30 |
-| via masters of the power grid | V2.M3.AUX.2 1, V4.M5.AUX.2 2, V5.M6.AUX.2 2 | 5 |
+| via masters of the power grid | V2.M3.AUX.2 1, V4.M5.AUX.2 2, V5.M6.AUX.2 3 | 6 |
 
-The same flow on the RTL before the abort gave 67 markers (flow bench in the CI runs of
-commits e5d9320 and 8ae1cc7), and the RTL of commit 747a05e 57, of which 23 in the routing.
+The same flow on the RTL with the search's abort gave 91 markers, 56 of them in the routing
+(flow bench in the CI run of commit 8e4390f), on the RTL before the abort 67 (CI runs of
+commits e5d9320 and 8ae1cc7), and on the RTL of commit 747a05e 57, of which 23 in the
+routing.
 The kit cells' and the via masters' markers stay nearly the same from one RTL to the next,
 while the routing's follow the placement.
 

@@ -203,17 +203,23 @@ after the clear, before pll_seq has left HOLD, is flagged as any other loss.
 
 From the last REF edge, LOSTREF comes within K + 2 FB periods. From the first missing edge of
 either kind this comes to about 3.8 reference periods at the slowest FB of the search
-(M = 8, a band four codes slower than the target, 180 MHz). From reset, four windows on band 0
-(407 MHz at ss_hot) take 3.2 periods at most. The longest delays measured are 3.20 periods
-at tt, 3.32 at ss_hot and 3.24 at ff_cold, each over 1120 losses at N = 16 to 24 and both
+(M = 8, a band four codes slower than the target, 180 MHz), and to 3.74 at the slowest FB
+that an override may start from (177 MHz, section 8). From reset, four windows on band 0
+(407 MHz at ss_hot) take 3.2 periods at most. The longest delays measured are 3.70 periods
+at tt, 3.32 at ss_hot and 3.35 at ff_cold, each over 1128 losses at N = 16 to 24 and both
 stuck levels: every 5 ns from 0 to 60 ns after each of the search's five band loads and after
 the entry to acquisition, 100 seeded instants from reset's release to 0.5 us after lock, in
 every state, 8 and 24 ns after reset's release, 10 ns after an override's BYPASS entry and its
-band's load, and eight instants across one FB period of BYPASS and of SEARCH. The worst
-come in the search at M = 8, after a band load on a slow band at tt and ss_hot and at a
-seeded instant at ff_cold (model bench in the CI run of commit e5d9320, 2026-12-24 03:29
-UTC). A second loss in the first 60 ns after the return's acquisition
-is flagged within 2.82 periods at tt (logic case dr22_ref_lost_after_return, commit 0c4b392).
+band's load, eight instants across one FB period of BYPASS and of SEARCH, and 200 ns into the
+acquisition on the slowest override taken at N = 16 and 24, right after reset and once locked.
+Far overrides at N = 24, codes 15, 12 and 9, are refused at every corner. The worst at tt and
+ff_cold come on the slowest override taken once locked (band 10 at N = 16, band 8 at
+N = 24), and at ss_hot in the search at M = 8 after a band load (model bench in the CI run of
+commit c98ca3a, 2026-12-25 09:48 UTC). A second loss in the first 60 ns after the return's
+acquisition is flagged within 2.82 periods at tt (logic case dr22_ref_lost_after_return,
+commit 0c4b392). A reference that stops again from 5 ns before to 30 ns after pll_seq's own
+acknowledge leaves LOSTREF high from 2.84 periods after its first missing edge at most (logic
+case dr26_ref_dies_near_own_ack in the same CI run).
 
 ## 8. Registers
 

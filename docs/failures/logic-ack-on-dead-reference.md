@@ -25,7 +25,7 @@ pll_seq reports HOLD. It waits for such a window, and K empty windows in a row d
 windows are counted in every state, HOLD included, so a reference that dies again after the
 clear is flagged as any other loss. The sequencer's arm output, low only in HOLD, is gone.
 
-**After:** on the mended logic both cases pass. Every stop near pll_seq's acknowledge leaves
+**After:** on the mended logic (commit c98ca3a, logic bench in its CI run) both cases pass. Every stop near pll_seq's acknowledge leaves
 LOSTREF high from at most 2.84 periods after the first missing edge, and no written
 acknowledge clears it. The planted fault logic_ack_on_dead_ref, the clear without the caught
 window, is caught by dr26_ack_written_on_dead_ref.

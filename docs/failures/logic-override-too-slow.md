@@ -1,7 +1,7 @@
 # Logic: an accepted band override left FB too slow for the watchdog
 
 **Run:** model with logic (`python3 benches/model_logic.py --groups ...`), 2026-12-25, on the
-logic of commit a5b1c3d with the harness and cases of the mend's commit, at each corner on the
+logic of commit a5b1c3d with the harness and cases of commit 50715d3, at each corner on the
 model bench's parameters from the CI run of commit e57cd86. Case lost_after_far_override: at
 M = 12, BAND written with the override on code 15, 12 or 9 right after reset's release, REF
 stuck 200 ns into the acquisition on it, high and low. Case lost_after_slowest_override: at
@@ -26,8 +26,9 @@ bound of HALF's rate at VREF on the band in use, from its counts under PRESET, a
 to the written code by the band step's bound on the slow side. Before its first count after
 reset the bound is band 0's rate at the slow corner, 5 % low.
 
-**After:** on the mended logic (the mend's commit, same parameters) every far override at
+**After:** on the mended logic (commit 50715d3, same parameters) every far override at
 M = 12 is refused at every corner. The slowest codes taken are 9 and 10 at M = 8 and 6 at
 M = 12 at tt, 7 and 3 at ss_hot, and 12 to 13 and 8 at ff_cold. The worst delays of the 14
 cases a corner are 3.70, 2.41 and 3.35 periods. The 1125 earlier cases of the model with
-logic at tt print every figure equal to the logic before the mend.
+logic at tt print every figure equal to the logic before the mend. The model bench in the CI
+run of commit c98ca3a gave the same worst figures at each corner.
