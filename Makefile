@@ -21,7 +21,7 @@ PORTS_outbuf := VDD VSS IN OUT
 PORTS_duty := VDD VSS CLK CK EN CH Q
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock lock-all-n pushing test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty duty-mismatch duty-wire model-logic reset-today times results wire2 margins crossings flow flow-plot clean
+.PHONY: all netlists lock lock-all-n pushing test pytest signoff pending review plots tuning jitter mux-plot divider-margin divider-plots logic duty duty-mismatch duty-wire model-logic reset-today times results wire2 margins crossings flow flow-plot override-entry clean
 
 all: netlists
 
@@ -175,6 +175,12 @@ duty-wire: build/.deps netlists
 # The model with logic at one corner's parameters: make model-logic PARAMS=FILE (a Params JSON)
 model-logic: build/.deps
 	$(PYTHON) benches/model_logic.py --params $(PARAMS)
+
+# Losses every 5 ns over the first 60 ns of the acquisition on the slowest override taken, at
+# N = 16 and 24, outside CI: make override-entry PARAMS=FILE (a Params JSON, about 20 s of CPU)
+override-entry: build/.deps
+	$(PYTHON) benches/model_logic.py --params $(PARAMS) --groups lost_after_override_entry \
+	  --out build/run/override_entry_$(basename $(notdir $(PARAMS)))
 
 # Every row at wire = 2, outside CI: each bench at each corner it runs, all side by side
 # (about 6 core-hours, near an hour of wall time on eight cores). Each run's figures and judged

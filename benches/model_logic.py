@@ -42,6 +42,10 @@ WORKERS_MOST  = 4
 GROUPS_AFTER_LOCK = "lost lost_after_reset lost_after_override lost_spread lost_after_change " \
                     "lost_at_random lost_after_far_override lost_after_slowest_override"
 
+# Run only when named (make override-entry): losses every 5 ns over the first 60 ns of the
+# acquisition on the slowest override taken, outside CI's budget.
+GROUPS_NAMED = "lost_after_override_entry"
+
 # overrides: far codes at M = 12 right after reset, and the slowest taken (model_cases.py)
 FAR_CODES     = [15, 12, 9]
 
@@ -114,7 +118,7 @@ def main(argv=None) -> int:
         return 1
     mults = args.mult or MULTS
     groups = set(args.groups.split()) if args.groups else None
-    wanted = lambda g: groups is None or g in groups     # noqa: E731
+    wanted = lambda g: g in groups if groups else g in GROUPS_AFTER_LOCK.split()  # noqa: E731
 
     env = {"HURDLE_PARAMS": str(params), "HURDLE_MULTS": " ".join(str(m) for m in mults)}
     try:
@@ -123,7 +127,7 @@ def main(argv=None) -> int:
         got, figures = run_all(workdir / "cold", dict(env, HURDLE_GROUPS="cold"), args.jobs, rtl)
         locks = {f["m"]: f["lock_us"] for f in figures if f["kind"] == "lock"}
         randoms = random_losses(locks, mults) if set(locks) == set(mults) else []
-        later = [g for g in GROUPS_AFTER_LOCK.split() if wanted(g)]
+        later = [g for g in (GROUPS_AFTER_LOCK + " " + GROUPS_NAMED).split() if wanted(g)]
         if later:
             g2, f2 = run_all(workdir / "losses",
                              dict(env, HURDLE_GROUPS=" ".join(later),
@@ -149,6 +153,8 @@ def main(argv=None) -> int:
             for f in figures if f["kind"] == "watchdog_far_override"}
     slowest = {(f["m"], f["locked"], f["stuck"]): f
                for f in figures if f["kind"] == "watchdog_slowest_override"}
+    entries = {(f["m"], f["delay_ns"], f["stuck"]): f
+               for f in figures if f["kind"] == "watchdog_override_entry"}
 
     # every case must finish with its figure
     missing = [m for m in mults if m not in locks]
@@ -175,6 +181,9 @@ def main(argv=None) -> int:
     if wanted("lost_after_slowest_override"):
         missing += [k for k in ((m, w, v) for m in (8, 12) if m in mults for w in (0, 1)
                                 for v in (1, 0)) if k not in slowest]
+    if wanted("lost_after_override_entry"):
+        missing += [k for k in ((m, d, v) for m in (8, 12) if m in mults for d in CHANGE_NS
+                                for v in (1, 0)) if k not in entries]
     failed = [name for name, ok in got.items() if not ok]
 
     for m in mults:
@@ -246,6 +255,12 @@ def main(argv=None) -> int:
         print(f"watchdog_slowest_override_code = {f['code']}")
         print(f"watchdog_stuck_high = {v}")
         print(f"watchdog_periods = {f['periods']:.3f}")
+    for (m, d, v), f in sorted(entries.items()):
+        print(f"watchdog_m = {m}")
+        print(f"watchdog_slowest_override_code = {f['code']}")
+        print(f"watchdog_override_entry_ns = {d}")
+        print(f"watchdog_stuck_high = {v}")
+        print(f"watchdog_periods = {f['periods']:.3f}")
 
     # the worst case, and where it came from
     every = [(p, f"N = {2 * m}, state {STATES[s]}, stuck {v}") for (m, s, v), p in dogs.items()]
@@ -267,6 +282,9 @@ def main(argv=None) -> int:
     every += [(f["periods"], f"N = {2 * m}, slowest override taken, band {f['code']} "
                f"{'once locked' if w else 'after reset'}, stuck {v}")
               for (m, w, v), f in slowest.items()]
+    every += [(f["periods"], f"N = {2 * m}, {d} ns into the acquisition on the slowest "
+               f"override taken, band {f['code']}, stuck {v}")
+              for (m, d, v), f in entries.items()]
     if every:
         worst = max(every)
         over = sum(1 for p, _ in every if p > 4.0)

@@ -159,3 +159,17 @@ async def lost_after_slowest_override(dut, m, locked, stuck):
     assert code is not None, "every override refused"
     record(kind="watchdog_slowest_override", m=m, locked=locked, stuck=stuck, code=code,
            periods=periods)
+
+
+@cocotb.test()
+@cocotb.parametrize(packed("lost_after_override_entry", m=SLOWEST_MULTS,
+                           delay_ns=[round(t * 1e9) for t in CHANGE_LOSSES], stuck=[1, 0]))
+async def lost_after_override_entry(dut, m, delay_ns, stuck):
+    """The slowest override taken right after reset's release: REF sticks 0 to 60 ns after
+    the entry to acquisition on it, where FB starts from VREF at the new M."""
+    plant, code, periods = await lose_on_override(dut, params(), m, range(15, -1, -1), False,
+                                                  stuck, seed=900 + 10 * m + delay_ns + stuck,
+                                                  delay=delay_ns * 1e-9)
+    assert code is not None, "every override refused"
+    record(kind="watchdog_override_entry", m=m, delay_ns=delay_ns, stuck=stuck, code=code,
+           periods=periods)

@@ -194,9 +194,10 @@ async def slowest_override(apb: Apb, codes) -> int | None:
 
 
 async def lose_on_override(dut, params, m: int, codes, locked: bool, stuck: int,
-                           seed: int = 1) -> tuple[Plant, int | None, float | None]:
+                           seed: int = 1, delay: float = LOSS_DELAY[ACQUIRE]
+                           ) -> tuple[Plant, int | None, float | None]:
     """Right after reset's release, or once locked, BAND is written with the override on each
-    of codes in turn until one is taken (slowest_override); REF sticks 200 ns into the
+    of codes in turn until one is taken (slowest_override); REF sticks delay into the
     acquisition on that code. The code taken and the watchdog's delay, or None for both."""
     plant, apb = await start(dut, params, m, seed)
     if locked:
@@ -206,16 +207,12 @@ async def lose_on_override(dut, params, m: int, codes, locked: bool, stuck: int,
     if code is None:
         dut._log.info(f"N = {2 * m}, every override of {list(codes)} refused")
         return plant, None, None
-    t_write = now()
-    t = await plant.wait_for(lambda: any(ts > t_write and s == ACQUIRE for ts, s in plant.states),
-                             1.5e-6)
-    assert t is not None, f"no acquisition on the override of band {code}"
-    t_entry = min(ts for ts, s in plant.states if ts > t_write and s == ACQUIRE)
-    await until(max(now(), t_entry + LOSS_DELAY[ACQUIRE]))
+    t_entry = await next_change(dut, ENTRY, 1.5e-6)
+    await until(t_entry + delay)
     assert plant.state() == ACQUIRE, "left ACQUIRE before the loss"
     periods = await flagged(plant, stuck)
-    dut._log.info(f"N = {2 * m}, override of band {code}, 200 ns into ACQUIRE, stuck {stuck}: "
-                  f"LOSTREF {periods:.2f} periods after the first missing edge")
+    dut._log.info(f"N = {2 * m}, override of band {code}, {delay * 1e9:.0f} ns into ACQUIRE, "
+                  f"stuck {stuck}: LOSTREF {periods:.2f} periods after the first missing edge")
     return plant, code, periods
 
 
