@@ -512,3 +512,8 @@ The two DR-26 cases take 37 s of the logic bench and the DR-29 case about 5 s. T
 override cases take about 12 s a corner, and each new planted fault 6 to 8 s. The model
 with logic at ss_hot and ff_cold was not run side by side. Against the parent the whole
 change measured 12 s more in the logic bench and 9 s less in the model with logic at tt.
+
+Losses over the first 60 ns of the acquisition on the slowest override, 52 a corner, cost
+about 30 s of CPU a corner with nothing to pay for them in CI, so they run outside it as
+`make override-entry` (commit dc67438), with their figures in Hurdle control logic,
+section 7.

@@ -212,7 +212,11 @@ the entry to acquisition, 100 seeded instants from reset's release to 0.5 us aft
 every state, 8 and 24 ns after reset's release, 10 ns after an override's BYPASS entry and its
 band's load, eight instants across one FB period of BYPASS and of SEARCH, and 200 ns into the
 acquisition on the slowest override taken at N = 16 and 24, right after reset and once locked.
-Far overrides at N = 24, codes 15, 12 and 9, are refused at every corner. The worst at tt and
+Far overrides at N = 24, codes 15, 12 and 9, are refused at every corner. Losses every 5 ns
+over the first 60 ns of the acquisition on the slowest override taken, at N = 16 and 24 and
+both levels, run outside CI (`make override-entry`): the worst of 52 a corner is 3.53
+periods at tt, 3.14 at ss_hot and 3.62 at ff_cold (commit dc67438 on the model bench's
+parameters of the CI run of commit e57cd86, 2026-12-25). The worst at tt and
 ff_cold come on the slowest override taken once locked (band 10 at N = 16, band 8 at
 N = 24), and at ss_hot in the search at M = 8 after a band load (model bench in the CI run of
 commit c98ca3a, 2026-12-25 09:48 UTC). A second loss in the first 60 ns after the return's
