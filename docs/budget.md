@@ -38,7 +38,31 @@ simulated ns, against 7.7 in the CI run of commit 2d02a93 with every bench at on
 
 ## 3. Measured cost on eight cores
 
-The last CI run, .ci/run on a clean clone of commit c98ca3a with an empty HOME beside the
+The last CI run, .ci/run on a clean clone of commit 79e3a95 with an empty HOME beside the
+project's shared lock (2026-12-25 11:11 UTC, eight cores, nothing else running), adds the override-entry sweep as a make target outside CI and the documents of
+the run below. It exited 0 with SIGNOFF OPEN, 31 of 32 rows met and 10 of 10 planted faults
+caught, and took 67.1 minutes of wall time (4028 s) and 7.41 core-hours (26,498 s of user
+and 189 s of system time). Every printed figure equals the run of commit c98ca3a below.
+The benches that neither run's change touched took 1,189 s more than there, vco 20 %,
+divider 11 %, loop 2 %, so the machine's own speed moved again between the two runs an hour
+apart. The table gives each bench's CPU and wall time in seconds at tt, ss_hot and ff_cold.
+
+| bench | CPU s | wall s |
+|---|---|---|
+| vco | 187, 137, 146 | 187, 138, 146 |
+| divider | 1723, 1861, 2278 | 1753, 1163, 1156 |
+| divider_mm | 2661 | 1445 |
+| mux | 1001, 968, 1394 | 1506, 1959, 1698 |
+| loop | 1663, 1613, 1875 | 2647, 1688, 1953 |
+| model | 410, 815, 414 | 502, 739, 440 |
+| duty | 1557, 1556, 1649 | 1137, 1265, 1333 |
+| logic | 240 | 309 |
+| flow | 1558 | 1629 |
+
+The rows took 3579 s and the ten planted faults 434 s. Every time-out is at least twice its
+bench's wall time, the loop's at tt by 2.04 times.
+
+The CI run before it, .ci/run on a clean clone of commit c98ca3a with an empty HOME beside the
 project's shared lock (2026-12-25 09:48 UTC, eight cores, nothing else running), adds the
 override's bound and the live acknowledge with their cases and two planted faults, and the
 harness's longer step of section 10, to the run of commit 8e4390f below. It exited 0 with

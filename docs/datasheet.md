@@ -103,8 +103,9 @@ are given in Hurdle control logic, sections 2 to 8.
 
 Every row of the specification and each of the project's own rows at every corner it names,
 with its worst value, margin and status, stands in Hurdle: results by row and corner,
-generated from the CI run of 2026-12-25 (.ci/run from a clean clone of commit c98ca3a,
-started 09:48 UTC). The table below collects the main figures of that run.
+generated from the CI run of 2026-12-25 (.ci/run from a clean clone of commit 79e3a95,
+started 11:11 UTC), whose figures all equal those of commit c98ca3a's run at 09:48 UTC. The
+table below collects the main figures of that run.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -518,14 +519,15 @@ acknowledge's come from patched copies of the code of commits 50715d3 and c98ca3
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. CI runs pytest, then `signoff
 run signoff/hurdle.toml`, then prints the open items. The last CI run (.ci/run from a clean
-clone of commit c98ca3a, 2026-12-25 09:48 UTC, eight cores, empty HOME, beside the project's
+clone of commit 79e3a95, 2026-12-25 11:11 UTC, eight cores, empty HOME, beside the project's
 shared lock) exited 0 and ended in SIGNOFF OPEN. The lock compared equal. Of the 32 rows of
 the specification and the project's own, 31 were met at every corner they name and flow_drc,
 out of reach with its three records, stood in the list of open items, and all 10 planted
-faults were caught. The run took 67.1 minutes of wall time and 7.09 core-hours of CPU, within
+faults were caught. The run took 67.1 minutes of wall time and 7.41 core-hours of CPU, within
 CI's 120 minutes but past the project's budget of 45 minutes on eight cores. Every figure but
 the watchdog's at tt and ff_cold and the routed logic's equals the run of commit 8e4390f,
-which took 51.8 minutes and 5.88 core-hours. Every bench that the change left alone took 11
+which took 51.8 minutes and 5.88 core-hours, and every figure equals the run of commit
+c98ca3a at 09:48 UTC, which took 67.1 minutes and 7.09 core-hours. Every bench that the change left alone took 11
 to 27 % more CPU in all than in that run (Hurdle: simulation budget, sections 3 and 10). The run of
 commit e57cd86 printed the same figures as that of 8e4390f in 62.4 minutes and 6.84
 core-hours, with every bench slower. The run of commit e5d9320 took 72.9 minutes and 8.17
@@ -564,7 +566,7 @@ figure. The table below groups them with the attempts made on each so far.
 | item | best figure and its run | attempts |
 |---|---|---|
 | flow_drc, out of reach | 55 markers (CI run of commit e2346ab), with the larger watchdog logic at placement density 0.50; 67 with the duty readout's chop output (CI run of commit 854da91) and with the mended watchdog and reset (CI runs of commits e5d9320 and 8ae1cc7); 91 with the search's abort (CI run of commit 8e4390f); 76 with the override's bound and the live acknowledge (CI run of commit c98ca3a, section 11) | three, each a whole flow run, recorded in design failure 'Flow: markers of the platform's DRC deck on the routed logic': pins spaced, 80; two cells left out as well, 57, adopted; five more left out, 62; then, with the watchdog's logic, 86 at density 0.60, 59 at utilisation 40 % and 55 at density 0.50, adopted |
-| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 67.1 minutes and 7.09 core-hours (CI run of commit c98ca3a, with the override's bound and the live acknowledge, every untouched bench 11 to 27 % slower than in the run before), 51.8 minutes and 5.88 core-hours (CI run of commit 8e4390f, with the search's abort) and 62.4 and 6.84 for the same code an hour before (commit e57cd86), 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | five, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; shared cores and cheaper decks, 56.4 minutes; every bench's workers up to its cap with the loop's runs first, 57.5 minutes, reverted |
+| CI's time and CPU | on two cores 142.0 minutes and 4.63 core-hours (.ci/run of commit 5db0a62 under taskset -c 0,1), against 110 minutes and CI's 120; on eight cores 67.1 minutes and 7.41 core-hours (CI run of commit 79e3a95) and 67.1 and 7.09 (CI run of commit c98ca3a, with the override's bound and the live acknowledge, every untouched bench 11 to 27 % slower than in the run before), 51.8 minutes and 5.88 core-hours (CI run of commit 8e4390f, with the search's abort) and 62.4 and 6.84 for the same code an hour before (commit e57cd86), 56.4 minutes and 6.24 core-hours (CI run of commit 8ae1cc7, with shared cores and cheaper decks), 72.9 minutes and 8.17 core-hours (CI run of commit e5d9320, with the fourth round's repairs), 49.2 minutes and 5.59 core-hours (CI run of commit 854da91, with the chopped duty sensor), 45.7 minutes and 5.06 core-hours (CI run of commit e2346ab), 43.8 and 4.64 (CI run of commit 523d2b7) and 55.6 and 6.12 (CI run of commit 47fab59), against 45 minutes | five, recorded in design failure 'CI: the run went past its budget': rows at wire = 2 out of CI, 64.3 minutes; faults' own tests, the loop's step run without multiplexer, priorities and workers, 55.6 minutes; ngspice's options and cheaper stimulus, none kept; shared cores and cheaper decks, 56.4 minutes; every bench's workers up to its cap with the loop's runs first, 57.5 minutes, reverted |
 | the divider's free-run spread | 3.56 % at ss_hot (CI run of commit 1be488c) and up to 4.71 % at the crossings against a 3 % budget, every row still met (sections 6 and 13) | none: compensation capacitors built of devices are the proposed mend |
 | VREF against VDD/2 | up to 10.1 mV off, against a 1 % rule that no row sets (section 13) | none aimed at the offset |
 | duty_mismatch | 2.031 points worst over 16 threshold draws at tt with the chopped sensor, against 1.5; 12.97 unchopped (section 10) | three, recorded in design failure 'Duty sensor: threshold mismatch moves the reading by several points': chopping, 2.03, kept; fingers doubled, 2.03; four times the fingers, 1.25, not kept since its duty bench stopped at ff_cold on ngspice's time step |
